@@ -1,0 +1,44 @@
+* ==============================================================================
+* vco.spice             Push-push LC oscillator with its tank loads
+* ==============================================================================
+
+* The ports add tp and tn after ck, because the amplitude detector at the top
+* level senses the tank nodes.
+*
+* Wire loads are estimates for a tank of about 150 x 100 um beside a 250 um
+* coil, at 0.2 fF/um for the wide top-metal tank leads and 0.1 fF/um for the
+* rest: tp and tn run about 100 um from the coil leads to the core, bank and
+* varactor, ct runs about 100 um to the TIA's coupling capacitor, and vctrl
+* runs about 50 um from the block edge to the varactor. ckd carries the 3 fF that
+* ck has in the divider level, so the dummy stays matched.
+
+.subckt vco vdd vss vctrl vvar en gm0 gm1 gm2 gm3 b0 b1 b2 b3 b4 ct ck tp tn
+
+* ------------------------------------------------------------------------------
+* Tank
+* ------------------------------------------------------------------------------
+
+xcore  vdd vss tp tn en gm0 gm1 gm2 gm3 vco_core
+xvar   tp tn vctrl vvar vdd vss varactor
+xbank  tp tn b0 b1 b2 b3 b4 vdd vss cap_bank
+xcoil  tp ct tn coil
+
+* ------------------------------------------------------------------------------
+* Divider tap on tp, matched dummy on tn
+* ------------------------------------------------------------------------------
+
+xbuf   vdd vss tp ck tank_buf
+xbufd  vdd vss tn ckd tank_buf
+xdivd  vdd vss ckd qd qbd tspc_div2
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+
+cw_tp     tp     vss 20f
+cw_tn     tn     vss 20f
+cw_ct     ct     vss 10f
+cw_vctrl  vctrl  vss 5f
+cw_ckd    ckd    vss 3f
+
+.ends vco

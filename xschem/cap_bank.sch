@@ -1,0 +1,188 @@
+v {xschem version=3.4.5 file_version=1.2
+* ==============================================================================
+* cap_bank.sch          5-bit binary differential capacitor bank
+* ==============================================================================
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {An off switch has its nodes held at vdd through the resistors, so its junctions stay
+reverse biased by the full supply and the off capacitance is smallest.} -720 -620 0 0 0.2 0.2 {}
+T {Fixed} -420 -520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -400 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=28.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} -400 -430 0 0 {name=l101 lab=tp}
+C {lab_pin.sym} -400 -370 0 0 {name=l102 lab=tn}
+T {puts 1.56 to 1.64 GHz inside every corner} -420 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -400 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=28.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} -200 -430 0 1 {name=l103 lab=tn}
+C {lab_pin.sym} -200 -370 0 1 {name=l104 lab=tp}
+T {mirrors C1} -180 -480 0 0 0.2 0.2 {}
+T {Bit 0} -20 -520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -400 0 0 {name=C3 model=cap_mim_m3_1 W=7.5 L=7.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 -430 0 0 {name=l1 lab=tp}
+C {lab_pin.sym} 0 -370 0 0 {name=l2 lab=sa0}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -400 0 0 {name=C4 model=cap_mim_m3_1 W=7.5 L=7.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 200 -430 0 1 {name=l3 lab=tn}
+C {lab_pin.sym} 200 -370 0 1 {name=l4 lab=sb0}
+C {sky130_fd_pr/nfet_01v8.sym} 80 -250 0 0 {name=M1 L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 100 -280 0 1 {name=l5 lab=sa0}
+C {lab_pin.sym} 60 -250 0 0 {name=l6 lab=b0}
+C {lab_pin.sym} 100 -220 0 1 {name=l7 lab=sb0}
+C {lab_pin.sym} 100 -250 0 1 {name=l8 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 0 -100 0 0 {name=R1 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 -130 0 0 {name=l9 lab=sa0}
+C {lab_pin.sym} 0 -70 0 0 {name=l10 lab=bb0}
+C {lab_pin.sym} -20 -100 0 0 {name=l11 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 200 -100 0 0 {name=R2 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 200 -130 0 1 {name=l12 lab=sb0}
+C {lab_pin.sym} 200 -70 0 1 {name=l13 lab=bb0}
+C {lab_pin.sym} 180 -100 0 0 {name=l14 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 80 50 0 0 {name=M2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 100 20 0 1 {name=l15 lab=vdd}
+C {lab_pin.sym} 60 50 0 0 {name=l16 lab=b0}
+C {lab_pin.sym} 100 80 0 1 {name=l17 lab=bb0}
+C {lab_pin.sym} 100 50 0 1 {name=l18 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 80 180 0 0 {name=M3 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 100 150 0 1 {name=l19 lab=bb0}
+C {lab_pin.sym} 60 180 0 0 {name=l20 lab=b0}
+C {lab_pin.sym} 100 210 0 1 {name=l21 lab=vss}
+C {lab_pin.sym} 100 180 0 1 {name=l22 lab=vss}
+T {unit step about 10 MHz at 1.6 GHz} -20 -480 0 0 0.2 0.2 {}
+T {Ron x C keeps the switch Q near 40} 120 -270 0 0 0.2 0.2 {}
+T {about 19 kohm: holds the off node at vdd} 20 -40 0 0 0.2 0.2 {}
+T {drives only the bias resistors} 120 110 0 0 0.2 0.2 {}
+T {Bit 1} 580 -520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -400 0 0 {name=C5 model=cap_mim_m3_1 W=7.5 L=7.5 MF=2 spiceprefix=X}
+C {lab_pin.sym} 600 -430 0 0 {name=l23 lab=tp}
+C {lab_pin.sym} 600 -370 0 0 {name=l24 lab=sa1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -400 0 0 {name=C6 model=cap_mim_m3_1 W=7.5 L=7.5 MF=2 spiceprefix=X}
+C {lab_pin.sym} 800 -430 0 1 {name=l25 lab=tn}
+C {lab_pin.sym} 800 -370 0 1 {name=l26 lab=sb1}
+C {sky130_fd_pr/nfet_01v8.sym} 680 -250 0 0 {name=M4 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 700 -280 0 1 {name=l27 lab=sa1}
+C {lab_pin.sym} 660 -250 0 0 {name=l28 lab=b1}
+C {lab_pin.sym} 700 -220 0 1 {name=l29 lab=sb1}
+C {lab_pin.sym} 700 -250 0 1 {name=l30 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 600 -100 0 0 {name=R3 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 -130 0 0 {name=l31 lab=sa1}
+C {lab_pin.sym} 600 -70 0 0 {name=l32 lab=bb1}
+C {lab_pin.sym} 580 -100 0 0 {name=l33 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 800 -100 0 0 {name=R4 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 800 -130 0 1 {name=l34 lab=sb1}
+C {lab_pin.sym} 800 -70 0 1 {name=l35 lab=bb1}
+C {lab_pin.sym} 780 -100 0 0 {name=l36 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 680 50 0 0 {name=M5 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 700 20 0 1 {name=l37 lab=vdd}
+C {lab_pin.sym} 660 50 0 0 {name=l38 lab=b1}
+C {lab_pin.sym} 700 80 0 1 {name=l39 lab=bb1}
+C {lab_pin.sym} 700 50 0 1 {name=l40 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 680 180 0 0 {name=M6 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 700 150 0 1 {name=l41 lab=bb1}
+C {lab_pin.sym} 660 180 0 0 {name=l42 lab=b1}
+C {lab_pin.sym} 700 210 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 700 180 0 1 {name=l44 lab=vss}
+T {2x bit 0} 580 -480 0 0 0.2 0.2 {}
+T {Bit 2} 1180 -520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -400 0 0 {name=C7 model=cap_mim_m3_1 W=7.5 L=7.5 MF=4 spiceprefix=X}
+C {lab_pin.sym} 1200 -430 0 0 {name=l45 lab=tp}
+C {lab_pin.sym} 1200 -370 0 0 {name=l46 lab=sa2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -400 0 0 {name=C8 model=cap_mim_m3_1 W=7.5 L=7.5 MF=4 spiceprefix=X}
+C {lab_pin.sym} 1400 -430 0 1 {name=l47 lab=tn}
+C {lab_pin.sym} 1400 -370 0 1 {name=l48 lab=sb2}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 -250 0 0 {name=M7 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 -280 0 1 {name=l49 lab=sa2}
+C {lab_pin.sym} 1260 -250 0 0 {name=l50 lab=b2}
+C {lab_pin.sym} 1300 -220 0 1 {name=l51 lab=sb2}
+C {lab_pin.sym} 1300 -250 0 1 {name=l52 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1200 -100 0 0 {name=R5 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 -130 0 0 {name=l53 lab=sa2}
+C {lab_pin.sym} 1200 -70 0 0 {name=l54 lab=bb2}
+C {lab_pin.sym} 1180 -100 0 0 {name=l55 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1400 -100 0 0 {name=R6 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1400 -130 0 1 {name=l56 lab=sb2}
+C {lab_pin.sym} 1400 -70 0 1 {name=l57 lab=bb2}
+C {lab_pin.sym} 1380 -100 0 0 {name=l58 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 50 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 20 0 1 {name=l59 lab=vdd}
+C {lab_pin.sym} 1260 50 0 0 {name=l60 lab=b2}
+C {lab_pin.sym} 1300 80 0 1 {name=l61 lab=bb2}
+C {lab_pin.sym} 1300 50 0 1 {name=l62 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 180 0 0 {name=M9 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 150 0 1 {name=l63 lab=bb2}
+C {lab_pin.sym} 1260 180 0 0 {name=l64 lab=b2}
+C {lab_pin.sym} 1300 210 0 1 {name=l65 lab=vss}
+C {lab_pin.sym} 1300 180 0 1 {name=l66 lab=vss}
+T {4x bit 0} 1180 -480 0 0 0.2 0.2 {}
+T {Bit 3} 1780 -520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -400 0 0 {name=C9 model=cap_mim_m3_1 W=7.5 L=7.5 MF=8 spiceprefix=X}
+C {lab_pin.sym} 1800 -430 0 0 {name=l67 lab=tp}
+C {lab_pin.sym} 1800 -370 0 0 {name=l68 lab=sa3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -400 0 0 {name=C10 model=cap_mim_m3_1 W=7.5 L=7.5 MF=8 spiceprefix=X}
+C {lab_pin.sym} 2000 -430 0 1 {name=l69 lab=tn}
+C {lab_pin.sym} 2000 -370 0 1 {name=l70 lab=sb3}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 -250 0 0 {name=M10 L=0.15 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 -280 0 1 {name=l71 lab=sa3}
+C {lab_pin.sym} 1860 -250 0 0 {name=l72 lab=b3}
+C {lab_pin.sym} 1900 -220 0 1 {name=l73 lab=sb3}
+C {lab_pin.sym} 1900 -250 0 1 {name=l74 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1800 -100 0 0 {name=R7 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 -130 0 0 {name=l75 lab=sa3}
+C {lab_pin.sym} 1800 -70 0 0 {name=l76 lab=bb3}
+C {lab_pin.sym} 1780 -100 0 0 {name=l77 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2000 -100 0 0 {name=R8 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 -130 0 1 {name=l78 lab=sb3}
+C {lab_pin.sym} 2000 -70 0 1 {name=l79 lab=bb3}
+C {lab_pin.sym} 1980 -100 0 0 {name=l80 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 50 0 0 {name=M11 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 20 0 1 {name=l81 lab=vdd}
+C {lab_pin.sym} 1860 50 0 0 {name=l82 lab=b3}
+C {lab_pin.sym} 1900 80 0 1 {name=l83 lab=bb3}
+C {lab_pin.sym} 1900 50 0 1 {name=l84 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 180 0 0 {name=M12 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 150 0 1 {name=l85 lab=bb3}
+C {lab_pin.sym} 1860 180 0 0 {name=l86 lab=b3}
+C {lab_pin.sym} 1900 210 0 1 {name=l87 lab=vss}
+C {lab_pin.sym} 1900 180 0 1 {name=l88 lab=vss}
+T {8x bit 0} 1780 -480 0 0 0.2 0.2 {}
+T {Bit 4} 2380 -520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -400 0 0 {name=C11 model=cap_mim_m3_1 W=7.5 L=7.5 MF=16 spiceprefix=X}
+C {lab_pin.sym} 2400 -430 0 0 {name=l89 lab=tp}
+C {lab_pin.sym} 2400 -370 0 0 {name=l90 lab=sa4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -400 0 0 {name=C12 model=cap_mim_m3_1 W=7.5 L=7.5 MF=16 spiceprefix=X}
+C {lab_pin.sym} 2600 -430 0 1 {name=l91 lab=tn}
+C {lab_pin.sym} 2600 -370 0 1 {name=l92 lab=sb4}
+C {sky130_fd_pr/nfet_01v8.sym} 2480 -250 0 0 {name=M13 L=0.15 W=160 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2500 -280 0 1 {name=l93 lab=sa4}
+C {lab_pin.sym} 2460 -250 0 0 {name=l94 lab=b4}
+C {lab_pin.sym} 2500 -220 0 1 {name=l95 lab=sb4}
+C {lab_pin.sym} 2500 -250 0 1 {name=l96 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2400 -100 0 0 {name=R9 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2400 -130 0 0 {name=l97 lab=sa4}
+C {lab_pin.sym} 2400 -70 0 0 {name=l98 lab=bb4}
+C {lab_pin.sym} 2380 -100 0 0 {name=l99 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2600 -100 0 0 {name=R10 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2600 -130 0 1 {name=l100 lab=sb4}
+C {lab_pin.sym} 2600 -70 0 1 {name=l101 lab=bb4}
+C {lab_pin.sym} 2580 -100 0 0 {name=l102 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2480 50 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2500 20 0 1 {name=l103 lab=vdd}
+C {lab_pin.sym} 2460 50 0 0 {name=l104 lab=b4}
+C {lab_pin.sym} 2500 80 0 1 {name=l105 lab=bb4}
+C {lab_pin.sym} 2500 50 0 1 {name=l106 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2480 180 0 0 {name=M15 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2500 150 0 1 {name=l107 lab=bb4}
+C {lab_pin.sym} 2460 180 0 0 {name=l108 lab=b4}
+C {lab_pin.sym} 2500 210 0 1 {name=l109 lab=vss}
+C {lab_pin.sym} 2500 180 0 1 {name=l110 lab=vss}
+T {16x bit 0} 2380 -480 0 0 0.2 0.2 {}
+C {iopin.sym} -700 -400 0 0 {name=p1 lab=tp}
+C {iopin.sym} -700 -380 0 0 {name=p2 lab=tn}
+C {ipin.sym} -700 -360 0 0 {name=p3 lab=b0}
+C {ipin.sym} -700 -340 0 0 {name=p4 lab=b1}
+C {ipin.sym} -700 -320 0 0 {name=p5 lab=b2}
+C {ipin.sym} -700 -300 0 0 {name=p6 lab=b3}
+C {ipin.sym} -700 -280 0 0 {name=p7 lab=b4}
+C {iopin.sym} -700 -260 0 0 {name=p8 lab=vdd}
+C {iopin.sym} -700 -240 0 0 {name=p9 lab=vss}
