@@ -1,0 +1,72 @@
+pump recovery from each rail
+* ==============================================================================
+* pump_rails.sp         Pump and filter recovering from either rail
+* ==============================================================================
+
+* vctrl starts at a rail with the phase detector asking to leave it: fb runs
+* at 90 MHz for the low rail (UP) and 110 MHz for the high one (DN). The
+* operating point holds vctrl at the rail, so the servo starts where a railed
+* loop leaves it. The figures are the times for C1, which holds the loop's
+* state under the ripple on vctrl, to reach vmid from each rail. A trapped
+* pump never gets there and fails the measure.
+
+.include benches/drivers.spice
+
+.param side   = 0
+.param tfb    = 11.1111n
+
+vdd vdd 0 {vdd}
+
+* ------------------------------------------------------------------------------
+* Reference and feedback through drivers
+* ------------------------------------------------------------------------------
+
+vrefclk refclk 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
+xrefdrv refclk ref vdd 0 clock_drive
+vfbclk fbclk 0 pulse(0 {vdd} 3n 50p 50p {tfb/2-50p} {tfb})
+xfbdrv fbclk fb vdd 0 clock_drive
+
+* ------------------------------------------------------------------------------
+* Blocks under test, with the varactor as the other load on vctrl
+* ------------------------------------------------------------------------------
+
+xbias vdd 0 vdd ibias icp vmid vvar vref bias
+xpfd  vdd 0 ref fb up upb dn dnb pfd
+xcp   vdd 0 up upb dn dnb vctrl icp vmid 0 vdd charge_pump
+xlf   vctrl 0 loop_filter
+xvar  vmid vmid vctrl vvar vdd 0 varactor
+
+cwref   ref   0 20f
+cwfb    fb    0 15f
+cwup    up    0 5f
+cwupb   upb   0 5f
+cwdn    dn    0 5f
+cwdnb   dnb   0 5f
+cwvctrl vctrl 0 20f
+cwicp   icp   0 10f
+cwvmid  vmid  0 10f
+cwvvar  vvar  0 10f
+cwvref  vref  0 10f
+
+.ic v(vctrl)={side*vdd} v(xlf.zero)={side*vdd}
+
+.control
+set num_threads=1
+option method=trap
+save v(vctrl) v(xlf.zero)
+
+tran 100p 3u 0 1n
+meas tran rise_at when v(xlf.zero)=0.9 rise=1 > /dev/null
+let from_low_ns = rise_at * 1e9
+echo "from_low_ns = $&from_low_ns"
+
+alterparam side = 1
+alterparam tfb = 9.0909n
+reset
+tran 100p 3u 0 1n
+meas tran fall_at when v(xlf.zero)=0.9 fall=1 > /dev/null
+let from_high_ns = fall_at * 1e9
+echo "from_high_ns = $&from_high_ns"
+.endc
+
+.end

@@ -1,0 +1,251 @@
+# ==============================================================================
+# pump.py               Static phase error of the PFD and pump
+# ==============================================================================
+
+import os
+import sys
+
+LEVELS = ("0.4", "0.9", "1.4")
+SIDES = ("early", "centre", "late")
+PERIOD = 10e-9
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Reading ngspice wrdata tables
+# ------------------------------------------------------------------------------
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError("cannot read %s: %s" % (path, error))
+    if len(lines) < 3:
+        raise MeasureError("%s holds no data" % path)
+    names = lines[0]
+    columns = {name: [] for name in names}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasureError("%s line %d: %d fields for %d names"
+                               % (path, number, len(fields), len(names)))
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError("%s line %d: not a number" % (path, number))
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    return columns
+
+
+def column(table, name, path="table"):
+    if name not in table:
+        raise MeasureError("%s has no column %s" % (path, name))
+    return table[name]
+
+
+# ------------------------------------------------------------------------------
+# Waveform helpers
+# ------------------------------------------------------------------------------
+
+def crossings(times, values, level, rising):
+    """Times where the waveform crosses level, by linear interpolation."""
+    found = []
+    for k in range(1, len(times)):
+        before, after = values[k - 1] - level, values[k] - level
+        if rising and before < 0 <= after or not rising and before > 0 >= after:
+            fraction = before / (before - after)
+            found.append(times[k - 1] + fraction * (times[k] - times[k - 1]))
+    return found
+
+
+def midlevel(values):
+    return 0.5 * (max(values) + min(values))
+
+
+def integral(times, values, start, stop):
+    """Trapezoidal integral over [start, stop], both inside the record."""
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError("integration window outside the record")
+    total = 0.0
+    for k in range(1, len(times)):
+        left, right = max(times[k - 1], start), min(times[k], stop)
+        if right <= left:
+            continue
+        span = times[k] - times[k - 1]
+        slope = (values[k] - values[k - 1]) / span
+        at_left = values[k - 1] + slope * (left - times[k - 1])
+        at_right = values[k - 1] + slope * (right - times[k - 1])
+        total += 0.5 * (at_left + at_right) * (right - left)
+    return total
+
+
+def high_spans(times, values):
+    """(start, stop) of each pulse above mid-level that ends within the record."""
+    level = midlevel(values)
+    rises = crossings(times, values, level, True)
+    falls = crossings(times, values, level, False)
+    spans = []
+    for rise in rises:
+        later = [fall for fall in falls if fall > rise]
+        if later and later[0] - rise < 0.5 * PERIOD:
+            spans.append((rise, later[0]))
+    return spans
+
+
+def overlaps(first, second):
+    """Lengths of the times when a pulse of each list is high together."""
+    found = []
+    for start, stop in first:
+        for other_start, other_stop in second:
+            common = min(stop, other_stop) - max(start, other_start)
+            if common > 0:
+                found.append(common)
+    return found
+
+
+# ------------------------------------------------------------------------------
+# One run: offset, net charge and pulse widths
+# ------------------------------------------------------------------------------
+
+def run_figures(table, path="run"):
+    times = column(table, "time", path)
+    ref = column(table, "v(ref)", path)
+    fb = column(table, "v(fb)", path)
+    current = column(table, "i(vam)", path)
+    ref_edges = crossings(times, ref, midlevel(ref), True)
+    fb_edges = crossings(times, fb, midlevel(fb), True)
+    if len(ref_edges) < 2 or not fb_edges:
+        raise MeasureError("%s: too few clock edges" % path)
+
+    offsets = []
+    for edge in ref_edges:
+        nearest = min(fb_edges, key=lambda other: abs(other - edge))
+        if abs(nearest - edge) > 0.25 * PERIOD:
+            raise MeasureError("%s: fb is %.2f ns from ref, not near lock"
+                               % (path, (nearest - edge) * 1e9))
+        offsets.append(nearest - edge)
+
+    # Whole cycles between points half a period after each ref edge.
+    bounds = [edge + 0.5 * PERIOD for edge in ref_edges if edge + 0.5 * PERIOD <= times[-1]]
+    if len(bounds) < 2:
+        raise MeasureError("%s: no whole cycle in the record" % path)
+    charge = integral(times, current, bounds[0], bounds[-1]) / (len(bounds) - 1)
+
+    # UP and DN are both on from the later edge until the reset.
+    both = overlaps(high_spans(times, column(table, "v(up)", path)),
+                    high_spans(times, column(table, "v(dn)", path)))
+    if not both:
+        raise MeasureError("%s: UP and DN are never on together" % path)
+    return {
+        "offset": sum(offsets) / len(offsets),
+        "charge": charge,
+        "width": sum(both) / len(both),
+    }
+
+
+# ------------------------------------------------------------------------------
+# Static phase error from two offsets at one vctrl
+# ------------------------------------------------------------------------------
+
+def zero_charge_offset(first, second):
+    """Offset at which the net charge per cycle is zero, and the slope."""
+    span = second["offset"] - first["offset"]
+    if abs(span) < 1e-12:
+        raise MeasureError("the two runs have the same offset")
+    slope = (second["charge"] - first["charge"]) / span
+    if slope <= 0:
+        raise MeasureError("net charge falls as fb lags: UP and DN are swapped")
+    return first["offset"] - first["charge"] / slope, slope
+
+
+def bracket(runs):
+    """The two runs, adjacent in offset, that straddle zero net charge.
+
+    Where none do, the two nearest zero are used and the line is extended.
+    """
+    ordered = sorted(runs, key=lambda run: run["offset"])
+    pairs = list(zip(ordered, ordered[1:]))
+    if not pairs:
+        raise MeasureError("a level needs two runs")
+    for low, high in pairs:
+        if low["charge"] <= 0 <= high["charge"] or high["charge"] <= 0 <= low["charge"]:
+            return low, high
+    return min(pairs, key=lambda pair: min(abs(pair[0]["charge"]), abs(pair[1]["charge"])))
+
+
+def worst(values):
+    """The value of largest magnitude."""
+    if not values:
+        raise MeasureError("nothing to compare")
+    return max(values, key=abs)
+
+
+# ------------------------------------------------------------------------------
+# DC fixtures: mismatch and pump current
+# ------------------------------------------------------------------------------
+
+def dc_mismatch(table, path="dc"):
+    """Net DC output current of the fixture with both switches on, by vctrl."""
+    levels = column(table, "v-sweep", path)
+    difference = column(table, "i(vamf)", path)
+    result = {"%.1f" % level: delta for level, delta in zip(levels, difference)}
+    for level in LEVELS:
+        if level not in result:
+            raise MeasureError("%s: no point at vctrl %s V" % (path, level))
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Figures of the bench
+# ------------------------------------------------------------------------------
+
+def figures(directory):
+    phase = {}
+    widths = {}
+    for level in LEVELS:
+        runs = []
+        for side in SIDES:
+            path = os.path.join(directory, "pump-%s-%s.dat" % (level, side))
+            runs.append(run_figures(read_table(path), path))
+        phase[level] = zero_charge_offset(*bracket(runs))
+        widths[level] = min(runs, key=lambda run: abs(run["offset"]))["width"]
+
+    path = os.path.join(directory, "pump-dc.dat")
+    difference = dc_mismatch(read_table(path), path)
+    mismatch = {level: 100.0 * difference[level] / phase[level][1] for level in LEVELS}
+    return {
+        "phase": phase,
+        "mismatch": mismatch,
+        "spe_ps": abs(worst([phase[level][0] for level in LEVELS])) * 1e12,
+        "icp_ua": phase["0.9"][1] * 1e6,
+        "mismatch_pct": abs(worst(list(mismatch.values()))),
+        "reset_ps": widths["0.9"] * 1e12,
+    }
+
+
+def main(argv):
+    directory = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not directory:
+        print("pump.py: no run folder given and SIGNOFF_DIR unset", file=sys.stderr)
+        return 2
+    try:
+        result = figures(directory)
+    except MeasureError as error:
+        print("pump.py: %s" % error, file=sys.stderr)
+        return 1
+    for level in LEVELS:
+        offset, slope = result["phase"][level]
+        print("vctrl %s V: zero-charge offset %+.2f ps, pump current %.1f uA, "
+              "DC mismatch %+.3f %%" % (level, offset * 1e12, slope * 1e6, result["mismatch"][level]))
+    for name in ("spe_ps", "icp_ua", "mismatch_pct", "reset_ps"):
+        print("%s = %.4g" % (name, result[name]))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
