@@ -7,7 +7,7 @@ vco_tank amplitude, second harmonic and power against the gm code
 * buffers. Each gm code runs 40 ns from a kick and is measured over 16 cycles
 * after 25 ns. The table is echoed, not printed as figures.
 
-.include spice/coil.spice
+.include build/netlist/coil.spice
 
 .param band    = 13
 .param vctl_dc = 0.9
