@@ -2,7 +2,9 @@
 # Makefile              ALDRA build, tests and sign-off
 # ==============================================================================
 
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT must point at the PDK installation)
+endif
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 
@@ -12,7 +14,7 @@ CELLS := vco_core varactor cap_bank coil tank_buf tspc_div2 pfd charge_pump \
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists symbols unit test signoff lock loop-full clean
+.PHONY: all netlists symbols unit test signoff lock loop-full plots clean
 
 all: netlists
 
@@ -66,6 +68,18 @@ lock: all
 	$(PYTHON) benches/plot_lock.py build/lock/spec/loop/tt/settle.txt \
 	  "Settling run, tt: fitted oscillator and dividers, other blocks schematic" \
 	  doc/plots/lock_tt.png
+
+# Band ranges at the three corners (make -j3 plots)
+CORNERS := tt ss_hot ff_cold
+
+plots: doc/plots/tuning.png
+
+build/plots/%/tuning.log: netlists
+	signoff sim signoff/aldra.toml tuning --corner $* --out build/plots/$*
+	cp build/plots/$*/spec/tuning/$*/command.log $@
+
+doc/plots/tuning.png: $(CORNERS:%=build/plots/%/tuning.log)
+	$(PYTHON) benches/plot_tuning.py $(foreach c,$(CORNERS),$(c) build/plots/$(c)/tuning.log) $@
 
 # The whole transistor loop at one corner, over 30 minutes of CPU. Its result
 # is recorded in the datasheet, failures too.

@@ -78,7 +78,9 @@ adac [upd upbd dnd dnbd] [up upb dn dnb] pfd_out
 
 .subckt charge_pump_model vdd vss up upb dn dnb vctrl icp vmid hold en
 + current=200e-6
-gpump vss vctrl cur = {current}*(v(up,vss)-v(dn,vss))/v(vdd,vss)*(v(en,vss)/v(vdd,vss))
+* Each source fades within 0.1 V of its rail, as a real pump's would.
+gpump vss vctrl cur = {current}*(v(en,vss)/v(vdd,vss))/v(vdd,vss)*
++ (v(up,vss)*tanh(max(v(vdd,vctrl),0)/0.1) - v(dn,vss)*tanh(max(v(vctrl,vss),0)/0.1))
 .ends charge_pump_model
 
 * ------------------------------------------------------------------------------
@@ -105,3 +107,38 @@ bout out vss v = v(vdd,vss)/2
 .subckt out_buffer_model vdd vss in out
 bout out vss v = v(in,vss)
 .ends out_buffer_model
+
+* ------------------------------------------------------------------------------
+* Oscillator and divider fitted at a corner
+* ------------------------------------------------------------------------------
+
+* f(vctrl) = f0 + k1 (v - v0) + k2 (v - v0)^2 at the tank, from transistor runs
+* of the same band at the same corner. The varactor cell stays on vctrl with
+* its tank side at the tank's common mode, so vctrl carries its small-signal
+* load, though not its change under the tank's swing. The divide-by-16
+* is taken here from the phase, so ck carries the divided clock and the divider
+* stand-in only buffers it. Nothing in this pair runs at the tank frequency,
+* which keeps the settling run's time steps long.
+.subckt vco_fitted vdd vss vctrl vvar en gm0 gm1 gm2 gm3 b0 b1 b2 b3 b4 ct ck tp tn
++ f0=1.6e9 k1=40e6 k2=0 v0=0.9 phase0=0
+bphase 0 phase i = ({f0} + {k1}*(v(vctrl)-{v0}) + {k2}*(v(vctrl)-{v0})*(v(vctrl)-{v0}))/16
+cphase phase 0 1
+.ic v(phase)={phase0}
+btank tank vss v = v(vdd,vss)/2
+rtp tank tp 10
+rtn tank tn 10
+rct tank ct 50
+xvar tp tn vctrl vvar vdd vss varactor
+bck cks vss v = v(vdd,vss)/2*(1 + tanh(8*sin(2*pi*v(phase))))
+xckp ckb cks vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2
+xckn ckb cks vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1
+xcp2 ck ckb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2
+xcn2 ck ckb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1
+.ends vco_fitted
+
+.subckt divider_fitted vdd vss ck fb
+xfbp fbb ck vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2
+xfbn fbb ck vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1
+xfp2 fb fbb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4
+xfn2 fb fbb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2
+.ends divider_fitted

@@ -41,7 +41,6 @@ class BenchError(RuntimeError):
 # ------------------------------------------------------------------------------
 
 CIRCUIT = """\
-.include {root}/spice/coil.spice
 .include {root}/spice/vco.spice
 
 vdd   vdd 0 {{vdd}}
@@ -64,15 +63,9 @@ xfilter vctrl 0 loop_filter
 xfeed   vctrl vset 0 sky130_fd_pr__res_high_po W=0.35 L=200 mult=1 m=1
 vset    vset 0 {vctrl}
 
-* vvar: replica of the varactor threshold above vmid, as the bias cell makes it
-xmid1  vdd vmid 0 sky130_fd_pr__res_high_po W=1.41 L=87 mult=1 m=1
-xmid2  vmid 0 0 sky130_fd_pr__res_high_po W=1.41 L=87 mult=1 m=1
-xrep_r vdd vvar 0 sky130_fd_pr__res_high_po W=0.35 L=215 mult=1 m=1
-xrep   vvar vvar vmid vmid sky130_fd_pr__nfet_01v8 L=0.5 W=30 nf=6
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W'
-xrep_c vvar 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
+* vvar and vmid from the bias cell, and the pump off and out of hold
+xbias  vdd 0 vdd ibias icp vmid vvar vref bias
+xpump  vdd 0 0 vdd 0 vdd vctrl icp vmid 0 0 charge_pump
 
 * controls
 ven  en  0 {{vdd}}

@@ -8,7 +8,7 @@ import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "python"))
 
-from aldra.loopmeas import lock_figures, power_mw
+from aldra.loopmeas import clock_figures, lock_figures, power_mw
 from aldra.waveform import WaveformError
 
 PERIOD = 10e-9
@@ -86,3 +86,150 @@ class Power(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+# ------------------------------------------------------------------------------
+# Oscillator fit and ten-cycle check
+# ------------------------------------------------------------------------------
+
+from aldra.loopmeas import fit_quadratic, ten_cycle_checks, value_at  # noqa: E402
+
+
+class Fit(unittest.TestCase):
+
+    def test_known_curve(self):
+        curve = lambda v: 1.6e9 + 40e6 * (v - 0.8) + 5e6 * (v - 0.8) ** 2
+        points = [(v, curve(v)) for v in (0.65, 0.8, 0.95, 0.9)]
+        f0, k1, k2 = fit_quadratic(points, 0.8)
+        self.assertAlmostEqual(f0 / 1.6e9, 1.0, places=9)
+        self.assertAlmostEqual(k1 / 40e6, 1.0, places=6)
+        self.assertAlmostEqual(k2 / 5e6, 1.0, places=5)
+
+    def test_centre_shifts_the_constant(self):
+        points = [(v, 1e9 + 2e7 * v) for v in (0.5, 0.7, 0.9)]
+        f0, k1, _ = fit_quadratic(points, 0.7)
+        self.assertAlmostEqual(f0, 1e9 + 1.4e7, delta=1.0)
+        self.assertAlmostEqual(k1, 2e7, delta=1.0)
+
+    def test_two_values_fail(self):
+        with self.assertRaises(WaveformError):
+            fit_quadratic([(0.5, 1e9), (0.5, 1.1e9), (0.7, 1.2e9)], 0.6)
+
+
+class Interpolation(unittest.TestCase):
+
+    def test_linear(self):
+        self.assertAlmostEqual(value_at([0, 1, 3], [0, 2, 0], 2), 1.0)
+
+    def test_outside_fails(self):
+        with self.assertRaises(WaveformError):
+            value_at([0, 1], [0, 1], 1.5)
+
+
+def check_case(first_error, last_error, vctrl_slope, tank_counts=None, drop_fb=None):
+    """Ten cycles from fb_start = 100 ns with a linearly shrinking phase error."""
+    fb_start = 100e-9
+    cycles = 10
+    errors = [first_error + (last_error - first_error) * k / cycles for k in range(cycles + 1)]
+    refs = [fb_start + k * PERIOD - errors[k] for k in range(cycles + 1)]
+    fbs = [fb_start + k * PERIOD for k in range(cycles + 1)]
+    tank = []
+    for k in range(cycles):
+        count = (tank_counts or {}).get(k, 16)
+        tank += [fbs[k] + (n + 0.5) * PERIOD / count for n in range(count)]
+    if drop_fb is not None:
+        del fbs[drop_fb]
+    time = [index * 1e-9 for index in range(260)]
+    vctrl = [0.7 + vctrl_slope * max(0.0, t - fb_start) for t in time]
+    return ten_cycle_checks(refs, fbs, tank, time, vctrl, fb_start, PERIOD, cycles, 16)
+
+
+class TenCycles(unittest.TestCase):
+
+    def test_early_fb_and_falling_vctrl(self):
+        result = check_case(-100e-12, -40e-12, -1e5)
+        self.assertEqual((result["count_ok"], result["correction_ok"]), (1, 1))
+        self.assertAlmostEqual(result["vctrl_step_mv"], -10.0, delta=0.6)
+        self.assertAlmostEqual(result["first_error_ps"], -100.0, places=3)
+
+    def test_late_fb_and_rising_vctrl(self):
+        result = check_case(100e-12, 40e-12, 1e5)
+        self.assertEqual(result["correction_ok"], 1)
+        self.assertAlmostEqual(result["first_error_ps"], 100.0, places=3)
+
+    def test_wrong_sign_of_vctrl(self):
+        self.assertEqual(check_case(-100e-12, -40e-12, 1e5)["correction_ok"], 0)
+        self.assertEqual(check_case(100e-12, 40e-12, -1e5)["correction_ok"], 0)
+
+    def test_growing_error(self):
+        self.assertEqual(check_case(-40e-12, -100e-12, -1e5)["correction_ok"], 0)
+
+    def test_wrong_count(self):
+        self.assertEqual(check_case(-100e-12, -40e-12, -1e5, tank_counts={4: 15})["count_ok"], 0)
+        self.assertEqual(check_case(-100e-12, -40e-12, -1e5, tank_counts={4: 32})["count_ok"], 0)
+
+    def test_missing_fb_edge(self):
+        result = check_case(-100e-12, -40e-12, -1e5, drop_fb=6)
+        self.assertEqual((result["count_ok"], result["correction_ok"]), (0, 0))
+
+    def test_no_edges_fail(self):
+        with self.assertRaises(WaveformError):
+            ten_cycle_checks([], [], [], [0, 1], [0, 0], 0.5, PERIOD, 10, 16)
+
+
+# ------------------------------------------------------------------------------
+# Clock output
+# ------------------------------------------------------------------------------
+
+import math  # noqa: E402
+
+STEP = 5e-12
+
+
+def sampled(function, stop, step=STEP):
+    count = int(round(stop / step))
+    time = [index * step for index in range(count + 1)]
+    return time, [function(t) for t in time]
+
+
+def square(frequency, low, high, duty=0.5):
+    def level(t):
+        phase = (t * frequency) % 1.0
+        return high if 0.1 < phase <= 0.1 + duty else low
+    return level
+
+
+class Clock(unittest.TestCase):
+
+    def test_rail_to_rail_clock(self):
+        time, values = sampled(square(3.2e9, 0.0, 1.8), 10e-9)
+        figures = clock_figures(time, values, 1.8, 1e-9, 9e-9)
+        self.assertAlmostEqual(figures["frequency"] / 3.2e9, 1.0, delta=2e-3)
+        self.assertAlmostEqual(figures["swing_v"], 1.8, places=9)
+        self.assertEqual(figures["full_swing"], 1)
+
+    def test_half_frequency_is_seen(self):
+        time, values = sampled(square(1.6e9, 0.0, 1.8), 10e-9)
+        figures = clock_figures(time, values, 1.8, 1e-9, 9e-9)
+        self.assertAlmostEqual(figures["frequency"] / 1.6e9, 1.0, delta=2e-3)
+
+    def test_small_swing_about_mid_supply(self):
+        time, values = sampled(lambda t: 0.9 + 0.15 * math.sin(2 * math.pi * 3.2e9 * t), 10e-9)
+        figures = clock_figures(time, values, 1.8, 1e-9, 9e-9)
+        self.assertAlmostEqual(figures["swing_v"], 0.3, delta=2e-3)
+        self.assertEqual(figures["full_swing"], 0)
+
+    def test_one_short_cycle_in_either_place(self):
+        for weak in (6, 22):
+            def level(t, weak=weak):
+                high = 1.2 if int(t * 3.2e9) == weak else 1.8
+                return square(3.2e9, 0.0, high)(t)
+            time, values = sampled(level, 10e-9)
+            figures = clock_figures(time, values, 1.8, 1e-9, 9e-9)
+            self.assertEqual(figures["full_swing"], 0)
+            self.assertAlmostEqual(figures["swing_v"], 1.2, places=9)
+
+    def test_flat_output_fails(self):
+        time, values = sampled(lambda t: 0.9, 10e-9)
+        with self.assertRaises(WaveformError):
+            clock_figures(time, values, 1.8, 1e-9, 9e-9)

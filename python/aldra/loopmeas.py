@@ -2,7 +2,7 @@
 # loopmeas.py           Lock and power figures of a loop run
 # ==============================================================================
 
-from aldra.waveform import WaveformError, average
+from aldra.waveform import WaveformError, average, crossings
 
 
 # ------------------------------------------------------------------------------
@@ -57,3 +57,130 @@ def power_mw(time, supply_current, vdd, start, stop):
     if vdd <= 0:
         raise WaveformError("vdd must be positive")
     return vdd * average(time, supply_current, start, stop) * 1e3
+
+
+# ------------------------------------------------------------------------------
+# Oscillator fit
+# ------------------------------------------------------------------------------
+
+def fit_quadratic(points, centre):
+    """Least-squares f = f0 + k1 (v - centre) + k2 (v - centre)^2 over (v, f) points."""
+    if len({vctrl for vctrl, _ in points}) < 3:
+        raise WaveformError("an oscillator fit needs three distinct vctrl values")
+    sums = [[0.0] * 3 for _ in range(3)]
+    right = [0.0] * 3
+    for vctrl, frequency in points:
+        powers = [1.0, vctrl - centre, (vctrl - centre) ** 2]
+        for row in range(3):
+            right[row] += powers[row] * frequency
+            for column in range(3):
+                sums[row][column] += powers[row] * powers[column]
+
+    # Gaussian elimination with partial pivoting
+    matrix = [sums[row] + [right[row]] for row in range(3)]
+    for pivot in range(3):
+        best = max(range(pivot, 3), key=lambda row: abs(matrix[row][pivot]))
+        matrix[pivot], matrix[best] = matrix[best], matrix[pivot]
+        if matrix[pivot][pivot] == 0:
+            raise WaveformError("oscillator fit is singular")
+        for row in range(pivot + 1, 3):
+            factor = matrix[row][pivot] / matrix[pivot][pivot]
+            matrix[row] = [a - factor * b for a, b in zip(matrix[row], matrix[pivot])]
+    solution = [0.0] * 3
+    for row in (2, 1, 0):
+        known = sum(matrix[row][column] * solution[column] for column in range(row + 1, 3))
+        solution[row] = (matrix[row][3] - known) / matrix[row][row]
+    return tuple(solution)
+
+
+# ------------------------------------------------------------------------------
+# Ten-cycle transistor check
+# ------------------------------------------------------------------------------
+
+def value_at(time, values, moment):
+    """Linear interpolation of a sampled signal."""
+    if not time[0] <= moment <= time[-1]:
+        raise WaveformError(f"{moment:g} s lies outside the data")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= moment:
+            low = middle
+        else:
+            high = middle
+    if time[high] == time[low]:
+        return values[low]
+    share = (moment - time[low]) / (time[high] - time[low])
+    return values[low] + share * (values[high] - values[low])
+
+
+def ten_cycle_checks(ref_edges, fb_edges, tank_edges, time, vctrl, fb_start, period,
+                     cycles, ratio):
+    """Count and correction sign over `cycles` reference cycles from fb_start.
+
+    count_ok: every fb period holds exactly `ratio` tank cycles, and every
+    reference edge has exactly one fb edge. correction_ok: vctrl moved the way
+    that slows fb when it leads and speeds it when it lags, and the phase error
+    shrank.
+    """
+    window = [edge for edge in fb_edges
+              if fb_start - 0.5 * period <= edge < fb_start + (cycles + 0.5) * period]
+    if len(window) < 2:
+        raise WaveformError("fewer than two fb edges in the check window")
+    counts = [sum(1 for edge in tank_edges if first <= edge < second)
+              for first, second in zip(window, window[1:])]
+    refs = [edge for edge in ref_edges
+            if fb_start - 0.5 * period <= edge < window[-1] + 0.5 * period]
+    if len(refs) < 2:
+        raise WaveformError("fewer than two reference edges in the check window")
+    errors = phase_errors(refs, fb_edges, period)
+    count_ok = (len(window) == cycles + 1 and all(count == ratio for count in counts)
+                and None not in errors)
+
+    before = value_at(time, vctrl, fb_start - 0.5 * period)
+    after = value_at(time, vctrl, window[-1])
+    step = after - before
+    correction_ok = (count_ok and errors[0] != 0 and step * errors[0] > 0
+                     and abs(errors[-1]) < abs(errors[0]))
+    return {
+        "count_ok": int(count_ok),
+        "correction_ok": int(correction_ok),
+        "vctrl_step_mv": step * 1e3,
+        "first_error_ps": errors[0] * 1e12 if errors[0] is not None else float("nan"),
+    }
+
+
+# ------------------------------------------------------------------------------
+# Clock output
+# ------------------------------------------------------------------------------
+
+def clock_figures(time, values, vdd, start, stop):
+    """Frequency and swing of a clock over the whole cycles in [start, stop].
+
+    Cycles run between rising crossings of vdd/2. swing_v is the smallest
+    peak-to-peak of a cycle, and full_swing is 1 when every cycle falls below
+    20 % and rises above 80 % of vdd.
+    """
+    if vdd <= 0:
+        raise WaveformError("vdd must be positive")
+    window = [(t, v) for t, v in zip(time, values) if start <= t <= stop]
+    if len(window) < 2:
+        raise WaveformError("no clock data in the window")
+    times = [t for t, _ in window]
+    levels = [v for _, v in window]
+    edges = crossings(times, levels, vdd / 2, "rise")
+    if len(edges) < 3:
+        raise WaveformError(f"{len(edges)} clock edges in the window, three needed")
+
+    swings = []
+    full = True
+    for first, second in zip(edges, edges[1:]):
+        cycle = [v for t, v in window if first <= t <= second]
+        low, high = min(cycle), max(cycle)
+        swings.append(high - low)
+        full = full and low <= 0.2 * vdd and high >= 0.8 * vdd
+    return {
+        "frequency": (len(edges) - 1) / (edges[-1] - edges[0]),
+        "swing_v": min(swings),
+        "full_swing": int(full),
+    }
