@@ -1,0 +1,199 @@
+.. ==============================================================================
+.. failures.rst          Design failures, their causes and fixes
+.. ==============================================================================
+
+Design failure notes
+====================
+
+Each note gives what failed, the cause and the fix, in the order met.
+
+1. Behavioural loop ran away at start
+-------------------------------------
+
+The first behavioural loop (benches/loop_behavioural.sp) slipped a cycle and drove
+vctrl to 4.1 V. It was started with ``uic``, so the reference driver's output began at
+0 V and its first settling edge clocked the UP flip-flop before any real edge. The PFD
+then saw one reference edge too many and pumped up for 9 ns. The run now starts from an
+operating point with the phase integrator preset a quarter cycle back, so the first fb
+edge is clean and the reference follows it by 1 ns. The loop then locked within
+0.3 us (run of benches/loop_behavioural.sp at tt, behavioural blocks).
+
+2. Duty cycle spread from a DC-coupled buffer
+---------------------------------------------
+
+With the TIA DC-coupled into the output buffer, the duty cycle at tt was 52.6 % and
+reached 56.7 % in a mismatch sample (benches/output_path.sp, schematic, 10 samples). The
+buffer's first trip point differed from the TIA's output level and its DC gain amplified
+the difference. The first buffer stage is now AC-coupled and biased by its own feedback
+resistor, and the duty spread fell to 0.24 % one sigma.
+
+3. Fundamental at ss_hot with a high TIA feedback resistor
+----------------------------------------------------------
+
+With 5 kohm of feedback the 1.6 GHz fundamental at ck_out was -28.0 dBc at ss_hot. The
+inverter stages roll off, so 1.6 GHz gains about 12 dB over 3.2 GHz. A 0.96 kohm feedback
+resistor keeps the TIA input resistance low, so the coupling capacitor passes a current that
+rises with frequency, which is worth about 2 dB.
+
+4. Standard-threshold TIA dead at slow, cold and low supply
+-----------------------------------------------------------
+
+At ss, 1.71 V and -40 C the standard-threshold TIA and buffer gave 10.5 dB of gain and
+1.75 % duty, because an inverter held at its trip point carries an eighth of its tt current
+there. The TIA and buffer use LVT devices throughout. LVT nfets alone still gave 27 % duty.
+
+5. Amplitude detector hysteresis from its latch
+-----------------------------------------------
+
+A NOR latch placed directly on the StrongARM outputs gave +-8 mV of hysteresis, because the
+latch loaded each output according to its own state. An inverter now buffers each output
+ahead of a NAND latch, and the remaining hysteresis is under the 2 mV sweep step.
+
+6. Amplitude detector threshold high with matched followers
+-----------------------------------------------------------
+
+With identical followers the threshold read 631 mV against 500 mV, because the peak
+follower conducts only briefly at each peak. The vref follower's sink now has four units.
+The first small follower and comparator sizes also spread the threshold from 481 to 591 mV
+under mismatch, so the followers are 4/0.5 um and the comparator inputs 8/0.5 um.
+
+7. Apparent hysteresis from a fast amplitude ramp
+-------------------------------------------------
+
+A ramp of 10 mV a reference cycle showed 40 mV of hysteresis that the detector does not
+have, because the hold capacitor's charging current shifts the follower's Vgs. The
+amplitude detector bench ramps 2 mV a cycle.
+
+8. Slow fb edge into the PFD
+----------------------------
+
+The divider's last stage first drove fb through a 3/1.2 um inverter, and fb rose in 98 ps
+at tt into the PFD and 15 fF of route. A 6/2.4 um output stage behind a 2.5/1 um
+predriver gives 56 ps at tt and 68 ps at ss_hot, and the stage still divides at 3 GHz at
+ss_hot (benches/divider.sp, schematic).
+
+9. Private decks disagreed with the sign-off runs
+-------------------------------------------------
+
+Decks run with plain ngspice gave a tank buffer input capacitance of 2.1 fF against 1.2 fF
+under signoff, and a duty cycle 0.6 % apart at ss_hot. signoff starts ngspice with
+``ngbehavior=hsa`` from its own .spiceinit. Every script that runs ngspice itself now
+writes the same settings.
+
+10. Intermediate measures read as figures
+-----------------------------------------
+
+ngspice's ``meas`` prints ``name = value``, which the sign-off run reads as a figure. The
+divider bench sends intermediate measures to /dev/null, and presets each to -1 so that one
+that finds nothing is caught.
+
+11. Edge measures paired the wrong crossings
+--------------------------------------------
+
+Measures counted with rise=N gave negative edge times when the first edges were partial.
+They now start from a time inside a steady stretch of the run.
+
+12. Coil wound the wrong way
+----------------------------
+
+The first coil model gave 0.67 nH and Q = 3.3 in an AC run, because its second winding ran
+from tn towards the centre tap. Both windings now run from tp towards tn, and the model
+gives 2.008 nH and Q = 10.01 at 1.6 GHz.
+
+13. Tank did not start from a zero state
+----------------------------------------
+
+Runs started with ``uic`` left the pair unbiased and the tank never started. The tank
+benches start from an operating point.
+
+14. Deep n-well diode on a soft node
+------------------------------------
+
+The kit's parasitic diodes have a series resistance of 900e-12 ohm. With the p-well to deep
+n-well diode between vctrl and vdd the operating point was singular (vctrl came out at
+-0.05 V) and the transient drifted and stopped on "timestep too small". The deep n-well of
+the varactor is tied to vctrl, so that junction has no voltage across it, and only the deep
+n-well to substrate diode is modelled, with its series resistance on the grounded side.
+
+15. Kick on the tank nodes stalled the run
+------------------------------------------
+
+An initial condition on tp and tn forced about 150 mA through the 2 ohm coil at the first
+step and the transient stalled. The benches kick the varactor gates instead.
+
+16. Slow varactor gate bias
+---------------------------
+
+With a 37 kohm gate bias resistor the gates settled in about 110 ns, so frequency and a2
+drifted through a 40 ns run, and a slow asymmetric mode put 30 to 40 mV of fundamental on
+ct. The bias resistor is 4.6 kohm.
+
+17. Highest band did not start
+------------------------------
+
+The first core (NMOS 24 um, PMOS 60 um) did not start band 31 at tt or ss_hot. The pair is
+70/175 um.
+
+18. Varactor gate above 1.95 V
+------------------------------
+
+With a 30 x 30 um coupling capacitor the varactor gate reached 2.12 V at ff_cold. The
+coupling capacitor is 24 x 24 um and the nfet is 500 um wide to keep Kvco.
+
+19. gm trim could not reach the target at ff_cold
+-------------------------------------------------
+
+A 16 um always-on segment kept the ff_cold amplitude above 0.5 V with every gm switch off,
+so the trim could not go low enough. The segment is 5 um.
+
+20. A decaying ring passed the frequency check
+----------------------------------------------
+
+The tuning bench took any zero crossings as an oscillation, and a decaying ring gives
+them. Each run must now reach 0.25 V peak on the tank. The loop run holds the same kind of
+check, because the divider's first stage also rings near 100 MHz with the tank at rest.
+
+21. Varactor capacitance on vctrl ten times the budget
+------------------------------------------------------
+
+The I-MOS varactor puts its whole channel capacitance on vctrl: 4.37, 2.94 and 1.77 pF at
+vctrl 0.4, 0.9 and 1.4 V (vco_cv bench and a 1 MHz AC run, tt, schematic), against the
+0.3 pF in the C2 budget of the design review (finding 4). With 32 pF and 19.5 kohm the loop then peaks by 1.6 dB
+(linear loop equations). No varactor form with less was found that holds Kvco at
+40 MHz/V on this tank. C1 was doubled to 64 pF around the larger C2, with R1 kept at
+19.5 kohm so that it still matches the bias cell's icp resistor and Icp unchanged. At
+40 MHz/V this gives 2.2 MHz and 0.8 dB with 3.2 pF on vctrl, and 1.5 dB with 4.6 pF (linear
+loop equations, not a simulation).
+
+22. Rail recovery read the ripple on vctrl
+------------------------------------------
+
+The first rail-recovery run timed vctrl's crossing of vmid and gave 61 ns from vdd at tt.
+A long DN pulse drops Icp R1 across R1, so vctrl dips through vmid long before the loop's
+state moves. The run now times C1's node, which gives about 1.1 us from either rail at tt.
+
+23. A weak gm probe stopped the loop run
+----------------------------------------
+
+The loop script steps gm down from the preset code while the tank stays above the
+detector's threshold. At tt the tank did not start cleanly at gm 0, and the start run's
+error ended the whole run. A probe that does not start the tank now counts as below the
+threshold.
+
+24. make_symbol rewrote the schematics
+--------------------------------------
+
+xschem's make_symbol saves the schematic it reads, with its text lines regrouped and a new
+version line. The symbols target now works on copies under build/.
+
+25. Varactor gate above 1.95 V at ff_cold with vvar from the bias cell
+----------------------------------------------------------------------
+
+Once the tuning bench took vvar from the bias cell instead of a bench replica, the varactor
+gate reached 1.995 V at ff_cold with the largest gm (tuning bench, schematic). Widening the
+bias cell's replica nfet from 10 to 60 um lowered vvar at the operating point by 62 mV at
+ff_cold, but the tuning bench still showed 1.994 V, because in its 30 ns runs vvar is set
+by the charge that the gates move while they settle (1.42 V at ff_cold against 1.55 V at
+the operating point), not by the replica. The change was taken back. The gate voltage with
+vvar settled needs a run of several hundred nanoseconds, which the tank bench will make,
+and the item stands in signoff/pending.
