@@ -95,20 +95,6 @@ def write_bench(directory, currents, offsets, dc_rows):
 # Tests
 # ------------------------------------------------------------------------------
 
-class Crossings(unittest.TestCase):
-
-    def test_rising_and_falling(self):
-        times = [0.0, 1.0, 2.0, 3.0]
-        values = [0.0, 1.0, 1.0, 0.0]
-        self.assertAlmostEqual(pump.crossings(times, values, 0.25, True)[0], 0.25)
-        self.assertAlmostEqual(pump.crossings(times, values, 0.25, False)[0], 2.75)
-
-    def test_integral_of_a_ramp(self):
-        times = [0.0, 1.0, 2.0]
-        values = [0.0, 2.0, 2.0]
-        self.assertAlmostEqual(pump.integral(times, values, 0.5, 1.5), 0.75 + 1.0)
-
-
 class OneRun(unittest.TestCase):
 
     def test_known_charge_offset_and_width(self):

@@ -5,12 +5,17 @@
 import os
 import sys
 
+# Run as a script by the bench, so the package folder goes on the path
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from aldra.waveform import WaveformError, average, crossings  # noqa: E402
+
 LEVELS = ("0.4", "0.9", "1.4")
 SIDES = ("early", "centre", "late")
 PERIOD = 10e-9
 
 
-class MeasureError(Exception):
+class MeasureError(WaveformError):
     pass
 
 
@@ -52,43 +57,15 @@ def column(table, name, path="table"):
 # Waveform helpers
 # ------------------------------------------------------------------------------
 
-def crossings(times, values, level, rising):
-    """Times where the waveform crosses level, by linear interpolation."""
-    found = []
-    for k in range(1, len(times)):
-        before, after = values[k - 1] - level, values[k] - level
-        if rising and before < 0 <= after or not rising and before > 0 >= after:
-            fraction = before / (before - after)
-            found.append(times[k - 1] + fraction * (times[k] - times[k - 1]))
-    return found
-
-
 def midlevel(values):
     return 0.5 * (max(values) + min(values))
-
-
-def integral(times, values, start, stop):
-    """Trapezoidal integral over [start, stop], both inside the record."""
-    if not times[0] <= start < stop <= times[-1]:
-        raise MeasureError("integration window outside the record")
-    total = 0.0
-    for k in range(1, len(times)):
-        left, right = max(times[k - 1], start), min(times[k], stop)
-        if right <= left:
-            continue
-        span = times[k] - times[k - 1]
-        slope = (values[k] - values[k - 1]) / span
-        at_left = values[k - 1] + slope * (left - times[k - 1])
-        at_right = values[k - 1] + slope * (right - times[k - 1])
-        total += 0.5 * (at_left + at_right) * (right - left)
-    return total
 
 
 def high_spans(times, values):
     """(start, stop) of each pulse above mid-level that ends within the record."""
     level = midlevel(values)
-    rises = crossings(times, values, level, True)
-    falls = crossings(times, values, level, False)
+    rises = crossings(times, values, level, "rise")
+    falls = crossings(times, values, level, "fall")
     spans = []
     for rise in rises:
         later = [fall for fall in falls if fall > rise]
@@ -117,8 +94,8 @@ def run_figures(table, path="run"):
     ref = column(table, "v(ref)", path)
     fb = column(table, "v(fb)", path)
     current = column(table, "i(vam)", path)
-    ref_edges = crossings(times, ref, midlevel(ref), True)
-    fb_edges = crossings(times, fb, midlevel(fb), True)
+    ref_edges = crossings(times, ref, midlevel(ref), "rise")
+    fb_edges = crossings(times, fb, midlevel(fb), "rise")
     if len(ref_edges) < 2 or not fb_edges:
         raise MeasureError("%s: too few clock edges" % path)
 
@@ -134,7 +111,8 @@ def run_figures(table, path="run"):
     bounds = [edge + 0.5 * PERIOD for edge in ref_edges if edge + 0.5 * PERIOD <= times[-1]]
     if len(bounds) < 2:
         raise MeasureError("%s: no whole cycle in the record" % path)
-    charge = integral(times, current, bounds[0], bounds[-1]) / (len(bounds) - 1)
+    charge = (average(times, current, bounds[0], bounds[-1]) * (bounds[-1] - bounds[0])
+              / (len(bounds) - 1))
 
     # UP and DN are both on from the later edge until the reset.
     both = overlaps(high_spans(times, column(table, "v(up)", path)),
@@ -235,7 +213,7 @@ def main(argv):
         return 2
     try:
         result = figures(directory)
-    except MeasureError as error:
+    except WaveformError as error:
         print("pump.py: %s" % error, file=sys.stderr)
         return 1
     for level in LEVELS:
