@@ -104,7 +104,9 @@ stands in signoff/pending.
        30 minutes a corner.
      - major
      - CPU time measured at tt first, two-run form at any corner over 30 minutes.
-     - Rows lock_typical, lock and power, bench loop, which prints cpu_min.
+     - Rows lock_typical, lock and power, bench loop, which prints cpu_min. The whole
+       transistor loop at tt took 48.4 min of CPU (make loop-full), so every corner uses
+       the two-run form.
    * - 13
      - The band chosen at the largest gm moves when the gm trim lowers the amplitude.
      - major

@@ -197,3 +197,14 @@ by the charge that the gates move while they settle (1.42 V at ff_cold against 1
 the operating point), not by the replica. The change was taken back. The gate voltage with
 vvar settled needs a run of several hundred nanoseconds, which the tank bench will make,
 and the item stands in signoff/pending.
+
+26. Whole transistor loop slower than its settling run
+------------------------------------------------------
+
+The whole transistor loop at tt (make loop-full, C1 = 64 pF, schematic) overshot the 1 ns
+step by 419 ps and was still 61 ps off at 2.4 us, so it did not meet the lock test, while
+the loop bench's settling run with the fitted oscillator and divider overshoots by about
+135 ps and locks. The fit is a static f(vctrl) from 70 ns start runs, so anything slower
+in the oscillator's tuning path is missing from it. The likely candidate is the varactor
+gate bias, whose vvar node is held by a 1.3 uA replica and moves while vctrl moves, but
+that was not run. No fix yet; the item stands in signoff/pending.

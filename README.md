@@ -32,8 +32,8 @@ The table gives the figures of the sign-off run that CI makes (`signoff run
 signoff/aldra.toml`), at the three corners of the specification. All come from the
 schematics of the leaf cells. The loop figures come from the two-run form of the
 specification: a settling run with the oscillator and dividers fitted to transistor runs
-at that corner, and ten reference cycles on transistors alone started in lock, which also
-give the power and the output figures.
+at that corner, and ten reference cycles on transistors alone, started at the lock point
+with fb 100 ps early, which also give the power and the output figures.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
