@@ -248,6 +248,11 @@ offset of zero net charge at each level from three offsets. Ten mismatch samples
      - 182.2
      - 108.7
 
+The sign-off run notes that the pump bench's operating point converged only through
+ngspice's transient fallback, so a node of the fixture may start unsettled. The five
+settling cycles before the measured three are meant to absorb that, but it was not checked
+node by node, and the item stands in signoff/pending.
+
 The pump_rails bench starts vctrl at 0 V and at vdd, with the operating point solved there,
 and times C1 back to vmid while the PFD asks to leave the rail. It took 1149 and 1097 ns at
 tt, 1588 and 1344 ns at ss_hot, and 832 and 883 ns at ff_cold, so the replica servo does

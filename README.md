@@ -59,10 +59,12 @@ The loop bench prints more figures of its runs at each corner.
 | output frequency at ck_out (GHz) | 3.1987 | 3.1854 | 3.1965 | ten-cycle run |
 | smallest ck_out cycle (V) | 1.74 | 0.72 | 1.90 | ten-cycle run |
 | a2 at the centre tap (mV) | 32.2 | 11.2 | 36.4 | ten-cycle run |
-| CPU of the bench (min) | 19.5 | 21.0 | 24.3 | all runs of the bench |
+| CPU of the bench (min) | 16.8 | 17.9 | 20.3 | all runs of the bench |
 
 At ss_hot the output frequency reads low because ck_out does not cross mid-supply on
-every cycle.
+every cycle. CPU minutes move with the load on the machine from run to run. The whole CI
+run took 40 minutes on 8 cores, over the 30 minutes aimed at, because the three loop runs
+started last.
 
 Rows that are not met, and parts not built yet, are listed with their reasons in
 signoff/pending, which CI prints.
