@@ -1,0 +1,119 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# logic.py              Logic bench: every case around the loop model
+# ==============================================================================
+
+import argparse
+import os
+import resource
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "python"))
+
+from aldra.logicrun import LogicRunError, case_result
+
+# ------------------------------------------------------------------------------
+# Sources and cases
+# ------------------------------------------------------------------------------
+
+RTL = ["rtl/aldra_sync.sv", "rtl/aldra_fb_count.sv", "rtl/aldra_regs.sv", "rtl/aldra_ctrl.sv"]
+MODEL = "model/aldra_model.sv"
+BENCH = "benches/logic/aldra_logic_tb.sv"
+CASE_FOLDER = "benches/logic/cases"
+
+# Case name and its model parameters
+CASES = [
+    ("reset",         "normal"),
+    ("normal",        "normal"),
+    ("offset_020",    "offset_020"),
+    ("offset_045",    "offset_045"),
+    ("range_top",     "range_top"),
+    ("range_bottom",  "range_bottom"),
+    ("railed",        "railed"),
+    ("slip",          "normal"),
+    ("manual_band",   "normal"),
+    ("gm_tank",       "gm_tank"),
+    ("slow_detector", "slow_detector"),
+    ("band_missed",   "band_missed"),
+    ("no_amplitude",  "no_amplitude"),
+]
+
+# A case ends on its own simulated-time limit. This wall-clock limit only
+# catches a simulator that stops advancing time.
+WALL_LIMIT = 600
+
+
+def compile_bench(folder, model):
+    image = os.path.join(folder, "logic.vvp")
+    sources = [os.path.join(ROOT, path) for path in RTL + [model, BENCH]]
+    result = subprocess.run(["iverilog", "-g2012", "-o", image] + sources,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        sys.stdout.write(result.stdout + result.stderr)
+        raise SystemExit("logic: the bench does not compile")
+    return image
+
+
+def run_case(image, folder, name, params):
+    params_path = os.path.join(ROOT, CASE_FOLDER, params + ".txt")
+    command = ["vvp", "-n", image, f"+case={name}", f"+model_params={params_path}"]
+    log_path = os.path.join(folder, name + ".log")
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=WALL_LIMIT,
+                                cwd=folder)
+        text = result.stdout + result.stderr
+    except subprocess.TimeoutExpired as error:
+        text = (error.stdout or b"").decode(errors="replace") + "\nwall-clock limit reached\n"
+        result = None
+    with open(log_path, "w") as handle:
+        handle.write(text)
+    if result is None or result.returncode != 0:
+        raise LogicRunError(f"the simulation did not finish (log {log_path})")
+    return case_result(text)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--model", default=MODEL, help="loop model source, from the project root")
+    parser.add_argument("--case", action="append", help="run only this case (repeatable)")
+    options = parser.parse_args()
+
+    folder = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "logic")
+    os.makedirs(folder, exist_ok=True)
+    image = compile_bench(folder, options.model)
+
+    failures = 0
+    unknown_outputs = None
+    unfinished = []
+    for name, params in CASES:
+        if options.case and name not in options.case:
+            continue
+        try:
+            result = run_case(image, folder, name, params)
+        except LogicRunError as error:
+            print(f"case {name}: {error}")
+            failures += 1
+            unfinished.append(name)
+            continue
+        failures += result["failures"]
+        for message in result["messages"]:
+            print(f"case {name}: {message}")
+        if result["unknown_outputs"] is not None:
+            unknown_outputs = result["unknown_outputs"]
+        print(f"case {name}: {'passed' if result['failures'] == 0 else 'failed'}")
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"failures = {failures}")
+    if unknown_outputs is not None:
+        print(f"unknown_outputs = {unknown_outputs}")
+    print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
+    if unfinished:
+        raise SystemExit("logic: cases that did not finish: " + ", ".join(unfinished))
+    if unknown_outputs is None and (not options.case or "reset" in options.case):
+        raise SystemExit("logic: the reset test printed no unknown_outputs")
+
+
+if __name__ == "__main__":
+    main()
