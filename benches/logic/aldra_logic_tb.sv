@@ -1,0 +1,401 @@
+// ==============================================================================
+// aldra_logic_tb.sv     Self-checking bench of the logic around the model
+// ==============================================================================
+
+`timescale 1ns/1fs
+
+module aldra_logic_tb;
+
+    // --------------------------------------------------------------------------
+    // Registers of the logic
+    // --------------------------------------------------------------------------
+
+    localparam logic [3:0] CONTROL        = 4'h0;
+    localparam logic [3:0] BAND_MANUAL    = 4'h1;
+    localparam logic [3:0] GM_MANUAL      = 4'h2;
+    localparam logic [3:0] GM_MARGIN      = 4'h3;
+    localparam logic [3:0] SEARCH_WINDOWS = 4'h4;
+    localparam logic [3:0] LOCK_WINDOW    = 4'h5;
+    localparam logic [3:0] BAND_LIMIT     = 4'h6;
+    localparam logic [3:0] TRIM_WAIT_LOW  = 4'h7;
+    localparam logic [3:0] TRIM_WAIT_HIGH = 4'h8;
+    localparam logic [3:0] HOLD_TIME_LOW  = 4'h9;
+    localparam logic [3:0] HOLD_TIME_HIGH = 4'hA;
+    localparam logic [3:0] STATUS         = 4'hB;
+    localparam logic [3:0] BAND_USED      = 4'hC;
+    localparam logic [3:0] GM_USED        = 4'hD;
+    localparam logic [3:0] BAND_ERROR     = 4'hE;
+    localparam logic [3:0] STATE          = 4'hF;
+
+    localparam logic [7:0] CONTROL_AUTO   = 8'h1C;    // every enable, automatic
+    localparam logic [7:0] CONTROL_MANUAL = 8'h1E;
+
+    localparam logic [3:0] STATE_FAIL     = 4'd8;
+
+    // Sequence bounds in reference cycles, with room over the defaults
+    localparam int CAL_LIMIT    = 12000;
+    localparam int LOCK_LIMIT   = 6000;
+    localparam int HOLD_DEFAULT = 500;
+    localparam int FAIL_LIMIT   = 12000;
+
+    localparam real VMID        = 0.9;
+    localparam real VMID_WINDOW = 0.005;
+
+    // --------------------------------------------------------------------------
+    // Clock, reset and the two blocks
+    // --------------------------------------------------------------------------
+
+    real  ref_period = 10.0;
+    logic clk = 1'b0;
+    logic rst_n = 1'b1;
+
+    always #(ref_period / 2.0) clk = ~clk;
+
+    logic       fb, amp_hi;
+    logic [3:0] reg_addr = 4'h0;
+    logic [7:0] reg_wdata = 8'h00;
+    logic       reg_we = 1'b0;
+    logic [7:0] reg_rdata;
+    logic       bias_en, vco_en, cp_en, hold;
+    logic [4:0] band;
+    logic [3:0] gm;
+    logic       cal_done, cal_fail, lock, lol;
+
+    aldra_ctrl dut (.*);
+
+    // The model's reference port is a keyword in SystemVerilog, so it is
+    // connected by position.
+    aldra_model model (clk, bias_en, vco_en, cp_en, hold, band, gm, fb, amp_hi);
+
+    // --------------------------------------------------------------------------
+    // Checks
+    // --------------------------------------------------------------------------
+
+    string case_name = "normal";
+    int    failures  = 0;
+
+    task automatic check(input bit condition, input string message);
+        if (!condition) begin
+            failures++;
+            $display("FAIL %s at %.0f ns: %s", case_name, $realtime, message);
+        end
+    endtask
+
+    // Unknown outputs: the reset test counts them, every other case fails on them
+    logic [24:0] outputs, unknown_mask = '0;
+    bit          watch_unknowns = 1'b0;
+
+    assign outputs = {reg_rdata, bias_en, vco_en, cp_en, hold, band, gm,
+                      cal_done, cal_fail, lock, lol};
+
+    function automatic logic [24:0] unknown_bits(input logic [24:0] value);
+        logic [24:0] mask;
+        for (int index = 0; index < 25; index++)
+            mask[index] = $isunknown(value[index]);
+        return mask;
+    endfunction
+
+    always @(clk or rst_n) begin
+        #0.001;
+        if (watch_unknowns) unknown_mask |= unknown_bits(outputs);
+    end
+
+    // The pump must be off whenever hold is asserted
+    int pump_in_hold = 0;
+    always @(posedge clk) if (watch_unknowns && hold === 1'b1 && cp_en === 1'b1) pump_in_hold++;
+
+    // Lock seen at any time
+    bit lock_seen = 1'b0;
+    always @(posedge clk) if (lock === 1'b1) lock_seen = 1'b1;
+
+    // --------------------------------------------------------------------------
+    // Bus and waits
+    // --------------------------------------------------------------------------
+
+    task automatic write_register(input logic [3:0] address, input logic [7:0] data);
+        @(negedge clk);
+        reg_addr  = address;
+        reg_wdata = data;
+        reg_we    = 1'b1;
+        @(negedge clk);
+        reg_we    = 1'b0;
+    endtask
+
+    task automatic read_register(input logic [3:0] address, output logic [7:0] data);
+        @(negedge clk);
+        reg_addr = address;
+        @(negedge clk);
+        data = reg_rdata;
+    endtask
+
+    task automatic wait_calibration(input int limit, output int waited);
+        waited = 0;
+        while (cal_done !== 1'b1 && cal_fail !== 1'b1 && waited < limit) begin
+            @(posedge clk);
+            waited++;
+        end
+    endtask
+
+    task automatic wait_lock(input int limit, output int waited);
+        waited = 0;
+        while (lock !== 1'b1 && waited < limit) begin
+            @(posedge clk);
+            waited++;
+        end
+    endtask
+
+    task automatic reset_and_release();
+        repeat (4) @(posedge clk);
+        #3 rst_n = 1'b1;
+        repeat (4) @(posedge clk);
+    endtask
+
+    // Calibrate, check the codes picked, and wait for lock
+    task automatic calibrate(input int band_low, input int band_high, input int gm_expected,
+                             output int calibration_cycles, output int lock_cycles);
+        logic [7:0] value;
+        wait_calibration(CAL_LIMIT, calibration_cycles);
+        check(cal_done === 1'b1 && cal_fail === 1'b0,
+              $sformatf("calibration must end in cal_done within %0d cycles (cal_done %b, cal_fail %b)",
+                        CAL_LIMIT, cal_done, cal_fail));
+        check(band >= band_low && band <= band_high,
+              $sformatf("calibration must pick band %0d to %0d, picked %0d", band_low, band_high, band));
+        check(gm == gm_expected,
+              $sformatf("gm trim must stop at code %0d, stopped at %0d", gm_expected, gm));
+        check(hold === 1'b0 && cp_en === 1'b1 && vco_en === 1'b1,
+              "after calibration hold must be released and the pump and oscillator enabled");
+        read_register(BAND_USED, value);
+        check(value[4:0] == band, "register BAND_USED must read the band in use");
+        wait_lock(LOCK_LIMIT, lock_cycles);
+        check(lock === 1'b1, $sformatf("lock must be asserted within %0d cycles of cal_done", LOCK_LIMIT));
+        check(lol === 1'b0, "lol must stay low through a clean calibration and lock");
+    endtask
+
+    // Hold after a band change or loss of lock, then relock
+    real vctrl_at_release = 0.0;
+    real hold_start = 0.0;
+    int  hold_length = 0;
+    always @(posedge hold) hold_start = $realtime;
+    always @(negedge hold) begin
+        vctrl_at_release = model.vctrl;
+        hold_length = $rtoi((($realtime - hold_start) / ref_period) + 0.5);
+    end
+
+    task automatic hold_and_relock(input int hold_cycles, input string cause);
+        int waited;
+        waited = 0;
+        while (hold !== 1'b1 && waited < 8) begin
+            @(posedge clk);
+            waited++;
+        end
+        check(hold === 1'b1, $sformatf("hold must be asserted within 8 cycles of %s", cause));
+        check(lock === 1'b0, $sformatf("lock must fall with %s", cause));
+        waited = 0;
+        while (hold === 1'b1 && waited < hold_cycles + 100) begin
+            @(posedge clk);
+            waited++;
+        end
+        check(hold === 1'b0 && hold_length >= hold_cycles && hold_length <= hold_cycles + 2,
+              $sformatf("hold after %s must last the hold time of %0d cycles, lasted %0d",
+                        cause, hold_cycles, hold_length));
+        check(vctrl_at_release > VMID - VMID_WINDOW && vctrl_at_release < VMID + VMID_WINDOW,
+              $sformatf("vctrl must be back at vmid when hold is released after %s (%.4f V)",
+                        cause, vctrl_at_release));
+        check(cp_en === 1'b1, $sformatf("the pump must be enabled again after the hold for %s", cause));
+        wait_lock(LOCK_LIMIT, waited);
+        check(lock === 1'b1, $sformatf("the loop must relock within %0d cycles after %s", LOCK_LIMIT, cause));
+    endtask
+
+    // --------------------------------------------------------------------------
+    // Cases
+    // --------------------------------------------------------------------------
+
+    // Outputs and registers out of reset, and a second reset in mid-run
+    task automatic case_reset();
+        logic [7:0] value;
+        repeat (6) @(posedge clk);
+        check(bias_en === 1'b0 && vco_en === 1'b0 && cp_en === 1'b0 && hold === 1'b1,
+              "in reset the bias, oscillator and pump must be off and hold asserted");
+        check(band === 5'd16 && gm === 4'd15, "in reset band must be 16 and gm 15");
+        check({cal_done, cal_fail, lock, lol} === 4'b0000, "in reset every status output must be low");
+        #3 rst_n = 1'b1;
+        repeat (4) @(posedge clk);
+
+        read_register(CONTROL, value);        check(value === 8'h1C, "CONTROL must reset to 0x1C");
+        read_register(BAND_MANUAL, value);    check(value === 8'h10, "BAND_MANUAL must reset to 16");
+        read_register(GM_MANUAL, value);      check(value === 8'h0F, "GM_MANUAL must reset to 15");
+        read_register(GM_MARGIN, value);      check(value === 8'h02, "GM_MARGIN must reset to 2");
+        read_register(SEARCH_WINDOWS, value); check(value === 8'hA8, "SEARCH_WINDOWS must reset to 0xA8");
+        read_register(LOCK_WINDOW, value);    check(value === 8'h08, "LOCK_WINDOW must reset to 8");
+        read_register(BAND_LIMIT, value);     check(value === 8'h05, "BAND_LIMIT must reset to 5");
+        read_register(TRIM_WAIT_LOW, value);  check(value === 8'h20, "TRIM_WAIT must reset to 32");
+        read_register(TRIM_WAIT_HIGH, value); check(value === 8'h00, "TRIM_WAIT must reset to 32");
+        read_register(HOLD_TIME_LOW, value);  check(value === 8'hF4, "HOLD_TIME must reset to 500");
+        read_register(HOLD_TIME_HIGH, value); check(value === 8'h01, "HOLD_TIME must reset to 500");
+        read_register(STATUS, value);         check(value === 8'h00, "STATUS must reset to 0");
+
+        repeat (3000) @(posedge clk);
+        #2.7 rst_n = 1'b0;
+        #0.5;
+        check(vco_en === 1'b0 && hold === 1'b1 && band === 5'd16,
+              "a reset in mid-run must stop the oscillator and assert hold at once");
+        repeat (3) @(posedge clk);
+        #4.1 rst_n = 1'b1;
+        repeat (500) @(posedge clk);
+    endtask
+
+    // Target at a band centre, or off it by a share of a step
+    task automatic case_calibrate(input int band_low, input int band_high, input int gm_expected);
+        int calibration_cycles, lock_cycles;
+        reset_and_release();
+        calibrate(band_low, band_high, gm_expected, calibration_cycles, lock_cycles);
+        $display("%s: cal_done %0d cycles after reset, lock %0d cycles after cal_done, band %0d, gm %0d",
+                 case_name, calibration_cycles + 2, lock_cycles, band, gm);
+        repeat (2000) @(posedge clk);
+        check(lock === 1'b1 && lol === 1'b0, "lock must hold without a slip for 2000 cycles");
+    endtask
+
+    // A loop railed one band off keeps a 0.15 % error and must never show lock
+    task automatic case_railed();
+        reset_and_release();
+        write_register(BAND_MANUAL, 8'd14);
+        write_register(GM_MANUAL, 8'd7);
+        write_register(CONTROL, CONTROL_MANUAL | 8'h01);
+        repeat (8000) @(posedge clk);
+        check(cal_done === 1'b1 && hold === 1'b0 && cp_en === 1'b1,
+              "manual start must release hold and enable the pump");
+        check(!lock_seen, "a loop railed one band off (0.15 % error) must never show lock");
+        check(lol === 1'b0, "lol must not be set in a loop that never locked");
+    endtask
+
+    // One cycle slip after lock sets lol, then hold and relock
+    task automatic case_slip();
+        int calibration_cycles, lock_cycles;
+        logic [7:0] value;
+        reset_and_release();
+        calibrate(13, 13, 7, calibration_cycles, lock_cycles);
+        repeat (500) @(posedge clk);
+        #2 model.phase_step(10.0);
+        repeat (12) @(posedge clk);
+        check(lol === 1'b1, "one cycle slip after lock must set lol within 12 cycles");
+        hold_and_relock(HOLD_DEFAULT, "a cycle slip");
+        check(lol === 1'b1, "lol must stay set after relock until it is cleared");
+        read_register(STATUS, value);
+        check(value[3] === 1'b1 && value[2] === 1'b1, "STATUS must show lock and the sticky lol");
+        write_register(STATUS, 8'h08);
+        repeat (2) @(posedge clk);
+        check(lol === 1'b0 && lock === 1'b1, "writing 1 to STATUS bit 3 must clear lol and keep lock");
+    endtask
+
+    // A band change by hand after lock, then hold and relock
+    task automatic case_manual_band();
+        int calibration_cycles, lock_cycles;
+        reset_and_release();
+        calibrate(13, 13, 7, calibration_cycles, lock_cycles);
+        write_register(BAND_MANUAL, 8'd13);
+        write_register(GM_MANUAL, 8'd7);
+        write_register(CONTROL, CONTROL_MANUAL);
+        repeat (20) @(posedge clk);
+        check(lock === 1'b1 && hold === 1'b0, "manual mode with the calibrated codes must not disturb lock");
+        write_register(HOLD_TIME_LOW, 8'd44);
+        write_register(HOLD_TIME_HIGH, 8'd1);
+        write_register(BAND_MANUAL, 8'd12);
+        repeat (2) @(posedge clk);
+        check(band == 5'd12, "a manual band write must reach the band output");
+        hold_and_relock(300, "a manual band change");
+        check(lol === 1'b0, "a manual band change is not a loss of lock");
+    endtask
+
+    // The tank moves with gm, so the second comparison picks another band
+    int band_at_trim = -1;
+    always @(posedge clk) if (band_at_trim < 0 && gm === 4'd14) band_at_trim = band;
+
+    task automatic case_gm_tank();
+        int calibration_cycles, lock_cycles;
+        reset_and_release();
+        calibrate(12, 12, 7, calibration_cycles, lock_cycles);
+        check(band_at_trim == 13,
+              $sformatf("the comparison at the largest gm must pick band 13, picked %0d", band_at_trim));
+    endtask
+
+    // Detector falling settling of 100 cycles, trim wait set to 120
+    task automatic case_slow_detector();
+        int calibration_cycles, lock_cycles;
+        reset_and_release();
+        write_register(TRIM_WAIT_LOW, 8'd120);
+        write_register(CONTROL, CONTROL_AUTO | 8'h01);
+        calibrate(13, 13, 7, calibration_cycles, lock_cycles);
+    endtask
+
+    // Calibration that cannot succeed ends in a defined state
+    task automatic case_failure(input logic [1:0] cause, input string reason);
+        int waited;
+        logic [7:0] value;
+        logic [24:0] settled;
+        reset_and_release();
+        wait_calibration(FAIL_LIMIT, waited);
+        check(cal_fail === 1'b1 && cal_done === 1'b0,
+              $sformatf("%s must end in cal_fail within %0d cycles", reason, FAIL_LIMIT));
+        read_register(STATUS, value);
+        check(value[5:4] == cause, $sformatf("STATUS must give fail cause %0d for %s, gave %0d",
+                                             cause, reason, value[5:4]));
+        read_register(STATE, value);
+        check(value[3:0] == STATE_FAIL, "a failed calibration must end in the FAIL state");
+        repeat (4) @(posedge clk);
+        settled = outputs;
+        repeat (3000) @(posedge clk);
+        check(outputs === settled, "outputs must stay put in the FAIL state");
+        check(vco_en === 1'b0 && cp_en === 1'b0 && hold === 1'b1 && lock === 1'b0,
+              "the FAIL state must stop the oscillator and pump and hold vctrl");
+        write_register(CONTROL, CONTROL_AUTO | 8'h01);
+        repeat (4) @(posedge clk);
+        check(cal_fail === 1'b0, "a start written after a failure must begin a new calibration");
+        wait_calibration(FAIL_LIMIT, waited);
+        check(cal_fail === 1'b1, "the repeated calibration must fail again");
+    endtask
+
+    // --------------------------------------------------------------------------
+    // Run
+    // --------------------------------------------------------------------------
+
+    real case_limit_us = 400.0;
+
+    initial begin
+        real ref_ppm;
+        void'($value$plusargs("case=%s", case_name));
+        #0.5 rst_n = 1'b0;
+        #0.1 watch_unknowns = 1'b1;
+        if ($value$plusargs("ref_ppm=%f", ref_ppm)) ref_period = 10.0 / (1.0 + ref_ppm * 1e-6);
+
+        if (case_name == "reset")                   case_reset();
+        else if (case_name == "normal")             case_calibrate(13, 13, 7);
+        else if (case_name == "offset_020")         case_calibrate(13, 13, 7);
+        else if (case_name == "offset_045")         case_calibrate(13, 14, 7);
+        else if (case_name == "range_top")          case_calibrate(0, 0, 7);
+        else if (case_name == "range_bottom")       case_calibrate(31, 31, 7);
+        else if (case_name == "railed")             case_railed();
+        else if (case_name == "slip")               case_slip();
+        else if (case_name == "manual_band")        case_manual_band();
+        else if (case_name == "gm_tank")            case_gm_tank();
+        else if (case_name == "slow_detector")      case_slow_detector();
+        else if (case_name == "band_missed")        case_failure(2'd3, "a target beyond every band");
+        else if (case_name == "no_amplitude")       case_failure(2'd1, "an oscillator whose amp_hi never rises");
+        else                                        check(1'b0, "unknown case");
+
+        check(pump_in_hold == 0, $sformatf("the pump was enabled in hold on %0d cycles", pump_in_hold));
+        if (case_name != "reset")
+            check(unknown_mask == '0, $sformatf("outputs went unknown after reset (mask %h)", unknown_mask));
+        else
+            $display("unknown_outputs = %0d", $countones(unknown_mask));
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+    initial begin
+        #(case_limit_us * 1000.0);
+        check(1'b0, $sformatf("the case did not finish within %.0f us", case_limit_us));
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
