@@ -8,15 +8,21 @@ endif
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 
+# Plots use Debian's interpreter, where .ci/packages installs matplotlib
+PLOT_PYTHON ?= /usr/bin/python3
+
 CELLS := vco_core varactor cap_bank coil tank_buf tspc_div2 pfd charge_pump \
          loop_filter bias amp_det tia out_buffer
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists symbols unit test signoff lock loop-full plots clean
+.PHONY: all packages netlists symbols unit test signoff lock loop-full plots clean
 
 all: netlists
+
+packages:
+	.ci/packages
 
 # ------------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -62,24 +68,28 @@ test: all unit signoff
 # ------------------------------------------------------------------------------
 
 # The locked loop at tt in its two-run form, and the lock transient of its
-# settling run
-lock: all
-	signoff sim signoff/aldra.toml loop --corner tt --out build/lock
-	$(PYTHON) benches/plot_lock.py build/lock/spec/loop/tt/settle.txt \
+# settling run. The plot is made whatever rows of the bench are still open,
+# and only a settling run that left no waveform stops it.
+LOCK_RUN := build/lock/spec/loop/tt/settle.txt
+
+lock: all packages
+	-signoff sim signoff/aldra.toml loop --corner tt --out build/lock
+	@test -s $(LOCK_RUN) || (echo "lock: the settling run left no $(LOCK_RUN)"; exit 1)
+	$(PLOT_PYTHON) benches/plot_lock.py $(LOCK_RUN) \
 	  "Settling run, tt: fitted oscillator and dividers, other blocks schematic" \
 	  doc/plots/lock_tt.png
 
 # Band ranges at the three corners (make -j3 plots)
 CORNERS := tt ss_hot ff_cold
 
-plots: doc/plots/tuning.png
+plots: packages doc/plots/tuning.png
 
 build/plots/%/tuning.log: netlists
 	signoff sim signoff/aldra.toml tuning --corner $* --out build/plots/$*
 	cp build/plots/$*/spec/tuning/$*/command.log $@
 
 doc/plots/tuning.png: $(CORNERS:%=build/plots/%/tuning.log)
-	$(PYTHON) benches/plot_tuning.py $(foreach c,$(CORNERS),$(c) build/plots/$(c)/tuning.log) $@
+	$(PLOT_PYTHON) benches/plot_tuning.py $(foreach c,$(CORNERS),$(c) build/plots/$(c)/tuning.log) $@
 
 # The whole transistor loop at one corner, over 30 minutes of CPU. Its result
 # is recorded in the datasheet, failures too.
