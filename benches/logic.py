@@ -12,7 +12,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
 
-from aldra.logicrun import LogicRunError, case_result
+from aldra.logicrun import LogicRunError, case_params, case_result, read_params, write_params
 
 # ------------------------------------------------------------------------------
 # Sources and cases
@@ -22,8 +22,9 @@ RTL = ["rtl/aldra_sync.sv", "rtl/aldra_fb_count.sv", "rtl/aldra_regs.sv", "rtl/a
 MODEL = "model/aldra_model.sv"
 BENCH = "benches/logic/aldra_logic_tb.sv"
 CASE_FOLDER = "benches/logic/cases"
+BASE = "base"
 
-# Case name and its model parameters
+# Case name and the file of its model parameters, which overrides the base
 CASES = [
     ("reset",         "normal"),
     ("normal",        "normal"),
@@ -56,8 +57,19 @@ def compile_bench(folder, model):
     return image
 
 
+def read_case_file(name):
+    path = os.path.join(ROOT, CASE_FOLDER, name + ".txt")
+    try:
+        with open(path) as handle:
+            return read_params(handle.read(), path)
+    except OSError as error:
+        raise SystemExit(f"logic: cannot read {path}: {error}")
+
+
 def run_case(image, folder, name, params):
-    params_path = os.path.join(ROOT, CASE_FOLDER, params + ".txt")
+    params_path = os.path.join(folder, name + ".params")
+    with open(params_path, "w") as handle:
+        handle.write(write_params(params))
     command = ["vvp", "-n", image, f"+case={name}", f"+model_params={params_path}"]
     log_path = os.path.join(folder, name + ".log")
     try:
@@ -84,13 +96,15 @@ def main():
     os.makedirs(folder, exist_ok=True)
     image = compile_bench(folder, options.model)
 
+    base = read_case_file(BASE)
     failures = 0
     unknown_outputs = None
     unfinished = []
-    for name, params in CASES:
+    for name, params_name in CASES:
         if options.case and name not in options.case:
             continue
         try:
+            params = case_params(base, read_case_file(params_name), params_name)
             result = run_case(image, folder, name, params)
         except LogicRunError as error:
             print(f"case {name}: {error}")

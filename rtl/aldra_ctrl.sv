@@ -34,7 +34,6 @@ module aldra_ctrl #(
 
     localparam logic [15:0] BIAS_CYCLES   = 16'd200;    // 2 us of bias start-up
     localparam logic [15:0] START_TIMEOUT = 16'd1024;   // amp_hi must rise within this
-    localparam logic [15:0] MANUAL_START  = 16'd64;
     localparam logic [15:0] SETTLE_CYCLES = 16'd16;     // after each band change
     localparam logic [16:0] SYNC_CYCLES   = 17'd2;
     localparam logic [3:0]  LARGEST_SHIFT = 4'd12;
@@ -262,24 +261,22 @@ module aldra_ctrl #(
                     end
                 end
 
-                // Oscillator start at the largest gm
+                // Oscillator start at the largest gm, vctrl pulled to vmid
                 START: begin
-                    if (manual) begin
-                        if (timer == MANUAL_START - 1'b1) begin
-                            state    <= TRACK;
-                            cal_done <= 1'b1;
-                            hold_on  <= 1'b0;
-                            pump_on  <= 1'b1;
-                            lock_reference <= count_difference;
-                            stable_count   <= '0;
-                        end
-                    end else if (amplitude_high) begin
+                    if (hold_done && manual) begin
+                        state          <= TRACK;
+                        cal_done       <= 1'b1;
+                        hold_on        <= 1'b0;
+                        pump_on        <= 1'b1;
+                        lock_reference <= count_difference;
+                        stable_count   <= '0;
+                    end else if (hold_done && amplitude_high) begin
                         state    <= SEARCH;
                         timer    <= '0;
                         counting <= 1'b0;
                         band     <= BAND_START;
                         mask     <= BAND_START;
-                    end else if (timer == START_TIMEOUT - 1'b1) begin
+                    end else if (hold_done && timer >= START_TIMEOUT - 1'b1) begin
                         state      <= FAIL;
                         fail_cause <= NO_AMPLITUDE;
                     end

@@ -38,8 +38,7 @@ module aldra_logic_tb;
     localparam int HOLD_DEFAULT = 500;
     localparam int FAIL_LIMIT   = 12000;
 
-    localparam real VMID        = 0.9;
-    localparam real VMID_WINDOW = 0.005;
+    localparam real VMID_WINDOW = 0.005;    // V, a fifth of a count of 1024
 
     // --------------------------------------------------------------------------
     // Clock, reset and the two blocks
@@ -103,6 +102,10 @@ module aldra_logic_tb;
     // The pump must be off whenever hold is asserted
     int pump_in_hold = 0;
     always @(posedge clk) if (watch_unknowns && hold === 1'b1 && cp_en === 1'b1) pump_in_hold++;
+
+    // vctrl when the band search starts
+    real vctrl_at_search = -1.0;
+    always @(dut.state) if (dut.state == 4'd2 && vctrl_at_search < 0.0) vctrl_at_search = model.vctrl;
 
     // Lock seen at any time
     bit lock_seen = 1'b0;
@@ -198,7 +201,7 @@ module aldra_logic_tb;
         check(hold === 1'b0 && hold_length >= hold_cycles && hold_length <= hold_cycles + 2,
               $sformatf("hold after %s must last the hold time of %0d cycles, lasted %0d",
                         cause, hold_cycles, hold_length));
-        check(vctrl_at_release > VMID - VMID_WINDOW && vctrl_at_release < VMID + VMID_WINDOW,
+        check(vctrl_at_release > model.vmid - VMID_WINDOW && vctrl_at_release < model.vmid + VMID_WINDOW,
               $sformatf("vctrl must be back at vmid when hold is released after %s (%.4f V)",
                         cause, vctrl_at_release));
         check(cp_en === 1'b1, $sformatf("the pump must be enabled again after the hold for %s", cause));
@@ -249,6 +252,8 @@ module aldra_logic_tb;
         int calibration_cycles, lock_cycles;
         reset_and_release();
         calibrate(band_low, band_high, gm_expected, calibration_cycles, lock_cycles);
+        check(vctrl_at_search > model.vmid - VMID_WINDOW && vctrl_at_search < model.vmid + VMID_WINDOW,
+              $sformatf("vctrl must be at vmid when the band search starts (%.4f V)", vctrl_at_search));
         $display("%s: cal_done %0d cycles after reset, lock %0d cycles after cal_done, band %0d, gm %0d",
                  case_name, calibration_cycles + 2, lock_cycles, band, gm);
         repeat (2000) @(posedge clk);
@@ -257,13 +262,17 @@ module aldra_logic_tb;
 
     // A loop railed one band off keeps a 0.15 % error and must never show lock
     task automatic case_railed();
+        real error_pct;
         reset_and_release();
         write_register(BAND_MANUAL, 8'd14);
         write_register(GM_MANUAL, 8'd7);
         write_register(CONTROL, CONTROL_MANUAL | 8'h01);
         repeat (8000) @(posedge clk);
+        error_pct = (model.tank_freq / 1.6e9 - 1.0) * 100.0;
         check(cal_done === 1'b1 && hold === 1'b0 && cp_en === 1'b1,
               "manual start must release hold and enable the pump");
+        check(error_pct > -0.17 && error_pct < -0.13,
+              $sformatf("the railed loop must run 0.15 %% slow, runs %.3f %%", error_pct));
         check(!lock_seen, "a loop railed one band off (0.15 % error) must never show lock");
         check(lol === 1'b0, "lol must not be set in a loop that never locked");
     endtask
@@ -275,7 +284,7 @@ module aldra_logic_tb;
         reset_and_release();
         calibrate(13, 13, 7, calibration_cycles, lock_cycles);
         repeat (500) @(posedge clk);
-        #2 model.phase_step(10.0);
+        #2 model.phase_step(16.0);
         repeat (12) @(posedge clk);
         check(lol === 1'b1, "one cycle slip after lock must set lol within 12 cycles");
         hold_and_relock(HOLD_DEFAULT, "a cycle slip");
@@ -299,9 +308,9 @@ module aldra_logic_tb;
         check(lock === 1'b1 && hold === 1'b0, "manual mode with the calibrated codes must not disturb lock");
         write_register(HOLD_TIME_LOW, 8'd44);
         write_register(HOLD_TIME_HIGH, 8'd1);
-        write_register(BAND_MANUAL, 8'd12);
+        write_register(BAND_MANUAL, 8'd14);
         repeat (2) @(posedge clk);
-        check(band == 5'd12, "a manual band write must reach the band output");
+        check(band == 5'd14, "a manual band write must reach the band output");
         hold_and_relock(300, "a manual band change");
         check(lol === 1'b0, "a manual band change is not a loss of lock");
     endtask
@@ -313,16 +322,16 @@ module aldra_logic_tb;
     task automatic case_gm_tank();
         int calibration_cycles, lock_cycles;
         reset_and_release();
-        calibrate(12, 12, 7, calibration_cycles, lock_cycles);
+        calibrate(14, 14, 7, calibration_cycles, lock_cycles);
         check(band_at_trim == 13,
               $sformatf("the comparison at the largest gm must pick band 13, picked %0d", band_at_trim));
     endtask
 
-    // Detector falling settling of 100 cycles, trim wait set to 120
+    // Detector falling settling of 100 cycles, trim wait set to 110
     task automatic case_slow_detector();
         int calibration_cycles, lock_cycles;
         reset_and_release();
-        write_register(TRIM_WAIT_LOW, 8'd120);
+        write_register(TRIM_WAIT_LOW, 8'd110);
         write_register(CONTROL, CONTROL_AUTO | 8'h01);
         calibrate(13, 13, 7, calibration_cycles, lock_cycles);
     endtask
