@@ -262,17 +262,21 @@ module aldra_logic_tb;
 
     // A loop railed one band off keeps a 0.15 % error and must never show lock
     task automatic case_railed();
-        real error_pct;
+        real error_pct, phase_start, time_start;
         reset_and_release();
         write_register(BAND_MANUAL, 8'd14);
         write_register(GM_MANUAL, 8'd7);
         write_register(CONTROL, CONTROL_MANUAL | 8'h01);
-        repeat (8000) @(posedge clk);
-        error_pct = (model.tank_freq / 1.6e9 - 1.0) * 100.0;
+        repeat (3000) @(posedge clk);
+        phase_start = model.tank_phase;
+        time_start  = $realtime;
+        repeat (5000) @(posedge clk);
+        error_pct = ((model.tank_phase - phase_start) / (($realtime - time_start) * 1e-9) / 1.6e9 - 1.0) * 100.0;
         check(cal_done === 1'b1 && hold === 1'b0 && cp_en === 1'b1,
               "manual start must release hold and enable the pump");
-        check(error_pct > -0.17 && error_pct < -0.13,
+        check(error_pct > -0.16 && error_pct < -0.14,
               $sformatf("the railed loop must run 0.15 %% slow, runs %.3f %%", error_pct));
+        $display("railed: frequency error %.3f %%", error_pct);
         check(!lock_seen, "a loop railed one band off (0.15 % error) must never show lock");
         check(lol === 1'b0, "lol must not be set in a loop that never locked");
     endtask
