@@ -38,17 +38,17 @@ module aldra_logic_tb;
     localparam int HOLD_DEFAULT = 500;
     localparam int FAIL_LIMIT   = 12000;
 
-    localparam real VMID_WINDOW = 0.005;    // V, a fifth of a count of 1024
+    localparam real VMID_WINDOW = 0.005;    // V, an eighth of a count of 1024
+    localparam real REF_PERIOD  = 10.0;     // ns
 
     // --------------------------------------------------------------------------
     // Clock, reset and the two blocks
     // --------------------------------------------------------------------------
 
-    real  ref_period = 10.0;
     logic clk = 1'b0;
     logic rst_n = 1'b1;
 
-    always #(ref_period / 2.0) clk = ~clk;
+    always #(REF_PERIOD / 2.0) clk = ~clk;
 
     logic       fb, amp_hi;
     logic [3:0] reg_addr = 4'h0;
@@ -181,7 +181,7 @@ module aldra_logic_tb;
     always @(posedge hold) hold_start = $realtime;
     always @(negedge hold) begin
         vctrl_at_release = model.vctrl;
-        hold_length = $rtoi((($realtime - hold_start) / ref_period) + 0.5);
+        hold_length = $rtoi((($realtime - hold_start) / REF_PERIOD) + 0.5);
     end
 
     task automatic hold_and_relock(input int hold_cycles, input string cause);
@@ -300,7 +300,8 @@ module aldra_logic_tb;
         check(lol === 1'b0 && lock === 1'b1, "writing 1 to STATUS bit 3 must clear lol and keep lock");
     endtask
 
-    // A band change by hand after lock, then hold and relock
+    // Band changes by hand after lock, each followed by hold and relock. The
+    // second starts with vctrl about 0.27 V above vmid and a shorter hold time.
     task automatic case_manual_band();
         int calibration_cycles, lock_cycles;
         reset_and_release();
@@ -310,12 +311,17 @@ module aldra_logic_tb;
         write_register(CONTROL, CONTROL_MANUAL);
         repeat (20) @(posedge clk);
         check(lock === 1'b1 && hold === 1'b0, "manual mode with the calibrated codes must not disturb lock");
-        write_register(HOLD_TIME_LOW, 8'd44);
-        write_register(HOLD_TIME_HIGH, 8'd1);
+
         write_register(BAND_MANUAL, 8'd14);
         repeat (2) @(posedge clk);
         check(band == 5'd14, "a manual band write must reach the band output");
-        hold_and_relock(300, "a manual band change");
+        hold_and_relock(HOLD_DEFAULT, "a manual change to band 14");
+        check(model.vctrl > 1.1, $sformatf("band 14 must lock with vctrl above 1.1 V (%.3f V)", model.vctrl));
+
+        write_register(HOLD_TIME_LOW, 8'd44);
+        write_register(HOLD_TIME_HIGH, 8'd1);
+        write_register(BAND_MANUAL, 8'd13);
+        hold_and_relock(300, "a manual change back to band 13");
         check(lol === 1'b0, "a manual band change is not a loss of lock");
     endtask
 
@@ -374,11 +380,9 @@ module aldra_logic_tb;
     real case_limit_us = 400.0;
 
     initial begin
-        real ref_ppm;
         void'($value$plusargs("case=%s", case_name));
         #0.5 rst_n = 1'b0;
         #0.1 watch_unknowns = 1'b1;
-        if ($value$plusargs("ref_ppm=%f", ref_ppm)) ref_period = 10.0 / (1.0 + ref_ppm * 1e-6);
 
         if (case_name == "reset")                   case_reset();
         else if (case_name == "normal")             case_calibrate(13, 13, 7);
