@@ -87,7 +87,7 @@ def run_case(image, folder, name, params):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Run the logic bench around the loop model.")
     parser.add_argument("--model", default=MODEL, help="loop model source, from the project root")
     parser.add_argument("--case", action="append", help="run only this case (repeatable)")
     options = parser.parse_args()
