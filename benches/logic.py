@@ -21,7 +21,7 @@ from aldra.logicrun import LogicRunError, case_params, case_result, read_params,
 RTL = ["rtl/aldra_sync.sv", "rtl/aldra_fb_count.sv", "rtl/aldra_regs.sv", "rtl/aldra_ctrl.sv"]
 MODEL = "model/aldra_model.sv"
 BENCH = "benches/logic/aldra_logic_tb.sv"
-CASE_FOLDER = "benches/logic/cases"
+CASE_FOLDER = "tests/cases/logic"
 BASE = "base"
 
 # Case name and the file of its model parameters, which overrides the base
