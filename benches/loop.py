@@ -11,6 +11,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
 
+from aldra import blocks
 from aldra.loopmeas import clock_figures, fit_quadratic, lock_figures, power_mw, ten_cycle_checks
 from aldra.tuning import harmonic, peak_amplitude
 from aldra.waveform import WaveformError, crossings, read_wrdata
@@ -415,11 +416,14 @@ def full_run(setup, preset):
 
 
 def main():
-    # loop: the two-run form; full: the whole transistor loop. Bring-up runs
-    # of the full loop name the blocks that stay behavioural: full vco,divider
+    # blocks: block runs, the model and the noise budget; loop: the two-run
+    # form; full: the whole transistor loop. Bring-up runs of the full loop
+    # name the blocks that stay behavioural: full vco,divider
     arguments = sys.argv[1:]
+    if arguments == ["blocks"]:
+        sys.exit(blocks.main())
     if not arguments or arguments[0] not in ("loop", "full") or len(arguments) > 2:
-        sys.exit("usage: loop.py loop | full [stand-in,...]")
+        sys.exit("usage: loop.py blocks | loop | full [stand-in,...]")
     stand_ins = tuple(arguments[1].split(",")) if len(arguments) == 2 else ()
     unknown = [block for block in stand_ins if block not in STAND_INS]
     if unknown or (stand_ins and arguments[0] == "loop"):

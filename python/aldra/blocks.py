@@ -1,0 +1,987 @@
+# ==============================================================================
+# blocks.py             Block runs at a corner, the model and the budget
+# ==============================================================================
+
+import cmath
+import math
+import os
+import resource
+import subprocess
+import sys
+
+from aldra import fitting, linloop, modelrun, noise
+from aldra.pump import read_table, run_figures, zero_charge_offset
+from aldra.tuning import frequency as tank_frequency, peak_amplitude
+from aldra.waveform import WaveformError, average, crossings, read_wrdata
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+# ------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------
+
+REF_PERIOD     = 10e-9
+TANK_TARGET    = 1.6e9
+GM_TOP         = 15
+BANDS          = 32
+COARSE_BANDS   = (8, 24)
+CURVE_OFFSETS  = (-0.4, -0.2, 0.2, 0.4)   # V from vmid for the tuning curve
+VCO_STOP       = 40e-9
+VCO_SETTLE     = 24e-9
+VCO_STEP       = 10e-12                   # 50 steps a tank cycle at 2 GHz
+MIN_SWING      = 0.25                     # V peak the divider needs
+
+KICKS          = 24
+KICK_START     = 26e-9
+KICK_SPACING   = 6e-9
+KICK_CHARGE    = 20e-15                   # 0.4 % of the tank's charge swing
+KICK_WIDTH     = 4e-12
+KICK_SETTLE    = 3e-9                     # amplitude recovers in about 2Q/w0
+KICK_SPAN      = 2.5e-9
+ISF_STEP       = 4e-12
+NOISE_PHASES   = 12
+WHITE_AT       = 1e9                      # Hz, above every flicker corner
+
+RIPPLE_SKEWS   = (-80e-12, 80e-12)
+DIVIDER_DELAY  = 160e-12                  # clock to fb of the bench's stage at tt
+AC_RANGE       = (1e5, 1e9)
+LOCK_STEP      = 20e-12                   # phase step of the model runs
+LOCK_CYCLES    = 3000
+
+BW_LIMITS      = (1.4e6, 2.6e6)
+OPTIONAL_DEFAULTS = {
+    # Not measured by this bench: the detector's settling comes from its own
+    # bench, the bias start from the plan, the rest are bench knobs.
+    "det_settle_rise": 20e-9,
+    "det_settle_fall": 100e-9,
+    "bias_start":      2e-6,
+    "ref_error_ppm":   0.0,
+    "phase_step_gap":  300e-12,
+}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Running ngspice
+# ------------------------------------------------------------------------------
+
+class Corner:
+    def __init__(self, name, vdd, folder, header, netlist):
+        self.name, self.vdd, self.folder = name, vdd, folder
+        self.header, self.netlist = header, netlist
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                       os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+                       os.environ["SIGNOFF_NETLIST"])
+        except (KeyError, ValueError) as error:
+            raise BenchError(f"signoff environment incomplete: {error}")
+
+    def includes(self, *levels):
+        lines = [f".include {self.header}", f".include {self.netlist}"]
+        lines += [f".include {os.path.join(ROOT, level)}" for level in levels]
+        return "\n".join(lines)
+
+
+def simulate(corner, name, text):
+    """Runs one deck in the corner's folder; any error or non-convergence fails."""
+    folder = corner.folder
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    with open(os.path.join(folder, name + ".sp"), "w") as handle:
+        handle.write(text)
+    log_path = os.path.join(folder, name + ".log")
+    with open(log_path, "w") as log:
+        done = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited with {done.returncode} on {name}, see {name}.log")
+    with open(log_path) as log:
+        for line in log:
+            text = line.lower()
+            if text.startswith("error") or "timestep too small" in text or "aborted" in text:
+                raise BenchError(f"{name}.log: {line.strip()}")
+
+
+def path(corner, name):
+    return os.path.join(corner.folder, name)
+
+
+def code_levels(prefix, value, width):
+    return [f"alter v{prefix}{bit} dc={'{vdd}' if value >> bit & 1 else 0}" for bit in range(width)]
+
+
+# ------------------------------------------------------------------------------
+# Oscillator runs
+# ------------------------------------------------------------------------------
+
+# The tank carries its loads: a divider stage on ck, the dummy on tn inside
+# the oscillator level, the detector's inputs, the TIA and buffer on ct, and
+# vctrl through the filter and the pump, whose hold switch sets vctrl to vset.
+VCO_CIRCUIT = """\
+vdd     vdd 0 {vdd}
+xvco    vdd 0 vctrl vvar en gm0 gm1 gm2 gm3 b0 b1 b2 b3 b4 ct ck tp tn vco
+xdiv    vdd 0 ck ck2 ck2b tspc_div2
+xamp_p  tp 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+xamp_n  tn 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+xtia    vdd 0 ct tia_out tia
+xbuf    vdd 0 tia_out ck_out out_buffer
+xload   ck_out 0 sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7 MF=1 m=1
+xfilter vctrl 0 loop_filter
+xbias   vdd 0 vdd ibias icp vmid vvar vref bias
+xpump   vdd 0 0 vdd 0 vdd vctrl icp vset vdd 0 charge_pump
+vset    vset 0 0.9
+ven     en  0 {vdd}
+vgm0 gm0 0 0
+vgm1 gm1 0 0
+vgm2 gm2 0 0
+vgm3 gm3 0 0
+vb0  b0  0 0
+vb1  b1  0 0
+vb2  b2  0 0
+vb3  b3  0 0
+vb4  b4  0 0
+"""
+
+VCO_VECTORS = ["v(tp)", "v(tn)", "v(vvar)", "v(vctrl)", "v(vmid)", "v(vref)"]
+
+
+def kick_lines(corner):
+    """Start-up kick: the varactor gates apart, or the tank nodes when the
+    varactor has no gate nodes gp and gn."""
+    with open(corner.netlist) as handle:
+        text = handle.read()
+    start = text.find(".subckt varactor")
+    body = text[start:text.find(".ends", start)] if start >= 0 else ""
+    if " gp " in body and " gn " in body:
+        return ".ic v(xvco.xvar.gp)={0:.3f} v(xvco.xvar.gn)={1:.3f}".format(
+            0.92 * corner.vdd, 0.64 * corner.vdd)
+    middle = corner.vdd / 2
+    return f".ic v(tp)={middle + 0.1:.3f} v(tn)={middle - 0.1:.3f}"
+
+
+def vco_runs(corner, label, runs, stop=VCO_STOP, step=VCO_STEP, extra="", vectors=None):
+    """One deck of transient runs, each (name, band, gm, vset). Returns the
+    waveforms of each run."""
+    vectors = vectors or VCO_VECTORS
+    lines = [f"* {label}", corner.includes("spice/vco.spice"), VCO_CIRCUIT, extra,
+             kick_lines(corner), ".control", "set num_threads=1", "set wr_vecnames",
+             "set wr_singlescale", "option method=trap"]
+    for name, band, gm, vset in runs:
+        lines += code_levels("b", band, 5) + code_levels("gm", gm, 4)
+        lines += [f"alter vset dc={vset:.5f}", f"tran {step:g} {stop:g} 0 {step:g}",
+                  f"wrdata {name}.txt {' '.join(vectors)}", "destroy all"]
+    lines += [".endc", ".end", ""]
+    simulate(corner, label, "\n".join(lines).replace("{vdd}", f"{corner.vdd}"))
+    return {name: read_wrdata(path(corner, name + ".txt"), vectors) for name, *_ in runs}
+
+
+def tank_figures(waveform, settle=VCO_SETTLE, need_swing=True):
+    time, columns = waveform
+    tp, tn, vvar, vctrl, vmid, vref = columns[:6]
+    diff = [p - n for p, n in zip(tp, tn)]
+    tank, first, last = tank_frequency(time, diff, settle)
+    amplitude = 0.5 * (peak_amplitude(time, tp, first, last) + peak_amplitude(time, tn, first, last))
+    if need_swing and amplitude < MIN_SWING:
+        raise BenchError(f"tank swing {amplitude:.3f} V: the oscillator does not run")
+    middle = 0.5 * (first + last)
+    return {
+        "tank": tank, "amplitude": amplitude,
+        "vctrl": average(time, vctrl, first, last),
+        "vmid": average(time, vmid, first, last),
+        "vref": average(time, vref, first, last),
+        "vvar": average(time, vvar, first, last),
+        "vvar_drift": average(time, vvar, middle, last) - average(time, vvar, first, middle),
+    }
+
+
+def amplitude_only(waveform, settle=VCO_SETTLE):
+    time, columns = waveform
+    tp, tn = columns[:2]
+    stop = time[-1]
+    return 0.5 * (peak_amplitude(time, tp, settle, stop) + peak_amplitude(time, tn, settle, stop))
+
+
+def band_for(target, coarse):
+    """Band code expected at the target, with C linear in the code (1/f^2)."""
+    (low_code, low_f), (high_code, high_f) = coarse
+    inverse = lambda f: 1.0 / (f * f)
+    code = low_code + (high_code - low_code) * (inverse(target) - inverse(low_f)) / (
+        inverse(high_f) - inverse(low_f))
+    return min(max(int(round(code)), 1), BANDS - 2)
+
+
+def calibrate(corner):
+    """Band and gm as calibration leaves them, and the tuning curve there."""
+    vmid_guess = corner.vdd / 2
+    coarse = vco_runs(corner, "coarse", [(f"coarse{band:02d}", band, GM_TOP, vmid_guess)
+                                         for band in COARSE_BANDS])
+    found = {name: tank_figures(wave) for name, wave in coarse.items()}
+    vmid = found[f"coarse{COARSE_BANDS[0]:02d}"]["vmid"]
+    threshold = found[f"coarse{COARSE_BANDS[0]:02d}"]["vref"] - vmid
+    bands = {band: found[f"coarse{band:02d}"] for band in COARSE_BANDS}
+
+    # band search at the largest gm, the result and both neighbours
+    guess = band_for(TANK_TARGET, [(band, bands[band]["tank"]) for band in COARSE_BANDS])
+    for _ in range(3):
+        wanted = [band for band in (guess - 1, guess, guess + 1) if band not in bands]
+        if wanted:
+            waves = vco_runs(corner, f"search{guess:02d}",
+                             [(f"band{band:02d}", band, GM_TOP, vmid) for band in wanted])
+            for band in wanted:
+                bands[band] = tank_figures(waves[f"band{band:02d}"])
+        best = min((guess - 1, guess, guess + 1), key=lambda b: abs(bands[b]["tank"] - TANK_TARGET))
+        if best == guess or best in (1, BANDS - 2):
+            break
+        guess = best
+    band = best
+
+    # gm trim: lowest code with the tank at the detector's threshold
+    amplitudes = {GM_TOP: bands[band]["amplitude"]}
+    low, high = -1, GM_TOP
+    while high - low > 1:
+        middle = (low + high) // 2
+        wave = vco_runs(corner, f"trim{middle:02d}", [(f"trim{middle:02d}", band, middle, vmid)])
+        amplitudes[middle] = amplitude_only(wave[f"trim{middle:02d}"])
+        if amplitudes[middle] >= threshold:
+            high = middle
+        else:
+            low = middle
+    gm = high
+    if amplitudes[GM_TOP] < threshold:
+        raise BenchError(f"tank below the {threshold:.3f} V threshold at gm {GM_TOP}")
+
+    # neighbours again at the trimmed gm, then the curve of the chosen band
+    trimmed = {}
+    if gm != GM_TOP:
+        waves = vco_runs(corner, "neighbours", [(f"near{b:02d}", b, gm, vmid)
+                                                for b in (band - 1, band, band + 1)])
+        trimmed = {b: tank_figures(waves[f"near{b:02d}"]) for b in (band - 1, band, band + 1)}
+        best = min(trimmed, key=lambda b: abs(trimmed[b]["tank"] - TANK_TARGET))
+        if best != band:
+            extra = best + (best - band)
+            if 0 <= extra < BANDS:
+                wave = vco_runs(corner, "neighbour_extra", [(f"near{extra:02d}", extra, gm, vmid)])
+                trimmed[extra] = tank_figures(wave[f"near{extra:02d}"])
+            band = best
+    else:
+        trimmed = {b: bands[b] for b in (band - 1, band, band + 1)}
+
+    waves = vco_runs(corner, "curve", [(f"curve{index}", band, gm, vmid + offset)
+                                       for index, offset in enumerate(CURVE_OFFSETS)])
+    curve = [(trimmed[band]["vctrl"], trimmed[band]["tank"])]
+    for index, offset in enumerate(CURVE_OFFSETS):
+        figures = tank_figures(waves[f"curve{index}"])
+        curve.append((figures["vctrl"], figures["tank"]))
+    curve.sort()
+
+    neighbours = [trimmed[b]["tank"] for b in (band - 1, band + 1) if b in trimmed]
+    if len(neighbours) != 2:
+        raise BenchError(f"band {band} lacks a measured neighbour")
+    step = 0.5 * abs(neighbours[0] - neighbours[1])
+    return {
+        "band": band, "gm": gm, "vmid": vmid, "threshold": threshold,
+        "f_vmid": trimmed[band]["tank"], "step": step, "curve": curve,
+        "bands_top": {b: figures["tank"] for b, figures in bands.items()},
+        "amplitude_top": {b: figures["amplitude"] for b, figures in bands.items()},
+        "amplitudes": amplitudes, "trimmed": trimmed,
+        "vvar_drift": max(abs(figures["vvar_drift"]) for figures in trimmed.values()),
+        "vvar": trimmed[band]["vvar"],
+    }
+
+
+# ------------------------------------------------------------------------------
+# Tuning curve and lock window
+# ------------------------------------------------------------------------------
+
+def tanh_curve(points, vmid):
+    """Fit f = f0 + kvco w (tanh((v - c)/w) - tanh((vmid - c)/w)) to points.
+
+    Returns f0, kvco (peak gain), centre, width and the rms error in Hz.
+    """
+    slopes = [(f2 - f1) / (v2 - v1) for (v1, f1), (v2, f2) in zip(points, points[1:])]
+    f_mid = min(points, key=lambda point: abs(point[0] - vmid))[1]
+    start = [f_mid, max(slopes), points[slopes.index(max(slopes))][0] + 0.1, 0.3]
+    scale = max(abs(slope) for slope in slopes) * 0.1
+
+    def residuals(parameters):
+        f0, kvco, centre, width = parameters
+        width = abs(width) + 1e-3
+        return [(f0 + kvco * width * (math.tanh((v - centre) / width)
+                                      - math.tanh((vmid - centre) / width)) - f) / scale
+                for v, f in points]
+
+    (f0, kvco, centre, width), rms = fitting.least_squares(residuals, start)
+    return {"f0": f0, "kvco": kvco, "centre": centre, "width": abs(width) + 1e-3,
+            "rms_hz": rms * scale}
+
+
+def curve_value(fit, vmid, vctrl):
+    return fit["f0"] + fit["kvco"] * fit["width"] * (
+        math.tanh((vctrl - fit["centre"]) / fit["width"])
+        - math.tanh((vmid - fit["centre"]) / fit["width"]))
+
+
+def curve_gain(fit, vctrl):
+    return fit["kvco"] / math.cosh((vctrl - fit["centre"]) / fit["width"]) ** 2
+
+
+def solve_vctrl(fit, vmid, target, low=0.0, high=1.8):
+    f_low = curve_value(fit, vmid, low) - target
+    f_high = curve_value(fit, vmid, high) - target
+    if f_low * f_high > 0:
+        raise BenchError(f"the tuning curve does not reach {target / 1e6:.2f} MHz")
+    for _ in range(80):
+        middle = 0.5 * (low + high)
+        if (curve_value(fit, vmid, middle) - target) * f_low > 0:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def lock_window(calibration, fit):
+    """vctrl and Kvco at both ends of the lock window and at the target."""
+    vmid = calibration["vmid"]
+    half = 0.5 * calibration["step"]
+    points = {}
+    for name, frequency in (("low", calibration["f_vmid"] - half),
+                            ("high", calibration["f_vmid"] + half)):
+        vctrl = solve_vctrl(fit, vmid, frequency)
+        points[name] = {"vctrl": vctrl, "kvco": curve_gain(fit, vctrl),
+                        "tank": frequency}
+    vctrl = solve_vctrl(fit, vmid, TANK_TARGET)
+    points["target"] = {"vctrl": vctrl, "kvco": curve_gain(fit, vctrl), "tank": TANK_TARGET}
+    return points
+
+
+# ------------------------------------------------------------------------------
+# Impedance on vctrl
+# ------------------------------------------------------------------------------
+
+AC_CIRCUIT = """\
+vdd     vdd 0 {vdd}
+xvco    vdd 0 vctrl vvar vdd gm0 gm1 gm2 gm3 b0 b1 b2 b3 b4 ct ck tp tn vco
+xdiv    vdd 0 ck ck2 ck2b tspc_div2
+xtia    vdd 0 ct tia_out tia
+xbuf    vdd 0 tia_out ck_out out_buffer
+xload   ck_out 0 sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7 MF=1 m=1
+xfilter vctrl 0 loop_filter
+xbias   vdd 0 vdd ibias icp vmid vvar vref bias
+xpump   vdd 0 0 vdd 0 vdd vctrl icp vmid 0 vdd charge_pump
+* DC level only: 1 Tohm is negligible against C1 at 100 kHz
+rset    vctrl vset 1e12
+vset    vset 0 {vlock}
+iac     0 vctrl dc 0 ac 1
+"""
+
+
+def impedance_run(corner, calibration, vlock):
+    codes = "\n".join(
+        [f"vgm{bit} gm{bit} 0 {corner.vdd if calibration['gm'] >> bit & 1 else 0}" for bit in range(4)]
+        + [f"vb{bit} b{bit} 0 {corner.vdd if calibration['band'] >> bit & 1 else 0}" for bit in range(5)])
+    gate = "v(xvco.xvar.gp)"
+    lines = ["* impedance on vctrl", corner.includes("spice/vco.spice"),
+             AC_CIRCUIT.replace("{vlock}", f"{vlock:.5f}"), codes,
+             f".nodeset v(vctrl)={vlock:.5f} v(xfilter.zero)={vlock:.5f}",
+             ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
+             f"ac dec 10 {AC_RANGE[0]:g} {AC_RANGE[1]:g}",
+             "let zr = real(v(vctrl))", "let zi = imag(v(vctrl))",
+             f"let gr = real({gate})", f"let gi = imag({gate})",
+             "wrdata impedance.txt zr zi gr gi", ".endc", ".end", ""]
+    simulate(corner, "impedance", "\n".join(lines).replace("{vdd}", f"{corner.vdd}"))
+    table = read_table(path(corner, "impedance.txt"))
+    frequencies = table.get("frequency")
+    if not frequencies:
+        raise BenchError("impedance.txt has no frequency column")
+    return [(f, complex(zr, zi), complex(zr, zi) - complex(gr, gi))
+            for f, zr, zi, gr, gi in zip(frequencies, table["zr"], table["zi"],
+                                         table["gr"], table["gi"])]
+
+
+def fit_filter(samples, start, gate_starts=(1.0, 10.0, 100.0)):
+    """Filter values that best give the measured vctrl and varactor impedances.
+
+    The fit works on logarithms of the values, from a few starting points of
+    the gate resistance, since the gate network's corner is not known ahead.
+    """
+    names = ("r1", "c1", "c2", "c_var", "c_gate", "r_gate")
+
+    def build(parameters):
+        return linloop.Filter(*(start[name] * math.exp(min(max(p, -20.0), 20.0))
+                                for name, p in zip(names, parameters)))
+
+    def residuals(parameters):
+        lowpass = build(parameters)
+        errors = []
+        for frequency, z, tuning in samples:
+            for measured, modelled in ((z, lowpass.impedance(frequency)),
+                                       (tuning, lowpass.tuning(frequency))):
+                ratio = modelled / measured
+                errors += [math.log(abs(ratio)), cmath.phase(ratio)]
+        return errors
+
+    best = None
+    for factor in gate_starts:
+        first = [0.0] * (len(names) - 1) + [math.log(factor)]
+        parameters, rms = fitting.least_squares(residuals, first)
+        if best is None or rms < best[1]:
+            best = (parameters, rms)
+    values = {name: start[name] * math.exp(min(max(p, -20.0), 20.0))
+              for name, p in zip(names, best[0])}
+    return values, best[1]
+
+
+# ------------------------------------------------------------------------------
+# Pump: DC fixtures, noise and the ripple at lock
+# ------------------------------------------------------------------------------
+
+# Each fixture pump has a bias cell of its own, since icp feeds one pump. The
+# switches are set by DC levels: up, upb, dn, dnb.
+FIXTURES = {
+    "up":   ("vdd", "0", "0", "vdd", "0"),
+    "dn":   ("0", "vdd", "vdd", "0", "0"),
+    "both": ("vdd", "0", "vdd", "0", "0"),
+    "off":  ("0", "vdd", "0", "vdd", "0"),
+    "hold": ("0", "vdd", "0", "vdd", "vdd"),
+}
+
+
+RAIL_LEVELS = (0.05, 0.1, 0.15, 0.2, 0.25, 0.3)
+
+
+def fixture_levels(corner, vmid, points):
+    """Held vctrl levels: the lock points, both sides of vmid for the hold
+    switch, and the ends of the range for the pump's rails."""
+    levels = {f"at_{name}": point["vctrl"] for name, point in points.items()}
+    levels.update({"hold_below": vmid - 0.05, "hold_above": vmid + 0.05, "vmid": vmid})
+    for index, level in enumerate(RAIL_LEVELS):
+        levels[f"low{index}"] = level
+        levels[f"high{index}"] = corner.vdd - level
+    return levels
+
+
+def fixture_deck(corner, levels, vlock):
+    lines = ["* pump fixtures", corner.includes(), "vdd vdd 0 {vdd}", "vfix vfix 0 0.9"]
+    for name, (up, upb, dn, dnb, hold) in FIXTURES.items():
+        lines += [
+            f"xb{name} vdd 0 vdd ib{name} icp{name} vmid{name} vvar{name} vref{name} bias",
+            f"xc{name} vdd 0 {up} {upb} {dn} {dnb} o{name} icp{name} vmid{name} {hold} vdd charge_pump",
+            f"vs{name} o{name} vfix 0",
+        ]
+    # the varactor's junctions leak on vctrl in lock too
+    lines += ["xvoff vmidoff vmidoff ooff vvaroff vdd 0 varactor",
+              ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
+    for name, level in levels.items():
+        lines += [f"alter vfix dc={level:.5f}", "op",
+                  f"wrdata fix_{name}.txt " + " ".join(f"i(vs{fixture})" for fixture in FIXTURES)
+                  + " v(vmidhold)", "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines).replace("{vdd}", f"{corner.vdd}")
+
+
+def pump_noise_deck(corner, vlock):
+    """Noise current of the pump with both switches on, into a held vctrl."""
+    lines = ["* pump noise", corner.includes(), "vdd vdd 0 {vdd}",
+             f"vfix vfix 0 {vlock:.5f} ac 1",
+             "xb vdd 0 vdd ib icp vmid vvar vref bias",
+             "xc vdd 0 vdd 0 vdd 0 out icp vmid 0 vdd charge_pump",
+             "vsense out vfix 0", "hsense inoise 0 vsense 1",
+             ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
+             "op", "noise v(inoise) vfix dec 10 1e3 1e9", "setplot noise1",
+             "wrdata pump_noise.txt onoise_spectrum", ".endc", ".end", ""]
+    return "\n".join(lines).replace("{vdd}", f"{corner.vdd}")
+
+
+def read_point(name):
+    """The one row of an operating point written by wrdata, by vector name."""
+    try:
+        with open(name) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise BenchError(f"cannot read {name}: {error}")
+    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
+        raise BenchError(f"{name} does not hold one operating point")
+    try:
+        return {key: float(value) for key, value in zip(lines[0], lines[1])}
+    except ValueError:
+        raise BenchError(f"{name}: not a number")
+
+
+def fixture_figures(corner, vmid, vlock, points):
+    levels = fixture_levels(corner, vmid, points)
+    simulate(corner, "fixtures", fixture_deck(corner, levels, vlock))
+    found = {}
+    for name in levels:
+        row = read_point(path(corner, f"fix_{name}.txt"))
+        found[name] = {fixture: row[f"i(vs{fixture})"] for fixture in FIXTURES}
+        found[name]["vmid"] = row["v(vmidhold)"]
+
+    # the pump sources current into its output when i(vs) is positive
+    figures = {"vmid": found["vmid"]["vmid"]}
+    for label in points:
+        at = found[f"at_{label}"]
+        figures[label] = {"up": at["up"], "dn": -at["dn"], "leak": at["off"],
+                          "mismatch": at["both"]}
+    figures["r_hold"] = 0.1 / (found["hold_below"]["hold"] - found["hold_above"]["hold"])
+    if figures["r_hold"] <= 0:
+        raise BenchError("the hold switch does not pull vctrl to vmid")
+
+    # rails: where each current falls to half its value at vmid
+    up_mid, dn_mid = found["vmid"]["up"], -found["vmid"]["dn"]
+    if up_mid <= 0 or dn_mid <= 0:
+        raise BenchError("the pump gives no current at vmid")
+    low = [level for index, level in enumerate(RAIL_LEVELS)
+           if -found[f"low{index}"]["dn"] < 0.5 * dn_mid]
+    high = [corner.vdd - level for index, level in enumerate(RAIL_LEVELS)
+            if found[f"high{index}"]["up"] < 0.5 * up_mid]
+    figures["vctrl_min"] = max(low) if low else RAIL_LEVELS[0]
+    figures["vctrl_max"] = min(high) if high else corner.vdd - RAIL_LEVELS[0]
+
+    simulate(corner, "pump_noise", pump_noise_deck(corner, vlock))
+    noise_table = read_table(path(corner, "pump_noise.txt"))
+    figures["noise"] = (noise_table["frequency"],
+                        [value ** 2 for value in noise_table["onoise_spectrum"]])
+    return figures
+
+
+RIPPLE_CIRCUIT = """\
+vdd vdd 0 {vdd}
+vrefclk refclk 0 pulse(0 {vdd} 10n 50p 50p 4.95n 10n)
+xrefdrv refclk ref vdd 0 clock_drive
+vdivclk divclk 0 pulse(0 {vdd} {start} 50p 50p 2.45n 5n)
+xdivdrv divclk ck8 vdd 0 clock_drive
+xdiv vdd 0 ck8 fb fbb tspc_div2
+xbias vdd 0 vdd ibias icp vmid vvar vref bias
+xpfd  vdd 0 ref fb up upb dn dnb pfd
+xcp   vdd 0 up upb dn dnb vout icp vmid 0 vdd charge_pump
+vam   vout vctrl 0
+xlf   vctrl 0 loop_filter
+xvar  vmid vmid vctrl vvar vdd 0 varactor
+cwref   ref   0 20f
+cwfb    fb    0 15f
+cwup    up    0 5f
+cwupb   upb   0 5f
+cwdn    dn    0 5f
+cwdnb   dnb   0 5f
+cwvctrl vctrl 0 20f
+.ic v(vctrl)={vlock} v(vout)={vlock} v(xlf.zero)={vlock} v(fb)={vdd}
+"""
+
+
+def fourier(time, value, frequency, start, stop):
+    """Complex peak amplitude of value at frequency over [start, stop]."""
+    omega = 2 * math.pi * frequency
+    total = 0j
+    for index in range(1, len(time)):
+        left, right = max(time[index - 1], start), min(time[index], stop)
+        if right <= left:
+            continue
+        span = time[index] - time[index - 1]
+        slope = (value[index] - value[index - 1]) / span
+        a = value[index - 1] + slope * (left - time[index - 1])
+        b = value[index - 1] + slope * (right - time[index - 1])
+        total += 0.5 * (a * cmath.exp(-1j * omega * left) + b * cmath.exp(-1j * omega * right)) * (right - left)
+    return 2 * total / (stop - start)
+
+
+def ripple(corner, vlock):
+    """Pump current at the reference rate with zero net charge, and the reset
+    pulse width, from two offsets about lock."""
+    runs = []
+    for index, skew in enumerate(RIPPLE_SKEWS):
+        start = 10e-9 - 5e-9 - DIVIDER_DELAY + skew
+        circuit = RIPPLE_CIRCUIT.replace("{start}", f"{start:.6e}").replace("{vlock}", f"{vlock:.5f}")
+        lines = [f"* ripple at offset {index}", corner.includes("benches/drivers.spice"), circuit,
+                 ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
+                 "option method=trap", "save v(ref) v(fb) v(up) v(dn) i(vam)",
+                 "tran 2p 86n 45n 10p",
+                 f"wrdata ripple{index}.txt v(ref) v(fb) v(up) v(dn) i(vam)", ".endc", ".end", ""]
+        simulate(corner, f"ripple{index}", "\n".join(lines).replace("{vdd}", f"{corner.vdd}"))
+        table = read_table(path(corner, f"ripple{index}.txt"))
+        figures = run_figures(table, f"ripple{index}")
+        time = table["time"]
+        edges = crossings(time, table["v(ref)"], corner.vdd / 2, "rise")
+        bounds = [edge + 0.5 * REF_PERIOD for edge in edges if edge + 0.5 * REF_PERIOD <= time[-1]]
+        # i(vam) flows from the pump into the filter
+        figures["first"] = fourier(time, table["i(vam)"], 1 / REF_PERIOD, bounds[0], bounds[-1])
+        runs.append(figures)
+    offset, slope = zero_charge_offset(*runs)
+    share = (offset - runs[0]["offset"]) / (runs[1]["offset"] - runs[0]["offset"])
+    first = runs[0]["first"] + share * (runs[1]["first"] - runs[0]["first"])
+    width = runs[0]["width"] + share * (runs[1]["width"] - runs[0]["width"])
+    return {"first": first, "offset": offset, "icp_slope": slope, "reset": width}
+
+
+# ------------------------------------------------------------------------------
+# Oscillator noise: kicks for the sensitivity, .noise at the cycle's points
+# ------------------------------------------------------------------------------
+
+def kick_source(start, count, spacing, period, charge, width):
+    """PWL current into tp: triangles of the given charge, each later in the
+    tank cycle by period / count than a whole number of cycles."""
+    points = ["0 0"]
+    times = []
+    for index in range(count):
+        centre = start + index * spacing + index * period / count
+        times.append(centre)
+        peak = 2 * charge / width
+        points += [f"{centre - width / 2:.6e} 0", f"{centre:.6e} {peak:.6e}",
+                   f"{centre + width / 2:.6e} 0"]
+    return "ikick 0 tp pwl(" + " ".join(points) + ")", times
+
+
+def oscillator_noise(corner, calibration, vlock):
+    period = 1 / TANK_TARGET
+    source, kicks = kick_source(KICK_START, KICKS, KICK_SPACING, period, KICK_CHARGE, KICK_WIDTH)
+    stop = KICK_START + KICKS * KICK_SPACING + 2 * KICK_SPACING
+    vectors = ["v(tp)", "v(tn)", "v(vvar)", "v(vctrl)", "v(vmid)", "v(vref)", "v(ck)", "v(ck_out)"]
+    wave = vco_runs(corner, "kicks", [("kicks", calibration["band"], calibration["gm"], vlock)],
+                    stop=stop, step=ISF_STEP, extra=source, vectors=vectors)["kicks"]
+    time, columns = wave
+    tp, tn = columns[0], columns[1]
+    diff = [p - n for p, n in zip(tp, tn)]
+    edges = [edge for edge in crossings(time, diff, 0.0, "rise") if edge > KICK_START - 4e-9]
+    response = noise.kick_response(edges, kicks, KICK_CHARGE, KICK_SETTLE, KICK_SPAN)
+    sensitivity = noise.fourier_fit(response)
+
+    # slopes of the divider input and the output at their mid-level crossings
+    def slope(values):
+        middle = corner.vdd / 2
+        found = []
+        for index in range(1, len(time)):
+            if time[index] > KICK_START and values[index - 1] < middle <= values[index]:
+                found.append((values[index] - values[index - 1]) / (time[index] - time[index - 1]))
+        if not found:
+            raise BenchError("no mid-level crossing for a slope")
+        return sum(found) / len(found)
+
+    # bias points of one tank cycle before the first kick
+    cycle = [edge for edge in edges if edge < kicks[0] - 1e-9][-2:]
+    if len(cycle) != 2:
+        raise BenchError("no whole tank cycle before the first kick")
+    points = []
+    for index in range(NOISE_PHASES):
+        moment = cycle[0] + (cycle[1] - cycle[0]) * index / NOISE_PHASES
+        points.append((2 * math.pi * index / NOISE_PHASES,
+                       value_at(time, tp, moment), value_at(time, tn, moment)))
+    sources, gate, divider, buffers = bias_point_noise(corner, calibration, vlock, points)
+    return {
+        "response": response, "sensitivity": sensitivity, "sources": sources, "gate": gate,
+        "divider_v2": divider, "buffers_v2": buffers,
+        "divider_slope": slope(columns[6]), "output_slope": slope(columns[7]),
+    }
+
+
+def value_at(time, values, moment):
+    for index in range(1, len(time)):
+        if time[index] >= moment:
+            share = (moment - time[index - 1]) / (time[index] - time[index - 1])
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    raise BenchError(f"{moment:g} s lies past the record")
+
+
+NOISE_CIRCUIT = """\
+vdd     vdd 0 {vdd}
+xvco    vdd 0 vctrl vvar vdd gm0 gm1 gm2 gm3 b0 b1 b2 b3 b4 ct ck tp tn vco
+xdiv    vdd 0 ck ck2 ck2b tspc_div2
+xamp_p  tp 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+xamp_n  tn 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+xtia    vdd 0 ct tia_out tia
+xbuf    vdd 0 tia_out ck_out out_buffer
+xload   ck_out 0 sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7 MF=1 m=1
+xbias   vdd 0 vdd ibias icp vmid vvar vref bias
+* The tank nodes are held at one point of the cycle, and the current the
+* held node takes is the node's noise current. vctrl is held too, since R1's
+* noise is a source of its own.
+vtp     tph 0 0.9
+vsense  tph tp 0
+vtn     tn 0 0.9
+vvc     vctrl 0 {vlock}
+hsense  isense 0 vsense 1
+"""
+
+
+def bias_point_noise(corner, calibration, vlock, points):
+    codes = "\n".join(
+        [f"vgm{bit} gm{bit} 0 {corner.vdd if calibration['gm'] >> bit & 1 else 0}" for bit in range(4)]
+        + [f"vb{bit} b{bit} 0 {corner.vdd if calibration['band'] >> bit & 1 else 0}" for bit in range(5)])
+    middle = sum(p[1] + p[2] for p in points) / (2 * len(points))
+    lines = ["* noise at the cycle's bias points", corner.includes("spice/vco.spice"),
+             NOISE_CIRCUIT.replace("{vlock}", f"{vlock:.5f}"), codes,
+             ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
+    for index, (_, tp, tn) in enumerate(points):
+        lines += [f"alter vtp dc={tp:.5f}", f"alter vtn dc={tn:.5f}",
+                  "noise v(isense) vtp dec 5 1e4 2e9", "setplot noise1",
+                  f"wrdata point{index:02d}.txt onoise_spectrum", "setplot const", "destroy all"]
+    lines += [f"alter vtp dc={middle:.5f}", f"alter vtn dc={middle:.5f}",
+              "noise v(xvco.xvar.gp) vtp dec 5 1e3 1e9", "setplot noise1",
+              "wrdata gate.txt onoise_spectrum", "setplot const", "destroy all",
+              "noise v(ck) vtp dec 10 1e3 1e11", "setplot noise1",
+              "wrdata divider.txt onoise_spectrum", "setplot const", "destroy all",
+              "noise v(ck_out) vtp dec 10 1e3 1e11", "setplot noise1",
+              "wrdata buffers.txt onoise_spectrum", ".endc", ".end", ""]
+    simulate(corner, "bias_points", "\n".join(lines).replace("{vdd}", f"{corner.vdd}"))
+
+    sources = []
+    for index, (phase, _, _) in enumerate(points):
+        table = read_table(path(corner, f"point{index:02d}.txt"))
+        frequencies = table["frequency"]
+        density = [value ** 2 for value in table["onoise_spectrum"]]
+        white = noise.interpolator(frequencies, density)(WHITE_AT)
+        spectrum = noise.interpolator(frequencies, density)
+        sources.append((phase, white, lambda f, s=spectrum, w=white: s(f) - w))
+    gate_table = read_table(path(corner, "gate.txt"))
+    gate = noise.interpolator(gate_table["frequency"],
+                              [value ** 2 for value in gate_table["onoise_spectrum"]])
+
+    def total(name):
+        table = read_table(path(corner, name))
+        frequencies, density = table["frequency"], [v ** 2 for v in table["onoise_spectrum"]]
+        return sum(0.5 * (a + b) * (g - f) for f, g, a, b in
+                   zip(frequencies, frequencies[1:], density, density[1:]))
+
+    return sources, gate, total("divider.txt"), total("buffers.txt")
+
+
+# ------------------------------------------------------------------------------
+# Model parameters
+# ------------------------------------------------------------------------------
+
+def start_time(waveform, settled):
+    """First time the tank reaches 90 % of its settled amplitude."""
+    time, columns = waveform
+    tp, tn = columns[0], columns[1]
+    for moment, p, n in zip(time, tp, tn):
+        if abs(p - n) >= 1.8 * settled:
+            return moment
+    raise BenchError("the tank never reaches 90 % of its amplitude")
+
+
+def band_table(measured):
+    """Tank at vmid for every band code: a straight line in 1/f^2 through the
+    measured codes, which are kept as measured."""
+    codes = sorted(measured)
+    if len(codes) < 2:
+        raise BenchError("two measured bands at least")
+    xs, ys = codes, [1.0 / measured[code] ** 2 for code in codes]
+    mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
+    slope = (sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys))
+             / sum((x - mean_x) ** 2 for x in xs))
+    table = {code: 1.0 / math.sqrt(mean_y + slope * (code - mean_x)) for code in range(BANDS)}
+    table.update(measured)
+    return table
+
+
+def amplitude_table(measured):
+    """Amplitude for every gm code, straight between measured codes."""
+    codes = sorted(measured)
+    table = {}
+    for code in range(GM_TOP + 1):
+        if code <= codes[0]:
+            low, high = codes[0], codes[1]
+        elif code >= codes[-1]:
+            low, high = codes[-2], codes[-1]
+        else:
+            low = max(c for c in codes if c <= code)
+            high = min(c for c in codes if c > code) if code not in codes else code
+        if high == low:
+            table[code] = measured[code]
+            continue
+        value = measured[low] + (measured[high] - measured[low]) * (code - low) / (high - low)
+        table[code] = max(value, 0.0)
+    return table
+
+
+def model_parameters(calibration, fit, filter_values, pump, rippled, start):
+    band, gm = calibration["band"], calibration["gm"]
+    lock = pump["target"]
+    bands = band_table(calibration["bands_top"])
+    shift = 0.0
+    if gm != GM_TOP and band in calibration["trimmed"]:
+        shift = (calibration["trimmed"][band]["tank"] - bands[band]) / (gm - GM_TOP)
+    amplitudes = amplitude_table(calibration["amplitudes"])
+    top = calibration["amplitude_top"]
+    low_code, high_code = COARSE_BANDS
+    slope = (top[high_code] - top[low_code]) / (high_code - low_code) / top[band]
+
+    values = {
+        "icp_up": lock["up"], "icp_dn": lock["dn"], "leak": lock["leak"],
+        "pfd_reset": rippled["reset"],
+        **filter_values,
+        "r_hold": pump["r_hold"], "vmid": calibration["vmid"],
+        "vctrl_min": pump["vctrl_min"], "vctrl_max": pump["vctrl_max"],
+    }
+    values.update({f"f_band_{code:02d}": bands[code] for code in range(BANDS)})
+    values.update({
+        "gm_ref": GM_TOP, "tank_shift_gm": shift,
+        "kvco": fit["kvco"], "tune_centre": fit["centre"], "tune_width": fit["width"],
+        "kvco_band": band,
+    })
+    values.update({f"amp_gm_{code:02d}": amplitudes[code] for code in range(GM_TOP + 1)})
+    values.update({
+        "amp_band": band, "amp_band_slope": slope,
+        "det_threshold": calibration["threshold"],
+        "vco_start": start,
+    })
+    for name, value in OPTIONAL_DEFAULTS.items():
+        values.setdefault(name, value)
+    return values
+
+
+def locked_at(values, band, gm, vctrl):
+    """A copy of values whose band sits at the target with vctrl at the given level."""
+    moved = dict(values)
+    error = TANK_TARGET - modelrun.tank_frequency(values, vctrl, band, gm)
+    moved[f"f_band_{band:02d}"] = values[f"f_band_{band:02d}"] + error
+    return moved
+
+
+# ------------------------------------------------------------------------------
+# The bench
+# ------------------------------------------------------------------------------
+
+def measure(corner):
+    calibration = calibrate(corner)
+    fit = tanh_curve(calibration["curve"], calibration["vmid"])
+    points = lock_window(calibration, fit)
+    vlock = points["target"]["vctrl"]
+
+    nominal = {"r1": 19.5e3, "c1": 64e-12, "c2": 0.5e-12, "c_var": 3e-12,
+               "c_gate": 2.4e-12, "r_gate": 2.3e3}
+    samples = impedance_run(corner, calibration, vlock)
+    filter_values, filter_rms = fit_filter(samples, nominal)
+    lowpass = linloop.Filter(**filter_values)
+
+    pump = fixture_figures(corner, calibration["vmid"], vlock, points)
+    rippled = ripple(corner, vlock)
+    oscillator = oscillator_noise(corner, calibration, vlock)
+
+    coarse = read_wrdata(path(corner, f"coarse{COARSE_BANDS[0]:02d}.txt"), VCO_VECTORS)
+    start = start_time(coarse, tank_figures(coarse)["amplitude"])
+    values = model_parameters(calibration, fit, filter_values, pump, rippled, start)
+    return {"calibration": calibration, "fit": fit, "points": points, "filter": lowpass,
+            "filter_values": filter_values, "filter_rms": filter_rms, "pump": pump,
+            "ripple": rippled, "oscillator": oscillator, "values": values}
+
+
+def evaluate(corner, measured):
+    """Model runs and the budget at each lock point."""
+    values = measured["values"]
+    band, gm = measured["calibration"]["band"], measured["calibration"]["gm"]
+    pump, rippled, osc = measured["pump"], measured["ripple"], measured["oscillator"]
+    lowpass = measured["filter"]
+    icp = 0.5 * (pump["target"]["up"] + pump["target"]["dn"])
+    duty = rippled["reset"] / REF_PERIOD
+    kt = noise.BOLTZMANN * (273.15 + float(os.environ.get("SIGNOFF_TEMP", "27")))
+
+    pump_noise = noise.interpolator(*pump["noise"])
+    tank = noise.oscillator_phase(osc["sensitivity"], osc["sources"], osc["gate"],
+                                  kvco=measured["points"]["target"]["kvco"])
+    divider_sigma = math.sqrt(5 * osc["divider_v2"]) / osc["divider_slope"]
+    buffer_sigma = math.sqrt(osc["buffers_v2"]) / osc["output_slope"]
+
+    results = {}
+    for name, point in measured["points"].items():
+        params = path(corner, f"params_{name}.txt")
+        modelrun.write_parameters(params, locked_at(values, band, gm, point["vctrl"]),
+                                  f"benches/loop.py blocks, {corner.name}, lock point {name}")
+        errors = modelrun.run_from_state(
+            params, {"vctrl": point["vctrl"], "vc1": point["vctrl"], "phase_error": LOCK_STEP,
+                     "band": band, "gm": gm}, LOCK_CYCLES, path(corner, "model"), name)
+        figures = linloop.step_figures(errors, REF_PERIOD)
+
+        loop = linloop.Loop(icp, point["kvco"], lowpass)
+        linear = linloop.loop_figures(loop)
+        sources = noise.output_sources(
+            loop,
+            reference=noise.reference_phase,
+            pump=lambda f: duty * pump_noise(f),
+            resistor=lambda f: 4 * kt * lowpass.r1,
+            oscillator=tank,
+            divider=lambda f: noise.white_jitter_phase(divider_sigma, 1 / REF_PERIOD),
+            buffers=lambda f: noise.white_jitter_phase(buffer_sigma, noise.CARRIER))
+        budget = noise.jitter_budget(sources)
+        spur = noise.reference_spur_dbc(rippled["first"], lowpass.tuning(1 / REF_PERIOD),
+                                        point["kvco"])
+        results[name] = {"bw_hz": figures["bw_hz"], "peaking_db": figures["peaking_db"],
+                         "linear": linear, "budget": budget, "spur": spur,
+                         "tank_1mhz_dbc": 10 * math.log10(tank(1e6) / 2)}
+    return results
+
+
+def report(corner, measured, results):
+    calibration, points = measured["calibration"], measured["points"]
+    pump, values = measured["pump"], measured["values"]
+    print(f"Corner {corner.name}: band {calibration['band']}, gm {calibration['gm']}, "
+          f"tank at vmid {calibration['f_vmid'] / 1e6:.2f} MHz, band step "
+          f"{calibration['step'] / 1e6:.2f} MHz, vvar drift in the window "
+          f"{calibration['vvar_drift'] * 1e3:.1f} mV (schematic)")
+    print("Tuning curve (vctrl V, tank MHz): " + ", ".join(
+        f"{v:.3f} {f / 1e6:.2f}" for v, f in calibration["curve"])
+        + f"; tanh fit within {measured['fit']['rms_hz'] / 1e3:.0f} kHz rms")
+    print("Filter fitted to the AC run of vctrl, 100 kHz to 1 GHz "
+          f"(rms error {measured['filter_rms']:.3f} in log and radians): " + ", ".join(
+              f"{name} {value:.4g}" for name, value in measured["filter_values"].items()))
+    print(f"Pump: vmid {pump['vmid']:.4f} V, hold switch {pump['r_hold']:.0f} ohm, "
+          f"rails {pump['vctrl_min']:.2f} and {pump['vctrl_max']:.2f} V, reset pulse "
+          f"{measured['ripple']['reset'] * 1e12:.1f} ps, zero-charge offset "
+          f"{measured['ripple']['offset'] * 1e12:.2f} ps")
+    print("point   vctrl_V  kvco_MHz/V  icp_up_uA  icp_dn_uA  leak_nA  bw_MHz  peak_dB  "
+          "linear_bw  linear_peak  jitter_ps  spur_dBc")
+    for name, point in points.items():
+        result, currents = results[name], pump[name]
+        print(f"{name:7s} {point['vctrl']:7.3f}  {point['kvco'] / 1e6:10.2f}  "
+              f"{currents['up'] * 1e6:9.1f}  {currents['dn'] * 1e6:9.1f}  "
+              f"{currents['leak'] * 1e9:7.3f}  {result['bw_hz'] / 1e6:6.3f}  "
+              f"{result['peaking_db']:7.2f}  {result['linear']['bw_hz'] / 1e6:9.3f}  "
+              f"{result['linear']['peaking_db']:11.2f}  {result['budget']['jitter_ps']:9.3f}  "
+              f"{result['spur']:8.1f}")
+
+    name, bandwidth = linloop.worst_bandwidth([(name, r["bw_hz"]) for name, r in results.items()],
+                                              *BW_LIMITS)
+    peaking = max(r["peaking_db"] for r in results.values())
+    jitter_point = max(results, key=lambda key: results[key]["budget"]["jitter_ps"])
+    budget = results[jitter_point]["budget"]
+    spur = max(r["spur"] for r in results.values())
+    print(f"Jitter at lock point {jitter_point}, 10 kHz to 50 MHz at 3.2 GHz. Random jitter is "
+          "estimated from device noise (.noise) and simulated sensitivities, since the "
+          "transients are noiseless; the reference is an assumed crystal oscillator.")
+    for source, share in budget["shares_pct"].items():
+        print(f"  {source:10s} {budget['parts_ps'][source]:7.3f} ps  {share:5.1f} %")
+    print(f"tank phase noise at 1 MHz {results['target']['tank_1mhz_dbc']:.1f} dBc/Hz (estimate)")
+    print(f"bw_mhz = {bandwidth / 1e6:.4f}")
+    print(f"peaking_db = {peaking:.3f}")
+    print(f"jitter_ps = {budget['jitter_ps']:.4f}")
+    for source, share in budget["shares_pct"].items():
+        print(f"jitter_{source}_pct = {share:.2f}")
+    print(f"ref_spur_dbc = {spur:.2f}")
+    print(f"kvco_low_mhz_v = {points['low']['kvco'] / 1e6:.3f}")
+    print(f"kvco_high_mhz_v = {points['high']['kvco'] / 1e6:.3f}")
+    print(f"icp_ua = {1e6 * 0.5 * (pump['target']['up'] + pump['target']['dn']):.2f}")
+    print(f"worst_bw_point = {list(points).index(name)}")
+
+
+def main():
+    try:
+        corner = Corner.from_environment()
+        measured = measure(corner)
+        modelrun.write_parameters(path(corner, f"params_{corner.name}.txt"), measured["values"],
+                                  f"benches/loop.py blocks at {corner.name} (schematic)")
+        results = evaluate(corner, measured)
+        report(corner, measured, results)
+    except (BenchError, WaveformError, fitting.FitError, linloop.LoopError,
+            modelrun.ModelError, noise.NoiseError, OSError, KeyError, StopIteration) as error:
+        print(f"blocks bench failed: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    finally:
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        minutes = (used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime) / 60
+        print(f"cpu_min = {minutes:.2f}")
+    return 0

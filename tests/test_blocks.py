@@ -1,0 +1,126 @@
+# ==============================================================================
+# test_blocks.py        Tests of the blocks bench's own measurements
+# ==============================================================================
+
+import cmath
+import math
+import os
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "python"))
+
+from aldra import blocks, linloop, modelrun
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+
+
+def bank(code):
+    """A tank whose capacitance rises by a fixed step a code."""
+    return 1.0 / math.sqrt(1e-19 * (3.0 + 0.04 * code))
+
+
+class BandTest(unittest.TestCase):
+
+    def test_band_for_target(self):
+        coarse = [(8, bank(8)), (24, bank(24))]
+        self.assertEqual(blocks.band_for(bank(13), coarse), 13)
+        self.assertEqual(blocks.band_for(bank(13), coarse[::-1]), 13)
+
+    def test_band_table(self):
+        table = blocks.band_table({8: bank(8), 24: bank(24), 13: bank(13) + 1e6})
+        self.assertAlmostEqual(table[0] / bank(0), 1.0, places=3)
+        self.assertEqual(table[13], bank(13) + 1e6)
+        with self.assertRaises(blocks.BenchError):
+            blocks.band_table({8: bank(8)})
+
+    def test_amplitude_table(self):
+        table = blocks.amplitude_table({0: 0.0, 1: 0.5, 3: 0.7, 7: 0.8, 15: 0.9})
+        self.assertAlmostEqual(table[2], 0.6)
+        self.assertAlmostEqual(table[11], 0.85)
+        self.assertEqual(table[15], 0.9)
+
+
+class CurveTest(unittest.TestCase):
+
+    def test_tanh_fit_recovers_curve(self):
+        vmid = 0.9
+        truth = {"f0": 1.604e9, "kvco": 44e6, "centre": 0.98, "width": 0.28}
+        points = [(v, blocks.curve_value(truth, vmid, v)) for v in (0.5, 0.7, 0.9, 1.1, 1.3)]
+        fit = blocks.tanh_curve(points, vmid)
+        self.assertLess(fit["rms_hz"], 1e3)
+        for v in (0.75, 1.0):
+            self.assertAlmostEqual(blocks.curve_gain(fit, v) / blocks.curve_gain(truth, v), 1.0,
+                                   places=2)
+
+    def test_lock_window_ends(self):
+        vmid = 0.9
+        fit = {"f0": 1.604e9, "kvco": 44e6, "centre": 0.98, "width": 0.28}
+        calibration = {"vmid": vmid, "f_vmid": 1.604e9, "step": 9e6}
+        points = blocks.lock_window(calibration, fit)
+        self.assertAlmostEqual(blocks.curve_value(fit, vmid, points["low"]["vctrl"]), 1.5995e9, delta=1)
+        self.assertAlmostEqual(blocks.curve_value(fit, vmid, points["high"]["vctrl"]), 1.6085e9, delta=1)
+        self.assertLess(points["low"]["kvco"], points["high"]["kvco"])
+
+    def test_unreachable_target_fails(self):
+        fit = {"f0": 1.7e9, "kvco": 10e6, "centre": 0.9, "width": 0.3}
+        with self.assertRaises(blocks.BenchError):
+            blocks.solve_vctrl(fit, 0.9, 1.6e9)
+
+
+class WaveformTest(unittest.TestCase):
+
+    def test_fourier_of_a_cosine(self):
+        time = [n * 1e-11 for n in range(3001)]
+        value = [2e-6 * math.cos(2 * math.pi * 1e8 * t - 0.5) + 1e-6 for t in time]
+        first = blocks.fourier(time, value, 1e8, 0.0, 30e-9)
+        self.assertAlmostEqual(abs(first) / 2e-6, 1.0, places=3)
+        self.assertAlmostEqual(cmath.phase(first), -0.5, places=3)
+
+    def test_kick_charge(self):
+        text, times = blocks.kick_source(10e-9, 4, 5e-9, 625e-12, 20e-15, 4e-12)
+        values = [float(word) for word in text.split("pwl(")[1].rstrip(")").split()]
+        points = list(zip(values[0::2], values[1::2]))
+        charge = sum(0.5 * (a[1] + b[1]) * (b[0] - a[0]) for a, b in zip(points, points[1:]))
+        self.assertAlmostEqual(charge / 80e-15, 1.0, places=9)
+        self.assertAlmostEqual((times[1] - times[0]) - 5e-9, 625e-12 / 4, places=18)
+
+    def test_read_point(self):
+        with tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False) as handle:
+            handle.write(" vdd i(vsup)\n 1.8 2e-4\n")
+        try:
+            self.assertEqual(blocks.read_point(handle.name)["i(vsup)"], 2e-4)
+        finally:
+            os.remove(handle.name)
+        with self.assertRaises(blocks.BenchError):
+            blocks.read_point(os.path.join(HERE, "cases", "wrdata_garbled.txt"))
+
+
+class FilterFitTest(unittest.TestCase):
+
+    def test_recovers_known_filter(self):
+        truth = linloop.Filter(18e3, 65e-12, 0.6e-12, 2.5e-12, 2.0e-12, 9e3)
+        samples = [(f, truth.impedance(f), truth.tuning(f))
+                   for f in linloop.log_grid(1e5, 1e9, 10)]
+        start = {"r1": 19.5e3, "c1": 64e-12, "c2": 0.5e-12, "c_var": 3e-12,
+                 "c_gate": 2.4e-12, "r_gate": 2.3e3}
+        values, rms = blocks.fit_filter(samples, start)
+        self.assertLess(rms, 1e-3)
+        fitted = linloop.Filter(**values)
+        for frequency in (1e5, 2e6, 1e8):
+            self.assertAlmostEqual(abs(fitted.tuning(frequency) / truth.tuning(frequency)), 1.0,
+                                   places=2)
+
+
+class ModelParameterTest(unittest.TestCase):
+
+    def test_locked_at_moves_only_the_band(self):
+        values = modelrun.read_parameters(os.path.join(HERE, "..", "model", "params_tt.txt"))
+        moved = blocks.locked_at(values, 14, 15, 0.95)
+        self.assertAlmostEqual(modelrun.tank_frequency(moved, 0.95, 14, 15) / 1.6e9, 1.0, places=9)
+        self.assertEqual(moved["f_band_13"], values["f_band_13"])
+
+
+if __name__ == "__main__":
+    unittest.main()
