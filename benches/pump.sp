@@ -67,15 +67,18 @@ cwvref  vref  0 10f
 .ic v(vctrl)={vc} v(vout)={vc} v(xlf.zero)={vc} v(fb)={vdd}
 
 * ------------------------------------------------------------------------------
-* DC fixture: both switches on, into a held vctrl
+* Mismatch fixture: both switches on, into vctrl held at the run's level
 * ------------------------------------------------------------------------------
 
 * Its net output current is the UP/DN mismatch. It has a bias of its own,
-* since icp feeds one pump only.
+* since icp feeds one pump only. It is read in the transient runs, because a
+* DC sweep of this deck has no .ic, and there vctrl, the PFD's dynamic state
+* nodes and the divider stage float and the operating point needs ngspice's
+* transient fallback.
 xbiasf vdd 0 vdd ibiasf icpf vmidf vvarf vreff bias
 xcpf   vdd 0 vdd 0 vdd 0 fix icpf vmidf 0 vdd charge_pump
 vamf   fix vfix 0
-vfix   vfix 0 0.9
+vfix   vfix 0 {vc}
 
 * ------------------------------------------------------------------------------
 * Runs
@@ -87,26 +90,23 @@ set wr_singlescale
 set wr_vecnames
 option method=trap
 
-dc vfix 0.4 1.4 0.5
-wrdata pump-dc.dat i(vamf)
-
 * Five cycles settle the pump's inner nodes, and three are measured. The three
 * offsets span the spread of the divider's delay over the corners.
-save v(ref) v(fb) v(up) v(dn) v(vctrl) i(vam)
+save v(ref) v(fb) v(up) v(dn) v(vctrl) i(vam) i(vamf)
 foreach level 0.4 0.9 1.4
   alterparam vc = $level
   alterparam skew = -60p
   reset
   tran 2p 86n 45n 10p
-  wrdata pump-{$level}-early.dat v(ref) v(fb) v(up) v(dn) v(vctrl) i(vam)
+  wrdata pump-{$level}-early.dat v(ref) v(fb) v(up) v(dn) v(vctrl) i(vam) i(vamf)
   alterparam skew = -10p
   reset
   tran 2p 86n 45n 10p
-  wrdata pump-{$level}-centre.dat v(ref) v(fb) v(up) v(dn) v(vctrl) i(vam)
+  wrdata pump-{$level}-centre.dat v(ref) v(fb) v(up) v(dn) v(vctrl) i(vam) i(vamf)
   alterparam skew = 40p
   reset
   tran 2p 86n 45n 10p
-  wrdata pump-{$level}-late.dat v(ref) v(fb) v(up) v(dn) v(vctrl) i(vam)
+  wrdata pump-{$level}-late.dat v(ref) v(fb) v(up) v(dn) v(vctrl) i(vam) i(vamf)
 end
 .endc
 

@@ -69,7 +69,7 @@ def write_table(path, table, names):
             handle.write(" ".join("%.12e" % value for value in row) + "\n")
 
 
-RUN_NAMES = ["time", "v(ref)", "v(fb)", "v(up)", "v(dn)", "v(vctrl)", "i(vam)"]
+RUN_NAMES = ["time", "v(ref)", "v(fb)", "v(up)", "v(dn)", "v(vctrl)", "i(vam)", "i(vamf)"]
 
 
 def expected_zero(i_up, i_dn, width=150 * PS):
@@ -82,13 +82,13 @@ def expected_zero(i_up, i_dn, width=150 * PS):
 OFFSETS = (-30 * PS, 2 * PS, 40 * PS)
 
 
-def write_bench(directory, currents, offsets, dc_rows):
-    for level, (i_up, i_dn) in zip(pump.LEVELS, currents):
+def write_bench(directory, currents, offsets, fixture):
+    """Runs at each level; fixture holds the mismatch fixture's current by level."""
+    for level, (i_up, i_dn), difference in zip(pump.LEVELS, currents, fixture):
         for side, offset in zip(pump.SIDES, offsets):
             table = run_record(offset, i_up, i_dn)
+            table["i(vamf)"] = [difference for _ in table["time"]]
             write_table(os.path.join(directory, "pump-%s-%s.dat" % (level, side)), table, RUN_NAMES)
-    dc = {"v-sweep": [0.4, 0.9, 1.4], "i(vamf)": list(dc_rows)}
-    write_table(os.path.join(directory, "pump-dc.dat"), dc, ["v-sweep", "i(vamf)"])
 
 
 # ------------------------------------------------------------------------------
@@ -227,11 +227,11 @@ class Bench(unittest.TestCase):
         with self.assertRaises(pump.MeasureError):
             pump.figures(self.directory)
 
-    def test_missing_dc_level_fails(self):
+    def test_missing_fixture_current_fails(self):
         write_bench(self.directory, [(200 * UA, 200 * UA)] * 3, OFFSETS,
                     [0.0] * 3)
-        dc = {"v-sweep": [0.4, 0.9], "i(vamf)": [0.0, 0.0]}
-        write_table(os.path.join(self.directory, "pump-dc.dat"), dc, ["v-sweep", "i(vamf)"])
+        table = run_record(2 * PS, 200 * UA, 200 * UA)
+        write_table(os.path.join(self.directory, "pump-0.9-centre.dat"), table, RUN_NAMES[:-1])
         with self.assertRaises(pump.MeasureError):
             pump.figures(self.directory)
 

@@ -10,6 +10,7 @@ import subprocess
 import sys
 
 from aldra import fitting, linloop, modelrun, noise
+from aldra.noise import BOLTZMANN
 from aldra.pump import read_table, run_figures, zero_charge_offset
 from aldra.tuning import frequency as tank_frequency, peak_amplitude
 from aldra.waveform import WaveformError, average, crossings, read_wrdata
@@ -26,8 +27,8 @@ GM_TOP         = 15
 BANDS          = 32
 COARSE_BANDS   = (8, 24)
 CURVE_OFFSETS  = (-0.4, -0.2, 0.2, 0.4)   # V from vmid for the tuning curve
-VCO_STOP       = 40e-9
-VCO_SETTLE     = 24e-9
+VCO_STOP       = 32e-9
+VCO_SETTLE     = 20e-9
 VCO_STEP       = 10e-12                   # 50 steps a tank cycle at 2 GHz
 MIN_SWING      = 0.25                     # V peak the divider needs
 
@@ -69,16 +70,16 @@ class BenchError(RuntimeError):
 # ------------------------------------------------------------------------------
 
 class Corner:
-    def __init__(self, name, vdd, folder, header, netlist):
-        self.name, self.vdd, self.folder = name, vdd, folder
+    def __init__(self, name, vdd, temp, folder, header, netlist):
+        self.name, self.vdd, self.temp, self.folder = name, vdd, temp, folder
         self.header, self.netlist = header, netlist
 
     @classmethod
     def from_environment(cls):
         try:
             return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
-                       os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
-                       os.environ["SIGNOFF_NETLIST"])
+                       float(os.environ["SIGNOFF_TEMP"]), os.environ["SIGNOFF_DIR"],
+                       os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
         except (KeyError, ValueError) as error:
             raise BenchError(f"signoff environment incomplete: {error}")
 
@@ -217,81 +218,84 @@ def band_for(target, coarse):
 
 
 def calibrate(corner):
-    """Band and gm as calibration leaves them, and the tuning curve there."""
-    vmid_guess = corner.vdd / 2
-    coarse = vco_runs(corner, "coarse", [(f"coarse{band:02d}", band, GM_TOP, vmid_guess)
-                                         for band in COARSE_BANDS])
-    found = {name: tank_figures(wave) for name, wave in coarse.items()}
-    vmid = found[f"coarse{COARSE_BANDS[0]:02d}"]["vmid"]
-    threshold = found[f"coarse{COARSE_BANDS[0]:02d}"]["vref"] - vmid
-    bands = {band: found[f"coarse{band:02d}"] for band in COARSE_BANDS}
+    """Band and gm as calibration leaves them, and the tuning curve there.
 
-    # band search at the largest gm, the result and both neighbours
-    guess = band_for(TANK_TARGET, [(band, bands[band]["tank"]) for band in COARSE_BANDS])
-    for _ in range(3):
-        wanted = [band for band in (guess - 1, guess, guess + 1) if band not in bands]
-        if wanted:
-            waves = vco_runs(corner, f"search{guess:02d}",
-                             [(f"band{band:02d}", band, GM_TOP, vmid) for band in wanted])
-            for band in wanted:
-                bands[band] = tank_figures(waves[f"band{band:02d}"])
-        best = min((guess - 1, guess, guess + 1), key=lambda b: abs(bands[b]["tank"] - TANK_TARGET))
-        if best == guess or best in (1, BANDS - 2):
-            break
-        guess = best
-    band = best
+    Two bands at the largest gm place the target, the gm trim runs in the
+    band found, and the band is then chosen among its neighbours at the
+    trimmed gm, as calibration does after its trim.
+    """
+    coarse = vco_runs(corner, "coarse", [(f"coarse{band:02d}", band, GM_TOP, corner.vdd / 2)
+                                         for band in COARSE_BANDS])
+    top = {band: tank_figures(coarse[f"coarse{band:02d}"]) for band in COARSE_BANDS}
+    first = top[COARSE_BANDS[0]]
+    vmid, threshold = first["vmid"], first["vref"] - first["vmid"]
+    band = band_for(TANK_TARGET, [(code, top[code]["tank"]) for code in COARSE_BANDS])
+    trim_band = band
 
     # gm trim: lowest code with the tank at the detector's threshold
-    amplitudes = {GM_TOP: bands[band]["amplitude"]}
+    trims = {}
     low, high = -1, GM_TOP
     while high - low > 1:
         middle = (low + high) // 2
         wave = vco_runs(corner, f"trim{middle:02d}", [(f"trim{middle:02d}", band, middle, vmid)])
-        amplitudes[middle] = amplitude_only(wave[f"trim{middle:02d}"])
-        if amplitudes[middle] >= threshold:
+        amplitude = amplitude_only(wave[f"trim{middle:02d}"])
+        trims[middle] = {"amplitude": amplitude}
+        if amplitude >= MIN_SWING:
+            trims[middle] = tank_figures(wave[f"trim{middle:02d}"])
+        if amplitude >= threshold:
             high = middle
         else:
             low = middle
     gm = high
-    if amplitudes[GM_TOP] < threshold:
+    if gm == GM_TOP and top[COARSE_BANDS[0]]["amplitude"] < threshold:
         raise BenchError(f"tank below the {threshold:.3f} V threshold at gm {GM_TOP}")
 
-    # neighbours again at the trimmed gm, then the curve of the chosen band
-    trimmed = {}
-    if gm != GM_TOP:
-        waves = vco_runs(corner, "neighbours", [(f"near{b:02d}", b, gm, vmid)
-                                                for b in (band - 1, band, band + 1)])
-        trimmed = {b: tank_figures(waves[f"near{b:02d}"]) for b in (band - 1, band, band + 1)}
-        best = min(trimmed, key=lambda b: abs(trimmed[b]["tank"] - TANK_TARGET))
-        if best != band:
-            extra = best + (best - band)
-            if 0 <= extra < BANDS:
-                wave = vco_runs(corner, "neighbour_extra", [(f"near{extra:02d}", extra, gm, vmid)])
-                trimmed[extra] = tank_figures(wave[f"near{extra:02d}"])
-            band = best
-    else:
-        trimmed = {b: bands[b] for b in (band - 1, band, band + 1)}
+    # neighbours at the trimmed gm
+    near = {}
+    if gm in trims and "tank" in trims[gm]:
+        near[band] = trims[gm]
+    centre = band
+    for _ in range(3):
+        wanted = [code for code in (centre - 1, centre, centre + 1)
+                  if code not in near and 0 <= code < BANDS]
+        if wanted:
+            waves = vco_runs(corner, f"near{centre:02d}",
+                             [(f"near{code:02d}", code, gm, vmid) for code in wanted])
+            near.update({code: tank_figures(waves[f"near{code:02d}"]) for code in wanted})
+        best = min((code for code in (centre - 1, centre, centre + 1) if code in near),
+                   key=lambda code: abs(near[code]["tank"] - TANK_TARGET))
+        if best == centre or best in (0, BANDS - 1):
+            break
+        centre = best
+    band = best
+    if band - 1 not in near or band + 1 not in near:
+        raise BenchError(f"band {band} lacks a measured neighbour")
 
     waves = vco_runs(corner, "curve", [(f"curve{index}", band, gm, vmid + offset)
                                        for index, offset in enumerate(CURVE_OFFSETS)])
-    curve = [(trimmed[band]["vctrl"], trimmed[band]["tank"])]
-    for index, offset in enumerate(CURVE_OFFSETS):
+    curve = [(near[band]["vctrl"], near[band]["tank"])]
+    for index in range(len(CURVE_OFFSETS)):
         figures = tank_figures(waves[f"curve{index}"])
         curve.append((figures["vctrl"], figures["tank"]))
     curve.sort()
 
-    neighbours = [trimmed[b]["tank"] for b in (band - 1, band + 1) if b in trimmed]
-    if len(neighbours) != 2:
-        raise BenchError(f"band {band} lacks a measured neighbour")
-    step = 0.5 * abs(neighbours[0] - neighbours[1])
+    # tank shift a gm code, from the trim runs that oscillate in the first band
+    running = sorted((code, figures["tank"]) for code, figures in trims.items() if "tank" in figures)
+    shift = 0.0
+    if len(running) >= 2:
+        (code_a, f_a), (code_b, f_b) = running[0], running[-1]
+        shift = (f_b - f_a) / (code_b - code_a)
     return {
         "band": band, "gm": gm, "vmid": vmid, "threshold": threshold,
-        "f_vmid": trimmed[band]["tank"], "step": step, "curve": curve,
-        "bands_top": {b: figures["tank"] for b, figures in bands.items()},
-        "amplitude_top": {b: figures["amplitude"] for b, figures in bands.items()},
-        "amplitudes": amplitudes, "trimmed": trimmed,
-        "vvar_drift": max(abs(figures["vvar_drift"]) for figures in trimmed.values()),
-        "vvar": trimmed[band]["vvar"],
+        "f_vmid": near[band]["tank"], "step": 0.5 * abs(near[band - 1]["tank"] - near[band + 1]["tank"]),
+        "curve": curve, "shift": shift,
+        "bands": {**{code: figures["tank"] + shift * (gm - GM_TOP) for code, figures in top.items()},
+                  **{code: figures["tank"] for code, figures in near.items()}},
+        "amplitude_top": {code: figures["amplitude"] for code, figures in top.items()},
+        "trim_band": trim_band,
+        "amplitudes": {code: figures["amplitude"] for code, figures in trims.items()},
+        "vvar_drift": max(abs(figures["vvar_drift"]) for figures in near.values()),
+        "vvar": near[band]["vvar"],
     }
 
 
@@ -640,7 +644,8 @@ def oscillator_noise(corner, calibration, vlock):
     period = 1 / TANK_TARGET
     source, kicks = kick_source(KICK_START, KICKS, KICK_SPACING, period, KICK_CHARGE, KICK_WIDTH)
     stop = KICK_START + KICKS * KICK_SPACING + 2 * KICK_SPACING
-    vectors = ["v(tp)", "v(tn)", "v(vvar)", "v(vctrl)", "v(vmid)", "v(vref)", "v(ck)", "v(ck_out)"]
+    vectors = ["v(tp)", "v(tn)", "v(vvar)", "v(vctrl)", "v(vmid)", "v(vref)", "v(ck)", "v(ck_out)",
+               "v(tia_out)"]
     wave = vco_runs(corner, "kicks", [("kicks", calibration["band"], calibration["gm"], vlock)],
                     stop=stop, step=ISF_STEP, extra=source, vectors=vectors)["kicks"]
     time, columns = wave
@@ -670,12 +675,18 @@ def oscillator_noise(corner, calibration, vlock):
         moment = cycle[0] + (cycle[1] - cycle[0]) * index / NOISE_PHASES
         points.append((2 * math.pi * index / NOISE_PHASES,
                        value_at(time, tp, moment), value_at(time, tn, moment)))
-    sources, gate, divider, buffers = bias_point_noise(corner, calibration, vlock, points)
-    return {
-        "response": response, "sensitivity": sensitivity, "sources": sources, "gate": gate,
-        "divider_v2": divider, "buffers_v2": buffers,
-        "divider_slope": slope(columns[6]), "output_slope": slope(columns[7]),
-    }
+    sources, gate, loads = bias_point_noise(corner, calibration, vlock, points)
+
+    # Each CMOS stage's edge moves by its thermal noise, sqrt(2 kT / C) at the
+    # node over the edge's slope. The four TSPC stages and the PFD's input
+    # are taken to match the tank buffer, which drives the first of them.
+    kt = BOLTZMANN * (273.15 + corner.temp)
+    edge = lambda load, rate: math.sqrt(2 * kt / load) / rate
+    divider = math.sqrt(5) * edge(loads["ck"], slope(columns[6]))
+    output = math.sqrt(edge(loads["tia_out"], slope(columns[8])) ** 2
+                       + edge(loads["ck_out"], slope(columns[7])) ** 2)
+    return {"response": response, "sensitivity": sensitivity, "sources": sources, "gate": gate,
+            "divider_sigma": divider, "output_sigma": output, "loads": loads}
 
 
 def value_at(time, values, moment):
@@ -699,12 +710,18 @@ xbias   vdd 0 vdd ibias icp vmid vvar vref bias
 * The tank nodes are held at one point of the cycle, and the current the
 * held node takes is the node's noise current. vctrl is held too, since R1's
 * noise is a source of its own.
-vtp     tph 0 0.9
+vtp     tph 0 0.9 ac 1
 vsense  tph tp 0
 vtn     tn 0 0.9
 vvc     vctrl 0 {vlock}
 hsense  isense 0 vsense 1
+iload_ck      0 ck      dc 0 ac 0
+iload_tia_out 0 tia_out dc 0 ac 0
+iload_ck_out  0 ck_out  dc 0 ac 0
 """
+
+LOAD_NODES = ("ck", "tia_out", "ck_out")
+LOAD_AT    = 10e9
 
 
 def bias_point_noise(corner, calibration, vlock, points):
@@ -721,11 +738,15 @@ def bias_point_noise(corner, calibration, vlock, points):
                   f"wrdata point{index:02d}.txt onoise_spectrum", "setplot const", "destroy all"]
     lines += [f"alter vtp dc={middle:.5f}", f"alter vtn dc={middle:.5f}",
               "noise v(xvco.xvar.gp) vtp dec 5 1e3 1e9", "setplot noise1",
-              "wrdata gate.txt onoise_spectrum", "setplot const", "destroy all",
-              "noise v(ck) vtp dec 10 1e3 1e11", "setplot noise1",
-              "wrdata divider.txt onoise_spectrum", "setplot const", "destroy all",
-              "noise v(ck_out) vtp dec 10 1e3 1e11", "setplot noise1",
-              "wrdata buffers.txt onoise_spectrum", ".endc", ".end", ""]
+              "wrdata gate.txt onoise_spectrum", "setplot const", "destroy all"]
+    # node capacitance of each stage's output, from its impedance at 10 GHz
+    lines.append("alter @vtp[acmag]=0")
+    for node in LOAD_NODES:
+        lines += [f"alter @iload_{node}[acmag]=1", f"ac lin 1 {LOAD_AT:g} {LOAD_AT:g}",
+                  f"let load = abs(imag(1 / v({node}))) / (2 * pi * {LOAD_AT:g})",
+                  f"wrdata load_{node}.txt load", "setplot const", "destroy all",
+                  f"alter @iload_{node}[acmag]=0"]
+    lines += [".endc", ".end", ""]
     simulate(corner, "bias_points", "\n".join(lines).replace("{vdd}", f"{corner.vdd}"))
 
     sources = []
@@ -740,13 +761,11 @@ def bias_point_noise(corner, calibration, vlock, points):
     gate = noise.interpolator(gate_table["frequency"],
                               [value ** 2 for value in gate_table["onoise_spectrum"]])
 
-    def total(name):
-        table = read_table(path(corner, name))
-        frequencies, density = table["frequency"], [v ** 2 for v in table["onoise_spectrum"]]
-        return sum(0.5 * (a + b) * (g - f) for f, g, a, b in
-                   zip(frequencies, frequencies[1:], density, density[1:]))
-
-    return sources, gate, total("divider.txt"), total("buffers.txt")
+    loads = {node: read_point(path(corner, f"load_{node}.txt"))["load"] for node in LOAD_NODES}
+    for node, load in loads.items():
+        if not 1e-15 < load < 1e-11:
+            raise BenchError(f"{node} reads {load:g} F, not a node capacitance")
+    return sources, gate, loads
 
 
 # ------------------------------------------------------------------------------
@@ -801,14 +820,14 @@ def amplitude_table(measured):
 def model_parameters(calibration, fit, filter_values, pump, rippled, start):
     band, gm = calibration["band"], calibration["gm"]
     lock = pump["target"]
-    bands = band_table(calibration["bands_top"])
-    shift = 0.0
-    if gm != GM_TOP and band in calibration["trimmed"]:
-        shift = (calibration["trimmed"][band]["tank"] - bands[band]) / (gm - GM_TOP)
-    amplitudes = amplitude_table(calibration["amplitudes"])
+    bands = band_table(calibration["bands"])
     top = calibration["amplitude_top"]
     low_code, high_code = COARSE_BANDS
-    slope = (top[high_code] - top[low_code]) / (high_code - low_code) / top[band]
+    trim_band = calibration["trim_band"]
+    per_code = (top[high_code] - top[low_code]) / (high_code - low_code)
+    at_top = top[low_code] + per_code * (trim_band - low_code)
+    amplitudes = amplitude_table({**calibration["amplitudes"], GM_TOP: at_top})
+    slope = per_code / at_top
 
     values = {
         "icp_up": lock["up"], "icp_dn": lock["dn"], "leak": lock["leak"],
@@ -819,13 +838,13 @@ def model_parameters(calibration, fit, filter_values, pump, rippled, start):
     }
     values.update({f"f_band_{code:02d}": bands[code] for code in range(BANDS)})
     values.update({
-        "gm_ref": GM_TOP, "tank_shift_gm": shift,
+        "gm_ref": gm, "tank_shift_gm": calibration["shift"],
         "kvco": fit["kvco"], "tune_centre": fit["centre"], "tune_width": fit["width"],
         "kvco_band": band,
     })
     values.update({f"amp_gm_{code:02d}": amplitudes[code] for code in range(GM_TOP + 1)})
     values.update({
-        "amp_band": band, "amp_band_slope": slope,
+        "amp_band": trim_band, "amp_band_slope": slope,
         "det_threshold": calibration["threshold"],
         "vco_start": start,
     })
@@ -878,13 +897,12 @@ def evaluate(corner, measured):
     lowpass = measured["filter"]
     icp = 0.5 * (pump["target"]["up"] + pump["target"]["dn"])
     duty = rippled["reset"] / REF_PERIOD
-    kt = noise.BOLTZMANN * (273.15 + float(os.environ.get("SIGNOFF_TEMP", "27")))
+    kt = noise.BOLTZMANN * (273.15 + corner.temp)
 
     pump_noise = noise.interpolator(*pump["noise"])
     tank = noise.oscillator_phase(osc["sensitivity"], osc["sources"], osc["gate"],
                                   kvco=measured["points"]["target"]["kvco"])
-    divider_sigma = math.sqrt(5 * osc["divider_v2"]) / osc["divider_slope"]
-    buffer_sigma = math.sqrt(osc["buffers_v2"]) / osc["output_slope"]
+    divider_sigma, buffer_sigma = osc["divider_sigma"], osc["output_sigma"]
 
     results = {}
     for name, point in measured["points"].items():

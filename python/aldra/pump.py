@@ -164,18 +164,13 @@ def worst(values):
 
 
 # ------------------------------------------------------------------------------
-# DC fixtures: mismatch and pump current
+# Mismatch fixture
 # ------------------------------------------------------------------------------
 
-def dc_mismatch(table, path="dc"):
-    """Net DC output current of the fixture with both switches on, by vctrl."""
-    levels = column(table, "v-sweep", path)
-    difference = column(table, "i(vamf)", path)
-    result = {"%.1f" % level: delta for level, delta in zip(levels, difference)}
-    for level in LEVELS:
-        if level not in result:
-            raise MeasureError("%s: no point at vctrl %s V" % (path, level))
-    return result
+def fixture_current(table, path="run"):
+    """Mean output current of the fixture with both switches on, over a run."""
+    times = column(table, "time", path)
+    return average(times, column(table, "i(vamf)", path), times[0], times[-1])
 
 
 # ------------------------------------------------------------------------------
@@ -185,16 +180,18 @@ def dc_mismatch(table, path="dc"):
 def figures(directory):
     phase = {}
     widths = {}
+    difference = {}
     for level in LEVELS:
         runs = []
         for side in SIDES:
             path = os.path.join(directory, "pump-%s-%s.dat" % (level, side))
-            runs.append(run_figures(read_table(path), path))
+            table = read_table(path)
+            runs.append(run_figures(table, path))
+            if side == "centre":
+                difference[level] = fixture_current(table, path)
         phase[level] = zero_charge_offset(*bracket(runs))
         widths[level] = min(runs, key=lambda run: abs(run["offset"]))["width"]
 
-    path = os.path.join(directory, "pump-dc.dat")
-    difference = dc_mismatch(read_table(path), path)
     mismatch = {level: 100.0 * difference[level] / phase[level][1] for level in LEVELS}
     return {
         "phase": phase,
@@ -219,7 +216,7 @@ def main(argv):
     for level in LEVELS:
         offset, slope = result["phase"][level]
         print("vctrl %s V: zero-charge offset %+.2f ps, pump current %.1f uA, "
-              "DC mismatch %+.3f %%" % (level, offset * 1e12, slope * 1e6, result["mismatch"][level]))
+              "fixture mismatch %+.3f %%" % (level, offset * 1e12, slope * 1e6, result["mismatch"][level]))
     for name in ("spe_ps", "icp_ua", "mismatch_pct", "reset_ps"):
         print("%s = %.4g" % (name, result[name]))
     return 0
