@@ -108,6 +108,7 @@ foreach level 0.4 0.9 1.4
   tran 2p 86n 45n 10p
   wrdata pump-{$level}-late.dat v(ref) v(fb) v(up) v(dn) v(vctrl) i(vam) i(vamf)
 end
+rusage time
 .endc
 
 .end

@@ -97,6 +97,7 @@ foreach start 0 1
     echo "hold_high_offset_mv = $&settled_mv"
   end
 end
+rusage time
 .endc
 
 .end

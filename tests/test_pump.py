@@ -246,3 +246,33 @@ class Bench(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class CpuTest(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.log = os.path.join(self.folder.name, "run.log")
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def test_last_analysis_time(self):
+        with open(self.log, "w") as handle:
+            handle.write("Total analysis time (seconds) = 30\nother\n"
+                         "Total analysis time (seconds) = 90\n")
+        self.assertAlmostEqual(pump.analysis_minutes(self.log), 1.5)
+        self.assertEqual(pump.main(["pump.py", "cpu", self.folder.name]), 0)
+
+    def test_missing_time_fails(self):
+        with open(self.log, "w") as handle:
+            handle.write("no time here\n")
+        with self.assertRaises(pump.MeasureError):
+            pump.analysis_minutes(self.log)
+        self.assertNotEqual(pump.main(["pump.py", "cpu", self.folder.name]), 0)
+
+    def test_garbled_time_fails(self):
+        with open(self.log, "w") as handle:
+            handle.write("Total analysis time (seconds) = soon\n")
+        with self.assertRaises(pump.MeasureError):
+            pump.analysis_minutes(self.log)

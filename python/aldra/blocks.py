@@ -279,12 +279,12 @@ def calibrate(corner):
         curve.append((figures["vctrl"], figures["tank"]))
     curve.sort()
 
-    # tank shift a gm code, from the trim runs that oscillate in the first band
-    running = sorted((code, figures["tank"]) for code, figures in trims.items() if "tank" in figures)
+    # tank shift a gm code, between the trimmed code and the largest in the
+    # first band, where the coarse runs were made
     shift = 0.0
-    if len(running) >= 2:
-        (code_a, f_a), (code_b, f_b) = running[0], running[-1]
-        shift = (f_b - f_a) / (code_b - code_a)
+    if gm != GM_TOP:
+        wave = vco_runs(corner, "trim_top", [("trim_top", trim_band, GM_TOP, vmid)])
+        shift = (tank_figures(wave["trim_top"])["tank"] - trims[gm]["tank"]) / (GM_TOP - gm)
     return {
         "band": band, "gm": gm, "vmid": vmid, "threshold": threshold,
         "f_vmid": near[band]["tank"], "step": 0.5 * abs(near[band - 1]["tank"] - near[band + 1]["tank"]),
@@ -985,12 +985,22 @@ def report(corner, measured, results):
     print(f"worst_bw_point = {list(points).index(name)}")
 
 
+def corner_parameters(corner):
+    """Measures the blocks at the corner and writes the model's parameters.
+
+    Returns the path of the file and everything measured.
+    """
+    measured = measure(corner)
+    target = path(corner, f"params_{corner.name}.txt")
+    modelrun.write_parameters(target, measured["values"],
+                              f"benches/loop.py blocks at {corner.name} (schematic)")
+    return target, measured
+
+
 def main():
     try:
         corner = Corner.from_environment()
-        measured = measure(corner)
-        modelrun.write_parameters(path(corner, f"params_{corner.name}.txt"), measured["values"],
-                                  f"benches/loop.py blocks at {corner.name} (schematic)")
+        _, measured = corner_parameters(corner)
         results = evaluate(corner, measured)
         report(corner, measured, results)
     except (BenchError, WaveformError, fitting.FitError, linloop.LoopError,

@@ -203,12 +203,40 @@ def figures(directory):
     }
 
 
+# ------------------------------------------------------------------------------
+# CPU time of the deck
+# ------------------------------------------------------------------------------
+
+def analysis_minutes(path):
+    """CPU minutes of the analyses, from the last `rusage time` line of a log."""
+    try:
+        with open(path) as handle:
+            found = [line for line in handle if line.startswith("Total analysis time")]
+    except OSError as error:
+        raise MeasureError("cannot read %s: %s" % (path, error))
+    if not found:
+        raise MeasureError("%s has no analysis time" % path)
+    try:
+        return float(found[-1].split("=")[1]) / 60.0
+    except (IndexError, ValueError):
+        raise MeasureError("%s: garbled analysis time" % path)
+
+
 def main(argv):
-    directory = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    # pump.py [FOLDER] prints the pump's figures; pump.py cpu the CPU alone
+    arguments = argv[1:]
+    cpu_only = arguments[:1] == ["cpu"]
+    if cpu_only:
+        arguments = arguments[1:]
+    directory = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
     if not directory:
         print("pump.py: no run folder given and SIGNOFF_DIR unset", file=sys.stderr)
         return 2
     try:
+        minutes = analysis_minutes(os.path.join(directory, "run.log"))
+        if cpu_only:
+            print("cpu_min = %.3f" % minutes)
+            return 0
         result = figures(directory)
     except WaveformError as error:
         print("pump.py: %s" % error, file=sys.stderr)
@@ -219,6 +247,7 @@ def main(argv):
               "fixture mismatch %+.3f %%" % (level, offset * 1e12, slope * 1e6, result["mismatch"][level]))
     for name in ("spe_ps", "icp_ua", "mismatch_pct", "reset_ps"):
         print("%s = %.4g" % (name, result[name]))
+    print("cpu_min = %.3f" % minutes)
     return 0
 
 
