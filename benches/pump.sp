@@ -98,17 +98,19 @@ foreach level 0.4 0.9 1.4
   alterparam skew = -60p
   reset
   tran 2p 86n 45n 10p
+  rusage time
   wrdata pump-{$level}-early.dat v(ref) v(fb) v(up) v(dn) v(vctrl) i(vam) i(vamf)
   alterparam skew = -10p
   reset
   tran 2p 86n 45n 10p
+  rusage time
   wrdata pump-{$level}-centre.dat v(ref) v(fb) v(up) v(dn) v(vctrl) i(vam) i(vamf)
   alterparam skew = 40p
   reset
   tran 2p 86n 45n 10p
+  rusage time
   wrdata pump-{$level}-late.dat v(ref) v(fb) v(up) v(dn) v(vctrl) i(vam) i(vamf)
 end
-rusage time
 .endc
 
 .end

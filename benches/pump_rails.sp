@@ -61,6 +61,7 @@ option method=trap
 save v(vctrl) v(xlf.zero) v(vmid)
 
 tran 100p 3u 0 1n
+rusage time
 meas tran rise_at when v(xlf.zero)=0.9 rise=1 > /dev/null
 let from_low_ns = rise_at * 1e9
 echo "from_low_ns = $&from_low_ns"
@@ -69,6 +70,7 @@ alterparam side = 1
 alterparam tfb = 9.0909n
 reset
 tran 100p 3u 0 1n
+rusage time
 meas tran fall_at when v(xlf.zero)=0.9 fall=1 > /dev/null
 let from_high_ns = fall_at * 1e9
 echo "from_high_ns = $&from_high_ns"
@@ -80,6 +82,7 @@ foreach start 0 1
   alterparam side = $start
   reset
   tran 10n 30u 0 10n
+  rusage time
   meas tran c1_end find v(xlf.zero) at=29.9u > /dev/null
   meas tran vmid_end find v(vmid) at=29.9u > /dev/null
   let settled_mv = (c1_end - vmid_end) * 1000
@@ -97,7 +100,6 @@ foreach start 0 1
     echo "hold_high_offset_mv = $&settled_mv"
   end
 end
-rusage time
 .endc
 
 .end

@@ -100,13 +100,19 @@ class StepTest(unittest.TestCase):
         errors = [20e-12 * math.exp(-0.02 * n) * math.cos(0.1 * n) for n in range(600)]
         self.assertGreater(linloop.step_figures(errors, 10e-9)["peaking_db"], 1.0)
 
+    def test_static_error_is_taken_out(self):
+        pole = 0.95
+        offset = [error + 3e-12 for error in first_order_errors(pole)]
+        figures = linloop.step_figures(offset, 10e-9)
+        self.assertAlmostEqual(figures["bw_hz"] / first_order_bandwidth(pole, 10e-9), 1.0, places=3)
+
     def test_short_run_fails(self):
         with self.assertRaises(linloop.LoopError):
-            linloop.step_figures(first_order_errors(0.5, cycles=10), 10e-9)
+            linloop.step_figures(first_order_errors(0.5, cycles=20), 10e-9)
 
     def test_zero_step_fails(self):
         with self.assertRaises(linloop.LoopError):
-            linloop.step_figures([0.0] * 100, 10e-9)
+            linloop.step_figures([1e-12] * 100, 10e-9)
 
     def test_unsettled_run_fails(self):
         with self.assertRaises(linloop.LoopError):

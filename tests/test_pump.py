@@ -257,11 +257,11 @@ class CpuTest(unittest.TestCase):
     def tearDown(self):
         self.folder.cleanup()
 
-    def test_last_analysis_time(self):
+    def test_runs_add_up(self):
         with open(self.log, "w") as handle:
             handle.write("Total analysis time (seconds) = 30\nother\n"
                          "Total analysis time (seconds) = 90\n")
-        self.assertAlmostEqual(pump.analysis_minutes(self.log), 1.5)
+        self.assertAlmostEqual(pump.analysis_minutes(self.log), 2.0)
         self.assertEqual(pump.main(["pump.py", "cpu", self.folder.name]), 0)
 
     def test_missing_time_fails(self):

@@ -130,18 +130,25 @@ def loop_figures(loop):
 def step_response(errors):
     """Closed-loop response, per reference cycle, from a phase-step run.
 
-    errors[n] is the phase error at cycle n after the reference phase stepped
-    by errors[0], before the loop acted. Returns H(f) for a given f times the
+    errors[n] is the phase error at cycle n after the reference phase stepped,
+    before the loop acted at n = 0. The loop settles to its static error (from
+    leakage and mismatch), taken as the mean of the last 5 % of the run, and
+    the step is measured from there. Returns H(f) for a given f times the
     reference period, from the impulse response h[n] = y[n] - y[n-1] of the
-    output phase y[n] = 1 - errors[n] / errors[0].
+    output phase y[n] = 1 - (errors[n] - static) / step.
     """
-    if len(errors) < 16:
-        raise LoopError("a step response needs at least 16 cycles")
-    if errors[0] == 0:
+    if len(errors) < 40:
+        raise LoopError("a step response needs at least 40 cycles")
+    tail = errors[-max(2, len(errors) // 20):]
+    static = sum(tail) / len(tail)
+    step = errors[0] - static
+    if step == 0:
         raise LoopError("the step is zero")
-    output = [1.0 - error / errors[0] for error in errors]
-    if abs(output[-1] - 1.0) > 0.02:
-        raise LoopError("the step has not settled: %.3g of it is left" % (1.0 - output[-1]))
+    settling = errors[-max(4, len(errors) // 10):]
+    left = max(abs(error - static) for error in settling) / abs(step)
+    if left > 0.02:
+        raise LoopError("the step has not settled: %.3g of it is left" % left)
+    output = [1.0 - (error - static) / step for error in errors]
     impulse = [output[0]] + [now - before for before, now in zip(output, output[1:])]
     impulse[-1] += 1.0 - output[-1]
 

@@ -208,7 +208,11 @@ def figures(directory):
 # ------------------------------------------------------------------------------
 
 def analysis_minutes(path):
-    """CPU minutes of the analyses, from the last `rusage time` line of a log."""
+    """CPU minutes of the analyses, the sum of a log's `rusage time` lines.
+
+    ngspice counts analysis time afresh after each reset, so a deck prints
+    it after each run that a reset follows, and after its last run.
+    """
     try:
         with open(path) as handle:
             found = [line for line in handle if line.startswith("Total analysis time")]
@@ -217,7 +221,7 @@ def analysis_minutes(path):
     if not found:
         raise MeasureError("%s has no analysis time" % path)
     try:
-        return float(found[-1].split("=")[1]) / 60.0
+        return sum(float(line.split("=")[1]) for line in found) / 60.0
     except (IndexError, ValueError):
         raise MeasureError("%s: garbled analysis time" % path)
 
