@@ -856,8 +856,9 @@ def model_parameters(calibration, fit, filter_values, pump, rippled, start):
 def locked_at(values, band, gm, vctrl):
     """A copy of values whose band sits at the target with vctrl at the given level."""
     moved = dict(values)
-    error = TANK_TARGET - modelrun.tank_frequency(values, vctrl, band, gm)
-    moved[f"f_band_{band:02d}"] = values[f"f_band_{band:02d}"] + error
+    for _ in range(4):
+        error = TANK_TARGET - modelrun.tank_frequency(moved, vctrl, band, gm)
+        moved[f"f_band_{band:02d}"] += error
     return moved
 
 
@@ -961,7 +962,7 @@ def report(corner, measured, results):
               f"{result['linear']['peaking_db']:11.2f}  {result['budget']['jitter_ps']:9.3f}  "
               f"{result['spur']:8.1f}")
 
-    name, bandwidth = linloop.worst_bandwidth([(name, r["bw_hz"]) for name, r in results.items()],
+    _, bandwidth = linloop.worst_bandwidth([(name, r["bw_hz"]) for name, r in results.items()],
                                               *BW_LIMITS)
     peaking = max(r["peaking_db"] for r in results.values())
     jitter_point = max(results, key=lambda key: results[key]["budget"]["jitter_ps"])
@@ -982,7 +983,6 @@ def report(corner, measured, results):
     print(f"kvco_low_mhz_v = {points['low']['kvco'] / 1e6:.3f}")
     print(f"kvco_high_mhz_v = {points['high']['kvco'] / 1e6:.3f}")
     print(f"icp_ua = {1e6 * 0.5 * (pump['target']['up'] + pump['target']['dn']):.2f}")
-    print(f"worst_bw_point = {list(points).index(name)}")
 
 
 def corner_parameters(corner):
