@@ -128,6 +128,17 @@ class ModelRunTest(unittest.TestCase):
         linear = linloop.loop_figures(linloop.Loop(values["icp_up"], kvco, lowpass))["bw_hz"]
         self.assertAlmostEqual(from_model / linear, 1.0, delta=0.05)
 
+    def test_twice_the_loop_gain_fails_the_comparison(self):
+        state = self.state(100e-12)
+        reference = modelrun.run_from_state(PARAMS, state, 300, self.folder, "reference")
+        same, _ = modelrun.compare_step(PARAMS, state, reference, 1e-9, self.folder)
+        self.assertLess(same, 0.1)
+        doubled = os.path.join(self.folder, "doubled.txt")
+        values = dict(self.values, icp_up=2 * self.values["icp_up"], icp_dn=2 * self.values["icp_dn"])
+        modelrun.write_parameters(doubled, values, "a test")
+        error, _ = modelrun.compare_step(doubled, state, reference, 1e-9, self.folder)
+        self.assertGreater(error, 20.0)
+
     def test_missing_state_fails(self):
         with self.assertRaises(modelrun.ModelError):
             modelrun.run_from_state(PARAMS, {"vctrl": 0.7}, 10, self.folder, "bad")

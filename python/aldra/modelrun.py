@@ -153,3 +153,14 @@ def step_error_pct(model, transistors, handover_error, step):
         raise ModelError("a cycle has no phase error (slip or missing edge)")
     largest = max(abs(first - second) for first, second in zip(model, transistors))
     return 100.0 * largest / scale
+
+
+def compare_step(params, state, transistors, step, folder):
+    """Runs the model from the handover state over the transistor run's cycles.
+
+    transistors holds the transistor run's phase error (s) of each reference
+    cycle from the handover on, and step the phase step of that run. Returns
+    step_error_pct and the model's errors.
+    """
+    model = run_from_state(params, state, len(transistors), folder, "match")
+    return step_error_pct(model, transistors, state["phase_error"], step), model
