@@ -5,6 +5,7 @@
 import bisect
 import math
 
+from aldra.fitting import solve
 from aldra.linloop import DIVIDE, OUTPUT, log_grid
 
 BOLTZMANN = 1.380649e-23
@@ -110,7 +111,6 @@ def _line(points):
 def fourier_fit(samples, order=4):
     """Coefficients (a0, [(a1, b1), ...]) of a short Fourier series through
     (phase, value) samples, by least squares."""
-    from aldra.fitting import solve
     if len(samples) < 2 * order + 1:
         raise NoiseError(f"{len(samples)} samples for a series of order {order}")
     basis = lambda phase: [1.0] + [f(n * phase) for n in range(1, order + 1)
