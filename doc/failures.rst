@@ -208,3 +208,77 @@ the loop bench's settling run with the fitted oscillator and divider overshoots 
 in the oscillator's tuning path is missing from it. The likely candidate is the varactor
 gate bias, whose vvar node is held by a 1.3 uA replica and moves while vctrl moves, but
 that was not run. No fix yet; the item stands in signoff/pending.
+
+27. Register writes lost after reset
+------------------------------------
+
+The first logic bench wrote the registers as soon as rst_n rose. The logic releases its
+internal reset two reference edges later, so the writes were dropped and the slow-detector
+case trimmed with the default wait (gm 6 instead of 7). The bench now waits four cycles
+after reset, and the datasheet states the two cycles.
+
+28. Band search started before vctrl reached vmid
+-------------------------------------------------
+
+vctrl starts at 0 V, and vmid exists only once the bias has started. The first sequence
+began counting as soon as amp_hi rose, with vctrl still at 0.840 V (logic bench, normal
+case, loop model). The start state now holds for the hold time before the search.
+
+29. Railed loop less than 0.15 % off
+------------------------------------
+
+In the model the pump fades over the last 50 mV before its rail, so the railed case
+settled 9 mV under its rail and ran 0.140 % slow, while a frequency sampled at one instant
+suggested 0.167 %. The case's error is now measured from the tank phase over 5000 cycles,
+and its rail set so that the loop runs 0.150 % slow.
+
+30. Model kernel hung on a sub-femtosecond wait
+-----------------------------------------------
+
+The real-number model waited for the next edge by the remaining time, and a wait that
+rounded below the 1 fs time precision never advanced. An edge is now due once less than
+2 fs remain.
+
+31. ref is a keyword
+--------------------
+
+ref is a SystemVerilog keyword, so the model's reference port is the escaped name \\ref,
+and benches connect it by position.
+
+32. Step bench stopped on a zero half-period
+--------------------------------------------
+
+$fatal hung the model's step bench, because its clock started with a zero half-period
+before the plusargs were read. The clock now starts after them.
+
+33. Pump bench operating point through the transient fallback
+-------------------------------------------------------------
+
+The pump bench's DC sweep left vctrl with the filter, the PFD's dynamic nodes and the
+divider stage floating, since a DC sweep carries no .ic, so ngspice reached the operating
+point only through its transient fallback. The mismatch fixture is now read inside each
+transient run, which carries the initial conditions, and the DC sweep is gone.
+
+34. Slow fixture sweep in the blocks bench
+------------------------------------------
+
+The blocks bench's first fixture used a DC sweep that needed gmin stepping at every point.
+Operating points at the chosen levels replace it.
+
+35. Filter fit stuck at its start
+---------------------------------
+
+The fit of the impedance on vctrl did not move from its first guess, because a parameter of
+zero on a log scale gave a numerical step of zero. The step now has a floor of 1e-6.
+
+36. Leakage broke the step response at ss_hot
+---------------------------------------------
+
+At ss_hot the 17 nA leakage leaves a static phase error, which the first step comparison
+read as part of the response. The settled tail is now taken out before the comparison.
+
+37. Analysis time restarts at each reset
+----------------------------------------
+
+ngspice restarts its analysis-time count at every reset, so the pump decks print it after
+each run and the times are summed.
