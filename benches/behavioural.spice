@@ -12,7 +12,7 @@
 
 * Phase is counted in tank cycles on a 1 F integrator. tp and tn leave through
 * 100 ohm, about half the tank's parallel resistance.
-.subckt vco_model vdd vss vctrl vvar en gm0 gm1 gm2 gm3 b0 b1 b2 b3 b4 ct ck tp tn
+.subckt vco_model vdd vss vctrl vvar_high vvar_low en gm0 gm1 gm2 gm3 b0 b1 b2 b3 b4 ct ck tp tn
 + ftank0=1.6e9 kvtank=40e6 vlock=0.9 amplitude=0.5 a2=0.03 phase0=0
 bphase 0 phase i = {ftank0} + {kvtank}*(v(vctrl)-{vlock})
 cphase phase 0 1
@@ -87,9 +87,10 @@ gpump vss vctrl cur = {current}*(v(en,vss)/v(vdd,vss))/v(vdd,vss)*
 * Bias, amplitude detector and output path
 * ------------------------------------------------------------------------------
 
-.subckt bias_model vdd vss en ibias icp vmid vvar vref
-bvmid vmid vss v = v(vdd,vss)/2
-bvvar vvar vss v = v(vdd,vss)/2 + 0.5
+.subckt bias_model vdd vss en ibias icp vmid vvar_high vvar_low vref
+bvmid vmid vss v = 0.85
+bvvar_high vvar_high vss v = 1.53
+bvvar_low vvar_low vss v = 1.13
 bvref vref vss v = v(vdd,vss)/2 + 0.5
 ricp icp vss 1meg
 ribias ibias vss 1meg
@@ -119,7 +120,7 @@ bout out vss v = v(in,vss)
 * is taken here from the phase, so ck carries the divided clock and the divider
 * stand-in only buffers it. Nothing in this pair runs at the tank frequency,
 * which keeps the settling run's time steps long.
-.subckt vco_fitted vdd vss vctrl vvar en gm0 gm1 gm2 gm3 b0 b1 b2 b3 b4 ct ck tp tn
+.subckt vco_fitted vdd vss vctrl vvar_high vvar_low en gm0 gm1 gm2 gm3 b0 b1 b2 b3 b4 ct ck tp tn
 + f0=1.6e9 k1=40e6 k2=0 v0=0.9 phase0=0
 bphase 0 phase i = ({f0} + {k1}*(v(vctrl)-{v0}) + {k2}*(v(vctrl)-{v0})*(v(vctrl)-{v0}))/16
 cphase phase 0 1
@@ -128,7 +129,7 @@ btank tank vss v = v(vdd,vss)/2
 rtp tank tp 10
 rtn tank tn 10
 rct tank ct 50
-xvar tp tn vctrl vvar vdd vss varactor
+xvar tp tn vctrl vvar_high vvar_low vdd vss varactor
 bck cks vss v = v(vdd,vss)/2*(1 + tanh(8*sin(2*pi*v(phase))))
 xckp ckb cks vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2
 xckn ckb cks vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1

@@ -38,7 +38,7 @@ xdiv vdd 0 ck8 fb fbb tspc_div2
 * Blocks under test
 * ------------------------------------------------------------------------------
 
-xbias vdd 0 vdd ibias icp vmid vvar vref bias
+xbias vdd 0 vdd ibias icp vmid vvar_high vvar_low vref bias
 xpfd  vdd 0 ref fb up upb dn dnb pfd
 xcp   vdd 0 up upb dn dnb vout icp vmid 0 vdd charge_pump
 vam   vout vctrl 0
@@ -46,7 +46,7 @@ xlf   vctrl 0 loop_filter
 
 * The varactor is the other load on vctrl. Its tank nodes sit at vmid, since
 * only their DC level matters here.
-xvar  vmid vmid vctrl vvar vdd 0 varactor
+xvar  vmid vmid vctrl vvar_high vvar_low vdd 0 varactor
 
 * ------------------------------------------------------------------------------
 * Wire loads, as at the top level
@@ -61,7 +61,8 @@ cwdnb   dnb   0 5f
 cwvctrl vctrl 0 20f
 cwicp   icp   0 10f
 cwvmid  vmid  0 10f
-cwvvar  vvar  0 10f
+cwvvar_high vvar_high 0 10f
+cwvvar_low vvar_low 0 10f
 cwvref  vref  0 10f
 
 .ic v(vctrl)={vc} v(vout)={vc} v(xlf.zero)={vc} v(fb)={vdd}
@@ -72,7 +73,7 @@ cwvref  vref  0 10f
 
 * Its net output current is the UP/DN mismatch. It has a bias of its own,
 * since icp feeds one pump only.
-xbiasf vdd 0 vdd ibiasf icpf vmidf vvarf vreff bias
+xbiasf vdd 0 vdd ibiasf icpf vmidf vvarf_high vvarf_low vreff bias
 xcpf   vdd 0 vdd 0 vdd 0 fix icpf vmidf 0 vdd charge_pump
 vamf   fix vfix 0
 vfix   vfix 0 0.9

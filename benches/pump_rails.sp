@@ -30,11 +30,11 @@ xfbdrv fbclk fb vdd 0 clock_drive
 * Blocks under test, with the varactor as the other load on vctrl
 * ------------------------------------------------------------------------------
 
-xbias vdd 0 vdd ibias icp vmid vvar vref bias
+xbias vdd 0 vdd ibias icp vmid vvar_high vvar_low vref bias
 xpfd  vdd 0 ref fb up upb dn dnb pfd
 xcp   vdd 0 up upb dn dnb vctrl icp vmid 0 vdd charge_pump
 xlf   vctrl 0 loop_filter
-xvar  vmid vmid vctrl vvar vdd 0 varactor
+xvar  vmid vmid vctrl vvar_high vvar_low vdd 0 varactor
 
 cwref   ref   0 20f
 cwfb    fb    0 15f
@@ -45,7 +45,8 @@ cwdnb   dnb   0 5f
 cwvctrl vctrl 0 20f
 cwicp   icp   0 10f
 cwvmid  vmid  0 10f
-cwvvar  vvar  0 10f
+cwvvar_high vvar_high 0 10f
+cwvvar_low vvar_low 0 10f
 cwvref  vref  0 10f
 
 .ic v(vctrl)={side*vdd} v(xlf.zero)={side*vdd}

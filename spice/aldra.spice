@@ -12,7 +12,7 @@
 * Bias
 * ------------------------------------------------------------------------------
 
-xbias  vdd vss bias_en ibias icp vmid vvar vref bias
+xbias  vdd vss bias_en ibias icp vmid vvar_high vvar_low vref bias
 
 * ------------------------------------------------------------------------------
 * Phase detector, pump and filter
@@ -26,7 +26,7 @@ xfilter vctrl vss loop_filter
 * Oscillator and divider
 * ------------------------------------------------------------------------------
 
-xvco vdd vss vctrl vvar vco_en gm0 gm1 gm2 gm3 band0 band1 band2 band3 band4
+xvco vdd vss vctrl vvar_high vvar_low vco_en gm0 gm1 gm2 gm3 band0 band1 band2 band3 band4
 + ct ck tp tn vco
 xdiv vdd vss ck fb divider
 
@@ -51,7 +51,8 @@ cw_dnb    dnb    vss 5f
 cw_vctrl  vctrl  vss 20f
 cw_icp    icp    vss 10f
 cw_vmid   vmid   vss 10f
-cw_vvar   vvar   vss 10f
+cw_vvar_high vvar_high vss 10f
+cw_vvar_low  vvar_low  vss 10f
 cw_vref   vref   vss 10f
 cw_tia    tia_out vss 3f
 cw_amp_hi amp_hi vss 10f

@@ -12,14 +12,14 @@
 * runs about 50 um from the block edge to the varactor. ckd carries the 3 fF that
 * ck has in the divider level, so the dummy stays matched.
 
-.subckt vco vdd vss vctrl vvar en gm0 gm1 gm2 gm3 b0 b1 b2 b3 b4 ct ck tp tn
+.subckt vco vdd vss vctrl vvar_high vvar_low en gm0 gm1 gm2 gm3 b0 b1 b2 b3 b4 ct ck tp tn
 
 * ------------------------------------------------------------------------------
 * Tank
 * ------------------------------------------------------------------------------
 
 xcore  vdd vss tp tn en gm0 gm1 gm2 gm3 vco_core
-xvar   tp tn vctrl vvar vdd vss varactor
+xvar   tp tn vctrl vvar_high vvar_low vdd vss varactor
 xbank  tp tn b0 b1 b2 b3 b4 vdd vss cap_bank
 xcoil  tp ct tn coil
 

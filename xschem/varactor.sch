@@ -1,6 +1,6 @@
 v {xschem version=3.4.5 file_version=1.2
 * ==============================================================================
-* varactor.sch          I-MOS varactor pair in deep n-well
+* varactor.sch          Two-section I-MOS varactor in deep n-well
 * ==============================================================================
 }
 G {}
@@ -8,51 +8,98 @@ K {}
 V {}
 S {}
 E {}
-T {The deep n-well rides on vctrl with the p-well, so the well junction carries no signal
-and the supply does not couple into vctrl. The DNW to substrate junction loads vctrl instead.} -20 -520 0 0 0.2 0.2 {}
-T {Side on tp} -20 -440 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -340 0 0 {name=C1 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 -370 0 0 {name=l1 lab=tp}
-C {lab_pin.sym} 0 -310 0 0 {name=l2 lab=gp}
-T {passes about 0.6 of the tank swing to the gate} 30 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=R1 W=0.35 L=4 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 -230 0 0 {name=l3 lab=gp}
-C {lab_pin.sym} 0 -170 0 0 {name=l4 lab=vvar}
-C {lab_pin.sym} -20 -200 0 0 {name=l5 lab=vss}
-T {about 4.6 kohm: gate bias settles in about 12 ns} 30 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=M1 L=0.5 W=500 nf=50 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -90 0 1 {name=l6 lab=vctrl}
-C {lab_pin.sym} -20 -60 0 0 {name=l7 lab=gp}
-C {lab_pin.sym} 20 -60 0 1 {name=l8 lab=vctrl}
-C {lab_pin.sym} 20 -30 0 1 {name=l9 lab=vctrl}
-T {Kvco 40 MHz/V at 1.6 GHz; L 0.5 keeps Q above 300} 60 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 0 80 0 0 {name=D1 model=model__parasitic__diode_ps2dn area=976 perim=154 spiceprefix=X}
-C {lab_pin.sym} 0 110 0 0 {name=l10 lab=vss}
-C {lab_pin.sym} 0 50 0 0 {name=l11 lab=vctrl}
-T {DNW of M1: 16 x 61 um} 30 70 0 0 0.2 0.2 {}
-T {Side on tn} 480 -440 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -340 0 0 {name=C2 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
-C {lab_pin.sym} 500 -370 0 0 {name=l12 lab=tn}
-C {lab_pin.sym} 500 -310 0 0 {name=l13 lab=gn}
-T {matches C1} 530 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 500 -200 0 0 {name=R2 W=0.35 L=4 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 500 -230 0 0 {name=l14 lab=gn}
-C {lab_pin.sym} 500 -170 0 0 {name=l15 lab=vvar}
-C {lab_pin.sym} 480 -200 0 0 {name=l16 lab=vss}
-T {matches R1} 530 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -60 0 0 {name=M2 L=0.5 W=500 nf=50 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 -90 0 1 {name=l17 lab=vctrl}
-C {lab_pin.sym} 480 -60 0 0 {name=l18 lab=gn}
-C {lab_pin.sym} 520 -60 0 1 {name=l19 lab=vctrl}
-C {lab_pin.sym} 520 -30 0 1 {name=l20 lab=vctrl}
-T {matches M1} 560 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 500 80 0 0 {name=D2 model=model__parasitic__diode_ps2dn area=976 perim=154 spiceprefix=X}
-C {lab_pin.sym} 500 110 0 0 {name=l21 lab=vss}
-C {lab_pin.sym} 500 50 0 0 {name=l22 lab=vctrl}
-T {DNW of M2} 530 70 0 0 0.2 0.2 {}
-C {iopin.sym} -300 -400 0 0 {name=p1 lab=tp}
-C {iopin.sym} -300 -380 0 0 {name=p2 lab=tn}
-C {ipin.sym} -300 -360 0 0 {name=p3 lab=vctrl}
-C {ipin.sym} -300 -340 0 0 {name=p4 lab=vvar}
-C {iopin.sym} -300 -320 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -300 -300 0 0 {name=p6 lab=vss}
+T {The gates of the upper sections sit 0.4 V above those of the lower ones, so the two C-V slopes} -20 -620 0 0 0.2 0.2 {}
+T {overlap into a gain near 40 MHz/V that stays flat across the lock window at every corner.} -20 -600 0 0 0.2 0.2 {}
+T {The deep n-well and p-well ride on ch with source and drain, so the well junction carries no} -20 -570 0 0 0.2 0.2 {}
+T {signal. Only the n-well to substrate junction is modelled, with its series resistance to vss.} -20 -550 0 0 0.2 0.2 {}
+T {Side on tp} -60 -90 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 100 0 0 {name=C1 model=cap_mim_m3_1 W=21.5 L=21.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 100 70 0 1 {name=l1 lab=tp}
+C {lab_pin.sym} 100 130 0 1 {name=l2 lab=gp}
+T {passes 0.5 to 0.7 of the tank swing} 150 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 520 100 0 0 {name=R1 W=2.85 L=1.5 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 520 70 0 1 {name=l3 lab=vvar_high}
+C {lab_pin.sym} 520 130 0 1 {name=l4 lab=gp}
+C {lab_pin.sym} 500 100 0 0 {name=l5 lab=vss}
+T {314 ohm: the gate holds vvar_high past 20 MHz} 570 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 100 0 0 {name=M1 L=0.5 W=230 nf=23 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 960 70 0 1 {name=l6 lab=ch}
+C {lab_pin.sym} 920 100 0 0 {name=l7 lab=gp}
+C {lab_pin.sym} 960 130 0 1 {name=l8 lab=ch}
+C {lab_pin.sym} 960 100 0 1 {name=l9 lab=ch}
+T {upper section, steepest at vctrl = vmid + 0.2 V} 990 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 100 0 0 {name=C3 model=cap_mim_m3_1 W=21.5 L=21.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1360 70 0 1 {name=l10 lab=tp}
+C {lab_pin.sym} 1360 130 0 1 {name=l11 lab=gpl}
+T {as C1} 1410 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1780 100 0 0 {name=R3 W=2.85 L=1.5 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 1780 70 0 1 {name=l12 lab=vvar_low}
+C {lab_pin.sym} 1780 130 0 1 {name=l13 lab=gpl}
+C {lab_pin.sym} 1760 100 0 0 {name=l14 lab=vss}
+T {as R1} 1830 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 100 0 0 {name=M3 L=0.5 W=230 nf=23 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 70 0 1 {name=l15 lab=ch}
+C {lab_pin.sym} 2180 100 0 0 {name=l16 lab=gpl}
+C {lab_pin.sym} 2220 130 0 1 {name=l17 lab=ch}
+C {lab_pin.sym} 2220 100 0 1 {name=l18 lab=ch}
+T {lower section, steepest at vctrl = vmid - 0.2 V} 2250 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 100 400 0 0 {name=D1 model=model__parasitic__diode_ps2dn area=900 perim=150 spiceprefix=X}
+C {lab_pin.sym} 100 430 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} 100 370 0 1 {name=l20 lab=ch}
+T {DNW of M1 and M3: 15 x 60 um} 150 345 0 0 0.2 0.2 {}
+T {Side on tn} -60 510 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 700 0 0 {name=C2 model=cap_mim_m3_1 W=21.5 L=21.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 100 670 0 1 {name=l21 lab=tn}
+C {lab_pin.sym} 100 730 0 1 {name=l22 lab=gn}
+T {matches C1} 150 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 520 700 0 0 {name=R2 W=2.85 L=1.5 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 520 670 0 1 {name=l23 lab=vvar_high}
+C {lab_pin.sym} 520 730 0 1 {name=l24 lab=gn}
+C {lab_pin.sym} 500 700 0 0 {name=l25 lab=vss}
+T {matches R1} 570 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 700 0 0 {name=M2 L=0.5 W=230 nf=23 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 960 670 0 1 {name=l26 lab=ch}
+C {lab_pin.sym} 920 700 0 0 {name=l27 lab=gn}
+C {lab_pin.sym} 960 730 0 1 {name=l28 lab=ch}
+C {lab_pin.sym} 960 700 0 1 {name=l29 lab=ch}
+T {matches M1} 990 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 700 0 0 {name=C4 model=cap_mim_m3_1 W=21.5 L=21.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1360 670 0 1 {name=l30 lab=tn}
+C {lab_pin.sym} 1360 730 0 1 {name=l31 lab=gnl}
+T {matches C3} 1410 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1780 700 0 0 {name=R4 W=2.85 L=1.5 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 1780 670 0 1 {name=l32 lab=vvar_low}
+C {lab_pin.sym} 1780 730 0 1 {name=l33 lab=gnl}
+C {lab_pin.sym} 1760 700 0 0 {name=l34 lab=vss}
+T {matches R3} 1830 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 700 0 0 {name=M4 L=0.5 W=230 nf=23 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 670 0 1 {name=l35 lab=ch}
+C {lab_pin.sym} 2180 700 0 0 {name=l36 lab=gnl}
+C {lab_pin.sym} 2220 730 0 1 {name=l37 lab=ch}
+C {lab_pin.sym} 2220 700 0 1 {name=l38 lab=ch}
+T {matches M3} 2250 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 100 1000 0 0 {name=D2 model=model__parasitic__diode_ps2dn area=900 perim=150 spiceprefix=X}
+C {lab_pin.sym} 100 1030 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} 100 970 0 1 {name=l40 lab=ch}
+T {DNW of M2 and M4} 150 945 0 0 0.2 0.2 {}
+T {Channel return} -60 1110 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 100 1300 0 0 {name=R5 W=1.41 L=0.7 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 100 1270 0 1 {name=l41 lab=ch}
+C {lab_pin.sym} 100 1330 0 1 {name=l42 lab=vctrl}
+C {lab_pin.sym} 80 1300 0 0 {name=l43 lab=vss}
+T {440 ohm: with C6 a 113 MHz low pass to vctrl} 150 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1300 0 0 {name=C5 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 520 1270 0 1 {name=l44 lab=ch}
+C {lab_pin.sym} 520 1330 0 1 {name=l45 lab=vss}
+T {0.5 pF local return of the channel current} 570 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 940 1300 0 0 {name=C6 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {lab_pin.sym} 940 1270 0 1 {name=l46 lab=vctrl}
+C {lab_pin.sym} 940 1330 0 1 {name=l47 lab=vss}
+T {3.2 pF: holds the 3.2 GHz ripple on vctrl near 3 mV} 990 1245 0 0 0.2 0.2 {}
+C {iopin.sym} -400 -400 0 0 {name=p1 lab=tp}
+C {iopin.sym} -400 -380 0 0 {name=p2 lab=tn}
+C {ipin.sym} -400 -360 0 0 {name=p3 lab=vctrl}
+C {ipin.sym} -400 -340 0 0 {name=p4 lab=vvar_high}
+C {ipin.sym} -400 -320 0 0 {name=p5 lab=vvar_low}
+C {iopin.sym} -400 -300 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -400 -280 0 0 {name=p7 lab=vss}
