@@ -10,7 +10,7 @@ vco_tank amplitude, second harmonic and power against the gm code
 .include build/netlist/coil.spice
 
 .param band    = 13
-.param vctl_dc = 0.9
+.param vctl_dc = 0.86
 
 * ------------------------------------------------------------------------------
 * Tank as in vco.spice
@@ -19,7 +19,7 @@ vco_tank amplitude, second harmonic and power against the gm code
 vdd    vdd  0 {vdd}
 vddc   vddc 0 {vdd}
 xcore  vddc 0 tp tn en gm0 gm1 gm2 gm3 vco_core
-xvar   tp tn vctrl vvar vdd 0 varactor
+xvar   tp tn vctrl vvar_high vvar_low vdd 0 varactor
 xbank  tp tn b0 b1 b2 b3 b4 vdd 0 cap_bank
 xcoil  tp ct tn coil
 xbufp  vdd 0 tp ck tank_buf
@@ -41,20 +41,14 @@ xbuf  vdd 0 tia_out ck_out out_buffer
 xload ck_out 0 sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7 MF=1 m=1
 
 * ------------------------------------------------------------------------------
-* vctrl through the loop filter, vvar from a replica
+* vctrl through the loop filter, vvar_high, vvar_low and vmid from the bias cell
 * ------------------------------------------------------------------------------
 
 xfilter vctrl 0 loop_filter
-xfeed   vctrl vset 0 sky130_fd_pr__res_high_po W=0.35 L=200 mult=1 m=1
+xfeed   vctrl vset 0 sky130_fd_pr__res_high_po W=1.41 L=7.7 mult=1 m=1
 vset    vset 0 {vctl_dc}
-xmid1  vdd vmid 0 sky130_fd_pr__res_high_po W=1.41 L=87 mult=1 m=1
-xmid2  vmid 0 0 sky130_fd_pr__res_high_po W=1.41 L=87 mult=1 m=1
-xrep_r vdd vvar 0 sky130_fd_pr__res_high_po W=0.35 L=215 mult=1 m=1
-xrep   vvar vvar vmid vmid sky130_fd_pr__nfet_01v8 L=0.5 W=30 nf=6
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W'
-xrep_c vvar 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
+xbias   vdd 0 vdd ibias icp vmid vvar_high vvar_low vref bias
+xpump   vdd 0 0 vdd 0 vdd vctrl icp vmid 0 0 charge_pump
 
 * ------------------------------------------------------------------------------
 * Controls
@@ -71,7 +65,9 @@ vb2  b2  0 {vdd * (floor(band / 4) - 2 * floor(band / 8))}
 vb3  b3  0 {vdd * (floor(band / 8) - 2 * floor(band / 16))}
 vb4  b4  0 {vdd * (floor(band / 16) - 2 * floor(band / 32))}
 
-.ic v(xvar.gp)=1.65 v(xvar.gn)=1.15
+* A short pulse between the upper gates starts the tank without moving their
+* common mode.
+ikick xvar.gn xvar.gp pulse(0 3m 0 100p 100p 300p 1)
 
 .control
 set num_threads=1

@@ -1,0 +1,451 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# tank.py               Push-push relation, bias settling and tuning path
+# ==============================================================================
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "python"))
+
+from aldra import tank, tuning                  # noqa: E402
+from aldra.waveform import WaveformError, average, read_wrdata  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------
+
+# Band nearest 1.6 GHz at vmid and the lowest gm with 0.5 V peak on the tank,
+# as the tuning bench found them on the schematic. The bench checks the band
+# against both neighbours before it uses it.
+PRESETS = {
+    "tt":      {"band": 13, "gm": 2},
+    "ss_hot":  {"band": 5,  "gm": 3},
+    "ff_cold": {"band": 23, "gm": 1},
+}
+
+GM_TOP        = 15
+TANK_TARGET   = 1.6e9
+STEP          = 10e-12        # 60 steps a tank cycle near 1.6 GHz
+RUN_STOP      = 25e-9
+RUN_SETTLE    = 12e-9
+OXIDE_STOP    = 12e-9
+OXIDE_SETTLE  = 5e-9
+PROFILE_STEPS = range(-4, 6)  # vctrl = vmid + 0.1 k, about 0.45 to 1.35 V
+PROFILE_STEP  = 0.1
+A2_STEPS      = (-2, 2)       # the two vctrl values of the a2 check, vmid -+ 0.2 V
+SETTLE_STOP   = 100e-9
+SETTLE_LIMIT  = 0.005         # V from the final vvar
+STEP_SIZE     = 0.05          # V on vset for the tuning dynamics
+STEP_AT       = 40e-9
+STEP_STOP     = 200e-9
+STEP_TIMESTEP = 12e-12
+SUPPLY_STEP   = 0.09          # V, 1.80 to 1.71 V at tt
+CAP_FLAT      = 0.1           # the vctrl capacitance may move this much up to 20 MHz
+CV_POINTS     = [-0.4 + 0.04 * k for k in range(51)]
+
+VECTORS = ["v(tp)", "v(tn)", "v(ct)", "v(vctrl)", "v(vmid)", "v(vvar_high)", "v(vvar_low)",
+           "v(xvco.xvar.ch)"]
+SWITCH_NODES = [f"v(xvco.xbank.{node}{bit})" for bit in range(5) for node in ("g", "sa", "sb")]
+GATE_NODES = [f"v(xvco.xvar.{gate})" for gate in ("gp", "gn", "gpl", "gnl")]
+
+KICK = "ikick xvco.xvar.gn xvco.xvar.gp pulse(0 3m 0 100p 100p 300p 1)"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Netlist facts
+# ------------------------------------------------------------------------------
+
+def varactor_sizes():
+    """Coupling capacitor and nfet of one varactor section, read from the netlist."""
+    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+        text = handle.read()
+    block = re.search(r"^\.subckt varactor .*?^\.ends", text, re.S | re.M | re.I)
+    if not block:
+        raise BenchError("no varactor subcircuit in the netlist")
+    sizes = {}
+    for line in block.group(0).splitlines():
+        words = line.split()
+        if len(words) < 3:
+            continue
+        params = dict(re.findall(r"(\w+)=([\d.eE+-]+)", line.lower()))
+        if "cap_mim_m3_1" in line and words[1:3] == ["tp", "gp"]:
+            sizes["cap"] = (float(params["w"]), float(params["l"]))
+        if "nfet_01v8" in line and words[2] == "gp":
+            sizes["nfet"] = (float(params["w"]), float(params["l"]), int(float(params["nf"])))
+    if set(sizes) != {"cap", "nfet"}:
+        raise BenchError(f"varactor coupling capacitor or nfet not found, found {sorted(sizes)}")
+    return sizes
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def header():
+    return [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
+            f".include {ROOT}/spice/vco.spice"]
+
+
+def codes(band, gm):
+    lines = [f"alter vb{bit} dc={'{vdd}' if band >> bit & 1 else '0'}" for bit in range(5)]
+    lines += [f"alter vgm{bit} dc={'{vdd}' if gm >> bit & 1 else '0'}" for bit in range(4)]
+    return lines
+
+
+def transient_deck(runs):
+    """Runs of (name, band, gm, vctrl, stop, step, vectors, vset step or None)."""
+    lines = ["* tank transient runs"] + header()
+    lines += [f".include {ROOT}/benches/vco_loads.spice", "vset vset 0 pwl(0 0.85 1 0.85)", KICK,
+              ".options method=trap",
+              ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
+    for name, band, gm, vctrl, stop, step, vectors, jump in runs:
+        lines.append(f"* {name}")
+        lines += codes(band, gm)
+        if jump:
+            lines.append(f"alter @vset[pwl] = [ 0 {vctrl:.4f} {STEP_AT:.4e} {vctrl:.4f} "
+                         f"{STEP_AT + 1e-9:.4e} {vctrl + jump:.4f} 1 {vctrl + jump:.4f} ]")
+        else:
+            lines.append(f"alter @vset[pwl] = [ 0 {vctrl:.4f} 1 {vctrl:.4f} ]")
+        lines.append(f"tran {step:g} {stop:g} 0 {step:g}")
+        lines.append(f"wrdata {name}.txt {' '.join(vectors)}")
+        lines.append("destroy all")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines).replace("{vdd}", os.environ["SIGNOFF_VDD"])
+
+
+def small_signal_deck(band, gm, sizes, vdd, vctrls=(), loads=(), full=True):
+    """Operating points, common-mode capacitance per tank node, C-V and Cc, vctrl load."""
+    cc_w, cc_l = sizes["cap"]
+    fet_w, fet_l, fet_nf = sizes["nfet"]
+    lines = ["* tank small-signal runs"] + header()
+
+    # nfet C-V, one device a point, source, drain and body together
+    for index, vgs in enumerate(CV_POINTS):
+        lines.append(f"vcv{index} cv{index} 0 dc {vgs:.3f} ac 1")
+        lines.append(f"xcv{index} 0 cv{index} 0 0 sky130_fd_pr__nfet_01v8 L={fet_l} W={fet_w} nf={fet_nf}"
+                     " ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'"
+                     " pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'"
+                     " nrd='0.29 / W' nrs='0.29 / W'")
+    lines += [f"vcc cc 0 dc 0 ac 1", f"xcc cc 0 sky130_fd_pr__cap_mim_m3_1 W={cc_w} L={cc_l} MF=1 m=1"]
+
+    # oscillator level with its loads, vctrl on a source of its own for its load
+    # and on the fixture's feed for the common-mode capacitance
+    lines += [
+        "xvco vdd 0 vctrl vvar_high vvar_low en gm0 gm1 gm2 gm3 b0 b1 b2 b3 b4 ct ck tp tn vco",
+        "vdd vdd 0 {vdd}",
+        "xdiv vdd 0 ck ck2 ck2b tspc_div2",
+        "xamp_p tp 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1",
+        "xamp_n tn 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1",
+        "xtia vdd 0 ct tia_out tia",
+        "xbuf vdd 0 tia_out ck_out out_buffer",
+        "xload ck_out 0 sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7 MF=1 m=1",
+        "xbias vdd 0 vdd ibias icp vmid vvar_high vvar_low vref bias",
+        "vset vctrl 0 dc 0.85 ac 1",
+        "icmp 0 tp dc 0 ac 0",
+        "icmn 0 tn dc 0 ac 0",
+        "ven en 0 {vdd}",
+    ]
+    lines += [f"vgm{bit} gm{bit} 0 {'{vdd}' if gm >> bit & 1 else '0'}" for bit in range(4)]
+    lines += [f"vb{bit} b{bit} 0 {'{vdd}' if band >> bit & 1 else '0'}" for bit in range(5)]
+    lines += [".control", "set num_threads=1", "op",
+              "let vm = v(vmid)", "let vh = v(vvar_high)", "let vl = v(vvar_low)",
+              "echo op $&vm $&vh $&vl",
+              f"alter vdd dc={vdd - SUPPLY_STEP:.4f}", "op",
+              "let vm = v(vmid)", "let vh = v(vvar_high)", "let vl = v(vvar_low)",
+              "echo supply $&vm $&vh $&vl",
+              f"alter vdd dc={vdd:.4f}"]
+    if not full:
+        return "\n".join(lines + [".endc", ".end", ""]).replace("{vdd}", f"{vdd:.4f}")
+    lines += [f"ac lin 1 {TANK_TARGET:g} {TANK_TARGET:g}",
+              f"let w = 2 * pi * {TANK_TARGET:g}",
+              "let cc = -imag(i(vcc)) / w", "echo cc $&cc"]
+    for index, vgs in enumerate(CV_POINTS):
+        lines += [f"let cv = -imag(i(vcv{index})) / w", f"echo cv {vgs:.3f} $&cv"]
+    lines += ["alter @icmp[acmag] = 1", "alter @icmn[acmag] = 1", "alter @vset[acmag] = 0"]
+    for vctrl in vctrls:
+        lines += [f"alter vset dc={vctrl:.4f}", f"ac lin 1 {2 * TANK_TARGET:g} {2 * TANK_TARGET:g}",
+                  f"let ccm = imag(1 / v(tp)) / (4 * pi * {TANK_TARGET:g})", f"echo ccm {vctrl:.4f} $&ccm"]
+    lines += ["alter @icmp[acmag] = 0", "alter @icmn[acmag] = 0", "alter @vset[acmag] = 1"]
+    for vctrl in loads:
+        lines += [f"alter vset dc={vctrl:.4f}", "ac dec 10 1e5 1e9",
+                  "let cvctrl = -imag(i(vset)) / (2 * pi * frequency)",
+                  f"wrdata cvctrl_{vctrl:.3f}.txt cvctrl"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines).replace("{vdd}", f"{vdd:.4f}")
+
+
+def run_deck(text, label):
+    work = os.environ["SIGNOFF_DIR"]
+    with open(os.path.join(work, ".spiceinit"), "w") as handle:
+        handle.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    with open(os.path.join(work, f"{label}.sp"), "w") as handle:
+        handle.write(text)
+    log_path = os.path.join(work, f"{label}.log")
+    with open(log_path, "w") as log:
+        done = subprocess.run(["ngspice", "-b", f"{label}.sp"], cwd=work,
+                              stdout=log, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited with {done.returncode}, see {label}.log")
+    with open(log_path) as log:
+        lines = log.read().splitlines()
+    for line in lines:
+        text = line.lower()
+        if "error" in text or "aborted" in text or "timestep too small" in text:
+            raise BenchError(f"{label}.log: {line.strip()}")
+    return lines
+
+
+def echoed(lines, tag):
+    """Values of the echo lines that start with tag, as lists of numbers."""
+    found = []
+    for line in lines:
+        words = line.split()
+        if words and words[0] == tag:
+            try:
+                found.append([float(word) for word in words[1:]])
+            except ValueError:
+                raise BenchError(f"garbled line in the log: {line!r}") from None
+    if not found:
+        raise BenchError(f"no {tag} line in the log")
+    return found
+
+
+def read_ac(path):
+    """frequency and capacitance columns of a wrdata file of the AC run."""
+    rows = []
+    try:
+        with open(path) as handle:
+            for line in handle:
+                words = line.split()
+                if not words or not words[0][0].isdigit() and words[0][0] != "-":
+                    continue
+                rows.append((float(words[0]), float(words[1])))
+    except (OSError, ValueError) as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    if len(rows) < 10:
+        raise BenchError(f"{path}: too few AC points")
+    return [f for f, _ in rows], [c for _, c in rows]
+
+
+# ------------------------------------------------------------------------------
+# Run figures
+# ------------------------------------------------------------------------------
+
+def steady(name, settle, vectors=VECTORS):
+    """Frequency, amplitude, a2 and averages of one run over its steady window."""
+    time, columns = read_wrdata(os.path.join(os.environ["SIGNOFF_DIR"], f"{name}.txt"), vectors)
+    nodes = dict(zip(vectors, columns))
+    tp, tn = nodes["v(tp)"], nodes["v(tn)"]
+    diff = [p - n for p, n in zip(tp, tn)]
+    frequency, first, last = tuning.frequency(time, diff, settle)
+    amplitude = 0.5 * (tuning.harmonic(time, tp, frequency, first, last, 1)
+                       + tuning.harmonic(time, tn, frequency, first, last, 1))
+    figures = {
+        "time": time, "nodes": nodes, "first": first, "last": last,
+        "tank": frequency, "amplitude": amplitude,
+        "peak": 0.5 * (tuning.peak_amplitude(time, tp, first, last)
+                       + tuning.peak_amplitude(time, tn, first, last)),
+        "a2": tuning.harmonic(time, nodes["v(ct)"], frequency, first, last, 2),
+        "vctrl": average(time, nodes["v(vctrl)"], first, last),
+        "vmid": average(time, nodes["v(vmid)"], first, last),
+        "vvar_high": average(time, nodes["v(vvar_high)"], first, last),
+        "vvar_low": average(time, nodes["v(vvar_low)"], first, last),
+        "ripple": tank.ripple_pp(time, nodes["v(vctrl)"], first, last),
+    }
+    return figures
+
+
+def oxide(run):
+    nodes, first = run["nodes"], run["first"]
+    keep = [index for index, t in enumerate(run["time"]) if t >= first]
+
+    def late(name):
+        return [nodes[name][index] for index in keep]
+
+    worst = 0.0
+    for bit in range(5):
+        worst = max(worst, tank.oxide_max(late(f"v(xvco.xbank.g{bit})"),
+                                          [late(f"v(xvco.xbank.sa{bit})"),
+                                           late(f"v(xvco.xbank.sb{bit})"), 0.0]))
+    for gate in GATE_NODES:
+        worst = max(worst, tank.oxide_max(late(gate), [late("v(xvco.xvar.ch)")]))
+    return worst
+
+
+def tracking(run):
+    """Tracking time of the frequency after the vset step, and the step's gain."""
+    time, nodes = run["time"], run["nodes"]
+    diff = [p - n for p, n in zip(nodes["v(tp)"], nodes["v(tn)"])]
+    cycles = tank.cycle_frequencies(time, diff, RUN_SETTLE)
+    control = []
+    edges = [t - 0.5 / f for t, f in cycles] + [cycles[-1][0] + 0.5 / cycles[-1][1]]
+    for (moment, _), start, stop in zip(cycles, edges, edges[1:]):
+        control.append((moment, average(time, nodes["v(vctrl)"], start, stop)))
+    return tank.tracking_time(tank.smooth(cycles, 8), tank.smooth(control, 8), STEP_AT)
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main():
+    corner = os.environ["SIGNOFF_CORNER"]
+    if corner not in PRESETS:
+        raise BenchError(f"no preset codes for corner {corner}")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    preset = PRESETS[corner]
+    band, gm = preset["band"], preset["gm"]
+    sizes = varactor_sizes()
+    work = os.environ["SIGNOFF_DIR"]
+
+    # Operating point, supply step and small-signal figures
+    log = run_deck(small_signal_deck(band, gm, sizes, vdd, full=False), "bias")
+    vmid, vvar_high, vvar_low = echoed(log, "op")[0]
+    _, step_high, step_low = echoed(log, "supply")[0]
+    vctrls = [vmid + k * PROFILE_STEP for k in A2_STEPS]
+    gm_codes = (gm, (gm + GM_TOP) // 2, GM_TOP)
+
+    log = run_deck(small_signal_deck(band, gm, sizes, vdd, vctrls, (0.4, vmid, 1.4)), "small_signal")
+    c_couple = echoed(log, "cc")[0][0]
+    curve = echoed(log, "cv")
+    volts, caps = [point[0] for point in curve], [point[1] for point in curve]
+    lowest = caps.index(min(caps))
+    fit = tank.fit_tanh(volts[lowest:], caps[lowest:])
+    c_cm = {round(point[0], 4): point[1] for point in echoed(log, "ccm")}
+
+    loads = {}
+    for vctrl in (0.4, vmid, 1.4):
+        freqs, cap_values = read_ac(os.path.join(work, f"cvctrl_{vctrl:.3f}.txt"))
+        loads[vctrl] = (cap_values[0], tank.flat_bandwidth(freqs, cap_values, CAP_FLAT),
+                        tank.value_at_frequency(freqs, cap_values, 20e6) / cap_values[0])
+
+    # Band check at vmid against both neighbours
+    near = [b for b in (band - 1, band, band + 1) if 0 <= b < 32]
+    runs = [(f"band{b:02d}", b, gm, vmid, RUN_STOP, STEP, VECTORS, None) for b in near]
+    run_deck(transient_deck(runs), "bands")
+    at_vmid = {b: steady(f"band{b:02d}", RUN_SETTLE) for b in near}
+    nearest = min(near, key=lambda b: abs(at_vmid[b]["tank"] - TANK_TARGET))
+    if nearest != band:
+        raise BenchError(f"band {nearest} lies nearer 1.6 GHz at vmid than the preset {band}")
+    steps = [abs(at_vmid[b]["tank"] - at_vmid[band]["tank"]) for b in near if b != band]
+    half_step = 0.5 * min(steps)
+
+    # Kvco profile, a2 points, vvar settling, oxide and tuning dynamics
+    runs = [(f"profile{k:+d}", band, gm, vmid + k * PROFILE_STEP, RUN_STOP, STEP, VECTORS, None)
+            for k in PROFILE_STEPS]
+    for code in gm_codes[1:]:
+        runs += [(f"a2_gm{code:02d}{k:+d}", band, code, vmid + k * PROFILE_STEP, RUN_STOP, STEP,
+                  VECTORS, None) for k in A2_STEPS]
+    runs.append(("settle", band, GM_TOP, vmid, SETTLE_STOP, STEP, VECTORS, None))
+    for b in (0, 31):
+        runs += [(f"oxide{b:02d}_{vctrl}", b, GM_TOP, vctrl, OXIDE_STOP, STEP,
+                  VECTORS + GATE_NODES + SWITCH_NODES, None) for vctrl in (0.4, 1.4)]
+    runs.append(("step", band, gm, vmid, STEP_STOP, STEP_TIMESTEP, VECTORS, STEP_SIZE))
+    run_deck(transient_deck(runs), "runs")
+
+    profile = [steady(f"profile{k:+d}", RUN_SETTLE) for k in PROFILE_STEPS]
+    slopes = [((a["vctrl"] + b["vctrl"]) / 2, tuning.gain(a["tank"], b["tank"], a["vctrl"], b["vctrl"]))
+              for a, b in zip(profile, profile[1:])]
+    centre = profile[list(PROFILE_STEPS).index(0)]
+    window = [(v, k) for v, k in slopes
+              if abs(v - centre["vctrl"]) <= 0.5 * PROFILE_STEP
+              or abs(tank_at(profile, v) - centre["tank"]) <= half_step]
+    if not window:
+        raise BenchError("no profile point inside the lock window")
+
+    # a2 against the relation
+    points = []
+    for code in gm_codes:
+        for k in A2_STEPS:
+            run = profile[list(PROFILE_STEPS).index(k)] if code == gm else steady(f"a2_gm{code:02d}{k:+d}", RUN_SETTLE)
+            vctrl_key = round(vmid + k * PROFILE_STEP, 4)
+            c_bias = 4 / 3 * c_cm[vctrl_key]
+            sections = [(c_couple, run["vvar_high"] - run["vctrl"]), (c_couple, run["vvar_low"] - run["vctrl"])]
+            slope = tank.tank_slope(fit, sections, run["amplitude"])
+            predicted = tank.a2_relation(slope, run["amplitude"], c_bias)
+            points.append((code, run["vctrl"], run["amplitude"], slope, c_bias, predicted, run["a2"]))
+
+    # vvar settling after the tank reaches full swing at the largest gm
+    settle = steady("settle", RUN_SETTLE)
+    time, nodes = settle["time"], settle["nodes"]
+    swing_at = tank.full_swing_time(time, [p - n for p, n in zip(nodes["v(tp)"], nodes["v(tn)"])])
+    settle_ns = 1e9 * max(tank.settle_time(time, nodes[name], SETTLE_LIMIT, swing_at, 10e-9)
+                          for name in ("v(vvar_high)", "v(vvar_low)"))
+
+    oxides = {}
+    for b in (0, 31):
+        for vctrl in (0.4, 1.4):
+            name = f"oxide{b:02d}_{vctrl}"
+            oxides[name] = oxide(steady(name, OXIDE_SETTLE, VECTORS + GATE_NODES + SWITCH_NODES))
+
+    jump = steady("step", RUN_SETTLE)
+    track, step_gain = tracking(jump)
+
+    # Report
+    print(f"Tank at {corner}: band {band}, trimmed gm {gm}, vmid {vmid:.4f} V,"
+          f" vvar_high {vvar_high:.4f} V, vvar_low {vvar_low:.4f} V")
+    print(f"nfet C-V fit (W {sizes['nfet'][0]:g} um): C_center {fit.c_center * 1e12:.3f} pF,"
+          f" K {fit.k * 1e12:.3f} pF, alpha {fit.alpha:.2f} /V, V0 {fit.v0:.3f} V,"
+          f" rms {fit.rms * 1e15:.1f} fF; Cc {c_couple * 1e12:.3f} pF")
+    print("Kvco at the tank over vctrl (MHz/V), trimmed gm")
+    for v, k in slopes:
+        inside = "  lock window" if (v, k) in window else ""
+        print(f"  vctrl {v:.3f}  {k / 1e6:6.1f}{inside}")
+    print(f"band step at vmid {2 * half_step / 1e6:.2f} MHz; tank at vmid {centre['tank'] / 1e6:.2f} MHz,"
+          f" amplitude {centre['amplitude']:.3f} V, a2 {centre['a2'] * 1e3:.1f} mV")
+    print("a2 check: gm  vctrl  A_V    alphaK_pF/V  C_bias_pF  relation_mV  transient_mV")
+    for code, vctrl, amplitude, slope, c_bias, predicted, measured in points:
+        print(f"          {code:2d}  {vctrl:.3f}  {amplitude:.3f}  {slope * 1e12:10.3f}  {c_bias * 1e12:9.3f}"
+              f"  {predicted * 1e3:11.1f}  {measured * 1e3:12.1f}")
+    print("vctrl load: vctrl  C_pF  C(20 MHz)/C  flat_to_MHz")
+    for vctrl, (c_low, flat_to, ratio) in loads.items():
+        print(f"            {vctrl:.3f}  {c_low * 1e12:5.2f}  {ratio:10.3f}  {flat_to / 1e6:10.1f}")
+    print(f"largest oxide voltages at gm {GM_TOP}: "
+          + ", ".join(f"{name} {value:.3f} V" for name, value in oxides.items()))
+    print(f"step of {STEP_SIZE * 1e3:.0f} mV on vset: gain {step_gain / 1e6:.1f} MHz/V")
+
+    kvcos = [k for _, k in window]
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"a2_error_pct = {tank.relation_error_pct([(p[5], p[6]) for p in points]):.1f}")
+    print(f"alpha_v = {fit.alpha:.3f}")
+    print(f"k_pf = {fit.k * 1e12:.4f}")
+    print(f"c_bias_pf = {4 / 3 * c_cm[round(vctrls[0], 4)] * 1e12:.3f}")
+    print(f"a2_trim_mv = {centre['a2'] * 1e3:.2f}")
+    print(f"kvco_lock_min_mhz_v = {min(kvcos) / 1e6:.2f}")
+    print(f"kvco_lock_max_mhz_v = {max(kvcos) / 1e6:.2f}")
+    print(f"vvar_settle_ns = {settle_ns:.1f}")
+    print(f"vvar_supply_mv = {1e3 * max(abs(step_high - vvar_high), abs(step_low - vvar_low)):.2f}")
+    print(f"vmid_v = {vmid:.4f}")
+    print(f"vctrl_ripple_mv = {centre['ripple'] * 1e3:.2f}")
+    print(f"cvctrl_pf = {loads[vmid][0] * 1e12:.3f}")
+    print(f"cvctrl_flat_mhz = {min(flat for _, flat, _ in loads.values()) / 1e6:.1f}")
+    print(f"oxide_max_v = {max(oxides.values()):.3f}")
+    print(f"tracking_ns = {track * 1e9:.1f}")
+    print(f"cpu_min = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
+
+
+def tank_at(profile, vctrl):
+    """Tank frequency at vctrl by interpolation between profile runs."""
+    for a, b in zip(profile, profile[1:]):
+        if a["vctrl"] <= vctrl <= b["vctrl"]:
+            share = (vctrl - a["vctrl"]) / (b["vctrl"] - a["vctrl"])
+            return a["tank"] + share * (b["tank"] - a["tank"])
+    raise BenchError(f"vctrl {vctrl:.3f} V lies outside the profile")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, WaveformError, KeyError, OSError, ValueError) as error:
+        print(f"tank bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
