@@ -82,20 +82,64 @@ C {sky130_fd_pr/diode.sym} 100 1000 0 0 {name=D2 model=model__parasitic__diode_p
 C {lab_pin.sym} 100 1030 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 100 970 0 1 {name=l40 lab=ch}
 T {DNW of M2 and M4} 150 945 0 0 0.2 0.2 {}
-T {Channel return} -60 1110 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 100 1300 0 0 {name=R5 W=1.41 L=0.7 mult=1 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 100 1270 0 1 {name=l41 lab=ch}
-C {lab_pin.sym} 100 1330 0 1 {name=l42 lab=vctrl}
-C {lab_pin.sym} 80 1300 0 0 {name=l43 lab=vss}
-T {440 ohm: with C6 a 113 MHz low pass to vctrl} 150 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1300 0 0 {name=C5 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {lab_pin.sym} 520 1270 0 1 {name=l44 lab=ch}
-C {lab_pin.sym} 520 1330 0 1 {name=l45 lab=vss}
-T {0.5 pF local return of the channel current} 570 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 940 1300 0 0 {name=C6 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
-C {lab_pin.sym} 940 1270 0 1 {name=l46 lab=vctrl}
-C {lab_pin.sym} 940 1330 0 1 {name=l47 lab=vss}
-T {3.2 pF: holds the 3.2 GHz ripple on vctrl near 3 mV} 990 1245 0 0 0.2 0.2 {}
+T {Fixed section, steepest at its own bias} -60 1110 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1300 0 0 {name=C7 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {lab_pin.sym} 100 1270 0 1 {name=l41 lab=tp}
+C {lab_pin.sym} 100 1330 0 1 {name=l42 lab=gpf}
+T {2 pF: the gate sees 0.75 of the swing} 150 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 520 1300 0 0 {name=R7 W=0.35 L=6 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 520 1270 0 1 {name=l43 lab=vvar_high}
+C {lab_pin.sym} 520 1330 0 1 {name=l44 lab=gpf}
+C {lab_pin.sym} 500 1300 0 0 {name=l45 lab=vss}
+T {7 kohm: this gate is off the loop, so it may be slow} 570 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 1300 0 0 {name=M5 L=0.5 W=300 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 960 1270 0 1 {name=l46 lab=chf}
+C {lab_pin.sym} 920 1300 0 0 {name=l47 lab=gpf}
+C {lab_pin.sym} 960 1330 0 1 {name=l48 lab=chf}
+C {lab_pin.sym} 960 1300 0 1 {name=l49 lab=chf}
+T {Vgs = vvar_high - vvar_low = 0.4 V: adds to a2, not to Kvco} 990 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 1300 0 0 {name=C8 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1360 1270 0 1 {name=l50 lab=tn}
+C {lab_pin.sym} 1360 1330 0 1 {name=l51 lab=gnf}
+T {matches C7} 1410 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1780 1300 0 0 {name=R8 W=0.35 L=6 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 1780 1270 0 1 {name=l52 lab=vvar_high}
+C {lab_pin.sym} 1780 1330 0 1 {name=l53 lab=gnf}
+C {lab_pin.sym} 1760 1300 0 0 {name=l54 lab=vss}
+T {matches R7} 1830 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1300 0 0 {name=M6 L=0.5 W=300 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 1270 0 1 {name=l55 lab=chf}
+C {lab_pin.sym} 2180 1300 0 0 {name=l56 lab=gnf}
+C {lab_pin.sym} 2220 1330 0 1 {name=l57 lab=chf}
+C {lab_pin.sym} 2220 1300 0 1 {name=l58 lab=chf}
+T {matches M5} 2250 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 100 1600 0 0 {name=R9 W=1.41 L=4 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 100 1570 0 1 {name=l59 lab=chf}
+C {lab_pin.sym} 100 1630 0 1 {name=l60 lab=vvar_low}
+C {lab_pin.sym} 80 1600 0 0 {name=l61 lab=vss}
+T {1.1 kohm: settles chf in about 10 ns} 150 1545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1600 0 0 {name=C9 model=cap_mim_m3_1 W=50 L=50 MF=2 spiceprefix=X}
+C {lab_pin.sym} 520 1570 0 1 {name=l62 lab=chf}
+C {lab_pin.sym} 520 1630 0 1 {name=l63 lab=vss}
+T {10 pF: the channel's return at 3.2 GHz} 570 1545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 940 1600 0 0 {name=D3 model=model__parasitic__diode_ps2dn area=1100 perim=140 spiceprefix=X}
+C {lab_pin.sym} 940 1630 0 1 {name=l64 lab=vss}
+C {lab_pin.sym} 940 1570 0 1 {name=l65 lab=chf}
+T {DNW of M5 and M6} 990 1545 0 0 0.2 0.2 {}
+T {Channel return} -60 1710 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 100 1900 0 0 {name=R5 W=1.41 L=0.7 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 100 1870 0 1 {name=l66 lab=ch}
+C {lab_pin.sym} 100 1930 0 1 {name=l67 lab=vctrl}
+C {lab_pin.sym} 80 1900 0 0 {name=l68 lab=vss}
+T {440 ohm: with C6 a 113 MHz low pass to vctrl} 150 1845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1900 0 0 {name=C5 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 520 1870 0 1 {name=l69 lab=ch}
+C {lab_pin.sym} 520 1930 0 1 {name=l70 lab=vss}
+T {0.5 pF local return of the channel current} 570 1845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 940 1900 0 0 {name=C6 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {lab_pin.sym} 940 1870 0 1 {name=l71 lab=vctrl}
+C {lab_pin.sym} 940 1930 0 1 {name=l72 lab=vss}
+T {3.2 pF: holds the 3.2 GHz ripple on vctrl near 3 mV} 990 1845 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=tp}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=tn}
 C {ipin.sym} -400 -360 0 0 {name=p3 lab=vctrl}
