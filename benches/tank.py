@@ -3,12 +3,12 @@
 # tank.py               Push-push relation, bias settling and tuning path
 # ==============================================================================
 
-import math
 import os
 import re
 import resource
 import subprocess
 import sys
+from collections import namedtuple
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
@@ -25,8 +25,8 @@ from aldra.waveform import WaveformError, average, read_wrdata  # noqa: E402
 # against both neighbours before it uses it.
 PRESETS = {
     "tt":      {"band": 13, "gm": 2},
-    "ss_hot":  {"band": 5,  "gm": 3},
-    "ff_cold": {"band": 23, "gm": 1},
+    "ss_hot":  {"band": 4,  "gm": 3},
+    "ff_cold": {"band": 24, "gm": 1},
 }
 
 GM_TOP        = 15
@@ -65,26 +65,38 @@ class BenchError(RuntimeError):
 # Netlist facts
 # ------------------------------------------------------------------------------
 
-def varactor_sizes():
-    """Coupling capacitor and nfet of one varactor section, read from the netlist."""
+Section = namedtuple("Section", "gate channel cap nfet")
+
+
+def varactor_sections():
+    """Every section on tp: its gate and channel nodes, coupling capacitor and nfet.
+
+    A section is a cap_mim_m3_1 from tp to a gate node and the nfet_01v8 on that
+    gate, both read from the netlist so that the relation follows the cell.
+    """
     with open(os.environ["SIGNOFF_NETLIST"]) as handle:
         text = handle.read()
     block = re.search(r"^\.subckt varactor .*?^\.ends", text, re.S | re.M | re.I)
     if not block:
         raise BenchError("no varactor subcircuit in the netlist")
-    sizes = {}
+    caps, fets = {}, {}
     for line in block.group(0).splitlines():
-        words = line.split()
-        if len(words) < 3:
+        words = line.lower().split()
+        if len(words) < 4:
             continue
-        params = dict(re.findall(r"(\w+)=([\d.eE+-]+)", line.lower()))
-        if "cap_mim_m3_1" in line and words[1:3] == ["tp", "gp"]:
-            sizes["cap"] = (float(params["w"]), float(params["l"]))
-        if "nfet_01v8" in line and words[2] == "gp":
-            sizes["nfet"] = (float(params["w"]), float(params["l"]), int(float(params["nf"])))
-    if set(sizes) != {"cap", "nfet"}:
-        raise BenchError(f"varactor coupling capacitor or nfet not found, found {sorted(sizes)}")
-    return sizes
+        params = dict(re.findall(r"(\w+)=([\d.e+-]+)", line.lower()))
+        if "cap_mim_m3_1" in line.lower() and words[1] == "tp":
+            caps[words[2]] = (float(params["w"]), float(params["l"]))
+        if "nfet_01v8" in line.lower():
+            fets[words[2]] = (words[1], (float(params["w"]), float(params["l"]), int(float(params["nf"]))))
+    sections = [Section(gate, fets[gate][0], cap, fets[gate][1]) for gate, cap in caps.items() if gate in fets]
+    if not sections:
+        raise BenchError("no varactor section found on tp")
+    lengths = {section.nfet[1] for section in sections}
+    fingers = {section.nfet[0] / section.nfet[2] for section in sections}
+    if len(lengths) != 1 or len(fingers) != 1:
+        raise BenchError("sections differ in length or finger width, so one C-V fit cannot serve them")
+    return sections
 
 
 # ------------------------------------------------------------------------------
@@ -123,10 +135,9 @@ def transient_deck(runs):
     return "\n".join(lines).replace("{vdd}", os.environ["SIGNOFF_VDD"])
 
 
-def small_signal_deck(band, gm, sizes, vdd, vctrls=(), loads=(), full=True):
+def small_signal_deck(band, gm, sections, vdd, vctrls=(), loads=(), full=True):
     """Operating points, common-mode capacitance per tank node, C-V and Cc, vctrl load."""
-    cc_w, cc_l = sizes["cap"]
-    fet_w, fet_l, fet_nf = sizes["nfet"]
+    fet_w, fet_l, fet_nf = sections[0].nfet
     lines = ["* tank small-signal runs"] + header()
 
     # nfet C-V, one device a point, source, drain and body together
@@ -136,7 +147,9 @@ def small_signal_deck(band, gm, sizes, vdd, vctrls=(), loads=(), full=True):
                      " ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'"
                      " pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'"
                      " nrd='0.29 / W' nrs='0.29 / W'")
-    lines += [f"vcc cc 0 dc 0 ac 1", f"xcc cc 0 sky130_fd_pr__cap_mim_m3_1 W={cc_w} L={cc_l} MF=1 m=1"]
+    for index, section in enumerate(sections):
+        lines += [f"vcc{index} cc{index} 0 dc 0 ac 1",
+                  f"xcc{index} cc{index} 0 sky130_fd_pr__cap_mim_m3_1 W={section.cap[0]} L={section.cap[1]} MF=1 m=1"]
 
     # oscillator level with its loads, vctrl on a source of its own for its load
     # and on the fixture's feed for the common-mode capacitance
@@ -168,7 +181,9 @@ def small_signal_deck(band, gm, sizes, vdd, vctrls=(), loads=(), full=True):
         return "\n".join(lines + [".endc", ".end", ""]).replace("{vdd}", f"{vdd:.4f}")
     lines += [f"ac lin 1 {TANK_TARGET:g} {TANK_TARGET:g}",
               f"let w = 2 * pi * {TANK_TARGET:g}",
-              "let cc = -imag(i(vcc)) / w", "echo cc $&cc"]
+              ]
+    for index, _ in enumerate(sections):
+        lines += [f"let cc = -imag(i(vcc{index})) / w", f"echo cc $&cc"]
     for index, vgs in enumerate(CV_POINTS):
         lines += [f"let cv = -imag(i(vcv{index})) / w", f"echo cv {vgs:.3f} $&cv"]
     lines += ["alter @icmp[acmag] = 1", "alter @icmn[acmag] = 1", "alter @vset[acmag] = 0"]
@@ -261,6 +276,8 @@ def steady(name, settle, vectors=VECTORS):
         "vvar_high": average(time, nodes["v(vvar_high)"], first, last),
         "vvar_low": average(time, nodes["v(vvar_low)"], first, last),
         "ripple": tank.ripple_pp(time, nodes["v(vctrl)"], first, last),
+        "means": {name[len("v(xvco.xvar."):-1]: average(time, values, first, last)
+                  for name, values in nodes.items() if name.startswith("v(xvco.xvar.")},
     }
     return figures
 
@@ -305,18 +322,22 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     preset = PRESETS[corner]
     band, gm = preset["band"], preset["gm"]
-    sizes = varactor_sizes()
+    sections = varactor_sections()
     work = os.environ["SIGNOFF_DIR"]
+    vectors = VECTORS + sorted({f"v(xvco.xvar.{node})" for section in sections
+                                for node in (section.gate, section.channel)} - set(VECTORS))
 
     # Operating point, supply step and small-signal figures
-    log = run_deck(small_signal_deck(band, gm, sizes, vdd, full=False), "bias")
+    log = run_deck(small_signal_deck(band, gm, sections, vdd, full=False), "bias")
     vmid, vvar_high, vvar_low = echoed(log, "op")[0]
     _, step_high, step_low = echoed(log, "supply")[0]
     vctrls = [vmid + k * PROFILE_STEP for k in A2_STEPS]
     gm_codes = (gm, (gm + GM_TOP) // 2, GM_TOP)
 
-    log = run_deck(small_signal_deck(band, gm, sizes, vdd, vctrls, (0.4, vmid, 1.4)), "small_signal")
-    c_couple = echoed(log, "cc")[0][0]
+    log = run_deck(small_signal_deck(band, gm, sections, vdd, vctrls, (0.4, vmid, 1.4)), "small_signal")
+    couples = [row[0] for row in echoed(log, "cc")]
+    if len(couples) != len(sections):
+        raise BenchError(f"{len(couples)} coupling capacitances for {len(sections)} sections")
     curve = echoed(log, "cv")
     volts, caps = [point[0] for point in curve], [point[1] for point in curve]
     lowest = caps.index(min(caps))
@@ -331,21 +352,24 @@ def main():
 
     # Band check at vmid against both neighbours
     near = [b for b in (band - 1, band, band + 1) if 0 <= b < 32]
-    runs = [(f"band{b:02d}", b, gm, vmid, RUN_STOP, STEP, VECTORS, None) for b in near]
+    runs = [(f"band{b:02d}", b, gm, vmid, RUN_STOP, STEP, vectors, None) for b in near]
     run_deck(transient_deck(runs), "bands")
-    at_vmid = {b: steady(f"band{b:02d}", RUN_SETTLE) for b in near}
-    nearest = min(near, key=lambda b: abs(at_vmid[b]["tank"] - TANK_TARGET))
-    if nearest != band:
-        raise BenchError(f"band {nearest} lies nearer 1.6 GHz at vmid than the preset {band}")
-    steps = [abs(at_vmid[b]["tank"] - at_vmid[band]["tank"]) for b in near if b != band]
+    at_vmid = {b: steady(f"band{b:02d}", RUN_SETTLE, vectors) for b in near}
+    # Calibration compares the band with its neighbours again at the trimmed gm,
+    # so the nearest of the three is the lock band.
+    band = min(near, key=lambda b: abs(at_vmid[b]["tank"] - TANK_TARGET))
+    if band not in (near[0], near[-1]) or len(near) < 3:
+        steps = [abs(at_vmid[b]["tank"] - at_vmid[band]["tank"]) for b in near if b != band]
+    else:
+        raise BenchError(f"band {band} at the edge of the three run; the preset is out of date")
     half_step = 0.5 * min(steps)
 
     # Kvco profile, a2 points, vvar settling, oxide and tuning dynamics
-    runs = [(f"profile{k:+d}", band, gm, vmid + k * PROFILE_STEP, RUN_STOP, STEP, VECTORS, None)
+    runs = [(f"profile{k:+d}", band, gm, vmid + k * PROFILE_STEP, RUN_STOP, STEP, vectors, None)
             for k in PROFILE_STEPS]
     for code in gm_codes[1:]:
         runs += [(f"a2_gm{code:02d}{k:+d}", band, code, vmid + k * PROFILE_STEP, RUN_STOP, STEP,
-                  VECTORS, None) for k in A2_STEPS]
+                  vectors, None) for k in A2_STEPS]
     runs.append(("settle", band, GM_TOP, vmid, SETTLE_STOP, STEP, VECTORS, None))
     for b in (0, 31):
         runs += [(f"oxide{b:02d}_{vctrl}", b, GM_TOP, vctrl, OXIDE_STOP, STEP,
@@ -353,7 +377,7 @@ def main():
     runs.append(("step", band, gm, vmid, STEP_STOP, STEP_TIMESTEP, VECTORS, STEP_SIZE))
     run_deck(transient_deck(runs), "runs")
 
-    profile = [steady(f"profile{k:+d}", RUN_SETTLE) for k in PROFILE_STEPS]
+    profile = [steady(f"profile{k:+d}", RUN_SETTLE, vectors) for k in PROFILE_STEPS]
     slopes = [((a["vctrl"] + b["vctrl"]) / 2, tuning.gain(a["tank"], b["tank"], a["vctrl"], b["vctrl"]))
               for a, b in zip(profile, profile[1:])]
     centre = profile[list(PROFILE_STEPS).index(0)]
@@ -367,11 +391,17 @@ def main():
     points = []
     for code in gm_codes:
         for k in A2_STEPS:
-            run = profile[list(PROFILE_STEPS).index(k)] if code == gm else steady(f"a2_gm{code:02d}{k:+d}", RUN_SETTLE)
-            vctrl_key = round(vmid + k * PROFILE_STEP, 4)
-            c_bias = 4 / 3 * c_cm[vctrl_key]
-            sections = [(c_couple, run["vvar_high"] - run["vctrl"]), (c_couple, run["vvar_low"] - run["vctrl"])]
-            slope = tank.tank_slope(fit, sections, run["amplitude"])
+            if code == gm:
+                run = profile[list(PROFILE_STEPS).index(k)]
+            else:
+                run = steady(f"a2_gm{code:02d}{k:+d}", RUN_SETTLE, vectors)
+            c_bias = 4 / 3 * c_cm[round(vmid + k * PROFILE_STEP, 4)]
+            slope = 0.0
+            for section, c_couple in zip(sections, couples):
+                scale = section.nfet[0] / sections[0].nfet[0]
+                scaled = fit._replace(c_center=fit.c_center * scale, k=fit.k * scale)
+                vgs = run["means"][section.gate] - run["means"][section.channel]
+                slope += tank.tank_slope(scaled, [(c_couple, vgs)], run["amplitude"])
             predicted = tank.a2_relation(slope, run["amplitude"], c_bias)
             points.append((code, run["vctrl"], run["amplitude"], slope, c_bias, predicted, run["a2"]))
 
@@ -392,11 +422,14 @@ def main():
     track, step_gain = tracking(jump)
 
     # Report
-    print(f"Tank at {corner}: band {band}, trimmed gm {gm}, vmid {vmid:.4f} V,"
+    print(f"Tank at {corner}: band {band} (preset {preset['band']}), trimmed gm {gm}, vmid {vmid:.4f} V,"
           f" vvar_high {vvar_high:.4f} V, vvar_low {vvar_low:.4f} V")
-    print(f"nfet C-V fit (W {sizes['nfet'][0]:g} um): C_center {fit.c_center * 1e12:.3f} pF,"
+    print(f"nfet C-V fit (W {sections[0].nfet[0]:g} um): C_center {fit.c_center * 1e12:.3f} pF,"
           f" K {fit.k * 1e12:.3f} pF, alpha {fit.alpha:.2f} /V, V0 {fit.v0:.3f} V,"
-          f" rms {fit.rms * 1e15:.1f} fF; Cc {c_couple * 1e12:.3f} pF")
+          f" rms {fit.rms * 1e15:.1f} fF")
+    for section, c_couple in zip(sections, couples):
+        print(f"  section {section.gate}: nfet W {section.nfet[0]:g} um, Cc {c_couple * 1e12:.3f} pF,"
+              f" channel {section.channel}")
     print("Kvco at the tank over vctrl (MHz/V), trimmed gm")
     for v, k in slopes:
         inside = "  lock window" if (v, k) in window else ""

@@ -174,9 +174,15 @@ def main():
           f" least overlap between bands {worst_code} and {worst_code + 1}")
 
     # Band at vmid and gm trim, as calibration does them
+    # The f(vctrl) curve is not straight, so the band found by interpolation is
+    # run at vmid beside its neighbours.
     share = (vmid - VCTRL_LOW) / (VCTRL_HIGH - VCTRL_LOW)
-    at_vmid = [low + share * (high - low) for low, high in bands]
-    lock_band = min(range(BANDS), key=lambda band: abs(at_vmid[band] - TANK_TARGET))
+    guess = min(range(BANDS), key=lambda band: abs(bands[band][0] + share * (bands[band][1] - bands[band][0])
+                                                   - TANK_TARGET))
+    near = [band for band in (guess - 1, guess, guess + 1) if 0 <= band < BANDS]
+    at_vmid = simulate([(f"vmid{band:02d}", band, GM_TOP, vmid, BAND_STOP) for band in near],
+                       "vmid", BAND_SETTLE)
+    lock_band = min(near, key=lambda band: abs(at_vmid[f"vmid{band:02d}"]["tank"] - TANK_TARGET))
     trims = {}
 
     def amplitude_at(gm):
