@@ -300,7 +300,8 @@ def oxide(run):
 
 
 def tracking(run):
-    """Tracking time of the frequency after the vset step, and the step's gain."""
+    """Tracking time of the frequency after the vset step, the step's gain, and
+    the time the frequency takes to stay within 2 % of its change."""
     time, nodes = run["time"], run["nodes"]
     diff = [p - n for p, n in zip(nodes["v(tp)"], nodes["v(tn)"])]
     cycles = tank.cycle_frequencies(time, diff, RUN_SETTLE)
@@ -308,7 +309,9 @@ def tracking(run):
     edges = [t - 0.5 / f for t, f in cycles] + [cycles[-1][0] + 0.5 / cycles[-1][1]]
     for (moment, _), start, stop in zip(cycles, edges, edges[1:]):
         control.append((moment, average(time, nodes["v(vctrl)"], start, stop)))
-    return tank.tracking_time(tank.smooth(cycles, 8), tank.smooth(control, 8), STEP_AT)
+    smoothed = tank.smooth(cycles, 8)
+    track, gain = tank.tracking_time(smoothed, tank.smooth(control, 8), STEP_AT)
+    return track, gain, tank.step_settle_time(smoothed, STEP_AT)
 
 
 # ------------------------------------------------------------------------------
@@ -411,6 +414,10 @@ def main():
     swing_at = tank.full_swing_time(time, [p - n for p, n in zip(nodes["v(tp)"], nodes["v(tn)"])])
     settle_ns = 1e9 * max(tank.settle_time(time, nodes[name], SETTLE_LIMIT, swing_at, 10e-9)
                           for name in ("v(vvar_high)", "v(vvar_low)"))
+    dip = 0.0
+    for name in ("v(vvar_high)", "v(vvar_low)"):
+        final = average(time, nodes[name], time[-1] - 10e-9, time[-1])
+        dip = max(dip, max(abs(v - final) for t, v in zip(time, nodes[name]) if t >= 1e-9))
 
     oxides = {}
     for b in (0, 31):
@@ -419,10 +426,11 @@ def main():
             oxides[name] = oxide(steady(name, OXIDE_SETTLE, VECTORS + GATE_NODES + SWITCH_NODES))
 
     jump = steady("step", RUN_SETTLE)
-    track, step_gain = tracking(jump)
+    track, step_gain, step_settle = tracking(jump)
 
     # Report
     print(f"Tank at {corner}: band {band} (preset {preset['band']}), trimmed gm {gm}, vmid {vmid:.4f} V,"
+          f" full swing {swing_at * 1e9:.1f} ns after the kick,"
           f" vvar_high {vvar_high:.4f} V, vvar_low {vvar_low:.4f} V")
     print(f"nfet C-V fit (W {sections[0].nfet[0]:g} um): C_center {fit.c_center * 1e12:.3f} pF,"
           f" K {fit.k * 1e12:.3f} pF, alpha {fit.alpha:.2f} /V, V0 {fit.v0:.3f} V,"
@@ -457,6 +465,7 @@ def main():
     print(f"kvco_lock_min_mhz_v = {min(kvcos) / 1e6:.2f}")
     print(f"kvco_lock_max_mhz_v = {max(kvcos) / 1e6:.2f}")
     print(f"vvar_settle_ns = {settle_ns:.1f}")
+    print(f"vvar_dip_mv = {dip * 1e3:.2f}")
     print(f"vvar_supply_mv = {1e3 * max(abs(step_high - vvar_high), abs(step_low - vvar_low)):.2f}")
     print(f"vmid_v = {vmid:.4f}")
     print(f"vctrl_ripple_mv = {centre['ripple'] * 1e3:.2f}")
@@ -464,6 +473,7 @@ def main():
     print(f"cvctrl_flat_mhz = {min(flat for _, flat, _ in loads.values()) / 1e6:.1f}")
     print(f"oxide_max_v = {max(oxides.values()):.3f}")
     print(f"tracking_ns = {track * 1e9:.1f}")
+    print(f"step_98_ns = {step_settle * 1e9:.1f}")
     print(f"cpu_min = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
 
 

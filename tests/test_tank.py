@@ -137,6 +137,15 @@ class TransientTest(unittest.TestCase):
         prompt = [(t, 1.6e9 + gain * (v - 0.85)) for t, v in control]
         self.assertLess(tank.tracking_time(prompt, control, step)[0], 1e-9)
 
+    def test_step_settles_at_four_time_constants(self):
+        points = [(k * 1e-9, 1.6e9 + (2e6 * (1 - math.exp(-(k * 1e-9 - 50e-9) / 10e-9)) if k >= 50 else 0.0))
+                  for k in range(400)]
+        self.assertAlmostEqual(tank.step_settle_time(points, 50e-9), 10e-9 * math.log(50), delta=1.5e-9)
+        falling = [(t, 2 * 1.6e9 - f) for t, f in points]
+        self.assertAlmostEqual(tank.step_settle_time(falling, 50e-9), 10e-9 * math.log(50), delta=1.5e-9)
+        with self.assertRaises(tank.TankError):
+            tank.step_settle_time([(k * 1e-9, 1.0) for k in range(100)], 50e-9)
+
     def test_tracking_needs_a_step(self):
         times = [k * 1e-9 for k in range(100)]
         flat = [(t, 0.85) for t in times]

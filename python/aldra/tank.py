@@ -249,6 +249,27 @@ def tracking_time(frequencies, control, step_time, fraction=0.02):
     return last_out - step_time, gain
 
 
+def step_settle_time(points, step_time, fraction=0.02):
+    """Time after step_time from which a (time, value) response stays within
+    fraction of its final change, taking the final value from the last three
+    points and the start from the last three before the step."""
+    before = [v for t, v in points if t < step_time]
+    after = [(t, v) for t, v in points if t >= step_time]
+    if len(before) < 3 or len(after) < 6:
+        raise TankError("too few points before or after the step")
+    start = sum(before[-3:]) / 3
+    change = sum(v for _, v in after[-3:]) / 3 - start
+    if change == 0:
+        raise TankError("the response did not move")
+    last_out = step_time
+    for t, v in after:
+        if abs(v - start - change) > fraction * abs(change):
+            last_out = t
+    if last_out >= after[-3][0]:
+        raise TankError("the response had not settled by the end of the run")
+    return last_out - step_time
+
+
 def oxide_max(gate, terminals):
     """Largest |gate - terminal| over the samples, terminals given as lists or constants."""
     if not gate:
