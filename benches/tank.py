@@ -24,8 +24,8 @@ from aldra.waveform import WaveformError, average, read_wrdata  # noqa: E402
 # as the tuning bench found them on the schematic. The bench checks the band
 # against both neighbours before it uses it.
 PRESETS = {
-    "tt":      {"band": 13, "gm": 2},
-    "ss_hot":  {"band": 4,  "gm": 3},
+    "tt":      {"band": 14, "gm": 2},
+    "ss_hot":  {"band": 5,  "gm": 4},
     "ff_cold": {"band": 24, "gm": 1},
 }
 
@@ -384,11 +384,8 @@ def main():
     slopes = [((a["vctrl"] + b["vctrl"]) / 2, tuning.gain(a["tank"], b["tank"], a["vctrl"], b["vctrl"]))
               for a, b in zip(profile, profile[1:])]
     centre = profile[list(PROFILE_STEPS).index(0)]
-    window = [(v, k) for v, k in slopes
-              if abs(v - centre["vctrl"]) <= 0.5 * PROFILE_STEP
-              or abs(tank_at(profile, v) - centre["tank"]) <= half_step]
-    if not window:
-        raise BenchError("no profile point inside the lock window")
+    v_low, v_high, kvco_min, kvco_max = tank.lock_window(
+        [(run["vctrl"], run["tank"]) for run in profile], centre["vctrl"], half_step)
 
     # a2 against the relation
     points = []
@@ -440,8 +437,9 @@ def main():
               f" channel {section.channel}")
     print("Kvco at the tank over vctrl (MHz/V), trimmed gm")
     for v, k in slopes:
-        inside = "  lock window" if (v, k) in window else ""
+        inside = "  lock window" if v_low < v < v_high else ""
         print(f"  vctrl {v:.3f}  {k / 1e6:6.1f}{inside}")
+    print(f"lock window {v_low:.3f} to {v_high:.3f} V: Kvco {kvco_min / 1e6:.1f} to {kvco_max / 1e6:.1f} MHz/V")
     print(f"band step at vmid {2 * half_step / 1e6:.2f} MHz; tank at vmid {centre['tank'] / 1e6:.2f} MHz,"
           f" amplitude {centre['amplitude']:.3f} V, a2 {centre['a2'] * 1e3:.1f} mV")
     print("a2 check: gm  vctrl  A_V    alphaK_pF/V  C_bias_pF  relation_mV  transient_mV")
@@ -455,15 +453,14 @@ def main():
           + ", ".join(f"{name} {value:.3f} V" for name, value in oxides.items()))
     print(f"step of {STEP_SIZE * 1e3:.0f} mV on vset: gain {step_gain / 1e6:.1f} MHz/V")
 
-    kvcos = [k for _, k in window]
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"a2_error_pct = {tank.relation_error_pct([(p[5], p[6]) for p in points]):.1f}")
     print(f"alpha_v = {fit.alpha:.3f}")
     print(f"k_pf = {fit.k * 1e12:.4f}")
     print(f"c_bias_pf = {4 / 3 * c_cm[round(vctrls[0], 4)] * 1e12:.3f}")
     print(f"a2_trim_mv = {centre['a2'] * 1e3:.2f}")
-    print(f"kvco_lock_min_mhz_v = {min(kvcos) / 1e6:.2f}")
-    print(f"kvco_lock_max_mhz_v = {max(kvcos) / 1e6:.2f}")
+    print(f"kvco_lock_min_mhz_v = {kvco_min / 1e6:.2f}")
+    print(f"kvco_lock_max_mhz_v = {kvco_max / 1e6:.2f}")
     print(f"vvar_settle_ns = {settle_ns:.1f}")
     print(f"vvar_dip_mv = {dip * 1e3:.2f}")
     print(f"vvar_supply_mv = {1e3 * max(abs(step_high - vvar_high), abs(step_low - vvar_low)):.2f}")
@@ -475,15 +472,6 @@ def main():
     print(f"tracking_ns = {track * 1e9:.1f}")
     print(f"step_98_ns = {step_settle * 1e9:.1f}")
     print(f"cpu_min = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
-
-
-def tank_at(profile, vctrl):
-    """Tank frequency at vctrl by interpolation between profile runs."""
-    for a, b in zip(profile, profile[1:]):
-        if a["vctrl"] <= vctrl <= b["vctrl"]:
-            share = (vctrl - a["vctrl"]) / (b["vctrl"] - a["vctrl"])
-            return a["tank"] + share * (b["tank"] - a["tank"])
-    raise BenchError(f"vctrl {vctrl:.3f} V lies outside the profile")
 
 
 if __name__ == "__main__":

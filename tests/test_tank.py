@@ -161,6 +161,37 @@ class TransientTest(unittest.TestCase):
             tank.oxide_max(gate, [node[:2]])
 
 
+class WindowTest(unittest.TestCase):
+
+    def test_straight_line_has_one_gain(self):
+        profile = [(0.45 + 0.1 * k, 1.6e9 + 40e6 * (0.1 * k - 0.4)) for k in range(10)]
+        low, high, k_min, k_max = tank.lock_window(profile, 0.85, 5e6)
+        self.assertAlmostEqual(low, 0.725, places=6)
+        self.assertAlmostEqual(high, 0.975, places=6)
+        self.assertAlmostEqual(k_min / 40e6, 1.0, places=6)
+        self.assertAlmostEqual(k_max / 40e6, 1.0, places=6)
+
+    def test_curved_profile_reports_both_ends(self):
+        # f = f0 + 40 MHz/V (v - 0.85) - 20 MHz/V^2 (v - 0.85)^2: gain 45 at 0.725, 35 at 0.975
+        def tank_at(v):
+            return 1.6e9 + 40e6 * (v - 0.85) - 20e6 * (v - 0.85) ** 2
+        profile = [(0.35 + 0.025 * k, tank_at(0.35 + 0.025 * k)) for k in range(41)]
+        low, high, k_min, k_max = tank.lock_window(profile, 0.85, 40e6 * 0.125)
+        self.assertLess(k_min, 40e6)
+        self.assertGreater(k_max, 40e6)
+        self.assertAlmostEqual(k_max - k_min, 40e6 * (high - low), delta=0.5e6)
+
+    def test_falling_profile_fails(self):
+        profile = [(0.5, 1.61e9), (0.6, 1.60e9), (0.7, 1.59e9)]
+        with self.assertRaises(tank.TankError):
+            tank.lock_window(profile, 0.6, 5e6)
+
+    def test_window_beyond_the_profile_fails(self):
+        profile = [(0.8, 1.598e9), (0.85, 1.600e9), (0.9, 1.602e9)]
+        with self.assertRaises(tank.TankError):
+            tank.lock_window(profile, 0.85, 5e6)
+
+
 class SmallSignalTest(unittest.TestCase):
 
     def test_flat_bandwidth_of_a_series_rc(self):

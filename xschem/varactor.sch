@@ -13,7 +13,7 @@ T {overlap into a gain near 40 MHz/V that stays flat across the lock window at e
 T {The deep n-well and p-well ride on ch with source and drain, so the well junction carries no} -20 -570 0 0 0.2 0.2 {}
 T {signal. Only the n-well to substrate junction is modelled, with its series resistance to vss.} -20 -550 0 0 0.2 0.2 {}
 T {Side on tp} -60 -90 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 100 0 0 {name=C1 model=cap_mim_m3_1 W=21.5 L=21.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 100 0 0 {name=C1 model=cap_mim_m3_1 W=22.8 L=22.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 70 0 1 {name=l1 lab=tp}
 C {lab_pin.sym} 100 130 0 1 {name=l2 lab=gp}
 T {passes 0.5 to 0.7 of the tank swing} 150 45 0 0 0.2 0.2 {}
@@ -22,13 +22,13 @@ C {lab_pin.sym} 520 70 0 1 {name=l3 lab=vvar_high}
 C {lab_pin.sym} 520 130 0 1 {name=l4 lab=gp}
 C {lab_pin.sym} 500 100 0 0 {name=l5 lab=vss}
 T {314 ohm: the gate holds vvar_high past 20 MHz} 570 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 940 100 0 0 {name=M1 L=0.5 W=230 nf=23 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 940 100 0 0 {name=M1 L=0.5 W=260 nf=26 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 960 70 0 1 {name=l6 lab=ch}
 C {lab_pin.sym} 920 100 0 0 {name=l7 lab=gp}
 C {lab_pin.sym} 960 130 0 1 {name=l8 lab=ch}
 C {lab_pin.sym} 960 100 0 1 {name=l9 lab=ch}
 T {upper section, steepest at vctrl = vmid + 0.2 V} 990 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 100 0 0 {name=C3 model=cap_mim_m3_1 W=21.5 L=21.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 100 0 0 {name=C3 model=cap_mim_m3_1 W=22.8 L=22.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1360 70 0 1 {name=l10 lab=tp}
 C {lab_pin.sym} 1360 130 0 1 {name=l11 lab=gpl}
 T {as C1} 1410 45 0 0 0.2 0.2 {}
@@ -37,7 +37,7 @@ C {lab_pin.sym} 1780 70 0 1 {name=l12 lab=vvar_low}
 C {lab_pin.sym} 1780 130 0 1 {name=l13 lab=gpl}
 C {lab_pin.sym} 1760 100 0 0 {name=l14 lab=vss}
 T {as R1} 1830 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 100 0 0 {name=M3 L=0.5 W=230 nf=23 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 100 0 0 {name=M3 L=0.5 W=260 nf=26 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 70 0 1 {name=l15 lab=ch}
 C {lab_pin.sym} 2180 100 0 0 {name=l16 lab=gpl}
 C {lab_pin.sym} 2220 130 0 1 {name=l17 lab=ch}
@@ -48,7 +48,7 @@ C {lab_pin.sym} 100 430 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 100 370 0 1 {name=l20 lab=ch}
 T {DNW of M1 and M3: 15 x 60 um} 150 345 0 0 0.2 0.2 {}
 T {Side on tn} -60 510 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 700 0 0 {name=C2 model=cap_mim_m3_1 W=21.5 L=21.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 700 0 0 {name=C2 model=cap_mim_m3_1 W=22.8 L=22.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 670 0 1 {name=l21 lab=tn}
 C {lab_pin.sym} 100 730 0 1 {name=l22 lab=gn}
 T {matches C1} 150 645 0 0 0.2 0.2 {}
@@ -57,13 +57,13 @@ C {lab_pin.sym} 520 670 0 1 {name=l23 lab=vvar_high}
 C {lab_pin.sym} 520 730 0 1 {name=l24 lab=gn}
 C {lab_pin.sym} 500 700 0 0 {name=l25 lab=vss}
 T {matches R1} 570 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 940 700 0 0 {name=M2 L=0.5 W=230 nf=23 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 940 700 0 0 {name=M2 L=0.5 W=260 nf=26 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 960 670 0 1 {name=l26 lab=ch}
 C {lab_pin.sym} 920 700 0 0 {name=l27 lab=gn}
 C {lab_pin.sym} 960 730 0 1 {name=l28 lab=ch}
 C {lab_pin.sym} 960 700 0 1 {name=l29 lab=ch}
 T {matches M1} 990 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 700 0 0 {name=C4 model=cap_mim_m3_1 W=21.5 L=21.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 700 0 0 {name=C4 model=cap_mim_m3_1 W=22.8 L=22.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1360 670 0 1 {name=l30 lab=tn}
 C {lab_pin.sym} 1360 730 0 1 {name=l31 lab=gnl}
 T {matches C3} 1410 645 0 0 0.2 0.2 {}
@@ -72,7 +72,7 @@ C {lab_pin.sym} 1780 670 0 1 {name=l32 lab=vvar_low}
 C {lab_pin.sym} 1780 730 0 1 {name=l33 lab=gnl}
 C {lab_pin.sym} 1760 700 0 0 {name=l34 lab=vss}
 T {matches R3} 1830 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 700 0 0 {name=M4 L=0.5 W=230 nf=23 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 700 0 0 {name=M4 L=0.5 W=260 nf=26 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 670 0 1 {name=l35 lab=ch}
 C {lab_pin.sym} 2180 700 0 0 {name=l36 lab=gnl}
 C {lab_pin.sym} 2220 730 0 1 {name=l37 lab=ch}

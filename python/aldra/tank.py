@@ -286,6 +286,48 @@ def oxide_max(gate, terminals):
 
 
 # ------------------------------------------------------------------------------
+# Gain over the lock window
+# ------------------------------------------------------------------------------
+
+def interpolate(points, x):
+    """Linear interpolation on (x, y) points sorted by x."""
+    for (x_a, y_a), (x_b, y_b) in zip(points, points[1:]):
+        if x_a <= x <= x_b and x_b > x_a:
+            return y_a + (x - x_a) * (y_b - y_a) / (x_b - x_a)
+    raise TankError(f"{x:g} lies outside {points[0][0]:g} to {points[-1][0]:g}")
+
+
+def lock_window(profile, centre, half_step):
+    """vctrl window where lock can land, and the least and largest gain over it.
+
+    profile holds (vctrl, tank frequency) sorted by vctrl, with the frequency
+    rising. Lock lands where the band meets the target, which band search
+    leaves within half a band step of the band's frequency at the centre.
+    Returns (v_low, v_high, gain_min, gain_max), the gains in Hz/V.
+    """
+    if len(profile) < 3 or half_step <= 0:
+        raise TankError("the window needs three profile points and a positive half step")
+    if any(b[1] <= a[1] for a, b in zip(profile, profile[1:])):
+        raise TankError("the frequency does not rise with vctrl over the profile")
+    f_centre = interpolate(profile, centre)
+    by_frequency = [(f, v) for v, f in profile]
+    v_low = interpolate(by_frequency, f_centre - half_step)
+    v_high = interpolate(by_frequency, f_centre + half_step)
+    slopes = [(0.5 * (a[0] + b[0]), (b[1] - a[1]) / (b[0] - a[0])) for a, b in zip(profile, profile[1:])]
+    inside = [k for v, k in slopes if v_low < v < v_high]
+
+    def slope_at(v):
+        if v <= slopes[0][0]:
+            return slopes[0][1]
+        if v >= slopes[-1][0]:
+            return slopes[-1][1]
+        return interpolate(slopes, v)
+
+    inside += [slope_at(v_low), slope_at(v_high)]
+    return v_low, v_high, min(inside), max(inside)
+
+
+# ------------------------------------------------------------------------------
 # Small-signal figures
 # ------------------------------------------------------------------------------
 
