@@ -25,7 +25,7 @@ from aldra.waveform import WaveformError, average, read_wrdata  # noqa: E402
 # against both neighbours before it uses it.
 PRESETS = {
     "tt":      {"band": 14, "gm": 2},
-    "ss_hot":  {"band": 5,  "gm": 4},
+    "ss_hot":  {"band": 6,  "gm": 4},
     "ff_cold": {"band": 24, "gm": 1},
 }
 
@@ -46,6 +46,8 @@ STEP_AT       = 40e-9
 STEP_STOP     = 200e-9
 STEP_TIMESTEP = 12e-12
 SUPPLY_STEP   = 0.09          # V, 1.80 to 1.71 V at tt
+START_RAMP    = 1e-6          # supply ramp of the start-up run
+START_STOP    = 5e-6
 CAP_FLAT      = 0.1           # the vctrl capacitance may move this much up to 20 MHz
 CV_POINTS     = [-0.4 + 0.04 * k for k in range(51)]
 
@@ -199,6 +201,21 @@ def small_signal_deck(band, gm, sections, vdd, vctrls=(), loads=(), full=True):
     return "\n".join(lines).replace("{vdd}", f"{vdd:.4f}")
 
 
+def start_deck(vdd):
+    """The bias cell from a supply ramp, with the varactor on its outputs."""
+    lines = ["* bias start-up from a supply ramp"] + header()[:2] + [
+        f"vdd vdd 0 pwl(0 0 {START_RAMP:g} {vdd:.4f})",
+        "xbias vdd 0 vdd ibias icp vmid vvar_high vvar_low vref bias",
+        "xvar tq tq vq vvar_high vvar_low vdd 0 varactor",
+        f"vtq tq 0 {vdd / 2:.4f}",
+        "vq vq 0 0.85",
+        "cw_vmid vmid 0 10f",
+        ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
+        f"tran 1n {START_STOP:g}", "wrdata start.txt v(vmid) v(vvar_high) v(vvar_low)",
+        ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 def run_deck(text, label):
     work = os.environ["SIGNOFF_DIR"]
     with open(os.path.join(work, ".spiceinit"), "w") as handle:
@@ -335,6 +352,16 @@ def main():
     vmid, vvar_high, vvar_low = echoed(log, "op")[0]
     _, step_high, step_low = echoed(log, "supply")[0]
     vctrls = [vmid + k * PROFILE_STEP for k in A2_STEPS]
+
+    # Bias start-up from the supply ramp, against the operating point
+    run_deck(start_deck(vdd), "start")
+    time, columns = read_wrdata(os.path.join(work, "start.txt"), ["v(vmid)", "v(vvar_high)", "v(vvar_low)"])
+    start_us = 0.0
+    for values, target in zip(columns, (vmid, vvar_high, vvar_low)):
+        outside = [t for t, v in zip(time, values) if abs(v - target) > SETTLE_LIMIT]
+        if outside and outside[-1] >= time[-1] - 0.5e-6:
+            raise BenchError(f"the bias has not started {START_STOP * 1e6:g} us after the supply ramp")
+        start_us = max(start_us, (outside[-1] if outside else 0.0) * 1e6)
     gm_codes = (gm, (gm + GM_TOP) // 2, GM_TOP)
 
     log = run_deck(small_signal_deck(band, gm, sections, vdd, vctrls, (0.4, vmid, 1.4)), "small_signal")
@@ -353,18 +380,28 @@ def main():
         loads[vctrl] = (cap_values[0], tank.flat_bandwidth(freqs, cap_values, CAP_FLAT),
                         tank.value_at_frequency(freqs, cap_values, 20e6) / cap_values[0])
 
-    # Band check at vmid against both neighbours
-    near = [b for b in (band - 1, band, band + 1) if 0 <= b < 32]
-    runs = [(f"band{b:02d}", b, gm, vmid, RUN_STOP, STEP, vectors, None) for b in near]
-    run_deck(transient_deck(runs), "bands")
-    at_vmid = {b: steady(f"band{b:02d}", RUN_SETTLE, vectors) for b in near}
-    # Calibration compares the band with its neighbours again at the trimmed gm,
-    # so the nearest of the three is the lock band.
-    band = min(near, key=lambda b: abs(at_vmid[b]["tank"] - TANK_TARGET))
-    if band not in (near[0], near[-1]) or len(near) < 3:
-        steps = [abs(at_vmid[b]["tank"] - at_vmid[band]["tank"]) for b in near if b != band]
+    # Lock band: calibration compares the band with its neighbours again at the
+    # trimmed gm, so the band nearest 1.6 GHz at vmid with both neighbours run
+    # is the one the loop locks in. The preset is where the search starts.
+    at_vmid = {}
+
+    def run_bands(codes):
+        codes = [b for b in codes if 0 <= b < 32 and b not in at_vmid]
+        if codes:
+            runs = [(f"band{b:02d}", b, gm, vmid, RUN_STOP, STEP, vectors, None) for b in codes]
+            run_deck(transient_deck(runs), f"bands{codes[0]:02d}")
+            at_vmid.update({b: steady(f"band{b:02d}", RUN_SETTLE, vectors) for b in codes})
+
+    run_bands([band - 1, band, band + 1])
+    for _ in range(4):
+        band = min(at_vmid, key=lambda b: abs(at_vmid[b]["tank"] - TANK_TARGET))
+        missing = [b for b in (band - 1, band + 1) if 0 <= b < 32 and b not in at_vmid]
+        if not missing:
+            break
+        run_bands(missing)
     else:
-        raise BenchError(f"band {band} at the edge of the three run; the preset is out of date")
+        raise BenchError(f"no band settles as nearest near the preset {preset['band']}")
+    steps = [abs(at_vmid[b]["tank"] - at_vmid[band]["tank"]) for b in (band - 1, band + 1) if b in at_vmid]
     half_step = 0.5 * min(steps)
 
     # Kvco profile, a2 points, vvar settling, oxide and tuning dynamics
@@ -465,6 +502,7 @@ def main():
     print(f"vvar_dip_mv = {dip * 1e3:.2f}")
     print(f"vvar_supply_mv = {1e3 * max(abs(step_high - vvar_high), abs(step_low - vvar_low)):.2f}")
     print(f"vmid_v = {vmid:.4f}")
+    print(f"bias_start_us = {start_us:.2f}")
     print(f"vctrl_ripple_mv = {centre['ripple'] * 1e3:.2f}")
     print(f"cvctrl_pf = {loads[vmid][0] * 1e12:.3f}")
     print(f"cvctrl_flat_mhz = {min(flat for _, flat, _ in loads.values()) / 1e6:.1f}")
