@@ -15,67 +15,67 @@ vco_cv varactor C-V at the tank and at vctrl
 * ------------------------------------------------------------------------------
 
 vg00 g00 0 dc {vctl_ref + -0.6} ac 1
-xm00 c00 g00 c00 c00 sky130_fd_pr__nfet_01v8 L=0.5 W=230 nf=23 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+xm00 c00 g00 c00 c00 sky130_fd_pr__nfet_01v8 L=0.5 W=260 nf=26 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 vc00 c00 0 {vctl_ref}
 vg01 g01 0 dc {vctl_ref + -0.5} ac 1
-xm01 c01 g01 c01 c01 sky130_fd_pr__nfet_01v8 L=0.5 W=230 nf=23 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+xm01 c01 g01 c01 c01 sky130_fd_pr__nfet_01v8 L=0.5 W=260 nf=26 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 vc01 c01 0 {vctl_ref}
 vg02 g02 0 dc {vctl_ref + -0.4} ac 1
-xm02 c02 g02 c02 c02 sky130_fd_pr__nfet_01v8 L=0.5 W=230 nf=23 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+xm02 c02 g02 c02 c02 sky130_fd_pr__nfet_01v8 L=0.5 W=260 nf=26 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 vc02 c02 0 {vctl_ref}
 vg03 g03 0 dc {vctl_ref + -0.3} ac 1
-xm03 c03 g03 c03 c03 sky130_fd_pr__nfet_01v8 L=0.5 W=230 nf=23 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+xm03 c03 g03 c03 c03 sky130_fd_pr__nfet_01v8 L=0.5 W=260 nf=26 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 vc03 c03 0 {vctl_ref}
 vg04 g04 0 dc {vctl_ref + -0.2} ac 1
-xm04 c04 g04 c04 c04 sky130_fd_pr__nfet_01v8 L=0.5 W=230 nf=23 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+xm04 c04 g04 c04 c04 sky130_fd_pr__nfet_01v8 L=0.5 W=260 nf=26 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 vc04 c04 0 {vctl_ref}
 vg05 g05 0 dc {vctl_ref + -0.1} ac 1
-xm05 c05 g05 c05 c05 sky130_fd_pr__nfet_01v8 L=0.5 W=230 nf=23 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+xm05 c05 g05 c05 c05 sky130_fd_pr__nfet_01v8 L=0.5 W=260 nf=26 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 vc05 c05 0 {vctl_ref}
 vg06 g06 0 dc {vctl_ref + 0.0} ac 1
-xm06 c06 g06 c06 c06 sky130_fd_pr__nfet_01v8 L=0.5 W=230 nf=23 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+xm06 c06 g06 c06 c06 sky130_fd_pr__nfet_01v8 L=0.5 W=260 nf=26 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 vc06 c06 0 {vctl_ref}
 vg07 g07 0 dc {vctl_ref + 0.1} ac 1
-xm07 c07 g07 c07 c07 sky130_fd_pr__nfet_01v8 L=0.5 W=230 nf=23 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+xm07 c07 g07 c07 c07 sky130_fd_pr__nfet_01v8 L=0.5 W=260 nf=26 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 vc07 c07 0 {vctl_ref}
 vg08 g08 0 dc {vctl_ref + 0.2} ac 1
-xm08 c08 g08 c08 c08 sky130_fd_pr__nfet_01v8 L=0.5 W=230 nf=23 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+xm08 c08 g08 c08 c08 sky130_fd_pr__nfet_01v8 L=0.5 W=260 nf=26 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 vc08 c08 0 {vctl_ref}
 vg09 g09 0 dc {vctl_ref + 0.3} ac 1
-xm09 c09 g09 c09 c09 sky130_fd_pr__nfet_01v8 L=0.5 W=230 nf=23 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+xm09 c09 g09 c09 c09 sky130_fd_pr__nfet_01v8 L=0.5 W=260 nf=26 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 vc09 c09 0 {vctl_ref}
 vg10 g10 0 dc {vctl_ref + 0.4} ac 1
-xm10 c10 g10 c10 c10 sky130_fd_pr__nfet_01v8 L=0.5 W=230 nf=23 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+xm10 c10 g10 c10 c10 sky130_fd_pr__nfet_01v8 L=0.5 W=260 nf=26 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 vc10 c10 0 {vctl_ref}
 vg11 g11 0 dc {vctl_ref + 0.5} ac 1
-xm11 c11 g11 c11 c11 sky130_fd_pr__nfet_01v8 L=0.5 W=230 nf=23 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+xm11 c11 g11 c11 c11 sky130_fd_pr__nfet_01v8 L=0.5 W=260 nf=26 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 vc11 c11 0 {vctl_ref}
 vg12 g12 0 dc {vctl_ref + 0.6} ac 1
-xm12 c12 g12 c12 c12 sky130_fd_pr__nfet_01v8 L=0.5 W=230 nf=23 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+xm12 c12 g12 c12 c12 sky130_fd_pr__nfet_01v8 L=0.5 W=260 nf=26 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 vc12 c12 0 {vctl_ref}
 vg13 g13 0 dc {vctl_ref + 0.7} ac 1
-xm13 c13 g13 c13 c13 sky130_fd_pr__nfet_01v8 L=0.5 W=230 nf=23 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+xm13 c13 g13 c13 c13 sky130_fd_pr__nfet_01v8 L=0.5 W=260 nf=26 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 vc13 c13 0 {vctl_ref}
 vg14 g14 0 dc {vctl_ref + 0.8} ac 1
-xm14 c14 g14 c14 c14 sky130_fd_pr__nfet_01v8 L=0.5 W=230 nf=23 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+xm14 c14 g14 c14 c14 sky130_fd_pr__nfet_01v8 L=0.5 W=260 nf=26 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 vc14 c14 0 {vctl_ref}
 vg15 g15 0 dc {vctl_ref + 0.9} ac 1
-xm15 c15 g15 c15 c15 sky130_fd_pr__nfet_01v8 L=0.5 W=230 nf=23 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+xm15 c15 g15 c15 c15 sky130_fd_pr__nfet_01v8 L=0.5 W=260 nf=26 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 vc15 c15 0 {vctl_ref}
 vg16 g16 0 dc {vctl_ref + 1.0} ac 1
-xm16 c16 g16 c16 c16 sky130_fd_pr__nfet_01v8 L=0.5 W=230 nf=23 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+xm16 c16 g16 c16 c16 sky130_fd_pr__nfet_01v8 L=0.5 W=260 nf=26 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 vc16 c16 0 {vctl_ref}
 vg17 g17 0 dc {vctl_ref + 1.1} ac 1
-xm17 c17 g17 c17 c17 sky130_fd_pr__nfet_01v8 L=0.5 W=230 nf=23 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+xm17 c17 g17 c17 c17 sky130_fd_pr__nfet_01v8 L=0.5 W=260 nf=26 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 vc17 c17 0 {vctl_ref}
 vg18 g18 0 dc {vctl_ref + 1.2} ac 1
-xm18 c18 g18 c18 c18 sky130_fd_pr__nfet_01v8 L=0.5 W=230 nf=23 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+xm18 c18 g18 c18 c18 sky130_fd_pr__nfet_01v8 L=0.5 W=260 nf=26 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 vc18 c18 0 {vctl_ref}
 vg19 g19 0 dc {vctl_ref + 1.3} ac 1
-xm19 c19 g19 c19 c19 sky130_fd_pr__nfet_01v8 L=0.5 W=230 nf=23 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+xm19 c19 g19 c19 c19 sky130_fd_pr__nfet_01v8 L=0.5 W=260 nf=26 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 vc19 c19 0 {vctl_ref}
 vg20 g20 0 dc {vctl_ref + 1.4} ac 1
-xm20 c20 g20 c20 c20 sky130_fd_pr__nfet_01v8 L=0.5 W=230 nf=23 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+xm20 c20 g20 c20 c20 sky130_fd_pr__nfet_01v8 L=0.5 W=260 nf=26 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 vc20 c20 0 {vctl_ref}
 
 * ------------------------------------------------------------------------------

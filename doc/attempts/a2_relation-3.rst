@@ -19,7 +19,7 @@ of 3.2 GHz ripple on vctrl at ff_cold, so the cell keeps the lighter return.
 The relation takes a2 to grow with A^2 from the varactor alone. In this tank a2 at the
 centre tap is nearly flat in gm because the tailless pair adds a second harmonic of its own
 that cancels more of the varactor's as its amplitude saturates, and the pair loads the
-centre tap with about 25 mS of common-mode conductance at 3.2 GHz beside 19 to 29 mS of
+centre tap with about 25 mS of common-mode conductance at 3.2 GHz at tt, beside 19 to 29 mS of
 capacitive admittance, which the relation leaves out. The row stays out of reach with this
 core. The best figure is 88.5 % at ss_hot with the stiff return, and 142.8 to 195.3 % with
 the committed cell.
