@@ -20,9 +20,9 @@ from aldra.waveform import WaveformError, average, read_wrdata  # noqa: E402
 # Settings
 # ------------------------------------------------------------------------------
 
-# Band nearest 1.6 GHz at vmid and the lowest gm with 0.5 V peak on the tank,
-# as the tuning bench found them on the schematic. The bench checks the band
-# against both neighbours before it uses it.
+# Where the lock band search starts, and the lowest gm with 0.5 V peak on the
+# tank as the tuning bench trims it on the schematic. The band that the bench
+# uses is the nearest to 1.6 GHz at vmid at that gm, with both neighbours run.
 PRESETS = {
     "tt":      {"band": 14, "gm": 2},
     "ss_hot":  {"band": 6,  "gm": 4},
