@@ -282,3 +282,40 @@ read as part of the response. The settled tail is now taken out before the compa
 
 ngspice restarts its analysis-time count at every reset, so the pump decks print it after
 each run and the times are summed.
+
+38. Reference core stuck low
+----------------------------
+
+The bias cell's reference core settled with both PNPs off (vmid 0.37 V at ff_cold in the
+whole deck), because its two branches look alike when the PNPs carry nothing. A deliberate
+6 mV offset in its amplifier (M27 9 um against M26 8 um) drives it out of that state. The
+start-up passes from a supply ramp and from en at all three corners.
+
+39. vvar_high loop rang
+-----------------------
+
+The vvar_high loop's 113 um offset resistor and its sense node made a pole near 18 MHz,
+and the output impedance peaked at 0.8 to 1 kohm around 20 MHz. A bypass capacitor across
+the resistor and twice the output stage's current bring it to about 350 ohm at tt.
+
+40. Bank oxide from the tank's common mode
+------------------------------------------
+
+With the off switches' gates near mid-supply, the on switches reached 1.94 V across their
+oxide, because their nodes dipped to -54 mV with the tank's common mode. Their nodes are
+now biased at von, and a small capacitor on each switch gate holds it, which gives 1.90 V
+at ff_cold with gm 15.
+
+41. Wrong lock band in the tuning bench
+---------------------------------------
+
+The tuning bench interpolated between vctrl 0.4 and 1.4 V to find the band nearest
+1.6 GHz at vmid and picked band 12 where band 13 was nearer. It now runs its guess and
+both neighbours at vmid.
+
+42. Gate kick moved the bias
+----------------------------
+
+Initial conditions on the varactor gates shifted their common mode and moved vvar for
+about 20 ns. The tank benches now start the tank with a 1 ns differential current pulse
+between the upper gates.
