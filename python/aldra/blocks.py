@@ -121,57 +121,21 @@ def code_levels(prefix, value, width):
 # Oscillator runs
 # ------------------------------------------------------------------------------
 
-# The tank carries its loads: a divider stage on ck, the dummy on tn inside
-# the oscillator level, the detector's inputs, the TIA and buffer on ct, and
-# vctrl through the filter and the pump, whose hold switch sets vctrl to vset.
-VCO_CIRCUIT = """\
-vdd     vdd 0 {vdd}
-xvco    vdd 0 vctrl vvar en gm0 gm1 gm2 gm3 b0 b1 b2 b3 b4 ct ck tp tn vco
-xdiv    vdd 0 ck ck2 ck2b tspc_div2
-xamp_p  tp 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
-xamp_n  tn 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
-xtia    vdd 0 ct tia_out tia
-xbuf    vdd 0 tia_out ck_out out_buffer
-xload   ck_out 0 sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7 MF=1 m=1
-xfilter vctrl 0 loop_filter
-xbias   vdd 0 vdd ibias icp vmid vvar vref bias
-xpump   vdd 0 0 vdd 0 vdd vctrl icp vset vdd 0 charge_pump
-vset    vset 0 0.9
-ven     en  0 {vdd}
-vgm0 gm0 0 0
-vgm1 gm1 0 0
-vgm2 gm2 0 0
-vgm3 gm3 0 0
-vb0  b0  0 0
-vb1  b1  0 0
-vb2  b2  0 0
-vb3  b3  0 0
-vb4  b4  0 0
-"""
+# The tank runs in the shared oscillator fixture with its real loads, vctrl
+# fed from vset. A short current pulse between the upper varactor gates starts
+# it without moving the bias, which an initial condition on the gates would.
+KICK = "ikick xvco.xvar.gn xvco.xvar.gp pulse(0 3m 0 100p 100p 300p 1)"
 
-VCO_VECTORS = ["v(tp)", "v(tn)", "v(vvar)", "v(vctrl)", "v(vmid)", "v(vref)"]
-
-
-def kick_lines(corner):
-    """Start-up kick: the varactor gates apart, or the tank nodes when the
-    varactor has no gate nodes gp and gn."""
-    with open(corner.netlist) as handle:
-        text = handle.read()
-    start = text.find(".subckt varactor")
-    body = text[start:text.find(".ends", start)] if start >= 0 else ""
-    if " gp " in body and " gn " in body:
-        return ".ic v(xvco.xvar.gp)={0:.3f} v(xvco.xvar.gn)={1:.3f}".format(
-            0.92 * corner.vdd, 0.64 * corner.vdd)
-    middle = corner.vdd / 2
-    return f".ic v(tp)={middle + 0.1:.3f} v(tn)={middle - 0.1:.3f}"
+VCO_VECTORS = ["v(tp)", "v(tn)", "v(vvar_high)", "v(vctrl)", "v(vmid)", "v(vref)",
+               "v(vvar_low)"]
 
 
 def vco_runs(corner, label, runs, stop=VCO_STOP, step=VCO_STEP, extra="", vectors=None):
     """One deck of transient runs, each (name, band, gm, vset). Returns the
     waveforms of each run."""
     vectors = vectors or VCO_VECTORS
-    lines = [f"* {label}", corner.includes("spice/vco.spice"), VCO_CIRCUIT, extra,
-             kick_lines(corner), ".control", "set num_threads=1", "set wr_vecnames",
+    lines = [f"* {label}", corner.includes("spice/vco.spice", "benches/vco_loads.spice"),
+             "vset vset 0 0.9", KICK, extra, ".control", "set num_threads=1", "set wr_vecnames",
              "set wr_singlescale", "option method=trap"]
     for name, band, gm, vset in runs:
         lines += code_levels("b", band, 5) + code_levels("gm", gm, 4)
@@ -184,20 +148,22 @@ def vco_runs(corner, label, runs, stop=VCO_STOP, step=VCO_STEP, extra="", vector
 
 def tank_figures(waveform, settle=VCO_SETTLE, need_swing=True):
     time, columns = waveform
-    tp, tn, vvar, vctrl, vmid, vref = columns[:6]
+    tp, tn, vvar_high, vctrl, vmid, vref, vvar_low = columns[:7]
     diff = [p - n for p, n in zip(tp, tn)]
     tank, first, last = tank_frequency(time, diff, settle)
     amplitude = 0.5 * (peak_amplitude(time, tp, first, last) + peak_amplitude(time, tn, first, last))
     if need_swing and amplitude < MIN_SWING:
         raise BenchError(f"tank swing {amplitude:.3f} V: the oscillator does not run")
     middle = 0.5 * (first + last)
+    drift = lambda values: average(time, values, middle, last) - average(time, values, first, middle)
     return {
         "tank": tank, "amplitude": amplitude,
         "vctrl": average(time, vctrl, first, last),
         "vmid": average(time, vmid, first, last),
         "vref": average(time, vref, first, last),
-        "vvar": average(time, vvar, first, last),
-        "vvar_drift": average(time, vvar, middle, last) - average(time, vvar, first, middle),
+        "vvar_high": average(time, vvar_high, first, last),
+        "vvar_low": average(time, vvar_low, first, last),
+        "vvar_drift": max(drift(vvar_high), drift(vvar_low), key=abs),
     }
 
 
@@ -228,7 +194,9 @@ def calibrate(corner):
                                          for band in COARSE_BANDS])
     top = {band: tank_figures(coarse[f"coarse{band:02d}"]) for band in COARSE_BANDS}
     first = top[COARSE_BANDS[0]]
-    vmid, threshold = first["vmid"], first["vref"] - first["vmid"]
+    # amp_det compares the tank's peak with vref about the tank's own common
+    # mode, near mid-supply, while vmid comes from the reference
+    vmid, threshold = first["vmid"], first["vref"] - corner.vdd / 2
     band = band_for(TANK_TARGET, [(code, top[code]["tank"]) for code in COARSE_BANDS])
     trim_band = band
 
@@ -295,7 +263,8 @@ def calibrate(corner):
         "trim_band": trim_band,
         "amplitudes": {code: figures["amplitude"] for code, figures in trims.items()},
         "vvar_drift": max(abs(figures["vvar_drift"]) for figures in near.values()),
-        "vvar": near[band]["vvar"],
+        "vvar_high": near[band]["vvar_high"],
+        "vvar_low": near[band]["vvar_low"],
     }
 
 
@@ -368,15 +337,17 @@ def lock_window(calibration, fit):
 # Impedance on vctrl
 # ------------------------------------------------------------------------------
 
+# The shared fixture cannot serve here, because its 2 kohm feed would load
+# vctrl. The pump is on with both switches off, as in lock.
 AC_CIRCUIT = """\
 vdd     vdd 0 {vdd}
-xvco    vdd 0 vctrl vvar vdd gm0 gm1 gm2 gm3 b0 b1 b2 b3 b4 ct ck tp tn vco
+xvco    vdd 0 vctrl vvar_high vvar_low vdd gm0 gm1 gm2 gm3 b0 b1 b2 b3 b4 ct ck tp tn vco
 xdiv    vdd 0 ck ck2 ck2b tspc_div2
 xtia    vdd 0 ct tia_out tia
 xbuf    vdd 0 tia_out ck_out out_buffer
 xload   ck_out 0 sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7 MF=1 m=1
 xfilter vctrl 0 loop_filter
-xbias   vdd 0 vdd ibias icp vmid vvar vref bias
+xbias   vdd 0 vdd ibias icp vmid vvar_high vvar_low vref bias
 xpump   vdd 0 0 vdd 0 vdd vctrl icp vmid 0 vdd charge_pump
 * DC level only: 1 Tohm is negligible against C1 at 100 kHz
 rset    vctrl vset 1e12
@@ -474,12 +445,12 @@ def fixture_deck(corner, levels, vlock):
     lines = ["* pump fixtures", corner.includes(), "vdd vdd 0 {vdd}", "vfix vfix 0 0.9"]
     for name, (up, upb, dn, dnb, hold) in FIXTURES.items():
         lines += [
-            f"xb{name} vdd 0 vdd ib{name} icp{name} vmid{name} vvar{name} vref{name} bias",
+            f"xb{name} vdd 0 vdd ib{name} icp{name} vmid{name} vvh{name} vvl{name} vref{name} bias",
             f"xc{name} vdd 0 {up} {upb} {dn} {dnb} o{name} icp{name} vmid{name} {hold} vdd charge_pump",
             f"vs{name} o{name} vfix 0",
         ]
     # the varactor's junctions leak on vctrl in lock too
-    lines += ["xvoff vmidoff vmidoff ooff vvaroff vdd 0 varactor",
+    lines += ["xvoff vmidoff vmidoff ooff vvhoff vvloff vdd 0 varactor",
               ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
     for name, level in levels.items():
         lines += [f"alter vfix dc={level:.5f}", "op",
@@ -493,7 +464,7 @@ def pump_noise_deck(corner, vlock):
     """Noise current of the pump with both switches on, into a held vctrl."""
     lines = ["* pump noise", corner.includes(), "vdd vdd 0 {vdd}",
              f"vfix vfix 0 {vlock:.5f} ac 1",
-             "xb vdd 0 vdd ib icp vmid vvar vref bias",
+             "xb vdd 0 vdd ib icp vmid vvar_high vvar_low vref bias",
              "xc vdd 0 vdd 0 vdd 0 out icp vmid 0 vdd charge_pump",
              "vsense out vfix 0", "hsense inoise 0 vsense 1",
              ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
@@ -561,12 +532,12 @@ xrefdrv refclk ref vdd 0 clock_drive
 vdivclk divclk 0 pulse(0 {vdd} {start} 50p 50p 2.45n 5n)
 xdivdrv divclk ck8 vdd 0 clock_drive
 xdiv vdd 0 ck8 fb fbb tspc_div2
-xbias vdd 0 vdd ibias icp vmid vvar vref bias
+xbias vdd 0 vdd ibias icp vmid vvar_high vvar_low vref bias
 xpfd  vdd 0 ref fb up upb dn dnb pfd
 xcp   vdd 0 up upb dn dnb vout icp vmid 0 vdd charge_pump
 vam   vout vctrl 0
 xlf   vctrl 0 loop_filter
-xvar  vmid vmid vctrl vvar vdd 0 varactor
+xvar  vmid vmid vctrl vvar_high vvar_low vdd 0 varactor
 cwref   ref   0 20f
 cwfb    fb    0 15f
 cwup    up    0 5f
@@ -637,15 +608,14 @@ def kick_source(start, count, spacing, period, charge, width):
         peak = 2 * charge / width
         points += [f"{centre - width / 2:.6e} 0", f"{centre:.6e} {peak:.6e}",
                    f"{centre + width / 2:.6e} 0"]
-    return "ikick 0 tp pwl(" + " ".join(points) + ")", times
+    return "iprobe 0 tp pwl(" + " ".join(points) + ")", times
 
 
 def oscillator_noise(corner, calibration, vlock):
     period = 1 / TANK_TARGET
     source, kicks = kick_source(KICK_START, KICKS, KICK_SPACING, period, KICK_CHARGE, KICK_WIDTH)
     stop = KICK_START + KICKS * KICK_SPACING + 2 * KICK_SPACING
-    vectors = ["v(tp)", "v(tn)", "v(vvar)", "v(vctrl)", "v(vmid)", "v(vref)", "v(ck)", "v(ck_out)",
-               "v(tia_out)"]
+    vectors = VCO_VECTORS + ["v(ck)", "v(ck_out)", "v(tia_out)"]
     wave = vco_runs(corner, "kicks", [("kicks", calibration["band"], calibration["gm"], vlock)],
                     stop=stop, step=ISF_STEP, extra=source, vectors=vectors)["kicks"]
     time, columns = wave
@@ -682,9 +652,10 @@ def oscillator_noise(corner, calibration, vlock):
     # are taken to match the tank buffer, which drives the first of them.
     kt = BOLTZMANN * (273.15 + corner.temp)
     edge = lambda load, rate: math.sqrt(2 * kt / load) / rate
-    divider = math.sqrt(5) * edge(loads["ck"], slope(columns[6]))
-    output = math.sqrt(edge(loads["tia_out"], slope(columns[8])) ** 2
-                       + edge(loads["ck_out"], slope(columns[7])) ** 2)
+    nodes = dict(zip(vectors, columns))
+    divider = math.sqrt(5) * edge(loads["ck"], slope(nodes["v(ck)"]))
+    output = math.sqrt(edge(loads["tia_out"], slope(nodes["v(tia_out)"])) ** 2
+                       + edge(loads["ck_out"], slope(nodes["v(ck_out)"])) ** 2)
     return {"response": response, "sensitivity": sensitivity, "sources": sources, "gate": gate,
             "divider_sigma": divider, "output_sigma": output, "loads": loads}
 
@@ -698,15 +669,7 @@ def value_at(time, values, moment):
 
 
 NOISE_CIRCUIT = """\
-vdd     vdd 0 {vdd}
-xvco    vdd 0 vctrl vvar vdd gm0 gm1 gm2 gm3 b0 b1 b2 b3 b4 ct ck tp tn vco
-xdiv    vdd 0 ck ck2 ck2b tspc_div2
-xamp_p  tp 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
-xamp_n  tn 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
-xtia    vdd 0 ct tia_out tia
-xbuf    vdd 0 tia_out ck_out out_buffer
-xload   ck_out 0 sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7 MF=1 m=1
-xbias   vdd 0 vdd ibias icp vmid vvar vref bias
+vset    vset 0 {vlock}
 * The tank nodes are held at one point of the cycle, and the current the
 * held node takes is the node's noise current. vctrl is held too, since R1's
 * noise is a source of its own.
@@ -725,13 +688,12 @@ LOAD_AT    = 10e9
 
 
 def bias_point_noise(corner, calibration, vlock, points):
-    codes = "\n".join(
-        [f"vgm{bit} gm{bit} 0 {corner.vdd if calibration['gm'] >> bit & 1 else 0}" for bit in range(4)]
-        + [f"vb{bit} b{bit} 0 {corner.vdd if calibration['band'] >> bit & 1 else 0}" for bit in range(5)])
     middle = sum(p[1] + p[2] for p in points) / (2 * len(points))
-    lines = ["* noise at the cycle's bias points", corner.includes("spice/vco.spice"),
-             NOISE_CIRCUIT.replace("{vlock}", f"{vlock:.5f}"), codes,
+    lines = ["* noise at the cycle's bias points",
+             corner.includes("spice/vco.spice", "benches/vco_loads.spice"),
+             NOISE_CIRCUIT.replace("{vlock}", f"{vlock:.5f}"),
              ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
+    lines += code_levels("b", calibration["band"], 5) + code_levels("gm", calibration["gm"], 4)
     for index, (_, tp, tn) in enumerate(points):
         lines += [f"alter vtp dc={tp:.5f}", f"alter vtn dc={tn:.5f}",
                   "noise v(isense) vtp dec 5 1e4 2e9", "setplot noise1",
@@ -872,8 +834,8 @@ def measure(corner):
     points = lock_window(calibration, fit)
     vlock = points["target"]["vctrl"]
 
-    nominal = {"r1": 19.5e3, "c1": 64e-12, "c2": 0.5e-12, "c_var": 3e-12,
-               "c_gate": 2.4e-12, "r_gate": 2.3e3}
+    nominal = {"r1": 9.75e3, "c1": 128e-12, "c2": 0.5e-12, "c_var": 7e-12,
+               "c_gate": 9e-12, "r_gate": 100.0}
     samples = impedance_run(corner, calibration, vlock)
     filter_values, filter_rms = fit_filter(samples, nominal)
     lowpass = linloop.Filter(**filter_values)
