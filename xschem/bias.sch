@@ -126,7 +126,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 1300 0 0 {name=C1 model=cap_mim_m3_1 W=22
 C {lab_pin.sym} 2200 1270 0 1 {name=l72 lab=vref}
 C {lab_pin.sym} 2200 1330 0 1 {name=l73 lab=vss}
 T {1 pF} 2250 1245 0 0 0.2 0.2 {}
-T {Pump current: vx across a copy of R1 of the filter} -60 1410 0 0 0.3 0.3 {}
+T {Pump current: vx across three units of R1 of the filter} -60 1410 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1600 0 0 {name=M15 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 1570 0 1 {name=l74 lab=ot}
 C {lab_pin.sym} 80 1600 0 0 {name=l75 lab=pb}
@@ -155,18 +155,18 @@ C {lab_pin.sym} 1800 1570 0 1 {name=l90 lab=og}
 C {lab_pin.sym} 1760 1600 0 0 {name=l91 lab=od}
 C {lab_pin.sym} 1800 1630 0 1 {name=l92 lab=vss}
 C {lab_pin.sym} 1800 1600 0 1 {name=l93 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 1600 0 0 {name=M20 L=2 W=40 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 1600 0 0 {name=M20 L=2 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 1570 0 1 {name=l94 lab=xr}
 C {lab_pin.sym} 2180 1600 0 0 {name=l95 lab=og}
 C {lab_pin.sym} 2220 1630 0 1 {name=l96 lab=vdd}
 C {lab_pin.sym} 2220 1600 0 1 {name=l97 lab=vdd}
-T {20 uA into R6 to R8} 2250 1545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 1900 0 0 {name=M21 L=2 W=40 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {20 uA into R6 to R8, four 10 um fingers} 2250 1545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1900 0 0 {name=M21 L=2 W=70 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 1870 0 1 {name=l98 lab=icp}
 C {lab_pin.sym} 80 1900 0 0 {name=l99 lab=og}
 C {lab_pin.sym} 120 1930 0 1 {name=l100 lab=vdd}
 C {lab_pin.sym} 120 1900 0 1 {name=l101 lab=vdd}
-T {icp: 20 uA sourced into the pump} 150 1845 0 0 0.2 0.2 {}
+T {icp: 35 uA into the pump, seven of the 10 um fingers of M20, for R1 of 9.75 kohm} 150 1845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 1900 0 0 {name=M22 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 1870 0 1 {name=l102 lab=og}
 C {lab_pin.sym} 500 1900 0 0 {name=l103 lab=en}

@@ -55,7 +55,7 @@ C {lab_pin.sym} 1380 370 0 1 {name=l29 lab=nr1}
 C {lab_pin.sym} 1340 400 0 0 {name=l30 lab=vbn}
 C {lab_pin.sym} 1380 430 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 1380 400 0 1 {name=l32 lab=vss}
-T {4 % over one DN unit: Icp = 200 uA at vctrl 0.9 V} 1410 345 0 0 0.2 0.2 {}
+T {4 % over one DN unit: Icp = 350 uA at vctrl 0.9 V} 1410 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1780 400 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1800 370 0 1 {name=l33 lab=vbn}
 C {lab_pin.sym} 1760 400 0 0 {name=l34 lab=enb}
@@ -68,7 +68,7 @@ C {lab_pin.sym} 120 670 0 1 {name=l37 lab=vbpr}
 C {lab_pin.sym} 80 700 0 0 {name=l38 lab=vbn}
 C {lab_pin.sym} 120 730 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 120 700 0 1 {name=l40 lab=vss}
-T {20 uA} 150 645 0 0 0.2 0.2 {}
+T {35 uA} 150 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 700 0 0 {name=M11 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 670 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 500 700 0 0 {name=l42 lab=vbpr}
@@ -80,7 +80,7 @@ C {lab_pin.sym} 960 670 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 920 700 0 0 {name=l46 lab=vbpr}
 C {lab_pin.sym} 960 730 0 1 {name=l47 lab=vbnc}
 C {lab_pin.sym} 960 700 0 1 {name=l48 lab=vdd}
-T {20 uA} 990 645 0 0 0.2 0.2 {}
+T {35 uA} 990 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 700 0 0 {name=M13 L=1 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 670 0 1 {name=l49 lab=vbnc}
 C {lab_pin.sym} 1340 700 0 0 {name=l50 lab=vbnc}
@@ -92,7 +92,7 @@ C {lab_pin.sym} 1800 670 0 1 {name=l53 lab=vbpc}
 C {lab_pin.sym} 1760 700 0 0 {name=l54 lab=vbn}
 C {lab_pin.sym} 1800 730 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1800 700 0 1 {name=l56 lab=vss}
-T {20 uA} 1830 645 0 0 0.2 0.2 {}
+T {35 uA} 1830 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 700 0 0 {name=M15 L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 670 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 2180 700 0 0 {name=l58 lab=vbpc}
@@ -116,7 +116,7 @@ C {lab_pin.sym} 960 930 0 1 {name=l69 lab=vbpf}
 C {lab_pin.sym} 920 960 0 0 {name=l70 lab=vbn}
 C {lab_pin.sym} 960 990 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 960 960 0 1 {name=l72 lab=vss}
-T {20 uA} 990 905 0 0 0.2 0.2 {}
+T {35 uA} 990 905 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 960 0 0 {name=M19 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 930 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 1340 960 0 0 {name=l74 lab=vbpf}
@@ -181,7 +181,7 @@ C {lab_pin.sym} 1380 1490 0 1 {name=l113 lab=ns}
 C {lab_pin.sym} 1340 1520 0 0 {name=l114 lab=vbn}
 C {lab_pin.sym} 1380 1550 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 1380 1520 0 1 {name=l116 lab=vss}
-T {DN source, ten units: 200 uA} 1410 1465 0 0 0.2 0.2 {}
+T {DN source, ten units: 350 uA} 1410 1465 0 0 0.2 0.2 {}
 T {Gate load balance for the PFD} -60 1630 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1820 0 0 {name=M36 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 1790 0 1 {name=l117 lab=vss}
@@ -263,7 +263,7 @@ C {lab_pin.sym} 960 2650 0 1 {name=l167 lab=ta}
 C {lab_pin.sym} 920 2680 0 0 {name=l168 lab=vbn}
 C {lab_pin.sym} 960 2710 0 1 {name=l169 lab=vss}
 C {lab_pin.sym} 960 2680 0 1 {name=l170 lab=vss}
-T {10 uA} 990 2625 0 0 0.2 0.2 {}
+T {17.5 uA} 990 2625 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 2680 0 0 {name=M43 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1380 2650 0 1 {name=l171 lab=tp}
 C {lab_pin.sym} 1340 2680 0 0 {name=l172 lab=rep}
@@ -280,13 +280,13 @@ C {lab_pin.sym} 2220 2650 0 1 {name=l179 lab=vdd}
 C {lab_pin.sym} 2180 2680 0 0 {name=l180 lab=vbpr}
 C {lab_pin.sym} 2220 2710 0 1 {name=l181 lab=tp}
 C {lab_pin.sym} 2220 2680 0 1 {name=l182 lab=vdd}
-T {10 uA} 2250 2625 0 0 0.2 0.2 {}
+T {17.5 uA} 2250 2625 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 2940 0 0 {name=M46 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 2910 0 1 {name=l183 lab=vdd}
 C {lab_pin.sym} 80 2940 0 0 {name=l184 lab=vbpr}
 C {lab_pin.sym} 120 2970 0 1 {name=l185 lab=f1}
 C {lab_pin.sym} 120 2940 0 1 {name=l186 lab=vdd}
-T {20 uA} 150 2885 0 0 0.2 0.2 {}
+T {35 uA} 150 2885 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 2940 0 0 {name=M47 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 2910 0 1 {name=l187 lab=vdd}
 C {lab_pin.sym} 500 2940 0 0 {name=l188 lab=vbpr}
@@ -340,7 +340,7 @@ C {lab_pin.sym} 960 3470 0 1 {name=l223 lab=tb}
 C {lab_pin.sym} 920 3500 0 0 {name=l224 lab=vbn}
 C {lab_pin.sym} 960 3530 0 1 {name=l225 lab=vss}
 C {lab_pin.sym} 960 3500 0 1 {name=l226 lab=vss}
-T {10 uA} 990 3445 0 0 0.2 0.2 {}
+T {17.5 uA} 990 3445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 3500 0 0 {name=M58 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1380 3470 0 1 {name=l227 lab=vdd}
 C {lab_pin.sym} 1340 3500 0 0 {name=l228 lab=b1}
@@ -367,7 +367,7 @@ C {lab_pin.sym} 540 3730 0 1 {name=l243 lab=vdd}
 C {lab_pin.sym} 500 3760 0 0 {name=l244 lab=vbpr}
 C {lab_pin.sym} 540 3790 0 1 {name=l245 lab=tq}
 C {lab_pin.sym} 540 3760 0 1 {name=l246 lab=vdd}
-T {10 uA} 570 3705 0 0 0.2 0.2 {}
+T {17.5 uA} 570 3705 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 940 3760 0 0 {name=M63 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 960 3730 0 1 {name=l247 lab=b2}
 C {lab_pin.sym} 920 3760 0 0 {name=l248 lab=b2}
