@@ -1,17 +1,21 @@
-ALDRA amplitude detector: threshold of amp_hi on a rising tank swing
+ALDRA amplitude detector: threshold and settling of amp_hi
 * ==============================================================================
-* amp_det.sp            Amplitude detector threshold and tank loading
+* amp_det.sp            Amplitude detector threshold, settling and loading
 * ==============================================================================
 
 .include benches/drivers.spice
 
-.param vcm     = 0.9
+.param vcm     = {vdd/2}
 .param fosc    = 1.6e9
 .param astart  = 0.35
 .param astop   = 0.65
 .param tstart  = 50n
 .param tramp   = 1500n
 .param rtank   = 100
+.param above   = 0.1
+.param below   = 0.01
+.param tsettle = 100n
+.param tafter  = 150n
 
 .csparam vcm    = {vcm}
 .csparam fosc   = {fosc}
@@ -21,6 +25,10 @@ ALDRA amplitude detector: threshold of amp_hi on a rising tank swing
 .csparam tramp  = {tramp}
 .csparam rtank  = {rtank}
 .csparam vsup   = {vdd}
+.csparam above  = {above}
+.csparam below  = {below}
+.csparam tsettle = {tsettle}
+.csparam tafter = {tafter}
 
 * ------------------------------------------------------------------------------
 * Supplies and reference
@@ -29,9 +37,12 @@ ALDRA amplitude detector: threshold of amp_hi on a rising tank swing
 vdet   vdet  0 {vdd}
 vclk   vclk  0 {vdd}
 
-* Stands in for the bias cell's vref, 0.5 V over mid-supply. The detector
-* takes mid-supply from its own divider.
-vvref  vref  0 {vdd/2 + 0.5}
+* vref from the bias cell. The detector takes mid-supply from its own divider.
+xbias  vdet 0 vdet ibias icp vmid vvar vref bias
+cw_icp  icp  0 10f
+cw_vmid vmid 0 10f
+cw_vvar vvar 0 10f
+cw_vref vref 0 10f
 
 * ------------------------------------------------------------------------------
 * Tank nodes
@@ -67,6 +78,20 @@ set num_threads=1
 
 let tstep = 1/(50*fosc)
 let tstop = tstart + tramp + 20e-9
+
+* Vectors that outlive the first run are made here, in the const plot
+let threshold = 0
+let high_swing = 0
+let low_swing = 0
+let rise_low = 0
+let rise_high = 0
+let tedge = 0
+let fall_worst = -1
+let rise_worst = -1
+let fall_failed = 0
+let rise_failed = 0
+let tstop_step = tsettle + 10e-9 + tafter
+
 tran $&tstep $&tstop 0 $&tstep
 
 * Measures start at -1, because a meas that finds nothing keeps the old value.
@@ -82,6 +107,7 @@ else
     echo "amp_det: amp_hi never rose over the swept range, no threshold"
   else
     let threshold_mv = 1000*(astart + (astop - astart)*(thigh - tstart)/tramp)
+    let threshold = threshold_mv/1000
     let target_mv = 1000*(v(vref)[0] - vsup/2)
     let threshold_error_pct = 100*(threshold_mv - target_mv)/target_mv
     echo "threshold_mv = $&threshold_mv"
@@ -106,11 +132,90 @@ meas tran aisin integ isin from=tmid to=tend > /dev/null
 let cin_tp_ff = (-aisin*avcos + aicos*avsin)/(avcos*avcos + avsin*avsin)/omega*1e15
 echo "cin_tp_ff = $&cin_tp_ff"
 
-* Supply power over ten reference cycles
+* Supply power over ten reference cycles, with the bias cell
 let tpow = tstart + 100e-9
 meas tran idet avg i(vdet) from=tstart to=tpow > /dev/null
 let power_mw = -1000*vsup*idet
 echo "power_mw = $&power_mw"
+
+* Settling after a step of the tank amplitude across the threshold, from
+* above + threshold down to threshold - below and back up, with the step at
+* four phases of the reference. The worst over the phases is printed.
+if threshold le 0
+  echo "amp_det: no threshold, so no settling"
+  let fall_failed = 1
+  let rise_failed = 1
+  quit 1
+end
+let high_swing = threshold + above
+let low_swing = threshold - below
+let rise_low = threshold - above
+let rise_high = threshold + below
+destroy all
+foreach phase 0 2.5e-9 5e-9 7.5e-9
+  let tedge = tsettle + $phase
+  alterparam tstart = $&tedge
+  alterparam tramp = 10p
+  alterparam astart = $&high_swing
+  alterparam astop = $&low_swing
+  reset
+  tran $&tstep $&tstop_step 0 $&tstep
+  let before = -1
+  let tcross = -1
+  meas tran before find v(amp_hi) at=tedge > /dev/null
+  meas tran tcross when v(amp_hi)=vsup/2 fall=1 from=tedge > /dev/null
+  if before lt vsup/2
+    echo "amp_det: amp_hi low before the falling step"
+    let fall_failed = 1
+  end
+  if tcross lt 0
+    echo "amp_det: amp_hi never fell after the falling step"
+    let fall_failed = 1
+  else
+    if tcross - tedge gt fall_worst
+      let fall_worst = tcross - tedge
+    end
+  end
+  destroy all
+
+  alterparam astart = $&rise_low
+  alterparam astop = $&rise_high
+  reset
+  tran $&tstep $&tstop_step 0 $&tstep
+  let before = -1
+  let tcross = -1
+  meas tran before find v(amp_hi) at=tedge > /dev/null
+  meas tran tcross when v(amp_hi)=vsup/2 rise=1 from=tedge > /dev/null
+  if before gt vsup/2
+    echo "amp_det: amp_hi high before the rising step"
+    let rise_failed = 1
+  end
+  if tcross lt 0
+    echo "amp_det: amp_hi never rose after the rising step"
+    let rise_failed = 1
+  else
+    if tcross - tedge gt rise_worst
+      let rise_worst = tcross - tedge
+    end
+  end
+  destroy all
+end
+
+* A failed step prints 1 s, which no limit passes
+if fall_failed gt 0
+  let fall_worst = 1
+end
+if rise_failed gt 0
+  let rise_worst = 1
+end
+let fall_settle_ns = fall_worst*1e9
+let rise_settle_ns = rise_worst*1e9
+let fall_settle_cycles = fall_worst/10e-9
+let rise_settle_cycles = rise_worst/10e-9
+echo "fall_settle_ns = $&fall_settle_ns"
+echo "fall_settle_cycles = $&fall_settle_cycles"
+echo "rise_settle_ns = $&rise_settle_ns"
+echo "rise_settle_cycles = $&rise_settle_cycles"
 .endc
 
 .end

@@ -58,13 +58,13 @@ C {lab_pin.sym} -140 -100 0 0 {name=l27 lab=tn}
 C {lab_pin.sym} -100 -70 0 1 {name=l28 lab=pk}
 C {lab_pin.sym} -100 -100 0 1 {name=l29 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -120 100 0 0 {name=M7 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {one unit, droop of 3.5 mV/ns} -80 90 0 0 0.2 0.2 {}
+T {one unit, droop of about 25 mV/ns on C2} -80 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} -100 70 0 1 {name=l30 lab=pk}
 C {lab_pin.sym} -140 100 0 0 {name=l31 lab=nb}
 C {lab_pin.sym} -100 130 0 1 {name=l32 lab=vss}
 C {lab_pin.sym} -100 100 0 1 {name=l33 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -100 300 0 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-T {1 pF, ripple 1.5 mV at 3.2 GHz} -80 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 300 0 0 {name=C2 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+T {0.14 pF, so amp_hi falls within 1.5 reference cycles of a 100 mV drop and a gm step takes two. Ripple about 8 mV at 3.2 GHz, which the comparator input filters.} -80 290 0 0 0.2 0.2 {}
 C {lab_pin.sym} -100 270 0 1 {name=l34 lab=pk}
 C {lab_pin.sym} -100 330 0 1 {name=l35 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 180 -300 0 0 {name=M4 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -1,6 +1,6 @@
 v {xschem version=3.4.5 file_version=1.2
 * ==============================================================================
-* out_buffer.sch        Two-stage CMOS clock buffer into 30 fF
+* out_buffer.sch        Clock buffer from the TIA into 30 fF
 * ==============================================================================
 }
 G {}
@@ -8,40 +8,106 @@ K {}
 V {}
 S {}
 E {}
-T {LVT devices, as in the TIA, so the first stage still has gain at ss and -40 C} -300 -360 0 0 0.2 0.2 {}
+T {LVT devices, as in the TIA, so the first stage still has gain at ss and -40 C.} -300 -460 0 0 0.2 0.2 {}
+T {Each gain stage drives a shunt-feedback stage, whose low input resistance keeps the gain stage's pole above 3.2 GHz. With plain inverters the path gained 11 dB more at 1.6 GHz than at 3.2 GHz at ss_hot, and the fundamental at ck_out followed.} -300 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 0 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-T {1 pF blocks the TIA output level, so the first stage sets its own trip point. DC coupled in an earlier sizing, the two trip points differed by mismatch and gave a duty sigma of 1.5 %.} -280 -10 0 0 0.2 0.2 {}
-C {lab_pin.sym} -300 -30 0 1 {name=l1 lab=g}
+T {1 pF blocks the TIA output level, so the first stage sets its own trip point} -280 -10 0 0 0.2 0.2 {}
+C {lab_pin.sym} -300 -30 0 1 {name=l1 lab=g1}
 C {lab_pin.sym} -300 30 0 1 {name=l2 lab=in}
 C {sky130_fd_pr/res_high_po.sym} -100 -200 0 0 {name=R1 W=0.69 L=43 model=res_high_po spiceprefix=X mult=1}
 T {21 kohm self-bias, a light load at 3.2 GHz} -80 -210 0 0 0.2 0.2 {}
-C {lab_pin.sym} -100 -230 0 1 {name=l3 lab=g}
-C {lab_pin.sym} -100 -170 0 1 {name=l4 lab=mid}
+C {lab_pin.sym} -100 -230 0 1 {name=l3 lab=g1}
+C {lab_pin.sym} -100 -170 0 1 {name=l4 lab=m1}
 C {lab_pin.sym} -120 -200 0 0 {name=l5 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M2 L=0.35 W=54 nf=27 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {same ratio as the TIA} 40 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M2 L=0.35 W=36 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {gain stage} 40 -10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l6 lab=vdd}
-C {lab_pin.sym} -20 0 0 0 {name=l7 lab=g}
-C {lab_pin.sym} 20 30 0 1 {name=l8 lab=mid}
+C {lab_pin.sym} -20 0 0 0 {name=l7 lab=g1}
+C {lab_pin.sym} 20 30 0 1 {name=l8 lab=m1}
 C {lab_pin.sym} 20 0 0 1 {name=l9 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 160 0 0 {name=M1 L=0.15 W=24 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {0.6 of the TIA, about 3.5x into the output stage at ss_hot} 40 150 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 130 0 1 {name=l10 lab=mid}
-C {lab_pin.sym} -20 160 0 0 {name=l11 lab=g}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 160 0 0 {name=M1 L=0.15 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {gain stage} 40 150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 130 0 1 {name=l10 lab=m1}
+C {lab_pin.sym} -20 160 0 0 {name=l11 lab=g1}
 C {lab_pin.sym} 20 190 0 1 {name=l12 lab=vss}
 C {lab_pin.sym} 20 160 0 1 {name=l13 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=M4 L=0.35 W=36 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {same ratio, so the trip point tracks the DC-coupled first stage. A ratio of 2.5 here alone moved the duty by 4 %.} 440 -10 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 -30 0 1 {name=l14 lab=vdd}
-C {lab_pin.sym} 380 0 0 0 {name=l15 lab=mid}
-C {lab_pin.sym} 420 30 0 1 {name=l16 lab=out}
-C {lab_pin.sym} 420 0 0 1 {name=l17 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 160 0 0 {name=M3 L=0.15 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {about 5x into 30 fF at ss_hot} 440 150 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 130 0 1 {name=l18 lab=out}
-C {lab_pin.sym} 380 160 0 0 {name=l19 lab=mid}
-C {lab_pin.sym} 420 190 0 1 {name=l20 lab=vss}
-C {lab_pin.sym} 420 160 0 1 {name=l21 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 200 -200 0 0 {name=R2 W=1.41 L=3 model=res_high_po spiceprefix=X mult=1}
+T {0.96 kohm shunt feedback} 220 -210 0 0 0.2 0.2 {}
+C {lab_pin.sym} 200 -230 0 1 {name=l14 lab=m1}
+C {lab_pin.sym} 200 -170 0 1 {name=l15 lab=m2}
+C {lab_pin.sym} 180 -200 0 0 {name=l16 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M4 L=0.35 W=36 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {matches M2} 340 -10 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 -30 0 1 {name=l17 lab=vdd}
+C {lab_pin.sym} 280 0 0 0 {name=l18 lab=m1}
+C {lab_pin.sym} 320 30 0 1 {name=l19 lab=m2}
+C {lab_pin.sym} 320 0 0 1 {name=l20 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 160 0 0 {name=M3 L=0.15 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {matches M1} 340 150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 130 0 1 {name=l21 lab=m2}
+C {lab_pin.sym} 280 160 0 0 {name=l22 lab=m1}
+C {lab_pin.sym} 320 190 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 320 160 0 1 {name=l24 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 0 0 0 {name=C2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+T {0.5 pF. The second coupling drops the offsets of the stages before it, which spread the duty by 1.2 % one sigma at tt.} 520 -10 0 0 0.2 0.2 {}
+C {lab_pin.sym} 500 -30 0 1 {name=l25 lab=g3}
+C {lab_pin.sym} 500 30 0 1 {name=l26 lab=m2}
+T {Duty loop. The third stage takes its bias from ck_out through R5, C3 and R3, so ck_out's average sits at that stage's trip point and its duty near 50 %. The centre tap is no sine (a4 is 35 % of a2 at tt), and sliced at its mean it gave 56.9 % at tt.} 500 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 700 -200 0 0 {name=R3 W=0.69 L=43 model=res_high_po spiceprefix=X mult=1}
+T {21 kohm} 720 -210 0 0 0.2 0.2 {}
+C {lab_pin.sym} 700 -230 0 1 {name=l27 lab=g3}
+C {lab_pin.sym} 700 -170 0 1 {name=l28 lab=f3}
+C {lab_pin.sym} 680 -200 0 0 {name=l29 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -400 0 0 {name=C3 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+T {1 pF, with R5 takes the 3.2 GHz out of the bias} 720 -410 0 0 0.2 0.2 {}
+C {lab_pin.sym} 700 -430 0 1 {name=l30 lab=f3}
+C {lab_pin.sym} 700 -370 0 1 {name=l31 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 900 -400 0 0 {name=R5 W=0.69 L=43 model=res_high_po spiceprefix=X mult=1}
+T {21 kohm} 920 -410 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 -430 0 1 {name=l32 lab=out}
+C {lab_pin.sym} 900 -370 0 1 {name=l33 lab=f3}
+C {lab_pin.sym} 880 -400 0 0 {name=l34 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=M6 L=0.35 W=20 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {2 times the nfet, which centres the duty at tt} 840 -10 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 -30 0 1 {name=l35 lab=vdd}
+C {lab_pin.sym} 780 0 0 0 {name=l36 lab=g3}
+C {lab_pin.sym} 820 30 0 1 {name=l37 lab=m3}
+C {lab_pin.sym} 820 0 0 1 {name=l38 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 160 0 0 {name=M5 L=0.15 W=10 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {gain stage} 840 150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 130 0 1 {name=l39 lab=m3}
+C {lab_pin.sym} 780 160 0 0 {name=l40 lab=g3}
+C {lab_pin.sym} 820 190 0 1 {name=l41 lab=vss}
+C {lab_pin.sym} 820 160 0 1 {name=l42 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1000 -200 0 0 {name=R4 W=1.41 L=3 model=res_high_po spiceprefix=X mult=1}
+T {0.96 kohm shunt feedback} 1020 -210 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1000 -230 0 1 {name=l43 lab=m3}
+C {lab_pin.sym} 1000 -170 0 1 {name=l44 lab=m4}
+C {lab_pin.sym} 980 -200 0 0 {name=l45 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 0 0 0 {name=M8 L=0.35 W=22 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {matches M6} 1140 -10 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1120 -30 0 1 {name=l46 lab=vdd}
+C {lab_pin.sym} 1080 0 0 0 {name=l47 lab=m3}
+C {lab_pin.sym} 1120 30 0 1 {name=l48 lab=m4}
+C {lab_pin.sym} 1120 0 0 1 {name=l49 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 160 0 0 {name=M7 L=0.15 W=10 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {matches M5} 1140 150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1120 130 0 1 {name=l50 lab=m4}
+C {lab_pin.sym} 1080 160 0 0 {name=l51 lab=m3}
+C {lab_pin.sym} 1120 190 0 1 {name=l52 lab=vss}
+C {lab_pin.sym} 1120 160 0 1 {name=l53 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 0 0 0 {name=M10 L=0.35 W=22 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {inside the duty loop} 1440 -10 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 -30 0 1 {name=l54 lab=vdd}
+C {lab_pin.sym} 1380 0 0 0 {name=l55 lab=m4}
+C {lab_pin.sym} 1420 30 0 1 {name=l56 lab=out}
+C {lab_pin.sym} 1420 0 0 1 {name=l57 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 160 0 0 {name=M9 L=0.15 W=12 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {drives 30 fF} 1440 150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 130 0 1 {name=l58 lab=out}
+C {lab_pin.sym} 1380 160 0 0 {name=l59 lab=m4}
+C {lab_pin.sym} 1420 190 0 1 {name=l60 lab=vss}
+C {lab_pin.sym} 1420 160 0 1 {name=l61 lab=vss}
 C {iopin.sym} -500 -200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -500 -180 0 0 {name=p2 lab=vss}
 C {ipin.sym} -500 -160 0 0 {name=p3 lab=in}
