@@ -29,6 +29,7 @@ WAIT_CYCLES   = 3             # after each gm step, over amp_det's worst settlin
 WINDOW_CYCLES = 16            # tank cycles measured
 MAX_STEP      = 6e-12         # 50 steps a cycle of the 3.2 GHz output
 TANK_TARGET   = 1.6e9
+BAND_STEP     = 9e6           # at the tank, near 1.6 GHz
 COLD          = -40
 HOT           = 125
 
@@ -39,10 +40,11 @@ BANDS = {
     ("ss_hot", 125):   5,
     ("ff_cold", -40):  25,
     ("tt", -40):       14,
+    ("ss_hot", -40):   4,
 }
 
 VECTORS = ["v(tp)", "v(tn)", "v(ct)", "v(ck_out)", "v(amp_hi)", "i(vout)", "i(vdd)",
-           "v(vctrl)"]
+           "v(vctrl)", "v(xvco.xvar.gp)", "v(xvco.xvar.gn)"]
 
 
 class BenchError(RuntimeError):
@@ -304,6 +306,8 @@ def figures_of(time, waves, vdd):
         "tank_balance_pct": 100 * (amp_p - amp_n) / (0.5 * (amp_p + amp_n)),
         "tank_mhz": tank / 1e6,
         "vctrl_v": average(time, waves["v(vctrl)"], start, stop),
+        "gate_max_v": max(max(v for t, v in zip(time, waves[name]) if start <= t <= stop)
+                          for name in ("v(xvco.xvar.gp)", "v(xvco.xvar.gn)")),
         "out_power_mw": -vdd * average(time, waves["i(vout)"], start, stop) * 1e3,
         "core_power_mw": -vdd * average(time, waves["i(vdd)"], start, stop) * 1e3,
     }
@@ -358,6 +362,9 @@ def main():
     band = band_for(corner, temp)
     figures = trimmed_run("trim", os.environ["SIGNOFF_HEADER"], band, vdd, GM_MARGIN)
     figures["band"] = band
+    if abs(figures["tank_mhz"] * 1e6 - TANK_TARGET) > BAND_STEP:
+        raise BenchError(f"tank at {figures['tank_mhz']:.1f} MHz in band {band}: the preset "
+                         "is not the band nearest 1.6 GHz")
 
     # A part trimmed cold and run hot, at the corner's process and supply. It
     # runs at the corners alone, not in mismatch samples.

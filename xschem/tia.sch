@@ -25,7 +25,7 @@ C {lab_pin.sym} 80 0 0 0 {name=l7 lab=g}
 C {lab_pin.sym} 120 30 0 1 {name=l8 lab=out}
 C {lab_pin.sym} 120 0 0 1 {name=l9 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 160 0 0 {name=M1 L=0.15 W=32 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {sets the input resistance with R1; 4 mW at tt} 140 150 0 0 0.2 0.2 {}
+T {sets the input resistance with R1} 140 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 130 0 1 {name=l10 lab=out}
 C {lab_pin.sym} 80 160 0 0 {name=l11 lab=g}
 C {lab_pin.sym} 120 190 0 1 {name=l12 lab=vss}
