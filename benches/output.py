@@ -26,6 +26,7 @@ GM_TOP        = 15
 GM_MARGIN     = 2
 START_CYCLES  = 4             # tank start and the detector's first rise
 WAIT_CYCLES   = 3             # after each gm step, over amp_det's worst settling
+SETTLE_CYCLES = 6             # at the final code, before the window
 WINDOW_CYCLES = 16            # tank cycles measured
 MAX_STEP      = 6e-12         # 50 steps a cycle of the 3.2 GHz output
 TANK_TARGET   = 1.6e9
@@ -145,9 +146,12 @@ let hi = v(amp_hi)[length(time) - 1]
 """
 
 
+def waits(cycles):
+    return WAIT.format(wait=f"{cycles * REF_PERIOD:.6e}")
+
+
 def control_trim(vdd, margin, stop):
     """Control block of the trim by the logic's rule, then the window."""
-    wait = WAIT.format(wait=WAIT_CYCLES * REF_PERIOD)
     first = REF_RISE + START_CYCLES * REF_PERIOD
     return "\n".join([
         ".control",
@@ -169,7 +173,7 @@ def control_trim(vdd, margin, stop):
         "    end",
         "    let code = code - 1",
         SET_CODE,
-        wait,
+        waits(WAIT_CYCLES),
         "    echo trim gm $&code amp_hi $&hi",
         "    if hi < vsup/2",
         "      let fell = code",
@@ -183,7 +187,7 @@ def control_trim(vdd, margin, stop):
         "  end",
         "end",
         SET_CODE,
-        wait,
+        waits(SETTLE_CYCLES),
         "echo final gm $&code amp_hi $&hi",
         *measure_window(),
         ".endc",
@@ -192,7 +196,6 @@ def control_trim(vdd, margin, stop):
 
 def control_fixed(vdd, code, stop):
     """Control block of a run at a fixed code, reached from gm 15."""
-    wait = WAIT.format(wait=WAIT_CYCLES * REF_PERIOD)
     first = REF_RISE + START_CYCLES * REF_PERIOD
     return "\n".join([
         ".control",
@@ -205,7 +208,7 @@ def control_fixed(vdd, code, stop):
         f"tran 2p {stop:.6e} 0 {MAX_STEP:.3e}",
         f"let code = {code}",
         SET_CODE,
-        wait,
+        waits(SETTLE_CYCLES),
         "echo held gm $&code amp_hi $&hi",
         *measure_window(),
         ".endc",
@@ -314,7 +317,7 @@ def figures_of(time, waves, vdd):
 
 
 def stop_time(steps):
-    return (REF_RISE + (START_CYCLES + (steps + 2) * WAIT_CYCLES) * REF_PERIOD
+    return (REF_RISE + (START_CYCLES + steps * WAIT_CYCLES + SETTLE_CYCLES + 1) * REF_PERIOD
             + (WINDOW_CYCLES + 3) / TANK_TARGET)
 
 
@@ -325,7 +328,7 @@ def band_for(corner, temp):
 
 
 def trimmed_run(name, header, band, vdd, margin):
-    text = deck(header, band, control_trim(vdd, margin, stop_time(GM_TOP + 1)), vdd)
+    text = deck(header, band, control_trim(vdd, margin, stop_time(GM_TOP)), vdd)
     lines, time, waves = simulate(name, text)
     readings, final = output.parse_trim(lines)
     fell = output.check_trim(readings, final, vdd, margin, GM_TOP)
@@ -336,7 +339,7 @@ def trimmed_run(name, header, band, vdd, margin):
 
 
 def fixed_run(name, header, band, vdd, code):
-    text = deck(header, band, control_fixed(vdd, code, stop_time(1)), vdd)
+    text = deck(header, band, control_fixed(vdd, code, stop_time(0)), vdd)
     lines, time, waves = simulate(name, text)
     held = [line.split() for line in lines if line.startswith("held gm")]
     if len(held) != 1:
@@ -367,20 +370,27 @@ def main():
                          "is not the band nearest 1.6 GHz")
 
     # A part trimmed cold and run hot, at the corner's process and supply. It
-    # runs at the corners alone, not in mismatch samples.
+    # runs at the corners alone, not in mismatch samples. A trim that fails at
+    # -40 C leaves the hot figures unprinted, so that their rows fail.
     if not sample and not sys.argv[1:]:
         cold_band = band_for(corner, COLD)
+        cold = None
         if temp == COLD:
             cold = figures
         else:
-            cold = trimmed_run("cold_trim", header_at(COLD, "header_cold.spice"), cold_band,
-                               vdd, GM_MARGIN)
-        hot = fixed_run("hot_run", header_at(HOT, "header_hot.spice"), cold_band, vdd,
-                        cold["gm"])
-        figures["cold_gm"] = cold["gm"]
-        for key in ("out_swing", "out_min_swing_v", "fundamental_dbc", "duty_pct", "a2_mv",
-                    "tank_amplitude_v", "amp_hi"):
-            figures[f"hot_after_cold_{key}"] = hot[key]
+            try:
+                cold = trimmed_run("cold_trim", header_at(COLD, "header_cold.spice"),
+                                   cold_band, vdd, GM_MARGIN)
+            except output.TrimFailure as error:
+                print(f"hot after cold: the trim at {COLD} C failed: {error}", file=sys.stderr)
+        figures["hot_after_cold_trimmed"] = int(cold is not None)
+        if cold is not None:
+            hot = fixed_run("hot_run", header_at(HOT, "header_hot.spice"), cold_band, vdd,
+                            cold["gm"])
+            figures["cold_gm"] = cold["gm"]
+            for key in ("out_swing", "out_min_swing_v", "fundamental_dbc", "duty_pct",
+                        "a2_mv", "tank_amplitude_v", "amp_hi"):
+                figures[f"hot_after_cold_{key}"] = hot[key]
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_min"] = (cpu.ru_utime + cpu.ru_stime) / 60

@@ -9,8 +9,8 @@ import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "python"))
 
-from aldra.output import (check_trim, duty_pct, line_ratio_db, parse_trim, swing_figures,
-                          tank_window)
+from aldra.output import (TrimFailure, check_trim, duty_pct, line_ratio_db, parse_trim,
+                          swing_figures, tank_window)
 from aldra.waveform import WaveformError
 
 TANK = 1.6e9
@@ -149,13 +149,21 @@ class Trim(unittest.TestCase):
 
     def test_low_at_final_code(self):
         readings, final = parse_trim(self.log(fell_at=2, final=4, final_level=0.3))
-        with self.assertRaises(WaveformError):
+        with self.assertRaises(TrimFailure):
             check_trim(readings, final, 1.8, margin=2)
 
     def test_low_at_the_top(self):
         readings, final = parse_trim(["trim gm 15 amp_hi 0", "final gm 15 amp_hi 0"])
-        with self.assertRaises(WaveformError):
+        with self.assertRaises(TrimFailure):
             check_trim(readings, final, 1.8, margin=2)
+
+    def test_rule_slips_are_no_trim_failure(self):
+        lines = self.log(fell_at=2, final=4)
+        del lines[5]
+        readings, final = parse_trim(lines)
+        with self.assertRaises(WaveformError) as caught:
+            check_trim(readings, final, 1.8, margin=2)
+        self.assertNotIsInstance(caught.exception, TrimFailure)
 
     def test_skipped_code(self):
         lines = self.log(fell_at=2, final=4)

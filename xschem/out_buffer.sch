@@ -109,13 +109,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 800 0 0 {name=C3 model=cap_mim_m3_1 W=8 L=
 T {0.14 pF, 3 ns with R5, ripple about 35 mV} 820 790 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 770 0 1 {name=l60 lab=f3}
 C {lab_pin.sym} 800 830 0 1 {name=l61 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1000 800 0 0 {name=R6 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-T {92 kohm} 1020 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 800 0 0 {name=R6 W=0.35 L=102 model=res_high_po spiceprefix=X mult=1}
+T {94 kohm} 1020 790 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 770 0 1 {name=l62 lab=vdd}
 C {lab_pin.sym} 1000 830 0 1 {name=l63 lab=h3}
 C {lab_pin.sym} 980 800 0 0 {name=l64 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 800 0 0 {name=R7 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-T {matched to R6, vdd/2} 1220 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 800 0 0 {name=R7 W=0.35 L=98 model=res_high_po spiceprefix=X mult=1}
+T {0.49 vdd, which centres the duty at vdd/2 over the corners} 1220 790 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 770 0 1 {name=l65 lab=h3}
 C {lab_pin.sym} 1200 830 0 1 {name=l66 lab=vss}
 C {lab_pin.sym} 1180 800 0 0 {name=l67 lab=vss}

@@ -8,6 +8,10 @@ from aldra.tuning import harmonic
 from aldra.waveform import WaveformError, crossings
 
 
+class TrimFailure(WaveformError):
+    """The trim ran by its rule and did not succeed: amp_hi low at the top or at the end."""
+
+
 # ------------------------------------------------------------------------------
 # Measurement window
 # ------------------------------------------------------------------------------
@@ -145,7 +149,7 @@ def check_trim(readings, final, vdd, margin, top=15):
     if codes[0] != top:
         raise WaveformError(f"the trim started at gm {codes[0]}, not {top}")
     if readings[0][1] < middle:
-        raise WaveformError(f"amp_hi is low at the largest gm {top}")
+        raise TrimFailure(f"amp_hi is low at the largest gm {top}")
     if codes != list(range(top, top - len(codes), -1)):
         raise WaveformError(f"the trim did not step down one code at a time: {codes}")
     fell = None
@@ -160,5 +164,5 @@ def check_trim(readings, final, vdd, margin, top=15):
     if final[0] != expected:
         raise WaveformError(f"the trim ended at gm {final[0]}, the rule gives {expected}")
     if final[1] < middle:
-        raise WaveformError(f"amp_hi is low at the trimmed gm {final[0]}")
+        raise TrimFailure(f"amp_hi is low at the trimmed gm {final[0]}")
     return fell
