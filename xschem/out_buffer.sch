@@ -132,7 +132,7 @@ C {lab_pin.sym} 880 1100 0 0 {name=l73 lab=h3}
 C {lab_pin.sym} 920 1130 0 1 {name=l74 lab=t3}
 C {lab_pin.sym} 920 1100 0 1 {name=l75 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 750 1350 0 0 {name=R8 W=0.35 L=25 model=res_high_po spiceprefix=X mult=1}
-T {23 kohm tail, about 10 uA at tt} 770 1340 0 0 0.2 0.2 {}
+T {23 kohm tail} 770 1340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 750 1320 0 1 {name=l76 lab=t3}
 C {lab_pin.sym} 750 1380 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} 730 1350 0 0 {name=l78 lab=vss}

@@ -10,7 +10,7 @@ S {}
 E {}
 T {LVT devices throughout. With standard devices the inverter held at its trip point has an eighth of its current at ss, 1.71 V and -40 C, and the path gain falls to 10 dB.} -400 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -200 0 0 0 {name=C1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-T {0.29 pF. Smaller coupling tilts the path towards 3.2 GHz and loads ct less. With 0.5 pF the fundamental at ck_out was 2 dB higher at ss_hot.} -180 -10 0 0 0.2 0.2 {}
+T {0.29 pF. A smaller coupling tilts the path towards 3.2 GHz and loads ct less. 0.5 pF gave 1.2 dB more fundamental at ck_out at ss_hot.} -180 -10 0 0 0.2 0.2 {}
 C {lab_pin.sym} -200 -30 0 1 {name=l1 lab=g}
 C {lab_pin.sym} -200 30 0 1 {name=l2 lab=in}
 C {sky130_fd_pr/res_high_po.sym} 120 -200 0 0 {name=R1 W=1.41 L=2 model=res_high_po spiceprefix=X mult=1}

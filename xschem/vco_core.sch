@@ -69,7 +69,7 @@ T {Source node} 1500 20 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 100 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 70 0 1 {name=l37 lab=ns}
 C {lab_pin.sym} 1500 130 0 1 {name=l38 lab=vss}
-T {1.8 pF grounds the nfet sources at 3.2 GHz, so the pair's even-harmonic current reaches the tank's common mode at any gm code. a2 at the centre tap rose from 6.7 to 15.4 mV at ss_hot and gm 3 and fell from 22.0 to 14.8 mV at tt and gm 2. 0.8 pF and 3.2 pF left the lower of the two at 11 to 12 mV (output bench, schematic).} 1540 80 0 0 0.2 0.2 {}
+T {1.8 pF grounds the nfet sources at 3.2 GHz, so the pair's even-harmonic current reaches the tank's common mode at any gm code. a2 at the centre tap rose from 6.7 to 15.4 mV at ss_hot and gm 3 and fell from 22.0 to 14.8 mV at tt and gm 2. With 3.2 pF tt fell to 11.2 mV (output bench, schematic).} 1540 80 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -380 0 0 {name=p2 lab=vss}
 C {iopin.sym} -300 -360 0 0 {name=p3 lab=tp}
