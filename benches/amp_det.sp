@@ -38,10 +38,11 @@ vdet   vdet  0 {vdd}
 vclk   vclk  0 {vdd}
 
 * vref from the bias cell. The detector takes mid-supply from its own divider.
-xbias  vdet 0 vdet ibias icp vmid vvar vref bias
+xbias  vdet 0 vdet ibias icp vmid vvar_high vvar_low vref bias
 cw_icp  icp  0 10f
 cw_vmid vmid 0 10f
-cw_vvar vvar 0 10f
+cw_vvar_high vvar_high 0 10f
+cw_vvar_low  vvar_low  0 10f
 cw_vref vref 0 10f
 
 * ------------------------------------------------------------------------------
@@ -93,6 +94,7 @@ let rise_failed = 0
 let tstop_step = tsettle + 10e-9 + tafter
 
 tran $&tstep $&tstop 0 $&tstep
+rusage time
 
 * Measures start at -1, because a meas that finds nothing keeps the old value.
 let thigh  = -1
@@ -160,6 +162,7 @@ foreach phase 0 2.5e-9 5e-9 7.5e-9
   alterparam astop = $&low_swing
   reset
   tran $&tstep $&tstop_step 0 $&tstep
+  rusage time
   let before = -1
   let tcross = -1
   meas tran before find v(amp_hi) at=tedge > /dev/null
@@ -182,6 +185,7 @@ foreach phase 0 2.5e-9 5e-9 7.5e-9
   alterparam astop = $&rise_high
   reset
   tran $&tstep $&tstop_step 0 $&tstep
+  rusage time
   let before = -1
   let tcross = -1
   meas tran before find v(amp_hi) at=tedge > /dev/null

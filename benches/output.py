@@ -12,7 +12,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
 
-from aldra import output                                   # noqa: E402
+from aldra import output, tuning                           # noqa: E402
 from aldra.tuning import harmonic, peak_amplitude          # noqa: E402
 from aldra.waveform import WaveformError, average, read_wrdata  # noqa: E402
 
@@ -24,28 +24,31 @@ REF_PERIOD    = 10e-9
 REF_RISE      = 5e-9          # first rising edge of the reference source
 GM_TOP        = 15
 GM_MARGIN     = 2
-START_CYCLES  = 4             # tank start and the detector's first rise
-WAIT_CYCLES   = 3             # after each gm step, over amp_det's worst settling
-SETTLE_CYCLES = 6             # at the final code, before the window
+START_CYCLES  = 3             # tank start and the detector's first rise
+WAIT_CYCLES   = 2             # after each gm step, over amp_det's worst settling
 WINDOW_CYCLES = 16            # tank cycles measured
-MAX_STEP      = 6e-12         # 50 steps a cycle of the 3.2 GHz output
+TRIM_STEP     = 12e-12        # 50 steps a tank cycle while the trim runs
+WINDOW_STEP   = 6.25e-12      # 50 steps a cycle of the 3.2 GHz output
+PROBE_STOP    = 12e-9
+PROBE_SETTLE  = 5e-9
 TANK_TARGET   = 1.6e9
-BAND_STEP     = 9e6           # at the tank, near 1.6 GHz
+BANDS_TOTAL   = 32
+BAND_MOVES    = 6
 COLD          = -40
 HOT           = 125
 
-# Band nearest 1.6 GHz at vctrl = vmid, by corner and temperature, from band
-# probes of this bench at gm 15
+# First band tried at vctrl = vmid, by corner and temperature. The bench moves
+# from it to the band nearest 1.6 GHz at gm 15, as the band search does.
 BANDS = {
-    ("tt", 27):        14,
+    ("tt", 27):        12,
     ("ss_hot", 125):   5,
-    ("ff_cold", -40):  25,
-    ("tt", -40):       14,
-    ("ss_hot", -40):   4,
+    ("ff_cold", -40):  22,
+    ("tt", -40):       13,
+    ("ss_hot", -40):   5,
 }
 
-VECTORS = ["v(tp)", "v(tn)", "v(ct)", "v(ck_out)", "v(amp_hi)", "i(vout)", "i(vdd)",
-           "v(vctrl)", "v(xvco.xvar.gp)", "v(xvco.xvar.gn)"]
+VECTORS = ["v(tp)", "v(tn)", "v(ct)", "v(ck_out)", "v(amp_hi)", "i(vdd)", "v(vctrl)",
+           "v(vmid)", "v(xvco.xvar.gp)", "v(xvco.xvar.gn)"]
 
 
 class BenchError(RuntimeError):
@@ -56,67 +59,32 @@ class BenchError(RuntimeError):
 # Deck
 # ------------------------------------------------------------------------------
 
+# The shared oscillator fixture carries the divider, output path, filter, bias
+# and pump. vset ties its feed to the bias cell's own vmid, as the pump's hold
+# does, so vctrl sits at vmid at every corner and sample.
 CIRCUIT = """\
 .include {root}/spice/vco.spice
-.include {root}/spice/divider.spice
+.include {root}/benches/vco_loads.spice
 .include {root}/benches/drivers.spice
 
-vdd    vdd   0 {vdd}
-vout   vout  0 {vdd}
-vbench bench 0 {vdd}
+vset   vset  vmid 0
+ikick  xvco.xvar.gn xvco.xvar.gp pulse(0 3m 0 100p 100p 300p 1)
+vbench bench 0 {{vdd}}
 
-* reference clock
-vrefsrc refsrc 0 pulse(0 {vdd} {ref_rise} 50p 50p {ref_high} {ref_period})
+* reference clock into the detector
+vrefsrc refsrc 0 pulse(0 {{vdd}} {ref_rise} 50p 50p {ref_high} {ref_period})
 xrefdrv refsrc ref bench 0 clock_drive
 
-* gm code from the trim, through drivers
-vgm0   gmsrc0 0 dc={vdd}
-vgm1   gmsrc1 0 dc={vdd}
-vgm2   gmsrc2 0 dc={vdd}
-vgm3   gmsrc3 0 dc={vdd}
-xgmd0  gmsrc0 gm0 bench 0 clock_drive
-xgmd1  gmsrc1 gm1 bench 0 clock_drive
-xgmd2  gmsrc2 gm2 bench 0 clock_drive
-xgmd3  gmsrc3 gm3 bench 0 clock_drive
-
-* bias, phase detector, pump in hold and loop filter
-xbias   vdd 0 vdd ibias icp vmid vvar vref bias
-xpfd    vdd 0 ref fb up upb dn dnb pfd
-xpump   vdd 0 up upb dn dnb vctrl icp vmid vdd 0 charge_pump
-xfilter vctrl 0 loop_filter
-
-* oscillator and divider
-xvco vdd 0 vctrl vvar vdd gm0 gm1 gm2 gm3 {band} ct ck tp tn vco
-xdiv vdd 0 ck fb divider
-
-* amplitude detector and its synchroniser input
+* amplitude detector and the synchroniser input it drives
 xamp   vdd 0 tp tn vref ref amp_hi amp_det
 xsyncp amp_sync amp_hi bench bench sky130_fd_pr__pfet_01v8 l=0.15 w=0.84
 xsyncn amp_sync amp_hi 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42
 
-* output path on its own supply, into 30 fF
-xtia  vout 0 ct tia_out tia
-xbuf  vout 0 tia_out ck_out out_buffer
-xload ck_out 0 sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87
-
 * wire loads of the top level
-cw_ref    ref     0 20f
-cw_fb     fb      0 15f
-cw_up     up      0 5f
-cw_upb    upb     0 5f
-cw_dn     dn      0 5f
-cw_dnb    dnb     0 5f
-cw_vctrl  vctrl   0 20f
-cw_icp    icp     0 10f
-cw_vmid   vmid    0 10f
-cw_vvar   vvar    0 10f
-cw_vref   vref    0 10f
-cw_tia    tia_out 0 3f
-cw_amp_hi amp_hi  0 10f
+cw_ref    ref    0 20f
+cw_amp_hi amp_hi 0 10f
 
-* kick on the varactor gates: on tp and tn it drives the coil too hard
-.ic v(xvco.xvar.gp)=1.65 v(xvco.xvar.gn)=1.15
-.options method=trap klu
+.options method=trap
 .save {vectors}
 """
 
@@ -150,20 +118,37 @@ def waits(cycles):
     return WAIT.format(wait=f"{cycles * REF_PERIOD:.6e}")
 
 
-def control_trim(vdd, margin, stop):
-    """Control block of the trim by the logic's rule, then the window."""
+def preamble(vdd, band, code):
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             f"let vsup = {vdd}", f"let code = {code}"]
+    for bit in range(5):
+        lines.append(f"alter vb{bit} dc={vdd if band >> bit & 1 else 0}")
+    return lines + [SET_CODE]
+
+
+def window():
+    # One tank cycle more than the window, so that it holds whole cycles
+    span = (WINDOW_CYCLES + 1.5) / TANK_TARGET
+    return [f"let tnext = tnext + {span:.6e}",
+            "stop when time = $&tnext",
+            "resume",
+            "wrdata run.txt " + " ".join(VECTORS)]
+
+
+def control_trim(vdd, band, margin, measure):
+    """Control block of the trim by the logic's rule, ending at the final code.
+
+    With measure, the run goes on at the final code into the window, at the
+    step that the output's frequency needs.
+    """
     first = REF_RISE + START_CYCLES * REF_PERIOD
+    step = WINDOW_STEP if measure else TRIM_STEP
     return "\n".join([
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"let vsup = {vdd}",
+        *preamble(vdd, band, GM_TOP),
         f"let tnext = {first:.6e}",
         "stop when time = $&tnext",
-        f"tran 2p {stop:.6e} 0 {MAX_STEP:.3e}",
+        f"tran {step:.3e} {trim_stop(GM_TOP):.6e} 0 {step:.3e}",
         "let hi = v(amp_hi)[length(time) - 1]",
-        f"let code = {GM_TOP}",
         "echo trim gm $&code amp_hi $&hi",
         "let fell = -1",
         "if hi > vsup/2",
@@ -187,57 +172,59 @@ def control_trim(vdd, margin, stop):
         "  end",
         "end",
         SET_CODE,
-        waits(SETTLE_CYCLES),
+        waits(WAIT_CYCLES),
         "echo final gm $&code amp_hi $&hi",
-        *measure_window(),
+        *(window() if measure else []),
+        "rusage time",
         ".endc",
     ])
 
 
-def control_fixed(vdd, code, stop):
-    """Control block of a run at a fixed code, reached from gm 15."""
+def control_walk(vdd, band, code):
+    """Control block of a run that walks down from gm 15 to a code, then the window.
+
+    The walk takes the trim's pace, one code each wait. At ss_hot a walk of
+    one code a nanosecond from gm 15 to gm 0 stops the tank, which the trim's
+    pace keeps running.
+    """
     first = REF_RISE + START_CYCLES * REF_PERIOD
     return "\n".join([
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"let vsup = {vdd}",
+        *preamble(vdd, band, GM_TOP),
         f"let tnext = {first:.6e}",
         "stop when time = $&tnext",
-        f"tran 2p {stop:.6e} 0 {MAX_STEP:.3e}",
-        f"let code = {code}",
+        f"tran {WINDOW_STEP:.3e} {trim_stop(GM_TOP - code):.6e} 0 {WINDOW_STEP:.3e}",
+        f"while code > {code}",
+        "  let code = code - 1",
         SET_CODE,
-        waits(SETTLE_CYCLES),
+        waits(WAIT_CYCLES),
+        "end",
+        "let hi = v(amp_hi)[length(time) - 1]",
         "echo held gm $&code amp_hi $&hi",
-        *measure_window(),
+        *window(),
+        "rusage time",
         ".endc",
     ])
 
 
-def measure_window():
-    # One tank cycle more than the window, so that it holds whole cycles
-    span = (WINDOW_CYCLES + 1.5) / TANK_TARGET
-    return [
-        f"let tnext = tnext + {span:.6e}",
-        "stop when time = $&tnext",
-        "resume",
+def control_probe(vdd, band):
+    """Control block of a short run at gm 15 that gives the band's tank frequency."""
+    return "\n".join([
+        *preamble(vdd, band, GM_TOP),
+        f"tran {TRIM_STEP:.3e} {PROBE_STOP:.6e} 0 {TRIM_STEP:.3e}",
         "wrdata run.txt " + " ".join(VECTORS),
-    ]
+        "rusage time",
+        ".endc",
+    ])
 
 
-def band_nets(band):
-    return " ".join("vdd" if band >> bit & 1 else "0" for bit in range(5))
-
-
-def deck(header, band, control, vdd):
-    lines = [f"* ALDRA output path, band {band}",
+def deck(header, control, vdd):
+    lines = ["* ALDRA output path",
              f".include {header}",
              f".include {os.environ['SIGNOFF_NETLIST']}",
-             CIRCUIT.format(root=ROOT, vdd=vdd, band=band_nets(band),
-                            ref_rise=f"{REF_RISE:.6e}", ref_period=f"{REF_PERIOD:.6e}",
+             CIRCUIT.format(root=ROOT, ref_rise=f"{REF_RISE:.6e}",
+                            ref_period=f"{REF_PERIOD:.6e}",
                             ref_high=f"{REF_PERIOD / 2 - 50e-12:.6e}",
-                            vectors=" ".join(VECTORS)),
+                            vectors=" ".join(VECTORS)).replace("{vdd}", f"{vdd}"),
              control, ".end", ""]
     return "\n".join(lines)
 
@@ -259,11 +246,11 @@ def header_at(temp, name):
 # Runs
 # ------------------------------------------------------------------------------
 
-def simulate(name, text):
+def simulate(name, text, data=True):
     work = os.environ["SIGNOFF_DIR"]
-    data = os.path.join(work, "run.txt")
-    if os.path.exists(data):
-        os.remove(data)
+    path = os.path.join(work, "run.txt")
+    if os.path.exists(path):
+        os.remove(path)
     with open(os.path.join(work, ".spiceinit"), "w") as handle:
         handle.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     with open(os.path.join(work, f"{name}.sp"), "w") as handle:
@@ -280,8 +267,12 @@ def simulate(name, text):
         text = line.lower()
         if text.startswith("error") or "timestep too small" in text or "aborted" in text:
             raise BenchError(f"{name}.log: {line.strip()}")
+    if not any(line.startswith("Total analysis time") for line in lines):
+        raise BenchError(f"{name}.log: the run did not finish")
+    if not data:
+        return lines, None, None
     named = os.path.join(work, f"{name}.txt")
-    os.replace(data, named)
+    os.replace(path, named)
     time, values = read_wrdata(named, VECTORS)
     return lines, time, dict(zip(VECTORS, values))
 
@@ -309,41 +300,72 @@ def figures_of(time, waves, vdd):
         "tank_balance_pct": 100 * (amp_p - amp_n) / (0.5 * (amp_p + amp_n)),
         "tank_mhz": tank / 1e6,
         "vctrl_v": average(time, waves["v(vctrl)"], start, stop),
+        "vmid_v": average(time, waves["v(vmid)"], start, stop),
         "gate_max_v": max(max(v for t, v in zip(time, waves[name]) if start <= t <= stop)
                           for name in ("v(xvco.xvar.gp)", "v(xvco.xvar.gn)")),
-        "out_power_mw": -vdd * average(time, waves["i(vout)"], start, stop) * 1e3,
-        "core_power_mw": -vdd * average(time, waves["i(vdd)"], start, stop) * 1e3,
+        "supply_power_mw": -vdd * average(time, waves["i(vdd)"], start, stop) * 1e3,
     }
 
 
-def stop_time(steps):
-    return (REF_RISE + (START_CYCLES + steps * WAIT_CYCLES + SETTLE_CYCLES + 1) * REF_PERIOD
+def trim_stop(steps):
+    """Stop time of a run of this many gm steps, with the window."""
+    return (REF_RISE + (START_CYCLES + (steps + 1) * WAIT_CYCLES + 1) * REF_PERIOD
             + (WINDOW_CYCLES + 3) / TANK_TARGET)
 
 
-def band_for(corner, temp):
+def probe(name, header, band, vdd):
+    lines, time, waves = simulate(name, deck(header, control_probe(vdd, band), vdd))
+    diff = [p - n for p, n in zip(waves["v(tp)"], waves["v(tn)"])]
+    return tuning.frequency(time, diff, PROBE_SETTLE)[0]
+
+
+def nearest_band(label, header, corner, temp, vdd):
+    """Band nearest 1.6 GHz at gm 15, walking from the preset one band at a time."""
     if (corner, temp) not in BANDS:
         raise BenchError(f"no band preset for {corner} at {temp} C")
-    return BANDS[(corner, temp)]
+    found = {}
+
+    def tank_at(band):
+        if band not in found:
+            found[band] = probe(f"{label}_band{band:02d}", header, band, vdd)
+        return found[band]
+
+    band = BANDS[(corner, temp)]
+    for _ in range(BAND_MOVES):
+        error = abs(tank_at(band) - TANK_TARGET)
+        moves = [other for other in (band - 1, band + 1) if 0 <= other < BANDS_TOTAL]
+        better = [other for other in moves if abs(tank_at(other) - TANK_TARGET) < error]
+        if not better:
+            return band, found
+        band = min(better, key=lambda other: abs(found[other] - TANK_TARGET))
+    raise BenchError(f"no nearest band within {BAND_MOVES} moves of the preset: {found}")
+
+
+def trim_record(name, lines, vdd, margin):
+    readings, final = output.parse_trim(lines)
+    fell = output.check_trim(readings, final, vdd, margin, GM_TOP)
+    return final[0], -1 if fell is None else fell
+
+
+def trimmed_code(name, header, band, vdd, margin):
+    text = deck(header, control_trim(vdd, band, margin, False), vdd)
+    lines, _, _ = simulate(name, text, data=False)
+    return trim_record(name, lines, vdd, margin)
 
 
 def trimmed_run(name, header, band, vdd, margin):
-    text = deck(header, band, control_trim(vdd, margin, stop_time(GM_TOP)), vdd)
-    lines, time, waves = simulate(name, text)
-    readings, final = output.parse_trim(lines)
-    fell = output.check_trim(readings, final, vdd, margin, GM_TOP)
+    lines, time, waves = simulate(name, deck(header, control_trim(vdd, band, margin, True), vdd))
+    code, fell = trim_record(name, lines, vdd, margin)
     figures = figures_of(time, waves, vdd)
-    figures["gm"] = final[0]
-    figures["gm_fell"] = -1 if fell is None else fell
+    figures.update({"gm": code, "gm_fell": fell})
     return figures
 
 
-def fixed_run(name, header, band, vdd, code):
-    text = deck(header, band, control_fixed(vdd, code, stop_time(0)), vdd)
-    lines, time, waves = simulate(name, text)
+def walked_run(name, header, band, vdd, code):
+    lines, time, waves = simulate(name, deck(header, control_walk(vdd, band, code), vdd))
     held = [line.split() for line in lines if line.startswith("held gm")]
-    if len(held) != 1:
-        raise BenchError(f"{name}.log: no reading of amp_hi at the held code")
+    if len(held) != 1 or len(held[0]) != 5 or int(float(held[0][2])) != code:
+        raise BenchError(f"{name}.log: no reading of amp_hi at gm {code}")
     figures = figures_of(time, waves, vdd)
     figures["amp_hi"] = int(float(held[0][4]) > vdd / 2)
     return figures
@@ -354,40 +376,38 @@ def fixed_run(name, header, band, vdd, code):
 # ------------------------------------------------------------------------------
 
 def main():
-    # trim: the trimmed run alone, for design runs
+    # trim: the trimmed part alone, for design runs
     if sys.argv[1:] not in ([], ["trim"]):
         sys.exit("usage: output.py [trim]")
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = int(float(os.environ["SIGNOFF_TEMP"]))
     corner = os.environ["SIGNOFF_CORNER"]
     sample = os.environ.get("SIGNOFF_SEED", "") not in ("", "0")
+    header = os.environ["SIGNOFF_HEADER"]
 
-    band = band_for(corner, temp)
-    figures = trimmed_run("trim", os.environ["SIGNOFF_HEADER"], band, vdd, GM_MARGIN)
-    figures["band"] = band
-    if abs(figures["tank_mhz"] * 1e6 - TANK_TARGET) > BAND_STEP:
-        raise BenchError(f"tank at {figures['tank_mhz']:.1f} MHz in band {band}: the preset "
-                         "is not the band nearest 1.6 GHz")
+    band, tanks = nearest_band("main", header, corner, temp, vdd)
+    figures = trimmed_run("trim", header, band, vdd, GM_MARGIN)
+    figures.update({"band": band, "band_tank_mhz": tanks[band] / 1e6})
 
     # A part trimmed cold and run hot, at the corner's process and supply. It
     # runs at the corners alone, not in mismatch samples. A trim that fails at
     # -40 C leaves the hot figures unprinted, so that their rows fail.
     if not sample and not sys.argv[1:]:
-        cold_band = band_for(corner, COLD)
+        cold_header = header if temp == COLD else header_at(COLD, "header_cold.spice")
         cold = None
         if temp == COLD:
-            cold = figures
+            cold = (band, figures["gm"])
         else:
+            cold_band, _ = nearest_band("cold", cold_header, corner, COLD, vdd)
             try:
-                cold = trimmed_run("cold_trim", header_at(COLD, "header_cold.spice"),
-                                   cold_band, vdd, GM_MARGIN)
+                cold = (cold_band, trimmed_code("cold_trim", cold_header, cold_band, vdd,
+                                                GM_MARGIN)[0])
             except output.TrimFailure as error:
                 print(f"hot after cold: the trim at {COLD} C failed: {error}", file=sys.stderr)
         figures["hot_after_cold_trimmed"] = int(cold is not None)
         if cold is not None:
-            hot = fixed_run("hot_run", header_at(HOT, "header_hot.spice"), cold_band, vdd,
-                            cold["gm"])
-            figures["cold_gm"] = cold["gm"]
+            hot = walked_run("hot_run", header_at(HOT, "header_hot.spice"), cold[0], vdd, cold[1])
+            figures["cold_band"], figures["cold_gm"] = cold
             for key in ("out_swing", "out_min_swing_v", "fundamental_dbc", "duty_pct",
                         "a2_mv", "tank_amplitude_v", "amp_hi"):
                 figures[f"hot_after_cold_{key}"] = hot[key]

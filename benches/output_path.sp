@@ -3,19 +3,21 @@ ALDRA output path: centre tap to ck_out
 * output_path.sp        Centre tap through TIA and buffer to ck_out
 * ==============================================================================
 
-.param a2   = 30m
-.param a1   = {a2*10**(-35/20)}
+.param a2   = 15m
+.param a1   = {a2*10**(-30/20)}
+.param a4   = {0.35*a2}
 .param vcm  = 0.9
 
 * ------------------------------------------------------------------------------
 * Centre-tap stand-in
 * ------------------------------------------------------------------------------
 
-* The fundamental sits 35 dB under a2. Its phase of 150 degrees against the
-* second harmonic gave the largest fundamental at ck_out of seven phases from
-* 0 to 165 degrees at ss_hot, and the pattern repeats every 180 degrees.
+* The fundamental sits 30 dB under a2, as the output bench finds at tt and
+* ss_hot. The fourth harmonic, 35 % of a2 at 207 degrees, is the centre tap's
+* shape at tt, which sliced at its mean gives 60 % duty.
 vdd      vdd   0     {vdd}
-vharm    tap2  0     dc {vcm} ac 1 sin({vcm} {a2} 3.2g 0 0 90)
+vharm    tap3  0     dc {vcm} ac 1 sin({vcm} {a2} 3.2g 0 0 90)
+vfourth  tap2  tap3  sin(0 {a4} 6.4g 0 0 297)
 vfund    tap1  tap2  sin(0 {a1} 1.6g 0 0 150)
 rsource  tap1  ct    50
 
@@ -27,8 +29,8 @@ xtia     vdd  0  ct       tia_out  tia
 xbuf     vdd  0  tia_out  ck_out   out_buffer
 xload    ck_out  0  sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87 mf=1 m=1
 
-* estimated wire loads
-cw_ct    ct       0  10f
+* coil capacitance at the centre tap and estimated wire loads
+cw_ct    ct       0  90f
 cw_tia   tia_out  0  3f
 cw_out   ck_out   0  5f
 
@@ -43,8 +45,10 @@ ac lin 1 3.2g 3.2g
 let gain_db = db(v(ck_out)/v(ct))
 echo "gain_db = $&gain_db"
 
-* Settled output, 16 cycles of 1.6 GHz at 200 steps a cycle of 3.2 GHz
-tran 1.5625p 15n 5n 1.5625p
+* Output after the duty loop has settled, 16 cycles of 1.6 GHz at 200 steps
+* a cycle of 3.2 GHz
+tran 1.5625p 90n 80n 1.5625p
+rusage time
 linearize
 let npts  = length(time)
 let vhalf = v(vdd)[0]/2
