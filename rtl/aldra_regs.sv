@@ -82,7 +82,7 @@ module aldra_regs (
             lock_shift    <= 4'd8;
             band_limit    <= 8'd5;
             trim_wait     <= 16'd32;
-            hold_time     <= 16'd500;
+            hold_time     <= 16'd4000;
         end else begin
             start     <= reg_we && reg_addr == CONTROL && reg_wdata[0];
             lol_clear <= reg_we && reg_addr == STATUS && reg_wdata[3];

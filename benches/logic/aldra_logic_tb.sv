@@ -33,10 +33,10 @@ module aldra_logic_tb;
     localparam logic [3:0] STATE_FAIL     = 4'd8;
 
     // Sequence bounds in reference cycles, with room over the defaults
-    localparam int CAL_LIMIT    = 12000;
+    localparam int CAL_LIMIT    = 20000;
     localparam int LOCK_LIMIT   = 6000;
-    localparam int HOLD_DEFAULT = 500;
-    localparam int FAIL_LIMIT   = 12000;
+    localparam int HOLD_DEFAULT = 4000;
+    localparam int FAIL_LIMIT   = 20000;
 
     localparam real VMID_WINDOW = 0.005;    // V, an eighth of a count of 1024
     localparam real REF_PERIOD  = 10.0;     // ns
@@ -233,8 +233,8 @@ module aldra_logic_tb;
         read_register(BAND_LIMIT, value);     check(value === 8'h05, "BAND_LIMIT must reset to 5");
         read_register(TRIM_WAIT_LOW, value);  check(value === 8'h20, "TRIM_WAIT must reset to 32");
         read_register(TRIM_WAIT_HIGH, value); check(value === 8'h00, "TRIM_WAIT must reset to 32");
-        read_register(HOLD_TIME_LOW, value);  check(value === 8'hF4, "HOLD_TIME must reset to 500");
-        read_register(HOLD_TIME_HIGH, value); check(value === 8'h01, "HOLD_TIME must reset to 500");
+        read_register(HOLD_TIME_LOW, value);  check(value === 8'hA0, "HOLD_TIME must reset to 4000");
+        read_register(HOLD_TIME_HIGH, value); check(value === 8'h0F, "HOLD_TIME must reset to 4000");
         read_register(STATUS, value);         check(value === 8'h00, "STATUS must reset to 0");
 
         repeat (3000) @(posedge clk);
@@ -267,7 +267,7 @@ module aldra_logic_tb;
         write_register(BAND_MANUAL, 8'd14);
         write_register(GM_MANUAL, 8'd7);
         write_register(CONTROL, CONTROL_MANUAL | 8'h01);
-        repeat (3000) @(posedge clk);
+        repeat (HOLD_DEFAULT + 3000) @(posedge clk);
         phase_start = model.tank_phase;
         time_start  = $realtime;
         repeat (5000) @(posedge clk);
@@ -318,10 +318,10 @@ module aldra_logic_tb;
         hold_and_relock(HOLD_DEFAULT, "a manual change to band 14");
         check(model.vctrl > 1.1, $sformatf("band 14 must lock with vctrl above 1.1 V (%.3f V)", model.vctrl));
 
-        write_register(HOLD_TIME_LOW, 8'd44);
-        write_register(HOLD_TIME_HIGH, 8'd1);
+        write_register(HOLD_TIME_LOW, 8'h08);
+        write_register(HOLD_TIME_HIGH, 8'h07);
         write_register(BAND_MANUAL, 8'd13);
-        hold_and_relock(300, "a manual change back to band 13");
+        hold_and_relock(1800, "a manual change back to band 13");
         check(lol === 1'b0, "a manual band change is not a loss of lock");
     endtask
 
