@@ -65,7 +65,11 @@ cwvvar_high vvar_high 0 10f
 cwvvar_low vvar_low 0 10f
 cwvref  vref  0 10f
 
-.ic v(vctrl)={vc} v(vout)={vc} v(xlf.zero)={vc} v(fb)={vdd}
+* The PFD's dynamic nodes ad and xu are set so that it starts reset. Left to
+* the operating point, DN comes up asserted until the first ref edge, and that
+* pulse pulls vctrl down by some 0.4 V, which R1 and C1 have not restored
+* when the measurement starts.
+.ic v(vctrl)={vc} v(vout)={vc} v(xlf.zero)={vc} v(fb)={vdd} v(xpfd.ad)=0 v(xpfd.xu)={vdd}
 
 * ------------------------------------------------------------------------------
 * Mismatch fixture: both switches on, into vctrl held at the run's level
