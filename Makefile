@@ -17,7 +17,7 @@ CELLS := vco_core varactor cap_bank coil tank_buf tspc_div2 pfd charge_pump \
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all packages netlists symbols unit test signoff lock loop-full plots clean
+.PHONY: all packages netlists symbols unit test signoff lock loop-full hold-release plots clean
 
 all: netlists
 
@@ -97,6 +97,14 @@ CORNER ?= tt
 loop-full: all
 	signoff sim signoff/sweeps/loop_full.toml loop_full --corner $(CORNER) \
 	  --out build/loop_full_$(CORNER)
+
+# C1 back to vmid through the hold switch from each rail, at the three
+# corners (make -j3 hold-release). Its results are recorded in the datasheet.
+hold-release: $(CORNERS:%=build/hold/%/pump_hold.log)
+
+build/hold/%/pump_hold.log: netlists
+	signoff sim signoff/sweeps/pump_hold.toml pump_hold --corner $* --out build/hold/$*
+	cp build/hold/$*/spec/pump_hold/$*/run.log $@
 
 clean:
 	rm -rf build
