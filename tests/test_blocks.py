@@ -115,6 +115,19 @@ class FilterFitTest(unittest.TestCase):
 
 class ModelParameterTest(unittest.TestCase):
 
+    def test_charge_gain(self):
+        lock = {"up": 340e-6, "dn": 350e-6}
+        self.assertAlmostEqual(blocks.charge_gain(lock, 414e-6), 1.2, places=9)
+        self.assertAlmostEqual(blocks.charge_gain(lock, 276e-6), 0.8, places=9)
+
+    def test_charge_gain_fails_without_current(self):
+        with self.assertRaises(blocks.BenchError):
+            blocks.charge_gain({"up": 340e-6, "dn": 350e-6}, -414e-6)
+        with self.assertRaises(blocks.BenchError):
+            blocks.charge_gain({"up": 0.0, "dn": 0.0}, 414e-6)
+        with self.assertRaises(blocks.BenchError):
+            blocks.charge_gain({"up": 340e-6, "dn": 350e-6}, 1.4e-3)
+
     def test_locked_at_moves_only_the_band(self):
         values = modelrun.read_parameters(os.path.join(HERE, "..", "model", "params_tt.txt"))
         moved = blocks.locked_at(values, 14, 15, 0.95)

@@ -80,6 +80,17 @@ class KickTest(unittest.TestCase):
         self.assertAlmostEqual(spectrum(1e6) / expected, 1.0, places=9)
 
 
+    def test_gate_phase(self):
+        # 40 MHz/V and 1e-14 V^2/Hz give 40e6^2 * 1e-14 / f^2 rad^2/Hz
+        spectrum = noise.gate_phase(lambda f: 1e-14, 40e6)
+        self.assertAlmostEqual(spectrum(1e6) / 1.6e-11, 1.0, places=9)
+        self.assertAlmostEqual(spectrum(2e6) / 4e-12, 1.0, places=9)
+
+    def test_gate_phase_needs_gain(self):
+        with self.assertRaises(noise.NoiseError):
+            noise.gate_phase(lambda f: 1e-14, 0.0)
+
+
 class BudgetTest(unittest.TestCase):
 
     def test_white_output_source(self):
@@ -99,6 +110,17 @@ class BudgetTest(unittest.TestCase):
         sources = noise.output_sources(loop, lambda f: 1e-14, zero, zero, zero, zero, zero)
         self.assertAlmostEqual(sources["reference"](1e4) / (1024e-14), 1.0, places=2)
         self.assertLess(sources["reference"](50e6), 1e-2 * 1024e-14)
+
+    def test_gate_kept_apart(self):
+        # The gate's noise is rejected in band like the tank's and has a share of its own
+        loop = linloop.Loop(200e-6, 30e6, linloop.Filter(19.5e3, 64e-12, 3e-12))
+        zero = lambda f: 1e-40
+        sources = noise.output_sources(loop, zero, zero, zero, zero, zero, zero,
+                                       gate=lambda f: 1e-10)
+        self.assertAlmostEqual(sources["gate"](50e6) / 4e-10, 1.0, places=2)
+        self.assertLess(sources["gate"](1e4), 1e-4 * 4e-10)
+        self.assertGreater(noise.jitter_budget(sources)["shares_pct"]["gate"], 99.9)
+        self.assertNotIn("gate", noise.output_sources(loop, zero, zero, zero, zero, zero, zero))
 
     def test_empty_budget_fails(self):
         with self.assertRaises(noise.NoiseError):

@@ -525,6 +525,8 @@ def fixture_figures(corner, vmid, vlock, points):
     return figures
 
 
+# The PFD starts reset (ad low, xu high), as in benches/pump.sp, since a DN
+# pulse before the first ref edge would move vctrl off the lock level.
 RIPPLE_CIRCUIT = """\
 vdd vdd 0 {vdd}
 vrefclk refclk 0 pulse(0 {vdd} 10n 50p 50p 4.95n 10n)
@@ -545,7 +547,7 @@ cwupb   upb   0 5f
 cwdn    dn    0 5f
 cwdnb   dnb   0 5f
 cwvctrl vctrl 0 20f
-.ic v(vctrl)={vlock} v(vout)={vlock} v(xlf.zero)={vlock} v(fb)={vdd}
+.ic v(vctrl)={vlock} v(vout)={vlock} v(xlf.zero)={vlock} v(fb)={vdd} v(xpfd.ad)=0 v(xpfd.xu)={vdd}
 """
 
 
@@ -779,9 +781,25 @@ def amplitude_table(measured):
     return table
 
 
+def charge_gain(lock, slope):
+    """Ratio of the pump's charge per unit of phase error in the ripple runs
+    (slope, A) to the mean of its DC currents at lock."""
+    mean = 0.5 * (lock["up"] + lock["dn"])
+    if mean <= 0 or slope <= 0:
+        raise BenchError("the pump gives no current at lock")
+    gain = slope / mean
+    if not 0.5 < gain < 2.0:
+        raise BenchError(f"the pump's charge per phase error is {gain:.2f} of its DC current")
+    return gain
+
+
 def model_parameters(calibration, fit, filter_values, pump, rippled, start):
     band, gm = calibration["band"], calibration["gm"]
     lock = pump["target"]
+    # The loop sees the charge per unit of phase error, which the ripple runs
+    # give 10 to 20 % above the DC currents of the fixtures, so both currents
+    # are scaled to it and their DC mismatch is kept.
+    gain = charge_gain(lock, rippled["icp_slope"])
     bands = band_table(calibration["bands"])
     top = calibration["amplitude_top"]
     low_code, high_code = COARSE_BANDS
@@ -792,7 +810,7 @@ def model_parameters(calibration, fit, filter_values, pump, rippled, start):
     slope = per_code / at_top
 
     values = {
-        "icp_up": lock["up"], "icp_dn": lock["dn"], "leak": lock["leak"],
+        "icp_up": lock["up"] * gain, "icp_dn": lock["dn"] * gain, "leak": lock["leak"],
         "pfd_reset": rippled["reset"],
         **filter_values,
         "r_hold": pump["r_hold"], "vmid": calibration["vmid"],
@@ -858,13 +876,12 @@ def evaluate(corner, measured):
     band, gm = measured["calibration"]["band"], measured["calibration"]["gm"]
     pump, rippled, osc = measured["pump"], measured["ripple"], measured["oscillator"]
     lowpass = measured["filter"]
-    icp = 0.5 * (pump["target"]["up"] + pump["target"]["dn"])
+    icp = 0.5 * (values["icp_up"] + values["icp_dn"])
     duty = rippled["reset"] / REF_PERIOD
     kt = noise.BOLTZMANN * (273.15 + corner.temp)
 
     pump_noise = noise.interpolator(*pump["noise"])
-    tank = noise.oscillator_phase(osc["sensitivity"], osc["sources"], osc["gate"],
-                                  kvco=measured["points"]["target"]["kvco"])
+    tank = noise.oscillator_phase(osc["sensitivity"], osc["sources"])
     divider_sigma, buffer_sigma = osc["divider_sigma"], osc["output_sigma"]
 
     results = {}
@@ -886,13 +903,16 @@ def evaluate(corner, measured):
             resistor=lambda f: 4 * kt * lowpass.r1,
             oscillator=tank,
             divider=lambda f: noise.white_jitter_phase(divider_sigma, 1 / REF_PERIOD),
-            buffers=lambda f: noise.white_jitter_phase(buffer_sigma, noise.CARRIER))
+            buffers=lambda f: noise.white_jitter_phase(buffer_sigma, noise.CARRIER),
+            gate=noise.gate_phase(osc["gate"], point["kvco"]))
         budget = noise.jitter_budget(sources)
         spur = noise.reference_spur_dbc(rippled["first"], lowpass.tuning(1 / REF_PERIOD),
                                         point["kvco"])
         results[name] = {"bw_hz": figures["bw_hz"], "peaking_db": figures["peaking_db"],
                          "linear": linear, "budget": budget, "spur": spur,
-                         "tank_1mhz_dbc": 10 * math.log10(tank(1e6) / 2)}
+                         "tank_1mhz_dbc": 10 * math.log10(tank(1e6) / 2),
+                         "gate_1mhz_dbc": 10 * math.log10(
+                             noise.gate_phase(osc["gate"], point["kvco"])(1e6) / 2)}
     return results
 
 
@@ -935,7 +955,9 @@ def report(corner, measured, results):
           "transients are noiseless; the reference is an assumed crystal oscillator.")
     for source, share in budget["shares_pct"].items():
         print(f"  {source:10s} {budget['parts_ps'][source]:7.3f} ps  {share:5.1f} %")
-    print(f"tank phase noise at 1 MHz {results['target']['tank_1mhz_dbc']:.1f} dBc/Hz (estimate)")
+    print(f"tank phase noise at 1 MHz {results['target']['tank_1mhz_dbc']:.1f} dBc/Hz from the "
+          f"tank's devices and {results['target']['gate_1mhz_dbc']:.1f} dBc/Hz from the noise "
+          "at the varactor gates (estimates)")
     print(f"bw_mhz = {bandwidth / 1e6:.4f}")
     print(f"peaking_db = {peaking:.3f}")
     print(f"jitter_ps = {budget['jitter_ps']:.4f}")
@@ -945,6 +967,9 @@ def report(corner, measured, results):
     print(f"kvco_low_mhz_v = {points['low']['kvco'] / 1e6:.3f}")
     print(f"kvco_high_mhz_v = {points['high']['kvco'] / 1e6:.3f}")
     print(f"icp_ua = {1e6 * 0.5 * (pump['target']['up'] + pump['target']['dn']):.2f}")
+    print(f"icp_charge_ua = {1e6 * measured['ripple']['icp_slope']:.2f}")
+    print(f"icp_mismatch_pct = {100 * abs(pump['target']['mismatch']) / (0.5 * (pump['target']['up'] + pump['target']['dn'])):.3f}")
+    print(f"c_vctrl_pf = {1e12 * (measured['filter_values']['c2'] + measured['filter_values']['c_var']):.3f}")
 
 
 def corner_parameters(corner):

@@ -129,15 +129,14 @@ def fourier_value(coefficients, phase):
                           for n, (a, b) in enumerate(pairs))
 
 
-def oscillator_phase(sensitivity, sources, gate=None, kvco=0.0):
+def oscillator_phase(sensitivity, sources):
     """Single-sided tank phase PSD, rad^2/Hz, as a function of offset.
 
     sensitivity is a Fourier series of the phase shift per charge for one
     tank node. sources is a list of (phase, white, excess) at bias points of
     the cycle, with white the node's noise current density (A^2/Hz) far above
     the flicker corner and excess(f) the density above it at f. The other
-    node is its mirror half a cycle later. gate(f) is the noise voltage
-    density across the varactor, which moves the tank by kvco (Hz/V).
+    node is its mirror half a cycle later.
     """
     if not sources:
         raise NoiseError("no noise bias points")
@@ -148,10 +147,7 @@ def oscillator_phase(sensitivity, sources, gate=None, kvco=0.0):
     def spectrum(offset):
         slow = sum(k * math.sqrt(max(excess(offset), 0.0))
                    for k, (_, _, excess) in zip(weights, sources)) / count
-        total = (white + 2.0 * slow * slow) / (2.0 * math.pi * offset) ** 2
-        if gate is not None:
-            total += kvco ** 2 * gate(offset) / offset ** 2
-        return total
+        return (white + 2.0 * slow * slow) / (2.0 * math.pi * offset) ** 2
 
     return spectrum
 
@@ -160,13 +156,23 @@ def oscillator_phase(sensitivity, sources, gate=None, kvco=0.0):
 # Budget
 # ------------------------------------------------------------------------------
 
-def output_sources(loop, reference, pump, resistor, oscillator, divider, buffers):
+def gate_phase(gate, kvco):
+    """Tank phase PSD (rad^2/Hz) from the noise voltage density gate(f)
+    (V^2/Hz) across the varactor, which moves the tank by kvco (Hz/V)."""
+    if kvco <= 0:
+        raise NoiseError("kvco must be positive")
+    return lambda offset: kvco ** 2 * gate(offset) / offset ** 2
+
+
+def output_sources(loop, reference, pump, resistor, oscillator, divider, buffers, gate=None):
     """Output phase PSD of each source, as functions of offset.
 
     reference and divider are phase PSDs at the reference rate, pump is the
     pump's noise current (A^2/Hz) averaged over the cycle, resistor the noise
     voltage of R1 (V^2/Hz), oscillator the tank phase PSD and buffers the
-    phase PSD the output path adds at the output.
+    phase PSD the output path adds at the output. gate, where given, is the
+    tank phase PSD that the varactor's gate bias adds, kept apart from the
+    tank's own.
     """
     ratio = DIVIDE * OUTPUT
     through = lambda f: abs(loop.closed(f)) ** 2
@@ -177,7 +183,7 @@ def output_sources(loop, reference, pump, resistor, oscillator, divider, buffers
         moved = 2.0 * math.pi * loop.kvco * loop.filter.tuning(f) * loop.filter.branch(f)
         return OUTPUT ** 2 * resistor(f) * abs(moved / (2j * math.pi * f)) ** 2 * rejected(f)
 
-    return {
+    sources = {
         "reference": lambda f: ratio ** 2 * reference(f) * through(f),
         "pump": lambda f: ratio ** 2 * pump(f) * gain ** 2 * through(f),
         "resistor": resistor_output,
@@ -185,6 +191,9 @@ def output_sources(loop, reference, pump, resistor, oscillator, divider, buffers
         "dividers": lambda f: ratio ** 2 * divider(f) * through(f),
         "buffers": buffers,
     }
+    if gate is not None:
+        sources["gate"] = lambda f: OUTPUT ** 2 * gate(f) * rejected(f)
+    return sources
 
 
 def integrate(spectrum, low=BAND[0], high=BAND[1], per_decade=200):
