@@ -22,3 +22,6 @@ The filter fitted to the AC run of vctrl read R1 18.7 kohm, C1 61.4 pF and
 capacitance on vctrl, halves R1 to 9.75 kohm (one 6.5 kohm unit and two in
 parallel) and raises Icp to 350 uA (icp of 35 uA from the bias). The product
 Icp R1, which sets the bandwidth, moves from 3.9 V to 3.4 V.
+With it the blocks bench gives 2.01 to 2.23 MHz and at most 0.84 dB of
+peaking at tt, and meets both rows at ss_hot and ff_cold as well (schematic,
+commit eace8a4).
