@@ -22,15 +22,10 @@ BANDS          = 32
 GM_TOP         = 15
 VCTRL_LOW      = 0.4
 VCTRL_HIGH     = 1.4
-VCTRL_DELTA    = 0.1
-TANK_TARGET    = 1.6e9
-TRIM_THRESHOLD = 0.5          # V peak, vref - vdd / 2 of the amplitude detector
 MIN_SWING      = 0.25         # V peak that the divider needs
 STEP           = 11e-12       # 50 steps a cycle at the highest band
 BAND_STOP      = 12e-9        # the kick starts the tank near full swing at gm 15
 BAND_SETTLE    = 5e-9
-TRIM_STOP      = 30e-9        # weak codes need longer to reach their own swing
-TRIM_SETTLE    = 20e-9
 
 SWITCH_NODES   = [f"v(xvco.xbank.{node}{bit})" for bit in range(5) for node in ("g", "sa", "sb")]
 GATE_NODES     = [f"v(xvco.xvar.{gate})" for gate in ("gp", "gn", "gpl", "gnl")]
@@ -173,38 +168,10 @@ def main():
     print(f"largest step {tuning.largest_step(bands) / 1e6:.2f} MHz at the tank;"
           f" least overlap between bands {worst_code} and {worst_code + 1}")
 
-    # Band at vmid and gm trim, as calibration does them
-    # The f(vctrl) curve is not straight, so the band found by interpolation is
-    # run at vmid beside its neighbours.
-    share = (vmid - VCTRL_LOW) / (VCTRL_HIGH - VCTRL_LOW)
-    guess = min(range(BANDS), key=lambda band: abs(bands[band][0] + share * (bands[band][1] - bands[band][0])
-                                                   - TANK_TARGET))
-    near = [band for band in (guess - 1, guess, guess + 1) if 0 <= band < BANDS]
-    at_vmid = simulate([(f"vmid{band:02d}", band, GM_TOP, vmid, BAND_STOP) for band in near],
-                       "vmid", BAND_SETTLE)
-    lock_band = min(near, key=lambda band: abs(at_vmid[f"vmid{band:02d}"]["tank"] - TANK_TARGET))
-    trims = {}
-
-    def amplitude_at(gm):
-        name = f"trim_gm{gm:02d}"
-        trims[gm] = simulate([(name, lock_band, gm, vmid, TRIM_STOP)], name, TRIM_SETTLE,
-                             oscillates=False)[name]
-        return trims[gm]["amplitude"]
-
-    gm = tuning.trim_code(amplitude_at, TRIM_THRESHOLD, GM_TOP)
-    lock = trims[gm]
-    slope = simulate([("kvco_low", lock_band, gm, vmid - VCTRL_DELTA, TRIM_STOP),
-                      ("kvco_high", lock_band, gm, vmid + VCTRL_DELTA, TRIM_STOP)], "kvco", TRIM_SETTLE)
-    kvco = tuning.gain(slope["kvco_low"]["tank"], slope["kvco_high"]["tank"],
-                       slope["kvco_low"]["vctrl"], slope["kvco_high"]["vctrl"])
-
-    print(f"lock band {lock_band}, trimmed gm {gm}: tank {lock['tank'] / 1e6:.2f} MHz,"
-          f" amplitude {lock['amplitude']:.3f} V, a2 at ct {lock['a2'] * 1e3:.1f} mV")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"f_min_ghz = {2 * min(tanks) / 1e9:.4f}")
     print(f"f_max_ghz = {2 * max(tanks) / 1e9:.4f}")
     print(f"overlap_min_pct = {overlap:.1f}")
-    print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
     print(f"oxide_max_v = {max(run['oxide'] for run in found.values()):.3f}")
     print(f"cpu_min = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
 
