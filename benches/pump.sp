@@ -95,24 +95,25 @@ set wr_singlescale
 set wr_vecnames
 option method=trap
 
-* Five cycles settle the pump's inner nodes, and three are measured. The three
-* offsets span the spread of the divider's delay over the corners.
+* A cycle and a half settles the pump's inner nodes from their initial
+* conditions, and three are measured. The three offsets span the spread of
+* the divider's delay over the corners.
 save v(ref) v(fb) v(up) v(dn) v(vctrl) i(vam) i(vamf)
 foreach level 0.4 0.9 1.4
   alterparam vc = $level
   alterparam skew = -60p
   reset
-  tran 2p 86n 45n 10p
+  tran 2p 56n 15n 10p
   rusage time
   wrdata pump-{$level}-early.dat v(ref) v(fb) v(up) v(dn) v(vctrl) i(vam) i(vamf)
   alterparam skew = -10p
   reset
-  tran 2p 86n 45n 10p
+  tran 2p 56n 15n 10p
   rusage time
   wrdata pump-{$level}-centre.dat v(ref) v(fb) v(up) v(dn) v(vctrl) i(vam) i(vamf)
   alterparam skew = 40p
   reset
-  tran 2p 86n 45n 10p
+  tran 2p 56n 15n 10p
   rusage time
   wrdata pump-{$level}-late.dat v(ref) v(fb) v(up) v(dn) v(vctrl) i(vam) i(vamf)
 end
