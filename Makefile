@@ -17,7 +17,8 @@ CELLS := vco_core varactor cap_bank coil tank_buf tspc_div2 pfd charge_pump \
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all packages netlists symbols unit test signoff lock loop-full hold-release plots clean
+.PHONY: all packages netlists symbols unit test signoff lock loop-full hold-release plots crossings \
+        clean
 
 all: netlists
 
@@ -105,6 +106,21 @@ hold-release: $(CORNERS:%=build/hold/%/pump_hold.log)
 build/hold/%/pump_hold.log: netlists
 	signoff sim signoff/sweeps/pump_hold.toml pump_hold --corner $* --out build/hold/$*
 	cp build/hold/$*/spec/pump_hold/$*/run.log $@
+
+# The shortest bench of each block at the crossings of the specified ranges
+# (make -j8 crossings). Its results are recorded in the datasheet, failures
+# too, and a failing case stands in signoff/pending.
+CROSSINGS        := ss_cold ff_hot_low ss_hot_passives_low ff_cold_passives_high
+CROSSING_BENCHES := tank tuning pump output
+CROSSING_RUNS    := $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),build/crossings/$(c)_$(b).log))
+
+crossings: $(CROSSING_RUNS)
+
+build/crossings/%.log: netlists
+	@mkdir -p $(@D)
+	-signoff sim signoff/sweeps/crossings.toml $(lastword $(subst _, ,$*)) \
+	  --corner $(patsubst %_$(lastword $(subst _, ,$*)),%,$*) --samples 0 --out build/crossings/$*
+	cp build/crossings/$*/spec/table.md $@
 
 clean:
 	rm -rf build
