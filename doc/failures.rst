@@ -319,3 +319,70 @@ both neighbours at vmid.
 Initial conditions on the varactor gates shifted their common mode and moved vvar for
 about 20 ns. The tank benches now start the tank with a 1 ns differential current pulse
 between the upper gates.
+
+43. Pump bench started with DN asserted
+---------------------------------------
+
+The PFD's dynamic nodes came up from the operating point with DN asserted, and the pulse
+pulled vctrl about 0.4 V off its level before the measurement began. At ff_cold and 1.4 V
+the operating point also fell back to ngspice's transient start, which ignored the
+initial conditions and gave a false 886 ps. The PFD's internal nodes ad and xu are now
+set so that it starts reset, in the pump bench and in the blocks bench's ripple runs.
+
+44. Model pump current from DC
+------------------------------
+
+The loop model took Icp from the pump fixtures at DC, but the loop sees about 11 % more
+charge per unit of phase error at tt, because the switches' charge injection grows with
+the pulse. The model now takes the charge per phase error from the ripple runs.
+
+45. Jitter from the varactor gate bias
+--------------------------------------
+
+With vvar_high and vvar_low from the low-impedance replica loops, the blocks bench gives
+2.0 to 3.1 ps of jitter, of which 98 to 99 % is noise on the varactor gates (480, 528 and
+433 nV/rtHz at 1 MHz at tt, ss_hot and ff_cold). The replica loops carry the noise of the
+reference core, its amplifier and the vmid string to the gates, where it tunes the tank
+as vctrl does but outside the loop filter. It is not fixed yet and stands in
+signoff/pending.
+
+46. Tank dead after a jump in gm
+--------------------------------
+
+Measuring in a second run that jumped from gm 15 to the trimmed code stopped the tank at
+ss_hot, and the common mode rose from 0.86 to 1.04 V. At ss_hot and low gm the core has a
+stable dead state beside the oscillating one. The output bench now measures at the end of
+the trim run itself, and its hot run walks down at the trim's pace of one code every
+wait.
+
+47. Coarse time step in the gm trim
+-----------------------------------
+
+With a 12 ps time step the amplitude detector stayed high down to gm 0 at ss_hot. At
+6.25 ps it falls at gm 2 and the trim ends at gm 4 with 0.540 V peak, as the tuning bench
+finds. Every trim runs at 6.25 ps.
+
+48. Band probe on a dead tank
+-----------------------------
+
+At ss and -40 C the output bench's band probe read a frequency off the ring-down of the
+start kick and walked bands on it. The probe now requires 0.25 V peak on the tank.
+
+49. Oscillator dead at slow and cold
+------------------------------------
+
+At ss, 1.71 V and -40 C the tank does not start at any gm: the start kick rings down from
+29 to 9 mV peak within 10 ns (output bench, cold trim at ss_hot's process and supply,
+schematic). The stack of two thresholds in the tailless pair leaves too little current at
+1.71 V for the tank's loss. An LVT NMOS pair just starts in single runs. It is not fixed
+yet and stands in signoff/pending.
+
+50. Pump bench settling
+-----------------------
+
+The pump bench simulated 45 ns before its three measured reference cycles, 8.8 CPU
+minutes a run at tt, and ten mismatch samples took about 70 CPU minutes. Once the PFD
+starts reset, 15 ns is enough: the static phase error at tt moved from 4.557 to 4.565 ps,
+and a run takes 4.8 CPU minutes. Leaving out the centre offset and extending the line
+through the two outer runs moved the figure by 1.1 ps, and a 20 ps time step by 1.7 ps,
+so neither was kept.
