@@ -10,7 +10,6 @@ div_free divider with no tank signal
 * ------------------------------------------------------------------------------
 
 .param vcm = 0.9
-.csparam vsup = {vdd}
 
 vdd  vdd  0 {vdd}
 vtp  srcp 0 {vcm}
@@ -23,23 +22,19 @@ cw_fb fb 0 15f
 * Run
 * ------------------------------------------------------------------------------
 
-* With ck at the buffer's trip point the first stage's three inverting stages
-* form a ring, so fb toggles with no tank signal. The run reports that rate.
+* The second buffer stage trips below the first, so with the tank at rest ck
+* rests high and the divider holds its state. A dead tank then shows no fb
+* edges to the band search. The run reports how far fb and ck move.
 .control
 set num_threads=1
 tran 2.5p 80n
 
-let tfb1 = -1
-let tfb2 = -1
-meas tran tfb1 when v(fb)=vsup/2 rise=2 > /dev/null
-meas tran tfb2 when v(fb)=vsup/2 rise=6 > /dev/null
-if (tfb1 lt 0) + (tfb2 lt 0) gt 0
-  echo "div_free: fb does not toggle"
-  let fb_free_mhz = 0
-else
-  let fb_free_mhz = 4/(tfb2 - tfb1)/1e6
-end
-echo "fb_free_mhz = $&fb_free_mhz"
+meas tran fbmax max v(fb) from=20n to=80n > /dev/null
+meas tran fbmin min v(fb) from=20n to=80n > /dev/null
+meas tran ckmin min v(ck) from=20n to=80n > /dev/null
+let fb_free_swing_v = fbmax - fbmin
+echo "fb_free_swing_v = $&fb_free_swing_v"
+echo "ck_rest_min_v = $&ckmin"
 .endc
 
 .end

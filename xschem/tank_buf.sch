@@ -40,14 +40,16 @@ C {lab_pin.sym} 320 -190 0 1 {name=l14 lab=vdd}
 C {lab_pin.sym} 280 -160 0 0 {name=l15 lab=stage1}
 C {lab_pin.sym} 320 -160 0 1 {name=l16 lab=vdd}
 C {lab_pin.sym} 320 -130 0 1 {name=l17 lab=stage2}
-T {same ratio as M1/M2, so the DC-coupled
-trip point matches the first stage} 340 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -40 0 0 {name=M4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {trip point about 0.1 V below the first stage's,
+so ck rests high with the tank at rest} 340 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -40 0 0 {name=M4 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -70 0 1 {name=l18 lab=stage2}
 C {lab_pin.sym} 280 -40 0 0 {name=l19 lab=stage1}
 C {lab_pin.sym} 320 -40 0 1 {name=l20 lab=vss}
 C {lab_pin.sym} 320 -10 0 1 {name=l21 lab=vss}
-T {matches M2} 340 -30 0 0 0.2 0.2 {}
+T {2.5x M2: with matched stages the buffer and
+the divider's first stage form a ring and fb runs
+near 100 MHz with no tank signal} 340 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -160 0 0 {name=M5 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -190 0 1 {name=l22 lab=vdd}
 C {lab_pin.sym} 580 -160 0 0 {name=l23 lab=stage2}
