@@ -17,7 +17,8 @@ CELLS := vco_core varactor cap_bank coil tank_buf tspc_div2 pfd charge_pump \
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all packages netlists symbols unit test signoff lock loop-full plots clean
+.PHONY: all packages netlists symbols unit test signoff lock loop-full loop-supply \
+        plots clean
 
 all: netlists
 
@@ -69,15 +70,15 @@ test: all unit signoff
 
 # The locked loop at tt in its two-run form, and the lock transient of its
 # settling run. The plot is made whatever rows of the bench are still open,
-# and only a settling run that left no waveform stops it.
-LOCK_RUN := build/lock/spec/loop/tt/settle.txt
+# and only a settling run that left no phase errors stops it.
+LOCK_RUN := build/lock/spec/loop/tt/settle_errors.txt
 
 lock: all packages
 	-signoff sim signoff/aldra.toml loop --corner tt --out build/lock
 	@test -s $(LOCK_RUN) || (echo "lock: the settling run left no $(LOCK_RUN)"; exit 1)
-	$(PLOT_PYTHON) benches/plot_lock.py $(LOCK_RUN) \
-	  "Settling run, tt: fitted oscillator and dividers, other blocks schematic" \
-	  doc/plots/lock_tt.png
+	$(PLOT_PYTHON) benches/plot_lock.py doc/plots/lock_settle_tt.png \
+	  "Settling run, tt: fitted oscillator and divider, other blocks schematic" \
+	  "settling run=$(LOCK_RUN)"
 
 # Band ranges at the three corners (make -j3 plots)
 CORNERS := tt ss_hot ff_cold
@@ -91,12 +92,26 @@ build/plots/%/tuning.log: netlists
 doc/plots/tuning.png: $(CORNERS:%=build/plots/%/tuning.log)
 	$(PLOT_PYTHON) benches/plot_tuning.py $(foreach c,$(CORNERS),$(c) build/plots/$(c)/tuning.log) $@
 
-# The whole transistor loop at one corner, over 30 minutes of CPU. Its result
-# is recorded in the datasheet, failures too.
+# The whole transistor loop at one corner, over 30 minutes of CPU, beside the
+# settling run on the fitted stand-in and the loop model from the same step.
+# Its results are recorded in the datasheet, failures too.
 CORNER ?= tt
-loop-full: all
-	signoff sim signoff/sweeps/loop_full.toml loop_full --corner $(CORNER) \
+FULL_RUN = build/loop_full_$(CORNER)/spec/loop_full/$(CORNER)
+
+loop-full: all packages
+	-signoff sim signoff/sweeps/loop_full.toml loop_full --corner $(CORNER) \
 	  --out build/loop_full_$(CORNER)
+	@test -s $(FULL_RUN)/full_errors.txt || (echo "loop-full: no phase errors"; exit 1)
+	$(PLOT_PYTHON) benches/plot_lock.py doc/plots/lock_$(CORNER).png \
+	  "1 ns phase step at $(CORNER): whole loop schematic, fitted stand-in, model" \
+	  "transistors=$(FULL_RUN)/full_errors.txt" \
+	  "fitted stand-in=$(FULL_RUN)/settle_errors.txt" \
+	  $(if $(wildcard $(FULL_RUN)/model_errors.txt),"model=$(FULL_RUN)/model_errors.txt")
+
+# The whole transistor loop in lock with vdd stepped down by 5 %
+loop-supply: all
+	signoff sim signoff/sweeps/loop_supply.toml loop_supply --corner $(CORNER) \
+	  --out build/loop_supply_$(CORNER)
 
 clean:
 	rm -rf build

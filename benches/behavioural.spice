@@ -112,16 +112,18 @@ bout out vss v = v(in,vss)
 * Oscillator and divider fitted at a corner
 * ------------------------------------------------------------------------------
 
-* f(vctrl) = f0 + k1 (v - v0) + k2 (v - v0)^2 at the tank, from transistor runs
-* of the same band at the same corner. The varactor cell stays on vctrl with
-* its tank side at the tank's common mode, so vctrl carries its small-signal
-* load, though not its change under the tank's swing. The divide-by-16
-* is taken here from the phase, so ck carries the divided clock and the divider
-* stand-in only buffers it. Nothing in this pair runs at the tank frequency,
-* which keeps the settling run's time steps long.
+* f = f0 + k1 (x - vcg0) + k2 (x - vcg0)^2 at the tank, x being vctrl less the
+* mean of the varactor's gates, fitted to transistor runs of the same band at
+* the same corner. The varactor cell stays on vctrl with its tank side at the
+* tank's common mode, so vctrl carries its load, and the gates follow vctrl and
+* vvar through the cell's own network, though not under the tank's swing. The
+* divide-by-16 is taken here from the phase, so ck carries the divided clock
+* and the divider stand-in only buffers it. Nothing in this pair runs at the
+* tank frequency, which keeps the settling run's time steps long.
 .subckt vco_fitted vdd vss vctrl vvar en gm0 gm1 gm2 gm3 b0 b1 b2 b3 b4 ct ck tp tn
-+ f0=1.6e9 k1=40e6 k2=0 v0=0.9 phase0=0
-bphase 0 phase i = ({f0} + {k1}*(v(vctrl)-{v0}) + {k2}*(v(vctrl)-{v0})*(v(vctrl)-{v0}))/16
++ f0=1.6e9 k1=40e6 k2=0 vcg0=-0.7 phase0=0
+bvcg vcg 0 v = v(vctrl) - 0.5*(v(xvar.gp) + v(xvar.gn)) - {vcg0}
+bphase 0 phase i = ({f0} + {k1}*v(vcg) + {k2}*v(vcg)*v(vcg))/16
 cphase phase 0 1
 .ic v(phase)={phase0}
 btank tank vss v = v(vdd,vss)/2

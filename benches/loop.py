@@ -3,51 +3,75 @@
 # loop.py               Closed-loop runs and their figures
 # ==============================================================================
 
+import importlib
+import math
 import os
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
 
-from aldra.loopmeas import clock_figures, fit_quadratic, lock_figures, power_mw, ten_cycle_checks
-from aldra.tuning import harmonic, peak_amplitude
-from aldra.waveform import WaveformError, crossings, read_wrdata
+from aldra.loopmeas import (clock_figures, disturbance_figures, fit_quadratic,  # noqa: E402
+                            lock_figures, phase_errors, power_mw, step_error_pct,
+                            step_figures, ten_cycle_checks, value_at)
+from aldra.tuning import harmonic, peak_amplitude                               # noqa: E402
+from aldra.waveform import WaveformError, average, crossings, read_wrdata       # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Run settings
 # ------------------------------------------------------------------------------
 
-REF_PERIOD   = 10e-9
-REF_DELAY    = 1e-9          # phase error at the first pumped edge
-CHECK_DELAY  = 100e-12       # phase error of the ten-cycle transistor run
-CHECK_CYCLES = 10
-START_SETTLE = 40e-9         # tank started and fb driven by it
-START_STOP   = 70e-9
-STOP         = 2.4e-6
-MAX_STEP     = 6e-12         # 50 steps a cycle of the 3.2 GHz output
-PROBE_STEP   = 12e-12        # 50 steps a tank cycle, for frequency alone
-SETTLE_STEP  = 100e-12       # nothing in the settling run runs at the tank rate
-LOCK_CYCLES  = 20
-SWING_MIN    = 0.2           # V above mid-supply on tp once the tank runs
-TRIM_THRESHOLD = 0.5         # V peak on the tank, amp_det's threshold
-GM_TOP       = 15
-TANK_TARGET  = 1.6e9
-VMID         = 0.9           # vctrl held during band search
-KVCO_TANK    = 40e6          # Hz/V at the tank, first step of the vctrl preset
-VCTRL_RANGE  = (0.35, 1.45)
-FIT_SPAN     = 0.15          # V each side of lock for the oscillator fit
-PRESET_PPM   = 500           # largest tank error left before a closed run
+REF_PERIOD     = 10e-9
+EDGE           = 50e-12        # reference source edges
+SETTLE_STEP    = 1e-9          # phase step of the settling and whole-loop runs
+CHECK_STEP     = 100e-12       # phase step of the transistor step run
+CHECK_CYCLES   = 10            # count and correction
+MATCH_CYCLES   = 20            # compared with the loop model
+LOCK_CYCLES    = 20
+SETTLE_SPAN    = 2.4e-6        # settling and whole-loop runs, from the step
+START_SETTLE   = 40e-9         # tank started and fb driven by it
+START_STOP     = 70e-9
+STEP_AFTER     = 50e-9         # the step falls on the first fb edge after this
+MAX_STEP       = 6e-12         # 50 steps a cycle of the 3.2 GHz output
+PROBE_STEP     = 12e-12        # 50 steps a tank cycle, for band and gm picks
+MODEL_STEP     = 100e-12       # nothing in the settling run runs at the tank rate
+SWING_MIN      = 0.2           # V above mid-supply on tp once the tank runs
+TRIM_THRESHOLD = 0.5           # V peak on the tank, amp_det's threshold
+GM_TOP         = 15
+TANK_TARGET    = 1.6e9
+VMID           = 0.9           # vctrl held during band search
+KVCO_TANK      = 40e6          # Hz/V at the tank, first step of the vctrl preset
+VCTRL_RANGE    = (0.35, 1.45)
+FIT_SPAN       = 0.15          # V each side of lock for the oscillator fit
+PRESET_PPM     = 300           # largest tank error left before a closed run
+PRESET_TRIES   = 3
 
-# Band and gm codes at each corner as the tuning bench found them on the
-# schematic: the band nearest 1.6 GHz at vctrl 0.9 V and the lowest gm with
-# 0.5 V peak on the tank. The run then compares the band with both neighbours
-# and steps gm from the preset, as calibration does.
+# cp_en is high from the operating point in every closed run, because the
+# pump's replica servo takes about 100 ns to settle after its enable and
+# dumps charge on vctrl meanwhile. The PFD starts reset, and the reference
+# follows fb edge for edge from the first fb edge until the step.
+PFD_RESET      = {"xtop.xpfd.xu": 1, "xtop.xpfd.xd": 1, "xtop.xpfd.ad": 0}
+
+# Supply step of the supply run (make loop-supply)
+SUPPLY_AT      = 300e-9
+SUPPLY_EDGE    = 5e-9
+SUPPLY_DROP    = 0.05
+SUPPLY_SPAN    = 2.0e-6
+SUPPLY_TOLERANCE = 10e-12
+
+# ngspice runs side by side, one thread each
+JOBS = int(os.environ.get("ALDRA_LOOP_JOBS", "3"))
+
+# Band and gm codes at each corner as the loop bench last picked them on the
+# schematic. The run compares the band with its neighbours and steps gm from
+# the preset, as calibration does.
 PRESETS = {
-    "tt":      {"band": 13, "gm": 1},
+    "tt":      {"band": 15, "gm": 1},
     "ss_hot":  {"band": 5,  "gm": 2},
-    "ff_cold": {"band": 24, "gm": 1},
+    "ff_cold": {"band": 25, "gm": 1},
 }
 
 # Levels above the leaf cells, by the block whose stand-in replaces them
@@ -58,13 +82,24 @@ LEVELS = {
 STAND_INS = ("vco", "divider", "pfd", "charge_pump", "bias", "amp_det", "tia",
              "out_buffer")
 
-# Blocks of the settling run that are not transistors. The amplitude detector
-# and the output path hang off the oscillator's outputs and take no part in
-# settling. The ten-cycle run has them all on transistors.
-SETTLE_STAND_INS = ("vco", "divider", "amp_det", "tia", "out_buffer")
+# Blocks of the settling run that are not transistors. The output path hangs
+# off the centre tap and takes no part in settling. The amplitude detector
+# stays, because it loads vref and so moves vmid and vvar.
+SETTLE_STAND_INS = ("vco", "divider", "tia", "out_buffer")
 
+GATE_P = "v(xtop.xvco.xvar.gp)"
+GATE_N = "v(xtop.xvco.xvar.gn)"
 VECTORS = ["v(ref)", "v(fb)", "v(xtop.vctrl)", "v(xtop.tp)", "i(vdd)", "v(ck_out)",
-           "v(xtop.ct)", "v(xtop.tn)"]
+           "v(xtop.ct)", "v(xtop.tn)", "v(xtop.vvar)", GATE_P, GATE_N,
+           "v(xtop.xfilter.zero)", "v(refsrc)"]
+
+# Loop model, run from a transistor state. The module is the model's own.
+MODEL_MODULE = "aldra.loopmodel"
+MODEL_SCALES = [("kvco", 2.0), ("kvco", 0.5), ("icp", 2.0), ("icp", 0.5)]
+
+
+class ModelMissing(RuntimeError):
+    pass
 
 
 class Setup:
@@ -89,7 +124,7 @@ def code_nets(value, width):
     return " ".join("vdd" if (value >> bit) & 1 else "0" for bit in range(width))
 
 
-def top_level(setup):
+def top_level(setup, name):
     """spice/aldra.spice, with the named blocks swapped for their stand-ins."""
     path = os.path.join(ROOT, "spice", "aldra.spice")
     if not setup.stand_ins:
@@ -103,40 +138,59 @@ def top_level(setup):
         if words[-1] == "vco" and setup.fitted:
             fit = setup.fitted
             lines[number] = (line + f"_fitted f0={fit['f0']:.6e} k1={fit['k1']:.6e}"
-                             f" k2={fit['k2']:.6e} v0={fit['v0']:.4f}")
+                             f" k2={fit['k2']:.6e} vcg0={fit['vcg0']:.5f}")
         elif words[-1] == "divider" and setup.fitted:
             lines[number] = line + "_fitted"
         else:
             lines[number] = line + "_model"
-    copy = os.path.join(setup.folder, "aldra_stand_ins.spice")
+    os.makedirs(os.path.join(setup.folder, name), exist_ok=True)
+    copy = os.path.join(setup.folder, name, "aldra_stand_ins.spice")
     with open(copy, "w") as handle:
         handle.write("\n".join(lines))
     return copy
 
 
-def deck(setup, codes, ref_delay, pump_on, stop, max_step=MAX_STEP):
+def pwl(points):
+    text = " ".join(f"{time:.6e} {level:.4g}" for time, level in points)
+    words = text.split()
+    rows = [" ".join(words[index:index + 12]) for index in range(0, len(words), 12)]
+    return "pwl(" + "\n+ ".join(rows) + ")"
+
+
+def reference(vdd, rises, stop):
+    """Reference source with its rising edges starting at the given times."""
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        if rise + REF_PERIOD / 2 + EDGE > stop:
+            break
+        points += [(rise, 0.0), (rise + EDGE, vdd), (rise + REF_PERIOD / 2, vdd),
+                   (rise + REF_PERIOD / 2 + EDGE, 0.0)]
+    return pwl(points)
+
+
+def deck(setup, name, codes, ref_text, pumped, stop, max_step, supply=None):
     includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
     for block, files in LEVELS.items():
         if block not in setup.stand_ins:
             includes += [os.path.join(ROOT, level) for level in files]
     if setup.stand_ins:
         includes.append(os.path.join(ROOT, "benches", "behavioural.spice"))
-    includes.append(top_level(setup))
+    includes.append(top_level(setup, name))
     includes.append(os.path.join(ROOT, "benches", "drivers.spice"))
     vdd = setup.vdd
+    supply_text = f"{vdd}" if supply is None else pwl(supply)
 
-    # The pump enable stands for the calibration logic's cp_en, which goes
-    # high once the codes are set. It reaches the pump through a kit driver.
+    # The pump enable stands for the calibration logic's cp_en, high once the
+    # codes are set. It reaches the pump through a kit driver.
     lines = [f"* ALDRA closed loop at {setup.corner}"]
     lines += [f".include {path}" for path in includes]
     lines += [
         "",
-        f"vdd    vdd   0 {vdd}",
+        f"vdd    vdd   0 {supply_text}",
         f"vbench bench 0 {vdd}",
-        f"vrefsrc refsrc 0 pulse(0 {vdd} {ref_delay:.6e} 50p 50p "
-        f"{REF_PERIOD / 2 - 50e-12:.6e} {REF_PERIOD:.6e})",
+        f"vrefsrc refsrc 0 {ref_text}",
         "xrefdrv refsrc ref bench 0 clock_drive",
-        f"vcpsrc cpsrc 0 pwl(0 0 {pump_on:.6e} 0 {pump_on + 100e-12:.6e} {vdd})",
+        f"vcpsrc cpsrc 0 {vdd if pumped else 0}",
         "xcpdrv cpsrc cp_en bench 0 clock_drive",
         "",
         "xtop vdd 0 ref vdd vdd cp_en 0",
@@ -149,9 +203,12 @@ def deck(setup, codes, ref_delay, pump_on, stop, max_step=MAX_STEP):
         "xsyncn amp_sync amp_hi 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42",
         "",
         f".ic v(xtop.vctrl)={codes['vctrl']}",
+        "" if not pumped else
+        "* Both PFD flip-flops reset, since the operating point leaves them anywhere\n"
+        ".ic " + " ".join(f"v({node})={level * vdd}" for node, level in PFD_RESET.items()),
         "" if "vco" in setup.stand_ins else
         "* Kick on the varactor gates: on tp and tn it drives the coil too hard\n"
-        ".ic v(xtop.xvco.xvar.gp)=1.65 v(xtop.xvco.xvar.gn)=1.15",
+        f".ic {GATE_P}=1.65 {GATE_N}=1.15",
         ".options method=trap",
         ".save " + " ".join(VECTORS),
         f".tran 2p {stop:.6e} 0 {max_step:.3e}",
@@ -169,7 +226,9 @@ def deck(setup, codes, ref_delay, pump_on, stop, max_step=MAX_STEP):
 
 
 def simulate(setup, name, text):
-    folder = setup.folder
+    """Run one deck in its own folder and read back its vectors by name."""
+    folder = os.path.join(setup.folder, name)
+    os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
         handle.write(text)
@@ -180,66 +239,102 @@ def simulate(setup, name, text):
         result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT)
     if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed on {name}, see {name}.log")
+        raise RuntimeError(f"ngspice failed on {name}, see {name}/{name}.log")
     with open(log_path) as log:
         for line in log:
             if "timestep too small" in line.lower() or line.lower().startswith("error"):
                 raise RuntimeError(f"{name}.log: {line.strip()}")
     named = os.path.join(folder, name + ".txt")
     os.replace(os.path.join(folder, "run.txt"), named)
-    return read_wrdata(named, VECTORS)
+    time, columns = read_wrdata(named, VECTORS)
+    return time, dict(zip(VECTORS, columns))
+
+
+def side_by_side(pool, calls):
+    """Run (function, arguments...) calls on the pool and return their results."""
+    futures = [pool.submit(call[0], *call[1:]) for call in calls]
+    return [future.result() for future in futures]
 
 
 # ------------------------------------------------------------------------------
-# Open-loop runs: band, vctrl preset and the oscillator fit
+# Open-loop runs: band, gm, vctrl preset and the oscillator fit
 # ------------------------------------------------------------------------------
 
-def start_run(setup, name, codes, max_step=MAX_STEP):
-    """Tank frequency, swing and the first fb edge after start-up, pump off.
+def start_run(setup, name, codes, max_step):
+    """Tank frequency, swing, varactor bias and fb edges after start-up, pump off.
 
     With the tank at rest the divider's first stage rings near 100 MHz on its
     own, so an fb edge alone does not show that the tank runs.
     """
-    text = deck(setup, codes, 0.5 * REF_PERIOD, 2 * START_STOP, START_STOP, max_step)
-    time, (_, fb, _, tank, _, _, _, other) = simulate(setup, name, text)
-    swing = max(v for t, v in zip(time, tank) if t >= START_SETTLE) - setup.vdd / 2
+    source = REF_PERIOD / 2
+    text = deck(setup, name, codes, f"pulse(0 {setup.vdd} {source:.6e} {EDGE:.3e} "
+                f"{EDGE:.3e} {REF_PERIOD / 2 - EDGE:.6e} {REF_PERIOD:.6e})",
+                False, START_STOP, max_step)
+    time, wave = simulate(setup, name, text)
+    middle = setup.vdd / 2
+    tank, other = wave["v(xtop.tp)"], wave["v(xtop.tn)"]
+    swing = max(v for t, v in zip(time, tank) if t >= START_SETTLE) - middle
     if swing < SWING_MIN:
         raise WaveformError(f"{name}: tank swing {swing:.3f} V after "
                             f"{START_SETTLE * 1e9:g} ns: the oscillator did not start")
-    middle = setup.vdd / 2
     cycles = [edge for edge in crossings(time, tank, middle, "rise") if edge >= START_SETTLE]
-    fb_edges = [edge for edge in crossings(time, fb, middle, "rise") if edge >= START_SETTLE]
-    if len(cycles) < 2 or not fb_edges:
+    fb_edges = crossings(time, wave["v(fb)"], middle, "rise")
+    if len(cycles) < 2 or not [edge for edge in fb_edges if edge >= START_SETTLE]:
         raise WaveformError(f"{name}: no tank cycles or fb edge after start-up")
-    frequency = (len(cycles) - 1) / (cycles[-1] - cycles[0])
-    amplitude = 0.5 * (peak_amplitude(time, tank, cycles[0], cycles[-1])
-                       + peak_amplitude(time, other, cycles[0], cycles[-1]))
-    return {"frequency": frequency, "fb_edge": fb_edges[0], "swing": swing,
-            "amplitude": amplitude}
+    first, last = cycles[0], cycles[-1]
+    amplitude = 0.5 * (peak_amplitude(time, tank, first, last)
+                       + peak_amplitude(time, other, first, last))
+
+    # The varactor's bias is vctrl less its gates' mean, over whole tank cycles
+    gates = [0.5 * (p + n) for p, n in zip(wave[GATE_P], wave[GATE_N])]
+    vctrl = average(time, wave["v(xtop.vctrl)"], first, last)
+    bias = vctrl - average(time, gates, first, last)
+
+    # Driver delay of the reference, from the source's mid-swing to ref's
+    ref_edges = crossings(time, wave["v(ref)"], middle, "rise")
+    source_edges = crossings(time, wave["v(refsrc)"], middle, "rise")
+    if not ref_edges or not source_edges:
+        raise WaveformError(f"{name}: no reference edge")
+    return {
+        "frequency": (len(cycles) - 1) / (last - first),
+        "fb_edges": fb_edges,
+        "swing": swing,
+        "amplitude": amplitude,
+        "vctrl": vctrl,
+        "bias": bias,
+        "vvar_offset": average(time, wave["v(xtop.vvar)"], first, last) - wave["v(xtop.vvar)"][0],
+        "ref_delay": ref_edges[0] - source_edges[0],
+    }
 
 
-def pick_band(setup, preset):
-    """Band nearest the target at vmid among the preset and its neighbours."""
-    found = {}
-    for band in (preset["band"] - 1, preset["band"], preset["band"] + 1):
-        if 0 <= band < 32:
-            codes = dict(preset, band=band, vctrl=VMID)
-            found[band] = start_run(setup, f"band{band:02d}", codes, PROBE_STEP)
-    band = min(found, key=lambda code: abs(found[code]["frequency"] - TANK_TARGET))
-    return dict(preset, band=band, vctrl=VMID), found[band]
+def pick_band(setup, pool, preset, at_preset=None):
+    """Band nearest the target at vmid, from the preset outwards to a minimum."""
+    found = {} if at_preset is None else {preset["band"]: at_preset}
+    wanted = [band for band in (preset["band"] - 1, preset["band"], preset["band"] + 1)
+              if 0 <= band < 32 and band not in found]
+    while wanted:
+        runs = side_by_side(pool, [(start_run, setup, f"band{band:02d}_gm{preset['gm']:02d}",
+                                    dict(preset, band=band, vctrl=VMID), PROBE_STEP)
+                                   for band in wanted])
+        found.update(zip(wanted, runs))
+        best = min(found, key=lambda code: abs(found[code]["frequency"] - TANK_TARGET))
+        wanted = [band for band in (best - 1, best + 1) if 0 <= band < 32 and band not in found]
+    return dict(preset, band=best, vctrl=VMID), found[best]
 
 
 def pick_gm(setup, codes, at_code):
-    """Lowest gm code with the tank at amp_det's threshold, stepping from the preset.
-
-    Returns the codes and the start run at the chosen gm.
-    """
+    """Lowest gm code with the tank at amp_det's threshold, stepping from the preset."""
     gm, run = codes["gm"], at_code
+
+    def probe(code):
+        return start_run(setup, f"band{codes['band']:02d}_gm{code:02d}",
+                         dict(codes, gm=code), PROBE_STEP)
+
     if run["amplitude"] >= TRIM_THRESHOLD:
         while gm > 0:
             # A code too weak to start the tank is below the threshold too
             try:
-                lower = start_run(setup, f"gm{gm - 1:02d}", dict(codes, gm=gm - 1), PROBE_STEP)
+                lower = probe(gm - 1)
             except WaveformError:
                 break
             if lower["amplitude"] < TRIM_THRESHOLD:
@@ -250,113 +345,213 @@ def pick_gm(setup, codes, at_code):
             if gm == GM_TOP:
                 raise WaveformError(f"tank below {TRIM_THRESHOLD} V peak at gm {GM_TOP}")
             gm += 1
-            run = start_run(setup, f"gm{gm:02d}", dict(codes, gm=gm), PROBE_STEP)
+            run = probe(gm)
     return dict(codes, gm=gm), run
 
 
-def calibrate(setup, preset):
+def calibrate(setup, pool, preset):
     """Band and gm as calibration picks them, at vctrl = vmid.
 
     The band is compared with its neighbours again at the trimmed gm, since
     the tank moves with the amplitude.
     """
-    codes, at_vmid = pick_band(setup, preset)
+    codes, at_vmid = pick_band(setup, pool, preset)
     trimmed, at_vmid = pick_gm(setup, codes, at_vmid)
     if trimmed["gm"] != codes["gm"]:
-        trimmed, at_vmid = pick_band(setup, trimmed)
+        trimmed, at_vmid = pick_band(setup, pool, trimmed, at_vmid)
     return trimmed, at_vmid
 
 
-def preset_vctrl(setup, codes, at_vmid):
-    """vctrl at lock by secant steps from vmid, and the start run there.
+def lock_estimate(points):
+    """vctrl at the target from (vctrl, frequency) points, by a quadratic near it."""
+    nearest = sorted(points, key=lambda point: abs(point[1] - TANK_TARGET))[:3]
+    if len({vctrl for vctrl, _ in nearest}) < 3:
+        (v_a, f_a), (v_b, f_b) = nearest[0], nearest[-1]
+        return v_a + (TANK_TARGET - f_a) * (v_b - v_a) / (f_b - f_a)
+    centre = nearest[0][0]
+    f0, k1, k2 = fit_quadratic(nearest, centre)
+    step = (TANK_TARGET - f0) / k1
+    for _ in range(8):
+        step = (TANK_TARGET - f0 - k2 * step * step) / k1
+    return centre + step
 
-    Returns the codes, the last start run and every (vctrl, frequency) point.
+
+def trap_shift(frequency, step):
+    """Relative frequency error of an LC tank integrated by trap at a fixed step."""
+    return -(2 * math.pi * frequency * step) ** 2 / 12
+
+
+def preset_vctrl(setup, pool, codes, at_vmid):
+    """vctrl at lock and the oscillator fit about it, on transistor start runs.
+
+    A first guess from vmid and its two fit points run side by side, then
+    start runs at the estimate until the tank is within PRESET_PPM. Returns
+    the codes, the start run at lock and every start run about it.
     """
-    points = [(VMID, at_vmid["frequency"])]
-    guess = VMID + (TANK_TARGET - at_vmid["frequency"]) / KVCO_TANK
-    for attempt in range(3):
-        guess = min(max(guess, VCTRL_RANGE[0]), VCTRL_RANGE[1])
-        codes = dict(codes, vctrl=guess)
-        start = start_run(setup, f"start{attempt}", codes)
-        points.append((guess, start["frequency"]))
+    # The band probes run at the longer step, which slows the tank
+    probe = at_vmid["frequency"]
+    probe *= 1 + trap_shift(probe, MAX_STEP) - trap_shift(probe, PROBE_STEP)
+    guess = VMID + (TANK_TARGET - probe) / KVCO_TANK
+    guess = min(max(guess, VCTRL_RANGE[0] + FIT_SPAN), VCTRL_RANGE[1] - FIT_SPAN)
+    trial = [round(guess + offset, 5) for offset in (-FIT_SPAN, 0, FIT_SPAN)]
+    runs = side_by_side(pool, [(start_run, setup, f"fit{index}", dict(codes, vctrl=vctrl),
+                                MAX_STEP) for index, vctrl in enumerate(trial)])
+    starts = list(zip(trial, runs))
+    if abs(runs[1]["frequency"] / TANK_TARGET - 1) * 1e6 <= PRESET_PPM:
+        return dict(codes, vctrl=trial[1]), runs[1], starts
+    for attempt in range(PRESET_TRIES):
+        estimate = lock_estimate([(vctrl, run["frequency"]) for vctrl, run in starts])
+        estimate = min(max(estimate, VCTRL_RANGE[0]), VCTRL_RANGE[1])
+        codes = dict(codes, vctrl=round(estimate, 5))
+        start = start_run(setup, f"start{attempt}", codes, MAX_STEP)
+        starts.append((codes["vctrl"], start))
         if abs(start["frequency"] / TANK_TARGET - 1) * 1e6 <= PRESET_PPM:
-            break
-        (v_old, f_old), (v_new, f_new) = points[-2], points[-1]
-        if f_new == f_old:
-            break
-        guess = v_new + (TANK_TARGET - f_new) * (v_new - v_old) / (f_new - f_old)
-    return codes, start, points
+            return codes, start, starts
+    raise WaveformError(f"tank still {(start['frequency'] / TANK_TARGET - 1) * 1e6:.0f} ppm "
+                        f"off after {PRESET_TRIES} preset steps")
 
 
-def fit_oscillator(setup, codes, points):
-    """Quadratic f(vctrl) of the band about its lock value, from transistors."""
-    lock = codes["vctrl"]
-    for side, vctrl in (("below", lock - FIT_SPAN), ("above", lock + FIT_SPAN)):
-        vctrl = min(max(vctrl, VCTRL_RANGE[0]), VCTRL_RANGE[1])
-        run = start_run(setup, f"fit_{side}", dict(codes, vctrl=vctrl), PROBE_STEP)
-        points.append((vctrl, run["frequency"]))
-    f0, k1, k2 = fit_quadratic(points, lock)
-    return {"f0": f0, "k1": k1, "k2": k2, "v0": lock}
+def fit_oscillator(start, starts):
+    """Quadratic f(vcg) of the band about lock, vcg being vctrl less the
+    varactor gates' mean, so the stand-in follows the gate network and vvar
+    as the varactor does, and not vctrl alone."""
+    points = [(run["bias"], run["frequency"]) for _, run in starts]
+    f0, k1, k2 = fit_quadratic(points, start["bias"])
+    return {"f0": f0, "k1": k1, "k2": k2, "vcg0": start["bias"]}
 
 
 # ------------------------------------------------------------------------------
 # Closed-loop runs
 # ------------------------------------------------------------------------------
 
-def model_fb_edge(setup, codes):
-    """First fb edge of the fitted oscillator, with the pump off."""
-    text = deck(setup, codes, 0.5 * REF_PERIOD, 2 * START_STOP, START_STOP, SETTLE_STEP)
-    time, (_, fb, _, _, _, _, _, _) = simulate(setup, "settle_start", text)
-    edges = [edge for edge in crossings(time, fb, setup.vdd / 2, "rise")
-             if edge >= START_SETTLE]
-    if not edges:
-        raise WaveformError("settle_start: the fitted oscillator gave no fb edge")
-    return edges[0]
+def step_plan(start, step, span):
+    """Reference edges on the start run's fb edges until a step, and its time.
+
+    The reference keeps its own period, placed on the fb edge of the step,
+    and starts with the first fb edge, so the PFD sees no edge before it.
+    """
+    after = [edge for edge in start["fb_edges"] if edge > STEP_AFTER]
+    if not after:
+        raise WaveformError(f"no fb edge after {STEP_AFTER * 1e9:g} ns in the start run")
+    anchor = after[0] - start["ref_delay"] - EDGE / 2
+    first = start["fb_edges"][0] - start["ref_delay"] - EDGE / 2
+    before = int(round((anchor - first) / REF_PERIOD))
+    if anchor - before * REF_PERIOD < EDGE:
+        before -= 1
+    rises = [anchor + (index - before) * REF_PERIOD for index in range(before)]
+    stop = anchor + span
+    rises += [anchor + step + index * REF_PERIOD
+              for index in range(int(span / REF_PERIOD) + 2)]
+    return rises, after[0], stop
 
 
-def closed_run(setup, name, codes, fb_edge, delay, stop, max_step=MAX_STEP):
-    # Up to fb_edge the tank and divider run as in the start run. The pump comes
-    # on half a period before it, and the reference edge that follows it by
-    # delay is the first to be pumped against.
-    ref_delay = (fb_edge + delay - 100e-12) % REF_PERIOD
-    text = deck(setup, codes, ref_delay, fb_edge - 0.5 * REF_PERIOD, stop, max_step)
-    time, (ref, fb, vctrl, tank, supply, clock, tap, _) = simulate(setup, name, text)
+def closed_run(setup, name, codes, start, step, span, max_step, supply=None):
+    rises, at, stop = step_plan(start, step, span)
+    text = deck(setup, name, codes, reference(setup.vdd, rises, stop), True, stop,
+                max_step, supply)
+    time, wave = simulate(setup, name, text)
     middle = setup.vdd / 2
+    ref_edges = crossings(time, wave["v(ref)"], middle, "rise")
+    stepped = [index for index, edge in enumerate(ref_edges) if edge > at + step / 2]
+    if not stepped:
+        raise WaveformError(f"{name}: no reference edge after the step")
     return {
-        "time": time, "vctrl": vctrl, "supply": supply, "clock": clock, "tap": tap,
-        "ref_edges": crossings(time, ref, middle, "rise"),
-        "fb_edges": crossings(time, fb, middle, "rise"),
-        "tank_edges": crossings(time, tank, middle, "rise"),
+        "time": time, "wave": wave, "at": at, "step": step,
+        "ref_edges": ref_edges, "first": stepped[0],
+        "fb_edges": crossings(time, wave["v(fb)"], middle, "rise"),
+        "tank_edges": crossings(time, wave["v(xtop.tp)"], middle, "rise"),
     }
 
 
-def settling(setup, codes, fb_edge, max_step):
-    run = closed_run(setup, "settle", codes, fb_edge, REF_DELAY, STOP, max_step)
+def errors_from_step(run, cycles=None):
+    edges = run["ref_edges"][run["first"]:]
+    errors = phase_errors(edges, run["fb_edges"], REF_PERIOD)
+    if cycles is not None:
+        if len(errors) < cycles:
+            raise WaveformError(f"{len(errors)} cycles after the step, {cycles} needed")
+        edges, errors = edges[:cycles], errors[:cycles]
+    return edges, errors
+
+
+def handover_state(run, codes):
+    """The transistor loop's state just ahead of the stepped reference edge."""
+    time, wave = run["time"], run["wave"]
+    moment = run["ref_edges"][run["first"]] - 0.1 * REF_PERIOD
+    _, errors = errors_from_step(run, 1)
+    return {
+        "vctrl": value_at(time, wave["v(xtop.vctrl)"], moment),
+        "vc1": value_at(time, wave["v(xtop.xfilter.zero)"], moment),
+        "phase_error": errors[0],
+        "band": codes["band"],
+        "gm": codes["gm"],
+    }
+
+
+def write_errors(setup, name, run, errors, edges):
+    """Phase error and vctrl at each reference edge from the step, for plots."""
+    path = os.path.join(setup.folder, f"{name}_errors.txt")
+    with open(path, "w") as handle:
+        handle.write("time error vctrl\n")
+        for edge, error in zip(edges, errors):
+            if error is None:
+                continue
+            vctrl = value_at(run["time"], run["wave"]["v(xtop.vctrl)"], edge)
+            handle.write(f"{edge - run['at']:.6e} {error:.6e} {vctrl:.6f}\n")
+
+
+def settling(setup, codes, start, step, max_step, name="settle"):
+    run = closed_run(setup, name, codes, start, step, SETTLE_SPAN, max_step)
     figures = lock_figures(run["ref_edges"], run["fb_edges"], REF_PERIOD, LOCK_CYCLES)
-    first_ref = min(edge for edge in run["ref_edges"] if edge > fb_edge)
-    figures["first_error_ps"] = (fb_edge - first_ref) * 1e12
-    figures["vctrl_lock_v"] = run["vctrl"][-1]
+    edges, errors = errors_from_step(run)
+    write_errors(setup, name, run, errors, edges)
+    try:
+        figures.update(step_figures(errors, REF_PERIOD))
+    except WaveformError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+    figures["first_error_ps"] = errors[0] * 1e12 if errors[0] is not None else float("nan")
+    figures["vctrl_lock_v"] = run["wave"]["v(xtop.vctrl)"][-1]
     return run, figures
 
 
-def power_in_lock(setup, run, cycles):
-    start = run["ref_edges"][-cycles - 1]
-    return power_mw(run["time"], [-current for current in run["supply"]], setup.vdd,
+def fitted_settling(setup, codes, fitted):
+    """The settling run on the fitted oscillator and divider, placed on its own fb."""
+    model = setup.with_fit(fitted)
+    start = start_run_fitted(model, codes)
+    return settling(model, codes, start, SETTLE_STEP, MODEL_STEP)
+
+
+def start_run_fitted(setup, codes):
+    source = REF_PERIOD / 2
+    text = deck(setup, "settle_start", codes, f"pulse(0 {setup.vdd} {source:.6e} {EDGE:.3e} "
+                f"{EDGE:.3e} {REF_PERIOD / 2 - EDGE:.6e} {REF_PERIOD:.6e})",
+                False, START_STOP, MODEL_STEP)
+    time, wave = simulate(setup, "settle_start", text)
+    middle = setup.vdd / 2
+    ref_edges = crossings(time, wave["v(ref)"], middle, "rise")
+    source_edges = crossings(time, wave["v(refsrc)"], middle, "rise")
+    if not ref_edges or not source_edges:
+        raise WaveformError("settle_start: no reference edge")
+    return {"fb_edges": crossings(time, wave["v(fb)"], middle, "rise"),
+            "ref_delay": ref_edges[0] - source_edges[0]}
+
+
+def power_in_lock(setup, run, start, cycles):
+    return power_mw(run["time"], [-current for current in run["wave"]["i(vdd)"]], setup.vdd,
                     start, start + cycles * REF_PERIOD)
 
 
-def output_in_lock(setup, run, cycles):
+def output_in_lock(setup, run, start, cycles):
     """Frequency and swing at ck_out, and the 2f component at the centre tap."""
-    start = run["ref_edges"][-cycles - 1]
     stop = start + cycles * REF_PERIOD
-    clock = clock_figures(run["time"], run["clock"], setup.vdd, start, stop)
+    clock = clock_figures(run["time"], run["wave"]["v(ck_out)"], setup.vdd, start, stop)
 
     # The harmonic is taken over whole tank cycles, which ck_out may not show
-    cycles = [edge for edge in run["tank_edges"] if start <= edge <= stop]
-    if len(cycles) < 2:
+    tank_cycles = [edge for edge in run["tank_edges"] if start <= edge <= stop]
+    if len(tank_cycles) < 2:
         raise WaveformError("no tank cycles in the lock window")
-    tank = (len(cycles) - 1) / (cycles[-1] - cycles[0])
-    a2 = harmonic(run["time"], run["tap"], tank, cycles[0], cycles[-1], 2)
+    tank = (len(tank_cycles) - 1) / (tank_cycles[-1] - tank_cycles[0])
+    a2 = harmonic(run["time"], run["wave"]["v(xtop.ct)"], tank, tank_cycles[0],
+                  tank_cycles[-1], 2)
     return {
         "f_out_ghz": clock["frequency"] / 1e9,
         "out_swing_v": clock["swing_v"],
@@ -365,64 +560,175 @@ def output_in_lock(setup, run, cycles):
     }
 
 
-def two_runs(setup, preset):
-    """Settling run on the fitted oscillator, then ten cycles on transistors."""
-    codes, at_vmid = calibrate(setup, preset)
-    codes, start, points = preset_vctrl(setup, codes, at_vmid)
-    fitted = fit_oscillator(setup, codes, points)
+# ------------------------------------------------------------------------------
+# Loop model
+# ------------------------------------------------------------------------------
 
-    model = setup.with_fit(fitted)
-    _, settle = settling(model, codes, model_fb_edge(model, codes), SETTLE_STEP)
+def model_response(setup, codes, state, cycles, scale=None):
+    """Phase error per reference cycle of the loop model from a transistor state.
 
-    check = closed_run(setup, "check", codes, start["fb_edge"], CHECK_DELAY,
-                       start["fb_edge"] + (CHECK_CYCLES + 0.5) * REF_PERIOD)
-    checks = ten_cycle_checks(check["ref_edges"], check["fb_edges"], check["tank_edges"],
-                              check["time"], check["vctrl"], start["fb_edge"],
-                              REF_PERIOD, CHECK_CYCLES, 16)
+    The first error is that of the handover edge. The model's parameters come
+    from its block measurements at this corner, made in this run's folder.
+    """
+    try:
+        model = importlib.import_module(MODEL_MODULE)
+    except ImportError:
+        raise ModelMissing(f"no loop model ({MODEL_MODULE}) to compare with") from None
+    folder = os.path.join(setup.folder, "model")
+    os.makedirs(folder, exist_ok=True)
+    return model.step_response(folder, setup.corner, setup.vdd, state, cycles, scale or {})
 
+
+def model_match(setup, codes, run, figures):
+    """step_error_pct of the transistor step run against the model, and the
+    same with the model's loop gain moved, which must fail at tt."""
+    _, measured = errors_from_step(run, MATCH_CYCLES)
+    state = handover_state(run, codes)
+    try:
+        modelled = model_response(setup, codes, state, MATCH_CYCLES)
+        figures["step_error_pct"] = step_error_pct(measured, modelled, run["step"])
+        if setup.corner == "tt":
+            for name, factor in MODEL_SCALES:
+                moved = model_response(setup, codes, state, MATCH_CYCLES, {name: factor})
+                label = f"{name}_{'double' if factor > 1 else 'half'}"
+                figures[f"step_error_{label}_pct"] = step_error_pct(measured, moved, run["step"])
+    except ModelMissing as error:
+        print(f"step_error_pct not measured: {error}", file=sys.stderr)
+
+
+# ------------------------------------------------------------------------------
+# Modes
+# ------------------------------------------------------------------------------
+
+def common(setup, pool, preset):
+    """Band, gm, vctrl at lock and the oscillator fit, on transistors."""
+    codes, at_vmid = calibrate(setup, pool, preset)
+    codes, start, starts = preset_vctrl(setup, pool, codes, at_vmid)
+    fitted = fit_oscillator(start, starts)
     figures = {
-        "locked": int(settle["locked"] and checks["count_ok"] and checks["correction_ok"]),
-        "settle_locked": settle["locked"],
-        "settle_worst_error_ps": settle["worst_error_ps"],
-        "first_error_ps": settle["first_error_ps"],
-        "vctrl_lock_v": settle["vctrl_lock_v"],
-        "check_count_ok": checks["count_ok"],
-        "check_correction_ok": checks["correction_ok"],
-        "check_vctrl_step_mv": checks["vctrl_step_mv"],
-        "power_mw": power_in_lock(setup, check, CHECK_CYCLES - 2),
-        **output_in_lock(setup, check, CHECK_CYCLES - 2),
         "band": codes["band"],
         "gm": codes["gm"],
         "vctrl_start_v": codes["vctrl"],
         "start_error_ppm": (start["frequency"] / TANK_TARGET - 1) * 1e6,
         "kvco_mhz_v": fitted["k1"] / 1e6,
+        "vvar_offset_mv": start["vvar_offset"] * 1e3,
     }
+    return codes, start, fitted, figures
+
+
+def two_runs(setup, pool, preset):
+    """Settling run on the fitted oscillator, and the step run on transistors."""
+    codes, start, fitted, common_figures = common(setup, pool, preset)
+    span = (MATCH_CYCLES + 0.5) * REF_PERIOD
+    check, (_, settle) = side_by_side(pool, [
+        (closed_run, setup, "check", codes, start, CHECK_STEP, span, MAX_STEP),
+        (fitted_settling, setup, codes, fitted),
+    ])
+
+    edges = check["ref_edges"]
+    checks = ten_cycle_checks(edges, check["fb_edges"], check["tank_edges"], check["time"],
+                              check["wave"]["v(xtop.vctrl)"], check["at"], REF_PERIOD,
+                              CHECK_CYCLES, 16)
+    window = edges[check["first"] + MATCH_CYCLES - 9]
+    figures = {
+        "locked": int(settle["locked"] and checks["count_ok"] and checks["correction_ok"]),
+        "settle_locked": settle["locked"],
+        "settle_worst_error_ps": settle["worst_error_ps"],
+        "settle_overshoot_ps": settle.get("overshoot_ps", float("nan")),
+        "settle_time_ns": settle.get("settle_ns", float("nan")),
+        "first_error_ps": settle["first_error_ps"],
+        "vctrl_lock_v": settle["vctrl_lock_v"],
+        "check_count_ok": checks["count_ok"],
+        "check_correction_ok": checks["correction_ok"],
+        "check_first_error_ps": checks["first_error_ps"],
+        "check_vctrl_step_mv": checks["vctrl_step_mv"],
+        "power_mw": power_in_lock(setup, check, window, 8),
+        **output_in_lock(setup, check, window, 8),
+        **common_figures,
+    }
+    model_match(setup, codes, check, figures)
     return figures
 
 
-def full_run(setup, preset):
-    """The whole transistor loop through its settling (a make target)."""
-    codes, at_vmid = calibrate(setup, preset)
-    codes, start, _ = preset_vctrl(setup, codes, at_vmid)
-    run, figures = settling(setup, codes, start["fb_edge"], MAX_STEP)
-    figures["power_mw"] = power_in_lock(setup, run, LOCK_CYCLES)
-    figures.update(output_in_lock(setup, run, LOCK_CYCLES))
-    figures["band"] = codes["band"]
-    figures["gm"] = codes["gm"]
-    figures["vctrl_start_v"] = codes["vctrl"]
-    figures["start_error_ppm"] = (start["frequency"] / TANK_TARGET - 1) * 1e6
+def full_run(setup, pool, preset):
+    """The whole transistor loop through its settling, beside the settling run
+    on the fitted stand-in and the model from the same step."""
+    codes, start, fitted, figures = common(setup, pool, preset)
+
+    def transistors():
+        return settling(setup, codes, start, SETTLE_STEP, MAX_STEP, "full")
+
+    (run, full), (_, settle) = side_by_side(pool, [
+        (transistors,), (fitted_settling, setup, codes, fitted)])
+    window = run["ref_edges"][-LOCK_CYCLES - 1]
+    figures.update({
+        "locked": full["locked"],
+        "worst_error_ps": full["worst_error_ps"],
+        "overshoot_ps": full.get("overshoot_ps", float("nan")),
+        "settle_time_ns": full.get("settle_ns", float("nan")),
+        "first_error_ps": full["first_error_ps"],
+        "power_mw": power_in_lock(setup, run, window, LOCK_CYCLES),
+        **output_in_lock(setup, run, window, LOCK_CYCLES),
+        "standin_locked": settle["locked"],
+        "standin_overshoot_ps": settle.get("overshoot_ps", float("nan")),
+        "standin_settle_time_ns": settle.get("settle_ns", float("nan")),
+    })
+    figures["standin_overshoot_ratio"] = figures["standin_overshoot_ps"] / figures["overshoot_ps"]
+
+    # The model from the same step, over the run
+    edges, measured = errors_from_step(run)
+    try:
+        modelled = model_response(setup, codes, handover_state(run, codes), len(measured))
+        model = step_figures(modelled, REF_PERIOD)
+        figures["model_overshoot_ps"] = model["overshoot_ps"]
+        figures["model_settle_time_ns"] = model["settle_ns"]
+        figures["model_overshoot_ratio"] = figures["overshoot_ps"] / model["overshoot_ps"]
+        with open(os.path.join(setup.folder, "model_errors.txt"), "w") as handle:
+            handle.write("time error\n")
+            for edge, error in zip(edges, modelled):
+                handle.write(f"{edge - run['at']:.6e} {error:.6e}\n")
+    except ModelMissing as error:
+        print(f"model figures not measured: {error}", file=sys.stderr)
+    return figures
+
+
+def supply_run(setup, pool, preset):
+    """The whole transistor loop in lock, with vdd stepped down by 5 %."""
+    codes, start, _, figures = common(setup, pool, preset)
+    vdd = setup.vdd
+    rises, at, stop = step_plan(start, 0.0, SUPPLY_AT + SUPPLY_SPAN)
+    drop = at + SUPPLY_AT
+    supply = [(0.0, vdd), (drop, vdd), (drop + SUPPLY_EDGE, vdd * (1 - SUPPLY_DROP))]
+    text = deck(setup, "supply", codes, reference(vdd, rises, stop), True, stop, MAX_STEP,
+                supply)
+    time, wave = simulate(setup, "supply", text)
+    middle = vdd / 2
+    ref_edges = crossings(time, wave["v(ref)"], middle, "rise")
+    fb_edges = crossings(time, wave["v(fb)"], middle, "rise")
+    errors = phase_errors(ref_edges, fb_edges, REF_PERIOD)
+    disturbance = disturbance_figures(ref_edges, errors, drop, REF_PERIOD, SUPPLY_TOLERANCE)
+    figures.update({f"supply_{name}": value for name, value in disturbance.items()})
+    with open(os.path.join(setup.folder, "supply_errors.txt"), "w") as handle:
+        handle.write("time error vctrl\n")
+        for edge, error in zip(ref_edges, errors):
+            if error is not None:
+                vctrl = value_at(time, wave["v(xtop.vctrl)"], edge)
+                handle.write(f"{edge - drop:.6e} {error:.6e} {vctrl:.6f}\n")
+    figures.update(lock_figures(ref_edges, fb_edges, REF_PERIOD, LOCK_CYCLES))
     return figures
 
 
 def main():
-    # loop: the two-run form; full: the whole transistor loop. Bring-up runs
-    # of the full loop name the blocks that stay behavioural: full vco,divider
+    # loop: the two-run form; full: the whole transistor loop; supply: the
+    # whole loop under a supply step. Bring-up runs of the full loop name the
+    # blocks that stay behavioural: full vco,divider
+    modes = {"loop": two_runs, "full": full_run, "supply": supply_run}
     arguments = sys.argv[1:]
-    if not arguments or arguments[0] not in ("loop", "full") or len(arguments) > 2:
-        sys.exit("usage: loop.py loop | full [stand-in,...]")
+    if not arguments or arguments[0] not in modes or len(arguments) > 2:
+        sys.exit(f"usage: loop.py {' | '.join(modes)} [stand-in,...]")
     stand_ins = tuple(arguments[1].split(",")) if len(arguments) == 2 else ()
     unknown = [block for block in stand_ins if block not in STAND_INS]
-    if unknown or (stand_ins and arguments[0] == "loop"):
+    if unknown or (stand_ins and arguments[0] != "full"):
         sys.exit(f"stand-ins serve full runs alone, and only {STAND_INS}")
     corner = os.environ["SIGNOFF_CORNER"]
     if corner not in PRESETS:
@@ -431,10 +737,8 @@ def main():
                   stand_ins)
 
     try:
-        if arguments[0] == "loop":
-            figures = two_runs(setup, PRESETS[corner])
-        else:
-            figures = full_run(setup, PRESETS[corner])
+        with ThreadPoolExecutor(JOBS) as pool:
+            figures = modes[arguments[0]](setup, pool, PRESETS[corner])
     except (RuntimeError, WaveformError) as error:
         sys.exit(f"loop run failed: {error}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -444,7 +748,7 @@ def main():
         if value == value:
             print(f"{name} = {value:.6g}")
         else:
-            print(f"{name} not measured: a cycle slipped in the lock window")
+            print(f"{name} not measured", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -8,7 +8,10 @@ import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "python"))
 
-from aldra.loopmeas import clock_figures, lock_figures, power_mw
+import math
+
+from aldra.loopmeas import (clock_figures, disturbance_figures, fit_quadratic, lock_figures, power_mw,
+                            step_error_pct, step_figures, ten_cycle_checks, value_at)
 from aldra.waveform import WaveformError
 
 PERIOD = 10e-9
@@ -84,15 +87,10 @@ class Power(unittest.TestCase):
             power_mw([0.0, 1.0], [1.0, 1.0], 0.0, 0.0, 1.0)
 
 
-if __name__ == "__main__":
-    unittest.main()
-
 
 # ------------------------------------------------------------------------------
 # Oscillator fit and ten-cycle check
 # ------------------------------------------------------------------------------
-
-from aldra.loopmeas import fit_quadratic, ten_cycle_checks, value_at  # noqa: E402
 
 
 class Fit(unittest.TestCase):
@@ -181,8 +179,6 @@ class TenCycles(unittest.TestCase):
 # Clock output
 # ------------------------------------------------------------------------------
 
-import math  # noqa: E402
-
 STEP = 5e-12
 
 
@@ -233,3 +229,135 @@ class Clock(unittest.TestCase):
         time, values = sampled(lambda t: 0.9, 10e-9)
         with self.assertRaises(WaveformError):
             clock_figures(time, values, 1.8, 1e-9, 9e-9)
+
+
+# ------------------------------------------------------------------------------
+# Phase step
+# ------------------------------------------------------------------------------
+
+def decaying(first, ratio, count):
+    return [first * ratio ** index for index in range(count)]
+
+
+class Step(unittest.TestCase):
+
+    def test_no_overshoot_settles(self):
+        errors = decaying(-1e-9, 0.5, 12)
+        figures = step_figures(errors, PERIOD)
+        self.assertEqual(figures["overshoot_ps"], 0.0)
+        # -1000, -500, -250, -125, -62.5, then inside 50 ps
+        self.assertAlmostEqual(figures["settle_ns"], 50.0, places=9)
+
+    def test_overshoot_of_either_sign(self):
+        errors = [-1e-9, -0.4e-9, 0.2e-9, 0.1e-9, 0.03e-9, 0.0, 0.0]
+        figures = step_figures(errors, PERIOD)
+        self.assertAlmostEqual(figures["overshoot_ps"], 200.0, places=6)
+        self.assertAlmostEqual(figures["overshoot_pct"], 20.0, places=6)
+        self.assertAlmostEqual(figures["settle_ns"], 40.0, places=9)
+        flipped = step_figures([-error for error in errors], PERIOD)
+        self.assertAlmostEqual(flipped["overshoot_ps"], 200.0, places=6)
+
+    def test_unsettled_is_nan(self):
+        errors = [-1e-9, -0.5e-9, 0.2e-9, 0.06e-9]
+        self.assertTrue(math.isnan(step_figures(errors, PERIOD)["settle_ns"]))
+
+    def test_slip_fails(self):
+        with self.assertRaises(WaveformError):
+            step_figures([-1e-9, None, 0.0], PERIOD)
+
+    def test_no_step_fails(self):
+        with self.assertRaises(WaveformError):
+            step_figures([0.0, 0.0, 0.0], PERIOD)
+
+
+class ModelMatch(unittest.TestCase):
+
+    def test_equal_responses(self):
+        errors = decaying(-100e-12, 0.9, 20)
+        self.assertEqual(step_error_pct(errors, list(errors), 100e-12), 0.0)
+
+    def test_known_difference(self):
+        measured = [-100e-12, -80e-12, -60e-12]
+        modelled = [-100e-12, -70e-12, -60e-12]
+        self.assertAlmostEqual(step_error_pct(measured, modelled, 100e-12), 10.0, places=9)
+
+    def test_worst_in_either_place(self):
+        measured = [-100e-12, -80e-12, -60e-12, -40e-12]
+        early = [-100e-12, -65e-12, -60e-12, -35e-12]
+        late = [-100e-12, -75e-12, -60e-12, -25e-12]
+        self.assertAlmostEqual(step_error_pct(measured, early, 100e-12), 15.0, places=9)
+        self.assertAlmostEqual(step_error_pct(measured, late, 100e-12), 15.0, places=9)
+
+    def test_smaller_of_step_and_handover(self):
+        measured = [-50e-12, -40e-12]
+        modelled = [-50e-12, -30e-12]
+        self.assertAlmostEqual(step_error_pct(measured, modelled, 1e-9), 20.0, places=9)
+        self.assertAlmostEqual(step_error_pct(measured, modelled, 40e-12), 25.0, places=9)
+
+    def test_loop_gain_twice_fails(self):
+        # First-order loops that take 20 % and 40 % of the error each cycle
+        measured = decaying(-100e-12, 0.8, 20)
+        doubled = decaying(-100e-12, 0.6, 20)
+        halved = decaying(-100e-12, 0.9, 20)
+        self.assertGreater(step_error_pct(measured, doubled, 100e-12), 20)
+        self.assertGreater(step_error_pct(measured, halved, 100e-12), 20)
+
+    def test_garbled_input_fails(self):
+        with self.assertRaises(WaveformError):
+            step_error_pct([-1e-10, -5e-11], [-1e-10], 1e-10)
+        with self.assertRaises(WaveformError):
+            step_error_pct([-1e-10, None], [-1e-10, -5e-11], 1e-10)
+        with self.assertRaises(WaveformError):
+            step_error_pct([], [], 1e-10)
+        with self.assertRaises(WaveformError):
+            step_error_pct([0.0, 0.0], [0.0, 0.0], 1e-10)
+
+
+
+class Disturbance(unittest.TestCase):
+
+    def case(self, bump, settle_at=8, shift=0.0, sign=1):
+        """Lock at 5 ps, a bump at edge 10 of 40 that decays to zero by
+        edge 10 + settle_at, then a shift."""
+        edges = [index * PERIOD for index in range(40)]
+        errors = [5e-12] * 40
+        for index in range(10, 40):
+            age = index - 10
+            left = max(0.0, 1 - age / settle_at)
+            errors[index] = 5e-12 + shift + sign * bump * left
+        return edges, errors
+
+    def test_known_bump(self):
+        edges, errors = self.case(100e-12)
+        figures = disturbance_figures(edges, errors, 9.5 * PERIOD, PERIOD)
+        self.assertAlmostEqual(figures["excursion_ps"], 100.0, places=6)
+        self.assertAlmostEqual(figures["shift_ps"], 0.0, places=6)
+        # 100 ps falls by 12.5 ps a cycle: 12.5 at edge 17, inside 10 ps from edge 18
+        self.assertAlmostEqual(figures["settle_ns"], (18 - 9.5) * PERIOD * 1e9, places=6)
+
+    def test_sign_and_shift(self):
+        edges, errors = self.case(60e-12, shift=-20e-12, sign=-1)
+        figures = disturbance_figures(edges, errors, 9.5 * PERIOD, PERIOD)
+        self.assertAlmostEqual(figures["excursion_ps"], -80.0, places=6)
+        self.assertAlmostEqual(figures["shift_ps"], -20.0, places=6)
+
+    def test_unsettled_is_nan(self):
+        edges, errors = self.case(100e-12)
+        errors[-1] += 30e-12
+        figures = disturbance_figures(edges, errors, 9.5 * PERIOD, PERIOD)
+        self.assertTrue(math.isnan(figures["settle_ns"]))
+
+    def test_slip_and_short_runs_fail(self):
+        edges, errors = self.case(100e-12)
+        errors[20] = None
+        with self.assertRaises(WaveformError):
+            disturbance_figures(edges, errors, 9.5 * PERIOD, PERIOD)
+        edges, errors = self.case(100e-12)
+        with self.assertRaises(WaveformError):
+            disturbance_figures(edges, errors, 2.5 * PERIOD, PERIOD)
+        with self.assertRaises(WaveformError):
+            disturbance_figures(edges, errors, 35.5 * PERIOD, PERIOD)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -49,6 +49,93 @@ def lock_figures(ref_edges, fb_edges, period, cycles=20, tolerance=50e-12):
 
 
 # ------------------------------------------------------------------------------
+# Phase step
+# ------------------------------------------------------------------------------
+
+def step_figures(errors, period, tolerance=50e-12):
+    """Overshoot and settling of the phase errors from the stepped reference edge on.
+
+    errors[0] is the error at the step. The overshoot is the largest error of
+    the sign opposite to it, or zero. settle_ns runs from the step to the
+    first edge after which every error stays within tolerance, and is nan
+    when the last edge is still outside.
+    """
+    if len(errors) < 2:
+        raise WaveformError("a step response needs two edges or more")
+    if any(error is None for error in errors):
+        raise WaveformError("a cycle slipped after the step")
+    first = errors[0]
+    if first == 0:
+        raise WaveformError("no phase error at the step")
+    sign = 1 if first > 0 else -1
+    overshoot = max(0.0, max(-sign * error for error in errors))
+    outside = [index for index, error in enumerate(errors) if abs(error) > tolerance]
+    if not outside:
+        settle = 0.0
+    elif outside[-1] == len(errors) - 1:
+        settle = float("nan")
+    else:
+        settle = (outside[-1] + 1) * period
+    return {
+        "overshoot_ps": overshoot * 1e12,
+        "overshoot_pct": 100 * overshoot / abs(first),
+        "settle_ns": settle * 1e9,
+    }
+
+
+def step_error_pct(measured, modelled, step):
+    """Largest difference of two step responses, in percent of the smaller of
+    the step and the measured error at the handover (measured[0]).
+
+    Both lists hold one phase error per reference cycle from the handover on.
+    """
+    if not measured or len(measured) != len(modelled):
+        raise WaveformError(f"{len(measured)} measured and {len(modelled)} modelled cycles")
+    if any(error is None for error in list(measured) + list(modelled)):
+        raise WaveformError("a cycle slipped in one of the step responses")
+    scale = min(abs(step), abs(measured[0]))
+    if scale == 0:
+        raise WaveformError("the step or the error at the handover is zero")
+    worst = max(abs(a - b) for a, b in zip(measured, modelled))
+    return 100 * worst / scale
+
+
+def disturbance_figures(edges, errors, at, period, tolerance=10e-12, before=5, final=10):
+    """Phase excursion and settling after a disturbance at time `at`.
+
+    errors[i] belongs to reference edge edges[i]. The excursion is the error
+    of largest distance from the mean of the `before` cycles ahead of the
+    disturbance, with its sign. settle_ns runs from the disturbance to the
+    first edge after which every error stays within tolerance of the mean of
+    the last `final` cycles, and is nan when the last edge is still outside.
+    """
+    if len(edges) != len(errors):
+        raise WaveformError("edges and errors differ in length")
+    ahead = [error for edge, error in zip(edges, errors) if at - before * period <= edge < at]
+    after = [(edge, error) for edge, error in zip(edges, errors) if edge >= at]
+    if len(ahead) < before or len(after) < final + 1:
+        raise WaveformError(f"{len(ahead)} cycles before and {len(after)} after the "
+                            f"disturbance, {before} and {final + 1} needed")
+    if None in ahead or any(error is None for _, error in after):
+        raise WaveformError("a cycle slipped around the disturbance")
+    base = sum(ahead) / len(ahead)
+    end = sum(error for _, error in after[-final:]) / final
+    excursion = max((error - base for _, error in after), key=abs)
+    outside = [index for index, (_, error) in enumerate(after) if abs(error - end) > tolerance]
+    if not outside:
+        settle = 0.0
+    elif outside[-1] == len(after) - 1:
+        settle = float("nan")
+    else:
+        settle = after[outside[-1] + 1][0] - at
+    return {
+        "excursion_ps": excursion * 1e12,
+        "settle_ns": settle * 1e9,
+        "shift_ps": (end - base) * 1e12,
+    }
+
+
+# ------------------------------------------------------------------------------
 # Power
 # ------------------------------------------------------------------------------
 
