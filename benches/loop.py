@@ -3,7 +3,6 @@
 # loop.py               Closed-loop runs and their figures
 # ==============================================================================
 
-import importlib
 import math
 import os
 import resource
@@ -56,11 +55,11 @@ PRESET_TRIES   = 3
 PFD_RESET      = {"xtop.xpfd.xu": 1, "xtop.xpfd.xd": 1, "xtop.xpfd.ad": 0}
 
 # Supply step of the supply run (make loop-supply)
-SUPPLY_AT      = 300e-9
-SUPPLY_EDGE    = 5e-9
-SUPPLY_DROP    = 0.05
-SUPPLY_SPAN    = 2.0e-6
-SUPPLY_TOLERANCE = 10e-12
+SUPPLY_AT        = 300e-9    # from the fb edge the reference is placed on
+SUPPLY_EDGE      = 5e-9
+SUPPLY_DROP      = 0.05
+SUPPLY_SPAN      = 2.0e-6
+SUPPLY_TOLERANCE = 10e-12    # settled to within this of the final error
 
 # ngspice runs side by side, one thread each
 JOBS = int(os.environ.get("ALDRA_LOOP_JOBS", "3"))
@@ -93,8 +92,8 @@ VECTORS = ["v(ref)", "v(fb)", "v(xtop.vctrl)", "v(xtop.tp)", "i(vdd)", "v(ck_out
            "v(xtop.ct)", "v(xtop.tn)", "v(xtop.vvar)", GATE_P, GATE_N,
            "v(xtop.xfilter.zero)", "v(refsrc)"]
 
-# Loop model, run from a transistor state. The module is the model's own.
-MODEL_MODULE = "aldra.loopmodel"
+# Loop model, run from a transistor state, and its loop-gain parameters
+MODEL_KNOBS  = {"kvco": ["kvco"], "icp": ["icp_up", "icp_dn"]}
 MODEL_SCALES = [("kvco", 2.0), ("kvco", 0.5), ("icp", 2.0), ("icp", 0.5)]
 
 
@@ -326,17 +325,17 @@ def pick_gm(setup, codes, at_code):
     """Lowest gm code with the tank at amp_det's threshold, stepping from the preset."""
     gm, run = codes["gm"], at_code
 
+    # A code too weak to start the tank is below the threshold too
     def probe(code):
-        return start_run(setup, f"band{codes['band']:02d}_gm{code:02d}",
-                         dict(codes, gm=code), PROBE_STEP)
+        try:
+            return start_run(setup, f"band{codes['band']:02d}_gm{code:02d}",
+                             dict(codes, gm=code), PROBE_STEP)
+        except WaveformError:
+            return {"amplitude": 0.0}
 
     if run["amplitude"] >= TRIM_THRESHOLD:
         while gm > 0:
-            # A code too weak to start the tank is below the threshold too
-            try:
-                lower = probe(gm - 1)
-            except WaveformError:
-                break
+            lower = probe(gm - 1)
             if lower["amplitude"] < TRIM_THRESHOLD:
                 break
             gm, run = gm - 1, lower
@@ -478,9 +477,15 @@ def handover_state(run, codes):
     time, wave = run["time"], run["wave"]
     moment = run["ref_edges"][run["first"]] - 0.1 * REF_PERIOD
     _, errors = errors_from_step(run, 1)
+
+    # vctrl carries the tank's 2f ripple, so it is averaged over ten tank cycles
+    window = 10 / TANK_TARGET
     return {
-        "vctrl": value_at(time, wave["v(xtop.vctrl)"], moment),
+        "vctrl": average(time, wave["v(xtop.vctrl)"], moment - window, moment),
         "vc1": value_at(time, wave["v(xtop.xfilter.zero)"], moment),
+        "vgate": 0.5 * (average(time, wave[GATE_P], moment - window, moment)
+                        + average(time, wave[GATE_N], moment - window, moment))
+                 - average(time, wave["v(xtop.vvar)"], moment - window, moment),
         "phase_error": errors[0],
         "band": codes["band"],
         "gm": codes["gm"],
@@ -564,36 +569,59 @@ def output_in_lock(setup, run, start, cycles):
 # Loop model
 # ------------------------------------------------------------------------------
 
-def model_response(setup, codes, state, cycles, scale=None):
-    """Phase error per reference cycle of the loop model from a transistor state.
+def model_parameters(setup):
+    """The loop model's parameter file from its block runs at this corner.
 
-    The first error is that of the handover edge. The model's parameters come
-    from its block measurements at this corner, made in this run's folder.
+    The block runs are the blocks bench's own, made in this run's folder, one
+    ngspice run at a time.
     """
     try:
-        model = importlib.import_module(MODEL_MODULE)
+        from aldra import blocks
     except ImportError:
-        raise ModelMissing(f"no loop model ({MODEL_MODULE}) to compare with") from None
+        raise ModelMissing("no loop model to compare with (aldra.blocks)") from None
+    params, _ = blocks.corner_parameters(blocks.Corner.from_environment())
+    return params
+
+
+def model_response(setup, params, state, cycles, name, scale=None):
+    """Phase error per reference cycle of the loop model from a transistor state.
+
+    The model's band is moved to lock at the state's C1 voltage, as the
+    transistor loop is, and scale multiplies its loop-gain parameters.
+    """
+    from aldra import blocks, modelrun
+    values = blocks.locked_at(modelrun.read_parameters(params), state["band"], state["gm"],
+                              state["vc1"])
+    for knob, factor in (scale or {}).items():
+        for parameter in MODEL_KNOBS[knob]:
+            values[parameter] *= factor
     folder = os.path.join(setup.folder, "model")
     os.makedirs(folder, exist_ok=True)
-    return model.step_response(folder, setup.corner, setup.vdd, state, cycles, scale or {})
+    path = os.path.join(folder, f"params_{name}.txt")
+    modelrun.write_parameters(path, values, f"benches/loop.py at {setup.corner}, run {name}")
+    return modelrun.run_from_state(path, state, cycles, folder, name)
 
 
-def model_match(setup, codes, run, figures):
-    """step_error_pct of the transistor step run against the model, and the
-    same with the model's loop gain moved, which must fail at tt."""
+def model_match(setup, params, codes, run, figures):
+    """step_error_pct of the transistor step run against the model, and at tt
+    the same with the model's loop gain moved, which must fail."""
     _, measured = errors_from_step(run, MATCH_CYCLES)
     state = handover_state(run, codes)
     try:
-        modelled = model_response(setup, codes, state, MATCH_CYCLES)
+        modelled = model_response(setup, params.result(), state, MATCH_CYCLES, "match")
         figures["step_error_pct"] = step_error_pct(measured, modelled, run["step"])
         if setup.corner == "tt":
-            for name, factor in MODEL_SCALES:
-                moved = model_response(setup, codes, state, MATCH_CYCLES, {name: factor})
-                label = f"{name}_{'double' if factor > 1 else 'half'}"
-                figures[f"step_error_{label}_pct"] = step_error_pct(measured, moved, run["step"])
-    except ModelMissing as error:
-        print(f"step_error_pct not measured: {error}", file=sys.stderr)
+            for knob, factor in MODEL_SCALES:
+                label = f"{knob}_{'double' if factor > 1 else 'half'}"
+                moved = model_response(setup, params.result(), state, MATCH_CYCLES, label,
+                                       {knob: factor})
+                figures[f"step_error_{label}_pct"] = step_error_pct(measured, moved,
+                                                                    run["step"])
+    # Whatever stops the model leaves model_match without a figure, so the row
+    # fails and the lock figures still print
+    except Exception as error:
+        print(f"step_error_pct not measured: {type(error).__name__}: {error}",
+              file=sys.stderr)
 
 
 # ------------------------------------------------------------------------------
@@ -618,6 +646,7 @@ def common(setup, pool, preset):
 
 def two_runs(setup, pool, preset):
     """Settling run on the fitted oscillator, and the step run on transistors."""
+    params = pool.submit(model_parameters, setup)
     codes, start, fitted, common_figures = common(setup, pool, preset)
     span = (MATCH_CYCLES + 0.5) * REF_PERIOD
     check, (_, settle) = side_by_side(pool, [
@@ -646,13 +675,18 @@ def two_runs(setup, pool, preset):
         **output_in_lock(setup, check, window, 8),
         **common_figures,
     }
-    model_match(setup, codes, check, figures)
+    model_match(setup, params, codes, check, figures)
     return figures
+
+
+def ratio(part, whole):
+    return part / whole if whole else float("nan")
 
 
 def full_run(setup, pool, preset):
     """The whole transistor loop through its settling, beside the settling run
     on the fitted stand-in and the model from the same step."""
+    params = pool.submit(model_parameters, setup)
     codes, start, fitted, figures = common(setup, pool, preset)
 
     def transistors():
@@ -673,22 +707,27 @@ def full_run(setup, pool, preset):
         "standin_overshoot_ps": settle.get("overshoot_ps", float("nan")),
         "standin_settle_time_ns": settle.get("settle_ns", float("nan")),
     })
-    figures["standin_overshoot_ratio"] = figures["standin_overshoot_ps"] / figures["overshoot_ps"]
+    figures["standin_overshoot_ratio"] = ratio(figures["standin_overshoot_ps"],
+                                               figures["overshoot_ps"])
+    figures["standin_settle_ratio"] = ratio(figures["standin_settle_time_ns"],
+                                            figures["settle_time_ns"])
 
     # The model from the same step, over the run
     edges, measured = errors_from_step(run)
     try:
-        modelled = model_response(setup, codes, handover_state(run, codes), len(measured))
+        modelled = model_response(setup, params.result(), handover_state(run, codes),
+                                  len(measured), "full")
         model = step_figures(modelled, REF_PERIOD)
         figures["model_overshoot_ps"] = model["overshoot_ps"]
         figures["model_settle_time_ns"] = model["settle_ns"]
-        figures["model_overshoot_ratio"] = figures["overshoot_ps"] / model["overshoot_ps"]
+        figures["model_overshoot_ratio"] = ratio(figures["overshoot_ps"], model["overshoot_ps"])
+        figures["model_settle_ratio"] = ratio(figures["settle_time_ns"], model["settle_ns"])
         with open(os.path.join(setup.folder, "model_errors.txt"), "w") as handle:
             handle.write("time error\n")
             for edge, error in zip(edges, modelled):
                 handle.write(f"{edge - run['at']:.6e} {error:.6e}\n")
-    except ModelMissing as error:
-        print(f"model figures not measured: {error}", file=sys.stderr)
+    except Exception as error:
+        print(f"model figures not measured: {type(error).__name__}: {error}", file=sys.stderr)
     return figures
 
 
@@ -719,11 +758,15 @@ def supply_run(setup, pool, preset):
 
 
 def main():
-    # loop: the two-run form; full: the whole transistor loop; supply: the
-    # whole loop under a supply step. Bring-up runs of the full loop name the
-    # blocks that stay behavioural: full vco,divider
+    # blocks: block runs, the model and the noise budget; loop: the two-run
+    # form; full: the whole transistor loop; supply: the whole loop under a
+    # supply step. Bring-up runs of the full loop name the blocks that stay
+    # behavioural: full vco,divider
     modes = {"loop": two_runs, "full": full_run, "supply": supply_run}
     arguments = sys.argv[1:]
+    if arguments == ["blocks"]:
+        from aldra import blocks
+        sys.exit(blocks.main())
     if not arguments or arguments[0] not in modes or len(arguments) > 2:
         sys.exit(f"usage: loop.py {' | '.join(modes)} [stand-in,...]")
     stand_ins = tuple(arguments[1].split(",")) if len(arguments) == 2 else ()
