@@ -30,6 +30,7 @@ CHECK_STEP     = 100e-12       # phase step of the transistor step run
 CHECK_CYCLES   = 10            # count and correction
 MATCH_CYCLES   = 20            # compared with the loop model
 LOCK_CYCLES    = 20
+LOCK_TOLERANCE = 50e-12
 SETTLE_SPAN    = 2.4e-6        # settling and whole-loop runs, from the step
 START_SETTLE   = 40e-9         # tank started and fb driven by it
 START_STOP     = 70e-9
@@ -511,8 +512,10 @@ def settling(setup, codes, start, step, max_step, name="settle"):
     write_errors(setup, name, run, errors, edges)
     try:
         figures.update(step_figures(errors, REF_PERIOD))
+        figures["settle_10pct_ns"] = step_figures(errors, REF_PERIOD, 0.1 * step)["settle_ns"]
     except WaveformError as error:
         print(f"{name}: {error}", file=sys.stderr)
+    figures["errors"] = errors
     figures["first_error_ps"] = errors[0] * 1e12 if errors[0] is not None else float("nan")
     figures["vctrl_lock_v"] = run["wave"]["v(xtop.vctrl)"][-1]
     return run, figures
@@ -659,6 +662,7 @@ def two_runs(setup, pool, preset):
                               check["wave"]["v(xtop.vctrl)"], check["at"], REF_PERIOD,
                               CHECK_CYCLES, 16)
     window = edges[check["first"] + MATCH_CYCLES - 9]
+    settle.pop("errors")
     figures = {
         "locked": int(settle["locked"] and checks["count_ok"] and checks["correction_ok"]),
         "settle_locked": settle["locked"],
@@ -695,39 +699,44 @@ def full_run(setup, pool, preset):
     (run, full), (_, settle) = side_by_side(pool, [
         (transistors,), (fitted_settling, setup, codes, fitted)])
     window = run["ref_edges"][-LOCK_CYCLES - 1]
+    measured, stand_in = full.pop("errors"), settle.pop("errors")
     figures.update({
         "locked": full["locked"],
         "worst_error_ps": full["worst_error_ps"],
-        "overshoot_ps": full.get("overshoot_ps", float("nan")),
-        "settle_time_ns": full.get("settle_ns", float("nan")),
         "first_error_ps": full["first_error_ps"],
         "power_mw": power_in_lock(setup, run, window, LOCK_CYCLES),
         **output_in_lock(setup, run, window, LOCK_CYCLES),
-        "standin_locked": settle["locked"],
-        "standin_overshoot_ps": settle.get("overshoot_ps", float("nan")),
-        "standin_settle_time_ns": settle.get("settle_ns", float("nan")),
     })
-    figures["standin_overshoot_ratio"] = ratio(figures["standin_overshoot_ps"],
-                                               figures["overshoot_ps"])
-    figures["standin_settle_ratio"] = ratio(figures["standin_settle_time_ns"],
-                                            figures["settle_time_ns"])
+    responses = {"": full, "standin_": settle}
 
     # The model from the same step, over the run
-    edges, measured = errors_from_step(run)
+    edges, _ = errors_from_step(run)
     try:
         modelled = model_response(setup, params.result(), handover_state(run, codes),
                                   len(measured), "full")
-        model = step_figures(modelled, REF_PERIOD)
-        figures["model_overshoot_ps"] = model["overshoot_ps"]
-        figures["model_settle_time_ns"] = model["settle_ns"]
-        figures["model_overshoot_ratio"] = ratio(figures["overshoot_ps"], model["overshoot_ps"])
-        figures["model_settle_ratio"] = ratio(figures["settle_time_ns"], model["settle_ns"])
+        responses["model_"] = step_figures(modelled, REF_PERIOD)
+        responses["model_"]["locked"] = int(all(abs(error) <= LOCK_TOLERANCE
+                                                for error in modelled[-LOCK_CYCLES:]))
+        responses["model_"]["settle_10pct_ns"] = step_figures(
+            modelled, REF_PERIOD, 0.1 * SETTLE_STEP)["settle_ns"]
+        figures["model_step_error_pct"] = step_error_pct(measured, modelled, SETTLE_STEP)
         with open(os.path.join(setup.folder, "model_errors.txt"), "w") as handle:
             handle.write("time error\n")
             for edge, error in zip(edges, modelled):
                 handle.write(f"{edge - run['at']:.6e} {error:.6e}\n")
     except Exception as error:
         print(f"model figures not measured: {type(error).__name__}: {error}", file=sys.stderr)
+
+    for prefix, response in responses.items():
+        figures[f"{prefix}locked"] = response["locked"]
+        for name in ("overshoot_ps", "settle_ns", "settle_10pct_ns"):
+            figures[prefix + name] = response.get(name, float("nan"))
+    count = min(len(measured), len(stand_in))
+    figures["standin_step_error_pct"] = step_error_pct(measured[:count], stand_in[:count],
+                                                       SETTLE_STEP)
+    for prefix in [prefix for prefix in responses if prefix]:
+        for name in ("overshoot_ps", "settle_ns", "settle_10pct_ns"):
+            figures[f"{prefix}{name[:-3]}_ratio"] = ratio(figures[prefix + name], figures[name])
     return figures
 
 
