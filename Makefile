@@ -108,10 +108,17 @@ loop-full: all packages
 	  "fitted stand-in=$(FULL_RUN)/settle_errors.txt" \
 	  $(if $(wildcard $(FULL_RUN)/model_errors.txt),"model=$(FULL_RUN)/model_errors.txt")
 
-# The whole transistor loop in lock with vdd stepped down by 5 %
-loop-supply: all
-	signoff sim signoff/sweeps/loop_supply.toml loop_supply --corner $(CORNER) \
+# The whole transistor loop in lock with vdd stepped down by 5 %, and its
+# phase error from the supply step on
+SUPPLY_RUN = build/loop_supply_$(CORNER)/spec/loop_supply/$(CORNER)
+
+loop-supply: all packages
+	-signoff sim signoff/sweeps/loop_supply.toml loop_supply --corner $(CORNER) \
 	  --out build/loop_supply_$(CORNER)
+	@test -s $(SUPPLY_RUN)/supply_errors.txt || (echo "loop-supply: no phase errors"; exit 1)
+	$(PLOT_PYTHON) benches/plot_lock.py build/loop_supply_$(CORNER)/supply.png \
+	  "vdd stepped 5 % down at $(CORNER), whole loop schematic" \
+	  "transistors=$(SUPPLY_RUN)/supply_errors.txt"
 
 clean:
 	rm -rf build

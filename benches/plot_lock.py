@@ -38,7 +38,7 @@ def main():
     upper.legend(fontsize=7)
     lower.axhspan(-50, 50, color="0.9")
     lower.set_ylabel("fb - ref (ps)")
-    lower.set_xlabel("time from the phase step (us)")
+    lower.set_xlabel("time from the step (us)")
     lower.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(target, dpi=80)
