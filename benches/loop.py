@@ -13,6 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
 
+from aldra import blocks, modelrun                                              # noqa: E402
 from aldra.loopmeas import (clock_figures, disturbance_figures, fit_quadratic,  # noqa: E402
                             lock_figures, phase_errors, power_mw, step_error_pct,
                             step_figures, ten_cycle_checks, value_at)
@@ -42,7 +43,7 @@ SWING_MIN      = 0.2           # V above mid-supply on tp once the tank runs
 TRIM_THRESHOLD = 0.5           # V peak on the tank, amp_det's threshold
 GM_TOP         = 15
 TANK_TARGET    = 1.6e9
-VMID           = 0.9           # vctrl held during band search
+VMID           = 0.9           # vctrl of the band probes, near the bias cell's vmid
 KVCO_TANK      = 40e6          # Hz/V at the tank, first step of the vctrl preset
 VCTRL_RANGE    = (0.35, 1.45)
 FIT_SPAN       = 0.15          # V each side of lock for the oscillator fit
@@ -87,19 +88,21 @@ STAND_INS = ("vco", "divider", "pfd", "charge_pump", "bias", "amp_det", "tia",
 # stays, because it loads vref and so moves vmid and vvar.
 SETTLE_STAND_INS = ("vco", "divider", "tia", "out_buffer")
 
-GATE_P = "v(xtop.xvco.xvar.gp)"
-GATE_N = "v(xtop.xvco.xvar.gn)"
+# Varactor gates that tune (upper and lower sections) and their biases
+GATES   = [f"v(xtop.xvco.xvar.{gate})" for gate in ("gp", "gn", "gpl", "gnl")]
+VVARS   = ["v(xtop.vvar_high)", "v(xtop.vvar_low)"]
 VECTORS = ["v(ref)", "v(fb)", "v(xtop.vctrl)", "v(xtop.tp)", "i(vdd)", "v(ck_out)",
-           "v(xtop.ct)", "v(xtop.tn)", "v(xtop.vvar)", GATE_P, GATE_N,
-           "v(xtop.xfilter.zero)", "v(refsrc)"]
+           "v(xtop.ct)", "v(xtop.tn)", *VVARS, *GATES, "v(xtop.xfilter.zero)", "v(refsrc)",
+           "v(xtop.vmid)"]
+
+# Start-up kick across the tank through the gates, as the tuning bench gives it.
+# A current leaves vvar_high and vvar_low undisturbed, as an .ic on the gates
+# would not.
+KICK = "ikick xtop.xvco.xvar.gn xtop.xvco.xvar.gp pulse(0 3m 0 100p 100p 300p 1)"
 
 # Loop model, run from a transistor state, and its loop-gain parameters
 MODEL_KNOBS  = {"kvco": ["kvco"], "icp": ["icp_up", "icp_dn"]}
 MODEL_SCALES = [("kvco", 2.0), ("kvco", 0.5), ("icp", 2.0), ("icp", 0.5)]
-
-
-class ModelMissing(RuntimeError):
-    pass
 
 
 class Setup:
@@ -119,6 +122,10 @@ class Setup:
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
+
+def mean_of(wave, names):
+    return [sum(values) / len(names) for values in zip(*(wave[name] for name in names))]
+
 
 def code_nets(value, width):
     return " ".join("vdd" if (value >> bit) & 1 else "0" for bit in range(width))
@@ -206,9 +213,7 @@ def deck(setup, name, codes, ref_text, pumped, stop, max_step, supply=None):
         "" if not pumped else
         "* Both PFD flip-flops reset, since the operating point leaves them anywhere\n"
         ".ic " + " ".join(f"v({node})={level * vdd}" for node, level in PFD_RESET.items()),
-        "" if "vco" in setup.stand_ins else
-        "* Kick on the varactor gates: on tp and tn it drives the coil too hard\n"
-        f".ic {GATE_P}=1.65 {GATE_N}=1.15",
+        "" if "vco" in setup.stand_ins else KICK,
         ".options method=trap",
         ".save " + " ".join(VECTORS),
         f".tran 2p {stop:.6e} 0 {max_step:.3e}",
@@ -286,7 +291,7 @@ def start_run(setup, name, codes, max_step):
                        + peak_amplitude(time, other, first, last))
 
     # The varactor's bias is vctrl less its gates' mean, over whole tank cycles
-    gates = [0.5 * (p + n) for p, n in zip(wave[GATE_P], wave[GATE_N])]
+    gates = mean_of(wave, GATES)
     vctrl = average(time, wave["v(xtop.vctrl)"], first, last)
     bias = vctrl - average(time, gates, first, last)
 
@@ -302,9 +307,17 @@ def start_run(setup, name, codes, max_step):
         "amplitude": amplitude,
         "vctrl": vctrl,
         "bias": bias,
-        "vvar_offset": average(time, wave["v(xtop.vvar)"], first, last) - wave["v(xtop.vvar)"][0],
+        "vvar_offset": max((average(time, wave[vvar], first, last) - wave[vvar][0]
+                            for vvar in VVARS), key=abs),
         "ref_delay": ref_edges[0] - source_edges[0],
+        "vmid": wave["v(xtop.vmid)"][0],
     }
+
+
+def frequency_at_vmid(run):
+    """Tank frequency of a band probe moved to the bias cell's vmid, where
+    calibration holds vctrl, by the budgeted gain."""
+    return run["frequency"] + KVCO_TANK * (run["vmid"] - VMID)
 
 
 def pick_band(setup, pool, preset, at_preset=None):
@@ -317,7 +330,7 @@ def pick_band(setup, pool, preset, at_preset=None):
                                     dict(preset, band=band, vctrl=VMID), PROBE_STEP)
                                    for band in wanted])
         found.update(zip(wanted, runs))
-        best = min(found, key=lambda code: abs(found[code]["frequency"] - TANK_TARGET))
+        best = min(found, key=lambda code: abs(frequency_at_vmid(found[code]) - TANK_TARGET))
         wanted = [band for band in (best - 1, best + 1) if 0 <= band < 32 and band not in found]
     return dict(preset, band=best, vctrl=VMID), found[best]
 
@@ -484,9 +497,8 @@ def handover_state(run, codes):
     return {
         "vctrl": average(time, wave["v(xtop.vctrl)"], moment - window, moment),
         "vc1": value_at(time, wave["v(xtop.xfilter.zero)"], moment),
-        "vgate": 0.5 * (average(time, wave[GATE_P], moment - window, moment)
-                        + average(time, wave[GATE_N], moment - window, moment))
-                 - average(time, wave["v(xtop.vvar)"], moment - window, moment),
+        "vgate": average(time, mean_of(wave, GATES), moment - window, moment)
+                 - average(time, mean_of(wave, VVARS), moment - window, moment),
         "phase_error": errors[0],
         "band": codes["band"],
         "gm": codes["gm"],
@@ -578,10 +590,6 @@ def model_parameters(setup):
     The block runs are the blocks bench's own, made in this run's folder, one
     ngspice run at a time.
     """
-    try:
-        from aldra import blocks
-    except ImportError:
-        raise ModelMissing("no loop model to compare with (aldra.blocks)") from None
     params, _ = blocks.corner_parameters(blocks.Corner.from_environment())
     return params
 
@@ -592,7 +600,6 @@ def model_response(setup, params, state, cycles, name, scale=None):
     The model's band is moved to lock at the state's C1 voltage, as the
     transistor loop is, and scale multiplies its loop-gain parameters.
     """
-    from aldra import blocks, modelrun
     values = blocks.locked_at(modelrun.read_parameters(params), state["band"], state["gm"],
                               state["vc1"])
     for knob, factor in (scale or {}).items():
@@ -774,10 +781,9 @@ def main():
     modes = {"loop": two_runs, "full": full_run, "supply": supply_run}
     arguments = sys.argv[1:]
     if arguments == ["blocks"]:
-        from aldra import blocks
         sys.exit(blocks.main())
     if not arguments or arguments[0] not in modes or len(arguments) > 2:
-        sys.exit(f"usage: loop.py {' | '.join(modes)} [stand-in,...]")
+        sys.exit(f"usage: loop.py blocks | {' | '.join(modes)} [stand-in,...]")
     stand_ins = tuple(arguments[1].split(",")) if len(arguments) == 2 else ()
     unknown = [block for block in stand_ins if block not in STAND_INS]
     if unknown or (stand_ins and arguments[0] != "full"):
