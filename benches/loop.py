@@ -35,6 +35,7 @@ LOCK_TOLERANCE = 50e-12
 SETTLE_SPAN    = 2.4e-6        # settling and whole-loop runs, from the step
 START_SETTLE   = 40e-9         # tank started and fb driven by it
 START_STOP     = 70e-9
+PROBE_STOP     = 55e-9         # band and gm probes
 STEP_AFTER     = 50e-9         # the step falls on the first fb edge after this
 MAX_STEP       = 6e-12         # 50 steps a cycle of the 3.2 GHz output
 PROBE_STEP     = 12e-12        # 50 steps a tank cycle, for band and gm picks
@@ -70,8 +71,8 @@ JOBS = int(os.environ.get("ALDRA_LOOP_JOBS", "3"))
 # schematic. The run compares the band with its neighbours and steps gm from
 # the preset, as calibration does.
 PRESETS = {
-    "tt":      {"band": 15, "gm": 1},
-    "ss_hot":  {"band": 5,  "gm": 2},
+    "tt":      {"band": 14, "gm": 2},
+    "ss_hot":  {"band": 5,  "gm": 4},
     "ff_cold": {"band": 25, "gm": 1},
 }
 
@@ -265,16 +266,12 @@ def side_by_side(pool, calls):
 # Open-loop runs: band, gm, vctrl preset and the oscillator fit
 # ------------------------------------------------------------------------------
 
-def start_run(setup, name, codes, max_step):
-    """Tank frequency, swing, varactor bias and fb edges after start-up, pump off.
-
-    With the tank at rest the divider's first stage rings near 100 MHz on its
-    own, so an fb edge alone does not show that the tank runs.
-    """
+def start_run(setup, name, codes, max_step, stop=START_STOP):
+    """Tank frequency, swing, varactor bias and fb edges after start-up, pump off."""
     source = REF_PERIOD / 2
     text = deck(setup, name, codes, f"pulse(0 {setup.vdd} {source:.6e} {EDGE:.3e} "
                 f"{EDGE:.3e} {REF_PERIOD / 2 - EDGE:.6e} {REF_PERIOD:.6e})",
-                False, START_STOP, max_step)
+                False, stop, max_step)
     time, wave = simulate(setup, name, text)
     middle = setup.vdd / 2
     tank, other = wave["v(xtop.tp)"], wave["v(xtop.tn)"]
@@ -327,7 +324,8 @@ def pick_band(setup, pool, preset, at_preset=None):
               if 0 <= band < 32 and band not in found]
     while wanted:
         runs = side_by_side(pool, [(start_run, setup, f"band{band:02d}_gm{preset['gm']:02d}",
-                                    dict(preset, band=band, vctrl=VMID), PROBE_STEP)
+                                    dict(preset, band=band, vctrl=VMID), PROBE_STEP,
+                                    PROBE_STOP)
                                    for band in wanted])
         found.update(zip(wanted, runs))
         best = min(found, key=lambda code: abs(frequency_at_vmid(found[code]) - TANK_TARGET))
@@ -343,7 +341,7 @@ def pick_gm(setup, codes, at_code):
     def probe(code):
         try:
             return start_run(setup, f"band{codes['band']:02d}_gm{code:02d}",
-                             dict(codes, gm=code), PROBE_STEP)
+                             dict(codes, gm=code), PROBE_STEP, PROBE_STOP)
         except WaveformError:
             return {"amplitude": 0.0}
 
@@ -447,7 +445,11 @@ def step_plan(start, step, span):
     if not after:
         raise WaveformError(f"no fb edge after {STEP_AFTER * 1e9:g} ns in the start run")
     anchor = after[0] - start["ref_delay"] - EDGE / 2
-    first = start["fb_edges"][0] - start["ref_delay"] - EDGE / 2
+
+    # An fb edge in the first half period comes before the PFD has settled
+    # from its operating point, so the reference starts with the next one
+    first = [edge for edge in start["fb_edges"] if edge > REF_PERIOD / 2][0]
+    first -= start["ref_delay"] + EDGE / 2
     before = int(round((anchor - first) / REF_PERIOD))
     if anchor - before * REF_PERIOD < EDGE:
         before -= 1
