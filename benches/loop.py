@@ -104,6 +104,7 @@ KICK = "ikick xtop.xvco.xvar.gn xtop.xvco.xvar.gp pulse(0 3m 0 100p 100p 300p 1)
 # Loop model, run from a transistor state, and its loop-gain parameters
 MODEL_KNOBS  = {"kvco": ["kvco"], "icp": ["icp_up", "icp_dn"]}
 MODEL_SCALES = [("kvco", 2.0), ("kvco", 0.5), ("icp", 2.0), ("icp", 0.5)]
+HANDOVER_CYCLES = 32          # tank cycles averaged for the handover state
 
 
 class Setup:
@@ -317,60 +318,83 @@ def frequency_at_vmid(run):
     return run["frequency"] + KVCO_TANK * (run["vmid"] - VMID)
 
 
-def pick_band(setup, pool, preset, at_preset=None):
-    """Band nearest the target at vmid, from the preset outwards to a minimum."""
-    found = {} if at_preset is None else {preset["band"]: at_preset}
+class Probes:
+    """Start runs of band and gm codes at vctrl = vmid, each run once."""
+
+    def __init__(self, setup, pool):
+        self.setup = setup
+        self.pool = pool
+        self.runs = {}
+
+    def one(self, band, gm):
+        # A code too weak to start the tank is below the gm threshold too
+        try:
+            return start_run(self.setup, f"band{band:02d}_gm{gm:02d}",
+                             dict(band=band, gm=gm, vctrl=VMID), PROBE_STEP, PROBE_STOP)
+        except WaveformError as error:
+            return {"amplitude": 0.0, "failure": str(error)}
+
+    def fetch(self, pairs):
+        wanted = [pair for pair in dict.fromkeys(pairs) if pair not in self.runs]
+        runs = side_by_side(self.pool, [(self.one, *pair) for pair in wanted])
+        self.runs.update(zip(wanted, runs))
+        return [self.runs[pair] for pair in pairs]
+
+
+def pick_band(probes, preset, also=()):
+    """Band nearest the target at vmid, from the preset outwards to a minimum.
+
+    also names probes to run beside the first ones, which calibration is
+    likely to ask for next.
+    """
+    gm = preset["gm"]
     wanted = [band for band in (preset["band"] - 1, preset["band"], preset["band"] + 1)
-              if 0 <= band < 32 and band not in found]
+              if 0 <= band < 32]
     while wanted:
-        runs = side_by_side(pool, [(start_run, setup, f"band{band:02d}_gm{preset['gm']:02d}",
-                                    dict(preset, band=band, vctrl=VMID), PROBE_STEP,
-                                    PROBE_STOP)
-                                   for band in wanted])
-        found.update(zip(wanted, runs))
+        probes.fetch([(band, gm) for band in wanted] + list(also))
+        also = ()
+        found = {band: run for (band, code), run in probes.runs.items() if code == gm}
+        for band, run in found.items():
+            if "failure" in run:
+                raise WaveformError(f"band {band}, gm {gm}: {run['failure']}")
         best = min(found, key=lambda code: abs(frequency_at_vmid(found[code]) - TANK_TARGET))
         wanted = [band for band in (best - 1, best + 1) if 0 <= band < 32 and band not in found]
-    return dict(preset, band=best, vctrl=VMID), found[best]
+    return dict(preset, band=best, vctrl=VMID)
 
 
-def pick_gm(setup, codes, at_code):
+def pick_gm(probes, codes):
     """Lowest gm code with the tank at amp_det's threshold, stepping from the preset."""
-    gm, run = codes["gm"], at_code
-
-    # A code too weak to start the tank is below the threshold too
-    def probe(code):
-        try:
-            return start_run(setup, f"band{codes['band']:02d}_gm{code:02d}",
-                             dict(codes, gm=code), PROBE_STEP, PROBE_STOP)
-        except WaveformError:
-            return {"amplitude": 0.0}
-
+    band, gm = codes["band"], codes["gm"]
+    run, = probes.fetch([(band, gm)])
     if run["amplitude"] >= TRIM_THRESHOLD:
         while gm > 0:
-            lower = probe(gm - 1)
+            lower, = probes.fetch([(band, gm - 1)])
             if lower["amplitude"] < TRIM_THRESHOLD:
                 break
-            gm, run = gm - 1, lower
+            gm -= 1
     else:
         while run["amplitude"] < TRIM_THRESHOLD:
             if gm == GM_TOP:
                 raise WaveformError(f"tank below {TRIM_THRESHOLD} V peak at gm {GM_TOP}")
             gm += 1
-            run = probe(gm)
-    return dict(codes, gm=gm), run
+            run, = probes.fetch([(band, gm)])
+    return dict(codes, gm=gm)
 
 
 def calibrate(setup, pool, preset):
     """Band and gm as calibration picks them, at vctrl = vmid.
 
     The band is compared with its neighbours again at the trimmed gm, since
-    the tank moves with the amplitude.
+    the tank moves with the amplitude. The next lower gm of the preset band
+    is probed with the first bands, as the trim usually asks for it.
     """
-    codes, at_vmid = pick_band(setup, pool, preset)
-    trimmed, at_vmid = pick_gm(setup, codes, at_vmid)
+    probes = Probes(setup, pool)
+    guess = [(preset["band"], preset["gm"] - 1)] if preset["gm"] > 0 else []
+    codes = pick_band(probes, preset, guess)
+    trimmed = pick_gm(probes, codes)
     if trimmed["gm"] != codes["gm"]:
-        trimmed, at_vmid = pick_band(setup, pool, trimmed, at_vmid)
-    return trimmed, at_vmid
+        trimmed = pick_band(probes, trimmed)
+    return trimmed, probes.runs[(trimmed["band"], trimmed["gm"])]
 
 
 def lock_estimate(points):
@@ -392,12 +416,14 @@ def trap_shift(frequency, step):
     return -(2 * math.pi * frequency * step) ** 2 / 12
 
 
-def preset_vctrl(setup, pool, codes, at_vmid):
+def preset_vctrl(setup, pool, codes, at_vmid, on_lock=None):
     """vctrl at lock and the oscillator fit about it, on transistor start runs.
 
-    A first guess from vmid and its two fit points run side by side, then
-    start runs at the estimate until the tank is within PRESET_PPM. Returns
-    the codes, the start run at lock and every start run about it.
+    A first guess from vmid and its two fit points, then start runs at the
+    estimate until the tank is within PRESET_PPM. Returns the codes, the
+    start run at lock, every start run about it, and what on_lock(codes,
+    start) returned. on_lock is called as soon as the lock point is known,
+    ahead of the fit points still to run, so a long closed run can start.
     """
     # The band probes run at the longer step, which slows the tank
     probe = at_vmid["frequency"]
@@ -405,21 +431,38 @@ def preset_vctrl(setup, pool, codes, at_vmid):
     guess = VMID + (TANK_TARGET - probe) / KVCO_TANK
     guess = min(max(guess, VCTRL_RANGE[0] + FIT_SPAN), VCTRL_RANGE[1] - FIT_SPAN)
     trial = [round(guess + offset, 5) for offset in (-FIT_SPAN, 0, FIT_SPAN)]
-    runs = side_by_side(pool, [(start_run, setup, f"fit{index}", dict(codes, vctrl=vctrl),
-                                MAX_STEP) for index, vctrl in enumerate(trial)])
-    starts = list(zip(trial, runs))
-    if abs(runs[1]["frequency"] / TANK_TARGET - 1) * 1e6 <= PRESET_PPM:
-        return dict(codes, vctrl=trial[1]), runs[1], starts
-    for attempt in range(PRESET_TRIES):
-        estimate = lock_estimate([(vctrl, run["frequency"]) for vctrl, run in starts])
-        estimate = min(max(estimate, VCTRL_RANGE[0]), VCTRL_RANGE[1])
-        codes = dict(codes, vctrl=round(estimate, 5))
-        start = start_run(setup, f"start{attempt}", codes, MAX_STEP)
-        starts.append((codes["vctrl"], start))
-        if abs(start["frequency"] / TANK_TARGET - 1) * 1e6 <= PRESET_PPM:
-            return codes, start, starts
-    raise WaveformError(f"tank still {(start['frequency'] / TANK_TARGET - 1) * 1e6:.0f} ppm "
-                        f"off after {PRESET_TRIES} preset steps")
+
+    def start_at(name, vctrl):
+        return pool.submit(start_run, setup, name, dict(codes, vctrl=vctrl), MAX_STEP)
+
+    def ppm(run):
+        return (run["frequency"] / TANK_TARGET - 1) * 1e6
+
+    pending = {1: start_at("fit1", trial[1]), 0: start_at("fit0", trial[0])}
+    vctrl, start = trial[1], pending.pop(1).result()
+    starts = [(vctrl, start)]
+    attempt = 0
+    while abs(ppm(start)) > PRESET_PPM:
+        if attempt == PRESET_TRIES:
+            raise WaveformError(f"tank still {ppm(start):.0f} ppm off after {PRESET_TRIES} "
+                                "preset steps")
+
+        # The upper fit point runs beside the next attempt
+        if 0 in pending:
+            starts.append((trial[0], pending.pop(0).result()))
+            pending[2] = start_at("fit2", trial[2])
+        estimate = lock_estimate([(level, run["frequency"]) for level, run in starts])
+        vctrl = round(min(max(estimate, VCTRL_RANGE[0]), VCTRL_RANGE[1]), 5)
+        start = start_at(f"start{attempt}", vctrl).result()
+        starts.append((vctrl, start))
+        attempt += 1
+
+    codes = dict(codes, vctrl=vctrl)
+    early = on_lock(codes, start) if on_lock else None
+    if 0 in pending:
+        pending[2] = start_at("fit2", trial[2])
+    starts += [(trial[index], pending[index].result()) for index in sorted(pending)]
+    return codes, start, starts, early
 
 
 def fit_oscillator(start, starts):
@@ -489,18 +532,24 @@ def errors_from_step(run, cycles=None):
 
 
 def handover_state(run, codes):
-    """The transistor loop's state just ahead of the stepped reference edge."""
+    """The transistor loop's state just ahead of the stepped reference edge.
+
+    vctrl, the gates and the tank frequency are averaged over the same whole
+    tank cycles, since vctrl carries the tank's 2f ripple.
+    """
     time, wave = run["time"], run["wave"]
     moment = run["ref_edges"][run["first"]] - 0.1 * REF_PERIOD
     _, errors = errors_from_step(run, 1)
-
-    # vctrl carries the tank's 2f ripple, so it is averaged over ten tank cycles
-    window = 10 / TANK_TARGET
+    cycles = [edge for edge in run["tank_edges"] if edge <= moment][-HANDOVER_CYCLES - 1:]
+    if len(cycles) <= HANDOVER_CYCLES:
+        raise WaveformError(f"fewer than {HANDOVER_CYCLES} tank cycles before the step")
+    first, last = cycles[0], cycles[-1]
     return {
-        "vctrl": average(time, wave["v(xtop.vctrl)"], moment - window, moment),
+        "vctrl": average(time, wave["v(xtop.vctrl)"], first, last),
         "vc1": value_at(time, wave["v(xtop.xfilter.zero)"], moment),
-        "vgate": average(time, mean_of(wave, GATES), moment - window, moment)
-                 - average(time, mean_of(wave, VVARS), moment - window, moment),
+        "vgate": average(time, mean_of(wave, GATES), first, last)
+                 - average(time, mean_of(wave, VVARS), first, last),
+        "tank_frequency": HANDOVER_CYCLES / (last - first),
         "phase_error": errors[0],
         "band": codes["band"],
         "gm": codes["gm"],
@@ -596,17 +645,31 @@ def model_parameters(setup):
     return params
 
 
+def running_at(values, state):
+    """A copy of the model's values whose band runs at the transistor tank's
+    frequency in the handover state."""
+    moved = dict(values)
+    band = f"f_band_{state['band']:02d}"
+    for _ in range(4):
+        frequency = modelrun.tank_frequency(moved, state["vctrl"], state["band"], state["gm"],
+                                            state["vgate"])
+        moved[band] += state["tank_frequency"] - frequency
+    return moved
+
+
 def model_response(setup, params, state, cycles, name, scale=None):
     """Phase error per reference cycle of the loop model from a transistor state.
 
-    The model's band is moved to lock at the state's C1 voltage, as the
-    transistor loop is, and scale multiplies its loop-gain parameters.
+    The transistor loop is seldom at rest at the handover, since the charge
+    that the tank's start puts on vctrl is still leaving through R1. The
+    model's band is therefore moved to the transistor tank's frequency at the
+    handover, not to lock, and scale multiplies its loop-gain parameters.
     """
-    values = blocks.locked_at(modelrun.read_parameters(params), state["band"], state["gm"],
-                              state["vc1"])
+    values = modelrun.read_parameters(params)
     for knob, factor in (scale or {}).items():
         for parameter in MODEL_KNOBS[knob]:
             values[parameter] *= factor
+    values = running_at(values, state)
     folder = os.path.join(setup.folder, "model")
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, f"params_{name}.txt")
@@ -640,10 +703,16 @@ def model_match(setup, params, codes, run, figures):
 # Modes
 # ------------------------------------------------------------------------------
 
-def common(setup, pool, preset):
-    """Band, gm, vctrl at lock and the oscillator fit, on transistors."""
+def common(setup, pool, preset, closed=None):
+    """Band, gm, vctrl at lock and the oscillator fit, on transistors.
+
+    closed(codes, start) queues the mode's long closed run on the pool as
+    soon as the lock point is known, and its future is returned last.
+    """
     codes, at_vmid = calibrate(setup, pool, preset)
-    codes, start, starts = preset_vctrl(setup, pool, codes, at_vmid)
+    codes, start, starts, early = preset_vctrl(setup, pool, codes, at_vmid, closed)
+    if closed and early is None:
+        early = closed(codes, start)
     fitted = fit_oscillator(start, starts)
     figures = {
         "band": codes["band"],
@@ -653,18 +722,20 @@ def common(setup, pool, preset):
         "kvco_mhz_v": fitted["k1"] / 1e6,
         "vvar_offset_mv": start["vvar_offset"] * 1e3,
     }
-    return codes, start, fitted, figures
+    return codes, start, fitted, figures, early
 
 
 def two_runs(setup, pool, preset):
     """Settling run on the fitted oscillator, and the step run on transistors."""
     params = pool.submit(model_parameters, setup)
-    codes, start, fitted, common_figures = common(setup, pool, preset)
     span = (MATCH_CYCLES + 0.5) * REF_PERIOD
-    check, (_, settle) = side_by_side(pool, [
-        (closed_run, setup, "check", codes, start, CHECK_STEP, span, MAX_STEP),
-        (fitted_settling, setup, codes, fitted),
-    ])
+
+    def closed(codes, start):
+        return pool.submit(closed_run, setup, "check", codes, start, CHECK_STEP, span, MAX_STEP)
+
+    codes, start, fitted, common_figures, check = common(setup, pool, preset, closed)
+    _, settle = pool.submit(fitted_settling, setup, codes, fitted).result()
+    check = check.result()
 
     edges = check["ref_edges"]
     checks = ten_cycle_checks(edges, check["fb_edges"], check["tank_edges"], check["time"],
@@ -700,13 +771,13 @@ def full_run(setup, pool, preset):
     """The whole transistor loop through its settling, beside the settling run
     on the fitted stand-in and the model from the same step."""
     params = pool.submit(model_parameters, setup)
-    codes, start, fitted, figures = common(setup, pool, preset)
 
-    def transistors():
-        return settling(setup, codes, start, SETTLE_STEP, MAX_STEP, "full")
+    def closed(codes, start):
+        return pool.submit(settling, setup, codes, start, SETTLE_STEP, MAX_STEP, "full")
 
-    (run, full), (_, settle) = side_by_side(pool, [
-        (transistors,), (fitted_settling, setup, codes, fitted)])
+    codes, start, fitted, figures, transistors = common(setup, pool, preset, closed)
+    _, settle = pool.submit(fitted_settling, setup, codes, fitted).result()
+    run, full = transistors.result()
     window = run["ref_edges"][-LOCK_CYCLES - 1]
     measured, stand_in = full.pop("errors"), settle.pop("errors")
     figures.update({
@@ -751,7 +822,7 @@ def full_run(setup, pool, preset):
 
 def supply_run(setup, pool, preset):
     """The whole transistor loop in lock, with vdd stepped down by 5 %."""
-    codes, start, _, figures = common(setup, pool, preset)
+    codes, start, _, figures, _ = common(setup, pool, preset)
     vdd = setup.vdd
     rises, at, stop = step_plan(start, 0.0, SUPPLY_AT + SUPPLY_SPAN)
     drop = at + SUPPLY_AT
