@@ -96,6 +96,7 @@ doc/plots/tuning.png: $(CORNERS:%=build/plots/%/tuning.log)
 # settling run on the fitted stand-in and the loop model from the same step.
 # Its results are recorded in the datasheet, failures too.
 CORNER ?= tt
+COMMIT  := $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
 FULL_RUN = build/loop_full_$(CORNER)/spec/loop_full/$(CORNER)
 
 loop-full: all packages
@@ -103,7 +104,7 @@ loop-full: all packages
 	  --out build/loop_full_$(CORNER)
 	@test -s $(FULL_RUN)/full_errors.txt || (echo "loop-full: no phase errors"; exit 1)
 	$(PLOT_PYTHON) benches/plot_lock.py doc/plots/lock_$(CORNER).png \
-	  "1 ns phase step at $(CORNER): whole loop schematic, fitted stand-in, model" \
+	  "make loop-full, $(CORNER), commit $(COMMIT): 1 ns step, every block schematic" \
 	  "transistors=$(FULL_RUN)/full_errors.txt" \
 	  "fitted stand-in=$(FULL_RUN)/settle_errors.txt" \
 	  $(if $(wildcard $(FULL_RUN)/model_errors.txt),"model=$(FULL_RUN)/model_errors.txt")

@@ -73,7 +73,7 @@ JOBS = int(os.environ.get("ALDRA_LOOP_JOBS", "3"))
 PRESETS = {
     "tt":      {"band": 14, "gm": 2},
     "ss_hot":  {"band": 5,  "gm": 4},
-    "ff_cold": {"band": 25, "gm": 1},
+    "ff_cold": {"band": 24, "gm": 1},
 }
 
 # Levels above the leaf cells, by the block whose stand-in replaces them
@@ -770,13 +770,14 @@ def ratio(part, whole):
 def full_run(setup, pool, preset):
     """The whole transistor loop through its settling, beside the settling run
     on the fitted stand-in and the model from the same step."""
-    params = pool.submit(model_parameters, setup)
-
     def closed(codes, start):
         return pool.submit(settling, setup, codes, start, SETTLE_STEP, MAX_STEP, "full")
 
+    # The model's block runs queue behind the whole-loop run, the longest by far
     codes, start, fitted, figures, transistors = common(setup, pool, preset, closed)
-    _, settle = pool.submit(fitted_settling, setup, codes, fitted).result()
+    settle = pool.submit(fitted_settling, setup, codes, fitted)
+    params = pool.submit(model_parameters, setup)
+    _, settle = settle.result()
     run, full = transistors.result()
     window = run["ref_edges"][-LOCK_CYCLES - 1]
     measured, stand_in = full.pop("errors"), settle.pop("errors")
