@@ -72,8 +72,8 @@ JOBS = int(os.environ.get("ALDRA_LOOP_JOBS", "3"))
 # the preset, as calibration does.
 PRESETS = {
     "tt":      {"band": 14, "gm": 2},
-    "ss_hot":  {"band": 5,  "gm": 4},
-    "ff_cold": {"band": 24, "gm": 1},
+    "ss_hot":  {"band": 6,  "gm": 4},
+    "ff_cold": {"band": 25, "gm": 1},
 }
 
 # Levels above the leaf cells, by the block whose stand-in replaces them
