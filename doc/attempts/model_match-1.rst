@@ -47,3 +47,37 @@ still falling by about 4 kHz a nanosecond at 60 ns. The model's state holds
 no such term. Over the first ten cycles after the step the transistor tank
 moved by 50 MHz for each volt of vctrl, against 45 MHz/V for the model and
 42.6 MHz/V from the start runs' fit, so the drift accounts for the excess.
+
+The step was then moved to the first fb edge after 100 ns, with start runs of
+120 ns, on a copy of the bench that reran only the start run at the lock point
+and the step run at the same codes, against the same model parameters. The
+table gives the result, with the model's Kvco or Icp doubled and halved, all
+in percent.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model as measured
+     - Kvco x2
+     - Kvco x0.5
+     - Icp x2
+     - Icp x0.5
+   * - tt
+     - 11.8
+     - 33.8
+     - 45.8
+     - 30.8
+     - 43.1
+   * - ss_hot
+     - 12.1
+     - 27.5
+     - 41.6
+     - 23.7
+     - 38.8
+
+The later step meets the row at both corners and still fails every factor of
+2 in the model's loop gain, so it is the next change to the loop bench. The
+start run at ss_hot reads -135 ppm over 40 to 120 ns against -56 ppm over 40
+to 70 ns, which confirms that the tank keeps drifting after its start. The
+bench itself was not rerun at the three corners with it.
