@@ -135,5 +135,47 @@ class ModelParameterTest(unittest.TestCase):
         self.assertEqual(moved["f_band_13"], values["f_band_13"])
 
 
+class RunTest(unittest.TestCase):
+
+    def setUp(self):
+        self.saved = os.environ.pop("ALDRA_BLOCKS_JOBS", None)
+
+    def tearDown(self):
+        os.environ.pop("ALDRA_BLOCKS_JOBS", None)
+        if self.saved is not None:
+            os.environ["ALDRA_BLOCKS_JOBS"] = self.saved
+
+    def test_job_count(self):
+        self.assertEqual(blocks.job_count(), 4)
+        os.environ["ALDRA_BLOCKS_JOBS"] = "2"
+        self.assertEqual(blocks.job_count(), 2)
+        for text in ("0", "two", ""):
+            os.environ["ALDRA_BLOCKS_JOBS"] = text
+            with self.assertRaises(blocks.BenchError):
+                blocks.job_count()
+
+    def test_each_deck_in_its_own_folder(self):
+        with tempfile.TemporaryDirectory() as folder:
+            corner = blocks.Corner("tt", 1.8, 27, folder, "", "")
+            deck = "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nset wr_vecnames\nop\n" \
+                   "wrdata half.txt v(b)\n.endc\n.end\n"
+            blocks.simulate(corner, "first", deck)
+            blocks.simulate(corner, "second", deck.replace("1k\n.control", "3k\n.control"))
+            first = blocks.read_point(blocks.path(corner, "first", "half.txt"))
+            second = blocks.read_point(blocks.path(corner, "second", "half.txt"))
+            self.assertAlmostEqual(first["v(b)"], 0.5, places=6)
+            self.assertAlmostEqual(second["v(b)"], 0.75, places=6)
+
+    def test_failed_deck_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            corner = blocks.Corner("tt", 1.8, 27, folder, "", "")
+            with self.assertRaises(blocks.BenchError):
+                blocks.simulate(corner, "broken", "* broken\nv1 a 0 1\nx1 a nowhere\n.op\n.end\n")
+
+    def test_budget_needs_the_noise_runs(self):
+        with self.assertRaises(blocks.BenchError):
+            blocks.evaluate(None, {"values": {}, "points": {}})
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -8,6 +8,7 @@ import os
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from aldra import fitting, linloop, modelrun, noise
 from aldra.noise import BOLTZMANN
@@ -50,6 +51,7 @@ LOCK_STEP      = 20e-12                   # phase step of the model runs
 LOCK_CYCLES    = 3000
 
 BW_LIMITS      = (1.4e6, 2.6e6)
+JOBS_DEFAULT   = 4                        # ngspice runs at once, one thread each
 OPTIONAL_DEFAULTS = {
     # Not measured by this bench: the detector's settling comes from its own
     # bench, the bias start from the plan, the rest are bench knobs.
@@ -89,9 +91,22 @@ class Corner:
         return "\n".join(lines)
 
 
+def job_count(variable="ALDRA_BLOCKS_JOBS"):
+    text = os.environ.get(variable, str(JOBS_DEFAULT))
+    try:
+        jobs = int(text)
+    except ValueError:
+        raise BenchError(f"{variable}={text} is not a count of runs")
+    if jobs < 1:
+        raise BenchError(f"{variable}={text}: one run at least")
+    return jobs
+
+
 def simulate(corner, name, text):
-    """Runs one deck in the corner's folder; any error or non-convergence fails."""
-    folder = corner.folder
+    """Runs one deck in a folder of its own under the corner's, so that runs
+    can go side by side. Any error or non-convergence fails."""
+    folder = os.path.join(corner.folder, name)
+    os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     with open(os.path.join(folder, name + ".sp"), "w") as handle:
@@ -109,8 +124,8 @@ def simulate(corner, name, text):
                 raise BenchError(f"{name}.log: {line.strip()}")
 
 
-def path(corner, name):
-    return os.path.join(corner.folder, name)
+def path(corner, *parts):
+    return os.path.join(corner.folder, *parts)
 
 
 def code_levels(prefix, value, width):
@@ -130,20 +145,25 @@ VCO_VECTORS = ["v(tp)", "v(tn)", "v(vvar_high)", "v(vctrl)", "v(vmid)", "v(vref)
                "v(vvar_low)"]
 
 
-def vco_runs(corner, label, runs, stop=VCO_STOP, step=VCO_STEP, extra="", vectors=None):
-    """One deck of transient runs, each (name, band, gm, vset). Returns the
-    waveforms of each run."""
+def vco_run(corner, name, band, gm, vset, stop=VCO_STOP, step=VCO_STEP, extra="", vectors=None):
+    """One transient run of the oscillator fixture. Returns its waveforms."""
     vectors = vectors or VCO_VECTORS
-    lines = [f"* {label}", corner.includes("spice/vco.spice", "benches/vco_loads.spice"),
+    lines = [f"* {name}", corner.includes("spice/vco.spice", "benches/vco_loads.spice"),
              "vset vset 0 0.9", KICK, extra, ".control", "set num_threads=1", "set wr_vecnames",
              "set wr_singlescale", "option method=trap"]
-    for name, band, gm, vset in runs:
-        lines += code_levels("b", band, 5) + code_levels("gm", gm, 4)
-        lines += [f"alter vset dc={vset:.5f}", f"tran {step:g} {stop:g} 0 {step:g}",
-                  f"wrdata {name}.txt {' '.join(vectors)}", "destroy all"]
+    lines += code_levels("b", band, 5) + code_levels("gm", gm, 4)
+    lines += [f"alter vset dc={vset:.5f}", f"tran {step:g} {stop:g} 0 {step:g}",
+              f"wrdata {name}.txt {' '.join(vectors)}", "destroy all"]
     lines += [".endc", ".end", ""]
-    simulate(corner, label, "\n".join(lines).replace("{vdd}", f"{corner.vdd}"))
-    return {name: read_wrdata(path(corner, name + ".txt"), vectors) for name, *_ in runs}
+    simulate(corner, name, "\n".join(lines).replace("{vdd}", f"{corner.vdd}"))
+    return read_wrdata(path(corner, name, name + ".txt"), vectors)
+
+
+def vco_runs(corner, pool, runs):
+    """Runs of the oscillator fixture side by side, each (name, band, gm,
+    vset). Returns the waveforms by name."""
+    waves = pool.map(lambda run: vco_run(corner, *run), runs)
+    return {run[0]: wave for run, wave in zip(runs, waves)}
 
 
 def tank_figures(waveform, settle=VCO_SETTLE, need_swing=True):
@@ -183,15 +203,15 @@ def band_for(target, coarse):
     return min(max(int(round(code)), 1), BANDS - 2)
 
 
-def calibrate(corner):
+def calibrate(corner, pool):
     """Band and gm as calibration leaves them, and the tuning curve there.
 
     Two bands at the largest gm place the target, the gm trim runs in the
     band found, and the band is then chosen among its neighbours at the
     trimmed gm, as calibration does after its trim.
     """
-    coarse = vco_runs(corner, "coarse", [(f"coarse{band:02d}", band, GM_TOP, corner.vdd / 2)
-                                         for band in COARSE_BANDS])
+    coarse = vco_runs(corner, pool, [(f"coarse{band:02d}", band, GM_TOP, corner.vdd / 2)
+                                     for band in COARSE_BANDS])
     top = {band: tank_figures(coarse[f"coarse{band:02d}"]) for band in COARSE_BANDS}
     first = top[COARSE_BANDS[0]]
     # amp_det compares the tank's peak with vref about the tank's own common
@@ -205,11 +225,11 @@ def calibrate(corner):
     low, high = -1, GM_TOP
     while high - low > 1:
         middle = (low + high) // 2
-        wave = vco_runs(corner, f"trim{middle:02d}", [(f"trim{middle:02d}", band, middle, vmid)])
-        amplitude = amplitude_only(wave[f"trim{middle:02d}"])
+        wave = vco_run(corner, f"trim{middle:02d}", band, middle, vmid)
+        amplitude = amplitude_only(wave)
         trims[middle] = {"amplitude": amplitude}
         if amplitude >= MIN_SWING:
-            trims[middle] = tank_figures(wave[f"trim{middle:02d}"])
+            trims[middle] = tank_figures(wave)
         if amplitude >= threshold:
             high = middle
         else:
@@ -217,6 +237,12 @@ def calibrate(corner):
     gm = high
     if gm == GM_TOP and top[COARSE_BANDS[0]]["amplitude"] < threshold:
         raise BenchError(f"tank below the {threshold:.3f} V threshold at gm {GM_TOP}")
+
+    # The tank shift a gm code is found between the trimmed code and the
+    # largest in the first band, where the coarse runs were made.
+    top_trim = None
+    if gm != GM_TOP:
+        top_trim = pool.submit(vco_run, corner, "trim_top", trim_band, GM_TOP, vmid)
 
     # neighbours at the trimmed gm
     near = {}
@@ -227,8 +253,8 @@ def calibrate(corner):
         wanted = [code for code in (centre - 1, centre, centre + 1)
                   if code not in near and 0 <= code < BANDS]
         if wanted:
-            waves = vco_runs(corner, f"near{centre:02d}",
-                             [(f"near{code:02d}", code, gm, vmid) for code in wanted])
+            waves = vco_runs(corner, pool, [(f"near{code:02d}", code, gm, vmid)
+                                            for code in wanted])
             near.update({code: tank_figures(waves[f"near{code:02d}"]) for code in wanted})
         best = min((code for code in (centre - 1, centre, centre + 1) if code in near),
                    key=lambda code: abs(near[code]["tank"] - TANK_TARGET))
@@ -239,20 +265,17 @@ def calibrate(corner):
     if band - 1 not in near or band + 1 not in near:
         raise BenchError(f"band {band} lacks a measured neighbour")
 
-    waves = vco_runs(corner, "curve", [(f"curve{index}", band, gm, vmid + offset)
-                                       for index, offset in enumerate(CURVE_OFFSETS)])
+    waves = vco_runs(corner, pool, [(f"curve{index}", band, gm, vmid + offset)
+                                    for index, offset in enumerate(CURVE_OFFSETS)])
     curve = [(near[band]["vctrl"], near[band]["tank"])]
     for index in range(len(CURVE_OFFSETS)):
         figures = tank_figures(waves[f"curve{index}"])
         curve.append((figures["vctrl"], figures["tank"]))
     curve.sort()
 
-    # tank shift a gm code, between the trimmed code and the largest in the
-    # first band, where the coarse runs were made
     shift = 0.0
-    if gm != GM_TOP:
-        wave = vco_runs(corner, "trim_top", [("trim_top", trim_band, GM_TOP, vmid)])
-        shift = (tank_figures(wave["trim_top"])["tank"] - trims[gm]["tank"]) / (GM_TOP - gm)
+    if top_trim is not None:
+        shift = (tank_figures(top_trim.result())["tank"] - trims[gm]["tank"]) / (GM_TOP - gm)
     return {
         "band": band, "gm": gm, "vmid": vmid, "threshold": threshold,
         "f_vmid": near[band]["tank"], "step": 0.5 * abs(near[band - 1]["tank"] - near[band + 1]["tank"]),
@@ -370,7 +393,7 @@ def impedance_run(corner, calibration, vlock):
              f"let gr = real({gate})", f"let gi = imag({gate})",
              "wrdata impedance.txt zr zi gr gi", ".endc", ".end", ""]
     simulate(corner, "impedance", "\n".join(lines).replace("{vdd}", f"{corner.vdd}"))
-    table = read_table(path(corner, "impedance.txt"))
+    table = read_table(path(corner, "impedance", "impedance.txt"))
     frequencies = table.get("frequency")
     if not frequencies:
         raise BenchError("impedance.txt has no frequency column")
@@ -493,7 +516,7 @@ def fixture_figures(corner, vmid, vlock, points):
     simulate(corner, "fixtures", fixture_deck(corner, levels, vlock))
     found = {}
     for name in levels:
-        row = read_point(path(corner, f"fix_{name}.txt"))
+        row = read_point(path(corner, "fixtures", f"fix_{name}.txt"))
         found[name] = {fixture: row[f"i(vs{fixture})"] for fixture in FIXTURES}
         found[name]["vmid"] = row["v(vmidhold)"]
 
@@ -517,12 +540,14 @@ def fixture_figures(corner, vmid, vlock, points):
             if found[f"high{index}"]["up"] < 0.5 * up_mid]
     figures["vctrl_min"] = max(low) if low else RAIL_LEVELS[0]
     figures["vctrl_max"] = min(high) if high else corner.vdd - RAIL_LEVELS[0]
-
-    simulate(corner, "pump_noise", pump_noise_deck(corner, vlock))
-    noise_table = read_table(path(corner, "pump_noise.txt"))
-    figures["noise"] = (noise_table["frequency"],
-                        [value ** 2 for value in noise_table["onoise_spectrum"]])
     return figures
+
+
+def pump_noise(corner, vlock):
+    """Noise current density of the pump, as frequencies and A^2/Hz."""
+    simulate(corner, "pump_noise", pump_noise_deck(corner, vlock))
+    table = read_table(path(corner, "pump_noise", "pump_noise.txt"))
+    return table["frequency"], [value ** 2 for value in table["onoise_spectrum"]]
 
 
 # The PFD starts reset (ad low, xu high), as in benches/pump.sp, since a DN
@@ -567,27 +592,29 @@ def fourier(time, value, frequency, start, stop):
     return 2 * total / (stop - start)
 
 
-def ripple(corner, vlock):
+def ripple_run(corner, vlock, index):
+    """One run of the PFD and pump at the skew of the given index."""
+    start = 10e-9 - 5e-9 - DIVIDER_DELAY + RIPPLE_SKEWS[index]
+    circuit = RIPPLE_CIRCUIT.replace("{start}", f"{start:.6e}").replace("{vlock}", f"{vlock:.5f}")
+    lines = [f"* ripple at offset {index}", corner.includes("benches/drivers.spice"), circuit,
+             ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
+             "option method=trap", "save v(ref) v(fb) v(up) v(dn) i(vam)",
+             "tran 2p 86n 45n 10p",
+             f"wrdata ripple{index}.txt v(ref) v(fb) v(up) v(dn) i(vam)", ".endc", ".end", ""]
+    simulate(corner, f"ripple{index}", "\n".join(lines).replace("{vdd}", f"{corner.vdd}"))
+    table = read_table(path(corner, f"ripple{index}", f"ripple{index}.txt"))
+    figures = run_figures(table, f"ripple{index}")
+    time = table["time"]
+    edges = crossings(time, table["v(ref)"], corner.vdd / 2, "rise")
+    bounds = [edge + 0.5 * REF_PERIOD for edge in edges if edge + 0.5 * REF_PERIOD <= time[-1]]
+    # i(vam) flows from the pump into the filter
+    figures["first"] = fourier(time, table["i(vam)"], 1 / REF_PERIOD, bounds[0], bounds[-1])
+    return figures
+
+
+def ripple(runs):
     """Pump current at the reference rate with zero net charge, and the reset
-    pulse width, from two offsets about lock."""
-    runs = []
-    for index, skew in enumerate(RIPPLE_SKEWS):
-        start = 10e-9 - 5e-9 - DIVIDER_DELAY + skew
-        circuit = RIPPLE_CIRCUIT.replace("{start}", f"{start:.6e}").replace("{vlock}", f"{vlock:.5f}")
-        lines = [f"* ripple at offset {index}", corner.includes("benches/drivers.spice"), circuit,
-                 ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
-                 "option method=trap", "save v(ref) v(fb) v(up) v(dn) i(vam)",
-                 "tran 2p 86n 45n 10p",
-                 f"wrdata ripple{index}.txt v(ref) v(fb) v(up) v(dn) i(vam)", ".endc", ".end", ""]
-        simulate(corner, f"ripple{index}", "\n".join(lines).replace("{vdd}", f"{corner.vdd}"))
-        table = read_table(path(corner, f"ripple{index}.txt"))
-        figures = run_figures(table, f"ripple{index}")
-        time = table["time"]
-        edges = crossings(time, table["v(ref)"], corner.vdd / 2, "rise")
-        bounds = [edge + 0.5 * REF_PERIOD for edge in edges if edge + 0.5 * REF_PERIOD <= time[-1]]
-        # i(vam) flows from the pump into the filter
-        figures["first"] = fourier(time, table["i(vam)"], 1 / REF_PERIOD, bounds[0], bounds[-1])
-        runs.append(figures)
+    pulse width, from the runs at the two skews about lock."""
     offset, slope = zero_charge_offset(*runs)
     share = (offset - runs[0]["offset"]) / (runs[1]["offset"] - runs[0]["offset"])
     first = runs[0]["first"] + share * (runs[1]["first"] - runs[0]["first"])
@@ -618,8 +645,8 @@ def oscillator_noise(corner, calibration, vlock):
     source, kicks = kick_source(KICK_START, KICKS, KICK_SPACING, period, KICK_CHARGE, KICK_WIDTH)
     stop = KICK_START + KICKS * KICK_SPACING + 2 * KICK_SPACING
     vectors = VCO_VECTORS + ["v(ck)", "v(ck_out)", "v(tia_out)"]
-    wave = vco_runs(corner, "kicks", [("kicks", calibration["band"], calibration["gm"], vlock)],
-                    stop=stop, step=ISF_STEP, extra=source, vectors=vectors)["kicks"]
+    wave = vco_run(corner, "kicks", calibration["band"], calibration["gm"], vlock,
+                   stop=stop, step=ISF_STEP, extra=source, vectors=vectors)
     time, columns = wave
     tp, tn = columns[0], columns[1]
     diff = [p - n for p, n in zip(tp, tn)]
@@ -715,17 +742,18 @@ def bias_point_noise(corner, calibration, vlock, points):
 
     sources = []
     for index, (phase, _, _) in enumerate(points):
-        table = read_table(path(corner, f"point{index:02d}.txt"))
+        table = read_table(path(corner, "bias_points", f"point{index:02d}.txt"))
         frequencies = table["frequency"]
         density = [value ** 2 for value in table["onoise_spectrum"]]
         white = noise.interpolator(frequencies, density)(WHITE_AT)
         spectrum = noise.interpolator(frequencies, density)
         sources.append((phase, white, lambda f, s=spectrum, w=white: s(f) - w))
-    gate_table = read_table(path(corner, "gate.txt"))
+    gate_table = read_table(path(corner, "bias_points", "gate.txt"))
     gate = noise.interpolator(gate_table["frequency"],
                               [value ** 2 for value in gate_table["onoise_spectrum"]])
 
-    loads = {node: read_point(path(corner, f"load_{node}.txt"))["load"] for node in LOAD_NODES}
+    loads = {node: read_point(path(corner, "bias_points", f"load_{node}.txt"))["load"]
+             for node in LOAD_NODES}
     for node, load in loads.items():
         if not 1e-15 < load < 1e-11:
             raise BenchError(f"{node} reads {load:g} F, not a node capacitance")
@@ -846,32 +874,57 @@ def locked_at(values, band, gm, vctrl):
 # The bench
 # ------------------------------------------------------------------------------
 
-def measure(corner):
-    calibration = calibrate(corner)
+def measure(corner, with_noise=True, jobs=None):
+    """Every block run of the corner. Without noise, the oscillator kicks and
+    the .noise runs, which only the budget needs, are left out."""
+    pool = ThreadPoolExecutor(max_workers=jobs or job_count())
+    try:
+        measured = measure_with(corner, pool, with_noise)
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+    return measured
+
+
+def measure_with(corner, pool, with_noise):
+    calibration = calibrate(corner, pool)
     fit = tanh_curve(calibration["curve"], calibration["vmid"])
     points = lock_window(calibration, fit)
     vlock = points["target"]["vctrl"]
 
+    # longest run first
+    if with_noise:
+        oscillator = pool.submit(oscillator_noise, corner, calibration, vlock)
+    impedance = pool.submit(impedance_run, corner, calibration, vlock)
+    fixtures = pool.submit(fixture_figures, corner, calibration["vmid"], vlock, points)
+    ripples = [pool.submit(ripple_run, corner, vlock, index)
+               for index in range(len(RIPPLE_SKEWS))]
+    if with_noise:
+        density = pool.submit(pump_noise, corner, vlock)
+
     nominal = {"r1": 9.75e3, "c1": 128e-12, "c2": 0.5e-12, "c_var": 7e-12,
                "c_gate": 9e-12, "r_gate": 100.0}
-    samples = impedance_run(corner, calibration, vlock)
-    filter_values, filter_rms = fit_filter(samples, nominal)
+    filter_values, filter_rms = fit_filter(impedance.result(), nominal)
     lowpass = linloop.Filter(**filter_values)
 
-    pump = fixture_figures(corner, calibration["vmid"], vlock, points)
-    rippled = ripple(corner, vlock)
-    oscillator = oscillator_noise(corner, calibration, vlock)
-
-    coarse = read_wrdata(path(corner, f"coarse{COARSE_BANDS[0]:02d}.txt"), VCO_VECTORS)
+    pump = fixtures.result()
+    rippled = ripple([run.result() for run in ripples])
+    name = f"coarse{COARSE_BANDS[0]:02d}"
+    coarse = read_wrdata(path(corner, name, name + ".txt"), VCO_VECTORS)
     start = start_time(coarse, tank_figures(coarse)["amplitude"])
     values = model_parameters(calibration, fit, filter_values, pump, rippled, start)
-    return {"calibration": calibration, "fit": fit, "points": points, "filter": lowpass,
-            "filter_values": filter_values, "filter_rms": filter_rms, "pump": pump,
-            "ripple": rippled, "oscillator": oscillator, "values": values}
+    measured = {"calibration": calibration, "fit": fit, "points": points, "filter": lowpass,
+                "filter_values": filter_values, "filter_rms": filter_rms, "pump": pump,
+                "ripple": rippled, "values": values}
+    if with_noise:
+        pump["noise"] = density.result()
+        measured["oscillator"] = oscillator.result()
+    return measured
 
 
-def evaluate(corner, measured):
+def evaluate(corner, measured, jobs=None):
     """Model runs and the budget at each lock point."""
+    if "oscillator" not in measured:
+        raise BenchError("the budget needs the noise runs, measured without them")
     values = measured["values"]
     band, gm = measured["calibration"]["band"], measured["calibration"]["gm"]
     pump, rippled, osc = measured["pump"], measured["ripple"], measured["oscillator"]
@@ -884,15 +937,24 @@ def evaluate(corner, measured):
     tank = noise.oscillator_phase(osc["sensitivity"], osc["sources"])
     divider_sigma, buffer_sigma = osc["divider_sigma"], osc["output_sigma"]
 
+    # model runs of the lock points side by side, on one build
+    model = path(corner, "model")
+    modelrun.build(model)
+    runs = {}
+    with ThreadPoolExecutor(max_workers=jobs or job_count()) as pool:
+        for name, point in measured["points"].items():
+            params = path(corner, f"params_{name}.txt")
+            modelrun.write_parameters(params, locked_at(values, band, gm, point["vctrl"]),
+                                      f"benches/loop.py blocks, {corner.name}, lock point {name}")
+            state = {"vctrl": point["vctrl"], "vc1": point["vctrl"], "phase_error": LOCK_STEP,
+                     "band": band, "gm": gm}
+            runs[name] = pool.submit(modelrun.run_from_state, params, state, LOCK_CYCLES,
+                                     model, name)
+        errors = {name: run.result() for name, run in runs.items()}
+
     results = {}
     for name, point in measured["points"].items():
-        params = path(corner, f"params_{name}.txt")
-        modelrun.write_parameters(params, locked_at(values, band, gm, point["vctrl"]),
-                                  f"benches/loop.py blocks, {corner.name}, lock point {name}")
-        errors = modelrun.run_from_state(
-            params, {"vctrl": point["vctrl"], "vc1": point["vctrl"], "phase_error": LOCK_STEP,
-                     "band": band, "gm": gm}, LOCK_CYCLES, path(corner, "model"), name)
-        figures = linloop.step_figures(errors, REF_PERIOD)
+        figures = linloop.step_figures(errors[name], REF_PERIOD)
 
         loop = linloop.Loop(icp, point["kvco"], lowpass)
         linear = linloop.loop_figures(loop)
@@ -972,12 +1034,13 @@ def report(corner, measured, results):
     print(f"c_vctrl_pf = {1e12 * (measured['filter_values']['c2'] + measured['filter_values']['c_var']):.3f}")
 
 
-def corner_parameters(corner):
+def corner_parameters(corner, with_noise=True, jobs=None):
     """Measures the blocks at the corner and writes the model's parameters.
 
-    Returns the path of the file and everything measured.
+    Returns the path of the file and everything measured. The parameters do
+    not depend on with_noise, which only leaves out the budget's runs.
     """
-    measured = measure(corner)
+    measured = measure(corner, with_noise, jobs)
     target = path(corner, f"params_{corner.name}.txt")
     modelrun.write_parameters(target, measured["values"],
                               f"benches/loop.py blocks at {corner.name} (schematic)")

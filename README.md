@@ -92,6 +92,8 @@ and calls the same command:
     make test
 
 A single bench runs at one corner with `signoff sim signoff/aldra.toml BENCH --corner tt`.
+The blocks bench runs up to four ngspice processes at once, one thread each, and
+`ALDRA_BLOCKS_JOBS` sets another count.
 The whole transistor loop, which takes longer than CI allows, runs with
 `make loop-full CORNER=tt`, and its results are recorded in the datasheet. `make -j3 plots`
 reruns the tuning bench at the three corners and draws doc/plots/tuning.png.
