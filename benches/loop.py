@@ -639,9 +639,11 @@ def model_parameters(setup):
     """The loop model's parameter file from its block runs at this corner.
 
     The block runs are the blocks bench's own, made in this run's folder, one
-    ngspice run at a time.
+    ngspice run at a time, without the noise runs that only the jitter budget
+    reads.
     """
-    params, _ = blocks.corner_parameters(blocks.Corner.from_environment())
+    params, _ = blocks.corner_parameters(blocks.Corner.from_environment(), with_noise=False,
+                                         jobs=1)
     return params
 
 
