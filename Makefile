@@ -18,7 +18,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all packages netlists symbols unit test signoff lock loop-full loop-supply \
-        hold-release plots crossings clean
+        hold-release noise-plot plots crossings clean
 
 all: netlists
 
@@ -91,6 +91,15 @@ build/plots/%/tuning.log: netlists
 
 doc/plots/tuning.png: $(CORNERS:%=build/plots/%/tuning.log)
 	$(PLOT_PYTHON) benches/plot_tuning.py $(foreach c,$(CORNERS),$(c) build/plots/$(c)/tuning.log) $@
+
+# Output phase noise by source at tt, from the blocks bench's noise budget
+NOISE_RUN := build/noise/spec/blocks/tt
+
+noise-plot: all packages
+	-signoff sim signoff/aldra.toml blocks --corner tt --out build/noise
+	@test -s $(NOISE_RUN)/phase_noise.txt || (echo "noise-plot: no phase noise table"; exit 1)
+	$(PLOT_PYTHON) benches/plot_noise.py $(NOISE_RUN)/phase_noise.txt doc/plots/phase_noise_tt.png \
+	  "Phase noise by source at 3.2 GHz, tt: estimated from device noise, blocks bench, schematic"
 
 # The whole transistor loop at one corner, over 30 minutes of CPU, beside the
 # settling run on the fitted stand-in and the loop model from the same step.

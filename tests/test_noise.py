@@ -127,6 +127,32 @@ class BudgetTest(unittest.TestCase):
             noise.jitter_budget({"none": lambda f: 0.0})
 
 
+class TableTest(unittest.TestCase):
+
+    def test_known_levels_and_total(self):
+        # 2e-10 rad^2/Hz is -100 dBc/Hz; two unequal sources in both orders
+        for order in (("flat", "slope"), ("slope", "flat")):
+            spectra = {"flat": lambda f: 2e-10, "slope": lambda f: 2e-10 * (1e6 / f) ** 2}
+            names, rows = noise.phase_noise_table({name: spectra[name] for name in order})
+            self.assertEqual(names, list(order) + ["total"])
+            offset, levels = min(rows, key=lambda row: abs(row[0] - 1e6))
+            self.assertLess(abs(offset / 1e6 - 1), 0.01)
+            by_name = dict(zip(names, levels))
+            slope = -100.0 + 20 * math.log10(1e6 / offset)
+            self.assertAlmostEqual(by_name["flat"], -100.0, places=6)
+            self.assertAlmostEqual(by_name["slope"], slope, places=6)
+            self.assertAlmostEqual(by_name["total"],
+                                   10 * math.log10(10 ** -10 + 10 ** (slope / 10)), places=6)
+            low = dict(zip(names, rows[0][1]))
+            self.assertAlmostEqual(low["slope"] - low["flat"], 40.0, places=6)
+
+    def test_missing_or_dead_source_fails(self):
+        with self.assertRaises(noise.NoiseError):
+            noise.phase_noise_table({})
+        with self.assertRaises(noise.NoiseError):
+            noise.phase_noise_table({"dead": lambda f: 0.0})
+
+
 class SpurTest(unittest.TestCase):
 
     def test_known_spur(self):

@@ -974,7 +974,8 @@ def evaluate(corner, measured, jobs=None):
                          "linear": linear, "budget": budget, "spur": spur,
                          "tank_1mhz_dbc": 10 * math.log10(tank(1e6) / 2),
                          "gate_1mhz_dbc": 10 * math.log10(
-                             noise.gate_phase(osc["gate"], point["kvco"])(1e6) / 2)}
+                             noise.gate_phase(osc["gate"], point["kvco"])(1e6) / 2),
+                         "sources": sources}
     return results
 
 
@@ -1020,6 +1021,14 @@ def report(corner, measured, results):
     print(f"tank phase noise at 1 MHz {results['target']['tank_1mhz_dbc']:.1f} dBc/Hz from the "
           f"tank's devices and {results['target']['gate_1mhz_dbc']:.1f} dBc/Hz from the noise "
           "at the varactor gates (estimates)")
+    names, rows = noise.phase_noise_table(results[jitter_point]["sources"])
+    with open(path(corner, "phase_noise.txt"), "w") as handle:
+        handle.write(f"# output phase noise by source, dBc/Hz, lock point {jitter_point}, "
+                     f"{corner.name}, estimated from device noise (schematic)\n")
+        handle.write("offset_hz " + " ".join(names) + "\n")
+        for offset, levels in rows:
+            handle.write(f"{offset:.6g} " + " ".join(f"{level:.2f}" for level in levels) + "\n")
+
     print(f"bw_mhz = {bandwidth / 1e6:.4f}")
     print(f"peaking_db = {peaking:.3f}")
     print(f"jitter_ps = {budget['jitter_ps']:.4f}")

@@ -216,6 +216,22 @@ def jitter_budget(sources, carrier=CARRIER):
     }
 
 
+def phase_noise_table(sources, low=BAND[0], high=BAND[1], per_decade=10):
+    """Rows of offset and single-sideband phase noise (dBc/Hz) of each source
+    and of their sum, over the jitter band."""
+    if not sources:
+        raise NoiseError("no sources to tabulate")
+    names = list(sources)
+    rows = []
+    for offset in log_grid(low, high, per_decade):
+        values = [sources[name](offset) for name in names]
+        if not all(value > 0 for value in values):
+            raise NoiseError(f"a source has no positive density at {offset:.4g} Hz")
+        levels = [10.0 * math.log10(value / 2.0) for value in values + [sum(values)]]
+        rows.append((offset, levels))
+    return names + ["total"], rows
+
+
 # ------------------------------------------------------------------------------
 # Reference spur
 # ------------------------------------------------------------------------------
