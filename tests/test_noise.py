@@ -146,11 +146,21 @@ class TableTest(unittest.TestCase):
             low = dict(zip(names, rows[0][1]))
             self.assertAlmostEqual(low["slope"] - low["flat"], 40.0, places=6)
 
-    def test_missing_or_dead_source_fails(self):
+    def test_silent_source_is_left_out(self):
+        names, rows = noise.phase_noise_table({"dead": lambda f: 0.0, "flat": lambda f: 2e-10})
+        self.assertEqual(names, ["flat", "total"])
+        self.assertAlmostEqual(rows[0][1][1], -100.0, places=6)
+
+    def test_missing_or_garbled_source_fails(self):
         with self.assertRaises(noise.NoiseError):
             noise.phase_noise_table({})
         with self.assertRaises(noise.NoiseError):
             noise.phase_noise_table({"dead": lambda f: 0.0})
+        with self.assertRaises(noise.NoiseError):
+            noise.phase_noise_table({"flat": lambda f: 2e-10, "negative": lambda f: -1e-12})
+        with self.assertRaises(noise.NoiseError):
+            noise.phase_noise_table({"flat": lambda f: 2e-10,
+                                     "partial": lambda f: 1e-12 if f < 1e6 else 0.0})
 
 
 class SpurTest(unittest.TestCase):

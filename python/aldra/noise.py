@@ -218,16 +218,21 @@ def jitter_budget(sources, carrier=CARRIER):
 
 def phase_noise_table(sources, low=BAND[0], high=BAND[1], per_decade=10):
     """Rows of offset and single-sideband phase noise (dBc/Hz) of each source
-    and of their sum, over the jitter band."""
-    if not sources:
-        raise NoiseError("no sources to tabulate")
-    names = list(sources)
+    and of their sum, over the jitter band. A source with no density anywhere
+    in the band (a divider counted as noiseless, say) is left out."""
+    grid = log_grid(low, high, per_decade)
+    values = {name: [spectrum(offset) for offset in grid] for name, spectrum in sources.items()}
+    if any(value < 0 for column in values.values() for value in column):
+        raise NoiseError("a source has a negative density")
+    names = [name for name, column in values.items() if all(value > 0 for value in column)]
+    if any(any(column) for name, column in values.items() if name not in names):
+        raise NoiseError("a source is zero over part of the band only")
+    if not names:
+        raise NoiseError("no source has noise in the band")
     rows = []
-    for offset in log_grid(low, high, per_decade):
-        values = [sources[name](offset) for name in names]
-        if not all(value > 0 for value in values):
-            raise NoiseError(f"a source has no positive density at {offset:.4g} Hz")
-        levels = [10.0 * math.log10(value / 2.0) for value in values + [sum(values)]]
+    for index, offset in enumerate(grid):
+        column = [values[name][index] for name in names]
+        levels = [10.0 * math.log10(value / 2.0) for value in column + [sum(column)]]
         rows.append((offset, levels))
     return names + ["total"], rows
 
