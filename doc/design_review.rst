@@ -8,7 +8,7 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it. They
 worked concrete cases through it and reported only faults that they could show. The table
 below keeps each finding with its failing case, its severity, the fix made in the plan, and
-the test or run that covers it in this project. A cover marked open has no run yet and
+the test or run that covers it in this project. A cover marked open is not met yet and
 stands in signoff/pending.
 
 .. list-table::
@@ -27,40 +27,40 @@ stands in signoff/pending.
      - blocker
      - 200 uA, 19.5 kohm, 32 pF and 0.64 pF, which give 2.0 MHz, 1.0 dB and 74 degrees,
        and hold 1.5 to 2.5 MHz within 1.25 dB for loop gain +-25 %.
-     - Rows bandwidth and peaking, bench blocks (open). The loop filter cell uses these
-       values.
+     - Rows bandwidth and peaking, bench blocks, met at every corner. The filter was later
+       resized for the varactor's capacitance on vctrl (section 6 of the datasheet).
    * - 2
      - Kvco budgeted over 3:1 while one fixed Icp R can hold +-30 % of bandwidth over
        only about 1.6:1.
      - blocker
      - Kvco at lock budgeted as one value, 40 MHz/V at the tank +-15 %.
-     - The tuning bench prints kvco_mhz_v at each corner. Rows bandwidth and peaking
-       (open).
+     - The tank bench prints Kvco over the lock window at each corner, 38.8 to 44.6 MHz/V.
+       Rows bandwidth and peaking, met.
    * - 3
      - Icp from a beta multiplier scales as 1/(mu R^2), so Icp R1 is 1.39 times nominal
        at ss_hot and 0.75 at ff_cold.
      - major
      - Icp is a voltage across a res_high_po matched to R1.
-     - Bench blocks at ss_hot and ff_cold, rows bandwidth and peaking (open).
+     - Bench blocks at ss_hot and ff_cold, rows bandwidth and peaking, met.
    * - 4
      - The capacitance already on vctrl (about 0.4 pF) adds to C2 and raises peaking to
        1.49 dB.
      - major
      - C2 = 0.64 pF counts every capacitance on vctrl. The I-MOS varactor alone puts
        1.8 to 4.4 pF there, so C1 was raised to 64 pF (second review, case A).
-     - Bench blocks, by an AC run of vctrl (open).
+     - Bench blocks, by an AC run of vctrl from 100 kHz to 1 GHz fitted into the model.
    * - 5
      - Band search on 256-cycle counts leaves the target up to 0.8 step away and vctrl on
        a rail in 1.3 % to 7.3 % of searches.
      - major
      - Binary search on 256 cycles, then the result and both neighbours on 1024 cycles.
-     - Logic bench cases at 0.2 and 0.45 step and at each end of the range (open).
+     - Logic bench cases offset_020, offset_045, range_bottom and range_top.
    * - 6
      - Lock asserted and loss of lock never fired for a frequency error below 1.6 %.
      - major
      - Free-running counters, Gray count of fb sampled on the falling edge of ref, lock
        after four unchanged 256-cycle windows, loss of lock on any change.
-     - Logic bench cases with a 0.15 % error and one cycle slip (open).
+     - Logic bench cases railed (0.15 % error) and slip.
    * - 7
      - Band span budgeted at 1.43 times the step leaves 19 to 22 % overlap at ss_hot.
      - major
@@ -73,8 +73,8 @@ stands in signoff/pending.
      - major
      - I-MOS varactor in deep n-well, vvar from a replica, coupling ratio set for a gate
        peak of at most 1.95 V at ff_cold and the largest gm.
-     - Bench tuning prints the highest varactor gate voltage, 1.995 V at ff_cold in its
-       30 ns runs (open, with the settled figure waiting for the tank bench).
+     - Bench tank prints the largest voltage across any 1.8 V oxide in bank and varactor
+       with vvar settled, 1.90 V at ff_cold and gm 15.
    * - 9
      - The a2 relation checked with the series capacitor in C_bias and the differential
        capacitance predicts 9.6 mV against 25 to 33 mV, and a stiff vctrl source flatters
@@ -82,16 +82,16 @@ stands in signoff/pending.
      - major
      - C-V fit referred to the tank node, C_bias from an AC run, every tank, tuning and
        output bench with the real loads.
-     - Row a2_relation, bench tank (open). The tuning and loop benches hold the divider
-       on tp, the dummy on tn, vctrl on the loop filter and the pump, and vvar from the
-       bias cell.
+     - Row a2_relation, bench tank, missed at every corner and listed in signoff/pending.
+       The tank, tuning, output and loop benches share one oscillator fixture with every
+       real load.
    * - 10
      - a2 of a few tens of millivolts needs 30 to 40 dB of gain at 3.2 GHz, and offset
        moves the duty cycle by Vos/(pi a2).
      - major
      - Budgets for a2, gain, input offset and tp/tn matching.
-     - Rows duty, duty_corners, fundamental and fundamental_corners, bench output (open).
-       The output path bench covers gain, duty and fundamental on the TIA and buffer alone.
+     - Rows duty, duty_corners, fundamental and fundamental_corners, bench output, met at
+       every corner and in every mismatch sample.
    * - 11
      - The static phase error target was mis-added, and at ss_hot with vctrl at 1.4 V the
        UP cascode can leave saturation.
@@ -111,7 +111,7 @@ stands in signoff/pending.
      - The band chosen at the largest gm moves when the gm trim lowers the amplitude.
      - major
      - The 1024-cycle neighbour comparison is repeated at the trimmed gm.
-     - Logic bench case with a tank that moves with gm (open).
+     - Logic bench case gm_tank.
 
 Second review
 =============
@@ -136,7 +136,9 @@ hold for this design are kept with the run that showed it.
      - blocker
      - C1 raised to 64 pF, R1 kept at 19.5 kohm to match the icp resistor, Icp unchanged.
        Peaking is at most 1.5 dB at 40 MHz/V with 4.6 pF on vctrl (linear equations).
-     - Rows bandwidth and peaking (open).
+       After the varactor was split (6.2 to 7.4 pF on vctrl), R1 became 9.75 kohm, C1
+       128 pF and Icp 350 uA, with no drawn C2.
+     - Rows bandwidth and peaking, bench blocks, met at every corner (0.84 to 1.15 dB).
    * - B
      - With C1 at 64 pF the 1 ns step has not settled within 1.4 us, so a run of that
        length shows no lock.
@@ -153,40 +155,148 @@ hold for this design are kept with the run that showed it.
      - No row holds the output swing. fundamental_dbc and duty pass on a small sine, so a
        part with no usable clock at ss_hot meets the table.
      - major
-     - The loop run prints the smallest ck_out cycle into 30 fF and whether every cycle
-       crosses 20 % and 80 % of vdd, held by the project's row out_swing. The case holds:
-       at ss_hot the smallest cycle is 0.72 V and a2 is 11.2 mV (loop bench, ten-cycle
-       run, schematic).
-     - Row out_swing, bench loop at every corner (open at ss_hot).
+     - The case held: at ss_hot the smallest cycle was 0.72 V with a2 at 11.2 mV (loop
+       bench, ten-cycle run, schematic). The core, TIA and buffer were reworked (Design
+       review, finding 18), and bench output now checks after the gm trim that every
+       ck_out cycle into 30 fF crosses 20 % and 80 % of vdd, with the duty taken at vdd/2.
+     - Rows out_swing (loop bench), out_swing_trimmed and out_swing_trimmed_mismatch
+       (output bench), met at every corner and in every sample.
    * - E
      - gm trimmed at -40 C and held while the die heats to 125 C loses amplitude, so a2
        falls while lock stays high.
      - major
-     - The default gm margin is sized from output runs at 125 C with the code trimmed at
-       -40 C, at the same process and supply. The case holds at tt: the trim at -40 C
-       picks gm 1, which gives 0.488 V peak at 125 C, under the 0.5 V threshold, and the
-       trim there picks gm 2 (tuning bench at tt, 1.8 V, -40 and 125 C, schematic).
-     - Open (output bench and gm trim logic not built).
+     - The case held at tt: with no margin the code trimmed at -40 C gave 0.488 V peak at
+       125 C, under the 0.5 V threshold. GM_MARGIN defaults to 2, which keeps 0.593 and
+       0.588 V at tt and ff_cold, where a margin of 1 left 14 mV (output bench,
+       schematic). At ss_hot's process and supply the tank does not start at -40 C, so
+       the case cannot be trimmed there.
+     - Rows hot_after_cold_trimmed, hot_after_cold_out_swing and
+       hot_after_cold_fundamental, bench output. Open at ss_hot and listed in
+       signoff/pending.
    * - F
      - The trim logic may step gm faster than the amplitude detector settles, and
        calibration then ends far below the target.
      - major
-     - The logic waits longer than amp_det's worst falling settling time after each gm
-       step, the model carries that delay, and amp_hi is required at the final code.
-     - Open (logic and model not built).
+     - amp_det's worst falling settling time is 21.5 ns (2.2 reference cycles) at ss_hot
+       (amp_det bench, schematic). The logic waits TRIM_WAIT cycles (32 by default) after
+       each gm step and fails calibration unless amp_hi is high at the final code, and the
+       model delays amp_hi by the detector's settling time.
+     - Logic bench cases normal and slow_detector (a 1 us decay, with TRIM_WAIT raised),
+       rows logic_failures and reset_unknowns. The output bench trims with a wait longer
+       than the detector's settling at each corner.
    * - G
      - model_match divides by the 1 ns step although the comparison starts at the
        handover, where the error is about 0.35 ns, so a factor of 2 in Kvco passes.
      - major
-     - The largest difference is divided by the phase error at the handover.
-     - Open (model not built).
+     - The largest difference is divided by the phase error at the handover or at the
+       step, whichever is smaller. At tt the row reads 10.5 %, and 34.0 to 55.2 % with the
+       model's Kvco or Icp doubled or halved (loop bench, schematic).
+     - Row model_match at every corner (open at ss_hot, 22.3 %).
    * - H
      - A servo that trims UP to match DN could leave vctrl trapped at a rail, where DN
        carries no current.
      - major
      - The case does not hold for this pump: started at either rail with the servo at its
-       operating point there, C1 returns to vmid in 0.8 to 1.6 us at every corner
-       (pump_rails bench, schematic). The logic must still assert hold on lol or a manual
-       band change until vctrl is back at vmid.
-     - Rows rail_recovery_low and rail_recovery_high, bench pump_rails. The hold rule is
-       open with the logic.
+       operating point there, C1 returns to vmid in 0.88 to 1.68 us at every corner
+       (pump_rails bench, schematic). The logic still asserts hold on lol or a manual band
+       change for HOLD_TIME cycles (4000 by default), longer than the 25.0 us that C1
+       takes to return from vdd through the hold switch at ss_hot (make hold-release).
+     - Rows rail_recovery_low and rail_recovery_high, bench pump_rails. Logic bench cases
+       slip and manual_band check that vctrl is back at vmid when hold is released.
+
+Review of the first transistor loop
+===================================
+
+The first loop on transistors was reviewed from its netlists, its documents, the waveforms
+of a CI run and the linear loop equations. The table keeps each finding with the design
+change made for it and the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The whole transistor loop at tt overshot the 1 ns step by 419 ps and had not
+       locked after 2.4 us, while the settling run with the fitted oscillator overshot
+       135 ps.
+     - blocker
+     - The cause was the varactor bias of findings 15 and 16, fixed there. The settling
+       run and the model are held to the whole transistor run.
+     - make loop-full at tt (every block schematic) locks: the worst error of the last 20
+       cycles is 22.7 ps and the overshoot 197 ps, against 158 ps for the model from the
+       same state. The transistors overshoot 24.8 % more than the model, outside the 20 %
+       aimed at (doc/attempts/model_match-1.rst). Row model_match at every corner.
+   * - 15
+     - vvar came from a 1.3 uA mirror into about 7 pF, so the tank's start pulled it down
+       0.13 V for 0.7 us, longer than every tuning, start and fit run.
+     - blocker
+     - vvar_high and vvar_low come from two low-impedance replica loops of the bias cell.
+       vvar dips at most 6.2 mV when the tank starts and settles within 2.7 ns at every
+       corner (tank bench, schematic).
+     - Bench tank prints the dip and the settling time at every corner. Range, Kvco and
+       presets are taken with vvar settled.
+   * - 16
+     - The varactor reached vctrl only through 4.6 kohm gate resistors, so at nanosecond
+       scale vctrl held 0.3 to 0.5 pF and each pump pulse kicked it by 30 to 50 mV.
+     - major
+     - The varactor's channel sits on vctrl through 440 ohm with a local RF return, and
+       the gate resistors are 314 ohm. vctrl sees 6.3 to 7.2 pF at vmid, a plain
+       capacitance up to at least 21 MHz (tank bench, AC run, schematic).
+     - Bench blocks measures the impedance on vctrl by an AC run from 100 kHz to 1 GHz
+       and feeds it to the model. Row model_match.
+   * - 17
+     - vctrl carried the tank's 3.2 GHz common mode, 57 mV peak to peak at tt and 174 mV
+       at ff_cold.
+     - major
+     - The local RF return of the channel node takes the common mode. The ripple on vctrl
+       is 2.0, 1.2 and 3.5 mV at tt, ss_hot and ff_cold (tank bench, schematic).
+     - Bench tank at every corner.
+   * - 18
+     - At ss_hot a2 was 11 mV and the centre tap carried a strong 1.6 GHz component, so
+       the smallest ck_out cycle was 0.72 V.
+     - major
+     - The gm trim's target, the TIA and buffer gain and a duty loop in the buffer were set
+       together, and a source capacitor in the core returns the pair's even-harmonic
+       current to the tank at any gm code. ck_out crosses 20 and 80 % of vdd on every
+       cycle at every corner and in every mismatch sample (output bench and loop bench,
+       schematic).
+     - Rows out_swing, out_swing_trimmed, fundamental and fundamental_corners, bench
+       output and bench loop.
+   * - 19
+     - Off bank switches held their gate at 0 V with the source at vdd, 2.3 to 2.8 V
+       across the oxide.
+     - major
+     - Off gates are held at 0.55 vdd and the on switch nodes at the on level. The
+       largest voltage across any 1.8 V oxide in bank and varactor is 1.90 V at ff_cold
+       with the largest gm (tank bench, schematic).
+     - Bench tank at ff_cold and the largest gm.
+   * - 20
+     - vmid was vdd/2 and vvar followed it, so a 5 % supply step moved the tank 1 to
+       2 MHz, and no bench stepped the supply.
+     - major
+     - vmid comes from a bandgap-style reference (0.860, 0.859 and 0.849 V at tt, ss_hot
+       and ff_cold) and both vvar levels follow it. A 5 % supply step moves vvar by at
+       most 1.5 mV (tank bench, schematic).
+     - make loop-supply runs the whole transistor loop in lock with vdd stepped from 1.80 to
+       1.71 V. Its record is in the datasheet.
+   * - 21
+     - make lock failed on a fresh clone, because signoff sim exits 1 while a row is
+       open and nothing installed matplotlib.
+     - major
+     - make lock plots whatever rows are open, and make packages (also run by .ci/run)
+       installs the plotting packages.
+     - make lock on a fresh clone with an empty HOME, recorded in the datasheet.
+   * - 22
+     - The loop bench, listed last, ran alone on three cores for the last 20 minutes of
+       CI.
+     - minor
+     - The sign-off run starts the runs of each bench in the order of the specification's
+       rows, so the loop bench, whose first row comes after 32 other runs, cannot start
+       first. Its independent ngspice runs now go side by side (three at once), and the
+       pump, tuning and output benches were shortened so that the loop runs start sooner.
+     - CI time in the datasheet.
