@@ -4,9 +4,11 @@ ALDRA is a 3.2 GHz integer-N clock PLL for the CK and DQS clock of a DDR PHY on 
 100 MHz reference drives a tri-state PFD and a cascoded charge pump into a passive
 second-order filter. The oscillator is a push-push LC VCO: a tailless cross-coupled
 NMOS/PMOS pair drives a 1.6 GHz tank, and the 3.2 GHz second harmonic is taken at the
-coil's centre tap, AC-coupled into a resistive-feedback inverter TIA and a two-stage CMOS
-buffer. A TSPC divide-by-2 on one tank node and a TSPC divide-by-8 close the loop at
-N = 16 on the tank, so the output is 32 times the reference. The datasheet is
+coil's centre tap, AC-coupled into a resistive-feedback inverter TIA and a buffer with a
+duty loop. A TSPC divide-by-2 on one tank node and a TSPC divide-by-8 close the loop at
+N = 16 on the tank, so the output is 32 times the reference. Calibration logic in
+SystemVerilog, on the reference clock, picks the bank code by counting fb, trims the
+core's gm against the amplitude detector, and watches lock. The datasheet is
 doc/datasheet.rst.
 
 ```
@@ -24,6 +26,8 @@ doc/datasheet.rst.
                  +----------------------------| TSPC / 16 |
                                               +-----------+
               amp_det senses tp and tn against vref and gives amp_hi to the gm trim
+
+ ref, fb, amp_hi --> aldra_ctrl (rtl/) --> bias_en, vco_en, cp_en, hold, band, gm; lock, lol
 ```
 
 ## 1. Results
@@ -71,8 +75,9 @@ signoff/pending, which CI prints.
 
 ## 2. Tools
 
-The build needs ngspice 45, xschem 3.4, GNU make, Python 3 (standard library only for the
-tests and benches, matplotlib for the plots) and the SKY130 PDK under `$PDK_ROOT`. The
+The build needs ngspice 45, xschem 3.4, Icarus Verilog 13, GNU make, Python 3 (standard
+library only for the tests and benches, matplotlib for the plots) and the SKY130 PDK under
+`$PDK_ROOT`. The
 project is signed off by the machine's `signoff` command, which the project needs and
 never modifies. Its last line is the verdict, and only `SIGNOFF PASS` means signed off.
 `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its
@@ -80,8 +85,8 @@ reason.
 
 ## 3. Commands
 
-The main job runs the locked loop at tt and plots the lock transient of its settling run
-into doc/plots/lock_tt.png:
+The main job runs the loop bench at tt and plots the lock transient of its settling run
+into doc/plots/lock_settle_tt.png, whatever rows of the bench are still open:
 
     make lock
 
@@ -92,11 +97,18 @@ and calls the same command:
     make test
 
 A single bench runs at one corner with `signoff sim signoff/aldra.toml BENCH --corner tt`.
-The blocks bench runs up to four ngspice processes at once, one thread each, and
-`ALDRA_BLOCKS_JOBS` sets another count.
-The whole transistor loop, which takes longer than CI allows, runs with
-`make loop-full CORNER=tt`, and its results are recorded in the datasheet. `make -j3 plots`
-reruns the tuning bench at the three corners and draws doc/plots/tuning.png.
+The loop and blocks benches run up to three and four ngspice processes at once, one
+thread each, and `ALDRA_LOOP_JOBS` and `ALDRA_BLOCKS_JOBS` set other counts.
+Runs that take longer than CI allows are make targets, and their results are recorded in
+the datasheet, failures too:
+
+| Target | Run |
+|---|---|
+| `make loop-full CORNER=tt` | the whole transistor loop from a 1 ns phase step |
+| `make loop-supply` | a 5 % supply step in the locked loop |
+| `make -j3 hold-release` | C1 back to vmid through the hold switch from each rail |
+| `make -j8 crossings` | the shortest bench of each block at the crossings of the specified ranges |
+| `make -j3 plots` | the tuning bench at the three corners, drawn into doc/plots/tuning.png |
 
 ## 4. Sources
 
@@ -106,8 +118,10 @@ The sources are arranged as follows.
 |---|---|
 | xschem/ | leaf cells, one xschem schematic each, with symbols made by `make symbols` (xschem's make_symbol) |
 | spice/ | hand-written levels above the leaf cells |
+| rtl/ | calibration logic, synthesisable SystemVerilog |
+| model/ | real-number SystemVerilog model of the loop and its parameters |
 | benches/ | ngspice testbenches and the scripts that run them |
 | python/aldra/ | measurements used by the benches |
 | signoff/ | sign-off configuration, the locked limits and the open items |
-| tests/ | unit tests of the measurements, with their inputs in tests/cases/ |
+| tests/ | unit tests of the measurements, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | datasheet, design review table, failure notes, attempts and plots |
