@@ -25,12 +25,13 @@ REF_RISE      = 5e-9          # first rising edge of the reference source
 GM_TOP        = 15
 GM_MARGIN     = 2
 START_CYCLES  = 3             # tank start and the detector's first rise
-WAIT_CYCLES   = 2             # after each gm step, over amp_det's worst settling
+WAIT_CYCLES   = 3             # after each gm step, over amp_det's worst settling
 WINDOW_CYCLES = 16            # tank cycles measured
-TRIM_STEP     = 12e-12        # 50 steps a tank cycle while the trim runs
-WINDOW_STEP   = 6.25e-12      # 50 steps a cycle of the 3.2 GHz output
+STEP          = 6.25e-12      # 50 steps a cycle of the 3.2 GHz output
+PROBE_STEP    = 12.5e-12      # 50 steps a tank cycle, for its frequency alone
 PROBE_STOP    = 12e-9
 PROBE_SETTLE  = 5e-9
+MIN_SWING     = 0.25          # V peak that the divider needs
 TANK_TARGET   = 1.6e9
 BANDS_TOTAL   = 32
 BAND_MOVES    = 6
@@ -40,7 +41,7 @@ HOT           = 125
 # First band tried at vctrl = vmid, by corner and temperature. The bench moves
 # from it to the band nearest 1.6 GHz at gm 15, as the band search does.
 BANDS = {
-    ("tt", 27):        12,
+    ("tt", 27):        13,
     ("ss_hot", 125):   5,
     ("ff_cold", -40):  22,
     ("tt", -40):       13,
@@ -138,16 +139,16 @@ def window():
 def control_trim(vdd, band, margin, measure):
     """Control block of the trim by the logic's rule, ending at the final code.
 
-    With measure, the run goes on at the final code into the window, at the
-    step that the output's frequency needs.
+    With measure, the run goes on at the final code into the window. A trim
+    run at 12 ps steps left amp_hi high down to gm 0 at ss_hot, where 6.25 ps
+    steps see it fall at gm 2, so every trim takes the fine step.
     """
     first = REF_RISE + START_CYCLES * REF_PERIOD
-    step = WINDOW_STEP if measure else TRIM_STEP
     return "\n".join([
         *preamble(vdd, band, GM_TOP),
         f"let tnext = {first:.6e}",
         "stop when time = $&tnext",
-        f"tran {step:.3e} {trim_stop(GM_TOP):.6e} 0 {step:.3e}",
+        f"tran {STEP:.3e} {trim_stop(GM_TOP):.6e} 0 {STEP:.3e}",
         "let hi = v(amp_hi)[length(time) - 1]",
         "echo trim gm $&code amp_hi $&hi",
         "let fell = -1",
@@ -192,7 +193,7 @@ def control_walk(vdd, band, code):
         *preamble(vdd, band, GM_TOP),
         f"let tnext = {first:.6e}",
         "stop when time = $&tnext",
-        f"tran {WINDOW_STEP:.3e} {trim_stop(GM_TOP - code):.6e} 0 {WINDOW_STEP:.3e}",
+        f"tran {STEP:.3e} {trim_stop(GM_TOP - code):.6e} 0 {STEP:.3e}",
         f"while code > {code}",
         "  let code = code - 1",
         SET_CODE,
@@ -210,7 +211,7 @@ def control_probe(vdd, band):
     """Control block of a short run at gm 15 that gives the band's tank frequency."""
     return "\n".join([
         *preamble(vdd, band, GM_TOP),
-        f"tran {TRIM_STEP:.3e} {PROBE_STOP:.6e} 0 {TRIM_STEP:.3e}",
+        f"tran {PROBE_STEP:.3e} {PROBE_STOP:.6e} 0 {PROBE_STEP:.3e}",
         "wrdata run.txt " + " ".join(VECTORS),
         "rusage time",
         ".endc",
@@ -316,6 +317,11 @@ def trim_stop(steps):
 def probe(name, header, band, vdd):
     lines, time, waves = simulate(name, deck(header, control_probe(vdd, band), vdd))
     diff = [p - n for p, n in zip(waves["v(tp)"], waves["v(tn)"])]
+    swing = 0.5 * (peak_amplitude(time, waves["v(tp)"], PROBE_SETTLE, time[-1])
+                   + peak_amplitude(time, waves["v(tn)"], PROBE_SETTLE, time[-1]))
+    if swing < MIN_SWING:
+        raise output.TrimFailure(f"{name}: {swing:.3f} V peak at gm {GM_TOP}, the tank "
+                                 "does not oscillate")
     return tuning.frequency(time, diff, PROBE_SETTLE)[0]
 
 
@@ -398,8 +404,8 @@ def main():
         if temp == COLD:
             cold = (band, figures["gm"])
         else:
-            cold_band, _ = nearest_band("cold", cold_header, corner, COLD, vdd)
             try:
+                cold_band, _ = nearest_band("cold", cold_header, corner, COLD, vdd)
                 cold = (cold_band, trimmed_code("cold_trim", cold_header, cold_band, vdd,
                                                 GM_MARGIN)[0])
             except output.TrimFailure as error:
