@@ -11,11 +11,12 @@ PMOS pair 175 um, one always-on source segment of 5 um, four binary source switc
 10 to 80 um and 1.8 pF on the source node.
 
 At ss and 1.71 V the tank does not start at -40 C. With every source switch on (gm 15) the
-1 ns kick between the upper varactor gates rings down from 29 mV to 8 mV peak within
-10 ns, and the tank common mode sits at 0.766 V. amp_hi is low at the first reading, so
-the trim fails at the largest code and the row reads 0 (output bench at ss_hot, band
-probes cold_band04 to cold_band08, schematic). At tt and ff_cold the same case trims and
-runs hot with amp_hi high.
+1 ns kick between the upper varactor gates rings down from 29 mV to 9 mV peak within
+10 ns, and the tank common mode sits at 0.766 V. The bench's band probe finds no
+oscillation in band 5, so no code is trimmed cold and the row reads 0 (output bench at
+ss_hot, schematic). The rows hot_after_cold_out_swing and hot_after_cold_fundamental have
+no hot run to measure at ss_hot for the same reason. At tt and ff_cold the same case
+trims and runs hot with amp_hi high.
 
 Two single runs of the cold band probe point to the cause. With the NMOS pair changed to
 nfet_01v8_lvt the kick grows, from 49 to 77 mV peak over the next 5 ns, so the loop gain
