@@ -24,8 +24,8 @@ REF_PERIOD    = 10e-9
 REF_RISE      = 5e-9          # first rising edge of the reference source
 GM_TOP        = 15
 GM_MARGIN     = 2
-START_CYCLES  = 3             # tank start and the detector's first rise
-WAIT_CYCLES   = 3             # after each gm step, over amp_det's worst settling
+START_CYCLES  = 2             # tank start and the detector's first rise
+FINAL_CYCLES  = 3             # at the final code, before the window
 WINDOW_CYCLES = 16            # tank cycles measured
 STEP          = 6.25e-12      # 50 steps a cycle of the 3.2 GHz output
 PROBE_STEP    = 12.5e-12      # 50 steps a tank cycle, for its frequency alone
@@ -46,6 +46,17 @@ BANDS = {
     ("ff_cold", -40):  22,
     ("tt", -40):       13,
     ("ss_hot", -40):   5,
+}
+
+# Worst falling settling of amp_hi in reference cycles, from the amp_det bench
+# at each corner and temperature that the trim runs at. Those not measured take
+# the slowest corner's figure.
+FALL_SETTLE = {
+    ("tt", 27):        1.65,
+    ("ss_hot", 125):   2.15,
+    ("ff_cold", -40):  1.39,
+    ("tt", -40):       2.15,
+    ("ss_hot", -40):   2.15,
 }
 
 VECTORS = ["v(tp)", "v(tn)", "v(ct)", "v(ck_out)", "v(amp_hi)", "i(vdd)", "v(vctrl)",
@@ -85,7 +96,7 @@ xsyncn amp_sync amp_hi 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42
 cw_ref    ref    0 20f
 cw_amp_hi amp_hi 0 10f
 
-.options method=trap
+.options method=trap klu
 .save {vectors}
 """
 
@@ -136,7 +147,7 @@ def window():
             "wrdata run.txt " + " ".join(VECTORS)]
 
 
-def control_trim(vdd, band, margin, measure):
+def control_trim(vdd, band, margin, measure, wait):
     """Control block of the trim by the logic's rule, ending at the final code.
 
     With measure, the run goes on at the final code into the window. A trim
@@ -148,7 +159,7 @@ def control_trim(vdd, band, margin, measure):
         *preamble(vdd, band, GM_TOP),
         f"let tnext = {first:.6e}",
         "stop when time = $&tnext",
-        f"tran {STEP:.3e} {trim_stop(GM_TOP):.6e} 0 {STEP:.3e}",
+        f"tran {STEP:.3e} {trim_stop(GM_TOP, wait):.6e} 0 {STEP:.3e}",
         "let hi = v(amp_hi)[length(time) - 1]",
         "echo trim gm $&code amp_hi $&hi",
         "let fell = -1",
@@ -159,7 +170,7 @@ def control_trim(vdd, band, margin, measure):
         "    end",
         "    let code = code - 1",
         SET_CODE,
-        waits(WAIT_CYCLES),
+        waits(wait),
         "    echo trim gm $&code amp_hi $&hi",
         "    if hi < vsup/2",
         "      let fell = code",
@@ -173,7 +184,7 @@ def control_trim(vdd, band, margin, measure):
         "  end",
         "end",
         SET_CODE,
-        waits(WAIT_CYCLES),
+        waits(FINAL_CYCLES),
         "echo final gm $&code amp_hi $&hi",
         *(window() if measure else []),
         "rusage time",
@@ -181,24 +192,28 @@ def control_trim(vdd, band, margin, measure):
     ])
 
 
-def control_walk(vdd, band, code):
+def control_walk(vdd, band, code, wait):
     """Control block of a run that walks down from gm 15 to a code, then the window.
 
-    The walk takes the trim's pace, one code each wait. At ss_hot a walk of
-    one code a nanosecond from gm 15 to gm 0 stops the tank, which the trim's
-    pace keeps running.
+    The walk takes the pace of the trim that gave the code, one code each
+    wait, and holds the code itself as long as the trim holds its final code.
+    At ss_hot a walk of one code a nanosecond from gm 15 to gm 0 stops the
+    tank, which the trim's pace keeps running.
     """
     first = REF_RISE + START_CYCLES * REF_PERIOD
     return "\n".join([
         *preamble(vdd, band, GM_TOP),
         f"let tnext = {first:.6e}",
         "stop when time = $&tnext",
-        f"tran {STEP:.3e} {trim_stop(GM_TOP - code):.6e} 0 {STEP:.3e}",
-        f"while code > {code}",
+        f"tran {STEP:.3e} {trim_stop(GM_TOP - code, wait):.6e} 0 {STEP:.3e}",
+        f"while code > {code + 1}",
         "  let code = code - 1",
         SET_CODE,
-        waits(WAIT_CYCLES),
+        waits(wait),
         "end",
+        f"let code = {code}",
+        SET_CODE,
+        waits(FINAL_CYCLES),
         "let hi = v(amp_hi)[length(time) - 1]",
         "echo held gm $&code amp_hi $&hi",
         *window(),
@@ -308,10 +323,17 @@ def figures_of(time, waves, vdd):
     }
 
 
-def trim_stop(steps):
+def trim_stop(steps, wait):
     """Stop time of a run of this many gm steps, with the window."""
-    return (REF_RISE + (START_CYCLES + (steps + 1) * WAIT_CYCLES + 1) * REF_PERIOD
+    return (REF_RISE + (START_CYCLES + steps * wait + FINAL_CYCLES + 1) * REF_PERIOD
             + (WINDOW_CYCLES + 3) / TANK_TARGET)
+
+
+def wait_at(corner, temp):
+    """Reference cycles a gm step waits, over amp_hi's falling settling."""
+    if (corner, temp) not in FALL_SETTLE:
+        raise BenchError(f"no settling of amp_hi known for {corner} at {temp} C")
+    return output.wait_cycles(FALL_SETTLE[(corner, temp)])
 
 
 def probe(name, header, band, vdd):
@@ -353,22 +375,24 @@ def trim_record(name, lines, vdd, margin):
     return final[0], -1 if fell is None else fell
 
 
-def trimmed_code(name, header, band, vdd, margin):
-    text = deck(header, control_trim(vdd, band, margin, False), vdd)
+def trimmed_code(name, header, band, vdd, margin, wait):
+    text = deck(header, control_trim(vdd, band, margin, False, wait), vdd)
     lines, _, _ = simulate(name, text, data=False)
     return trim_record(name, lines, vdd, margin)
 
 
-def trimmed_run(name, header, band, vdd, margin):
-    lines, time, waves = simulate(name, deck(header, control_trim(vdd, band, margin, True), vdd))
+def trimmed_run(name, header, band, vdd, margin, wait):
+    text = deck(header, control_trim(vdd, band, margin, True, wait), vdd)
+    lines, time, waves = simulate(name, text)
     code, fell = trim_record(name, lines, vdd, margin)
     figures = figures_of(time, waves, vdd)
     figures.update({"gm": code, "gm_fell": fell})
     return figures
 
 
-def walked_run(name, header, band, vdd, code):
-    lines, time, waves = simulate(name, deck(header, control_walk(vdd, band, code), vdd))
+def walked_run(name, header, band, vdd, code, wait):
+    text = deck(header, control_walk(vdd, band, code, wait), vdd)
+    lines, time, waves = simulate(name, text)
     held = [line.split() for line in lines if line.startswith("held gm")]
     if len(held) != 1 or len(held[0]) != 5 or int(float(held[0][2])) != code:
         raise BenchError(f"{name}.log: no reading of amp_hi at gm {code}")
@@ -391,9 +415,10 @@ def main():
     sample = os.environ.get("SIGNOFF_SEED", "") not in ("", "0")
     header = os.environ["SIGNOFF_HEADER"]
 
+    wait = wait_at(corner, temp)
     band, tanks = nearest_band("main", header, corner, temp, vdd)
-    figures = trimmed_run("trim", header, band, vdd, GM_MARGIN)
-    figures.update({"band": band, "band_tank_mhz": tanks[band] / 1e6})
+    figures = trimmed_run("trim", header, band, vdd, GM_MARGIN, wait)
+    figures.update({"band": band, "band_tank_mhz": tanks[band] / 1e6, "wait_cycles": wait})
 
     # A part trimmed cold and run hot, at the corner's process and supply. It
     # runs at the corners alone, not in mismatch samples. A trim that fails at
@@ -401,18 +426,20 @@ def main():
     if not sample and not sys.argv[1:]:
         cold_header = header if temp == COLD else header_at(COLD, "header_cold.spice")
         cold = None
+        cold_wait = wait_at(corner, COLD)
         if temp == COLD:
             cold = (band, figures["gm"])
         else:
             try:
                 cold_band, _ = nearest_band("cold", cold_header, corner, COLD, vdd)
                 cold = (cold_band, trimmed_code("cold_trim", cold_header, cold_band, vdd,
-                                                GM_MARGIN)[0])
+                                                GM_MARGIN, cold_wait)[0])
             except output.TrimFailure as error:
                 print(f"hot after cold: the trim at {COLD} C failed: {error}", file=sys.stderr)
         figures["hot_after_cold_trimmed"] = int(cold is not None)
         if cold is not None:
-            hot = walked_run("hot_run", header_at(HOT, "header_hot.spice"), cold[0], vdd, cold[1])
+            hot = walked_run("hot_run", header_at(HOT, "header_hot.spice"), cold[0], vdd,
+                             cold[1], cold_wait)
             figures["cold_band"], figures["cold_gm"] = cold
             for key in ("out_swing", "out_min_swing_v", "fundamental_dbc", "duty_pct",
                         "a2_mv", "tank_amplitude_v", "amp_hi"):

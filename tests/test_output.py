@@ -10,7 +10,7 @@ import unittest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "python"))
 
 from aldra.output import (TrimFailure, check_trim, duty_pct, line_ratio_db, parse_trim,
-                          swing_figures, tank_window)
+                          swing_figures, tank_window, wait_cycles)
 from aldra.waveform import WaveformError
 
 TANK = 1.6e9
@@ -114,6 +114,22 @@ class Swing(unittest.TestCase):
         time, value, _ = self.clock(weak=None)
         with self.assertRaises(WaveformError):
             swing_figures(time, value, 1.8, [0.0])
+
+
+class Wait(unittest.TestCase):
+
+    def test_longer_than_the_settling(self):
+        self.assertEqual(wait_cycles(1.65), 2)
+        self.assertEqual(wait_cycles(2.15), 3)
+        self.assertEqual(wait_cycles(0.4), 1)
+
+    def test_whole_settling_waits_one_more(self):
+        self.assertEqual(wait_cycles(2.0), 3)
+
+    def test_no_settling(self):
+        for settle in (0.0, -1.0, float("nan"), float("inf")):
+            with self.assertRaises(WaveformError):
+                wait_cycles(settle)
 
 
 class Trim(unittest.TestCase):

@@ -103,6 +103,16 @@ def swing_figures(time, value, vdd, bounds):
 # gm trim record
 # ------------------------------------------------------------------------------
 
+def wait_cycles(settle):
+    """Whole reference cycles that a gm step waits, longer than a settling in cycles.
+
+    The trim acts on rising edges, so the wait is a whole number of cycles.
+    """
+    if not settle > 0 or math.isinf(settle):
+        raise WaveformError(f"no settling time to wait over: {settle}")
+    return math.floor(settle) + 1
+
+
 def parse_trim(lines):
     """Readings of the trim from the deck's log, in order.
 
