@@ -49,13 +49,14 @@ BANDS = {
 }
 
 # Worst falling settling of amp_hi in reference cycles, from the amp_det bench
-# at each corner and temperature that the trim runs at. Those not measured take
-# the slowest corner's figure.
+# at each corner and temperature that the trim runs at (tt at -40 C by --at
+# temp=-40). ss at -40 C has not been measured, so it takes the slowest
+# corner's figure.
 FALL_SETTLE = {
     ("tt", 27):        1.65,
     ("ss_hot", 125):   2.15,
     ("ff_cold", -40):  1.39,
-    ("tt", -40):       2.15,
+    ("tt", -40):       1.67,
     ("ss_hot", -40):   2.15,
 }
 
