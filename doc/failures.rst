@@ -319,3 +319,16 @@ both neighbours at vmid.
 Initial conditions on the varactor gates shifted their common mode and moved vvar for
 about 20 ns. The tank benches now start the tank with a 1 ns differential current pulse
 between the upper gates.
+
+43. Output bench over its CPU share
+-----------------------------------
+
+The output bench is meant to take about 4 minutes of CPU for each mismatch sample and 20
+for the three corners together. Each gm step now waits the corner's own settling of
+amp_hi, which is two reference cycles at tt and ff_cold and three at ss_hot, and the runs
+solve with KLU. A sample fell from 7.8 to 10.8 minutes to 4.7 to 6.0, and the corners from
+23.5, 7.3 and 17.9 minutes to 15.9, 7.6 and 11.9 (`signoff sim signoff/aldra.toml output`
+at tt with 10 samples, at ss_hot and at ff_cold). Every trim still steps from gm 15 at
+the 6.25 ps step, and that accounts for most of the time. Neither can be shortened
+without changing the trim's rule or the amp_hi level that it reads, so the bench still
+exceeds its share.
