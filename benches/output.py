@@ -24,13 +24,14 @@ REF_PERIOD    = 10e-9
 REF_RISE      = 5e-9          # first rising edge of the reference source
 GM_TOP        = 15
 GM_MARGIN     = 2
-START_CYCLES  = 3             # tank start and the detector's first rise
-WAIT_CYCLES   = 2             # after each gm step, over amp_det's worst settling
+START_CYCLES  = 2             # tank start and the detector's first rise
+FINAL_CYCLES  = 3             # at the final code, before the window
 WINDOW_CYCLES = 16            # tank cycles measured
-TRIM_STEP     = 12e-12        # 50 steps a tank cycle while the trim runs
-WINDOW_STEP   = 6.25e-12      # 50 steps a cycle of the 3.2 GHz output
+STEP          = 6.25e-12      # 50 steps a cycle of the 3.2 GHz output
+PROBE_STEP    = 12.5e-12      # 50 steps a tank cycle, for its frequency alone
 PROBE_STOP    = 12e-9
 PROBE_SETTLE  = 5e-9
+MIN_SWING     = 0.25          # V peak that the divider needs
 TANK_TARGET   = 1.6e9
 BANDS_TOTAL   = 32
 BAND_MOVES    = 6
@@ -40,11 +41,23 @@ HOT           = 125
 # First band tried at vctrl = vmid, by corner and temperature. The bench moves
 # from it to the band nearest 1.6 GHz at gm 15, as the band search does.
 BANDS = {
-    ("tt", 27):        12,
+    ("tt", 27):        13,
     ("ss_hot", 125):   5,
     ("ff_cold", -40):  22,
     ("tt", -40):       13,
     ("ss_hot", -40):   5,
+}
+
+# Worst falling settling of amp_hi in reference cycles, from the amp_det bench
+# at each corner and temperature that the trim runs at (tt at -40 C by --at
+# temp=-40). ss at -40 C has not been measured, so it takes the slowest
+# corner's figure.
+FALL_SETTLE = {
+    ("tt", 27):        1.65,
+    ("ss_hot", 125):   2.15,
+    ("ff_cold", -40):  1.39,
+    ("tt", -40):       1.67,
+    ("ss_hot", -40):   2.15,
 }
 
 VECTORS = ["v(tp)", "v(tn)", "v(ct)", "v(ck_out)", "v(amp_hi)", "i(vdd)", "v(vctrl)",
@@ -84,7 +97,7 @@ xsyncn amp_sync amp_hi 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42
 cw_ref    ref    0 20f
 cw_amp_hi amp_hi 0 10f
 
-.options method=trap
+.options method=trap klu
 .save {vectors}
 """
 
@@ -135,19 +148,19 @@ def window():
             "wrdata run.txt " + " ".join(VECTORS)]
 
 
-def control_trim(vdd, band, margin, measure):
+def control_trim(vdd, band, margin, measure, wait):
     """Control block of the trim by the logic's rule, ending at the final code.
 
-    With measure, the run goes on at the final code into the window, at the
-    step that the output's frequency needs.
+    With measure, the run goes on at the final code into the window. A trim
+    run at 12 ps steps left amp_hi high down to gm 0 at ss_hot, where 6.25 ps
+    steps see it fall at gm 2, so every trim takes the fine step.
     """
     first = REF_RISE + START_CYCLES * REF_PERIOD
-    step = WINDOW_STEP if measure else TRIM_STEP
     return "\n".join([
         *preamble(vdd, band, GM_TOP),
         f"let tnext = {first:.6e}",
         "stop when time = $&tnext",
-        f"tran {step:.3e} {trim_stop(GM_TOP):.6e} 0 {step:.3e}",
+        f"tran {STEP:.3e} {trim_stop(GM_TOP, wait):.6e} 0 {STEP:.3e}",
         "let hi = v(amp_hi)[length(time) - 1]",
         "echo trim gm $&code amp_hi $&hi",
         "let fell = -1",
@@ -158,7 +171,7 @@ def control_trim(vdd, band, margin, measure):
         "    end",
         "    let code = code - 1",
         SET_CODE,
-        waits(WAIT_CYCLES),
+        waits(wait),
         "    echo trim gm $&code amp_hi $&hi",
         "    if hi < vsup/2",
         "      let fell = code",
@@ -172,7 +185,7 @@ def control_trim(vdd, band, margin, measure):
         "  end",
         "end",
         SET_CODE,
-        waits(WAIT_CYCLES),
+        waits(FINAL_CYCLES),
         "echo final gm $&code amp_hi $&hi",
         *(window() if measure else []),
         "rusage time",
@@ -180,24 +193,28 @@ def control_trim(vdd, band, margin, measure):
     ])
 
 
-def control_walk(vdd, band, code):
+def control_walk(vdd, band, code, wait):
     """Control block of a run that walks down from gm 15 to a code, then the window.
 
-    The walk takes the trim's pace, one code each wait. At ss_hot a walk of
-    one code a nanosecond from gm 15 to gm 0 stops the tank, which the trim's
-    pace keeps running.
+    The walk takes the pace of the trim that gave the code, one code each
+    wait, and holds the code itself as long as the trim holds its final code.
+    At ss_hot a walk of one code a nanosecond from gm 15 to gm 0 stops the
+    tank, which the trim's pace keeps running.
     """
     first = REF_RISE + START_CYCLES * REF_PERIOD
     return "\n".join([
         *preamble(vdd, band, GM_TOP),
         f"let tnext = {first:.6e}",
         "stop when time = $&tnext",
-        f"tran {WINDOW_STEP:.3e} {trim_stop(GM_TOP - code):.6e} 0 {WINDOW_STEP:.3e}",
-        f"while code > {code}",
+        f"tran {STEP:.3e} {trim_stop(GM_TOP - code, wait):.6e} 0 {STEP:.3e}",
+        f"while code > {code + 1}",
         "  let code = code - 1",
         SET_CODE,
-        waits(WAIT_CYCLES),
+        waits(wait),
         "end",
+        f"let code = {code}",
+        SET_CODE,
+        waits(FINAL_CYCLES),
         "let hi = v(amp_hi)[length(time) - 1]",
         "echo held gm $&code amp_hi $&hi",
         *window(),
@@ -210,7 +227,7 @@ def control_probe(vdd, band):
     """Control block of a short run at gm 15 that gives the band's tank frequency."""
     return "\n".join([
         *preamble(vdd, band, GM_TOP),
-        f"tran {TRIM_STEP:.3e} {PROBE_STOP:.6e} 0 {TRIM_STEP:.3e}",
+        f"tran {PROBE_STEP:.3e} {PROBE_STOP:.6e} 0 {PROBE_STEP:.3e}",
         "wrdata run.txt " + " ".join(VECTORS),
         "rusage time",
         ".endc",
@@ -307,15 +324,27 @@ def figures_of(time, waves, vdd):
     }
 
 
-def trim_stop(steps):
+def trim_stop(steps, wait):
     """Stop time of a run of this many gm steps, with the window."""
-    return (REF_RISE + (START_CYCLES + (steps + 1) * WAIT_CYCLES + 1) * REF_PERIOD
+    return (REF_RISE + (START_CYCLES + steps * wait + FINAL_CYCLES + 1) * REF_PERIOD
             + (WINDOW_CYCLES + 3) / TANK_TARGET)
+
+
+def wait_at(corner, temp):
+    """Reference cycles a gm step waits, over amp_hi's falling settling."""
+    if (corner, temp) not in FALL_SETTLE:
+        raise BenchError(f"no settling of amp_hi known for {corner} at {temp} C")
+    return output.wait_cycles(FALL_SETTLE[(corner, temp)])
 
 
 def probe(name, header, band, vdd):
     lines, time, waves = simulate(name, deck(header, control_probe(vdd, band), vdd))
     diff = [p - n for p, n in zip(waves["v(tp)"], waves["v(tn)"])]
+    swing = 0.5 * (peak_amplitude(time, waves["v(tp)"], PROBE_SETTLE, time[-1])
+                   + peak_amplitude(time, waves["v(tn)"], PROBE_SETTLE, time[-1]))
+    if swing < MIN_SWING:
+        raise output.TrimFailure(f"{name}: {swing:.3f} V peak at gm {GM_TOP}, the tank "
+                                 "does not oscillate")
     return tuning.frequency(time, diff, PROBE_SETTLE)[0]
 
 
@@ -347,22 +376,24 @@ def trim_record(name, lines, vdd, margin):
     return final[0], -1 if fell is None else fell
 
 
-def trimmed_code(name, header, band, vdd, margin):
-    text = deck(header, control_trim(vdd, band, margin, False), vdd)
+def trimmed_code(name, header, band, vdd, margin, wait):
+    text = deck(header, control_trim(vdd, band, margin, False, wait), vdd)
     lines, _, _ = simulate(name, text, data=False)
     return trim_record(name, lines, vdd, margin)
 
 
-def trimmed_run(name, header, band, vdd, margin):
-    lines, time, waves = simulate(name, deck(header, control_trim(vdd, band, margin, True), vdd))
+def trimmed_run(name, header, band, vdd, margin, wait):
+    text = deck(header, control_trim(vdd, band, margin, True, wait), vdd)
+    lines, time, waves = simulate(name, text)
     code, fell = trim_record(name, lines, vdd, margin)
     figures = figures_of(time, waves, vdd)
     figures.update({"gm": code, "gm_fell": fell})
     return figures
 
 
-def walked_run(name, header, band, vdd, code):
-    lines, time, waves = simulate(name, deck(header, control_walk(vdd, band, code), vdd))
+def walked_run(name, header, band, vdd, code, wait):
+    text = deck(header, control_walk(vdd, band, code, wait), vdd)
+    lines, time, waves = simulate(name, text)
     held = [line.split() for line in lines if line.startswith("held gm")]
     if len(held) != 1 or len(held[0]) != 5 or int(float(held[0][2])) != code:
         raise BenchError(f"{name}.log: no reading of amp_hi at gm {code}")
@@ -385,9 +416,10 @@ def main():
     sample = os.environ.get("SIGNOFF_SEED", "") not in ("", "0")
     header = os.environ["SIGNOFF_HEADER"]
 
+    wait = wait_at(corner, temp)
     band, tanks = nearest_band("main", header, corner, temp, vdd)
-    figures = trimmed_run("trim", header, band, vdd, GM_MARGIN)
-    figures.update({"band": band, "band_tank_mhz": tanks[band] / 1e6})
+    figures = trimmed_run("trim", header, band, vdd, GM_MARGIN, wait)
+    figures.update({"band": band, "band_tank_mhz": tanks[band] / 1e6, "wait_cycles": wait})
 
     # A part trimmed cold and run hot, at the corner's process and supply. It
     # runs at the corners alone, not in mismatch samples. A trim that fails at
@@ -395,18 +427,20 @@ def main():
     if not sample and not sys.argv[1:]:
         cold_header = header if temp == COLD else header_at(COLD, "header_cold.spice")
         cold = None
+        cold_wait = wait_at(corner, COLD)
         if temp == COLD:
             cold = (band, figures["gm"])
         else:
-            cold_band, _ = nearest_band("cold", cold_header, corner, COLD, vdd)
             try:
+                cold_band, _ = nearest_band("cold", cold_header, corner, COLD, vdd)
                 cold = (cold_band, trimmed_code("cold_trim", cold_header, cold_band, vdd,
-                                                GM_MARGIN)[0])
+                                                GM_MARGIN, cold_wait)[0])
             except output.TrimFailure as error:
                 print(f"hot after cold: the trim at {COLD} C failed: {error}", file=sys.stderr)
         figures["hot_after_cold_trimmed"] = int(cold is not None)
         if cold is not None:
-            hot = walked_run("hot_run", header_at(HOT, "header_hot.spice"), cold[0], vdd, cold[1])
+            hot = walked_run("hot_run", header_at(HOT, "header_hot.spice"), cold[0], vdd,
+                             cold[1], cold_wait)
             figures["cold_band"], figures["cold_gm"] = cold
             for key in ("out_swing", "out_min_swing_v", "fundamental_dbc", "duty_pct",
                         "a2_mv", "tank_amplitude_v", "amp_hi"):
