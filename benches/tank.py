@@ -31,8 +31,8 @@ PRESETS = {
     # crossings of the specified ranges, run outside CI (make crossings)
     "ss_cold":               {"band": 7,  "gm": 4},
     "ff_hot_low":            {"band": 26, "gm": 2},
-    "ss_hot_passives_low":   {"band": 10, "gm": 4},
-    "ff_cold_passives_high": {"band": 20, "gm": 1},
+    "ss_hot_passives_low":   {"band": 22, "gm": 4},
+    "ff_cold_passives_high": {"band": 6,  "gm": 1},
 }
 
 GM_TOP        = 15
