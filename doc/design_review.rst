@@ -191,7 +191,7 @@ hold for this design are kept with the run that showed it.
      - The largest difference is divided by the phase error at the handover or at the
        step, whichever is smaller. At tt the row reads 10.5 %, and 34.0 to 55.2 % with the
        model's Kvco or Icp doubled or halved (loop bench, schematic).
-     - Row model_match at every corner (open at ss_hot, 22.3 %).
+     - Row model_match at every corner, bench loop.
    * - H
      - A servo that trims UP to match DN could leave vctrl trapped at a rail, where DN
        carries no current.
