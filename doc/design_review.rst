@@ -189,7 +189,7 @@ hold for this design are kept with the run that showed it.
        handover, where the error is about 0.35 ns, so a factor of 2 in Kvco passes.
      - major
      - The largest difference is divided by the phase error at the handover or at the
-       step, whichever is smaller. At tt the row reads 10.5 %, and 34.0 to 55.2 % with the
+       step, whichever is smaller. At tt the row reads 4.7 %, and 39.2 to 51.2 % with the
        model's Kvco or Icp doubled or halved (loop bench, schematic).
      - Row model_match at every corner, bench loop.
    * - H
