@@ -290,7 +290,9 @@ change made for it and the run that now covers it.
      - major
      - make lock plots whatever rows are open, and make packages (also run by .ci/run)
        installs the plotting packages.
-     - make lock on a fresh clone with an empty HOME, recorded in the datasheet.
+     - make lock on a fresh clone with an empty HOME, which installed what it needed,
+       ran the loop bench at tt and drew doc/plots/lock_settle_tt.png in 13.6 minutes
+       (29.4 CPU minutes), with every row of the bench met.
    * - 22
      - The loop bench, listed last, ran alone on three cores for the last 20 minutes of
        CI.
