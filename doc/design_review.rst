@@ -282,8 +282,9 @@ change made for it and the run that now covers it.
      - vmid comes from a bandgap-style reference (0.860, 0.859 and 0.849 V at tt, ss_hot
        and ff_cold) and both vvar levels follow it. A 5 % supply step moves vvar by at
        most 1.5 mV (tank bench, schematic).
-     - make loop-supply runs the whole transistor loop in lock with vdd stepped from 1.80 to
-       1.71 V. Its record is in the datasheet.
+     - make loop-supply runs the whole transistor loop in lock at tt with vdd stepped from
+       1.80 to 1.71 V: the phase error swings to -216 ps and is back within 50 ps after
+       1680 ns, with lock held (schematic).
    * - 21
      - make lock failed on a fresh clone, because signoff sim exits 1 while a row is
        open and nothing installed matplotlib.
