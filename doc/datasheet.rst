@@ -8,22 +8,27 @@ ALDRA 3.2 GHz clock PLL
 1. Description
 --------------
 
-ALDRA is an integer-N PLL that makes the 3.2 GHz CK and DQS clock of a DDR PHY from a
-100 MHz reference, on SKY130 at 1.8 V +-5 % and -40 to 125 C. Its oscillator is a push-push
-LC VCO. A tailless cross-coupled NMOS/PMOS pair drives a 1.6 GHz tank, and the 3.2 GHz
-second harmonic is taken at the coil's centre tap. The centre tap is AC-coupled into a
-resistive-feedback inverter TIA and a two-stage CMOS buffer, which drive ck_out. A TSPC
-divide-by-16 on one tank node closes the loop, and the other tank node carries a matched
-dummy.
+ALDRA is an integer-N PLL that makes the 3.2 GHz CK and DQS clock of a DDR PHY from a 100
+MHz reference, on SKY130 at 1.8 V +-5 % and -40 to 125 C. Its oscillator is a push-push LC
+VCO. A tailless cross-coupled NMOS/PMOS pair drives a 1.6 GHz tank, and the 3.2 GHz second
+harmonic is taken at the coil's centre tap. The centre tap is AC-coupled into a
+resistive-feedback inverter TIA and a buffer of gain and shunt-feedback stages with a duty
+loop, which drives ck_out. A TSPC divide-by-16 on one tank node closes the loop, and the
+other tank node carries a matched dummy. Calibration logic on the reference clock starts
+the blocks in order, picks the bank code by counting fb against the reference, trims the
+core's gm against the amplitude detector and watches lock.
 
 Every figure below names the run that made it and whether it comes from the schematic or
-a model. No block is drawn yet, so no figure comes from an extracted layout.
+the model. No block is drawn yet, so no figure comes from an extracted layout.
+
+The block diagram is at the head of the README.
 
 2. Blocks
 ---------
 
-The PLL is built of the following leaf cells, each an xschem schematic, and three SPICE
-levels above them (spice/vco.spice, spice/divider.spice and spice/aldra.spice).
+The PLL is built of the following leaf cells, each an xschem schematic, three SPICE levels
+above them (spice/vco.spice, spice/divider.spice and spice/aldra.spice) and the
+calibration logic in rtl/.
 
 .. list-table::
    :header-rows: 1
@@ -32,12 +37,14 @@ levels above them (spice/vco.spice, spice/divider.spice and spice/aldra.spice).
    * - Cell
      - Function
    * - vco_core
-     - Tailless NMOS/PMOS cross-coupled pair, gm set by four source switches
+     - Tailless NMOS/PMOS cross-coupled pair, gm set by four binary source switches, with a
+       source capacitor that returns the pair's even-harmonic current to the tank
    * - varactor
-     - I-MOS nfet_01v8 in deep n-well, source, drain and p-well at vctrl, gates AC-coupled
-       and biased at vvar
+     - I-MOS nfet_01v8 in deep n-well, two tuned sections per side with gates 0.4 V apart,
+       a fixed section for the second harmonic, channel on vctrl through 440 ohm with a
+       local RF return
    * - cap_bank
-     - Five-bit switched cap_mim_m3_1 bank
+     - Five-bit switched cap_mim_m3_1 bank, off gates held at 0.55 vdd
    * - coil
      - Model of the centre-tapped coil, two coupled pi halves, 2.0 nH and Q = 10 at 1.6 GHz
    * - tank_buf
@@ -52,18 +59,23 @@ levels above them (spice/vco.spice, spice/divider.spice and spice/aldra.spice).
      - R1 and C1 in series, C2 in parallel (res_high_po and cap_mim_m3_1)
    * - bias
      - Beta multiplier with start-up, Icp from a voltage across a res_high_po matched to
-       R1, vmid, vvar from a varactor replica and the detector's vref
+       R1, a bandgap-style reference core for vmid, two replica loops for vvar_high and
+       vvar_low, and the detector's vref
    * - amp_det
-     - Tank amplitude detector against vref, amp_hi for the gm trim
+     - Tank amplitude detector against vref, clocked comparator and latch, amp_hi for the
+       gm trim
    * - tia
      - Centre-tap coupling capacitor and resistive-feedback LVT inverter
    * - out_buffer
-     - Two-stage CMOS buffer into ck_out
+     - AC-coupled gain stages, each into a shunt-feedback stage, output stage into ck_out,
+       and a duty loop that centres the crossing at vdd/2
+   * - aldra_ctrl
+     - Calibration, lock detection and registers (SystemVerilog, on the reference clock)
 
 3. Ports
 --------
 
-The top level, subcircuit aldra, has the following ports.
+The analog top level, subcircuit aldra, has the following ports.
 
 .. list-table::
    :header-rows: 1
@@ -83,7 +95,7 @@ The top level, subcircuit aldra, has the following ports.
      - Enables of the bias, oscillator and pump, from the calibration logic
    * - hold
      - in
-     - Holds vctrl at vmid during band search
+     - Holds vctrl at vmid during band search and after a loss of lock
    * - band0 to band4
      - in
      - Bank code
@@ -100,14 +112,150 @@ The top level, subcircuit aldra, has the following ports.
      - out
      - Tank amplitude above the detector's threshold
 
-4. Loop
+The calibration logic, module aldra_ctrl, runs on ref and has the following ports. Its
+outputs drive the analog inputs of the same names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - Reference clock, 100 MHz
+   * - rst_n
+     - in
+     - Asynchronous reset, released in step with clk after two cycles
+   * - fb, amp_hi
+     - in
+     - From the analog top level, synchronised inside
+   * - reg_addr[3:0], reg_wdata[7:0], reg_we
+     - in
+     - Register write port
+   * - reg_rdata[7:0]
+     - out
+     - Register read data, one cycle after the address
+   * - bias_en, vco_en, cp_en, hold
+     - out
+     - Enables and hold
+   * - band[4:0], gm[3:0]
+     - out
+     - Bank and gm codes
+   * - cal_done, cal_fail
+     - out
+     - Calibration finished, or stopped with a cause in STATUS
+   * - lock, lol
+     - out
+     - Lock after four unchanged 256-cycle windows, and loss of lock (sticky)
+
+4. Registers
+------------
+
+The registers are eight bits wide. A write in the first two cycles after reset is lost,
+because the reset is released in step with clk.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 20 10 62
+
+   * - Address
+     - Name
+     - Reset
+     - Fields
+   * - 0x0
+     - CONTROL
+     - 0x1C
+     - bit 0 start (self-clearing), bit 1 manual, bit 2 bias enable, bit 3 oscillator
+       enable, bit 4 pump enable
+   * - 0x1
+     - BAND_MANUAL
+     - 16
+     - Bank code used in manual mode
+   * - 0x2
+     - GM_MANUAL
+     - 15
+     - gm code used in manual mode
+   * - 0x3
+     - GM_MARGIN
+     - 2
+     - Codes added above the lowest code with amp_hi high
+   * - 0x4
+     - SEARCH_WINDOWS
+     - 0xA8
+     - bits 3:0 binary-search window, 2^n cycles; bits 7:4 neighbour window, 2^n cycles
+   * - 0x5
+     - LOCK_WINDOW
+     - 8
+     - Lock window, 2^n cycles
+   * - 0x6
+     - BAND_LIMIT
+     - 5
+     - Largest count error in the chosen band before calibration fails
+   * - 0x7, 0x8
+     - TRIM_WAIT
+     - 32
+     - Cycles waited after each gm step before amp_hi is read
+   * - 0x9, 0xA
+     - HOLD_TIME
+     - 4000
+     - Cycles of hold after a loss of lock or a manual band change
+   * - 0xB
+     - STATUS
+     - 0
+     - bit 0 cal_done, bit 1 cal_fail, bit 2 lock, bit 3 lol (write 1 to clear), bits 5:4
+       fail cause (1 no amplitude, 2 amplitude lost, 3 band missed)
+   * - 0xC, 0xD
+     - BAND_USED, GM_USED
+     - 16, 15
+     - Codes in use
+   * - 0xE
+     - BAND_ERROR
+     - 0
+     - Count error of the chosen band, in reference cycles of the neighbour window
+   * - 0xF
+     - STATE
+     - 0
+     - State of the calibration sequence
+
+5. Calibration
+--------------
+
+After reset the logic holds vctrl at vmid and waits 200 cycles for the bias. It then
+enables the oscillator at band 16 and the largest gm, and fails if amp_hi has not risen
+within 1024 cycles. The band is found by a binary search on 256-cycle counts of fb against
+the reference, and the result and both its neighbours are then compared on 1024 cycles.
+The gm trim steps the code down one at a time, waiting TRIM_WAIT cycles after each step,
+until amp_hi falls, then raises it by GM_MARGIN codes. amp_hi must be high at the final
+code, or calibration fails. The neighbour comparison is then repeated at the trimmed gm,
+because the tank moves with gm. The logic finally releases hold and enables the pump.
+
+Lock is asserted after four unchanged 256-cycle windows of the count difference, and any
+change sets lol. On lol, or on a manual band change, hold is asserted for HOLD_TIME
+cycles, which must outlast C1's return to vmid through the hold switch from either rail,
+and the pump is then enabled again.
+
+The defaults were set from the transistor benches. amp_det's worst falling settling time
+is 21.5 ns (2.2 reference cycles) at ss_hot, 16.5 ns at tt and 13.9 ns at ff_cold (amp_det
+bench, schematic), so TRIM_WAIT's 32 cycles leave a wide margin. GM_MARGIN = 2 keeps
+amp_hi high for a part trimmed at -40 C and run at 125 C at tt and ff_cold (output bench,
+0.593 and 0.588 V peak against the 0.5 V threshold), where a margin of 1 left 14 mV. C1
+returns to vmid within 10 mV through the hold switch in 16.6 and 18.8 us from the low and
+high rail at tt, 23.3 and 25.0 us at ss_hot and 11.8 and 13.4 us at ff_cold (make
+hold-release, schematic), so HOLD_TIME is 4000 cycles.
+
+In the logic bench, whose loop model has the blocks bench's pump and filter at tt, a
+normal calibration sets cal_done 12175 reference cycles (122 us) after reset, of which the
+first hold takes 4000, and lock follows 1023 cycles later (logic bench, model).
+
+6. Loop
 -------
 
-The loop parameters are listed below. The varactor puts 4.37, 2.94 and 1.77 pF on vctrl at
-0.4, 0.9 and 1.4 V (vco_cv bench, tt, schematic), far more than the 0.64 pF budgeted for all
-of C2 (Design review, finding 4), so C1 was doubled to keep the peaking down. R1 stays a
-string of three units of the bias cell's icp resistor, so Icp R1 moves only with the
-supply.
+The loop parameters are listed below. The varactor puts 6.2 to 7.4 pF on vctrl, a plain
+capacitance to beyond 20 MHz (tank and blocks benches), so the filter has no drawn C2. R1
+is built of the bias cell's icp resistor unit, so Icp R1 moves only with the supply
+(Design review, finding 3).
 
 .. list-table::
    :header-rows: 1
@@ -122,54 +270,269 @@ supply.
    * - Division on the tank
      - 16
      - output = 32 x reference
-   * - Icp
-     - 213 uA at tt (170 at ss_hot, 278 at ff_cold)
-     - bench pump, slope of net charge against offset, schematic
+   * - Icp at DC
+     - 345 uA at tt (282 at ss_hot, 430 at ff_cold)
+     - blocks bench, pump fixtures, schematic (CI run)
+   * - Icp as the loop sees it
+     - 386 uA at tt (312 at ss_hot, 488 at ff_cold)
+     - blocks bench, charge per phase error in the ripple runs (CI run)
    * - R1
-     - 19.5 kohm
-     - 3 x 6.5 kohm res_high_po
+     - 9.75 kohm
+     - one 6.5 kohm res_high_po unit and two in parallel
    * - C1
-     - 64 pF
-     - 40 x 1.6 pF cap_mim_m3_1
-   * - C2 drawn
-     - 0.24 pF
-     - the varactor and pump add 1.8 to 4.4 pF
-   * - Kvco at the tank
-     - 23 MHz/V at lock at tt
-     - bench loop at tt, fit of transistor start runs, schematic
+     - 128 pF
+     - 80 cap_mim_m3_1 units
+   * - C on vctrl
+     - 6.4 pF at tt (7.4 at ss_hot, 6.2 at ff_cold)
+     - blocks bench, AC run from 100 kHz to 1 GHz (CI run)
+   * - Kvco at the tank over the lock window
+     - 41.4 to 44.1 MHz/V at tt (40.3 to 44.6 at ss_hot, 38.8 to 41.8 at ff_cold)
+     - tank bench, vvar settled, schematic (CI run)
 
-5. Varactor
+7. Varactor
 -----------
 
 The push-push relation of the specification, a2 = alpha K A^2 / (3 C_bias), was written
-for an accumulation-mode varactor, whose C-V curve is smooth through zero bias. SKY130 has no such
-device, so the varactor is an nfet_01v8 used as an inversion-mode MOS capacitor (I-MOS).
-Its source, drain and p-well sit at vctrl inside a deep n-well, so the body effect does not
-move its threshold, and its gates are AC-coupled to the tank through cap_mim_m3_1 and biased
-at vvar from a replica in the bias cell. The coupling capacitor passes about 0.6 of the
-tank swing. It was sized for a gate at or below 1.95 V at ff_cold with the largest gm
-against a bench replica of vvar (Design failure notes, section 18). With vvar from the bias
-cell the tuning bench shows 1.995 V (section 6.1). Two things change against the
-accumulation form. The C-V curve has a sharp inversion knee, so Kvco peaks near vvar minus the threshold and falls away on either
-side, and the whole channel capacitance hangs on vctrl, which the loop filter has to
-absorb (section 4). The C-V fit and the a2 check against the tank bench wait for the tank
-bench.
+for an accumulation-mode varactor, whose C-V curve is smooth through zero bias. SKY130 has
+no such device, so the varactor is an nfet_01v8 used as an inversion-mode MOS capacitor
+(I-MOS). Its source, drain and p-well sit on the channel node inside a deep n-well, so the
+body effect does not move its threshold, and its gates are AC-coupled to the tank through
+cap_mim_m3_1 and biased from the bias cell.
 
-6. Results
+Three things changed against the accumulation form. A single I-MOS section has a sharp
+inversion knee, so its Kvco peaks near one vctrl and falls away on either side. Each side
+therefore holds two tuned sections whose gates sit 0.4 V apart (vvar_high and vvar_low),
+and their slopes overlap into a Kvco of 38.8 to 44.6 MHz/V over every corner's lock window
+(tank bench in the CI run, schematic). The gate bias comes from two low-impedance replica
+loops, because a high-impedance bias moved with the tank's start (Design review, finding
+15). And the channel is tied to vctrl through 440 ohm with a local RF return, so the loop
+sees the varactor as a plain capacitance up to beyond 20 MHz and the tank's common mode
+stays off vctrl (findings 16 and 17).
+
+A fixed section with its gate 0.4 V above its channel adds to a2 and not to Kvco. The a2
+relation does not hold for this oscillator: the tank bench finds a2 at 123 to 165 % of the
+relation's value (CI run, schematic). Most of the second harmonic comes from the tailless
+pair's own current, which the relation leaves out, and three attempts to bring the
+varactor's share to the relation are recorded (row a2_relation, doc/attempts/).
+
+8. Results
 ----------
 
-All figures in this section come from the schematics of the leaf cells at the three corners
-of the specification (tt at 1.8 V and 27 C, ss_hot at 1.71 V and 125 C, ff_cold at 1.89 V
-and -40 C), from `signoff sim signoff/aldra.toml BENCH --corner CORNER` runs of the benches
-named, which are the runs that CI repeats.
+All figures in this section come from the schematics of the leaf cells in the CI run of
+`signoff run signoff/aldra.toml` on a fresh clone at commit 2cd4df4, at the three
+corners of the specification (tt at 1.8 V and 27 C, ss_hot at 1.71 V and 125 C with the
+passives high, ff_cold at 1.89 V and -40 C with the passives low). The mismatch samples
+run at tt with fixed seeds. Random jitter is an estimate from device noise (.noise) and
+simulated sensitivities, because the transient runs are noiseless, and the reference is an
+assumed crystal oscillator.
 
-6.1 Tuning
-~~~~~~~~~~
+8.1 Rows of the specification
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The tuning bench runs the VCO level with its real loads (divider stage on ck, dummy on tn,
-the detector inputs, the TIA and buffer on ct, vctrl through the loop filter and the pump
-switched off, vvar and vmid from the bias cell) at each band with vctrl at 0.4 and 1.4 V,
-then trims gm in the band nearest 1.6 GHz.
+The rows and their figures are listed below. Rows that are not met stand in
+signoff/pending with their reasons.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 16 13 13 12
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - Bench
+   * - range_low
+     - at most 3.12 GHz
+     - 2.89
+     - 2.737
+     - 3.046
+     - tuning
+   * - range_high
+     - at least 3.28 GHz
+     - 3.495
+     - 3.34
+     - 3.654
+     - tuning
+   * - band_overlap
+     - at least 30 %
+     - 65.9
+     - 64.8
+     - 65.6
+     - tuning
+   * - ref_spur
+     - at most -42 dBc
+     - -81.43
+     - -83.01
+     - -83.04
+     - blocks
+   * - ref_spur_stretch
+     - at most -45 dBc (stretch)
+     - -81.43
+     - -83.01
+     - -83.04
+     - blocks
+   * - fundamental
+     - at most -25 dBc
+     - -51.27 to -35.67 in 10 samples
+     - not run there
+     - not run there
+     - output
+   * - fundamental_corners
+     - at most -25 dBc
+     - -47.37
+     - -38.33
+     - -46.27
+     - output
+   * - duty
+     - at least 46 and at most 54 %
+     - 49.31 to 51.05 in 10 samples
+     - not run there
+     - not run there
+     - output
+   * - duty_corners
+     - at least 46 and at most 54 %
+     - 49.94
+     - 50.33
+     - 50.25
+     - output
+   * - static_phase
+     - at most 20 ps
+     - 1.333 to 20.36 in 10 samples
+     - not run there
+     - not run there
+     - pump
+   * - static_phase_corners
+     - at most 20 ps
+     - 4.565
+     - 5.497
+     - 1.519
+     - pump
+   * - bandwidth
+     - at least 1.4 and at most 2.6 MHz
+     - 2.279
+     - 2.066
+     - 2.24
+     - blocks
+   * - peaking
+     - at most 1.5 dB
+     - 0.948
+     - 1.262
+     - 1.129
+     - blocks
+   * - jitter
+     - at most 1.5 ps
+     - 2.473
+     - 3.077
+     - 2.011
+     - blocks
+   * - jitter_stretch
+     - at most 1.1 ps (stretch)
+     - 2.473
+     - 3.077
+     - 2.011
+     - blocks
+   * - lock_typical
+     - at least 1
+     - 1
+     - not run there
+     - not run there
+     - loop
+   * - lock
+     - at least 1
+     - 1
+     - 1
+     - 1
+     - loop
+   * - model_match
+     - at most 20 %
+     - 4.746
+     - 16.8
+     - 5.742
+     - loop
+   * - power
+     - at most 36 mW
+     - 24.77
+     - not run there
+     - not run there
+     - loop
+   * - a2_relation
+     - at most 25 %
+     - 165.3
+     - 122.7
+     - 129.2
+     - tank
+   * - logic_failures
+     - at most 0
+     - 0
+     - not run there
+     - not run there
+     - logic
+   * - reset_unknowns
+     - at most 0
+     - 0
+     - not run there
+     - not run there
+     - logic
+   * - rail_recovery_low
+     - at most 3000 ns
+     - 1238
+     - 1682
+     - 879.4
+     - pump_rails
+   * - rail_recovery_high
+     - at most 3000 ns
+     - 1167
+     - 1458
+     - 937.2
+     - pump_rails
+   * - out_swing
+     - at least 1
+     - 1
+     - 1
+     - 1
+     - loop
+   * - out_swing_trimmed
+     - at least 1
+     - 1
+     - 1
+     - 1
+     - output
+   * - out_swing_trimmed_mismatch
+     - at least 1
+     - 1 to 1 in 10 samples
+     - not run there
+     - not run there
+     - output
+   * - hot_after_cold_out_swing
+     - at least 1
+     - 1
+     - no value
+     - 1
+     - output
+   * - hot_after_cold_fundamental
+     - at most -25 dBc
+     - -45.52
+     - no value
+     - -48.22
+     - output
+   * - hot_after_cold_trimmed
+     - at least 1
+     - 1
+     - 0
+     - 1
+     - output
+
+The flow rows (flow_period to flow_antenna_violations) wait for the logic's OpenROAD flow
+and stand in signoff/pending, as do jitter, static_phase, a2_relation and the
+hot-after-cold rows at ss_hot.
+
+8.2 Tank and tuning
+~~~~~~~~~~~~~~~~~~~
+
+The tuning bench sweeps every band at vctrl 0.4 and 1.4 V with gm 15. The tank bench runs
+the lock band at the trimmed gm with vvar settled, and takes the C-V fit, Kvco over the
+lock window, a2 at three gm codes and two vctrl values, and the bias figures.
 
 .. list-table::
    :header-rows: 1
@@ -179,210 +542,603 @@ then trims gm in the band nearest 1.6 GHz.
      - tt
      - ss_hot
      - ff_cold
-   * - Lowest output frequency (GHz)
-     - 2.9034
-     - 2.7442
-     - 3.0735
-   * - Highest output frequency (GHz)
-     - 3.5035
-     - 3.3303
-     - 3.6858
-   * - Least overlap of adjacent bands (%)
-     - 55.6
-     - 53.2
-     - 56.7
-   * - Kvco at the tank, vctrl 0.8 to 1.0 V (MHz/V)
-     - 41.6
-     - 34.9
-     - 38.6
-   * - vvar (V)
-     - 1.407
-     - 1.386
-     - 1.423
-   * - Highest varactor gate voltage (V)
-     - 1.943
-     - 1.872
-     - 1.995
-   * - a2 at the centre tap, trimmed gm (mV)
-     - 33.3
-     - 13.3
-     - 37.0
-
-Note that the varactor gate reaches 1.995 V at ff_cold with every band at the largest gm,
-above the 1.95 V set by the design review (finding 8), and that a2 at ss_hot is under half of its 30 mV
-budget. Both stand in signoff/pending.
-
-.. figure:: plots/tuning.png
-
-   Band ranges over vctrl 0.4 to 1.4 V (tuning bench, schematic).
-
-6.2 Pump
-~~~~~~~~
-
-The pump bench drives the PFD from a reference driver and a TSPC stage, holds vctrl at 0.4,
-0.9 and 1.4 V on the filter's own capacitors with the varactor on vctrl, and finds the
-offset of zero net charge at each level from three offsets. Ten mismatch samples run at tt.
+   * - Lowest output (GHz)
+     - 2.8897
+     - 2.7369
+     - 3.0461
+   * - Highest output (GHz)
+     - 3.4946
+     - 3.3402
+     - 3.6537
+   * - Least band overlap (%)
+     - 65.9
+     - 64.8
+     - 65.6
+   * - Largest oxide voltage, band sweep (V)
+     - 1.804
+     - 1.714
+     - 1.900
+   * - CPU (min)
+     - 8.8
+     - 8.5
+     - 10.6
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
    * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Kvco over the lock window, least (MHz/V)
+     - 41.4
+     - 40.3
+     - 38.8
+   * - Kvco over the lock window, most (MHz/V)
+     - 44.1
+     - 44.6
+     - 41.8
+   * - a2 at the centre tap, trimmed gm (mV)
+     - 31.2
+     - 26.5
+     - 35.1
+   * - a2 against the push-push relation (%)
+     - 165.3
+     - 122.7
+     - 129.2
+   * - C_bias from the AC run (pF)
+     - 2.158
+     - 2.135
+     - 2.276
+   * - Capacitance on vctrl at vmid (pF)
+     - 6.74
+     - 7.20
+     - 6.30
+   * - vctrl plain capacitance up to (MHz)
+     - 24.4
+     - 21.5
+     - 28.1
+   * - vvar dip when the tank starts (mV)
+     - 4.57
+     - 6.23
+     - 4.83
+   * - vvar settling after the tank starts (ns)
+     - 0.0
+     - 2.7
+     - 0.0
+   * - vvar move for a 5 % supply step (mV)
+     - 1.20
+     - 1.54
+     - 1.12
+   * - vmid (V)
+     - 0.8598
+     - 0.8585
+     - 0.8492
+   * - Bias start-up from the supply ramp (us)
+     - 1.85
+     - 2.02
+     - 1.81
+   * - 3.2 GHz ripple on vctrl, peak to peak (mV)
+     - 1.93
+     - 0.81
+     - 3.05
+   * - Largest voltage across a 1.8 V oxide, gm 15 (V)
+     - 1.803
+     - 1.712
+     - 1.900
+   * - Frequency step, 98 % settled (ns)
+     - 55.0
+     - 65.3
+     - 44.0
+   * - CPU (min)
+     - 8.7
+     - 8.9
+     - 9.7
+
+.. figure:: plots/tuning.png
+
+   Band ranges over vctrl 0.4 to 1.4 V at the three corners (make plots, tuning bench,
+   schematic).
+
+8.3 Pump and loop dynamics
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pump bench holds vctrl at 0.4, 0.9 and 1.4 V and finds the offset of zero net charge
+at each. The blocks bench measures every block at the corner, fits the filter to an AC run
+of vctrl, runs the SystemVerilog model at both ends of the lock window and the middle, and
+feeds the Python noise budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+* - Figure
      - tt
      - ss_hot
      - ff_cold
    * - Static phase error, worst level (ps)
-     - 7.96
-     - 7.86
-     - 2.00
-   * - Static phase error, 10 samples (ps)
-     - 5.45 to 17.26
-     -
-     -
-   * - Icp (uA)
-     - 213.1
-     - 169.5
-     - 278.0
+     - 4.57
+     - 5.50
+     - 1.52
+   * - Icp from the charge slope (uA)
+     - 416.2
+     - 349.6
+     - 525.1
+   * - Pump mismatch, worst level (%)
+     - 0.061
+     - 2.455
+     - 0.041
    * - Reset pulse (ps)
-     - 144.5
-     - 182.2
-     - 108.7
-
-The sign-off run notes that the pump bench's operating point converged only through
-ngspice's transient fallback, so a node of the fixture may start unsettled. The five
-settling cycles before the measured three are meant to absorb that, but it was not checked
-node by node, and the item stands in signoff/pending.
-
-The pump_rails bench starts vctrl at 0 V and at vdd, with the operating point solved there,
-and times C1 back to vmid while the PFD asks to leave the rail. It took 1149 and 1097 ns at
-tt, 1588 and 1344 ns at ss_hot, and 832 and 883 ns at ff_cold, so the replica servo does
-not trap vctrl at either rail.
-
-6.3 Closed loop
-~~~~~~~~~~~~~~~
-
-The whole transistor loop takes longer than 30 minutes of CPU at a corner (section 7), so
-the loop bench uses the specification's two-run form at every corner. It first finds, on
-transistors with the pump off, the band that calibration would pick (the preset and both
-neighbours at vctrl = vmid), the lowest gm with 0.5 V peak on the tank, and vctrl at lock.
-A quadratic f(vctrl) fitted to transistor runs about the lock point then drives a
-behavioural oscillator and divider for the settling run, in which the PFD, pump, filter,
-bias and varactor stay on transistors and the reference starts 1 ns late. The ten-cycle run
-then starts the whole transistor loop at the preset with fb 100 ps ahead of the reference.
+     - 144.1
+     - 181.8
+     - 108.4
+   * - CPU (min)
+     - 6.3
+     - 8.7
+     - 9.6
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 40 20 20 20
 
    * - Figure
      - tt
      - ss_hot
      - ff_cold
-     - Run
-   * - Band, gm
-     - 14, 1
-     - 5, 2
-     - 25, 1
-     - start runs
-   * - Kvco at the tank near lock (MHz/V)
-     - 23.0
-     - 23.5
-     - 31.2
-     - fit of start runs
-   * - Locked (every fb edge of the last 20 cycles within 50 ps)
-     - 1
-     - 1
-     - 1
-     - settling run
-   * - Largest phase error, last 20 cycles (ps)
-     - 25.6
-     - 7.5
-     - -7.9
-     - settling run
-   * - Count of 16 tank cycles per fb cycle, correction of the right sign
-     - 1, 1
-     - 1, 1
-     - 1, 1
-     - ten-cycle run
-   * - Power (mW)
-     - 17.36
-     - 14.39
-     - 25.82
-     - ten-cycle run
-   * - Output frequency at ck_out (GHz)
-     - 3.1987
-     - 3.1854
-     - 3.1965
-     - ten-cycle run
-   * - Smallest ck_out cycle, peak to peak (V)
-     - 1.74
-     - 0.72
-     - 1.90
-     - ten-cycle run
-   * - a2 at the centre tap (mV)
-     - 32.2
-     - 11.2
-     - 36.4
-     - ten-cycle run
+   * - Bandwidth, worst lock point (MHz)
+     - 2.279
+     - 2.066
+     - 2.240
+   * - Peaking, worst lock point (dB)
+     - 0.95
+     - 1.26
+     - 1.13
+   * - Jitter, 10 kHz to 50 MHz (ps rms, estimate)
+     - 2.47
+     - 3.08
+     - 2.01
+   * - share of the varactor gate bias (%)
+     - 98.8
+     - 99.1
+     - 98.4
+   * - share of the reference (%)
+     - 0.57
+     - 0.36
+     - 0.86
+   * - share of the pump (%)
+     - 0.56
+     - 0.47
+     - 0.64
+   * - share of R1 (%)
+     - 0.05
+     - 0.05
+     - 0.04
+   * - share of the tank (%)
+     - 0.03
+     - 0.04
+     - 0.04
+   * - Reference spur (dBc)
+     - -81.4
+     - -83.0
+     - -83.0
+   * - Kvco at the low end of the lock window (MHz/V)
+     - 44.5
+     - 45.5
+     - 41.0
+   * - Kvco at the high end of the lock window (MHz/V)
+     - 40.3
+     - 40.6
+     - 38.4
+   * - Icp at DC (uA)
+     - 344.9
+     - 281.6
+     - 429.8
+   * - Icp as charge per phase error (uA)
+     - 385.8
+     - 312.1
+     - 488.2
+   * - Icp up and down mismatch at lock (%)
+     - 0.009
+     - 0.000
+     - 0.012
+   * - Capacitance on vctrl, AC fit (pF)
+     - 6.38
+     - 7.42
+     - 6.17
+   * - CPU (min)
+     - 13.7
+     - 13.4
+     - 15.6
 
-Kvco near lock is about 23 MHz/V at tt, well below the 40 MHz/V budgeted by the design review (finding 2), because the
-loop locks at vctrl of about 0.7 V, below the varactor's steepest region. With the loop
-parameters of section 4 the linear loop equations then give a bandwidth of about 1.3 MHz,
-below the specification's 1.4 MHz. The bandwidth row waits for the model and stands in
-signoff/pending. At ss_hot ck_out misses 20 % or 80 % of vdd on some cycles, and its
-crossings of mid-supply skip cycles, so the frequency read there is low.
+.. figure:: plots/phase_noise_tt.png
 
-.. figure:: plots/lock_tt.png
+   Output phase noise by source at tt, estimated from device noise (make noise-plot,
+   blocks bench, schematic).
 
-   Lock transient of the settling run at tt (loop bench, fitted oscillator and dividers,
-   other blocks schematic).
+8.4 Output
+~~~~~~~~~~
 
-7. Runs outside CI
-------------------
-
-The whole transistor loop runs as a make target (`make loop-full CORNER=tt`), with the same
-calibrated presets as the loop bench and every block on transistors through a 2.4 us run
-from the 1 ns step. It is not part of CI, because it takes longer than 30 minutes of CPU.
-Its results at tt are listed below, from the schematic.
+Bench output runs the oscillator with every real load, amp_det, the TIA and the buffer
+into 30 fF, trims gm as the logic does, and measures ck_out at the final code. At each
+corner's process and supply it also trims at -40 C and runs the same code at 125 C.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 40 20 20 20
 
    * - Figure
-     - C1 = 64 pF
-     - C1 = 32 pF, earlier
-   * - CPU (min)
-     - 48.4
-     - 41.7
-   * - Locked (every fb edge of the last 20 cycles within 50 ps)
-     - 0
-     - 0
-   * - Largest phase error, last 20 cycles (ps)
-     - 84.9
-     - -59.3
-   * - Largest overshoot of the phase error (ps)
-     - 419
-     -
-   * - Power (mW)
-     - 18.01
-     - 18.01
-   * - Output frequency at ck_out (GHz)
-     - 3.2005
-     -
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Band nearest 1.6 GHz
+     - 13
+     - 5
+     - 22
+   * - gm after the trim
+     - 3
+     - 4
+     - 2
+   * - Tank amplitude at the trimmed gm (V peak)
+     - 0.647
+     - 0.540
+     - 0.745
    * - a2 at the centre tap (mV)
-     - 32.3
+     - 29.7
+     - 26.9
+     - 32.0
+   * - Fundamental at ck_out (dBc)
+     - -47.4
+     - -38.3
+     - -46.3
+   * - Duty at vdd/2 (%)
+     - 49.94
+     - 50.33
+     - 50.25
+   * - Smallest ck_out cycle into 30 fF (V)
+     - 1.91
+     - 1.74
+     - 1.97
+   * - Trimmed at -40 C, then run at 125 C: trimmed
+     - 1
+     - 0
+     - 1
+   * - the same: fundamental (dBc)
+     - -45.5
+     - no oscillation at -40 C
+     - -48.2
+   * - the same: smallest cycle (V)
+     - 1.85
+     - no oscillation at -40 C
+     - 1.84
+   * - the same: tank amplitude (V peak)
+     - 0.588
+     - no oscillation at -40 C
+     - 0.588
+   * - CPU (min)
+     - 17.0
+     - 8.1
+     - 11.8
+
+8.5 Closed loop
+~~~~~~~~~~~~~~~
+
+The whole transistor loop takes longer than 30 minutes of CPU at a corner (section 9.1),
+so the loop bench uses the two-run form at every corner: a settling run from a 1 ns step
+with the oscillator and divider fitted to transistor runs at that corner and every other
+block on transistors, and ten reference cycles on transistors alone, started in lock with
+fb 100 ps early. It then compares the model, started from the transistor state, with the
+whole transistor deck on a 100 ps phase step (row model_match), and checks that the row
+fails with the model's Kvco or Icp doubled or halved.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Band picked
+     - 14
+     - 6
+     - 25
+   * - gm picked
+     - 2
+     - 4
+     - 1
+   * - vctrl at lock (V)
+     - 0.785
+     - 0.905
+     - 0.882
+   * - Kvco of the fitted stand-in (MHz/V)
+     - 42.6
+     - 42.6
+     - 40.2
+   * - Settling run: locked
+     - 1
+     - 1
+     - 1
+   * - Settling run: overshoot (ps)
+     - 193
+     - 203
+     - 186
+   * - Settling run: worst error, last 20 cycles (ps)
+     - 20.9
+     - 16.8
+     - 12.0
+   * - Settling run: within 50 ps from (ns)
+     - 1160
+     - 670
+     - 1090
+   * - Ten-cycle run: count and correction right
+     - 1
+     - 1
+     - 1
+   * - Power in lock (mW)
+     - 24.77
+     - 19.89
+     - 32.55
+   * - Output frequency (GHz)
+     - 3.1979
+     - 3.1978
+     - 3.1981
+   * - Smallest ck_out cycle (V)
+     - 1.91
+     - 1.73
+     - 1.98
+   * - a2 at the centre tap (mV)
+     - 30.9
+     - 26.7
+     - 35.3
+   * - Model against the transistor step (%)
+     - 4.7
+     - 16.8
+     - 5.7
+   * - the same, model Kvco doubled (%)
+     - 51.2
+     - run at tt only
+     - run at tt only
+   * - the same, model Icp halved (%)
+     - 39.2
+     - run at tt only
+     - run at tt only
+   * - CPU (min)
+     - 31.8
+     - 28.7
+     - 33.6
+
+8.6 Logic
+~~~~~~~~~
+
+The logic bench runs the calibration logic in Icarus around the loop model in twelve
+cases, among them targets at 0.2 and 0.45 of a band step, each end of the range, a 0.15 %
+frequency error, one cycle slip, a tank that moves with gm, a slow amplitude detector, a
+manual band change and two cases where calibration cannot succeed, and in a reset test
+that fails on any unknown output. It reported
+logic.failures = 0 and logic.unknown_outputs = 0 in 2.6 CPU minutes (model).
+
+9. Runs outside CI
+------------------
+
+9.1 Whole transistor loop
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+`make loop-full CORNER=tt` runs every block on transistors from the loop bench's presets
+through a 1 ns phase step, beside the settling run with the fitted stand-in and the loop
+model started from the same state. It is not part of CI, because the transistor run alone
+takes about 70 minutes of one core. The figures below come from its run at commit
+fc7e1a5, every block schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - tt
+   * - Locked (every fb edge of the last 20 cycles within 50 ps)
+     - 1
+   * - Largest phase error, last 20 cycles (ps)
+     - 22.7
+   * - Overshoot of the phase error (ps)
+     - 197.1
+   * - Overshoot of the model from the same state (ps)
+     - 157.9
+   * - Within 50 ps from (ns)
+     - 1220
+   * - Power (mW)
+     - 24.78
+   * - Output frequency at ck_out (GHz)
+     - 3.20004
+   * - a2 at the centre tap (mV)
+     - 31.1
+
+The transistors overshoot 24.8 % more than the model, outside the 20 % aimed at. The
+model, started from the transistor state, stays within 4.4 % of the step over the whole
+run. Design review, finding 14, is closed in that the loop now locks on transistors alone,
+and the remaining difference is recorded in doc/attempts/model_match-1.rst.
+
+.. figure:: plots/lock_tt.png
+
+   Lock transient of the whole transistor loop at tt beside the loop model (make
+   loop-full, commit fc7e1a5, every block schematic).
+
+.. figure:: plots/lock_settle_tt.png
+
+   Lock transient of the loop bench's settling run at tt (make lock, fitted oscillator and
+   divider, other blocks schematic).
+
+9.2 Supply step
+~~~~~~~~~~~~~~~
+
+`make loop-supply` starts the whole transistor loop in lock at tt and steps vdd from 1.80
+to 1.71 V over 5 ns, 0.36 us into the run (Design review, finding 20). The run at commit
+c669266, every block schematic, took 77.8 CPU minutes. The phase error swung to -216 ps,
+was back within 50 ps of its final value after 1680 ns and settled 53 ps from where it
+started, and the loop stayed locked, with the worst error of the last 20 cycles at -37.8
+ps. The step moves vvar by at most 1.5 mV (tank bench), so most of the excursion comes
+from the core's own supply sensitivity, which the loop removes within its bandwidth. The
+specification sets no limit on it.
+
+9.3 Hold release
+~~~~~~~~~~~~~~~~
+
+`make -j3 hold-release` starts C1 at each rail with hold asserted and the pump off, and
+times its return through the hold switch to within 10 mV of vmid (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - From 0 V (us)
+     - 16.58
+     - 23.27
+     - 11.85
+   * - From vdd (us)
+     - 18.83
+     - 25.01
+     - 13.41
+
+9.4 Crossings of the specified ranges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+`make -j8 crossings` runs the tuning, tank and pump benches at four crossings that the
+three corners of CI do not cover: slow transistors at -40 C and 1.71 V with the passives
+high (ss_cold), fast transistors at 125 C and 1.71 V with the passives low (ff_hot_low),
+and the passives moved against the transistors at both extremes (ss_hot_passives_low,
+ff_cold_passives_high). The output bench was not run there. The figures are from the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - Figure
+     - ss_cold
+     - ff_hot_low
+     - ss_hot_passives_low
+     - ff_cold_passives_high
+   * - Lowest output (GHz)
+     - no oscillation
+     - 3.0548
+     - 3.0603
+     - 2.7319
+   * - Highest output (GHz)
+     - no oscillation
+     - 3.6604
+     - 3.6730
+     - 3.3223
+   * - Least band overlap (%)
+     - no oscillation
+     - 63.6
+     - 66.9
+     - 62.6
+   * - Static phase error (ps)
+     - 20.19
+     - 10.88
+     - 28.47
+     - 4.78
+   * - Pump mismatch, worst level (%)
+     - 0.26
+     - 0.37
+     - 17.63
+     - 0.01
+   * - Kvco over the lock window (MHz/V)
+     - bias not started
+     - 33.9 to 35.6
+     - 33.6 to 35.7
+     - 46.7 to 50.6
+   * - Largest oxide voltage (V)
+     - no oscillation
+     - 1.717
+     - 1.715
+     - 1.898
+
+Three cases fail and stand in signoff/pending. At ss_cold the bias cell has not started
+5 us after the supply ramp in the tank bench, and with its operating point forced the tank
+does not oscillate at any gm. At ss_cold the static phase error is 20.19 ps against 20 ps.
+With the passives low at ss and 125 C, Icp rises to 477 uA and the UP side falls 17.6 %
+short of DN, so the static phase error reaches 28.47 ps. Kvco at ff_hot_low and
+ss_hot_passives_low lies about 15 % under the 38.8 to 44.6 MHz/V of the three corners, and
+at ff_cold_passives_high about 15 % over it. The blocks bench was not run at the
+crossings, so bandwidth and peaking there are not known.
+
+10. CI time
+-----------
+
+The CI run at commit 2cd4df4 (.ci/run on a fresh clone with an empty HOME, 8 cores) took
+65.4 minutes: 52.0 for the specification's rows, 13.3 for the three planted faults, which
+the sign-off tool runs after every other check, and the rest for the build and the unit
+tests. That is over the 45 minutes that CI must keep to, and the item stands in
+signoff/pending. The CPU minutes of each bench in that run are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ff_cold
+     - Samples at tt
+   * - tuning
+     - 8.8
+     - 8.5
+     - 10.6
+     -
+   * - tank
+     - 8.7
+     - 8.9
+     - 9.7
+     -
+   * - pump
+     - 6.3
+     - 8.7
+     - 9.6
+     - 5.1 to 6.1 each, 55.6 in all
+   * - pump_rails
+     - 4.7
+     - 5.0
+     - 3.5
+     -
+   * - blocks
+     - 13.7
+     - 13.4
+     - 15.6
+     -
+   * - loop
+     - 31.8
+     - 28.7
+     - 33.6
+     -
+   * - output
+     - 17.0
+     - 8.1
+     - 11.8
+     - 6.2 to 6.9 each, 65.4 in all
+   * - logic
+     - 2.6
+     -
+     -
      -
 
-With C1 at 64 pF the loop was still settling at the end of the run: the phase error fell
-from its 419 ps overshoot to 61 ps at the last edge. The settling run of the loop bench,
-with the fitted oscillator and divider, overshoots by only about 135 ps at tt and stays
-inside 50 ps from about 1.7 us. The fitted stand-in therefore does not hold the whole loop's
-dynamics, and the lock rows rest on the specification's two-run form. Both points stand in
-signoff/pending.
+The specification's rows took 390 CPU minutes in all, so 8 cores need at least 49 minutes
+for them however the runs are ordered. The sign-off tool starts the runs in the order of
+the rows, and the loop bench, whose first row comes after 32 other runs, started 31
+minutes into the check. The loop and blocks benches run their own ngspice runs side by
+side (three and four at once). The pump bench was shortened from 8.8 to 4.8 CPU minutes a
+run, the output bench from about 10 to 6 a sample, and the tuning bench from 10.5 to 8.1 a
+corner, each with its figures unchanged within rounding. The largest remaining costs are the
+loop bench's own block runs for the model (about 8 CPU minutes a corner, the same runs as
+the blocks bench), the twenty mismatch runs of the pump and output benches, and the three
+blocks runs of the pump_mirror fault.
 
-8. Open items
--------------
+11. Open items
+--------------
 
 Every row of the specification that is not met, and every part not yet built, stands in
 signoff/pending with its reason, and CI prints that list after each run.

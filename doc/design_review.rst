@@ -302,4 +302,5 @@ change made for it and the run that now covers it.
        rows, so the loop bench, whose first row comes after 32 other runs, cannot start
        first. Its independent ngspice runs now go side by side (three at once), and the
        pump, tuning and output benches were shortened so that the loop runs start sooner.
-     - CI time in the datasheet.
+     - CI time in the datasheet. The CI run at commit 2cd4df4 took 65.4 minutes on 8
+       cores, still over 45, and stands in signoff/pending.

@@ -32,46 +32,52 @@ doc/datasheet.rst.
 
 ## 1. Results
 
-The table gives the figures of the sign-off run that CI makes (`signoff run
-signoff/aldra.toml`), at the three corners of the specification. All come from the
-schematics of the leaf cells. The loop figures come from the two-run form of the
-specification: a settling run with the oscillator and dividers fitted to transistor runs
-at that corner, and ten reference cycles on transistors alone, started at the lock point
-with fb 100 ps early, which also give the power and the output figures.
+The table gives the figures of the CI run of `signoff run signoff/aldra.toml` on a fresh
+clone at commit 2cd4df4, which ended SIGNOFF OPEN: every item that failed stands in
+signoff/pending. All figures come from the schematics of the leaf cells at the three
+corners of the specification, and the mismatch samples run at tt. The loop rows come from
+the two-run form (a settling run with the oscillator and divider fitted to transistor runs
+at that corner, and ten reference cycles on transistors alone), model_match from the loop
+model against the whole transistor deck on a phase step, and jitter from the linear noise
+budget, an estimate from device noise. The datasheet lists every figure with its bench.
 
-| Row | Limit | tt | ss_hot | ff_cold | Bench |
-|---|---|---|---|---|---|
-| range_low, lowest output (GHz) | at most 3.12 | 2.9034 | 2.7442 | 3.0735 | tuning |
-| range_high, highest output (GHz) | at least 3.28 | 3.5035 | 3.3303 | 3.6858 | tuning |
-| band_overlap (%) | at least 30 | 55.6 | 53.2 | 56.7 | tuning |
-| static_phase_corners (ps) | at most 20 | 7.96 | 7.86 | 2.00 | pump |
-| static_phase, 10 mismatch samples (ps) | at most 20 | 5.45 to 17.26 | | | pump |
-| lock_typical, lock | 1 | 1 | 1 | 1 | loop, both runs |
-| power in lock (mW) | at most 36 | 17.36 | 14.39 | 25.82 | loop, ten-cycle run |
-| out_swing, ck_out crosses 20 % and 80 % of vdd | 1 | 1 | 0 (pending) | 1 | loop, ten-cycle run |
-| rail_recovery_low (ns) | at most 3000 | 1149 | 1588 | 832 | pump_rails |
-| rail_recovery_high (ns) | at most 3000 | 1097 | 1344 | 883 | pump_rails |
+| Row | Limit | tt | ss_hot | ff_cold | Bench | Status |
+|---|---|---|---|---|---|---|
+| range_low | at most 3.12 GHz | 2.89 | 2.737 | 3.046 | tuning | met |
+| range_high | at least 3.28 GHz | 3.495 | 3.34 | 3.654 | tuning | met |
+| band_overlap | at least 30 % | 65.9 | 64.8 | 65.6 | tuning | met |
+| ref_spur | at most -42 dBc | -81.43 | -83.01 | -83.04 | blocks | met |
+| ref_spur_stretch | at most -45 dBc | -81.43 | -83.01 | -83.04 | blocks | stretch |
+| fundamental | at most -25 dBc | -51.27 to -35.67 (10 samples) | - | - | output | met |
+| fundamental_corners | at most -25 dBc | -47.37 | -38.33 | -46.27 | output | met |
+| duty | at least 46 and at most 54 % | 49.31 to 51.05 (10 samples) | - | - | output | met |
+| duty_corners | at least 46 and at most 54 % | 49.94 | 50.33 | 50.25 | output | met |
+| static_phase | at most 20 ps | 1.333 to 20.36 (10 samples) | - | - | pump | open |
+| static_phase_corners | at most 20 ps | 4.565 | 5.497 | 1.519 | pump | met |
+| bandwidth | at least 1.4 and at most 2.6 MHz | 2.279 | 2.066 | 2.24 | blocks | met |
+| peaking | at most 1.5 dB | 0.948 | 1.262 | 1.129 | blocks | met |
+| jitter | at most 1.5 ps | 2.473 | 3.077 | 2.011 | blocks | open |
+| jitter_stretch | at most 1.1 ps | 2.473 | 3.077 | 2.011 | blocks | stretch |
+| lock_typical | at least 1 | 1 | - | - | loop | met |
+| lock | at least 1 | 1 | 1 | 1 | loop | met |
+| model_match | at most 20 % | 4.746 | 16.8 | 5.742 | loop | met |
+| power | at most 36 mW | 24.77 | - | - | loop | met |
+| a2_relation | at most 25 % | 165.3 | 122.7 | 129.2 | tank | open |
+| logic_failures | at most 0 | 0 | - | - | logic | met |
+| reset_unknowns | at most 0 | 0 | - | - | logic | met |
+| rail_recovery_low | at most 3000 ns | 1238 | 1682 | 879.4 | pump_rails | met |
+| rail_recovery_high | at most 3000 ns | 1167 | 1458 | 937.2 | pump_rails | met |
+| out_swing | at least 1 | 1 | 1 | 1 | loop | met |
+| out_swing_trimmed | at least 1 | 1 | 1 | 1 | output | met |
+| out_swing_trimmed_mismatch | at least 1 | 1 to 1 (10 samples) | - | - | output | met |
+| hot_after_cold_out_swing | at least 1 | 1 | no value | 1 | output | open |
+| hot_after_cold_fundamental | at most -25 dBc | -45.52 | no value | -48.22 | output | open |
+| hot_after_cold_trimmed | at least 1 | 1 | 0 | 1 | output | open |
 
-The loop bench prints more figures of its runs at each corner.
-
-| Figure | tt | ss_hot | ff_cold | Run |
-|---|---|---|---|---|
-| band, gm picked | 14, 1 | 5, 2 | 25, 1 | start runs on transistors |
-| vctrl preset (V) | 0.705 | 0.747 | 0.794 | start runs on transistors |
-| Kvco at the tank near lock (MHz/V) | 23.0 | 23.5 | 31.2 | fit of transistor start runs |
-| largest phase error, last 20 cycles (ps) | 25.6 | 7.5 | -7.9 | settling run |
-| output frequency at ck_out (GHz) | 3.1987 | 3.1854 | 3.1965 | ten-cycle run |
-| smallest ck_out cycle (V) | 1.74 | 0.72 | 1.90 | ten-cycle run |
-| a2 at the centre tap (mV) | 32.2 | 11.2 | 36.4 | ten-cycle run |
-| CPU of the bench (min) | 16.8 | 17.9 | 20.3 | all runs of the bench |
-
-At ss_hot the output frequency reads low because ck_out does not cross mid-supply on
-every cycle. CPU minutes move with the load on the machine from run to run. The whole CI
-run took 40 minutes on 8 cores, over the 30 minutes aimed at, because the three loop runs
-started last.
-
-Rows that are not met, and parts not built yet, are listed with their reasons in
-signoff/pending, which CI prints.
+The flow rows wait for the logic's OpenROAD flow. The whole CI run took 65 minutes on 8
+cores, over the 45 minutes that CI must keep to, and the CPU time of each bench is in the
+datasheet. Rows that are not met, and parts not built yet, are listed with their reasons
+in signoff/pending, which CI prints.
 
 ## 2. Tools
 
