@@ -5,7 +5,7 @@
 import math
 
 from aldra.tuning import harmonic
-from aldra.waveform import WaveformError, crossings
+from aldra.waveform import WaveformError, crossings, segments
 
 
 class TrimFailure(WaveformError):
@@ -46,15 +46,9 @@ def duty_pct(time, value, level, start, stop):
     if not time[0] <= start < stop <= time[-1]:
         raise WaveformError(f"window {start:g} to {stop:g} s lies outside the data")
     high = 0.0
-    for index in range(1, len(time)):
-        left = max(time[index - 1], start)
-        right = min(time[index], stop)
-        if right <= left:
-            continue
-        span = time[index] - time[index - 1]
-        slope = (value[index] - value[index - 1]) / span
-        at_left = value[index - 1] + slope * (left - time[index - 1]) - level
-        at_right = value[index - 1] + slope * (right - time[index - 1]) - level
+    for left, right, at_left, at_right in segments(time, value, start, stop):
+        at_left -= level
+        at_right -= level
         if at_left >= 0 and at_right >= 0:
             high += right - left
         elif at_left > 0 or at_right > 0:

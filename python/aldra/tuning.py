@@ -5,7 +5,7 @@
 import cmath
 import math
 
-from aldra.waveform import WaveformError, average, crossings
+from aldra.waveform import WaveformError, average, crossings, segments
 
 
 class TuningError(WaveformError):
@@ -50,15 +50,7 @@ def harmonic(time, value, fundamental, start, stop, order):
         raise TuningError(f"window {start:g} to {stop:g} s lies outside the data")
     omega = 2 * math.pi * fundamental * order
     total = 0j
-    for index in range(1, len(time)):
-        left = max(time[index - 1], start)
-        right = min(time[index], stop)
-        if right <= left:
-            continue
-        span = time[index] - time[index - 1]
-        slope = (value[index] - value[index - 1]) / span
-        at_left = value[index - 1] + slope * (left - time[index - 1])
-        at_right = value[index - 1] + slope * (right - time[index - 1])
+    for left, right, at_left, at_right in segments(time, value, start, stop):
         total += 0.5 * (at_left * cmath.exp(-1j * omega * left)
                         + at_right * cmath.exp(-1j * omega * right)) * (right - left)
     return 2 * abs(total) / (stop - start)

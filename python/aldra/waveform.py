@@ -87,19 +87,24 @@ def crossings(time, value, level, edge):
 # Averages
 # ------------------------------------------------------------------------------
 
-def average(time, value, start, stop):
-    """Time average of a sampled signal over [start, stop], trapezoidal."""
-    if not time[0] <= start < stop <= time[-1]:
-        raise WaveformError(f"window {start:g} to {stop:g} s lies outside the data")
-    total = 0.0
+def segments(time, value, start, stop):
+    """Each sample interval clipped to [start, stop], as (left, right, value at
+    left, value at right) with the signal taken as straight between samples."""
     for index in range(1, len(time)):
         left = max(time[index - 1], start)
         right = min(time[index], stop)
         if right <= left:
             continue
-        span = time[index] - time[index - 1]
-        slope = (value[index] - value[index - 1]) / span
-        at_left = value[index - 1] + slope * (left - time[index - 1])
-        at_right = value[index - 1] + slope * (right - time[index - 1])
+        slope = (value[index] - value[index - 1]) / (time[index] - time[index - 1])
+        yield (left, right, value[index - 1] + slope * (left - time[index - 1]),
+               value[index - 1] + slope * (right - time[index - 1]))
+
+
+def average(time, value, start, stop):
+    """Time average of a sampled signal over [start, stop], trapezoidal."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise WaveformError(f"window {start:g} to {stop:g} s lies outside the data")
+    total = 0.0
+    for left, right, at_left, at_right in segments(time, value, start, stop):
         total += 0.5 * (at_left + at_right) * (right - left)
     return total / (stop - start)
