@@ -93,27 +93,29 @@ vfix   vfix 0 {vc}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=trap
+option method=trap klu
 
 * A cycle and a half settles the pump's inner nodes from their initial
-* conditions, and three are measured. The three offsets span the spread of
-* the divider's delay over the corners.
+* conditions, and one cycle is measured. Three measured cycles at tt and in
+* the mismatch samples gave charges within 0.03 fC of each other, under
+* 0.1 ps of offset. The three offsets span the spread of the divider's delay
+* over the corners.
 save v(ref) v(fb) v(up) v(dn) v(vctrl) i(vam) i(vamf)
 foreach level 0.4 0.9 1.4
   alterparam vc = $level
   alterparam skew = -60p
   reset
-  tran 2p 56n 15n 10p
+  tran 2p 36n 15n 10p
   rusage time
   wrdata pump-{$level}-early.dat v(ref) v(fb) v(up) v(dn) v(vctrl) i(vam) i(vamf)
   alterparam skew = -10p
   reset
-  tran 2p 56n 15n 10p
+  tran 2p 36n 15n 10p
   rusage time
   wrdata pump-{$level}-centre.dat v(ref) v(fb) v(up) v(dn) v(vctrl) i(vam) i(vamf)
   alterparam skew = 40p
   reset
-  tran 2p 56n 15n 10p
+  tran 2p 36n 15n 10p
   rusage time
   wrdata pump-{$level}-late.dat v(ref) v(fb) v(up) v(dn) v(vctrl) i(vam) i(vamf)
 end

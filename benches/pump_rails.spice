@@ -1,6 +1,5 @@
-pump recovery from each rail
 * ==============================================================================
-* pump_rails.sp         Pump and filter recovering from either rail
+* pump_rails.spice      Pump and filter held at a rail by the PFD
 * ==============================================================================
 
 * vctrl starts at a rail with the phase detector asking to leave it: fb runs
@@ -9,11 +8,6 @@ pump recovery from each rail
 * loop leaves it. The figures are the times for C1, which holds the loop's
 * state under the ripple on vctrl, to reach vmid from each rail. A trapped
 * pump never gets there and fails the measure.
-
-.include benches/drivers.spice
-
-.param side   = 0
-.param tfb    = 11.1111n
 
 vdd vdd 0 {vdd}
 
@@ -50,32 +44,3 @@ cwvvar_low vvar_low 0 10f
 cwvref  vref  0 10f
 
 .ic v(vctrl)={side*vdd} v(xlf.zero)={side*vdd}
-
-.control
-set num_threads=1
-option method=trap
-save v(vctrl) v(xlf.zero) v(vmid)
-
-* Each run stops once C1 is about 0.15 V past vmid (0.85 to 0.86 V at the
-* corners), some 50 ns after it crosses, to save the rest of the 3 us. The
-* breakpoint of the first run is deleted before the second starts at vdd.
-stop when v(xlf.zero) > 1.0
-tran 100p 3u 0 1n
-rusage time
-meas tran rise_at when v(xlf.zero)=v(vmid) rise=1 > /dev/null
-let from_low_ns = rise_at * 1e9
-echo "from_low_ns = $&from_low_ns"
-
-alterparam side = 1
-alterparam tfb = 9.0909n
-reset
-delete all
-stop when v(xlf.zero) < 0.7
-tran 100p 3u 0 1n
-rusage time
-meas tran fall_at when v(xlf.zero)=v(vmid) fall=1 > /dev/null
-let from_high_ns = fall_at * 1e9
-echo "from_high_ns = $&from_high_ns"
-.endc
-
-.end
