@@ -86,6 +86,20 @@ class WaveformTest(unittest.TestCase):
         self.assertAlmostEqual(charge / 80e-15, 1.0, places=9)
         self.assertAlmostEqual((times[1] - times[0]) - 5e-9, 625e-12 / 4, places=18)
 
+    def test_kicks_shared_between_runs(self):
+        period, count = 625e-12, 6
+        _, alone = blocks.kick_source(10e-9, count, 5e-9, period, 20e-15, 4e-12)
+        phases = lambda times, spacing: sorted(
+            round(((time - 10e-9) % spacing) / period * count, 6) for time in times)
+        shared = []
+        for run in range(3):
+            _, times = blocks.kick_source(10e-9, count, 5e-9, period, 20e-15, 4e-12, 3, run)
+            self.assertEqual(len(times), 2)
+            self.assertAlmostEqual(times[1] - times[0] - 5e-9, 3 * period / count, places=18)
+            shared += times
+        self.assertEqual(phases(shared, 5e-9), phases(alone, 5e-9))
+        self.assertEqual(phases(shared, 5e-9), [0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+
     def test_read_point(self):
         with tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False) as handle:
             handle.write(" vdd i(vsup)\n 1.8 2e-4\n")
@@ -146,7 +160,7 @@ class RunTest(unittest.TestCase):
             os.environ["ALDRA_BLOCKS_JOBS"] = self.saved
 
     def test_job_count(self):
-        self.assertEqual(blocks.job_count(), 4)
+        self.assertEqual(blocks.job_count(), 6)
         os.environ["ALDRA_BLOCKS_JOBS"] = "2"
         self.assertEqual(blocks.job_count(), 2)
         for text in ("0", "two", ""):

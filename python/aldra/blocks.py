@@ -34,6 +34,7 @@ VCO_STEP       = 10e-12                   # 50 steps a tank cycle at 2 GHz
 MIN_SWING      = 0.25                     # V peak the divider needs
 
 KICKS          = 24
+KICK_RUNS      = 3                        # runs side by side, the phases interleaved
 KICK_START     = 26e-9
 KICK_SPACING   = 6e-9
 KICK_CHARGE    = 20e-15                   # 0.4 % of the tank's charge swing
@@ -51,7 +52,7 @@ LOCK_STEP      = 20e-12                   # phase step of the model runs
 LOCK_CYCLES    = 3000
 
 BW_LIMITS      = (1.4e6, 2.6e6)
-JOBS_DEFAULT   = 4                        # ngspice runs at once, one thread each
+JOBS_DEFAULT   = 6                        # ngspice runs at once, one thread each
 OPTIONAL_DEFAULTS = {
     # Not measured by this bench: the detector's settling comes from its own
     # bench, the bias start from the plan, the rest are bench knobs.
@@ -626,13 +627,18 @@ def ripple(runs):
 # Oscillator noise: kicks for the sensitivity, .noise at the cycle's points
 # ------------------------------------------------------------------------------
 
-def kick_source(start, count, spacing, period, charge, width):
+def kick_source(start, count, spacing, period, charge, width, runs=1, run=0):
     """PWL current into tp: triangles of the given charge, each later in the
-    tank cycle by period / count than a whole number of cycles."""
+    tank cycle by period / count than a whole number of cycles.
+
+    With runs, the kicks are shared out between that many runs, run taking
+    every runs-th phase from its own, and each run's kicks follow one another
+    at the spacing.
+    """
     points = ["0 0"]
     times = []
-    for index in range(count):
-        centre = start + index * spacing + index * period / count
+    for order, index in enumerate(range(run, count, runs)):
+        centre = start + order * spacing + index * period / count
         times.append(centre)
         peak = 2 * charge / width
         points += [f"{centre - width / 2:.6e} 0", f"{centre:.6e} {peak:.6e}",
@@ -640,19 +646,34 @@ def kick_source(start, count, spacing, period, charge, width):
     return "iprobe 0 tp pwl(" + " ".join(points) + ")", times
 
 
-def oscillator_noise(corner, calibration, vlock):
-    period = 1 / TANK_TARGET
-    source, kicks = kick_source(KICK_START, KICKS, KICK_SPACING, period, KICK_CHARGE, KICK_WIDTH)
-    stop = KICK_START + KICKS * KICK_SPACING + 2 * KICK_SPACING
-    vectors = VCO_VECTORS + ["v(ck)", "v(ck_out)", "v(tia_out)"]
-    wave = vco_run(corner, "kicks", calibration["band"], calibration["gm"], vlock,
-                   stop=stop, step=ISF_STEP, extra=source, vectors=vectors)
+KICK_VECTORS = VCO_VECTORS + ["v(ck)", "v(ck_out)", "v(tia_out)"]
+
+
+def kick_run(corner, calibration, vlock, run):
+    """One run of the kicks, with every KICK_RUNS-th phase. Returns the
+    waveform, the kick times and the tank's rising edges from just before
+    the first kick."""
+    source, kicks = kick_source(KICK_START, KICKS, KICK_SPACING, 1 / TANK_TARGET, KICK_CHARGE,
+                                KICK_WIDTH, KICK_RUNS, run)
+    stop = KICK_START + len(kicks) * KICK_SPACING + 2 * KICK_SPACING
+    wave = vco_run(corner, f"kicks{run}", calibration["band"], calibration["gm"], vlock,
+                   stop=stop, step=ISF_STEP, extra=source, vectors=KICK_VECTORS)
     time, columns = wave
-    tp, tn = columns[0], columns[1]
-    diff = [p - n for p, n in zip(tp, tn)]
+    diff = [p - n for p, n in zip(columns[0], columns[1])]
     edges = [edge for edge in crossings(time, diff, 0.0, "rise") if edge > KICK_START - 4e-9]
-    response = noise.kick_response(edges, kicks, KICK_CHARGE, KICK_SETTLE, KICK_SPAN)
+    return wave, kicks, edges
+
+
+def oscillator_noise(corner, calibration, vlock, kick_runs):
+    """Tank sensitivity from every kick run, and the device noise at the bias
+    points of the first run's cycle before its first kick."""
+    response = sorted(point for _, kicks, edges in kick_runs
+                      for point in noise.kick_response(edges, kicks, KICK_CHARGE, KICK_SETTLE,
+                                                       KICK_SPAN))
     sensitivity = noise.fourier_fit(response)
+    (time, columns), kicks, edges = kick_runs[0]
+    tp, tn = columns[0], columns[1]
+    vectors = KICK_VECTORS
 
     # slopes of the divider input and the output at their mid-level crossings
     def slope(values):
@@ -891,9 +912,10 @@ def measure_with(corner, pool, with_noise):
     points = lock_window(calibration, fit)
     vlock = points["target"]["vctrl"]
 
-    # longest run first
+    # longest runs first
     if with_noise:
-        oscillator = pool.submit(oscillator_noise, corner, calibration, vlock)
+        kicks = [pool.submit(kick_run, corner, calibration, vlock, run)
+                 for run in range(KICK_RUNS)]
     impedance = pool.submit(impedance_run, corner, calibration, vlock)
     fixtures = pool.submit(fixture_figures, corner, calibration["vmid"], vlock, points)
     ripples = [pool.submit(ripple_run, corner, vlock, index)
@@ -917,7 +939,8 @@ def measure_with(corner, pool, with_noise):
                 "ripple": rippled, "values": values}
     if with_noise:
         pump["noise"] = density.result()
-        measured["oscillator"] = oscillator.result()
+        measured["oscillator"] = oscillator_noise(corner, calibration, vlock,
+                                                  [run.result() for run in kicks])
     return measured
 
 
