@@ -8,6 +8,7 @@ import os
 import resource
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 
 from aldra import fitting, linloop, modelrun, noise
@@ -103,6 +104,13 @@ def job_count(variable="ALDRA_BLOCKS_JOBS"):
     return jobs
 
 
+# One run at a time goes at normal priority and the others at the lowest, so
+# that runs side by side take only the cores that other benches leave idle.
+# With twice as many runs as cores, each run takes about half as much CPU
+# again as alone.
+FULL_PRIORITY = threading.Semaphore(1)
+
+
 def simulate(corner, name, text):
     """Runs one deck in a folder of its own under the corner's, so that runs
     can go side by side. Any error or non-convergence fails."""
@@ -113,9 +121,15 @@ def simulate(corner, name, text):
     with open(os.path.join(folder, name + ".sp"), "w") as handle:
         handle.write(text)
     log_path = os.path.join(folder, name + ".log")
-    with open(log_path, "w") as log:
-        done = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT)
+    full = FULL_PRIORITY.acquire(blocking=False)
+    command = ["ngspice", "-b", name + ".sp"] if full else ["nice", "-n", "19", "ngspice", "-b",
+                                                           name + ".sp"]
+    try:
+        with open(log_path, "w") as log:
+            done = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    finally:
+        if full:
+            FULL_PRIORITY.release()
     if done.returncode != 0:
         raise BenchError(f"ngspice exited with {done.returncode} on {name}, see {name}.log")
     with open(log_path) as log:
@@ -221,20 +235,22 @@ def calibrate(corner, pool):
     band = band_for(TANK_TARGET, [(code, top[code]["tank"]) for code in COARSE_BANDS])
     trim_band = band
 
-    # gm trim: lowest code with the tank at the detector's threshold
+    # gm trim: lowest code with the tank at the detector's threshold, three
+    # codes at a time, so that sixteen codes take two rounds
     trims = {}
     low, high = -1, GM_TOP
     while high - low > 1:
-        middle = (low + high) // 2
-        wave = vco_run(corner, f"trim{middle:02d}", band, middle, vmid)
-        amplitude = amplitude_only(wave)
-        trims[middle] = {"amplitude": amplitude}
-        if amplitude >= MIN_SWING:
-            trims[middle] = tank_figures(wave)
-        if amplitude >= threshold:
-            high = middle
-        else:
-            low = middle
+        codes = sorted({low + (high - low) * part // 4 for part in (1, 2, 3)} - {low, high})
+        waves = vco_runs(corner, pool, [(f"trim{code:02d}", band, code, vmid) for code in codes])
+        for code in codes:
+            wave = waves[f"trim{code:02d}"]
+            trims[code] = {"amplitude": amplitude_only(wave)}
+            if trims[code]["amplitude"] >= MIN_SWING:
+                trims[code] = tank_figures(wave)
+        high = min([code for code in codes if trims[code]["amplitude"] >= threshold],
+                   default=high)
+        low = max([code for code in codes
+                   if code < high and trims[code]["amplitude"] < threshold], default=low)
     gm = high
     if gm == GM_TOP and top[COARSE_BANDS[0]]["amplitude"] < threshold:
         raise BenchError(f"tank below the {threshold:.3f} V threshold at gm {GM_TOP}")
