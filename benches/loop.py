@@ -13,9 +13,9 @@ from concurrent.futures import ThreadPoolExecutor
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
 
-from aldra import blocks, modelrun                                              # noqa: E402
-from aldra.loopmeas import (clock_figures, disturbance_figures, fit_quadratic,  # noqa: E402
-                            lock_figures, phase_errors, power_mw, step_error_pct,
+from aldra import blocks, fitting, modelrun                                     # noqa: E402
+from aldra.loopmeas import (clock_figures, disturbance_figures, lock_figures,   # noqa: E402
+                            phase_errors, power_mw, standin_fit, step_error_pct,
                             step_figures, ten_cycle_checks, value_at)
 from aldra.tuning import harmonic, peak_amplitude                               # noqa: E402
 from aldra.waveform import WaveformError, average, crossings, read_wrdata       # noqa: E402
@@ -35,21 +35,19 @@ LOCK_TOLERANCE = 50e-12
 SETTLE_SPAN    = 2.4e-6        # settling and whole-loop runs, from the step
 START_SETTLE   = 40e-9         # tank started and fb driven by it
 START_STOP     = 70e-9
-PROBE_STOP     = 55e-9         # band and gm probes
 STEP_AFTER     = 50e-9         # the step falls on the first fb edge after this
 MAX_STEP       = 6e-12         # 50 steps a cycle of the 3.2 GHz output
-PROBE_STEP     = 12e-12        # 50 steps a tank cycle, for band and gm picks
 MODEL_STEP     = 100e-12       # nothing in the settling run runs at the tank rate
 SWING_MIN      = 0.2           # V above mid-supply on tp once the tank runs
-TRIM_THRESHOLD = 0.5           # V peak on the tank, amp_det's threshold
-GM_TOP         = 15
 TANK_TARGET    = 1.6e9
-VMID           = 0.9           # vctrl of the band probes, near the bias cell's vmid
-KVCO_TANK      = 40e6          # Hz/V at the tank, first step of the vctrl preset
 VCTRL_RANGE    = (0.35, 1.45)
-FIT_SPAN       = 0.15          # V each side of lock for the oscillator fit
 PRESET_PPM     = 300           # largest tank error left before a closed run
 PRESET_TRIES   = 3
+
+# With the pump off, the tank's start leaves vctrl 5 to 7 mV above its .ic
+# at every corner, so the first start run is placed that much below the level
+# read off the oscillator fixture's curve, where vset holds vctrl.
+START_RISE     = 6e-3
 
 # cp_en is high from the operating point in every closed run, because the
 # pump's replica servo takes about 100 ns to settle after its enable and
@@ -66,15 +64,6 @@ SUPPLY_TOLERANCE = 10e-12    # settled to within this of the final error
 
 # ngspice runs side by side, one thread each
 JOBS = int(os.environ.get("ALDRA_LOOP_JOBS", "3"))
-
-# Band and gm codes at each corner as the loop bench last picked them on the
-# schematic. The run compares the band with its neighbours and steps gm from
-# the preset, as calibration does.
-PRESETS = {
-    "tt":      {"band": 14, "gm": 2},
-    "ss_hot":  {"band": 6,  "gm": 4},
-    "ff_cold": {"band": 25, "gm": 1},
-}
 
 # Levels above the leaf cells, by the block whose stand-in replaces them
 LEVELS = {
@@ -257,14 +246,8 @@ def simulate(setup, name, text):
     return time, dict(zip(VECTORS, columns))
 
 
-def side_by_side(pool, calls):
-    """Run (function, arguments...) calls on the pool and return their results."""
-    futures = [pool.submit(call[0], *call[1:]) for call in calls]
-    return [future.result() for future in futures]
-
-
 # ------------------------------------------------------------------------------
-# Open-loop runs: band, gm, vctrl preset and the oscillator fit
+# Open-loop runs: vctrl preset and the oscillator fit
 # ------------------------------------------------------------------------------
 
 def start_run(setup, name, codes, max_step, stop=START_STOP):
@@ -312,103 +295,10 @@ def start_run(setup, name, codes, max_step, stop=START_STOP):
     }
 
 
-def frequency_at_vmid(run):
-    """Tank frequency of a band probe moved to the bias cell's vmid, where
-    calibration holds vctrl, by the budgeted gain."""
-    return run["frequency"] + KVCO_TANK * (run["vmid"] - VMID)
-
-
-class Probes:
-    """Start runs of band and gm codes at vctrl = vmid, each run once."""
-
-    def __init__(self, setup, pool):
-        self.setup = setup
-        self.pool = pool
-        self.runs = {}
-
-    def one(self, band, gm):
-        # A code too weak to start the tank is below the gm threshold too
-        try:
-            return start_run(self.setup, f"band{band:02d}_gm{gm:02d}",
-                             dict(band=band, gm=gm, vctrl=VMID), PROBE_STEP, PROBE_STOP)
-        except WaveformError as error:
-            return {"amplitude": 0.0, "failure": str(error)}
-
-    def fetch(self, pairs):
-        wanted = [pair for pair in dict.fromkeys(pairs) if pair not in self.runs]
-        runs = side_by_side(self.pool, [(self.one, *pair) for pair in wanted])
-        self.runs.update(zip(wanted, runs))
-        return [self.runs[pair] for pair in pairs]
-
-
-def pick_band(probes, preset, also=()):
-    """Band nearest the target at vmid, from the preset outwards to a minimum.
-
-    also names probes to run beside the first ones, which calibration is
-    likely to ask for next.
-    """
-    gm = preset["gm"]
-    wanted = [band for band in (preset["band"] - 1, preset["band"], preset["band"] + 1)
-              if 0 <= band < 32]
-    while wanted:
-        probes.fetch([(band, gm) for band in wanted] + list(also))
-        also = ()
-        found = {band: run for (band, code), run in probes.runs.items() if code == gm}
-        for band, run in found.items():
-            if "failure" in run:
-                raise WaveformError(f"band {band}, gm {gm}: {run['failure']}")
-        best = min(found, key=lambda code: abs(frequency_at_vmid(found[code]) - TANK_TARGET))
-        wanted = [band for band in (best - 1, best + 1) if 0 <= band < 32 and band not in found]
-    return dict(preset, band=best, vctrl=VMID)
-
-
-def pick_gm(probes, codes):
-    """Lowest gm code with the tank at amp_det's threshold, stepping from the preset."""
-    band, gm = codes["band"], codes["gm"]
-    run, = probes.fetch([(band, gm)])
-    if run["amplitude"] >= TRIM_THRESHOLD:
-        while gm > 0:
-            lower, = probes.fetch([(band, gm - 1)])
-            if lower["amplitude"] < TRIM_THRESHOLD:
-                break
-            gm -= 1
-    else:
-        while run["amplitude"] < TRIM_THRESHOLD:
-            if gm == GM_TOP:
-                raise WaveformError(f"tank below {TRIM_THRESHOLD} V peak at gm {GM_TOP}")
-            gm += 1
-            run, = probes.fetch([(band, gm)])
-    return dict(codes, gm=gm)
-
-
-def calibrate(setup, pool, preset):
-    """Band and gm as calibration picks them, at vctrl = vmid.
-
-    The band is compared with its neighbours again at the trimmed gm, since
-    the tank moves with the amplitude. The next lower gm of the preset band
-    is probed with the first bands, as the trim usually asks for it.
-    """
-    probes = Probes(setup, pool)
-    guess = [(preset["band"], preset["gm"] - 1)] if preset["gm"] > 0 else []
-    codes = pick_band(probes, preset, guess)
-    trimmed = pick_gm(probes, codes)
-    if trimmed["gm"] != codes["gm"]:
-        trimmed = pick_band(probes, trimmed)
-    return trimmed, probes.runs[(trimmed["band"], trimmed["gm"])]
-
-
-def lock_estimate(points):
-    """vctrl at the target from (vctrl, frequency) points, by a quadratic near it."""
-    nearest = sorted(points, key=lambda point: abs(point[1] - TANK_TARGET))[:3]
-    if len({vctrl for vctrl, _ in nearest}) < 3:
-        (v_a, f_a), (v_b, f_b) = nearest[0], nearest[-1]
-        return v_a + (TANK_TARGET - f_a) * (v_b - v_a) / (f_b - f_a)
-    centre = nearest[0][0]
-    f0, k1, k2 = fit_quadratic(nearest, centre)
-    step = (TANK_TARGET - f0) / k1
-    for _ in range(8):
-        step = (TANK_TARGET - f0 - k2 * step * step) / k1
-    return centre + step
+def fixture_scale(frequency):
+    """Frequency of the transistor deck over the oscillator fixture's, from
+    their time steps alone, since trap slows an LC tank with its step."""
+    return 1 + trap_shift(frequency, MAX_STEP) - trap_shift(frequency, blocks.VCO_STEP)
 
 
 def trap_shift(frequency, step):
@@ -416,62 +306,50 @@ def trap_shift(frequency, step):
     return -(2 * math.pi * frequency * step) ** 2 / 12
 
 
-def preset_vctrl(setup, pool, codes, at_vmid, on_lock=None):
-    """vctrl at lock and the oscillator fit about it, on transistor start runs.
+def clamp(vctrl):
+    return round(min(max(vctrl, VCTRL_RANGE[0]), VCTRL_RANGE[1]), 5)
 
-    A first guess from vmid and its two fit points, then start runs at the
-    estimate until the tank is within PRESET_PPM. Returns the codes, the
-    start run at lock, every start run about it, and what on_lock(codes,
-    start) returned. on_lock is called as soon as the lock point is known,
-    ahead of the fit points still to run, so a long closed run can start.
+
+def first_level(curve, vmid):
+    """vctrl of the first start run, from the fixture's tuning curve."""
+    level = blocks.solve_vctrl(curve, vmid, TANK_TARGET / fixture_scale(TANK_TARGET))
+    return clamp(level - START_RISE)
+
+
+def preset_vctrl(setup, pool, codes, curve, level, first):
+    """vctrl at lock on transistor start runs, from the first one at level.
+
+    Each further run steps vctrl by the tank's error over the fixture
+    curve's gain, until the tank is within PRESET_PPM. Returns the codes and
+    the start run at lock.
     """
-    # The band probes run at the longer step, which slows the tank
-    probe = at_vmid["frequency"]
-    probe *= 1 + trap_shift(probe, MAX_STEP) - trap_shift(probe, PROBE_STEP)
-    guess = VMID + (TANK_TARGET - probe) / KVCO_TANK
-    guess = min(max(guess, VCTRL_RANGE[0] + FIT_SPAN), VCTRL_RANGE[1] - FIT_SPAN)
-    trial = [round(guess + offset, 5) for offset in (-FIT_SPAN, 0, FIT_SPAN)]
-
-    def start_at(name, vctrl):
-        return pool.submit(start_run, setup, name, dict(codes, vctrl=vctrl), MAX_STEP)
-
     def ppm(run):
         return (run["frequency"] / TANK_TARGET - 1) * 1e6
 
-    pending = {1: start_at("fit1", trial[1]), 0: start_at("fit0", trial[0])}
-    vctrl, start = trial[1], pending.pop(1).result()
-    starts = [(vctrl, start)]
+    start = first.result()
     attempt = 0
     while abs(ppm(start)) > PRESET_PPM:
         if attempt == PRESET_TRIES:
             raise WaveformError(f"tank still {ppm(start):.0f} ppm off after {PRESET_TRIES} "
                                 "preset steps")
-
-        # The upper fit point runs beside the next attempt
-        if 0 in pending:
-            starts.append((trial[0], pending.pop(0).result()))
-            pending[2] = start_at("fit2", trial[2])
-        estimate = lock_estimate([(level, run["frequency"]) for level, run in starts])
-        vctrl = round(min(max(estimate, VCTRL_RANGE[0]), VCTRL_RANGE[1]), 5)
-        start = start_at(f"start{attempt}", vctrl).result()
-        starts.append((vctrl, start))
+        gain = blocks.curve_gain(curve, start["vctrl"])
+        level = clamp(level + (TANK_TARGET - start["frequency"]) / gain)
         attempt += 1
-
-    codes = dict(codes, vctrl=vctrl)
-    early = on_lock(codes, start) if on_lock else None
-    if 0 in pending:
-        pending[2] = start_at("fit2", trial[2])
-    starts += [(trial[index], pending[index].result()) for index in sorted(pending)]
-    return codes, start, starts, early
+        start = pool.submit(start_run, setup, f"start{attempt}", dict(codes, vctrl=level),
+                            MAX_STEP).result()
+    return dict(codes, vctrl=level), start
 
 
-def fit_oscillator(start, starts):
+def fit_oscillator(start, bias_curve):
     """Quadratic f(vcg) of the band about lock, vcg being vctrl less the
     varactor gates' mean, so the stand-in follows the gate network and vvar
-    as the varactor does, and not vctrl alone."""
-    points = [(run["bias"], run["frequency"]) for _, run in starts]
-    f0, k1, k2 = fit_quadratic(points, start["bias"])
-    return {"f0": f0, "k1": k1, "k2": k2, "vcg0": start["bias"]}
+    as the varactor does, and not vctrl alone.
+
+    The slope and curvature are the oscillator fixture's at the trimmed band
+    and gm, and the start run at lock places the curve.
+    """
+    points = [(bias, frequency * fixture_scale(frequency)) for bias, frequency in bias_curve]
+    return standin_fit(points, start["bias"], start["frequency"])
 
 
 # ------------------------------------------------------------------------------
@@ -635,18 +513,6 @@ def output_in_lock(setup, run, start, cycles):
 # Loop model
 # ------------------------------------------------------------------------------
 
-def model_parameters(setup):
-    """The loop model's parameter file from its block runs at this corner.
-
-    The block runs are the blocks bench's own, made in this run's folder, one
-    ngspice run at a time, without the noise runs that only the jitter budget
-    reads.
-    """
-    params, _ = blocks.corner_parameters(blocks.Corner.from_environment(), with_noise=False,
-                                         jobs=1)
-    return params
-
-
 def running_at(values, state):
     """A copy of the model's values whose band runs at the transistor tank's
     frequency in the handover state."""
@@ -705,17 +571,25 @@ def model_match(setup, params, codes, run, figures):
 # Modes
 # ------------------------------------------------------------------------------
 
-def common(setup, pool, preset, closed=None):
-    """Band, gm, vctrl at lock and the oscillator fit, on transistors.
+def common(setup, pool, closed=None, model=False):
+    """Band, gm and the tuning curve from the blocks' calibration, then vctrl
+    at lock and the oscillator fit on the transistor deck.
 
     closed(codes, start) queues the mode's long closed run on the pool as
-    soon as the lock point is known, and its future is returned last.
+    soon as the lock point is known, and its future is returned. With model,
+    the model's other block runs are queued beside the first start run and
+    returned for blocks.collect_block_runs.
     """
-    codes, at_vmid = calibrate(setup, pool, preset)
-    codes, start, starts, early = preset_vctrl(setup, pool, codes, at_vmid, closed)
-    if closed and early is None:
-        early = closed(codes, start)
-    fitted = fit_oscillator(start, starts)
+    corner = blocks.Corner.from_environment()
+    calibration = blocks.calibrate(corner, pool)
+    curve = blocks.tanh_curve(calibration["curve"], calibration["vmid"])
+    codes = {"band": calibration["band"], "gm": calibration["gm"]}
+    level = first_level(curve, calibration["vmid"])
+    first = pool.submit(start_run, setup, "start0", dict(codes, vctrl=level), MAX_STEP)
+    queued = blocks.queue_block_runs(corner, pool, calibration, False) if model else None
+    codes, start = preset_vctrl(setup, pool, codes, curve, level, first)
+    early = closed(codes, start) if closed else None
+    fitted = fit_oscillator(start, calibration["bias_curve"])
     figures = {
         "band": codes["band"],
         "gm": codes["gm"],
@@ -724,19 +598,27 @@ def common(setup, pool, preset, closed=None):
         "kvco_mhz_v": fitted["k1"] / 1e6,
         "vvar_offset_mv": start["vvar_offset"] * 1e3,
     }
-    return codes, start, fitted, figures, early
+    return codes, start, fitted, figures, early, queued
 
 
-def two_runs(setup, pool, preset):
+def model_file(queued):
+    """The loop model's parameter file from its block runs at this corner."""
+    corner = blocks.Corner.from_environment()
+    return blocks.write_model(corner, blocks.collect_block_runs(corner, queued))
+
+
+def two_runs(setup, pool):
     """Settling run on the fitted oscillator, and the step run on transistors."""
-    params = pool.submit(model_parameters, setup)
     span = (MATCH_CYCLES + 0.5) * REF_PERIOD
 
     def closed(codes, start):
         return pool.submit(closed_run, setup, "check", codes, start, CHECK_STEP, span, MAX_STEP)
 
-    codes, start, fitted, common_figures, check = common(setup, pool, preset, closed)
-    _, settle = pool.submit(fitted_settling, setup, codes, fitted).result()
+    # The step run is the longest, so it starts first and the rest share the other slots
+    codes, start, fitted, common_figures, check, queued = common(setup, pool, closed, True)
+    settle = pool.submit(fitted_settling, setup, codes, fitted)
+    params = pool.submit(model_file, queued)
+    _, settle = settle.result()
     check = check.result()
 
     edges = check["ref_edges"]
@@ -769,16 +651,15 @@ def ratio(part, whole):
     return part / whole if whole else float("nan")
 
 
-def full_run(setup, pool, preset):
+def full_run(setup, pool):
     """The whole transistor loop through its settling, beside the settling run
     on the fitted stand-in and the model from the same step."""
     def closed(codes, start):
         return pool.submit(settling, setup, codes, start, SETTLE_STEP, MAX_STEP, "full")
 
-    # The model's block runs queue behind the whole-loop run, the longest by far
-    codes, start, fitted, figures, transistors = common(setup, pool, preset, closed)
+    codes, start, fitted, figures, transistors, queued = common(setup, pool, closed, True)
     settle = pool.submit(fitted_settling, setup, codes, fitted)
-    params = pool.submit(model_parameters, setup)
+    params = pool.submit(model_file, queued)
     _, settle = settle.result()
     run, full = transistors.result()
     window = run["ref_edges"][-LOCK_CYCLES - 1]
@@ -823,9 +704,9 @@ def full_run(setup, pool, preset):
     return figures
 
 
-def supply_run(setup, pool, preset):
+def supply_run(setup, pool):
     """The whole transistor loop in lock, with vdd stepped down by 5 %."""
-    codes, start, _, figures, _ = common(setup, pool, preset)
+    codes, start, _, figures, _, _ = common(setup, pool)
     vdd = setup.vdd
     rises, at, stop = step_plan(start, 0.0, SUPPLY_AT + SUPPLY_SPAN)
     drop = at + SUPPLY_AT
@@ -864,16 +745,13 @@ def main():
     unknown = [block for block in stand_ins if block not in STAND_INS]
     if unknown or (stand_ins and arguments[0] != "full"):
         sys.exit(f"stand-ins serve full runs alone, and only {STAND_INS}")
-    corner = os.environ["SIGNOFF_CORNER"]
-    if corner not in PRESETS:
-        sys.exit(f"no preset codes for corner {corner}")
-    setup = Setup(corner, float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_DIR"],
-                  stand_ins)
+    setup = Setup(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                  os.environ["SIGNOFF_DIR"], stand_ins)
 
     try:
         with ThreadPoolExecutor(JOBS) as pool:
-            figures = modes[arguments[0]](setup, pool, PRESETS[corner])
-    except (RuntimeError, WaveformError) as error:
+            figures = modes[arguments[0]](setup, pool)
+    except (RuntimeError, WaveformError, fitting.FitError) as error:
         sys.exit(f"loop run failed: {error}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_min"] = (cpu.ru_utime + cpu.ru_stime) / 60

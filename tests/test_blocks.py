@@ -44,6 +44,22 @@ class BandTest(unittest.TestCase):
 
 class CurveTest(unittest.TestCase):
 
+    def test_tank_bias_from_the_gates(self):
+        # 1.6 GHz on tp and tn, vctrl at 0.8 V, gates about 1.35 V with a
+        # ripple that averages out over whole cycles
+        time = [index * 10e-12 for index in range(3201)]
+        phase = [2 * math.pi * 1.6e9 * moment for moment in time]
+        tp = [0.9 + 0.5 * math.sin(angle) for angle in phase]
+        tn = [0.9 - 0.5 * math.sin(angle) for angle in phase]
+        flat = lambda level: [level] * len(time)
+        gates = [[level + 0.02 * math.sin(2 * angle) for angle in phase]
+                 for level in (1.55, 1.55, 1.15, 1.15)]
+        columns = [tp, tn, flat(1.55), flat(0.8), flat(0.86), flat(1.4), flat(1.15), *gates]
+        figures = blocks.tank_figures((time, columns))
+        self.assertAlmostEqual(figures["tank"] / 1.6e9, 1.0, places=4)
+        self.assertAlmostEqual(figures["bias"], 0.8 - 1.35, places=3)
+        self.assertNotIn("bias", blocks.tank_figures((time, columns[:7])))
+
     def test_tanh_fit_recovers_curve(self):
         vmid = 0.9
         truth = {"f0": 1.604e9, "kvco": 44e6, "centre": 0.98, "width": 0.28}

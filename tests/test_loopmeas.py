@@ -11,6 +11,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "python"))
 import math
 
 from aldra.loopmeas import (clock_figures, disturbance_figures, fit_quadratic, lock_figures, power_mw,
+                            standin_fit,
                             step_error_pct, step_figures, ten_cycle_checks, value_at)
 from aldra.waveform import WaveformError
 
@@ -112,6 +113,38 @@ class Fit(unittest.TestCase):
     def test_two_values_fail(self):
         with self.assertRaises(WaveformError):
             fit_quadratic([(0.5, 1e9), (0.5, 1.1e9), (0.7, 1.2e9)], 0.6)
+
+
+class StandIn(unittest.TestCase):
+    """Slope and curvature from the nearest three points, placed on the start run."""
+
+    curve = staticmethod(lambda v: 1.6e9 + 40e6 * (v + 0.55) + 8e6 * (v + 0.55) ** 2)
+
+    def test_nearest_three_give_the_slope(self):
+        # A far point off the curve must not enter the fit
+        points = [(v, self.curve(v)) for v in (-0.95, -0.75, -0.55, -0.35)] + [(-0.15, 1.5e9)]
+        fit = standin_fit(points, -0.6, 1.601e9)
+        self.assertEqual((fit["f0"], fit["vcg0"]), (1.601e9, -0.6))
+        self.assertAlmostEqual(fit["k1"] / (40e6 - 0.8e6), 1.0, places=6)
+        self.assertAlmostEqual(fit["k2"] / 8e6, 1.0, places=5)
+
+    def test_order_of_points(self):
+        points = [(v, self.curve(v)) for v in (-0.35, -0.75, -0.55, -0.95)]
+        self.assertEqual(standin_fit(points, -0.5, 1.6e9),
+                         standin_fit(points[::-1], -0.5, 1.6e9))
+
+    def test_falling_curve_keeps_its_sign(self):
+        points = [(v, 1.6e9 - 30e6 * v) for v in (-0.7, -0.5, -0.3)]
+        self.assertLess(standin_fit(points, -0.5, 1.6e9)["k1"], 0)
+
+    def test_outside_the_points_fails(self):
+        points = [(v, self.curve(v)) for v in (-0.75, -0.55, -0.35)]
+        with self.assertRaises(WaveformError):
+            standin_fit(points, -0.2, 1.6e9)
+
+    def test_two_points_fail(self):
+        with self.assertRaises(WaveformError):
+            standin_fit([(-0.6, 1.59e9), (-0.5, 1.6e9)], -0.55, 1.6e9)
 
 
 class Interpolation(unittest.TestCase):

@@ -141,8 +141,10 @@ def code_levels(prefix, value, width):
 # it without moving the bias, which an initial condition on the gates would.
 KICK = "ikick xvco.xvar.gn xvco.xvar.gp pulse(0 3m 0 100p 100p 300p 1)"
 
+# The varactor gates come last, for the bias that the loop's fitted oscillator follows
+GATE_VECTORS = [f"v(xvco.xvar.{gate})" for gate in ("gp", "gn", "gpl", "gnl")]
 VCO_VECTORS = ["v(tp)", "v(tn)", "v(vvar_high)", "v(vctrl)", "v(vmid)", "v(vref)",
-               "v(vvar_low)"]
+               "v(vvar_low)", *GATE_VECTORS]
 
 
 def vco_run(corner, name, band, gm, vset, stop=VCO_STOP, step=VCO_STEP, extra="", vectors=None):
@@ -176,7 +178,7 @@ def tank_figures(waveform, settle=VCO_SETTLE, need_swing=True):
         raise BenchError(f"tank swing {amplitude:.3f} V: the oscillator does not run")
     middle = 0.5 * (first + last)
     drift = lambda values: average(time, values, middle, last) - average(time, values, first, middle)
-    return {
+    figures = {
         "tank": tank, "amplitude": amplitude,
         "vctrl": average(time, vctrl, first, last),
         "vmid": average(time, vmid, first, last),
@@ -185,6 +187,13 @@ def tank_figures(waveform, settle=VCO_SETTLE, need_swing=True):
         "vvar_low": average(time, vvar_low, first, last),
         "vvar_drift": max(drift(vvar_high), drift(vvar_low), key=abs),
     }
+
+    # bias: vctrl less the gates' mean
+    gates = columns[7:7 + len(GATE_VECTORS)]
+    if len(gates) == len(GATE_VECTORS):
+        mean = [sum(values) / len(gates) for values in zip(*gates)]
+        figures["bias"] = figures["vctrl"] - average(time, mean, first, last)
+    return figures
 
 
 def amplitude_only(waveform, settle=VCO_SETTLE):
@@ -267,11 +276,11 @@ def calibrate(corner, pool):
 
     waves = vco_runs(corner, pool, [(f"curve{index}", band, gm, vmid + offset)
                                     for index, offset in enumerate(CURVE_OFFSETS)])
-    curve = [(near[band]["vctrl"], near[band]["tank"])]
-    for index in range(len(CURVE_OFFSETS)):
-        figures = tank_figures(waves[f"curve{index}"])
-        curve.append((figures["vctrl"], figures["tank"]))
-    curve.sort()
+    runs = [near[band]] + [tank_figures(waves[f"curve{index}"])
+                           for index in range(len(CURVE_OFFSETS))]
+    curve = sorted((figures["vctrl"], figures["tank"]) for figures in runs)
+    bias_curve = sorted((figures["bias"], figures["tank"]) for figures in runs
+                        if "bias" in figures)
 
     shift = 0.0
     if top_trim is not None:
@@ -279,7 +288,7 @@ def calibrate(corner, pool):
     return {
         "band": band, "gm": gm, "vmid": vmid, "threshold": threshold,
         "f_vmid": near[band]["tank"], "step": 0.5 * abs(near[band - 1]["tank"] - near[band + 1]["tank"]),
-        "curve": curve, "shift": shift,
+        "curve": curve, "bias_curve": bias_curve, "shift": shift,
         "bands": {**{code: figures["tank"] + shift * (gm - GM_TOP) for code, figures in top.items()},
                   **{code: figures["tank"] for code, figures in near.items()}},
         "amplitude_top": {code: figures["amplitude"] for code, figures in top.items()},
@@ -886,28 +895,41 @@ def measure(corner, with_noise=True, jobs=None):
 
 
 def measure_with(corner, pool, with_noise):
-    calibration = calibrate(corner, pool)
+    return collect_block_runs(corner, queue_block_runs(corner, pool, calibrate(corner, pool),
+                                                       with_noise))
+
+
+def queue_block_runs(corner, pool, calibration, with_noise):
+    """Queues the runs that follow calibration on the pool, and returns them
+    with the tuning curve and the lock window that placed them."""
     fit = tanh_curve(calibration["curve"], calibration["vmid"])
     points = lock_window(calibration, fit)
     vlock = points["target"]["vctrl"]
 
     # longest run first
+    runs = {}
     if with_noise:
-        oscillator = pool.submit(oscillator_noise, corner, calibration, vlock)
-    impedance = pool.submit(impedance_run, corner, calibration, vlock)
-    fixtures = pool.submit(fixture_figures, corner, calibration["vmid"], vlock, points)
-    ripples = [pool.submit(ripple_run, corner, vlock, index)
-               for index in range(len(RIPPLE_SKEWS))]
+        runs["oscillator"] = pool.submit(oscillator_noise, corner, calibration, vlock)
+    runs["impedance"] = pool.submit(impedance_run, corner, calibration, vlock)
+    runs["fixtures"] = pool.submit(fixture_figures, corner, calibration["vmid"], vlock, points)
+    runs["ripples"] = [pool.submit(ripple_run, corner, vlock, index)
+                       for index in range(len(RIPPLE_SKEWS))]
     if with_noise:
-        density = pool.submit(pump_noise, corner, vlock)
+        runs["density"] = pool.submit(pump_noise, corner, vlock)
+    return {"calibration": calibration, "fit": fit, "points": points, "runs": runs}
 
+
+def collect_block_runs(corner, queued):
+    """Everything measured, once the queued runs are done, and the model's values."""
+    calibration, fit, points, runs = (queued[key]
+                                      for key in ("calibration", "fit", "points", "runs"))
     nominal = {"r1": 9.75e3, "c1": 128e-12, "c2": 0.5e-12, "c_var": 7e-12,
                "c_gate": 9e-12, "r_gate": 100.0}
-    filter_values, filter_rms = fit_filter(impedance.result(), nominal)
+    filter_values, filter_rms = fit_filter(runs["impedance"].result(), nominal)
     lowpass = linloop.Filter(**filter_values)
 
-    pump = fixtures.result()
-    rippled = ripple([run.result() for run in ripples])
+    pump = runs["fixtures"].result()
+    rippled = ripple([run.result() for run in runs["ripples"]])
     name = f"coarse{COARSE_BANDS[0]:02d}"
     coarse = read_wrdata(path(corner, name, name + ".txt"), VCO_VECTORS)
     start = start_time(coarse, tank_figures(coarse)["amplitude"])
@@ -915,9 +937,10 @@ def measure_with(corner, pool, with_noise):
     measured = {"calibration": calibration, "fit": fit, "points": points, "filter": lowpass,
                 "filter_values": filter_values, "filter_rms": filter_rms, "pump": pump,
                 "ripple": rippled, "values": values}
-    if with_noise:
-        pump["noise"] = density.result()
-        measured["oscillator"] = oscillator.result()
+    if "density" in runs:
+        pump["noise"] = runs["density"].result()
+    if "oscillator" in runs:
+        measured["oscillator"] = runs["oscillator"].result()
     return measured
 
 
@@ -1050,10 +1073,15 @@ def corner_parameters(corner, with_noise=True, jobs=None):
     not depend on with_noise, which only leaves out the budget's runs.
     """
     measured = measure(corner, with_noise, jobs)
+    return write_model(corner, measured), measured
+
+
+def write_model(corner, measured):
+    """The model's parameter file in the corner's folder, and its path."""
     target = path(corner, f"params_{corner.name}.txt")
     modelrun.write_parameters(target, measured["values"],
                               f"benches/loop.py blocks at {corner.name} (schematic)")
-    return target, measured
+    return target
 
 
 def main():

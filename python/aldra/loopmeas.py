@@ -180,6 +180,17 @@ def fit_quadratic(points, centre):
     return tuple(solution)
 
 
+def standin_fit(points, bias, frequency):
+    """Fitted oscillator through (bias, frequency), with the slope and
+    curvature of the three (bias, f) points nearest it, which must span it."""
+    nearest = sorted(points, key=lambda point: abs(point[0] - bias))[:3]
+    levels = [level for level, _ in nearest]
+    if len(nearest) == 3 and not min(levels) <= bias <= max(levels):
+        raise WaveformError(f"bias {bias:.4f} V lies outside the curve's points")
+    _, k1, k2 = fit_quadratic(nearest, bias)
+    return {"f0": frequency, "k1": k1, "k2": k2, "vcg0": bias}
+
+
 # ------------------------------------------------------------------------------
 # Ten-cycle transistor check
 # ------------------------------------------------------------------------------
