@@ -9,6 +9,7 @@ import resource
 import subprocess
 import sys
 from collections import namedtuple
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
@@ -56,6 +57,7 @@ START_RAMP    = 1e-6          # supply ramp of the start-up run
 START_STOP    = 5e-6
 CAP_FLAT      = 0.1           # the vctrl capacitance may move this much up to 20 MHz
 CV_POINTS     = [-0.4 + 0.04 * k for k in range(51)]
+JOBS          = 3             # ngspice runs side by side, one thread each
 
 VECTORS = ["v(tp)", "v(tn)", "v(ct)", "v(vctrl)", "v(vmid)", "v(vvar_high)", "v(vvar_low)",
            "v(xvco.xvar.ch)"]
@@ -222,8 +224,14 @@ def start_deck(vdd):
     return "\n".join(lines)
 
 
+def folder_of(label):
+    return os.path.join(os.environ["SIGNOFF_DIR"], label)
+
+
 def run_deck(text, label):
-    work = os.environ["SIGNOFF_DIR"]
+    """Runs one deck in a folder of its own, so that decks can go side by side."""
+    work = folder_of(label)
+    os.makedirs(work, exist_ok=True)
     with open(os.path.join(work, ".spiceinit"), "w") as handle:
         handle.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     with open(os.path.join(work, f"{label}.sp"), "w") as handle:
@@ -279,9 +287,10 @@ def read_ac(path):
 # Run figures
 # ------------------------------------------------------------------------------
 
-def steady(name, settle, vectors=VECTORS):
-    """Frequency, amplitude, a2 and averages of one run over its steady window."""
-    time, columns = read_wrdata(os.path.join(os.environ["SIGNOFF_DIR"], f"{name}.txt"), vectors)
+def steady(label, name, settle, vectors=VECTORS):
+    """Frequency, amplitude, a2 and averages of one run of deck label over its
+    steady window."""
+    time, columns = read_wrdata(os.path.join(folder_of(label), f"{name}.txt"), vectors)
     nodes = dict(zip(vectors, columns))
     tp, tn = nodes["v(tp)"], nodes["v(tn)"]
     diff = [p - n for p, n in zip(tp, tn)]
@@ -349,7 +358,6 @@ def main():
     preset = PRESETS[corner]
     band, gm = preset["band"], preset["gm"]
     sections = varactor_sections()
-    work = os.environ["SIGNOFF_DIR"]
     vectors = VECTORS + sorted({f"v(xvco.xvar.{node})" for section in sections
                                 for node in (section.gate, section.channel)} - set(VECTORS))
 
@@ -358,33 +366,13 @@ def main():
     vmid, vvar_high, vvar_low = echoed(log, "op")[0]
     _, step_high, step_low = echoed(log, "supply")[0]
     vctrls = [vmid + k * PROFILE_STEP for k in A2_STEPS]
-
-    # Bias start-up from the supply ramp, against the operating point
-    run_deck(start_deck(vdd), "start")
-    time, columns = read_wrdata(os.path.join(work, "start.txt"), ["v(vmid)", "v(vvar_high)", "v(vvar_low)"])
-    start_us = 0.0
-    for values, target in zip(columns, (vmid, vvar_high, vvar_low)):
-        outside = [t for t, v in zip(time, values) if abs(v - target) > SETTLE_LIMIT]
-        if outside and outside[-1] >= time[-1] - 0.5e-6:
-            raise BenchError(f"the bias has not started {START_STOP * 1e6:g} us after the supply ramp")
-        start_us = max(start_us, (outside[-1] if outside else 0.0) * 1e6)
     gm_codes = (gm, (gm + GM_TOP) // 2, GM_TOP)
 
-    log = run_deck(small_signal_deck(band, gm, sections, vdd, vctrls, (0.4, vmid, 1.4)), "small_signal")
-    couples = [row[0] for row in echoed(log, "cc")]
-    if len(couples) != len(sections):
-        raise BenchError(f"{len(couples)} coupling capacitances for {len(sections)} sections")
-    curve = echoed(log, "cv")
-    volts, caps = [point[0] for point in curve], [point[1] for point in curve]
-    lowest = caps.index(min(caps))
-    fit = tank.fit_tanh(volts[lowest:], caps[lowest:])
-    c_cm = {round(point[0], 4): point[1] for point in echoed(log, "ccm")}
-
-    loads = {}
-    for vctrl in (0.4, vmid, 1.4):
-        freqs, cap_values = read_ac(os.path.join(work, f"cvctrl_{vctrl:.3f}.txt"))
-        loads[vctrl] = (cap_values[0], tank.flat_bandwidth(freqs, cap_values, CAP_FLAT),
-                        tank.value_at_frequency(freqs, cap_values, 20e6) / cap_values[0])
+    # The start-up and small-signal decks run beside the band runs
+    pool = ThreadPoolExecutor(max_workers=JOBS)
+    started = pool.submit(run_deck, start_deck(vdd), "start")
+    small = pool.submit(run_deck, small_signal_deck(band, gm, sections, vdd, vctrls,
+                                                    (0.4, vmid, 1.4)), "small_signal")
 
     # Lock band: calibration compares the band with its neighbours again at the
     # trimmed gm, so the band nearest 1.6 GHz at vmid with both neighbours run
@@ -395,8 +383,9 @@ def main():
         codes = [b for b in codes if 0 <= b < 32 and b not in at_vmid]
         if codes:
             runs = [(f"band{b:02d}", b, gm, vmid, RUN_STOP, STEP, vectors, None) for b in codes]
-            run_deck(transient_deck(runs), f"bands{codes[0]:02d}")
-            at_vmid.update({b: steady(f"band{b:02d}", RUN_SETTLE, vectors) for b in codes})
+            label = f"bands{codes[0]:02d}"
+            run_deck(transient_deck(runs), label)
+            at_vmid.update({b: steady(label, f"band{b:02d}", RUN_SETTLE, vectors) for b in codes})
 
     run_bands([band - 1, band, band + 1])
     for _ in range(4):
@@ -410,20 +399,51 @@ def main():
     steps = [abs(at_vmid[b]["tank"] - at_vmid[band]["tank"]) for b in (band - 1, band + 1) if b in at_vmid]
     half_step = 0.5 * min(steps)
 
-    # Kvco profile, a2 points, vvar settling, oxide and tuning dynamics
-    runs = [(f"profile{k:+d}", band, gm, vmid + k * PROFILE_STEP, RUN_STOP, STEP, vectors, None)
-            for k in PROFILE_STEPS]
-    for code in gm_codes[1:]:
-        runs += [(f"a2_gm{code:02d}{k:+d}", band, code, vmid + k * PROFILE_STEP, RUN_STOP, STEP,
-                  vectors, None) for k in A2_STEPS]
-    runs.append(("settle", band, GM_TOP, vmid, SETTLE_STOP, STEP, VECTORS, None))
-    for b in (0, 31):
-        runs += [(f"oxide{b:02d}_{vctrl}", b, GM_TOP, vctrl, OXIDE_STOP, STEP,
-                  VECTORS + GATE_NODES + SWITCH_NODES, None) for vctrl in (0.4, 1.4)]
-    runs.append(("step", band, gm, vmid, STEP_STOP, STEP_TIMESTEP, VECTORS, STEP_SIZE))
-    run_deck(transient_deck(runs), "runs")
+    # Kvco profile, a2 points, vvar settling, oxide and tuning dynamics, in
+    # three decks of about the same length side by side
+    profile_runs = [(f"profile{k:+d}", band, gm, vmid + k * PROFILE_STEP, RUN_STOP, STEP, vectors,
+                     None) for k in PROFILE_STEPS]
+    a2_runs = [(f"a2_gm{code:02d}{k:+d}", band, code, vmid + k * PROFILE_STEP, RUN_STOP, STEP,
+                vectors, None) for code in gm_codes[1:] for k in A2_STEPS]
+    a2_runs.append(("settle", band, GM_TOP, vmid, SETTLE_STOP, STEP, VECTORS, None))
+    oxide_runs = [(f"oxide{b:02d}_{vctrl}", b, GM_TOP, vctrl, OXIDE_STOP, STEP,
+                   VECTORS + GATE_NODES + SWITCH_NODES, None) for b in (0, 31) for vctrl in (0.4, 1.4)]
+    oxide_runs.append(("step", band, gm, vmid, STEP_STOP, STEP_TIMESTEP, VECTORS, STEP_SIZE))
+    decks = {"profile": profile_runs, "a2": a2_runs, "oxide": oxide_runs}
+    done = {label: pool.submit(run_deck, transient_deck(runs), label) for label, runs in decks.items()}
 
-    profile = [steady(f"profile{k:+d}", RUN_SETTLE, vectors) for k in PROFILE_STEPS]
+    # Bias start-up from the supply ramp, against the operating point
+    started.result()
+    time, columns = read_wrdata(os.path.join(folder_of("start"), "start.txt"),
+                                ["v(vmid)", "v(vvar_high)", "v(vvar_low)"])
+    start_us = 0.0
+    for values, target in zip(columns, (vmid, vvar_high, vvar_low)):
+        outside = [t for t, v in zip(time, values) if abs(v - target) > SETTLE_LIMIT]
+        if outside and outside[-1] >= time[-1] - 0.5e-6:
+            raise BenchError(f"the bias has not started {START_STOP * 1e6:g} us after the supply ramp")
+        start_us = max(start_us, (outside[-1] if outside else 0.0) * 1e6)
+
+    log = small.result()
+    couples = [row[0] for row in echoed(log, "cc")]
+    if len(couples) != len(sections):
+        raise BenchError(f"{len(couples)} coupling capacitances for {len(sections)} sections")
+    curve = echoed(log, "cv")
+    volts, caps = [point[0] for point in curve], [point[1] for point in curve]
+    lowest = caps.index(min(caps))
+    fit = tank.fit_tanh(volts[lowest:], caps[lowest:])
+    c_cm = {round(point[0], 4): point[1] for point in echoed(log, "ccm")}
+
+    loads = {}
+    for vctrl in (0.4, vmid, 1.4):
+        freqs, cap_values = read_ac(os.path.join(folder_of("small_signal"), f"cvctrl_{vctrl:.3f}.txt"))
+        loads[vctrl] = (cap_values[0], tank.flat_bandwidth(freqs, cap_values, CAP_FLAT),
+                        tank.value_at_frequency(freqs, cap_values, 20e6) / cap_values[0])
+
+    for future in done.values():
+        future.result()
+    pool.shutdown()
+
+    profile = [steady("profile", f"profile{k:+d}", RUN_SETTLE, vectors) for k in PROFILE_STEPS]
     slopes = [((a["vctrl"] + b["vctrl"]) / 2, tuning.gain(a["tank"], b["tank"], a["vctrl"], b["vctrl"]))
               for a, b in zip(profile, profile[1:])]
     centre = profile[list(PROFILE_STEPS).index(0)]
@@ -437,7 +457,7 @@ def main():
             if code == gm:
                 run = profile[list(PROFILE_STEPS).index(k)]
             else:
-                run = steady(f"a2_gm{code:02d}{k:+d}", RUN_SETTLE, vectors)
+                run = steady("a2", f"a2_gm{code:02d}{k:+d}", RUN_SETTLE, vectors)
             c_bias = 4 / 3 * c_cm[round(vmid + k * PROFILE_STEP, 4)]
             slope = 0.0
             for section, c_couple in zip(sections, couples):
@@ -449,7 +469,7 @@ def main():
             points.append((code, run["vctrl"], run["amplitude"], slope, c_bias, predicted, run["a2"]))
 
     # vvar settling after the tank reaches full swing at the largest gm
-    settle = steady("settle", RUN_SETTLE)
+    settle = steady("a2", "settle", RUN_SETTLE)
     time, nodes = settle["time"], settle["nodes"]
     swing_at = tank.full_swing_time(time, [p - n for p, n in zip(nodes["v(tp)"], nodes["v(tn)"])])
     settle_ns = 1e9 * max(tank.settle_time(time, nodes[name], SETTLE_LIMIT, swing_at, 10e-9)
@@ -463,9 +483,10 @@ def main():
     for b in (0, 31):
         for vctrl in (0.4, 1.4):
             name = f"oxide{b:02d}_{vctrl}"
-            oxides[name] = oxide(steady(name, OXIDE_SETTLE, VECTORS + GATE_NODES + SWITCH_NODES))
+            oxides[name] = oxide(steady("oxide", name, OXIDE_SETTLE,
+                                        VECTORS + GATE_NODES + SWITCH_NODES))
 
-    jump = steady("step", RUN_SETTLE)
+    jump = steady("oxide", "step", RUN_SETTLE)
     track, step_gain, step_settle = tracking(jump)
 
     # Report

@@ -824,12 +824,19 @@ corner's process and supply it also trims at -40 C and runs the same code at 125
 ~~~~~~~~~~~~~~~
 
 The whole transistor loop takes longer than 30 minutes of CPU at a corner (section 9.1),
-so the loop bench uses the two-run form at every corner: a settling run from a 1 ns step
-with the oscillator and divider fitted to transistor runs at that corner and every other
-block on transistors, and ten reference cycles on transistors alone, started in lock with
-fb 100 ps early. It then compares the model, started from the transistor state, with the
-whole transistor deck on a 100 ps phase step (row model_match), and checks that the row
-fails with the model's Kvco or Icp doubled or halved.
+so the loop bench uses the two-run form at every corner. It first runs the blocks bench's
+calibration on the oscillator fixture, which picks the band and gm (gm trimmed against the
+detector threshold measured at the corner) and gives the tuning curve at those codes. A
+start run of the whole transistor deck with the pump off is placed on that curve, corrected
+for the fixture's longer time step and for the 6 mV that vctrl rises as the tank starts,
+and a further start run follows only if the tank is more than 300 ppm from 1.6 GHz. The
+settling run starts from a 1 ns step with every block on transistors but the oscillator and
+divider, whose stand-in takes its slope from the fixture's curve runs and is placed on the
+start run. Ten reference cycles run on transistors alone, started in lock with fb 100 ps
+early. The bench then compares the model, built from block runs at the same corner and
+started from the transistor state, with the whole transistor deck on a 100 ps phase step
+(row model_match), and checks that the row fails with the model's Kvco or Icp doubled or
+halved.
 
 .. list-table::
    :header-rows: 1
@@ -924,11 +931,12 @@ logic.failures = 0 and logic.unknown_outputs = 0 in 2.6 CPU minutes (model).
 9.1 Whole transistor loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-`make loop-full CORNER=tt` runs every block on transistors from the loop bench's presets
-through a 1 ns phase step, beside the settling run with the fitted stand-in and the loop
-model started from the same state. It is not part of CI, because the transistor run alone
-takes about 70 minutes of one core. The figures below come from its run at commit
-fc7e1a5, every block schematic.
+`make loop-full CORNER=tt` runs every block on transistors through a 1 ns phase step,
+beside the settling run with the fitted stand-in and the loop model started from the same
+state. It is not part of CI, because the transistor run alone takes about 70 minutes of one
+core. The figures below come from its run at commit fc7e1a5, every block schematic. That
+run picked band 14 and gm 2 with the whole-deck probes that the bench then used, the same
+codes that the blocks' calibration now gives it at tt.
 
 .. list-table::
    :header-rows: 1

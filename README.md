@@ -36,8 +36,9 @@ The table gives the figures of the CI run of `signoff run signoff/aldra.toml` on
 clone at commit 2cd4df4, which ended SIGNOFF OPEN: every item that failed stands in
 signoff/pending. All figures come from the schematics of the leaf cells at the three
 corners of the specification, and the mismatch samples run at tt. The loop rows come from
-the two-run form (a settling run with the oscillator and divider fitted to transistor runs
-at that corner, and ten reference cycles on transistors alone), model_match from the loop
+the two-run form (a settling run with the oscillator and divider fitted to the oscillator
+fixture's runs at that corner and placed on a transistor start run, and ten reference
+cycles on transistors alone), model_match from the loop
 model against the whole transistor deck on a phase step, and jitter from the linear noise
 budget, an estimate from device noise. The datasheet lists every figure with its bench.
 
