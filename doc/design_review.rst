@@ -150,7 +150,7 @@ hold for this design are kept with the run that showed it.
        current.
      - minor
      - The varactor cell hangs on vctrl in every pump bench.
-     - Bench pump and bench pump_rails.
+     - Bench pump and benches pump_rails_low and pump_rails_high.
    * - D
      - No row holds the output swing. fundamental_dbc and duty pass on a small sine, so a
        part with no usable clock at ss_hot meets the table.
@@ -198,11 +198,13 @@ hold for this design are kept with the run that showed it.
      - major
      - The case does not hold for this pump: started at either rail with the servo at its
        operating point there, C1 returns to vmid in 0.88 to 1.68 us at every corner
-       (pump_rails bench, schematic). The logic still asserts hold on lol or a manual band
-       change for HOLD_TIME cycles (4000 by default), longer than the 25.0 us that C1
-       takes to return from vdd through the hold switch at ss_hot (make hold-release).
-     - Rows rail_recovery_low and rail_recovery_high, bench pump_rails. Logic bench cases
-       slip and manual_band check that vctrl is back at vmid when hold is released.
+       (pump_rails_low and pump_rails_high benches, schematic). The logic still asserts
+       hold on lol or a manual band change for HOLD_TIME cycles (4000 by default), longer
+       than the 25.0 us that C1 takes to return from vdd through the hold switch at
+       ss_hot (make hold-release).
+     - Rows rail_recovery_low and rail_recovery_high, benches pump_rails_low and
+       pump_rails_high. Logic bench cases slip and manual_band check that vctrl is back
+       at vmid when hold is released.
 
 Review of the first transistor loop
 ===================================
