@@ -14,7 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
 
-from aldra import tank, tuning                  # noqa: E402
+from aldra import cores, tank, tuning           # noqa: E402
 from aldra.waveform import WaveformError, average, read_wrdata  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -58,6 +58,9 @@ START_STOP    = 5e-6
 CAP_FLAT      = 0.1           # the vctrl capacitance may move this much up to 20 MHz
 CV_POINTS     = [-0.4 + 0.04 * k for k in range(51)]
 JOBS          = 3             # ngspice runs side by side, one thread each
+
+# Decks beside the first start only on free cores
+RUN_GATE      = cores.Gate()
 
 VECTORS = ["v(tp)", "v(tn)", "v(ct)", "v(vctrl)", "v(vmid)", "v(vvar_high)", "v(vvar_low)",
            "v(xvco.xvar.ch)"]
@@ -237,7 +240,7 @@ def run_deck(text, label):
     with open(os.path.join(work, f"{label}.sp"), "w") as handle:
         handle.write(text)
     log_path = os.path.join(work, f"{label}.log")
-    with open(log_path, "w") as log:
+    with RUN_GATE.slot(), open(log_path, "w") as log:
         done = subprocess.run(["ngspice", "-b", f"{label}.sp"], cwd=work,
                               stdout=log, stderr=subprocess.STDOUT)
     if done.returncode != 0:

@@ -8,10 +8,9 @@ import os
 import resource
 import subprocess
 import sys
-import threading
 from concurrent.futures import ThreadPoolExecutor
 
-from aldra import fitting, linloop, modelrun, noise
+from aldra import cores, fitting, linloop, modelrun, noise
 from aldra.noise import BOLTZMANN
 from aldra.pump import read_table, run_figures, zero_charge_offset
 from aldra.tuning import frequency as tank_frequency, peak_amplitude
@@ -104,12 +103,9 @@ def job_count(variable="ALDRA_BLOCKS_JOBS"):
     return jobs
 
 
-# The blocks bench runs one ngspice run at a time at normal priority and the
-# others at the lowest, so that its runs side by side take only the cores
-# that other benches leave idle. With twice as many runs as cores, each run
-# takes about half as much CPU again as alone. The loop bench, whose runs are
-# on the critical path of CI, leaves every run at normal priority (None).
-FULL_PRIORITY = None
+# The blocks bench gates its runs side by side on free cores (see main). The
+# loop bench, whose runs are on the critical path of CI, leaves them ungated.
+RUN_GATE = None
 
 
 def simulate(corner, name, text):
@@ -122,15 +118,9 @@ def simulate(corner, name, text):
     with open(os.path.join(folder, name + ".sp"), "w") as handle:
         handle.write(text)
     log_path = os.path.join(folder, name + ".log")
-    full = FULL_PRIORITY is None or FULL_PRIORITY.acquire(blocking=False)
-    command = ["ngspice", "-b", name + ".sp"] if full else ["nice", "-n", "19", "ngspice", "-b",
-                                                           name + ".sp"]
-    try:
-        with open(log_path, "w") as log:
-            done = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    finally:
-        if full and FULL_PRIORITY is not None:
-            FULL_PRIORITY.release()
+    with (RUN_GATE.slot() if RUN_GATE else cores.ungated()), open(log_path, "w") as log:
+        done = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT)
     if done.returncode != 0:
         raise BenchError(f"ngspice exited with {done.returncode} on {name}, see {name}.log")
     with open(log_path) as log:
@@ -1125,8 +1115,8 @@ def write_model(corner, measured):
 
 
 def main():
-    global FULL_PRIORITY
-    FULL_PRIORITY = threading.Semaphore(1)
+    global RUN_GATE
+    RUN_GATE = cores.Gate()
     try:
         corner = Corner.from_environment()
         _, measured = corner_parameters(corner)
