@@ -319,7 +319,7 @@ varactor's share to the relation are recorded (row a2_relation, doc/attempts/).
 ----------
 
 All figures in this section come from the schematics of the leaf cells in the CI run of
-`signoff run signoff/aldra.toml` on a fresh clone at commit 2cd4df4, at the three
+`signoff run signoff/aldra.toml` on a fresh clone at commit f519e5b, at the three
 corners of the specification (tt at 1.8 V and 27 C, ss_hot at 1.71 V and 125 C with the
 passives high, ff_cold at 1.89 V and -40 C with the passives low). The mismatch samples
 run at tt with fixed seeds. Random jitter is an estimate from device noise (.noise) and
@@ -398,14 +398,14 @@ signoff/pending with their reasons.
      - output
    * - static_phase
      - at most 20 ps
-     - 1.333 to 20.36 in 10 samples
+     - 1.337 to 20.37 in 10 samples
      - not run there
      - not run there
      - pump
    * - static_phase_corners
      - at most 20 ps
-     - 4.565
-     - 5.497
+     - 4.569
+     - 5.568
      - 1.519
      - pump
    * - bandwidth
@@ -423,13 +423,13 @@ signoff/pending with their reasons.
    * - jitter
      - at most 1.5 ps
      - 2.473
-     - 3.077
+     - 3.078
      - 2.011
      - blocks
    * - jitter_stretch
      - at most 1.1 ps (stretch)
      - 2.473
-     - 3.077
+     - 3.078
      - 2.011
      - blocks
    * - lock_typical
@@ -446,9 +446,9 @@ signoff/pending with their reasons.
      - loop
    * - model_match
      - at most 20 %
-     - 4.746
-     - 16.8
-     - 5.742
+     - 3.964
+     - 14.06
+     - 6.623
      - loop
    * - power
      - at most 36 mW
@@ -479,13 +479,13 @@ signoff/pending with their reasons.
      - 1238
      - 1682
      - 879.4
-     - pump_rails
+     - pump_rails_low
    * - rail_recovery_high
      - at most 3000 ns
      - 1167
      - 1458
      - 937.2
-     - pump_rails
+     - pump_rails_high
    * - out_swing
      - at least 1
      - 1
@@ -559,9 +559,9 @@ lock window, a2 at three gm codes and two vctrl values, and the bias figures.
      - 1.714
      - 1.900
    * - CPU (min)
-     - 8.8
-     - 8.5
-     - 10.6
+     - 8.7
+     - 9.0
+     - 10.8
 
 .. list-table::
    :header-rows: 1
@@ -632,9 +632,9 @@ lock window, a2 at three gm codes and two vctrl values, and the bias figures.
      - 65.3
      - 44.0
    * - CPU (min)
-     - 8.7
-     - 8.9
-     - 9.7
+     - 10.9
+     - 10.7
+     - 12.7
 
 .. figure:: plots/tuning.png
 
@@ -659,24 +659,24 @@ feeds the Python noise budget.
      - ff_cold
    * - Static phase error, worst level (ps)
      - 4.57
-     - 5.50
+     - 5.57
      - 1.52
    * - Icp from the charge slope (uA)
-     - 416.2
+     - 415.8
      - 349.6
-     - 525.1
+     - 524.8
    * - Pump mismatch, worst level (%)
      - 0.061
-     - 2.455
+     - 2.441
      - 0.041
    * - Reset pulse (ps)
      - 144.1
      - 181.8
      - 108.4
    * - CPU (min)
-     - 6.3
-     - 8.7
-     - 9.6
+     - 4.1
+     - 4.6
+     - 5.3
 
 .. list-table::
    :header-rows: 1
@@ -700,7 +700,7 @@ feeds the Python noise budget.
      - 2.01
    * - share of the varactor gate bias (%)
      - 98.8
-     - 99.1
+     - 99.0
      - 98.4
    * - share of the reference (%)
      - 0.57
@@ -715,9 +715,9 @@ feeds the Python noise budget.
      - 0.05
      - 0.04
    * - share of the tank (%)
-     - 0.03
      - 0.04
-     - 0.04
+     - 0.07
+     - 0.05
    * - Reference spur (dBc)
      - -81.4
      - -83.0
@@ -747,9 +747,9 @@ feeds the Python noise budget.
      - 7.42
      - 6.17
    * - CPU (min)
-     - 13.7
-     - 13.4
-     - 15.6
+     - 15.7
+     - 15.1
+     - 18.8
 
 .. figure:: plots/phase_noise_tt.png
 
@@ -816,9 +816,9 @@ corner's process and supply it also trims at -40 C and runs the same code at 125
      - no oscillation at -40 C
      - 0.588
    * - CPU (min)
-     - 17.0
-     - 8.1
-     - 11.8
+     - 20.6
+     - 8.7
+     - 13.5
 
 8.5 Closed loop
 ~~~~~~~~~~~~~~~
@@ -852,43 +852,43 @@ halved.
      - 25
    * - gm picked
      - 2
-     - 4
+     - 3
      - 1
    * - vctrl at lock (V)
-     - 0.785
-     - 0.905
+     - 0.784
+     - 0.862
      - 0.882
    * - Kvco of the fitted stand-in (MHz/V)
-     - 42.6
-     - 42.6
-     - 40.2
+     - 42.3
+     - 43.2
+     - 39.1
    * - Settling run: locked
      - 1
      - 1
      - 1
    * - Settling run: overshoot (ps)
-     - 193
-     - 203
-     - 186
+     - 191
+     - 204
+     - 173
    * - Settling run: worst error, last 20 cycles (ps)
-     - 20.9
-     - 16.8
-     - 12.0
+     - 20.6
+     - 16.4
+     - 11.5
    * - Settling run: within 50 ps from (ns)
-     - 1160
-     - 670
-     - 1090
+     - 940
+     - 660
+     - 1080
    * - Ten-cycle run: count and correction right
      - 1
      - 1
      - 1
    * - Power in lock (mW)
      - 24.77
-     - 19.89
+     - 19.07
      - 32.55
    * - Output frequency (GHz)
      - 3.1979
-     - 3.1978
+     - 3.1979
      - 3.1981
    * - Smallest ck_out cycle (V)
      - 1.91
@@ -896,24 +896,24 @@ halved.
      - 1.98
    * - a2 at the centre tap (mV)
      - 30.9
-     - 26.7
+     - 26.8
      - 35.3
    * - Model against the transistor step (%)
-     - 4.7
-     - 16.8
-     - 5.7
+     - 4.0
+     - 14.1
+     - 6.6
    * - the same, model Kvco doubled (%)
-     - 51.2
+     - 52.5
      - run at tt only
      - run at tt only
    * - the same, model Icp halved (%)
-     - 39.2
+     - 39.6
      - run at tt only
      - run at tt only
    * - CPU (min)
-     - 31.8
-     - 28.7
-     - 33.6
+     - 27.0
+     - 25.3
+     - 30.5
 
 8.6 Logic
 ~~~~~~~~~
@@ -1078,8 +1078,8 @@ crossings, so bandwidth and peaking there are not known.
 10. CI time
 -----------
 
-The CI run at commit 2cd4df4 (.ci/run on a fresh clone with an empty HOME, 8 cores) took
-65.4 minutes: 52.0 for the specification's rows, 13.3 for the three planted faults, which
+The CI run at commit f519e5b (.ci/run on a fresh clone with an empty HOME, 8 cores) took
+63.2 minutes: 50.8 for the specification's rows, 12.1 for the three planted faults, which
 the sign-off tool runs after every other check, and the rest for the build and the unit
 tests. That is over the 45 minutes that CI must keep to, and the item stands in
 signoff/pending. The CPU minutes of each bench in that run are listed below.
@@ -1094,56 +1094,79 @@ signoff/pending. The CPU minutes of each bench in that run are listed below.
      - ff_cold
      - Samples at tt
    * - tuning
-     - 8.8
-     - 8.5
-     - 10.6
+     - 8.7
+     - 9.0
+     - 10.8
      -
    * - tank
-     - 8.7
-     - 8.9
-     - 9.7
+     - 11.0
+     - 10.7
+     - 12.7
      -
    * - pump
-     - 6.3
-     - 8.7
-     - 9.6
-     - 5.1 to 6.1 each, 55.6 in all
-   * - pump_rails
-     - 4.7
-     - 5.0
-     - 3.5
+     - 4.1
+     - 4.6
+     - 5.3
+     - 3.5 to 4.6 each, 41.2 in all
+   * - pump_rails_low
+     - 2.5
+     - 3.3
+     - 2.2
+     -
+   * - pump_rails_high
+     - 2.1
+     - 2.8
+     - 1.8
      -
    * - blocks
-     - 13.7
-     - 13.4
-     - 15.6
+     - 15.7
+     - 15.1
+     - 18.8
      -
    * - loop
-     - 31.8
-     - 28.7
-     - 33.6
+     - 27.0
+     - 25.3
+     - 30.5
      -
    * - output
-     - 17.0
-     - 8.1
-     - 11.8
-     - 6.2 to 6.9 each, 65.4 in all
+     - 20.6
+     - 8.7
+     - 13.5
+     - 6.2 to 7.3 each, 68.1 in all
    * - logic
-     - 2.6
+     - 2.8
      -
      -
      -
 
-The specification's rows took 390 CPU minutes in all, so 8 cores need at least 49 minutes
-for them however the runs are ordered. The sign-off tool starts the runs in the order of
-the rows, and the loop bench, whose first row comes after 32 other runs, started 31
-minutes into the check. The loop and blocks benches run their own ngspice runs side by
-side (three and four at once). The pump bench was shortened from 8.8 to 4.8 CPU minutes a
-run, the output bench from about 10 to 6 a sample, and the tuning bench from 10.5 to 8.1 a
-corner, each with its figures unchanged within rounding. The largest remaining costs are the
-loop bench's own block runs for the model (about 8 CPU minutes a corner, the same runs as
-the blocks bench), the twenty mismatch runs of the pump and output benches, and the three
-blocks runs of the pump_mirror fault.
+The rows took 379 CPU minutes in all. These figures are taken with all eight cores busy,
+and the same runs take about half as much CPU on a quiet machine: the loop bench took 17.1,
+13.1 and 16.4 minutes at the three corners when run alone with three of its own runs side
+by side, and an ngspice run of the oscillator fixture takes about half as much CPU again
+when sixteen runs share the eight cores. The eight cores therefore give the throughput of
+about four runs alone, and the CPU of the rows sets the time of CI more than the order of
+the runs does.
+
+The sign-off tool starts the runs in the order of the specification's rows, so the loop
+bench, whose first row follows the tuning, blocks, output and pump rows, starts after their
+32 runs, 29 minutes into the check in this run, and its longest chain (the calibration,
+one start run and the ten-cycle run on transistors) took a further 19 to 21 minutes there.
+
+These changes were made since the run at commit 2cd4df4, which took 65.4 minutes. The
+loop bench takes band, gm and the tuning curve from the blocks' calibration in place of
+its own band probes and a second calibration, and fits its stand-in to the fixture's curve
+runs and one start run. The pump bench measures one cycle a run in place of three. The rail
+recovery has a bench for each rail, so the up_switch_phase fault runs the high rail alone.
+The blocks bench shares its 24 kicks between three runs and searches gm three codes a
+round, and the blocks and tank benches start a run beside their first only while a core is
+free. The tank bench runs its decks side by side.
+
+Three further steps were tried and not kept. Device bypass (ngspice option bypass=1) took
+about 15 % off the oscillator runs, but the bias cell's operating point at ff_cold was then
+not found, gmin and source stepping failed, and the runs hung in the transient operating
+point. A 9 ns tuning run leaves fewer than the eight tank cycles that the frequency
+measurement needs. A 25 ps largest step in the pump bench moved a mismatch sample's static
+phase error from 20.37 to 24.65 ps.
 
 11. Open items
 --------------

@@ -302,7 +302,9 @@ change made for it and the run that now covers it.
      - minor
      - The sign-off run starts the runs of each bench in the order of the specification's
        rows, so the loop bench, whose first row comes after 32 other runs, cannot start
-       first. Its independent ngspice runs now go side by side (three at once), and the
-       pump, tuning and output benches were shortened so that the loop runs start sooner.
-     - CI time in the datasheet. The CI run at commit 2cd4df4 took 65.4 minutes on 8
-       cores, still over 45, and stands in signoff/pending.
+       first. Its independent ngspice runs go side by side (three at once), it no longer
+       repeats the blocks' calibration with band probes of its own, the pump, tuning and
+       output benches were shortened, and the tank bench's decks run side by side.
+     - CI time in the datasheet. The CI run at commit f519e5b took 63.2 minutes on 8
+       cores (65.4 at commit 2cd4df4), still over 45, and stands in signoff/pending. With
+       every core busy each run takes about twice its CPU on a quiet machine.

@@ -33,14 +33,14 @@ doc/datasheet.rst.
 ## 1. Results
 
 The table gives the figures of the CI run of `signoff run signoff/aldra.toml` on a fresh
-clone at commit 2cd4df4, which ended SIGNOFF OPEN: every item that failed stands in
+clone at commit f519e5b, which ended SIGNOFF OPEN: every item that failed stands in
 signoff/pending. All figures come from the schematics of the leaf cells at the three
 corners of the specification, and the mismatch samples run at tt. The loop rows come from
 the two-run form (a settling run with the oscillator and divider fitted to the oscillator
 fixture's runs at that corner and placed on a transistor start run, and ten reference
-cycles on transistors alone), model_match from the loop
-model against the whole transistor deck on a phase step, and jitter from the linear noise
-budget, an estimate from device noise. The datasheet lists every figure with its bench.
+cycles on transistors alone), model_match from the loop model against the whole
+transistor deck on a phase step, and jitter from the linear noise budget, an estimate from
+device noise. The datasheet lists every figure with its bench.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -53,21 +53,21 @@ budget, an estimate from device noise. The datasheet lists every figure with its
 | fundamental_corners | at most -25 dBc | -47.37 | -38.33 | -46.27 | output | met |
 | duty | at least 46 and at most 54 % | 49.31 to 51.05 (10 samples) | - | - | output | met |
 | duty_corners | at least 46 and at most 54 % | 49.94 | 50.33 | 50.25 | output | met |
-| static_phase | at most 20 ps | 1.333 to 20.36 (10 samples) | - | - | pump | open |
-| static_phase_corners | at most 20 ps | 4.565 | 5.497 | 1.519 | pump | met |
+| static_phase | at most 20 ps | 1.337 to 20.37 (10 samples) | - | - | pump | open |
+| static_phase_corners | at most 20 ps | 4.569 | 5.568 | 1.519 | pump | met |
 | bandwidth | at least 1.4 and at most 2.6 MHz | 2.279 | 2.066 | 2.24 | blocks | met |
 | peaking | at most 1.5 dB | 0.948 | 1.262 | 1.129 | blocks | met |
-| jitter | at most 1.5 ps | 2.473 | 3.077 | 2.011 | blocks | open |
-| jitter_stretch | at most 1.1 ps | 2.473 | 3.077 | 2.011 | blocks | stretch |
+| jitter | at most 1.5 ps | 2.473 | 3.078 | 2.011 | blocks | open |
+| jitter_stretch | at most 1.1 ps | 2.473 | 3.078 | 2.011 | blocks | stretch |
 | lock_typical | at least 1 | 1 | - | - | loop | met |
 | lock | at least 1 | 1 | 1 | 1 | loop | met |
-| model_match | at most 20 % | 4.746 | 16.8 | 5.742 | loop | met |
+| model_match | at most 20 % | 3.964 | 14.06 | 6.623 | loop | met |
 | power | at most 36 mW | 24.77 | - | - | loop | met |
 | a2_relation | at most 25 % | 165.3 | 122.7 | 129.2 | tank | open |
 | logic_failures | at most 0 | 0 | - | - | logic | met |
 | reset_unknowns | at most 0 | 0 | - | - | logic | met |
-| rail_recovery_low | at most 3000 ns | 1238 | 1682 | 879.4 | pump_rails | met |
-| rail_recovery_high | at most 3000 ns | 1167 | 1458 | 937.2 | pump_rails | met |
+| rail_recovery_low | at most 3000 ns | 1238 | 1682 | 879.4 | pump_rails_low | met |
+| rail_recovery_high | at most 3000 ns | 1167 | 1458 | 937.2 | pump_rails_high | met |
 | out_swing | at least 1 | 1 | 1 | 1 | loop | met |
 | out_swing_trimmed | at least 1 | 1 | 1 | 1 | output | met |
 | out_swing_trimmed_mismatch | at least 1 | 1 to 1 (10 samples) | - | - | output | met |
@@ -75,9 +75,9 @@ budget, an estimate from device noise. The datasheet lists every figure with its
 | hot_after_cold_fundamental | at most -25 dBc | -45.52 | no value | -48.22 | output | open |
 | hot_after_cold_trimmed | at least 1 | 1 | 0 | 1 | output | open |
 
-The flow rows wait for the logic's OpenROAD flow. The whole CI run took 65 minutes on 8
-cores, over the 45 minutes that CI must keep to, and the CPU time of each bench is in the
-datasheet. Rows that are not met, and parts not built yet, are listed with their reasons
+The flow rows wait for the logic's OpenROAD flow. The whole CI run took 63 minutes on 8
+cores (51 for the rows, 12 for the faults), over the 45 minutes that CI must keep to, and
+the CPU time of each bench is in the datasheet. Rows that are not met, and parts not built yet, are listed with their reasons
 in signoff/pending, which CI prints.
 
 ## 2. Tools
@@ -104,8 +104,10 @@ and calls the same command:
     make test
 
 A single bench runs at one corner with `signoff sim signoff/aldra.toml BENCH --corner tt`.
-The loop and blocks benches run up to three and four ngspice processes at once, one
-thread each, and `ALDRA_LOOP_JOBS` and `ALDRA_BLOCKS_JOBS` set other counts.
+The loop, blocks and tank benches run up to three, six and three ngspice processes at
+once, one thread each (`ALDRA_LOOP_JOBS` and `ALDRA_BLOCKS_JOBS` set other counts). The
+blocks and tank benches start a run beside their first only while the machine has a free
+core.
 Runs that take longer than CI allows are make targets, and their results are recorded in
 the datasheet, failures too:
 
