@@ -1161,10 +1161,13 @@ The blocks bench shares its 24 kicks between three runs and searches gm three co
 round, and the blocks and tank benches start a run beside their first only while a core is
 free. The tank bench runs its decks side by side.
 
-Three further steps were tried and not kept. Device bypass (ngspice option bypass=1) took
+Four further steps were tried and not kept. Device bypass (ngspice option bypass=1) took
 about 15 % off the oscillator runs, but the bias cell's operating point at ff_cold was then
 not found, gmin and source stepping failed, and the runs hung in the transient operating
-point. A 9 ns tuning run leaves fewer than the eight tank cycles that the frequency
+point. KLU as the solver of every deck (commit 2c79929, with the hot-after-cold case moved
+to a bench of its own and four slots for the loop bench) let the loop bench start 24.8
+minutes into CI in place of 29.2, but its settling run on the fitted stand-in then took 24
+minutes in place of 6.5, and the run was stopped. A 9 ns tuning run leaves fewer than the eight tank cycles that the frequency
 measurement needs. A 25 ps largest step in the pump bench moved a mismatch sample's static
 phase error from 20.37 to 24.65 ps.
 
