@@ -1166,8 +1166,9 @@ about 15 % off the oscillator runs, but the bias cell's operating point at ff_co
 not found, gmin and source stepping failed, and the runs hung in the transient operating
 point. KLU as the solver of every deck (commit 2c79929, with the hot-after-cold case moved
 to a bench of its own and four slots for the loop bench) let the loop bench start 24.8
-minutes into CI in place of 29.2, but its settling run on the fitted stand-in then took 24
-minutes in place of 6.5, and the run was stopped. A 9 ns tuning run leaves fewer than the eight tank cycles that the frequency
+minutes into CI in place of 29.2, but its settling run on the fitted stand-in then took
+more than 24 minutes in place of 6.5, and the run was stopped. A 9 ns tuning run leaves
+fewer than the eight tank cycles that the frequency
 measurement needs. A 25 ps largest step in the pump bench moved a mismatch sample's static
 phase error from 20.37 to 24.65 ps.
 
