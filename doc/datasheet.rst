@@ -1168,9 +1168,8 @@ point. KLU as the solver of every deck (commit 2c79929, with the hot-after-cold 
 to a bench of its own and four slots for the loop bench) let the loop bench start 24.8
 minutes into CI in place of 29.2, but its settling run on the fitted stand-in then took
 more than 24 minutes in place of 6.5, and the run was stopped. A 9 ns tuning run leaves
-fewer than the eight tank cycles that the frequency
-measurement needs. A 25 ps largest step in the pump bench moved a mismatch sample's static
-phase error from 20.37 to 24.65 ps.
+fewer than the eight tank cycles that the frequency measurement needs. A 25 ps largest
+step in the pump bench moved a mismatch sample's static phase error from 20.37 to 24.65 ps.
 
 11. Open items
 --------------
