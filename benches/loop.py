@@ -755,6 +755,7 @@ def main():
         sys.exit(f"loop run failed: {error}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_min"] = (cpu.ru_utime + cpu.ru_stime) / 60
+    print(blocks.reuse_note())
 
     for name, value in figures.items():
         if value == value:

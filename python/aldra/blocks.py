@@ -10,7 +10,7 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from aldra import cores, fitting, linloop, modelrun, noise
+from aldra import cores, fitting, linloop, modelrun, noise, runcache
 from aldra.noise import BOLTZMANN
 from aldra.pump import read_table, run_figures, zero_charge_offset
 from aldra.tuning import frequency as tank_frequency, peak_amplitude
@@ -108,26 +108,49 @@ def job_count(variable="ALDRA_BLOCKS_JOBS"):
 RUN_GATE = None
 
 
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+# Runs of the same deck and included text in this build are made once (see
+# runcache.py); the loop bench's calibration is the blocks bench's.
+RUN_CACHE = runcache.RunCache(os.path.join(ROOT, "build", "runs"))
+REUSED = []
+
+
 def simulate(corner, name, text):
     """Runs one deck in a folder of its own under the corner's, so that runs
     can go side by side. Any error or non-convergence fails."""
     folder = os.path.join(corner.folder, name)
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+        handle.write(SPICEINIT)
     with open(os.path.join(folder, name + ".sp"), "w") as handle:
         handle.write(text)
     log_path = os.path.join(folder, name + ".log")
-    with (RUN_GATE.slot() if RUN_GATE else cores.ungated()), open(log_path, "w") as log:
-        done = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT)
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode} on {name}, see {name}.log")
-    with open(log_path) as log:
-        for line in log:
-            text = line.lower()
-            if text.startswith("error") or "timestep too small" in text or "aborted" in text:
-                raise BenchError(f"{name}.log: {line.strip()}")
+
+    def run():
+        with (RUN_GATE.slot() if RUN_GATE else cores.ungated()), open(log_path, "w") as log:
+            done = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=log,
+                                  stderr=subprocess.STDOUT)
+        if done.returncode != 0:
+            raise BenchError(f"ngspice exited with {done.returncode} on {name}, see {name}.log")
+        with open(log_path) as log:
+            for line in log:
+                text = line.lower()
+                if text.startswith("error") or "timestep too small" in text or "aborted" in text:
+                    raise BenchError(f"{name}.log: {line.strip()}")
+
+    try:
+        if runcache.run_with_cache(RUN_CACHE, folder, name + ".sp", SPICEINIT, run):
+            REUSED.append(name)
+    except runcache.CacheError as error:
+        raise BenchError(f"{name}: {error}")
+
+
+def reuse_note():
+    """The line that says which runs took the outputs of an earlier one."""
+    if not REUSED:
+        return "runs reused: none"
+    return f"runs reused from earlier runs of the same deck: {len(REUSED)} ({' '.join(sorted(REUSED))})"
 
 
 def path(corner, *parts):
@@ -1130,5 +1153,6 @@ def main():
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
         own = resource.getrusage(resource.RUSAGE_SELF)
         minutes = (used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime) / 60
+        print(reuse_note())
         print(f"cpu_min = {minutes:.2f}")
     return 0
