@@ -72,20 +72,6 @@ cwvref  vref  0 10f
 .ic v(vctrl)={vc} v(vout)={vc} v(xlf.zero)={vc} v(fb)={vdd} v(xpfd.ad)=0 v(xpfd.xu)={vdd}
 
 * ------------------------------------------------------------------------------
-* Mismatch fixture: both switches on, into vctrl held at the run's level
-* ------------------------------------------------------------------------------
-
-* Its net output current is the UP/DN mismatch. It has a bias of its own,
-* since icp feeds one pump only. It is read in the transient runs, because a
-* DC sweep of this deck has no .ic, and there vctrl, the PFD's dynamic state
-* nodes and the divider stage float and the operating point needs ngspice's
-* transient fallback.
-xbiasf vdd 0 vdd ibiasf icpf vmidf vvarf_high vvarf_low vreff bias
-xcpf   vdd 0 vdd 0 vdd 0 fix icpf vmidf 0 vdd charge_pump
-vamf   fix vfix 0
-vfix   vfix 0 {vc}
-
-* ------------------------------------------------------------------------------
 * Runs
 * ------------------------------------------------------------------------------
 
@@ -100,24 +86,24 @@ option method=trap klu
 * the mismatch samples gave charges within 0.03 fC of each other, under
 * 0.1 ps of offset. The three offsets span the spread of the divider's delay
 * over the corners.
-save v(ref) v(fb) v(up) v(dn) v(vctrl) i(vam) i(vamf)
+save v(ref) v(fb) v(up) v(dn) v(vctrl) i(vam)
 foreach level 0.4 0.9 1.4
   alterparam vc = $level
   alterparam skew = -60p
   reset
   tran 2p 36n 15n 10p
   rusage time
-  wrdata pump-{$level}-early.dat v(ref) v(fb) v(up) v(dn) v(vctrl) i(vam) i(vamf)
+  wrdata pump-{$level}-early.dat v(ref) v(fb) v(up) v(dn) v(vctrl) i(vam)
   alterparam skew = -10p
   reset
   tran 2p 36n 15n 10p
   rusage time
-  wrdata pump-{$level}-centre.dat v(ref) v(fb) v(up) v(dn) v(vctrl) i(vam) i(vamf)
+  wrdata pump-{$level}-centre.dat v(ref) v(fb) v(up) v(dn) v(vctrl) i(vam)
   alterparam skew = 40p
   reset
   tran 2p 36n 15n 10p
   rusage time
-  wrdata pump-{$level}-late.dat v(ref) v(fb) v(up) v(dn) v(vctrl) i(vam) i(vamf)
+  wrdata pump-{$level}-late.dat v(ref) v(fb) v(up) v(dn) v(vctrl) i(vam)
 end
 .endc
 

@@ -69,7 +69,7 @@ def write_table(path, table, names):
             handle.write(" ".join("%.12e" % value for value in row) + "\n")
 
 
-RUN_NAMES = ["time", "v(ref)", "v(fb)", "v(up)", "v(dn)", "v(vctrl)", "i(vam)", "i(vamf)"]
+RUN_NAMES = ["time", "v(ref)", "v(fb)", "v(up)", "v(dn)", "v(vctrl)", "i(vam)"]
 
 
 def expected_zero(i_up, i_dn, width=150 * PS):
@@ -82,12 +82,11 @@ def expected_zero(i_up, i_dn, width=150 * PS):
 OFFSETS = (-30 * PS, 2 * PS, 40 * PS)
 
 
-def write_bench(directory, currents, offsets, fixture):
-    """Runs at each level; fixture holds the mismatch fixture's current by level."""
-    for level, (i_up, i_dn), difference in zip(pump.LEVELS, currents, fixture):
+def write_bench(directory, currents, offsets):
+    """Runs at each level, with its up and down currents."""
+    for level, (i_up, i_dn) in zip(pump.LEVELS, currents):
         for side, offset in zip(pump.SIDES, offsets):
             table = run_record(offset, i_up, i_dn)
-            table["i(vamf)"] = [difference for _ in table["time"]]
             write_table(os.path.join(directory, "pump-%s-%s.dat" % (level, side)), table, RUN_NAMES)
 
 
@@ -180,7 +179,7 @@ class Bench(unittest.TestCase):
 
     def test_spe_is_the_worst_level(self):
         currents = [(200 * UA, 210 * UA), (205 * UA, 190 * UA), (190 * UA, 200 * UA)]
-        write_bench(self.directory, currents, OFFSETS, [0.0] * 3)
+        write_bench(self.directory, currents, OFFSETS)
         zeros = [expected_zero(*pair) for pair in currents]
         self.assertLess(zeros[1], 0)
         self.assertAlmostEqual(pump.figures(self.directory)["spe_ps"],
@@ -188,50 +187,33 @@ class Bench(unittest.TestCase):
 
     def test_spe_is_the_worst_level_in_the_other_order(self):
         currents = [(190 * UA, 200 * UA), (200 * UA, 195 * UA), (200 * UA, 205 * UA)]
-        write_bench(self.directory, currents, OFFSETS, [0.0] * 3)
+        write_bench(self.directory, currents, OFFSETS)
         zeros = [expected_zero(*pair) for pair in currents]
         self.assertAlmostEqual(pump.figures(self.directory)["spe_ps"], zeros[0] / PS, delta=0.2)
 
-    def test_mismatch_is_the_worst_level_over_the_pump_current(self):
-        currents = [(200 * UA, 200 * UA), (205 * UA, 205 * UA), (210 * UA, 210 * UA)]
-        write_bench(self.directory, currents, OFFSETS, [-2 * UA, 6.15 * UA, 1 * UA])
+    def test_pump_current_is_the_slope_at_the_middle_level(self):
+        currents = [(200 * UA, 200 * UA), (230 * UA, 230 * UA), (210 * UA, 210 * UA)]
+        write_bench(self.directory, currents, OFFSETS)
         result = pump.figures(self.directory)
-        self.assertAlmostEqual(result["icp_ua"], 205.0, places=2)
-        self.assertAlmostEqual(result["mismatch_pct"], 3.0, places=3)
+        self.assertAlmostEqual(result["icp_ua"], 230.0, places=2)
         self.assertAlmostEqual(result["spe_ps"], 0.0, places=2)
 
-    def test_mismatch_is_the_worst_level_in_the_other_order(self):
-        currents = [(210 * UA, 210 * UA), (205 * UA, 205 * UA), (200 * UA, 200 * UA)]
-        write_bench(self.directory, currents, OFFSETS, [6.3 * UA, -2 * UA, -6 * UA])
-        self.assertAlmostEqual(pump.figures(self.directory)["mismatch_pct"], 3.0, places=3)
-
     def test_reset_width_from_the_run_nearest_lock(self):
-        write_bench(self.directory, [(200 * UA, 200 * UA)] * 3, (-30 * PS, 3 * PS, 40 * PS),
-                    [0.0] * 3)
+        write_bench(self.directory, [(200 * UA, 200 * UA)] * 3, (-30 * PS, 3 * PS, 40 * PS))
         self.assertAlmostEqual(pump.figures(self.directory)["reset_ps"], 150.0, places=1)
 
     def test_missing_run_fails(self):
-        write_bench(self.directory, [(200 * UA, 200 * UA)] * 3, OFFSETS,
-                    [0.0] * 3)
+        write_bench(self.directory, [(200 * UA, 200 * UA)] * 3, OFFSETS)
         os.remove(os.path.join(self.directory, "pump-1.4-late.dat"))
         with self.assertRaises(pump.MeasureError):
             pump.figures(self.directory)
         self.assertNotEqual(pump.main(["pump.py", self.directory]), 0)
 
     def test_garbled_line_fails(self):
-        write_bench(self.directory, [(200 * UA, 200 * UA)] * 3, OFFSETS,
-                    [0.0] * 3)
+        write_bench(self.directory, [(200 * UA, 200 * UA)] * 3, OFFSETS)
         path = os.path.join(self.directory, "pump-0.9-early.dat")
         with open(path, "a") as handle:
             handle.write("1.0e-7 0.9 garbled\n")
-        with self.assertRaises(pump.MeasureError):
-            pump.figures(self.directory)
-
-    def test_missing_fixture_current_fails(self):
-        write_bench(self.directory, [(200 * UA, 200 * UA)] * 3, OFFSETS,
-                    [0.0] * 3)
-        table = run_record(2 * PS, 200 * UA, 200 * UA)
-        write_table(os.path.join(self.directory, "pump-0.9-centre.dat"), table, RUN_NAMES[:-1])
         with self.assertRaises(pump.MeasureError):
             pump.figures(self.directory)
 

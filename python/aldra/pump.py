@@ -164,41 +164,25 @@ def worst(values):
 
 
 # ------------------------------------------------------------------------------
-# Mismatch fixture
-# ------------------------------------------------------------------------------
-
-def fixture_current(table, path="run"):
-    """Mean output current of the fixture with both switches on, over a run."""
-    times = column(table, "time", path)
-    return average(times, column(table, "i(vamf)", path), times[0], times[-1])
-
-
-# ------------------------------------------------------------------------------
 # Figures of the bench
 # ------------------------------------------------------------------------------
 
 def figures(directory):
     phase = {}
     widths = {}
-    difference = {}
     for level in LEVELS:
         runs = []
         for side in SIDES:
             path = os.path.join(directory, "pump-%s-%s.dat" % (level, side))
             table = read_table(path)
             runs.append(run_figures(table, path))
-            if side == "centre":
-                difference[level] = fixture_current(table, path)
         phase[level] = zero_charge_offset(*bracket(runs))
         widths[level] = min(runs, key=lambda run: abs(run["offset"]))["width"]
 
-    mismatch = {level: 100.0 * difference[level] / phase[level][1] for level in LEVELS}
     return {
         "phase": phase,
-        "mismatch": mismatch,
         "spe_ps": abs(worst([phase[level][0] for level in LEVELS])) * 1e12,
         "icp_ua": phase["0.9"][1] * 1e6,
-        "mismatch_pct": abs(worst(list(mismatch.values()))),
         "reset_ps": widths["0.9"] * 1e12,
     }
 
@@ -247,9 +231,9 @@ def main(argv):
         return 1
     for level in LEVELS:
         offset, slope = result["phase"][level]
-        print("vctrl %s V: zero-charge offset %+.2f ps, pump current %.1f uA, "
-              "fixture mismatch %+.3f %%" % (level, offset * 1e12, slope * 1e6, result["mismatch"][level]))
-    for name in ("spe_ps", "icp_ua", "mismatch_pct", "reset_ps"):
+        print("vctrl %s V: zero-charge offset %+.2f ps, pump current %.1f uA"
+              % (level, offset * 1e12, slope * 1e6))
+    for name in ("spe_ps", "icp_ua", "reset_ps"):
         print("%s = %.4g" % (name, result[name]))
     print("cpu_min = %.3f" % minutes)
     return 0
