@@ -205,7 +205,9 @@ def deck(setup, name, codes, ref_text, pumped, stop, max_step, supply=None):
         "* Both PFD flip-flops reset, since the operating point leaves them anywhere\n"
         ".ic " + " ".join(f"v({node})={level * vdd}" for node, level in PFD_RESET.items()),
         "" if "vco" in setup.stand_ins else KICK,
-        ".options method=trap",
+        # KLU takes 8 % less CPU on the transistor loop, but four times as much
+        # with the behavioural stand-ins
+        ".options method=trap" + ("" if setup.stand_ins else " klu"),
         ".save " + " ".join(VECTORS),
         f".tran 2p {stop:.6e} 0 {max_step:.3e}",
         "",
