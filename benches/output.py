@@ -25,6 +25,8 @@ REF_RISE      = 5e-9          # first rising edge of the reference source
 GM_TOP        = 15
 GM_MARGIN     = 2
 START_CYCLES  = 2             # tank start and the detector's first rise
+JUMP_CODE     = 6             # four codes above the highest fall seen
+JUMP_WAITS    = 2             # waits held at JUMP_CODE after the jump
 FINAL_CYCLES  = 3             # at the final code, before the window
 WINDOW_CYCLES = 16            # tank cycles measured
 STEP          = 6.25e-12      # 50 steps a cycle of the 3.2 GHz output
@@ -148,23 +150,46 @@ def window():
             "wrdata run.txt " + " ".join(VECTORS)]
 
 
-def control_trim(vdd, band, margin, measure, wait):
+# The runs jump from gm 15 to JUMP_CODE and walk down from there. amp_hi is
+# high at every code above one where it is high, because the tank amplitude
+# rises with gm, and every wait outlasts amp_det's falling settling. The
+# logic's walk from gm 15 therefore reaches JUMP_CODE in the same settled state
+# and takes the same decisions below it. Where amp_hi is low at JUMP_CODE after
+# the jump, the fall lies above it, so the run ends there and the bench runs the
+# full walk from gm 15 in its place.
+
+def jump_wait(wait):
+    """Reference cycles held at JUMP_CODE, for the tank to settle from gm 15."""
+    return JUMP_WAITS * wait
+
+
+def start_lines(vdd, band, stop):
+    """Start at gm 15, up to the first rising edge that the trim acts on."""
+    first = REF_RISE + START_CYCLES * REF_PERIOD
+    return [*preamble(vdd, band, GM_TOP),
+            f"let tnext = {first:.6e}",
+            "stop when time = $&tnext",
+            f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}"]
+
+
+def jump_lines(wait):
+    """The jump to JUMP_CODE and its reading of amp_hi after the settling."""
+    return [f"let code = {JUMP_CODE}",
+            SET_CODE,
+            waits(jump_wait(wait)),
+            "echo jump gm $&code amp_hi $&hi"]
+
+
+def control_trim(vdd, band, margin, measure, wait, jump=True):
     """Control block of the trim by the logic's rule, ending at the final code.
 
-    With measure, the run goes on at the final code into the window. A trim
-    run at 12 ps steps left amp_hi high down to gm 0 at ss_hot, where 6.25 ps
-    steps see it fall at gm 2, so every trim takes the fine step.
+    With measure, the run goes on at the final code into the window. Without
+    jump, the walk runs from gm 15. A trim run at 12 ps steps left amp_hi high
+    down to gm 0 at ss_hot, where 6.25 ps steps see it fall at gm 2, so every
+    trim takes the fine step.
     """
-    first = REF_RISE + START_CYCLES * REF_PERIOD
-    return "\n".join([
-        *preamble(vdd, band, GM_TOP),
-        f"let tnext = {first:.6e}",
-        "stop when time = $&tnext",
-        f"tran {STEP:.3e} {trim_stop(GM_TOP, wait):.6e} 0 {STEP:.3e}",
-        "let hi = v(amp_hi)[length(time) - 1]",
-        "echo trim gm $&code amp_hi $&hi",
-        "let fell = -1",
-        "if hi > vsup/2",
+    steps, settle = (JUMP_CODE, jump_wait(wait)) if jump else (GM_TOP, 0)
+    walk = [
         "  while fell < 0",
         "    if code < 1",
         "      break",
@@ -177,7 +202,8 @@ def control_trim(vdd, band, margin, measure, wait):
         "      let fell = code",
         "    end",
         "  end",
-        "end",
+    ]
+    final = [
         "if fell > -1",
         f"  let code = fell + {margin}",
         f"  if code > {GM_TOP}",
@@ -188,25 +214,36 @@ def control_trim(vdd, band, margin, measure, wait):
         waits(FINAL_CYCLES),
         "echo final gm $&code amp_hi $&hi",
         *(window() if measure else []),
-        "rusage time",
-        ".endc",
-    ])
+    ]
+    lines = [*start_lines(vdd, band, trim_stop(steps, wait, settle)),
+             "let hi = v(amp_hi)[length(time) - 1]",
+             "echo trim gm $&code amp_hi $&hi",
+             "let fell = -1"]
+    if jump:
+        lines += [*jump_lines(wait), "if hi > vsup/2", *walk, *final, "end"]
+    else:
+        lines += ["if hi > vsup/2", *walk, "end", *final]
+    return "\n".join([*lines, "rusage time", ".endc"])
 
 
-def control_walk(vdd, band, code, wait):
+def walk_jumps(code):
+    """Whether a walk to this code takes the jump."""
+    return code < JUMP_CODE
+
+
+def control_walk(vdd, band, code, wait, jump=True):
     """Control block of a run that walks down from gm 15 to a code, then the window.
 
     The walk takes the pace of the trim that gave the code, one code each
     wait, and holds the code itself as long as the trim holds its final code.
-    At ss_hot a walk of one code a nanosecond from gm 15 to gm 0 stops the
-    tank, which the trim's pace keeps running.
+    With jump, which needs a code below JUMP_CODE, it starts at JUMP_CODE. At
+    ss_hot a walk of one code a nanosecond from gm 15 to gm 0 stops the tank,
+    which the trim's pace keeps running.
     """
-    first = REF_RISE + START_CYCLES * REF_PERIOD
-    return "\n".join([
-        *preamble(vdd, band, GM_TOP),
-        f"let tnext = {first:.6e}",
-        "stop when time = $&tnext",
-        f"tran {STEP:.3e} {trim_stop(GM_TOP - code, wait):.6e} 0 {STEP:.3e}",
+    if jump and not walk_jumps(code):
+        raise BenchError(f"a walk to gm {code} cannot jump to gm {JUMP_CODE}")
+    steps, settle = (JUMP_CODE - code, jump_wait(wait)) if jump else (GM_TOP - code, 0)
+    walk = [
         f"while code > {code + 1}",
         "  let code = code - 1",
         SET_CODE,
@@ -218,9 +255,13 @@ def control_walk(vdd, band, code, wait):
         "let hi = v(amp_hi)[length(time) - 1]",
         "echo held gm $&code amp_hi $&hi",
         *window(),
-        "rusage time",
-        ".endc",
-    ])
+    ]
+    lines = start_lines(vdd, band, trim_stop(steps, wait, settle))
+    if jump:
+        lines += [*jump_lines(wait), "if hi > vsup/2", *walk, "end"]
+    else:
+        lines += walk
+    return "\n".join([*lines, "rusage time", ".endc"])
 
 
 def control_probe(vdd, band):
@@ -288,10 +329,16 @@ def simulate(name, text, data=True):
         raise BenchError(f"{name}.log: the run did not finish")
     if not data:
         return lines, None, None
+    return (lines, *read_run(name))
+
+
+def read_run(name):
+    """Waveforms that the last run wrote, kept under the run's name."""
+    work = os.environ["SIGNOFF_DIR"]
     named = os.path.join(work, f"{name}.txt")
-    os.replace(path, named)
+    os.replace(os.path.join(work, "run.txt"), named)
     time, values = read_wrdata(named, VECTORS)
-    return lines, time, dict(zip(VECTORS, values))
+    return time, dict(zip(VECTORS, values))
 
 
 def figures_of(time, waves, vdd):
@@ -324,9 +371,9 @@ def figures_of(time, waves, vdd):
     }
 
 
-def trim_stop(steps, wait):
-    """Stop time of a run of this many gm steps, with the window."""
-    return (REF_RISE + (START_CYCLES + steps * wait + FINAL_CYCLES + 1) * REF_PERIOD
+def trim_stop(steps, wait, settle=0):
+    """Stop time of a run of this many gm steps after settle cycles, with the window."""
+    return (REF_RISE + (START_CYCLES + settle + steps * wait + FINAL_CYCLES + 1) * REF_PERIOD
             + (WINDOW_CYCLES + 3) / TANK_TARGET)
 
 
@@ -370,34 +417,84 @@ def nearest_band(label, header, corner, temp, vdd):
     raise BenchError(f"no nearest band within {BAND_MOVES} moves of the preset: {found}")
 
 
-def trim_record(name, lines, vdd, margin):
+def jump_reading(name, lines):
+    """amp_hi at JUMP_CODE after the jump, from the run's log."""
+    found = [line.split() for line in lines if line.startswith("jump gm")]
+    if len(found) != 1:
+        raise BenchError(f"{name}.log: {len(found)} readings at the jump, one expected")
+    words = found[0]
+    try:
+        code, level = int(float(words[2])), float(words[4])
+    except (IndexError, ValueError):
+        raise BenchError(f"{name}.log: garbled reading at the jump: {' '.join(words)}") from None
+    if len(words) != 5 or words[3] != "amp_hi" or code != JUMP_CODE:
+        raise BenchError(f"{name}.log: no reading of amp_hi at gm {JUMP_CODE}: {' '.join(words)}")
+    return level
+
+
+def run_jumped(name, jumped_text, full_text, vdd):
+    """The jumped run, or the full walk in its place where amp_hi is low after the jump.
+
+    Returns the name of the run kept, its log, and the reading at the jump
+    (None for the full walk).
+    """
+    lines, _, _ = simulate(name, jumped_text, data=False)
+    level = jump_reading(name, lines)
+    if level > vdd / 2:
+        print(f"{name}: jump from gm {GM_TOP} to gm {JUMP_CODE}", file=sys.stderr)
+        return name, lines, level
+    print(f"{name}: full walk from gm {GM_TOP}, amp_hi low at gm {JUMP_CODE} after the jump",
+          file=sys.stderr)
+    full = f"{name}_full"
+    lines, _, _ = simulate(full, full_text, data=False)
+    return full, lines, None
+
+
+def passed_over(readings, level):
+    """Trim readings with the codes that the jump passes over, high as at JUMP_CODE."""
+    skipped = [(code, level) for code in range(GM_TOP - 1, JUMP_CODE - 1, -1)]
+    return readings[:1] + skipped + readings[1:]
+
+
+def trim_record(lines, vdd, margin, level):
     readings, final = output.parse_trim(lines)
+    if level is not None:
+        readings = passed_over(readings, level)
     fell = output.check_trim(readings, final, vdd, margin, GM_TOP)
     return final[0], -1 if fell is None else fell
 
 
+def trim_run(name, header, band, vdd, margin, measure, wait):
+    texts = [deck(header, control_trim(vdd, band, margin, measure, wait, jump), vdd)
+             for jump in (True, False)]
+    return run_jumped(name, *texts, vdd)
+
+
 def trimmed_code(name, header, band, vdd, margin, wait):
-    text = deck(header, control_trim(vdd, band, margin, False, wait), vdd)
-    lines, _, _ = simulate(name, text, data=False)
-    return trim_record(name, lines, vdd, margin)
+    _, lines, level = trim_run(name, header, band, vdd, margin, False, wait)
+    return trim_record(lines, vdd, margin, level)
 
 
 def trimmed_run(name, header, band, vdd, margin, wait):
-    text = deck(header, control_trim(vdd, band, margin, True, wait), vdd)
-    lines, time, waves = simulate(name, text)
-    code, fell = trim_record(name, lines, vdd, margin)
-    figures = figures_of(time, waves, vdd)
+    kept, lines, level = trim_run(name, header, band, vdd, margin, True, wait)
+    code, fell = trim_record(lines, vdd, margin, level)
+    figures = figures_of(*read_run(kept), vdd)
     figures.update({"gm": code, "gm_fell": fell})
     return figures
 
 
 def walked_run(name, header, band, vdd, code, wait):
-    text = deck(header, control_walk(vdd, band, code, wait), vdd)
-    lines, time, waves = simulate(name, text)
+    full_text = deck(header, control_walk(vdd, band, code, wait, False), vdd)
+    if walk_jumps(code):
+        jumped_text = deck(header, control_walk(vdd, band, code, wait), vdd)
+        name, lines, _ = run_jumped(name, jumped_text, full_text, vdd)
+    else:
+        print(f"{name}: full walk from gm {GM_TOP} to gm {code}", file=sys.stderr)
+        lines, _, _ = simulate(name, full_text, data=False)
     held = [line.split() for line in lines if line.startswith("held gm")]
     if len(held) != 1 or len(held[0]) != 5 or int(float(held[0][2])) != code:
         raise BenchError(f"{name}.log: no reading of amp_hi at gm {code}")
-    figures = figures_of(time, waves, vdd)
+    figures = figures_of(*read_run(name), vdd)
     figures["amp_hi"] = int(float(held[0][4]) > vdd / 2)
     return figures
 
