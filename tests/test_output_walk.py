@@ -1,0 +1,231 @@
+# ==============================================================================
+# test_output_walk.py   Tests of the output bench's gm walk schedule
+# ==============================================================================
+
+import contextlib
+import importlib.util
+import io
+import os
+import re
+import sys
+import unittest
+from unittest import mock
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "python"))
+
+from aldra.output import TrimFailure                     # noqa: E402
+from aldra.waveform import WaveformError                 # noqa: E402
+
+SPEC = importlib.util.spec_from_file_location(
+    "output_bench", os.path.join(HERE, "..", "benches", "output.py"))
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+
+VDD = 1.8
+NS = 1e-9
+
+
+def tran_stop(text):
+    found = re.findall(r"(?m)^tran \S+ (\S+) 0 \S+$", text)
+    if len(found) != 1:
+        raise AssertionError(f"{len(found)} tran lines")
+    return float(found[0])
+
+
+def increments(text):
+    return [float(value) for value in re.findall(r"(?m)^let tnext = tnext \+ (\S+)$", text)]
+
+
+def trim_log(fell, jumped=True, jump_level=VDD, final=None):
+    lines = ["Doing analysis at TEMP = 27", f"trim gm 15 amp_hi {VDD}"]
+    if jumped:
+        lines.append(f"jump gm {bench.JUMP_CODE} amp_hi {jump_level}")
+        codes = range(bench.JUMP_CODE - 1, fell - 1, -1)
+    else:
+        codes = range(14, fell - 1, -1)
+    for code in codes:
+        lines.append(f"trim gm {code} amp_hi {0.0 if code == fell else VDD}")
+    final = fell + bench.GM_MARGIN if final is None else final
+    lines += [f"final gm {final} amp_hi {VDD}", "Total analysis time (seconds) = 1"]
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Stop times and the jump's timing
+# ------------------------------------------------------------------------------
+
+class Schedule(unittest.TestCase):
+
+    def test_stop_of_the_full_walk(self):
+        self.assertAlmostEqual(bench.trim_stop(15, 2) / NS, 376.875, places=6)
+        self.assertAlmostEqual(bench.trim_stop(15, 3) / NS, 526.875, places=6)
+
+    def test_stop_of_the_jump(self):
+        self.assertAlmostEqual(bench.trim_stop(6, 2, 4) / NS, 236.875, places=6)
+        self.assertAlmostEqual(bench.trim_stop(6, 3, 6) / NS, 316.875, places=6)
+
+    def test_jump_holds_two_waits(self):
+        self.assertEqual(bench.jump_wait(2), 4)
+        self.assertEqual(bench.jump_wait(3), 6)
+
+    def test_trim_decks_stop_on_their_schedule(self):
+        for wait in (2, 3):
+            for measure in (True, False):
+                jumped = bench.control_trim(VDD, 13, 2, measure, wait)
+                full = bench.control_trim(VDD, 13, 2, measure, wait, False)
+                self.assertAlmostEqual(tran_stop(jumped),
+                                       bench.trim_stop(bench.JUMP_CODE, wait, 2 * wait))
+                self.assertAlmostEqual(tran_stop(full), bench.trim_stop(15, wait))
+
+    def test_jump_at_the_first_edge_read_on_a_later_one(self):
+        for wait, read_ns in ((2, 65.0), (3, 85.0)):
+            text = bench.control_trim(VDD, 13, 2, True, wait)
+            before, after = text.split("echo jump gm", 1)
+            self.assertIn(f"let code = {bench.JUMP_CODE}", before.split("resume")[0])
+            self.assertEqual(before.count("resume"), 1)
+            settle = increments(before)
+            self.assertEqual(len(settle), 1)
+            read = bench.REF_RISE + bench.START_CYCLES * bench.REF_PERIOD + settle[0]
+            self.assertAlmostEqual(read / NS, read_ns, places=6)
+            self.assertIn("let code = code - 1", after.split("resume")[0])
+
+    def test_longest_trim_ends_before_the_stop(self):
+        # settle, one step, final code, window
+        first = bench.REF_RISE + bench.START_CYCLES * bench.REF_PERIOD
+        for wait in (2, 3):
+            text = bench.control_trim(VDD, 13, 2, True, wait)
+            settle, step, final, window = increments(text)
+            self.assertAlmostEqual(step, wait * bench.REF_PERIOD)
+            self.assertAlmostEqual(final, bench.FINAL_CYCLES * bench.REF_PERIOD)
+            end = first + settle + bench.JUMP_CODE * step + final + window
+            self.assertGreater(tran_stop(text) - end, bench.REF_PERIOD)
+
+    def test_walk_stops_on_its_schedule(self):
+        first = bench.REF_RISE + bench.START_CYCLES * bench.REF_PERIOD
+        for code, wait in ((3, 2), (2, 3)):
+            text = bench.control_walk(VDD, 13, code, wait)
+            self.assertAlmostEqual(tran_stop(text),
+                                   bench.trim_stop(bench.JUMP_CODE - code, wait, 2 * wait))
+            settle, step, final, window = increments(text)
+            self.assertAlmostEqual(settle, 2 * wait * bench.REF_PERIOD)
+            end = first + settle + (bench.JUMP_CODE - code - 1) * step + final + window
+            self.assertGreater(tran_stop(text) - end, bench.REF_PERIOD)
+            full = bench.control_walk(VDD, 13, code, wait, False)
+            self.assertAlmostEqual(tran_stop(full), bench.trim_stop(15 - code, wait))
+            self.assertNotIn("jump gm", full)
+
+    def test_window_is_the_same_in_both_forms(self):
+        jumped = bench.control_trim(VDD, 13, 2, True, 2)
+        full = bench.control_trim(VDD, 13, 2, True, 2, False)
+        self.assertEqual(jumped.split("echo final gm")[1].split("end")[0],
+                         full.split("echo final gm")[1].split("rusage")[0])
+
+
+# ------------------------------------------------------------------------------
+# Reading at the jump and the choice of form
+# ------------------------------------------------------------------------------
+
+class Choice(unittest.TestCase):
+
+    def test_walk_jumps_below_the_jump_code_alone(self):
+        self.assertTrue(bench.walk_jumps(bench.JUMP_CODE - 1))
+        self.assertTrue(bench.walk_jumps(0))
+        self.assertFalse(bench.walk_jumps(bench.JUMP_CODE))
+        self.assertFalse(bench.walk_jumps(bench.JUMP_CODE + 1))
+        with self.assertRaises(bench.BenchError):
+            bench.control_walk(VDD, 13, bench.JUMP_CODE, 2)
+
+    def test_reading_at_the_jump(self):
+        lines = trim_log(fell=1)
+        self.assertAlmostEqual(bench.jump_reading("trim", lines), VDD)
+        self.assertAlmostEqual(bench.jump_reading("trim", trim_log(1, jump_level=0.01)), 0.01)
+
+    def test_missing_or_garbled_reading(self):
+        good = f"jump gm {bench.JUMP_CODE} amp_hi 1.8"
+        for lines in ([], [good, good], ["jump gm x amp_hi 1.8"], ["jump gm 6 amp_hi"],
+                      [f"jump gm {bench.JUMP_CODE + 1} amp_hi 1.8"],
+                      [f"jump gm {bench.JUMP_CODE} vctrl 1.8"]):
+            with self.assertRaises(bench.BenchError):
+                bench.jump_reading("trim", lines)
+
+    def runs(self, logs):
+        """run_jumped against canned logs, with the names and texts it ran."""
+        ran = []
+
+        def simulate(name, text, data=True):
+            ran.append((name, text))
+            return logs[len(ran) - 1], None, None
+        stderr = io.StringIO()
+        with mock.patch.object(bench, "simulate", simulate), \
+                mock.patch.dict(os.environ, {"SIGNOFF_NETLIST": "cells.spice"}), \
+                contextlib.redirect_stderr(stderr):
+            result = bench.trimmed_code("trim", "header.spice", 13, VDD, 2, 2)
+        return result, ran, stderr.getvalue()
+
+    def test_high_at_the_jump_keeps_the_jump(self):
+        result, ran, said = self.runs([trim_log(fell=1)])
+        self.assertEqual(result, (3, 1))
+        self.assertEqual([name for name, _ in ran], ["trim"])
+        self.assertIn("jump gm", ran[0][1])
+        self.assertIn("jump from gm 15", said)
+
+    def test_low_at_the_jump_runs_the_full_walk(self):
+        jumped = ["trim gm 15 amp_hi 1.8", f"jump gm {bench.JUMP_CODE} amp_hi 0.0",
+                  "Total analysis time (seconds) = 1"]
+        result, ran, said = self.runs([jumped, trim_log(fell=9, jumped=False)])
+        self.assertEqual(result, (11, 9))
+        self.assertEqual([name for name, _ in ran], ["trim", "trim_full"])
+        self.assertNotIn("jump gm", ran[1][1])
+        self.assertAlmostEqual(tran_stop(ran[1][1]), bench.trim_stop(15, 2))
+        self.assertIn("full walk from gm 15", said)
+
+    def test_failed_jumped_run_is_no_full_walk(self):
+        with self.assertRaises(bench.BenchError):
+            self.runs([["trim gm 15 amp_hi 1.8", "Total analysis time (seconds) = 1"]])
+
+
+# ------------------------------------------------------------------------------
+# Trim record after the jump
+# ------------------------------------------------------------------------------
+
+class Record(unittest.TestCase):
+
+    def test_rule_below_the_jump(self):
+        self.assertEqual(bench.trim_record(trim_log(fell=1), VDD, 2, VDD), (3, 1))
+        self.assertEqual(bench.trim_record(trim_log(fell=2), VDD, 2, VDD), (4, 2))
+        self.assertEqual(bench.trim_record(trim_log(fell=5), VDD, 2, VDD), (7, 5))
+
+    def test_full_walk_record(self):
+        self.assertEqual(bench.trim_record(trim_log(fell=9, jumped=False), VDD, 2, None), (11, 9))
+
+    def test_never_falls(self):
+        lines = trim_log(fell=0)
+        lines[-3] = "trim gm 0 amp_hi 1.8"
+        lines[-2] = "final gm 0 amp_hi 1.8"
+        self.assertEqual(bench.trim_record(lines, VDD, 2, VDD), (0, -1))
+
+    def test_wrong_final_code(self):
+        for final in (2, 4):
+            with self.assertRaises(WaveformError):
+                bench.trim_record(trim_log(fell=1, final=final), VDD, 2, VDD)
+
+    def test_skipped_code_below_the_jump(self):
+        lines = trim_log(fell=1)
+        del lines[4]
+        with self.assertRaises(WaveformError):
+            bench.trim_record(lines, VDD, 2, VDD)
+
+    def test_jump_record_read_as_full_walk(self):
+        with self.assertRaises(WaveformError):
+            bench.trim_record(trim_log(fell=1), VDD, 2, None)
+
+    def test_low_at_the_top(self):
+        lines = trim_log(fell=1)
+        lines[1] = "trim gm 15 amp_hi 0.0"
+        with self.assertRaises(TrimFailure):
+            bench.trim_record(lines, VDD, 2, VDD)
+
+
+if __name__ == "__main__":
+    unittest.main()
