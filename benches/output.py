@@ -423,12 +423,13 @@ def jump_reading(name, lines):
     if len(found) != 1:
         raise BenchError(f"{name}.log: {len(found)} readings at the jump, one expected")
     words = found[0]
+    reading = " ".join(words)
     try:
         code, level = int(float(words[2])), float(words[4])
     except (IndexError, ValueError):
-        raise BenchError(f"{name}.log: garbled reading at the jump: {' '.join(words)}") from None
+        raise BenchError(f"{name}.log: garbled reading at the jump: {reading}") from None
     if len(words) != 5 or words[3] != "amp_hi" or code != JUMP_CODE:
-        raise BenchError(f"{name}.log: no reading of amp_hi at gm {JUMP_CODE}: {' '.join(words)}")
+        raise BenchError(f"{name}.log: no reading of amp_hi at gm {JUMP_CODE}: {reading}")
     return level
 
 

@@ -197,7 +197,8 @@ class Record(unittest.TestCase):
         self.assertEqual(bench.trim_record(trim_log(fell=5), VDD, 2, VDD), (7, 5))
 
     def test_full_walk_record(self):
-        self.assertEqual(bench.trim_record(trim_log(fell=9, jumped=False), VDD, 2, None), (11, 9))
+        lines = trim_log(fell=9, jumped=False)
+        self.assertEqual(bench.trim_record(lines, VDD, 2, None), (11, 9))
 
     def test_never_falls(self):
         lines = trim_log(fell=0)
