@@ -820,6 +820,55 @@ corner's process and supply it also trims at -40 C and runs the same code at 125
      - 8.7
      - 13.5
 
+The trim starts at gm 15 and, after the two start cycles, jumps to gm 6, where it is held
+for two of the corner's gm waits before it steps down by the logic's rule. The tank
+amplitude rises with gm and every wait outlasts amp_det's falling settling, so the
+logic's walk from gm 15 reaches gm 6 in the same settled state and takes the same
+decisions below it. Where amp_hi is low at gm 6 after the jump, the bench runs the full
+walk from gm 15 in its place. The run at 125 C after the cold trim takes the same jump
+when its code is below 6. The CPU figures above come from the full walk.
+
+The signoff sim runs of the schematic at commit 55d684c (ss_hot and ff_cold at 0484f8d,
+which adds tests alone) gave the codes of the CI run at every corner and in mismatch
+samples 1 and 2, and every other figure of the table above within 0.05 dB, 0.03 % of duty
+and 0.4 mV. Their CPU is listed below beside that of the CI run. The band probes, which
+are the same decks in both, took 0.8 to 1.25 times their CI time in these runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 24 24
+
+   * - Run
+     - gm
+     - gm_fell
+     - CPU, full walk (min)
+     - CPU, with the jump (min)
+   * - tt
+     - 3
+     - 1
+     - 20.6
+     - 11.4
+   * - ss_hot
+     - 4
+     - 2
+     - 8.7
+     - 4.4
+   * - ff_cold
+     - 2
+     - 0
+     - 13.5
+     - 7.4
+   * - tt, sample 1
+     - 3
+     - 1
+     - 7.1
+     - 4.2
+   * - tt, sample 2
+     - 3
+     - 1
+     - 7.0
+     - 4.5
+
 8.5 Closed loop
 ~~~~~~~~~~~~~~~
 

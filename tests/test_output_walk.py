@@ -184,6 +184,36 @@ class Choice(unittest.TestCase):
         with self.assertRaises(bench.BenchError):
             self.runs([["trim gm 15 amp_hi 1.8", "Total analysis time (seconds) = 1"]])
 
+    def walks(self, code, logs):
+        ran = []
+
+        def simulate(name, text, data=True):
+            ran.append((name, text))
+            return logs[len(ran) - 1], None, None
+        with mock.patch.object(bench, "simulate", simulate), \
+                mock.patch.object(bench, "read_run", lambda name: (name, None)), \
+                mock.patch.object(bench, "figures_of", lambda time, waves, vdd: {"run": time}), \
+                mock.patch.dict(os.environ, {"SIGNOFF_NETLIST": "cells.spice"}), \
+                contextlib.redirect_stderr(io.StringIO()):
+            figures = bench.walked_run("hot_run", "header.spice", 14, VDD, code, 2)
+        return figures, ran
+
+    def test_walk_choice(self):
+        held = f"held gm 3 amp_hi {VDD}"
+        jumped = [f"jump gm {bench.JUMP_CODE} amp_hi {VDD}", held]
+        figures, ran = self.walks(3, [jumped])
+        self.assertEqual((figures["run"], figures["amp_hi"]), ("hot_run", 1))
+        self.assertEqual(len(ran), 1)
+
+        low = [f"jump gm {bench.JUMP_CODE} amp_hi 0.0"]
+        figures, ran = self.walks(3, [low, [held]])
+        self.assertEqual(figures["run"], "hot_run_full")
+        self.assertAlmostEqual(tran_stop(ran[1][1]), bench.trim_stop(12, 2))
+
+        figures, ran = self.walks(7, [[f"held gm 7 amp_hi {VDD}"]])
+        self.assertEqual([name for name, _ in ran], ["hot_run"])
+        self.assertNotIn("jump gm", ran[0][1])
+
 
 # ------------------------------------------------------------------------------
 # Trim record after the jump
