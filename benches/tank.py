@@ -14,7 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
 
-from aldra import cores, tank, tuning           # noqa: E402
+from aldra import tank, tuning                  # noqa: E402
 from aldra.waveform import WaveformError, average, read_wrdata  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -59,8 +59,10 @@ CAP_FLAT      = 0.1           # the vctrl capacitance may move this much up to 2
 CV_POINTS     = [-0.4 + 0.04 * k for k in range(51)]
 JOBS          = 3             # ngspice runs side by side, one thread each
 
-# Decks beside the first start only on free cores
-RUN_GATE      = cores.Gate()
+# The decks run side by side at a lower priority, so that the loop bench's
+# runs, which end the sign-off's rows, keep their cores while the tank's take
+# what is left
+NICENESS      = 10
 
 VECTORS = ["v(tp)", "v(tn)", "v(ct)", "v(vctrl)", "v(vmid)", "v(vvar_high)", "v(vvar_low)",
            "v(xvco.xvar.ch)"]
@@ -240,8 +242,8 @@ def run_deck(text, label):
     with open(os.path.join(work, f"{label}.sp"), "w") as handle:
         handle.write(text)
     log_path = os.path.join(work, f"{label}.log")
-    with RUN_GATE.slot(), open(log_path, "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{label}.sp"], cwd=work,
+    with open(log_path, "w") as log:
+        done = subprocess.run(["nice", "-n", str(NICENESS), "ngspice", "-b", f"{label}.sp"], cwd=work,
                               stdout=log, stderr=subprocess.STDOUT)
     if done.returncode != 0:
         raise BenchError(f"ngspice exited with {done.returncode}, see {label}.log")

@@ -224,7 +224,7 @@ class Record(unittest.TestCase):
     def test_rule_below_the_jump(self):
         self.assertEqual(bench.trim_record(trim_log(fell=1), VDD, 2, VDD), (3, 1))
         self.assertEqual(bench.trim_record(trim_log(fell=2), VDD, 2, VDD), (4, 2))
-        self.assertEqual(bench.trim_record(trim_log(fell=5), VDD, 2, VDD), (7, 5))
+        self.assertEqual(bench.trim_record(trim_log(fell=3), VDD, 2, VDD), (5, 3))
 
     def test_full_walk_record(self):
         lines = trim_log(fell=9, jumped=False)

@@ -514,7 +514,8 @@ def fixture_deck(corner, levels, vlock):
         ]
     # the varactor's junctions leak on vctrl in lock too
     lines += ["xvoff vmidoff vmidoff ooff vvhoff vvloff vdd 0 varactor",
-              ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
+              ".options klu", ".control", "set num_threads=1", "set wr_vecnames",
+              "set wr_singlescale"]
     for name, level in levels.items():
         lines += [f"alter vfix dc={level:.5f}", "op",
                   f"wrdata fix_{name}.txt " + " ".join(f"i(vs{fixture})" for fixture in FIXTURES)
@@ -638,7 +639,7 @@ def ripple_run(corner, vlock, index):
     circuit = RIPPLE_CIRCUIT.replace("{start}", f"{start:.6e}").replace("{vlock}", f"{vlock:.5f}")
     lines = [f"* ripple at offset {index}", corner.includes("benches/drivers.spice"), circuit,
              ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
-             "option method=trap", "save v(ref) v(fb) v(up) v(dn) i(vam)",
+             "option method=trap klu", "save v(ref) v(fb) v(up) v(dn) i(vam)",
              "tran 2p 86n 45n 10p",
              f"wrdata ripple{index}.txt v(ref) v(fb) v(up) v(dn) i(vam)", ".endc", ".end", ""]
     simulate(corner, f"ripple{index}", "\n".join(lines).replace("{vdd}", f"{corner.vdd}"))
