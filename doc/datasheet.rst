@@ -319,7 +319,7 @@ varactor's share to the relation are recorded (row a2_relation, doc/attempts/).
 ----------
 
 All figures in this section come from the schematics of the leaf cells in the CI run of
-`signoff run signoff/aldra.toml` on a fresh clone at commit f519e5b, at the three
+`signoff run signoff/aldra.toml` on a fresh clone at commit 604d9cf, at the three
 corners of the specification (tt at 1.8 V and 27 C, ss_hot at 1.71 V and 125 C with the
 passives high, ff_cold at 1.89 V and -40 C with the passives low). The mismatch samples
 run at tt with fixed seeds. Random jitter is an estimate from device noise (.noise) and
@@ -374,27 +374,27 @@ signoff/pending with their reasons.
      - blocks
    * - fundamental
      - at most -25 dBc
-     - -51.27 to -35.67 in 10 samples
+     - -51.26 to -35.67 in 10 samples
      - not run there
      - not run there
      - output
    * - fundamental_corners
      - at most -25 dBc
      - -47.37
-     - -38.33
-     - -46.27
+     - -38.34
+     - -46.38
      - output
    * - duty
      - at least 46 and at most 54 %
-     - 49.31 to 51.05 in 10 samples
+     - 49.31 to 51.04 in 10 samples
      - not run there
      - not run there
      - output
    * - duty_corners
      - at least 46 and at most 54 %
-     - 49.94
+     - 49.91
      - 50.33
-     - 50.25
+     - 50.26
      - output
    * - static_phase
      - at most 20 ps
@@ -412,7 +412,7 @@ signoff/pending with their reasons.
      - at least 1.4 and at most 2.6 MHz
      - 2.279
      - 2.066
-     - 2.24
+     - 2.241
      - blocks
    * - peaking
      - at most 1.5 dB
@@ -512,9 +512,9 @@ signoff/pending with their reasons.
      - output
    * - hot_after_cold_fundamental
      - at most -25 dBc
-     - -45.52
+     - -45.53
      - no value
-     - -48.22
+     - -48.28
      - output
    * - hot_after_cold_trimmed
      - at least 1
@@ -559,9 +559,9 @@ lock window, a2 at three gm codes and two vctrl values, and the bias figures.
      - 1.714
      - 1.900
    * - CPU (min)
-     - 8.7
-     - 9.0
-     - 10.8
+     - 7.7
+     - 7.9
+     - 9.1
 
 .. list-table::
    :header-rows: 1
@@ -632,9 +632,9 @@ lock window, a2 at three gm codes and two vctrl values, and the bias figures.
      - 65.3
      - 44.0
    * - CPU (min)
-     - 10.9
-     - 10.7
-     - 12.7
+     - 9.4
+     - 9.0
+     - 10.3
 
 .. figure:: plots/tuning.png
 
@@ -649,15 +649,16 @@ at each. The up and down mismatch of Icp is measured by the blocks bench at the 
 points. Up to the CI run at commit f519e5b the pump deck also carried a mismatch fixture
 (a second bias cell and pump with both switches on), which gave a worst mismatch over the
 three levels of 0.061, 2.441 and 0.041 % at tt, ss_hot and ff_cold. It was taken out for
-CI time, since it held about a third of the deck's devices and fed no row. The blocks bench measures every block at the corner, fits the filter to an AC run
-of vctrl, runs the SystemVerilog model at both ends of the lock window and the middle, and
-feeds the Python noise budget.
+CI time, since it held about a third of the deck's devices and fed no row. The blocks
+bench measures every block at the corner, fits the filter to an AC run of vctrl, runs the
+SystemVerilog model at both ends of the lock window and the middle, and feeds the Python
+noise budget.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
-* - Figure
+   * - Figure
      - tt
      - ss_hot
      - ff_cold
@@ -674,9 +675,9 @@ feeds the Python noise budget.
      - 181.8
      - 108.4
    * - CPU (min)
-     - 4.1
-     - 4.6
-     - 5.3
+     - 1.8
+     - 1.7
+     - 1.9
 
 .. list-table::
    :header-rows: 1
@@ -689,7 +690,7 @@ feeds the Python noise budget.
    * - Bandwidth, worst lock point (MHz)
      - 2.279
      - 2.066
-     - 2.240
+     - 2.241
    * - Peaking, worst lock point (dB)
      - 0.95
      - 1.26
@@ -747,9 +748,9 @@ feeds the Python noise budget.
      - 7.42
      - 6.17
    * - CPU (min)
-     - 15.7
-     - 15.1
-     - 18.8
+     - 13.2
+     - 13.2
+     - 16.2
 
 .. figure:: plots/phase_noise_tt.png
 
@@ -790,11 +791,11 @@ corner's process and supply it also trims at -40 C and runs the same code at 125
    * - Fundamental at ck_out (dBc)
      - -47.4
      - -38.3
-     - -46.3
+     - -46.4
    * - Duty at vdd/2 (%)
-     - 49.94
+     - 49.91
      - 50.33
-     - 50.25
+     - 50.26
    * - Smallest ck_out cycle into 30 fF (V)
      - 1.91
      - 1.74
@@ -806,7 +807,7 @@ corner's process and supply it also trims at -40 C and runs the same code at 125
    * - the same: fundamental (dBc)
      - -45.5
      - no oscillation at -40 C
-     - -48.2
+     - -48.3
    * - the same: smallest cycle (V)
      - 1.85
      - no oscillation at -40 C
@@ -816,58 +817,67 @@ corner's process and supply it also trims at -40 C and runs the same code at 125
      - no oscillation at -40 C
      - 0.588
    * - CPU (min)
-     - 20.6
-     - 8.7
-     - 13.5
+     - 9.0
+     - 3.8
+     - 6.1
 
-The trim starts at gm 15 and, after the two start cycles, jumps to gm 6, where it is held
+The trim starts at gm 15 and, after the two start cycles, jumps to gm 4, where it is held
 for two of the corner's gm waits before it steps down by the logic's rule. The tank
 amplitude rises with gm and every wait outlasts amp_det's falling settling, so the
-logic's walk from gm 15 reaches gm 6 in the same settled state and takes the same
-decisions below it. Where amp_hi is low at gm 6 after the jump, the bench runs the full
+logic's walk from gm 15 reaches gm 4 in the same settled state and takes the same
+decisions below it. Where amp_hi is low at gm 4 after the jump, the bench runs the full
 walk from gm 15 in its place. The run at 125 C after the cold trim takes the same jump
-when its code is below 6. The CPU figures above come from the full walk.
+when its code is below 4. In the CI run every trim, cold trim and hot run took the jump,
+and none needed the full walk.
 
-The signoff sim runs of the schematic at commit 55d684c (ss_hot and ff_cold at 0484f8d,
-which adds tests alone) gave the codes of the CI run at every corner and in mismatch
-samples 1 and 2, and every other figure of the table above within 0.05 dB, 0.03 % of duty
-and 0.4 mV. Their CPU is listed below beside that of the CI run. The band probes, which
-are the same decks in both, took 0.8 to 1.25 times their CI time in these runs.
+The jump was made first to gm 6, in signoff sim runs of the schematic at commit 55d684c
+(ss_hot and ff_cold at 0484f8d, which adds tests alone). Those runs and the CI run at
+commit 604d9cf, with the jump at gm 4, gave the codes of the CI run at commit f519e5b,
+which walked the whole way, at every corner and in every mismatch sample that they ran,
+and every other figure of the table above within 0.11 dB, 0.05 % of duty and 1.0 mV. The
+CPU of the three forms is listed below. The runs at 55d684c ran beside fewer others than
+the CI runs did.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 12 12 24 24
+   :widths: 22 10 10 20 19 19
 
    * - Run
      - gm
      - gm_fell
-     - CPU, full walk (min)
-     - CPU, with the jump (min)
+     - CPU, full walk, CI at f519e5b (min)
+     - CPU, jump to gm 6, signoff sim (min)
+     - CPU, jump to gm 4, CI at 604d9cf (min)
    * - tt
      - 3
      - 1
      - 20.6
      - 11.4
+     - 9.0
    * - ss_hot
      - 4
      - 2
      - 8.7
      - 4.4
+     - 3.8
    * - ff_cold
      - 2
      - 0
      - 13.5
      - 7.4
+     - 6.1
    * - tt, sample 1
      - 3
      - 1
      - 7.1
      - 4.2
+     - 3.2
    * - tt, sample 2
      - 3
      - 1
      - 7.0
      - 4.5
+     - 2.6
 
 8.5 Closed loop
 ~~~~~~~~~~~~~~~
@@ -960,9 +970,9 @@ halved.
      - run at tt only
      - run at tt only
    * - CPU (min)
-     - 27.0
-     - 25.3
-     - 30.5
+     - 11.6
+     - 10.9
+     - 13.5
 
 8.6 Logic
 ~~~~~~~~~
@@ -1127,11 +1137,11 @@ crossings, so bandwidth and peaking there are not known.
 10. CI time
 -----------
 
-The CI run at commit f519e5b (.ci/run on a fresh clone with an empty HOME, 8 cores) took
-63.2 minutes: 50.8 for the specification's rows, 12.1 for the three planted faults, which
+The CI run at commit 604d9cf (.ci/run on a fresh clone with an empty HOME, 8 cores) took
+38.9 minutes: 29.2 for the specification's rows, 9.5 for the three planted faults, which
 the sign-off tool runs after every other check, and the rest for the build and the unit
-tests. That is over the 45 minutes that CI must keep to, and the item stands in
-signoff/pending. The CPU minutes of each bench in that run are listed below.
+tests. That is within the 45 minutes that CI must keep to, but not the 30 it aims at. The
+CPU minutes of each bench in that run are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1143,82 +1153,95 @@ signoff/pending. The CPU minutes of each bench in that run are listed below.
      - ff_cold
      - Samples at tt
    * - tuning
-     - 8.7
-     - 9.0
-     - 10.8
+     - 7.7
+     - 7.9
+     - 9.1
      -
    * - tank
-     - 11.0
-     - 10.7
-     - 12.7
+     - 9.4
+     - 9.0
+     - 10.3
      -
    * - pump
-     - 4.1
-     - 4.6
-     - 5.3
-     - 3.5 to 4.6 each, 41.2 in all
+     - 1.8
+     - 1.7
+     - 1.9
+     - 1.7 to 2.0 each, 18.9 in all
    * - pump_rails_low
-     - 2.5
-     - 3.3
-     - 2.2
+     - 1.4
+     - 1.7
+     - 1.2
      -
    * - pump_rails_high
-     - 2.1
-     - 2.8
-     - 1.8
+     - 1.2
+     - 1.7
+     - 1.4
      -
    * - blocks
-     - 15.7
-     - 15.1
-     - 18.8
+     - 13.2
+     - 13.2
+     - 16.2
      -
    * - loop
-     - 27.0
-     - 25.3
-     - 30.5
+     - 11.6
+     - 10.9
+     - 13.5
      -
    * - output
-     - 20.6
-     - 8.7
-     - 13.5
-     - 6.2 to 7.3 each, 68.1 in all
+     - 9.0
+     - 3.8
+     - 6.1
+     - 2.6 to 3.4 each, 31.4 in all
    * - logic
-     - 2.8
+     - 2.9
      -
      -
      -
 
-The rows took 379 CPU minutes in all. These figures are taken with all eight cores busy,
-and the same runs take about half as much CPU on a quiet machine: the loop bench took 17.1,
-13.1 and 16.4 minutes at the three corners when run alone with three of its own runs side
-by side, and an ngspice run of the oscillator fixture takes about half as much CPU again
-when sixteen runs share the eight cores. The eight cores therefore give the throughput of
-about four runs alone, and the CPU of the rows sets the time of CI more than the order of
-the runs does.
+The rows took 218 CPU minutes in all, against 379 in the run at commit f519e5b, and the
+eight cores were busy for all but the last three minutes of them. CPU is therefore what
+sets the time of the rows. On this machine eight runs of the oscillator fixture side by
+side each took 1.13 times the CPU of one run alone, and sixteen runs on the eight cores
+took 1.42 times the CPU and 2.9 times as long, so a run beyond the cores costs time.
 
-The sign-off tool starts the runs in the order of the specification's rows, so the loop
-bench, whose first row follows the tuning, blocks, output and pump rows, starts after their
-32 runs, 29 minutes into the check in this run, and its longest chain (the calibration,
-one start run and the ten-cycle run on transistors) took a further 19 to 21 minutes there.
+The sign-off tool starts the runs eight at a time in the order of the specification's
+rows, so the loop bench, whose first row follows the tuning, blocks, output and pump
+rows, starts after their 32 runs (17.4 minutes into the check in this run). Its longest
+chain, one start run and the ten-cycle run on transistors, then took 8.0 to 8.9 minutes,
+and the tank bench, started just after it, ended the rows at 29.4 minutes. The faults run
+with two cores each: the pump_mirror fault repeats the blocks bench at tt and ss_hot side
+by side and then at ff_cold, and took 9.4 of the 9.5 minutes.
 
-These changes were made since the run at commit 2cd4df4, which took 65.4 minutes. The
-loop bench takes band, gm and the tuning curve from the blocks' calibration in place of
-its own band probes and a second calibration, and fits its stand-in to the fixture's curve
-runs and one start run. The pump bench measures one cycle a run in place of three. The rail
-recovery has a bench for each rail, so the up_switch_phase fault runs the high rail alone.
-The blocks bench shares its 24 kicks between three runs and searches gm three codes a
-round, and the blocks and tank benches start a run beside their first only while a core is
-free. The tank bench runs its decks side by side.
+These changes were made since the run at commit f519e5b, which took 63.2 minutes, and
+the run at commit 9008411, which took 47.0.
 
-Four further steps were tried and not kept. Device bypass (ngspice option bypass=1) took
+- A deck is simulated once in a build. The key of a run is the text that ngspice reads,
+  with every included file written out, comments left aside and only the subcircuits that
+  the deck instantiates, and a second run of the same key takes the first one's outputs
+  (python/aldra/runcache.py). The loop bench's calibration and block runs are the blocks
+  bench's, so at each corner 20 or 21 of its runs are taken from the blocks bench.
+- The output bench's trim jumps from gm 15 to gm 4 and walks down from there (section
+  8.4), which halved its CPU.
+- The pump deck no longer carries the mismatch fixture (section 8.3), which took its CPU
+  from 4.1 to 1.8 minutes at tt with the same static phase error in every sample.
+- KLU solves the transistor loop's decks and the blocks bench's pump fixture and ripple
+  decks, which took 8, 19 and 13 % less CPU with it. The stand-in settling run, the
+  oscillator fixture's runs and the tuning runs keep the default solver: KLU saved 1 % or
+  less on a kick run and on a tuning run, and made the settling run four times as long.
+- The tank bench runs its decks side by side at nice 10 in place of waiting for a free
+  core, so that they finish with the loop bench's runs.
+
+Five further steps were tried and not kept. Device bypass (ngspice option bypass=1) took
 about 15 % off the oscillator runs, but the bias cell's operating point at ff_cold was then
 not found, gmin and source stepping failed, and the runs hung in the transient operating
-point. KLU as the solver of every deck (commit 2c79929, with the hot-after-cold case moved
-to a bench of its own and four slots for the loop bench) let the loop bench start 24.8
-minutes into CI in place of 29.2, but its settling run on the fitted stand-in then took
-more than 24 minutes in place of 6.5, and the run was stopped. A 9 ns tuning run leaves
-fewer than the eight tank cycles that the frequency measurement needs. A 25 ps largest
-step in the pump bench moved a mismatch sample's static phase error from 20.37 to 24.65 ps.
+point. KLU as the solver of every deck (commit 2c79929) made the loop bench's settling run
+on the fitted stand-in take more than 24 minutes in place of 6.5. KLU in the tank bench's
+transient decks, in a signoff sim run at tt, moved tracking_ns from 20.7 to 24.4 ns and
+step_98_ns from 55.0 to 57.4 ns, although the circuit was the same, so those two figures
+carry a few nanoseconds of numerical uncertainty, and the tank bench keeps the default
+solver. A 9 ns tuning run leaves fewer than the eight tank cycles that the frequency
+measurement needs. A 25 ps largest step in the pump bench moved a mismatch sample's static
+phase error from 20.37 to 24.65 ps.
 
 11. Open items
 --------------

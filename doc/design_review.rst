@@ -302,9 +302,11 @@ change made for it and the run that now covers it.
      - minor
      - The sign-off run starts the runs of each bench in the order of the specification's
        rows, so the loop bench, whose first row comes after 32 other runs, cannot start
-       first. Its independent ngspice runs go side by side (three at once), it no longer
-       repeats the blocks' calibration with band probes of its own, the pump, tuning and
-       output benches were shortened, and the tank bench's decks run side by side.
-     - CI time in the datasheet. The CI run at commit f519e5b took 63.2 minutes on 8
-       cores (65.4 at commit 2cd4df4), still over 45, and stands in signoff/pending. With
-       every core busy each run takes about twice its CPU on a quiet machine.
+       first. The rows ahead of it were made cheaper so that it starts sooner: the pump
+       deck lost its mismatch fixture and the output trim jumps to gm 4 before it walks
+       down. The loop bench takes its calibration runs from the blocks bench's identical
+       runs, solves its transistor decks with KLU, and runs its independent decks side by
+       side, and the tank bench's decks run side by side at a lower priority.
+     - CI time in the datasheet. The CI run at commit 604d9cf took 38.9 minutes on 8
+       cores (63.2 at commit f519e5b), with the loop bench starting 17.4 minutes in and
+       the rows ending at 29.4.

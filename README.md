@@ -33,7 +33,7 @@ doc/datasheet.rst.
 ## 1. Results
 
 The table gives the figures of the CI run of `signoff run signoff/aldra.toml` on a fresh
-clone at commit f519e5b, which ended SIGNOFF OPEN: every item that failed stands in
+clone at commit 604d9cf, which ended SIGNOFF OPEN: every item that failed stands in
 signoff/pending. All figures come from the schematics of the leaf cells at the three
 corners of the specification, and the mismatch samples run at tt. The loop rows come from
 the two-run form (a settling run with the oscillator and divider fitted to the oscillator
@@ -49,13 +49,13 @@ device noise. The datasheet lists every figure with its bench.
 | band_overlap | at least 30 % | 65.9 | 64.8 | 65.6 | tuning | met |
 | ref_spur | at most -42 dBc | -81.43 | -83.01 | -83.04 | blocks | met |
 | ref_spur_stretch | at most -45 dBc | -81.43 | -83.01 | -83.04 | blocks | stretch |
-| fundamental | at most -25 dBc | -51.27 to -35.67 (10 samples) | - | - | output | met |
-| fundamental_corners | at most -25 dBc | -47.37 | -38.33 | -46.27 | output | met |
-| duty | at least 46 and at most 54 % | 49.31 to 51.05 (10 samples) | - | - | output | met |
-| duty_corners | at least 46 and at most 54 % | 49.94 | 50.33 | 50.25 | output | met |
+| fundamental | at most -25 dBc | -51.26 to -35.67 (10 samples) | - | - | output | met |
+| fundamental_corners | at most -25 dBc | -47.37 | -38.34 | -46.38 | output | met |
+| duty | at least 46 and at most 54 % | 49.31 to 51.04 (10 samples) | - | - | output | met |
+| duty_corners | at least 46 and at most 54 % | 49.91 | 50.33 | 50.26 | output | met |
 | static_phase | at most 20 ps | 1.337 to 20.37 (10 samples) | - | - | pump | open |
 | static_phase_corners | at most 20 ps | 4.569 | 5.568 | 1.519 | pump | met |
-| bandwidth | at least 1.4 and at most 2.6 MHz | 2.279 | 2.066 | 2.24 | blocks | met |
+| bandwidth | at least 1.4 and at most 2.6 MHz | 2.279 | 2.066 | 2.241 | blocks | met |
 | peaking | at most 1.5 dB | 0.948 | 1.262 | 1.129 | blocks | met |
 | jitter | at most 1.5 ps | 2.473 | 3.078 | 2.011 | blocks | open |
 | jitter_stretch | at most 1.1 ps | 2.473 | 3.078 | 2.011 | blocks | stretch |
@@ -72,11 +72,11 @@ device noise. The datasheet lists every figure with its bench.
 | out_swing_trimmed | at least 1 | 1 | 1 | 1 | output | met |
 | out_swing_trimmed_mismatch | at least 1 | 1 to 1 (10 samples) | - | - | output | met |
 | hot_after_cold_out_swing | at least 1 | 1 | no value | 1 | output | open |
-| hot_after_cold_fundamental | at most -25 dBc | -45.52 | no value | -48.22 | output | open |
+| hot_after_cold_fundamental | at most -25 dBc | -45.53 | no value | -48.28 | output | open |
 | hot_after_cold_trimmed | at least 1 | 1 | 0 | 1 | output | open |
 
-The flow rows wait for the logic's OpenROAD flow. The whole CI run took 63 minutes on 8
-cores (51 for the rows, 12 for the faults), over the 45 minutes that CI must keep to, and
+The flow rows wait for the logic's OpenROAD flow. The whole CI run took 39 minutes on 8
+cores (29 for the rows, 10 for the faults), within the 45 minutes that CI must keep to, and
 the CPU time of each bench is in the datasheet. Rows that are not met, and parts not built yet, are listed with their reasons
 in signoff/pending, which CI prints.
 
