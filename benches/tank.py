@@ -243,8 +243,8 @@ def run_deck(text, label):
         handle.write(text)
     log_path = os.path.join(work, f"{label}.log")
     with open(log_path, "w") as log:
-        done = subprocess.run(["nice", "-n", str(NICENESS), "ngspice", "-b", f"{label}.sp"], cwd=work,
-                              stdout=log, stderr=subprocess.STDOUT)
+        done = subprocess.run(["nice", "-n", str(NICENESS), "ngspice", "-b", f"{label}.sp"],
+                              cwd=work, stdout=log, stderr=subprocess.STDOUT)
     if done.returncode != 0:
         raise BenchError(f"ngspice exited with {done.returncode}, see {label}.log")
     with open(log_path) as log:

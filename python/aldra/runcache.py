@@ -2,15 +2,14 @@
 # runcache.py           One simulation of each deck in a build
 # ==============================================================================
 
-# The blocks and loop benches start from the same calibration at a corner,
-# and the pump_mirror fault copy of the project repeats every oscillator run
-# of the blocks bench although it changes only the charge pump. A run here is
-# made once: its key is the text that ngspice reads, with every include and
-# the definition of every subcircuit that the deck instantiates written out,
-# and a later run with the same key takes the outputs of the first. The key
-# leaves out comments and the subcircuits that the deck never instantiates,
-# since neither changes what ngspice computes. Files of the kit under
-# PDK_ROOT enter by path: the kit is installed once and read only.
+# The blocks and loop benches start from the same calibration at a corner. A
+# run here is made once: its key is the text that ngspice reads, with every
+# include and the definition of every subcircuit that the deck instantiates
+# written out, and a later run with the same key takes the outputs of the
+# first. The key leaves out comments and the subcircuits that the deck never
+# instantiates, since neither changes what ngspice computes, so a fault copy
+# that patches a cell reruns exactly the decks that hold it. Files of the kit
+# under PDK_ROOT enter by path: the kit is installed once and read only.
 #
 # A run that failed is never kept. A kept run whose folder is incomplete is an
 # error, not a miss.
