@@ -34,7 +34,7 @@ LOCK_CYCLES    = 20
 LOCK_TOLERANCE = 50e-12
 SETTLE_SPAN    = 2.4e-6        # settling and whole-loop runs, from the step
 START_SETTLE   = 40e-9         # tank started and fb driven by it
-START_STOP     = 70e-9
+START_STOP     = 62e-9         # an fb edge after STEP_AFTER at least
 STEP_AFTER     = 50e-9         # the step falls on the first fb edge after this
 MAX_STEP       = 6e-12         # 50 steps a cycle of the 3.2 GHz output
 MODEL_STEP     = 100e-12       # nothing in the settling run runs at the tank rate
@@ -574,8 +574,9 @@ def model_match(setup, params, codes, run, figures):
 # ------------------------------------------------------------------------------
 
 def common(setup, pool, closed=None, model=False):
-    """Band, gm and the tuning curve from the blocks' calibration, then vctrl
-    at lock and the oscillator fit on the transistor deck.
+    """Band, gm and the tuning curve from the blocks' calibration, made in
+    this bench's folder, then vctrl at lock and the oscillator fit on the
+    transistor deck.
 
     closed(codes, start) queues the mode's long closed run on the pool as
     soon as the lock point is known, and its future is returned. With model,
@@ -583,7 +584,7 @@ def common(setup, pool, closed=None, model=False):
     returned for blocks.collect_block_runs.
     """
     corner = blocks.Corner.from_environment()
-    calibration = blocks.calibrate(corner, pool)
+    calibration = blocks.calibrate(corner, pool, from_lock=True)
     curve = blocks.tanh_curve(calibration["curve"], calibration["vmid"])
     codes = {"band": calibration["band"], "gm": calibration["gm"]}
     level = first_level(curve, calibration["vmid"])
@@ -757,7 +758,6 @@ def main():
         sys.exit(f"loop run failed: {error}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_min"] = (cpu.ru_utime + cpu.ru_stime) / 60
-    print(blocks.reuse_note())
 
     for name, value in figures.items():
         if value == value:

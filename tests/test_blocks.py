@@ -8,10 +8,12 @@ import os
 import sys
 import tempfile
 import unittest
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "python"))
 
-from aldra import blocks, linloop, modelrun
+from aldra import blocks, linloop, modelrun, noise
+from aldra.waveform import crossings
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 
@@ -85,6 +87,67 @@ class CurveTest(unittest.TestCase):
             blocks.solve_vctrl(fit, 0.9, 1.6e9)
 
 
+class CalibrationTest(unittest.TestCase):
+    """Calibration on a made-up oscillator: the bank of bank(), 40 MHz/V
+    about vmid, 0.2 MHz less a gm code, and 0.22 V plus 0.05 V a gm code of
+    swing against a 0.5 V threshold."""
+
+    def setUp(self):
+        self.runs = []
+        self.saved = blocks.vco_run
+        blocks.vco_run = self.fake_run
+
+    def tearDown(self):
+        blocks.vco_run = self.saved
+
+    def fake_run(self, corner, name, band, gm, vset):
+        self.runs.append(name)
+        frequency = bank(band) + 40e6 * (vset - 0.9) - 0.2e6 * gm
+        amplitude = 0.22 + 0.05 * gm
+        steps = int(blocks.VCO_STOP / blocks.VCO_STEP)
+        time = [index * blocks.VCO_STEP for index in range(steps + 1)]
+        tp = [0.9 + amplitude * math.sin(2 * math.pi * frequency * moment) for moment in time]
+        tn = [1.8 - value for value in tp]
+        flat = lambda level: [level] * len(time)
+        columns = [tp, tn, flat(1.4), flat(vset), flat(0.9), flat(1.4), flat(0.4)]
+        columns += [flat(vset - 0.5)] * len(blocks.GATE_VECTORS)
+        return time, columns
+
+    def nearest_band(self, gm):
+        return min(range(blocks.BANDS), key=lambda code: abs(bank(code) - 0.2e6 * gm - 1.6e9))
+
+    def calibrate(self, from_lock):
+        corner = blocks.Corner("tt", 1.8, 27, "", "", "")
+        with ThreadPoolExecutor(max_workers=3) as pool:
+            return blocks.calibrate(corner, pool, from_lock)
+
+    def test_band_and_gm(self):
+        calibration = self.calibrate(False)
+        self.assertEqual((calibration["band"], calibration["gm"]), (self.nearest_band(6), 6))
+        self.assertAlmostEqual(calibration["shift"] / -0.2e6, 1.0, places=3)
+        self.assertIn("trim_top", self.runs)
+
+    def test_from_lock_leaves_out_the_shift_alone(self):
+        whole = self.calibrate(False)
+        runs, self.runs = self.runs, []
+        calibration = self.calibrate(True)
+        self.assertEqual((calibration["band"], calibration["gm"]), (whole["band"], whole["gm"]))
+        self.assertEqual(calibration["curve"], whole["curve"])
+        self.assertEqual(calibration["shift"], 0.0)
+        self.assertEqual(sorted(set(runs) - set(self.runs)), ["trim_top"])
+        self.assertEqual(len(runs), len(self.runs) + 1)
+        self.assertTrue(calibration["from_lock"])
+
+    def test_fixtures_from_lock_hold_no_rails(self):
+        corner = blocks.Corner("tt", 1.8, 27, "", "", "")
+        points = {"target": {"vctrl": 0.8}}
+        levels = blocks.fixture_levels(corner, 0.86, points, rails=False)
+        self.assertEqual(sorted(levels), ["at_target", "hold_above", "hold_below", "vmid"])
+        whole = blocks.fixture_levels(corner, 0.86, points)
+        self.assertEqual(len(whole), len(levels) + 2 * len(blocks.RAIL_LEVELS))
+        self.assertAlmostEqual(whole["high0"], 1.8 - blocks.RAIL_LEVELS[0])
+
+
 class WaveformTest(unittest.TestCase):
 
     def test_fourier_of_a_cosine(self):
@@ -115,6 +178,25 @@ class WaveformTest(unittest.TestCase):
             shared += times
         self.assertEqual(phases(shared, 5e-9), phases(alone, 5e-9))
         self.assertEqual(phases(shared, 5e-9), [0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+
+    def test_kick_run_ends_after_the_last_span(self):
+        # each kick delays the tank by 1 ps, read back at every kick of the
+        # run that holds the latest one
+        period, delay = 1 / blocks.TANK_TARGET, 1e-12
+        _, kicks = blocks.kick_source(blocks.KICK_START, blocks.KICKS, blocks.KICK_SPACING,
+                                      period, blocks.KICK_CHARGE, blocks.KICK_WIDTH,
+                                      blocks.KICK_RUNS, blocks.KICK_RUNS - 1)
+        stop = blocks.kick_stop(kicks)
+        time = [index * blocks.ISF_STEP for index in range(int(stop / blocks.ISF_STEP) + 1)]
+        diff = [math.sin(2 * math.pi * (moment - delay * sum(kick < moment for kick in kicks))
+                         / period) for moment in time]
+        edges = crossings(time, diff, 0.0, "rise")
+        found = noise.kick_response(edges, kicks, blocks.KICK_CHARGE, blocks.KICK_SETTLE,
+                                    blocks.KICK_SPAN)
+        self.assertEqual(len(found), len(kicks))
+        for _, response in found:
+            self.assertAlmostEqual(response / (-2 * math.pi * delay / period / blocks.KICK_CHARGE),
+                                   1.0, places=2)
 
     def test_read_point(self):
         with tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False) as handle:

@@ -10,7 +10,7 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from aldra import cores, fitting, linloop, modelrun, noise, runcache
+from aldra import cores, fitting, linloop, modelrun, noise
 from aldra.noise import BOLTZMANN
 from aldra.pump import read_table, run_figures, zero_charge_offset
 from aldra.tuning import frequency as tank_frequency, peak_amplitude
@@ -28,8 +28,8 @@ GM_TOP         = 15
 BANDS          = 32
 COARSE_BANDS   = (8, 24)
 CURVE_OFFSETS  = (-0.4, -0.2, 0.2, 0.4)   # V from vmid for the tuning curve
-VCO_STOP       = 32e-9
-VCO_SETTLE     = 20e-9
+VCO_STOP       = 26e-9
+VCO_SETTLE     = 14e-9                    # every run at tt at 90 % swing by 13.9 ns
 VCO_STEP       = 10e-12                   # 50 steps a tank cycle at 2 GHz
 MIN_SWING      = 0.25                     # V peak the divider needs
 
@@ -52,6 +52,7 @@ LOCK_STEP      = 20e-12                   # phase step of the model runs
 LOCK_CYCLES    = 3000
 
 BW_LIMITS      = (1.4e6, 2.6e6)
+VIEW           = "schematic, bank extracted"
 JOBS_DEFAULT   = 6                        # ngspice runs at once, one thread each
 OPTIONAL_DEFAULTS = {
     # Not measured by this bench: the detector's settling comes from its own
@@ -110,11 +111,6 @@ RUN_GATE = None
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
-# Runs of the same deck and included text in this build are made once (see
-# runcache.py); the loop bench's calibration is the blocks bench's.
-RUN_CACHE = runcache.RunCache(os.path.join(ROOT, "build", "runs"))
-REUSED = []
-
 
 def simulate(corner, name, text):
     """Runs one deck in a folder of its own under the corner's, so that runs
@@ -126,31 +122,16 @@ def simulate(corner, name, text):
     with open(os.path.join(folder, name + ".sp"), "w") as handle:
         handle.write(text)
     log_path = os.path.join(folder, name + ".log")
-
-    def run():
-        with (RUN_GATE.slot() if RUN_GATE else cores.ungated()), open(log_path, "w") as log:
-            done = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=log,
-                                  stderr=subprocess.STDOUT)
-        if done.returncode != 0:
-            raise BenchError(f"ngspice exited with {done.returncode} on {name}, see {name}.log")
-        with open(log_path) as log:
-            for line in log:
-                text = line.lower()
-                if text.startswith("error") or "timestep too small" in text or "aborted" in text:
-                    raise BenchError(f"{name}.log: {line.strip()}")
-
-    try:
-        if runcache.run_with_cache(RUN_CACHE, folder, name + ".sp", SPICEINIT, run):
-            REUSED.append(name)
-    except runcache.CacheError as error:
-        raise BenchError(f"{name}: {error}")
-
-
-def reuse_note():
-    """The line that says which runs took the outputs of an earlier one."""
-    if not REUSED:
-        return "runs reused: none"
-    return f"runs reused from earlier runs of the same deck: {len(REUSED)} ({' '.join(sorted(REUSED))})"
+    with (RUN_GATE.slot() if RUN_GATE else cores.ungated()), open(log_path, "w") as log:
+        done = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited with {done.returncode} on {name}, see {name}.log")
+    with open(log_path) as log:
+        for line in log:
+            text = line.lower()
+            if text.startswith("error") or "timestep too small" in text or "aborted" in text:
+                raise BenchError(f"{name}.log: {line.strip()}")
 
 
 def path(corner, *parts):
@@ -241,12 +222,14 @@ def band_for(target, coarse):
     return min(max(int(round(code)), 1), BANDS - 2)
 
 
-def calibrate(corner, pool):
+def calibrate(corner, pool, from_lock=False):
     """Band and gm as calibration leaves them, and the tuning curve there.
 
     Two bands at the largest gm place the target, the gm trim runs in the
     band found, and the band is then chosen among its neighbours at the
-    trimmed gm, as calibration does after its trim.
+    trimmed gm, as calibration does after its trim. With from_lock, the run
+    that gives the tank's shift with gm is left out: a model run from a
+    locked state keeps the calibrated gm and never reads the shift.
     """
     coarse = vco_runs(corner, pool, [(f"coarse{band:02d}", band, GM_TOP, corner.vdd / 2)
                                      for band in COARSE_BANDS])
@@ -281,7 +264,7 @@ def calibrate(corner, pool):
     # The tank shift a gm code is found between the trimmed code and the
     # largest in the first band, where the coarse runs were made.
     top_trim = None
-    if gm != GM_TOP:
+    if gm != GM_TOP and not from_lock:
         top_trim = pool.submit(vco_run, corner, "trim_top", trim_band, GM_TOP, vmid)
 
     # neighbours at the trimmed gm
@@ -317,7 +300,7 @@ def calibrate(corner, pool):
     if top_trim is not None:
         shift = (tank_figures(top_trim.result())["tank"] - trims[gm]["tank"]) / (GM_TOP - gm)
     return {
-        "band": band, "gm": gm, "vmid": vmid, "threshold": threshold,
+        "band": band, "gm": gm, "vmid": vmid, "threshold": threshold, "from_lock": from_lock,
         "f_vmid": near[band]["tank"], "step": 0.5 * abs(near[band - 1]["tank"] - near[band + 1]["tank"]),
         "curve": curve, "bias_curve": bias_curve, "shift": shift,
         "bands": {**{code: figures["tank"] + shift * (gm - GM_TOP) for code, figures in top.items()},
@@ -493,11 +476,13 @@ FIXTURES = {
 RAIL_LEVELS = (0.05, 0.1, 0.15, 0.2, 0.25, 0.3)
 
 
-def fixture_levels(corner, vmid, points):
+def fixture_levels(corner, vmid, points, rails=True):
     """Held vctrl levels: the lock points, both sides of vmid for the hold
     switch, and the ends of the range for the pump's rails."""
     levels = {f"at_{name}": point["vctrl"] for name, point in points.items()}
     levels.update({"hold_below": vmid - 0.05, "hold_above": vmid + 0.05, "vmid": vmid})
+    if not rails:
+        return levels
     for index, level in enumerate(RAIL_LEVELS):
         levels[f"low{index}"] = level
         levels[f"high{index}"] = corner.vdd - level
@@ -552,8 +537,8 @@ def read_point(name):
         raise BenchError(f"{name}: not a number")
 
 
-def fixture_figures(corner, vmid, vlock, points):
-    levels = fixture_levels(corner, vmid, points)
+def fixture_figures(corner, vmid, vlock, points, rails=True):
+    levels = fixture_levels(corner, vmid, points, rails)
     simulate(corner, "fixtures", fixture_deck(corner, levels, vlock))
     found = {}
     for name in levels:
@@ -570,6 +555,12 @@ def fixture_figures(corner, vmid, vlock, points):
     figures["r_hold"] = 0.1 / (found["hold_below"]["hold"] - found["hold_above"]["hold"])
     if figures["r_hold"] <= 0:
         raise BenchError("the hold switch does not pull vctrl to vmid")
+
+    # Without the rails' levels the range is the supply's, which a model run
+    # from lock, within tens of millivolts of the lock point, never reaches.
+    if not rails:
+        figures["vctrl_min"], figures["vctrl_max"] = 0.0, corner.vdd
+        return figures
 
     # rails: where each current falls to half its value at vmid
     up_mid, dn_mid = found["vmid"]["up"], -found["vmid"]["dn"]
@@ -689,15 +680,20 @@ def kick_source(start, count, spacing, period, charge, width, runs=1, run=0):
 KICK_VECTORS = VCO_VECTORS + ["v(ck)", "v(ck_out)", "v(tia_out)"]
 
 
+def kick_stop(kicks):
+    """End of a kick run: the last kick's settling and span, and two tank
+    cycles of margin."""
+    return max(kicks) + KICK_SETTLE + KICK_SPAN + 2 / TANK_TARGET
+
+
 def kick_run(corner, calibration, vlock, run):
     """One run of the kicks, with every KICK_RUNS-th phase. Returns the
     waveform, the kick times and the tank's rising edges from just before
     the first kick."""
     source, kicks = kick_source(KICK_START, KICKS, KICK_SPACING, 1 / TANK_TARGET, KICK_CHARGE,
                                 KICK_WIDTH, KICK_RUNS, run)
-    stop = KICK_START + len(kicks) * KICK_SPACING + 2 * KICK_SPACING
     wave = vco_run(corner, f"kicks{run}", calibration["band"], calibration["gm"], vlock,
-                   stop=stop, step=ISF_STEP, extra=source, vectors=KICK_VECTORS)
+                   stop=kick_stop(kicks), step=ISF_STEP, extra=source, vectors=KICK_VECTORS)
     time, columns = wave
     diff = [p - n for p, n in zip(columns[0], columns[1])]
     edges = [edge for edge in crossings(time, diff, 0.0, "rise") if edge > KICK_START - 4e-9]
@@ -953,9 +949,13 @@ def measure_with(corner, pool, with_noise):
 
 def queue_block_runs(corner, pool, calibration, with_noise):
     """Queues the runs that follow calibration on the pool, and returns them
-    with the tuning curve and the lock window that placed them."""
+    with the tuning curve and the lock window that placed them. After a
+    calibration for model runs from lock, the pump fixtures hold vctrl at the
+    target and about vmid alone."""
     fit = tanh_curve(calibration["curve"], calibration["vmid"])
     points = lock_window(calibration, fit)
+    if calibration["from_lock"]:
+        points = {"target": points["target"]}
     vlock = points["target"]["vctrl"]
 
     # longest runs first
@@ -964,7 +964,8 @@ def queue_block_runs(corner, pool, calibration, with_noise):
         runs["kicks"] = [pool.submit(kick_run, corner, calibration, vlock, run)
                          for run in range(KICK_RUNS)]
     runs["impedance"] = pool.submit(impedance_run, corner, calibration, vlock)
-    runs["fixtures"] = pool.submit(fixture_figures, corner, calibration["vmid"], vlock, points)
+    runs["fixtures"] = pool.submit(fixture_figures, corner, calibration["vmid"], vlock, points,
+                                   not calibration["from_lock"])
     runs["ripples"] = [pool.submit(ripple_run, corner, vlock, index)
                        for index in range(len(RIPPLE_SKEWS))]
     if with_noise:
@@ -1062,7 +1063,7 @@ def report(corner, measured, results):
     print(f"Corner {corner.name}: band {calibration['band']}, gm {calibration['gm']}, "
           f"tank at vmid {calibration['f_vmid'] / 1e6:.2f} MHz, band step "
           f"{calibration['step'] / 1e6:.2f} MHz, vvar drift in the window "
-          f"{calibration['vvar_drift'] * 1e3:.1f} mV (schematic)")
+          f"{calibration['vvar_drift'] * 1e3:.1f} mV ({VIEW})")
     print("Tuning curve (vctrl V, tank MHz): " + ", ".join(
         f"{v:.3f} {f / 1e6:.2f}" for v, f in calibration["curve"])
         + f"; tanh fit within {measured['fit']['rms_hz'] / 1e3:.0f} kHz rms")
@@ -1101,7 +1102,7 @@ def report(corner, measured, results):
     names, rows = noise.phase_noise_table(results[jitter_point]["sources"])
     with open(path(corner, "phase_noise.txt"), "w") as handle:
         handle.write(f"# output phase noise by source, dBc/Hz, lock point {jitter_point}, "
-                     f"{corner.name}, estimated from device noise (schematic)\n")
+                     f"{corner.name}, estimated from device noise ({VIEW})\n")
         handle.write("offset_hz " + " ".join(names) + "\n")
         for offset, levels in rows:
             handle.write(f"{offset:.6g} " + " ".join(f"{level:.2f}" for level in levels) + "\n")
@@ -1133,8 +1134,11 @@ def corner_parameters(corner, with_noise=True, jobs=None):
 def write_model(corner, measured):
     """The model's parameter file in the corner's folder, and its path."""
     target = path(corner, f"params_{corner.name}.txt")
-    modelrun.write_parameters(target, measured["values"],
-                              f"benches/loop.py blocks at {corner.name} (schematic)")
+    generator = f"benches/loop.py blocks at {corner.name} ({VIEW})"
+    if measured["calibration"]["from_lock"]:
+        generator = (f"benches/loop.py loop at {corner.name} ({VIEW}), for runs from lock "
+                     "alone: no tank shift with gm, pump rails at the supply")
+    modelrun.write_parameters(target, measured["values"], generator)
     return target
 
 
@@ -1154,6 +1158,5 @@ def main():
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
         own = resource.getrusage(resource.RUSAGE_SELF)
         minutes = (used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime) / 60
-        print(reuse_note())
         print(f"cpu_min = {minutes:.2f}")
     return 0
