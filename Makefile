@@ -17,10 +17,10 @@ CELLS := vco_core varactor cap_bank coil tank_buf tspc_div2 pfd charge_pump \
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all packages netlists symbols unit test signoff lock loop-full loop-supply \
+.PHONY: all packages netlists symbols layout layout-plot unit test signoff lock loop-full loop-supply \
         hold-release noise-plot plots crossings clean
 
-all: netlists
+all: netlists layout
 
 packages:
 	.ci/packages
@@ -47,6 +47,36 @@ symbols:
 	    --command 'xschem make_symbol; exit' $$cell.sch > $$cell.log 2>&1) && \
 	  cp build/symbols/$$cell.sym xschem/ || exit 1; \
 	done
+
+# ------------------------------------------------------------------------------
+# Drawn bank
+# ------------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/cap_bank.gds build/layout/cap_bank_pex.spice
+
+build/layout/cap_bank.gds: layout/cap_bank.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/cap_bank.log 2>&1 </dev/null
+	@! grep -q '^Error' build/layout/cap_bank.log || (cat build/layout/cap_bank.log; rm -f $@; exit 1)
+	@test -s $@ || (echo "no $@, see build/layout/cap_bank.log"; exit 1)
+
+# Flat capacitance extraction, with parallel devices merged for the benches
+build/layout/cap_bank_pex.spice: build/layout/cap_bank.gds layout/cap_bank_extract.tcl \
+                                 python/aldra/netmerge.py build/netlist/cap_bank.spice
+	rm -f $@ build/layout/cap_bank_flat.spice
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cap_bank_extract.tcl \
+	  > build/layout/extract.log 2>&1 </dev/null
+	@test -s build/layout/cap_bank_flat.spice || (cat build/layout/extract.log; exit 1)
+	PYTHONPATH=python $(PYTHON) python/aldra/netmerge.py build/layout/cap_bank_flat.spice \
+	  build/netlist/cap_bank.spice $@
+
+layout-plot: doc/plots/cap_bank_layout.png
+
+doc/plots/cap_bank_layout.png: build/layout/cap_bank.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
 # ------------------------------------------------------------------------------
 # Checks
@@ -77,7 +107,7 @@ lock: all packages
 	-signoff sim signoff/aldra.toml loop --corner tt --out build/lock
 	@test -s $(LOCK_RUN) || (echo "lock: the settling run left no $(LOCK_RUN)"; exit 1)
 	$(PLOT_PYTHON) benches/plot_lock.py doc/plots/lock_settle_tt.png \
-	  "Settling run, tt: fitted oscillator and divider, other blocks schematic" \
+	  "Settling run, tt: fitted oscillator and divider, other blocks schematic, bank extracted" \
 	  "settling run=$(LOCK_RUN)"
 
 # Band ranges at the three corners (make -j3 plots)
@@ -99,7 +129,7 @@ noise-plot: all packages
 	-signoff sim signoff/aldra.toml blocks --corner tt --out build/noise
 	@test -s $(NOISE_RUN)/phase_noise.txt || (echo "noise-plot: no phase noise table"; exit 1)
 	$(PLOT_PYTHON) benches/plot_noise.py $(NOISE_RUN)/phase_noise.txt doc/plots/phase_noise_tt.png \
-	  "Phase noise by source at 3.2 GHz, tt: estimated from device noise, blocks bench, schematic"
+	  "Phase noise by source at 3.2 GHz, tt: estimated from device noise, blocks bench, schematic, bank extracted"
 
 # The whole transistor loop at one corner, over 30 minutes of CPU, beside the
 # settling run on the fitted stand-in and the loop model from the same step.
@@ -113,7 +143,7 @@ loop-full: all packages
 	  --out build/loop_full_$(CORNER)
 	@test -s $(FULL_RUN)/full_errors.txt || (echo "loop-full: no phase errors"; exit 1)
 	$(PLOT_PYTHON) benches/plot_lock.py doc/plots/lock_$(CORNER).png \
-	  "make loop-full, $(CORNER), commit $(COMMIT): 1 ns step, every block schematic" \
+	  "make loop-full, $(CORNER), commit $(COMMIT): 1 ns step, every block schematic, bank extracted" \
 	  "transistors=$(FULL_RUN)/full_errors.txt" \
 	  "fitted stand-in=$(FULL_RUN)/settle_errors.txt" \
 	  $(if $(wildcard $(FULL_RUN)/model_errors.txt),"model=$(FULL_RUN)/model_errors.txt")
@@ -127,7 +157,7 @@ loop-supply: all packages
 	  --out build/loop_supply_$(CORNER)
 	@test -s $(SUPPLY_RUN)/supply_errors.txt || (echo "loop-supply: no phase errors"; exit 1)
 	$(PLOT_PYTHON) benches/plot_lock.py build/loop_supply_$(CORNER)/supply.png \
-	  "vdd stepped 5 % down at $(CORNER), whole loop schematic" \
+	  "vdd stepped 5 % down at $(CORNER), whole loop schematic, bank extracted" \
 	  "transistors=$(SUPPLY_RUN)/supply_errors.txt"
 
 # C1 back to vmid through the hold switch from each rail, at the three

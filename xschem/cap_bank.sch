@@ -13,11 +13,11 @@ full supply and the off capacitance is smallest. Its gate sits at voff near vdd 
 than vdd - voff plus the tank swing. An on switch has its nodes at von, so the common-mode swing on them
 does not add to its gate voltage.} -720 -680 0 0 0.2 0.2 {}
 T {Fixed} -420 -520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -400 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=25.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -400 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=23.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} -400 -430 0 0 {name=l101 lab=tp}
 C {lab_pin.sym} -400 -370 0 0 {name=l102 lab=tn}
-T {puts 1.56 to 1.64 GHz inside every corner} -420 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -400 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=25.6 MF=1 spiceprefix=X}
+T {centres 1.56 to 1.64 GHz over the corners, with the drawn wiring} -420 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -400 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=23.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} -200 -430 0 1 {name=l103 lab=tn}
 C {lab_pin.sym} -200 -370 0 1 {name=l104 lab=tp}
 T {mirrors C1} -180 -480 0 0 0.2 0.2 {}
