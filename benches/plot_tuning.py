@@ -43,7 +43,7 @@ def main():
     axes.axhspan(3.12, 3.28, color="0.9", label="3.12 to 3.28 GHz")
     axes.set_xlabel("band code")
     axes.set_ylabel("output frequency (GHz)")
-    axes.set_title("Bands over vctrl 0.4 to 1.4 V, tuning bench, schematic", fontsize=9)
+    axes.set_title("Bands over vctrl 0.4 to 1.4 V, tuning bench, schematic with the bank extracted", fontsize=9)
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(sys.argv[-1], dpi=100)

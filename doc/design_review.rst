@@ -310,3 +310,104 @@ change made for it and the run that now covers it.
      - CI time in the datasheet. The CI run at commit 604d9cf took 38.9 minutes on 8
        cores (63.2 at commit f519e5b), with the loop bench starting 17.4 minutes in and
        the rows ending at 29.4.
+
+Review of the calibrated loop
+=============================
+
+The loop with its calibration logic, model and corner benches was reviewed from its
+netlists, documents, attempts and open items, a clean-clone CI run, two short runs of the
+reviewer's own, the linear loop equations against the model's parameters and a bench of
+logic cases that the project had not seen. No requirement was eased. Several fixes come
+with later work on the oscillator, the logic and the loop's margins; where the fix is
+still to come the table says so, and the case stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - Jitter is 2.47, 3.08 and 2.01 ps at tt, ss_hot and ff_cold against 1.5 ps, and 98
+       to 99 % of it is noise on the varactor gates that the replica loops carry from the
+       bias core with tens of megahertz of bandwidth.
+     - blocker
+     - Not made yet. The gate bias is to be low-passed well below the loop bandwidth,
+       with the filter resistor's noise counted and calibration waiting for the gates to
+       settle.
+     - Row jitter, bench blocks, unmet at every corner and listed in signoff/pending
+       (doc/attempts/jitter-1.rst).
+   * - 24
+     - At ss, 1.71 V and -40 C the tank does not start at gm 15 and the bias cell has not
+       started 5 us after the supply ramp. The varactor gates' 314 ohm resistors put
+       about 1.1 mS of loss across the tank.
+     - blocker
+     - Not made yet. The gate resistors are the first candidate, then start-up gain with
+       the oxide held at ff_cold.
+     - Listed in signoff/pending as vco_start_ss_cold and crossing_bias_start_ss_cold, and
+       the rows hot_after_cold_trimmed, hot_after_cold_out_swing and
+       hot_after_cold_fundamental at ss_hot.
+   * - 25
+     - vco_en does not stop the oscillator, so the tank runs from the supply ramp and in
+       FAIL, and the model stops where the transistors do not.
+     - major
+     - Not made yet. gm is to be forced to 0 while vco_en is low, in the logic and in the
+       core.
+     - Listed in signoff/pending as vco_enable.
+   * - 26
+     - model_match compares 20 reference cycles, which end before the overshoot, so C1
+       halved reads 2.7 % and the capacitance on vctrl times 1.5 reads 10.4 %.
+     - major
+     - Not made yet. The comparison is to run 60 cycles through the overshoot, with the
+       cause of the transistors' excess overshoot carried into the model.
+     - Listed in signoff/pending as model_match_overshoot
+       (doc/attempts/model_match-1.rst).
+   * - 27
+     - The tailless core sits on vdd with 26 to 35 MHz/V of pushing at the tank, and the
+       noise budget has no supply term.
+     - major
+     - Not made yet. The tank bench is to print the pushing and the budget to carry a
+       supply term at a stated density.
+     - Listed in signoff/pending as supply_pushing.
+   * - 28
+     - Static phase error is 20.37 ps in one mismatch sample, 20.19 ps at ss_cold and
+       28.47 ps at ss_hot with the passives low, and a coarser time step moves the sample
+       by about 4 ps.
+     - major
+     - Not made yet. The PFD outputs and pump switches are to be sized for their
+       mismatch, with a measurement converged in its time step.
+     - Row static_phase, bench pump, listed in signoff/pending, and crossing_pump_ss_cold
+       and crossing_pump_passives_low (doc/attempts/static_phase-1.rst).
+   * - 29
+     - A gm trim that never sees amp_hi fall reports success, a tank that stops in lock is
+       never restarted, the neighbour comparison can pick the farther band on a tie, and a
+       manual gm write moves many codes at once.
+     - major
+     - Not made yet. Each case is to get a failure cause or a recovery and a logic bench
+       case.
+     - Listed in signoff/pending as logic_recoveries and manual_gm_step.
+   * - 30
+     - A run cache kept runs in build/runs and handed the loop bench the blocks bench's
+       outputs.
+     - major
+     - The cache is gone, and each bench makes every run that it measures in its own
+       folder. The CPU was won back by shorter and fewer runs: the oscillator runs of the
+       blocks and loop benches end at 26 ns in place of 32 (every run at tt is at 90 % of
+       its swing by 13.9 ns), the kick runs end two tank cycles after the last kick's
+       window, the loop bench's start runs end at 62 ns, and the loop bench leaves out the
+       two inputs that a model run from lock never reads (the tank's shift with gm and the
+       pump at the rails).
+     - The blocks and loop benches at tt before and after the change (`signoff sim`,
+       schematic bank): band, gm and power unchanged, Kvco 42.26 against 42.34 MHz/V,
+       step_error_pct 3.96 against 3.99, bandwidth 2.28 against 2.31 MHz, peaking 0.95
+       against 0.88 dB. CI time in the datasheet.
+   * - 31
+     - The blocks and loop benches run one gm code below the code that the logic's trim
+       leaves.
+     - minor
+     - Not made yet. The benches are to use the trim's rule, the code where amp_hi falls
+       plus GM_MARGIN.
+     - Listed in signoff/pending as bench_gm_code.

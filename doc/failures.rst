@@ -399,3 +399,65 @@ at tt with 10 samples, at ss_hot and at ff_cold). Every trim still steps from gm
 the 6.25 ps step, and that accounts for most of the time. Neither can be shortened
 without changing the trim's rule or the amp_hi level that it reads, so the bench still
 exceeds its share.
+
+52. Capacitors cut by later metal in the bank layout
+----------------------------------------------------
+
+The first drawn bank failed Magic's capm.3 and capm.7 rules. Magic's capm takes the place
+of the met3 under it, so met3 or met4 painted after a capacitor cut it. The layout script
+now paints every capacitor last.
+
+53. Notch in the mirrored capacitors
+------------------------------------
+
+The tn-side capacitors were drawn with their corners given right to left, which turned
+the top-plate contact's inset inside out and left a notch in capm (capm.7 and capm.8).
+The script's capacitor helper now sorts the corners of every box.
+
+54. Vias without enough metal at line ends
+------------------------------------------
+
+via1 and via2 at the ends of lines had no metal past the cut (via.5a, met2.5 and via2.4a).
+The via helper now draws both metal pads 0.06 um longer than the cut in y.
+
+55. Decoupling pad too close to a capacitor
+-------------------------------------------
+
+The met3 pad of a decoupling capacitor's via stack sat 1.2 um from the capm of another
+net (capm.11). The stack was moved out to 1.5 um.
+
+56. Tank ports labelled off their metal
+---------------------------------------
+
+LVS reported that port tp had no label on a drawn shape, because the tp and tn labels lay
+beside the met4 sheets. They now sit on the sheets.
+
+57. Bank layout fault not caught
+--------------------------------
+
+The first run of the bank_missing_unit fault passed LVS. The patched script stopped with
+a Tcl error, Magic still exited 0 and make kept the GDS of the clean script. The layout
+rule now deletes the GDS before Magic runs and fails on an error in Magic's log, and
+the script no longer takes a row of one bit and an empty place for a row of two bits.
+
+58. Band edges 2 to 3 % low on the extracted bank
+-------------------------------------------------
+
+With the bank as first drawn the tuning bench found 2.975 to 3.533 GHz at ff_cold against
+3.046 to 3.654 GHz on the schematic, and at ss_hot band 31 no longer reached the 0.25 V
+that the divider needs, so the bench failed (`signoff sim` of the tuning bench on the
+extracted bank at ss_hot and ff_cold). The drawn bank adds about 0.26 pF of differential
+capacitance at every code (bank bench at tt, 3440 against 3177 fF at code 0), most of it
+138 fF between the tp and tn sheets and 30 fF from each sheet to the substrate. The fixed
+capacitors were cut from 30 x 25.6 um to 30 x 22.9 um, which moves the range back up and
+centres it between ss_hot's top and ff_cold's bottom.
+
+59. Extracted bank a third slower to simulate
+---------------------------------------------
+
+Magic's flat extraction gives one transistor a finger and one capacitor a unit, so the
+bank had 82 transistors against 25 in its schematic, and one oscillator run at ss_hot took
+3.87 s of CPU against 2.89 s. Fingers and units that share every terminal and size are
+now merged into one instance with m, with the drain and source areas summed on each net
+(python/aldra/netmerge.py), and the benches simulate that netlist through the sign-off's
+extracted key. The same run then takes 3.15 s.

@@ -82,9 +82,10 @@ in signoff/pending, which CI prints.
 
 ## 2. Tools
 
-The build needs ngspice 45, xschem 3.4, Icarus Verilog 13, GNU make, Python 3 (standard
-library only for the tests and benches, matplotlib for the plots) and the SKY130 PDK under
-`$PDK_ROOT`. The
+The build needs ngspice 45, xschem 3.4, Magic 8.3 (the bank's layout and extraction),
+Icarus Verilog 13, GNU make, Python 3 (standard library only for the tests and benches,
+matplotlib for the plots, and the klayout module of `$PYTHON_EXE` for the layout plot) and
+the SKY130 PDK under `$PDK_ROOT`. The
 project is signed off by the machine's `signoff` command, which the project needs and
 never modifies. Its last line is the verdict, and only `SIGNOFF PASS` means signed off.
 `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its
@@ -97,11 +98,17 @@ into doc/plots/lock_settle_tt.png, whatever rows of the bench are still open:
 
     make lock
 
-The tests netlist every schematic, run the unit tests, run `signoff run` on each
+The tests netlist every schematic, draw the bank, run the unit tests, run `signoff run` on each
 configuration in signoff/, and print signoff/pending. `.ci/run` installs what is missing
 and calls the same command:
 
     make test
+
+The bank is drawn by `make layout`, which the tests run first: Magic draws it from
+layout/cap_bank.tcl and extracts its capacitance, and the parallel fingers and units of
+that extraction are merged into build/layout/cap_bank_pex.spice, which every bench
+simulates. signoff/cap_bank.toml signs the bank off on its own, with DRC, LVS, extraction
+and the bank bench.
 
 A single bench runs at one corner with `signoff sim signoff/aldra.toml BENCH --corner tt`.
 The loop, blocks and tank benches run up to three, six and three ngspice processes at
@@ -118,6 +125,7 @@ the datasheet, failures too:
 | `make -j3 hold-release` | C1 back to vmid through the hold switch from each rail |
 | `make -j8 crossings` | the shortest bench of each block at the crossings of the specified ranges |
 | `make -j3 plots` | the tuning bench at the three corners, drawn into doc/plots/tuning.png |
+| `make layout-plot` | the drawn bank, drawn into doc/plots/cap_bank_layout.png |
 
 ## 4. Sources
 
@@ -127,6 +135,7 @@ The sources are arranged as follows.
 |---|---|
 | xschem/ | leaf cells, one xschem schematic each, with symbols made by `make symbols` (xschem's make_symbol) |
 | spice/ | hand-written levels above the leaf cells |
+| layout/ | the bank's Magic layout script, its extraction script and the layout plot |
 | rtl/ | calibration logic, synthesisable SystemVerilog |
 | model/ | real-number SystemVerilog model of the loop and its parameters |
 | benches/ | ngspice testbenches and the scripts that run them |
