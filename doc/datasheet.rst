@@ -18,8 +18,10 @@ other tank node carries a matched dummy. Calibration logic on the reference cloc
 the blocks in order, picks the bank code by counting fb against the reference, trims the
 core's gm against the amplitude detector and watches lock.
 
-Every figure below names the run that made it and whether it comes from the schematic or
-the model. No block is drawn yet, so no figure comes from an extracted layout.
+Every figure below names the run that made it and whether it comes from the schematic, an
+extracted layout or the model. The capacitor bank, the block whose parasitics set the
+frequency, is drawn, and every bench simulates its extracted netlist. The other blocks are
+simulated as schematics.
 
 The block diagram is at the head of the README.
 
@@ -44,7 +46,7 @@ calibration logic in rtl/.
        a fixed section for the second harmonic, channel on vctrl through 440 ohm with a
        local RF return
    * - cap_bank
-     - Five-bit switched cap_mim_m3_1 bank, off gates held at 0.55 vdd
+     - Five-bit switched cap_mim_m3_1 bank, off gates held at 0.55 vdd, drawn in Magic
    * - coil
      - Model of the centre-tapped coil, two coupled pi halves, 2.0 nH and Q = 10 at 1.6 GHz
    * - tank_buf
@@ -271,11 +273,11 @@ is built of the bias cell's icp resistor unit, so Icp R1 moves only with the sup
      - 16
      - output = 32 x reference
    * - Icp at DC
-     - 345 uA at tt (282 at ss_hot, 430 at ff_cold)
-     - blocks bench, pump fixtures, schematic (CI run)
+     - 346 uA at tt (282 at ss_hot, 430 at ff_cold)
+     - blocks bench, pump fixtures (CI run at 7952de6)
    * - Icp as the loop sees it
-     - 386 uA at tt (312 at ss_hot, 488 at ff_cold)
-     - blocks bench, charge per phase error in the ripple runs (CI run)
+     - 387 uA at tt (312 at ss_hot, 488 at ff_cold)
+     - blocks bench, charge per phase error in the ripple runs (CI run at 7952de6)
    * - R1
      - 9.75 kohm
      - one 6.5 kohm res_high_po unit and two in parallel
@@ -284,10 +286,10 @@ is built of the bias cell's icp resistor unit, so Icp R1 moves only with the sup
      - 80 cap_mim_m3_1 units
    * - C on vctrl
      - 6.4 pF at tt (7.4 at ss_hot, 6.2 at ff_cold)
-     - blocks bench, AC run from 100 kHz to 1 GHz (CI run)
+     - blocks bench, AC run from 100 kHz to 1 GHz (CI run at 7952de6)
    * - Kvco at the tank over the lock window
-     - 41.4 to 44.1 MHz/V at tt (40.3 to 44.6 at ss_hot, 38.8 to 41.8 at ff_cold)
-     - tank bench, vvar settled, schematic (CI run)
+     - 41.5 to 43.7 MHz/V at tt (40.8 to 44.6 at ss_hot, 38.6 to 41.7 at ff_cold)
+     - tank bench, vvar settled, bank extracted (CI run at 7952de6)
 
 7. Varactor
 -----------
@@ -302,31 +304,189 @@ cap_mim_m3_1 and biased from the bias cell.
 Three things changed against the accumulation form. A single I-MOS section has a sharp
 inversion knee, so its Kvco peaks near one vctrl and falls away on either side. Each side
 therefore holds two tuned sections whose gates sit 0.4 V apart (vvar_high and vvar_low),
-and their slopes overlap into a Kvco of 38.8 to 44.6 MHz/V over every corner's lock window
-(tank bench in the CI run, schematic). The gate bias comes from two low-impedance replica
+and their slopes overlap into a Kvco of 38.6 to 44.6 MHz/V over every corner's lock window
+(tank bench in the CI run at commit 7952de6, bank extracted). The gate bias comes from two low-impedance replica
 loops, because a high-impedance bias moved with the tank's start (Design review, finding
 15). And the channel is tied to vctrl through 440 ohm with a local RF return, so the loop
 sees the varactor as a plain capacitance up to beyond 20 MHz and the tank's common mode
 stays off vctrl (findings 16 and 17).
 
 A fixed section with its gate 0.4 V above its channel adds to a2 and not to Kvco. The a2
-relation does not hold for this oscillator: the tank bench finds a2 at 123 to 165 % of the
-relation's value (CI run, schematic). Most of the second harmonic comes from the tailless
+relation does not hold for this oscillator: the tank bench finds a2 at 114 to 153 % of the
+relation's value (CI run at commit 7952de6, bank extracted). Most of the second harmonic comes from the tailless
 pair's own current, which the relation leaves out, and three attempts to bring the
 varactor's share to the relation are recorded (row a2_relation, doc/attempts/).
 
-8. Results
+8. Capacitor bank
+-----------------
+
+The bank sets the tank's band. It holds a fixed pair of cap_mim_m3_1 capacitors (30 x 23.7
+um, one from tp to tn and one from tn to tp) and five binary bits of 1 to 16 units on
+each side (7.5 x 7.5 um), the two sides of a bit in series through one nfet switch. An off
+switch has both nodes held at vdd through res_high_po and its gate at voff (0.55 vdd), and
+an on switch has its nodes at von (0.06 vdd) and its gate at vdd, so that no gate oxide sees
+more than the supply plus the tank's swing. Codes 0 to 31 add capacitance in equal steps,
+so the highest code gives the lowest band.
+
+8.1 Layout
+~~~~~~~~~~
+
+The bank is drawn in Magic by layout/cap_bank.tcl and is 113.2 x 210.2 um (23,806 um2).
+The tp units fill the left half of the unit array and the tn units the right half as its
+mirror image, with the switches on the centre line between them. Bit 4 takes rows 0, 2, 5
+and 7 of the eight rows, bit 3 rows 1 and 6, and bits 0 to 2 share rows 3 and 4, so the
+centroid of every bit lies on the middle of the array. Every unit has its own two-finger
+switch slice and its own via, so the routing adds the same share to every unit, and every
+second slice of a bit is turned round, so that the sa and sb nets of a bit carry the same
+junction area. The fixed capacitors are placed above the array, and the drivers, bias
+resistors, gate-hold capacitors and the voff and von string below it. Each port is
+labelled on metal in the top cell, and so are the inner nets g0 to g4, sa0 to sa4 and sb0
+to sb4, which the tank and tuning benches probe.
+
+.. image:: plots/cap_bank_layout.png
+   :width: 50 %
+
+The plot is drawn from the layout by `make layout-plot`.
+
+The sign-off's extraction of the layout finds 1298 fF of wiring capacitance (CI run,
+`signoff run signoff/cap_bank.toml`). Most of it lies between the met4 sheets of tp and tn
+(138 fF) and between each sheet and the bottom plates of its own units, which adds to the
+units in proportion. Magic's flat extraction gives one transistor a finger and one
+capacitor a unit, so the benches simulate the same capacitance extraction of the layout
+with the fingers and units that lie in parallel merged (layout/cap_bank_extract.tcl and
+python/aldra/netmerge.py). The sign-off takes it as the bank's extracted view, because it
+matches the schematic and holds Magic's capacitance. One run of the tuning bench's deck
+for band 0 at ss_hot and vctrl 1.4 V gives 3.34200 GHz and 0.6718 V of tank swing with
+either netlist, and takes 3.3 s of CPU with the merged netlist against 4.5 s with the flat
+one (outside CI, commit 7952de6).
+
+8.2 Bank bench
+~~~~~~~~~~~~~~
+
+The bank bench drives tp and tn differentially at 1.6 GHz about the tank's common mode,
+with the code inputs behind 1 kohm, and takes the differential capacitance and parallel
+resistance at each of the 32 codes. The table gives its figures on the extracted bank in
+the CI run, and on the schematic at tt (`signoff sim signoff/cap_bank.toml bank
+--schematic`, outside CI).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - tt, schematic
+   * - Largest step deviation (LSB)
+     - 0.120
+     - 0.108
+     - 0.135
+     - 0.032
+   * - Mean step (fF)
+     - 55.8
+     - 63.6
+     - 48.5
+     - 56.0
+   * - Capacitance at code 0 (fF)
+     - 3202
+     - 3563
+     - 2859
+     - 2948
+   * - Capacitance at code 31 (fF)
+     - 4933
+     - 5534
+     - 4362
+     - 4685
+   * - Parallel resistance at code 0 (ohm)
+     - 10300
+     - 11780
+     - 9036
+     - 8890
+   * - Parallel resistance at code 31 (ohm)
+     - 1044
+     - 556
+     - 2072
+     - 995
+
+Row bank_step is met at every corner with at most 0.135 LSB against 0.2 LSB. The steps
+alternate about the mean with the low bits, because the wiring between the sa and sb nets
+of neighbouring bits couples an off bit to its on neighbours, which the schematic does not
+hold. At the top code the bank's switches put 556 ohm across the tank at ss_hot, against
+about 200 ohm for the coil alone, so the lowest bands at ss_hot have the least swing.
+
+8.3 Band edges on the extracted bank
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drawn bank adds about 0.26 pF of differential capacitance to every code, so the fixed
+capacitors were sized for the extracted layout (Design failure notes, note 58). The table
+compares the tuning bench on the schematic bank (`signoff sim signoff/aldra.toml tuning
+--schematic`, outside CI) with the same bench on the extracted bank in the CI run, with the
+same fixed capacitors. Each band edge is the frequency at vctrl 0.4 or 1.4 V with gm 15.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Lowest output, schematic bank (GHz)
+     - 2.9487
+     - 2.7938
+     - 3.1069
+   * - Lowest output, extracted bank (GHz)
+     - 2.8863
+     - 2.7398
+     - 3.0348
+   * - Highest output, schematic bank (GHz)
+     - 3.5986
+     - 3.4413
+     - 3.7595
+   * - Highest output, extracted bank (GHz)
+     - 3.4864
+     - 3.3420
+     - 3.6332
+   * - Shift of the 64 band edges at the tank (MHz)
+     - -31 to -56
+     - -27 to -50
+     - -36 to -63
+   * - the same (%)
+     - -2.1 to -3.1
+     - -1.9 to -2.9
+     - -2.3 to -3.4
+
+The range must hold if the tank's fixed capacitance moves. The capacitance on tp and tn
+outside the bank (core, varactor, buffers, loads and wires) is 0.87 pF at ss_hot with
+vctrl at 1.4 V and 0.97 pF at ff_cold with vctrl at 0.4 V, from AC runs at 1.6 GHz of the
+oscillator fixture with the bank taken out and the coil replaced by 1 uH. Runs of the
+tuning bench's deck from the CI run, with 10 % of that capacitance added between tp and
+tn for the highest band at ss_hot and taken away for the lowest band at ff_cold, give a
+highest output of 3.310 GHz (3.342 without) and a lowest of 3.062 GHz (3.035 without), so
+the range holds with 0.9 % and 1.8 % to spare. These runs were made outside CI, on the
+extracted bank.
+
+The tuning bench on the extracted bank also covers the range at the crossings of the
+specified ranges (`make crossings` form, `signoff sim signoff/sweeps/crossings.toml
+tuning`, outside CI): 3.0438 to 3.6397 GHz at ff_hot_low, 3.0491 to 3.6516 GHz at
+ss_hot_passives_low and 2.7344 to 3.3248 GHz at ff_cold_passives_high, with at least 59.3 %
+overlap and at most 1.908 V across an oxide. At ss_cold the tank does not start (section
+10.4).
+
+9. Results
 ----------
 
-All figures in this section come from the schematics of the leaf cells in the CI run of
-`signoff run signoff/aldra.toml` on a fresh clone at commit 604d9cf, at the three
-corners of the specification (tt at 1.8 V and 27 C, ss_hot at 1.71 V and 125 C with the
-passives high, ff_cold at 1.89 V and -40 C with the passives low). The mismatch samples
-run at tt with fixed seeds. Random jitter is an estimate from device noise (.noise) and
-simulated sensitivities, because the transient runs are noiseless, and the reference is an
-assumed crystal oscillator.
+All figures in this section come from the CI run of `signoff run signoff/aldra.toml` on a
+fresh clone at commit 7952de6, with the capacitor bank extracted from its layout and every
+other leaf cell simulated from its schematic, at the three corners of the specification
+(tt at 1.8 V and 27 C, ss_hot at 1.71 V and 125 C with the passives high, ff_cold at 1.89
+V and -40 C with the passives low). The mismatch samples run at tt with fixed seeds.
+Random jitter is an estimate from device noise (.noise) and simulated sensitivities,
+because the transient runs are noiseless, and the reference is an assumed crystal
+oscillator.
 
-8.1 Rows of the specification
+9.1 Rows of the specification
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The rows and their figures are listed below. Rows that are not met stand in
@@ -344,57 +504,57 @@ signoff/pending with their reasons.
      - Bench
    * - range_low
      - at most 3.12 GHz
-     - 2.89
-     - 2.737
-     - 3.046
+     - 2.886
+     - 2.74
+     - 3.035
      - tuning
    * - range_high
      - at least 3.28 GHz
-     - 3.495
-     - 3.34
-     - 3.654
+     - 3.486
+     - 3.342
+     - 3.633
      - tuning
    * - band_overlap
      - at least 30 %
-     - 65.9
-     - 64.8
-     - 65.6
+     - 62.7
+     - 62
+     - 62.2
      - tuning
    * - ref_spur
      - at most -42 dBc
-     - -81.43
-     - -83.01
-     - -83.04
+     - -81.5
+     - -82.94
+     - -83.06
      - blocks
    * - ref_spur_stretch
      - at most -45 dBc (stretch)
-     - -81.43
-     - -83.01
-     - -83.04
+     - -81.5
+     - -82.94
+     - -83.06
      - blocks
    * - fundamental
      - at most -25 dBc
-     - -51.26 to -35.67 in 10 samples
+     - -61.37 to -36.14 in 10 samples
      - not run there
      - not run there
      - output
    * - fundamental_corners
      - at most -25 dBc
-     - -47.37
-     - -38.34
-     - -46.38
+     - -51.35
+     - -57.73
+     - -59.56
      - output
    * - duty
      - at least 46 and at most 54 %
-     - 49.31 to 51.04 in 10 samples
+     - 49.32 to 51.02 in 10 samples
      - not run there
      - not run there
      - output
    * - duty_corners
      - at least 46 and at most 54 %
-     - 49.91
+     - 49.93
      - 50.33
-     - 50.26
+     - 50.25
      - output
    * - static_phase
      - at most 20 ps
@@ -410,26 +570,26 @@ signoff/pending with their reasons.
      - pump
    * - bandwidth
      - at least 1.4 and at most 2.6 MHz
-     - 2.279
-     - 2.066
-     - 2.241
+     - 2.272
+     - 2.073
+     - 2.265
      - blocks
    * - peaking
      - at most 1.5 dB
-     - 0.948
-     - 1.262
-     - 1.129
+     - 0.978
+     - 1.253
+     - 1.046
      - blocks
    * - jitter
      - at most 1.5 ps
-     - 2.473
-     - 3.078
+     - 2.449
+     - 3.089
      - 2.011
      - blocks
    * - jitter_stretch
      - at most 1.1 ps (stretch)
-     - 2.473
-     - 3.078
+     - 2.449
+     - 3.089
      - 2.011
      - blocks
    * - lock_typical
@@ -446,21 +606,21 @@ signoff/pending with their reasons.
      - loop
    * - model_match
      - at most 20 %
-     - 3.964
-     - 14.06
-     - 6.623
+     - 8.679
+     - 13.51
+     - 6.059
      - loop
    * - power
      - at most 36 mW
-     - 24.77
+     - 24.78
      - not run there
      - not run there
      - loop
    * - a2_relation
      - at most 25 %
-     - 165.3
-     - 122.7
-     - 129.2
+     - 153.4
+     - 114.2
+     - 118.4
      - tank
    * - logic_failures
      - at most 0
@@ -486,6 +646,12 @@ signoff/pending with their reasons.
      - 1458
      - 937.2
      - pump_rails_high
+   * - oxide
+     - at most 1.95 V
+     - 1.815
+     - 1.719
+     - 1.912
+     - tuning
    * - out_swing
      - at least 1
      - 1
@@ -512,9 +678,9 @@ signoff/pending with their reasons.
      - output
    * - hot_after_cold_fundamental
      - at most -25 dBc
-     - -45.53
+     - -63.36
      - no value
-     - -48.28
+     - -61.04
      - output
    * - hot_after_cold_trimmed
      - at least 1
@@ -525,9 +691,11 @@ signoff/pending with their reasons.
 
 The flow rows (flow_period to flow_antenna_violations) wait for the logic's OpenROAD flow
 and stand in signoff/pending, as do jitter, static_phase, a2_relation and the
-hot-after-cold rows at ss_hot.
+hot-after-cold rows at ss_hot. The hot-after-cold figures at tt and ff_cold are read from
+the output bench's log of the same run, because the sign-off tool reports a row that gave
+no value at one corner as not measured.
 
-8.2 Tank and tuning
+9.2 Tank and tuning
 ~~~~~~~~~~~~~~~~~~~
 
 The tuning bench sweeps every band at vctrl 0.4 and 1.4 V with gm 15. The tank bench runs
@@ -543,25 +711,25 @@ lock window, a2 at three gm codes and two vctrl values, and the bias figures.
      - ss_hot
      - ff_cold
    * - Lowest output (GHz)
-     - 2.8897
-     - 2.7369
-     - 3.0461
+     - 2.8863
+     - 2.7398
+     - 3.0348
    * - Highest output (GHz)
-     - 3.4946
-     - 3.3402
-     - 3.6537
+     - 3.4864
+     - 3.3420
+     - 3.6332
    * - Least band overlap (%)
-     - 65.9
-     - 64.8
-     - 65.6
+     - 62.7
+     - 62.0
+     - 62.2
    * - Largest oxide voltage, band sweep (V)
-     - 1.804
-     - 1.714
-     - 1.900
+     - 1.815
+     - 1.719
+     - 1.912
    * - CPU (min)
-     - 7.7
-     - 7.9
-     - 9.1
+     - 3.1
+     - 2.9
+     - 3.8
 
 .. list-table::
    :header-rows: 1
@@ -572,37 +740,37 @@ lock window, a2 at three gm codes and two vctrl values, and the bias figures.
      - ss_hot
      - ff_cold
    * - Kvco over the lock window, least (MHz/V)
-     - 41.4
-     - 40.3
-     - 38.8
+     - 41.5
+     - 40.8
+     - 38.6
    * - Kvco over the lock window, most (MHz/V)
-     - 44.1
+     - 43.7
      - 44.6
-     - 41.8
+     - 41.7
    * - a2 at the centre tap, trimmed gm (mV)
-     - 31.2
-     - 26.5
-     - 35.1
+     - 29.8
+     - 25.2
+     - 33.7
    * - a2 against the push-push relation (%)
-     - 165.3
-     - 122.7
-     - 129.2
+     - 153.4
+     - 114.2
+     - 118.4
    * - C_bias from the AC run (pF)
-     - 2.158
-     - 2.135
-     - 2.276
+     - 2.333
+     - 2.316
+     - 2.445
    * - Capacitance on vctrl at vmid (pF)
      - 6.74
      - 7.20
-     - 6.30
+     - 6.31
    * - vctrl plain capacitance up to (MHz)
      - 24.4
      - 21.5
      - 28.1
    * - vvar dip when the tank starts (mV)
-     - 4.57
-     - 6.23
-     - 4.83
+     - 4.53
+     - 6.20
+     - 4.88
    * - vvar settling after the tank starts (ns)
      - 0.0
      - 2.7
@@ -620,28 +788,28 @@ lock window, a2 at three gm codes and two vctrl values, and the bias figures.
      - 2.02
      - 1.81
    * - 3.2 GHz ripple on vctrl, peak to peak (mV)
-     - 1.93
-     - 0.81
-     - 3.05
+     - 1.88
+     - 0.80
+     - 3.00
    * - Largest voltage across a 1.8 V oxide, gm 15 (V)
      - 1.803
      - 1.712
-     - 1.900
+     - 1.899
    * - Frequency step, 98 % settled (ns)
-     - 55.0
-     - 65.3
-     - 44.0
+     - 52.1
+     - 66.5
+     - 41.4
    * - CPU (min)
-     - 9.4
-     - 9.0
-     - 10.3
+     - 3.9
+     - 3.9
+     - 4.4
 
 .. figure:: plots/tuning.png
 
-   Band ranges over vctrl 0.4 to 1.4 V at the three corners (make plots, tuning bench,
-   schematic).
+   Band ranges over vctrl 0.4 to 1.4 V at the three corners (make plots at commit 7952de6,
+   tuning bench, bank extracted, other cells schematic).
 
-8.3 Pump and loop dynamics
+9.3 Pump and loop dynamics
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The pump bench holds vctrl at 0.4, 0.9 and 1.4 V and finds the offset of zero net charge
@@ -675,9 +843,9 @@ noise budget.
      - 181.8
      - 108.4
    * - CPU (min)
-     - 1.8
-     - 1.7
-     - 1.9
+     - 1.0
+     - 1.0
+     - 1.1
 
 .. list-table::
    :header-rows: 1
@@ -688,27 +856,27 @@ noise budget.
      - ss_hot
      - ff_cold
    * - Bandwidth, worst lock point (MHz)
-     - 2.279
-     - 2.066
-     - 2.241
+     - 2.272
+     - 2.073
+     - 2.265
    * - Peaking, worst lock point (dB)
-     - 0.95
-     - 1.26
-     - 1.13
+     - 0.98
+     - 1.25
+     - 1.05
    * - Jitter, 10 kHz to 50 MHz (ps rms, estimate)
-     - 2.47
-     - 3.08
+     - 2.45
+     - 3.09
      - 2.01
    * - share of the varactor gate bias (%)
      - 98.8
      - 99.0
      - 98.4
    * - share of the reference (%)
-     - 0.57
+     - 0.58
      - 0.36
      - 0.86
    * - share of the pump (%)
-     - 0.56
+     - 0.57
      - 0.47
      - 0.64
    * - share of R1 (%)
@@ -720,44 +888,44 @@ noise budget.
      - 0.07
      - 0.05
    * - Reference spur (dBc)
-     - -81.4
-     - -83.0
-     - -83.0
+     - -81.5
+     - -82.9
+     - -83.1
    * - Kvco at the low end of the lock window (MHz/V)
-     - 44.5
-     - 45.5
+     - 44.4
+     - 45.8
      - 41.0
    * - Kvco at the high end of the lock window (MHz/V)
-     - 40.3
-     - 40.6
-     - 38.4
+     - 40.4
+     - 41.1
+     - 38.1
    * - Icp at DC (uA)
-     - 344.9
+     - 345.7
      - 281.6
-     - 429.8
+     - 429.7
    * - Icp as charge per phase error (uA)
-     - 385.8
+     - 387.1
      - 312.1
-     - 488.2
+     - 488.1
    * - Icp up and down mismatch at lock (%)
-     - 0.009
-     - 0.000
+     - 0.008
+     - 0.001
      - 0.012
    * - Capacitance on vctrl, AC fit (pF)
-     - 6.38
+     - 6.39
      - 7.42
-     - 6.17
+     - 6.18
    * - CPU (min)
-     - 13.2
-     - 13.2
-     - 16.2
+     - 4.7
+     - 4.5
+     - 5.4
 
 .. figure:: plots/phase_noise_tt.png
 
-   Output phase noise by source at tt, estimated from device noise (make noise-plot,
-   blocks bench, schematic).
+   Output phase noise by source at tt, estimated from device noise (make noise-plot at
+   commit 7952de6, blocks bench, bank extracted, other cells schematic).
 
-8.4 Output
+9.4 Output
 ~~~~~~~~~~
 
 Bench output runs the oscillator with every real load, amp_det, the TIA and the buffer
@@ -773,29 +941,29 @@ corner's process and supply it also trims at -40 C and runs the same code at 125
      - ss_hot
      - ff_cold
    * - Band nearest 1.6 GHz
-     - 13
+     - 12
      - 5
-     - 22
+     - 21
    * - gm after the trim
      - 3
      - 4
      - 2
    * - Tank amplitude at the trimmed gm (V peak)
-     - 0.647
-     - 0.540
-     - 0.745
+     - 0.650
+     - 0.539
+     - 0.747
    * - a2 at the centre tap (mV)
-     - 29.7
-     - 26.9
-     - 32.0
+     - 28.5
+     - 25.6
+     - 30.8
    * - Fundamental at ck_out (dBc)
-     - -47.4
-     - -38.3
-     - -46.4
+     - -51.4
+     - -57.7
+     - -59.6
    * - Duty at vdd/2 (%)
-     - 49.91
+     - 49.93
      - 50.33
-     - 50.26
+     - 50.25
    * - Smallest ck_out cycle into 30 fF (V)
      - 1.91
      - 1.74
@@ -805,21 +973,21 @@ corner's process and supply it also trims at -40 C and runs the same code at 125
      - 0
      - 1
    * - the same: fundamental (dBc)
-     - -45.5
+     - -63.4
      - no oscillation at -40 C
-     - -48.3
+     - -61.0
    * - the same: smallest cycle (V)
-     - 1.85
+     - 1.84
      - no oscillation at -40 C
      - 1.84
    * - the same: tank amplitude (V peak)
-     - 0.588
+     - 0.591
      - no oscillation at -40 C
-     - 0.588
+     - 0.589
    * - CPU (min)
-     - 9.0
-     - 3.8
-     - 6.1
+     - 3.4
+     - 1.4
+     - 2.4
 
 The trim starts at gm 15 and, after the two start cycles, jumps to gm 4, where it is held
 for two of the corner's gm waits before it steps down by the logic's rule. The tank
@@ -879,13 +1047,15 @@ the CI runs did.
      - 4.5
      - 2.6
 
-8.5 Closed loop
+9.5 Closed loop
 ~~~~~~~~~~~~~~~
 
-The whole transistor loop takes longer than 30 minutes of CPU at a corner (section 9.1),
+The whole transistor loop takes longer than 30 minutes of CPU at a corner (section 10.1),
 so the loop bench uses the two-run form at every corner. It first runs the blocks bench's
-calibration on the oscillator fixture, which picks the band and gm (gm trimmed against the
-detector threshold measured at the corner) and gives the tuning curve at those codes. A
+calibration on the oscillator fixture in its own folder, which picks the band and gm (gm
+trimmed against the detector threshold measured at the corner) and gives the tuning curve
+at those codes. It leaves out the one run that gives the tank's shift with gm, and the pump
+fixture's points at the rails, because a model run from lock never reads them. A
 start run of the whole transistor deck with the pump off is placed on that curve, corrected
 for the fixture's longer time step and for the 6 mV that vctrl rises as the tank starts,
 and a further start run follows only if the tank is more than 300 ppm from 1.6 GHz. The
@@ -908,73 +1078,73 @@ halved.
    * - Band picked
      - 14
      - 6
-     - 25
+     - 24
    * - gm picked
      - 2
      - 3
      - 1
    * - vctrl at lock (V)
-     - 0.784
-     - 0.862
-     - 0.882
+     - 0.878
+     - 0.852
+     - 0.875
    * - Kvco of the fitted stand-in (MHz/V)
-     - 42.3
-     - 43.2
-     - 39.1
+     - 41.6
+     - 43.4
+     - 39.0
    * - Settling run: locked
      - 1
      - 1
      - 1
    * - Settling run: overshoot (ps)
-     - 191
-     - 204
+     - 186
+     - 209
      - 173
    * - Settling run: worst error, last 20 cycles (ps)
-     - 20.6
-     - 16.4
-     - 11.5
+     - 20.5
+     - 17.1
+     - 10.9
    * - Settling run: within 50 ps from (ns)
-     - 940
-     - 660
-     - 1080
+     - 980
+     - 670
+     - 1060
    * - Ten-cycle run: count and correction right
      - 1
      - 1
      - 1
    * - Power in lock (mW)
-     - 24.77
-     - 19.07
+     - 24.78
+     - 19.06
      - 32.55
    * - Output frequency (GHz)
      - 3.1979
-     - 3.1979
+     - 3.1978
      - 3.1981
    * - Smallest ck_out cycle (V)
      - 1.91
      - 1.73
      - 1.98
    * - a2 at the centre tap (mV)
-     - 30.9
-     - 26.8
-     - 35.3
+     - 29.9
+     - 25.4
+     - 33.9
    * - Model against the transistor step (%)
-     - 4.0
-     - 14.1
-     - 6.6
+     - 8.7
+     - 13.5
+     - 6.1
    * - the same, model Kvco doubled (%)
-     - 52.5
+     - 46.5
      - run at tt only
      - run at tt only
    * - the same, model Icp halved (%)
-     - 39.6
+     - 43.5
      - run at tt only
      - run at tt only
    * - CPU (min)
-     - 11.6
-     - 10.9
-     - 13.5
+     - 7.0
+     - 6.5
+     - 8.1
 
-8.6 Logic
+9.6 Logic
 ~~~~~~~~~
 
 The logic bench runs the calibration logic in Icarus around the loop model in twelve
@@ -982,13 +1152,13 @@ cases, among them targets at 0.2 and 0.45 of a band step, each end of the range,
 frequency error, one cycle slip, a tank that moves with gm, a slow amplitude detector, a
 manual band change and two cases where calibration cannot succeed, and in a reset test
 that fails on any unknown output. It reported
-logic.failures = 0 and logic.unknown_outputs = 0 in 2.6 CPU minutes (model).
+logic.failures = 0 and logic.unknown_outputs = 0 in 1.3 CPU minutes (model).
 
-9. Runs outside CI
-------------------
+10. Runs outside CI
+-------------------
 
-9.1 Whole transistor loop
-~~~~~~~~~~~~~~~~~~~~~~~~~
+10.1 Whole transistor loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 `make loop-full CORNER=tt` runs every block on transistors through a 1 ns phase step,
 beside the settling run with the fitted stand-in and the loop model started from the same
@@ -1035,8 +1205,8 @@ and the remaining difference is recorded in doc/attempts/model_match-1.rst.
    Lock transient of the loop bench's settling run at tt (make lock, fitted oscillator and
    divider, other blocks schematic).
 
-9.2 Supply step
-~~~~~~~~~~~~~~~
+10.2 Supply step
+~~~~~~~~~~~~~~~~
 
 `make loop-supply` starts the whole transistor loop in lock at tt and steps vdd from 1.80
 to 1.71 V over 5 ns, 0.36 us into the run (Design review, finding 20). The run at commit
@@ -1047,8 +1217,8 @@ ps. The step moves vvar by at most 1.5 mV (tank bench), so most of the excursion
 from the core's own supply sensitivity, which the loop removes within its bandwidth. The
 specification sets no limit on it.
 
-9.3 Hold release
-~~~~~~~~~~~~~~~~
+10.3 Hold release
+~~~~~~~~~~~~~~~~~
 
 `make -j3 hold-release` starts C1 at each rail with hold asserted and the pump off, and
 times its return through the hold switch to within 10 mV of vmid (schematic).
@@ -1070,15 +1240,17 @@ times its return through the hold switch to within 10 mV of vmid (schematic).
      - 25.01
      - 13.41
 
-9.4 Crossings of the specified ranges
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+10.4 Crossings of the specified ranges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 `make -j8 crossings` runs the tuning, tank and pump benches at four crossings that the
 three corners of CI do not cover: slow transistors at -40 C and 1.71 V with the passives
 high (ss_cold), fast transistors at 125 C and 1.71 V with the passives low (ff_hot_low),
 and the passives moved against the transistors at both extremes (ss_hot_passives_low,
-ff_cold_passives_high). The output bench was not run there. The figures are from the
-schematic.
+ff_cold_passives_high). The output bench was not run there. The range, overlap and oxide
+figures come from the tuning bench on the extracted bank at commit 7952de6 (section 8.3),
+and the other figures from the schematic run of the tank and pump benches before the bank
+was drawn. At ss_cold the tank does not start on the extracted bank either.
 
 .. list-table::
    :header-rows: 1
@@ -1091,19 +1263,19 @@ schematic.
      - ff_cold_passives_high
    * - Lowest output (GHz)
      - no oscillation
-     - 3.0548
-     - 3.0603
-     - 2.7319
+     - 3.0438
+     - 3.0491
+     - 2.7344
    * - Highest output (GHz)
      - no oscillation
-     - 3.6604
-     - 3.6730
-     - 3.3223
+     - 3.6397
+     - 3.6516
+     - 3.3248
    * - Least band overlap (%)
      - no oscillation
-     - 63.6
-     - 66.9
-     - 62.6
+     - 59.9
+     - 63.7
+     - 59.3
    * - Static phase error (ps)
      - 20.19
      - 10.88
@@ -1121,9 +1293,9 @@ schematic.
      - 46.7 to 50.6
    * - Largest oxide voltage (V)
      - no oscillation
-     - 1.717
-     - 1.715
-     - 1.898
+     - 1.721
+     - 1.721
+     - 1.908
 
 Three cases fail and stand in signoff/pending. At ss_cold the bias cell has not started
 5 us after the supply ramp in the tank bench, and with its operating point forced the tank
@@ -1134,14 +1306,15 @@ ss_hot_passives_low lies about 15 % under the 38.8 to 44.6 MHz/V of the three co
 at ff_cold_passives_high about 15 % over it. The blocks bench was not run at the
 crossings, so bandwidth and peaking there are not known.
 
-10. CI time
+11. CI time
 -----------
 
-The CI run at commit 604d9cf (.ci/run on a fresh clone with an empty HOME, 8 cores) took
-38.9 minutes: 29.2 for the specification's rows, 9.5 for the three planted faults, which
-the sign-off tool runs after every other check, and the rest for the build and the unit
-tests. That is within the 45 minutes that CI must keep to, but not the 30 it aims at. The
-CPU minutes of each bench in that run are listed below.
+The CI run at commit 7952de6 (.ci/run on a fresh clone with ../shared beside it and an
+empty HOME, 8 cores) took 16.5 minutes: 12.1 for the specification's rows, 3.8 for the
+three planted faults of signoff/aldra.toml, which the sign-off tool runs after every other
+check, about 15 seconds for signoff/cap_bank.toml with its fault, and the rest for the
+build and the unit tests. That is within the 30 minutes that CI aims at. The CPU minutes
+of each bench in that run are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1153,83 +1326,82 @@ CPU minutes of each bench in that run are listed below.
      - ff_cold
      - Samples at tt
    * - tuning
-     - 7.7
-     - 7.9
-     - 9.1
+     - 3.1
+     - 2.9
+     - 3.8
      -
    * - tank
-     - 9.4
-     - 9.0
-     - 10.3
+     - 3.9
+     - 3.9
+     - 4.4
      -
    * - pump
-     - 1.8
-     - 1.7
-     - 1.9
-     - 1.7 to 2.0 each, 18.9 in all
+     - 1.0
+     - 1.0
+     - 1.1
+     - 0.8 to 1.0 each, 8.2 in all
    * - pump_rails_low
-     - 1.4
-     - 1.7
-     - 1.2
+     - 0.5
+     - 0.7
+     - 0.6
      -
    * - pump_rails_high
-     - 1.2
-     - 1.7
-     - 1.4
+     - 0.6
+     - 0.7
+     - 0.6
      -
    * - blocks
-     - 13.2
-     - 13.2
-     - 16.2
+     - 4.7
+     - 4.5
+     - 5.4
      -
    * - loop
-     - 11.6
-     - 10.9
-     - 13.5
+     - 7.0
+     - 6.5
+     - 8.1
      -
    * - output
-     - 9.0
-     - 3.8
-     - 6.1
-     - 2.6 to 3.4 each, 31.4 in all
+     - 3.4
+     - 1.4
+     - 2.4
+     - 1.2 to 1.3 each, 12.9 in all
    * - logic
-     - 2.9
+     - 1.3
      -
      -
      -
+   * - bank (cap_bank.toml)
+     - 0.001
+     - 0.001
+     - 0.006
+     -
 
-The rows took 218 CPU minutes in all, against 379 in the run at commit f519e5b, and the
-eight cores were busy for all but the last three minutes of them. CPU is therefore what
-sets the time of the rows. On this machine eight runs of the oscillator fixture side by
-side each took 1.13 times the CPU of one run alone, and sixteen runs on the eight cores
-took 1.42 times the CPU and 2.9 times as long, so a run beyond the cores costs time.
+The rows took 94 CPU minutes in all. The tuning bench, whose 64 runs are the same as in
+the run at commit 604d9cf apart from the drawn bank, took 3.1 CPU minutes at tt against
+7.7 there, so the machine and its load account for most of the difference between the
+38.9 minutes of that run and this one. In this run the loop bench started 6.4 minutes into
+the check, after the runs of the tuning, blocks, output and pump rows, and ended at 11.7,
+and the tank bench ended the rows at 12.1.
 
-The sign-off tool starts the runs eight at a time in the order of the specification's
-rows, so the loop bench, whose first row follows the tuning, blocks, output and pump
-rows, starts after their 32 runs (17.4 minutes into the check in this run). Its longest
-chain, one start run and the ten-cycle run on transistors, then took 8.0 to 8.9 minutes,
-and the tank bench, started just after it, ended the rows at 29.4 minutes. The faults run
-with two cores each: the pump_mirror fault repeats the blocks bench at tt and ss_hot side
-by side and then at ff_cold, and took 9.4 of the 9.5 minutes.
+The run cache of the run at commit 604d9cf was taken out (Design review, finding 30), so
+the loop bench makes its own calibration and block runs again. The CPU was won back by
+shorter and fewer runs, measured with `signoff sim` at tt on the schematic bank, where the
+blocks and loop benches took 5.3 and 4.0 CPU minutes with the cache, the loop bench 6.9
+without it, and 4.2 and 6.2 after these changes:
 
-These changes were made since the run at commit f519e5b, which took 63.2 minutes, and
-the run at commit 9008411, which took 47.0.
+- The oscillator fixture's runs end at 26 ns in place of 32, and are measured from 14 ns
+  in place of 20. Every run at tt is at 90 % of its swing by 13.9 ns.
+- The kick runs end two tank cycles after the last kick's settling and span window, at
+  about 75 ns in place of 86.
+- The loop bench's start runs end at 62 ns in place of 70, which still holds an fb edge
+  after the 50 ns step point.
+- The loop bench leaves out the run that gives the tank's shift with gm and the pump
+  fixture's points at the rails, which a model run from lock never reads.
 
-- A deck is simulated once in a build. The key of a run is the text that ngspice reads,
-  with every included file written out, comments left aside and only the subcircuits that
-  the deck instantiates, and a second run of the same key takes the first one's outputs
-  (python/aldra/runcache.py). The loop bench's calibration and block runs are the blocks
-  bench's, so at each corner 20 or 21 of its runs are taken from the blocks bench.
-- The output bench's trim jumps from gm 15 to gm 4 and walks down from there (section
-  8.4), which halved its CPU.
-- The pump deck no longer carries the mismatch fixture (section 8.3), which took its CPU
-  from 4.1 to 1.8 minutes at tt with the same static phase error in every sample.
-- KLU solves the transistor loop's decks and the blocks bench's pump fixture and ripple
-  decks, which took 8, 19 and 13 % less CPU with it. The stand-in settling run, the
-  oscillator fixture's runs and the tuning runs keep the default solver: KLU saved 1 % or
-  less on a kick run and on a tuning run, and made the settling run four times as long.
-- The tank bench runs its decks side by side at nice 10 in place of waiting for a free
-  core, so that they finish with the loop bench's runs.
+The drawn bank takes about a third more CPU in an oscillator run as Magic's flat
+extraction than as its schematic, so the benches simulate the extraction with its
+parallel fingers and units merged, which takes about 9 % more than the schematic in one
+run of the tuning deck at ss_hot (Design failure notes, note 59).
 
 Five further steps were tried and not kept. Device bypass (ngspice option bypass=1) took
 about 15 % off the oscillator runs, but the bias cell's operating point at ff_cold was then
@@ -1243,7 +1415,7 @@ solver. A 9 ns tuning run leaves fewer than the eight tank cycles that the frequ
 measurement needs. A 25 ps largest step in the pump bench moved a mismatch sample's static
 phase error from 20.37 to 24.65 ps.
 
-11. Open items
+12. Open items
 --------------
 
 Every row of the specification that is not met, and every part not yet built, stands in

@@ -65,8 +65,8 @@ stands in signoff/pending.
      - Band span budgeted at 1.43 times the step leaves 19 to 22 % overlap at ss_hot.
      - major
      - Span at least 1.75 times the step at tt, coverage 1.45 to 1.76 GHz.
-     - Row band_overlap, bench tuning at every corner (schematic bank until the bank is
-       drawn).
+     - Row band_overlap, bench tuning at every corner on the extracted bank: at least
+       62.0 % in the CI run at commit 7952de6.
    * - 8
      - With the body at vss the varactor needs a gate bias above the supply at -40 C and
        its gate peaks at 2.1 to 2.4 V.
@@ -74,7 +74,8 @@ stands in signoff/pending.
      - I-MOS varactor in deep n-well, vvar from a replica, coupling ratio set for a gate
        peak of at most 1.95 V at ff_cold and the largest gm.
      - Bench tank prints the largest voltage across any 1.8 V oxide in bank and varactor
-       with vvar settled, 1.90 V at ff_cold and gm 15.
+       with vvar settled, 1.90 V at ff_cold and gm 15, and row oxide holds the tuning
+       bench's figure over every band at 1.95 V (1.912 V at ff_cold, extracted bank).
    * - 9
      - The a2 relation checked with the series capacitor in C_bias and the differential
        capacitance predicts 9.6 mV against 25 to 33 mV, and a stiff vctrl source flatters
@@ -274,9 +275,10 @@ change made for it and the run that now covers it.
        across the oxide.
      - major
      - Off gates are held at 0.55 vdd and the on switch nodes at the on level. The
-       largest voltage across any 1.8 V oxide in bank and varactor is 1.90 V at ff_cold
-       with the largest gm (tank bench, schematic).
-     - Bench tank at ff_cold and the largest gm.
+       largest voltage across any 1.8 V oxide in bank and varactor is 1.899 V at ff_cold
+       with the largest gm (tank bench, CI run at commit 7952de6, bank extracted).
+     - Bench tank at ff_cold and the largest gm, and row oxide (tuning bench, every band
+       at gm 15, 1.912 V at ff_cold on the extracted bank).
    * - 20
      - vmid was vdd/2 and vvar followed it, so a 5 % supply step moved the tank 1 to
        2 MHz, and no bench stepped the supply.
@@ -304,12 +306,13 @@ change made for it and the run that now covers it.
        rows, so the loop bench, whose first row comes after 32 other runs, cannot start
        first. The rows ahead of it were made cheaper so that it starts sooner: the pump
        deck lost its mismatch fixture and the output trim jumps to gm 4 before it walks
-       down. The loop bench takes its calibration runs from the blocks bench's identical
-       runs, solves its transistor decks with KLU, and runs its independent decks side by
-       side, and the tank bench's decks run side by side at a lower priority.
-     - CI time in the datasheet. The CI run at commit 604d9cf took 38.9 minutes on 8
-       cores (63.2 at commit f519e5b), with the loop bench starting 17.4 minutes in and
-       the rows ending at 29.4.
+       down. The loop bench solves its transistor decks with KLU and runs its independent
+       decks side by side, and the tank bench's decks run side by side at a lower
+       priority. A run cache that once handed the loop bench the blocks bench's runs was
+       taken out again (finding 30).
+     - CI time in the datasheet. The CI run at commit 7952de6 took 16.5 minutes on 8
+       cores (38.9 at commit 604d9cf, 63.2 at commit f519e5b), with the loop bench
+       starting 6.4 minutes in and the rows ending at 12.1.
 
 Review of the calibrated loop
 =============================

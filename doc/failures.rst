@@ -449,8 +449,12 @@ that the divider needs, so the bench failed (`signoff sim` of the tuning bench o
 extracted bank at ss_hot and ff_cold). The drawn bank adds about 0.26 pF of differential
 capacitance at every code (bank bench at tt, 3440 against 3177 fF at code 0), most of it
 138 fF between the tp and tn sheets and 30 fF from each sheet to the substrate. The fixed
-capacitors were cut from 30 x 25.6 um to 30 x 22.9 um, which moves the range back up and
-centres it between ss_hot's top and ff_cold's bottom.
+capacitors were cut from 30 x 25.6 um to 30 x 23.7 um, which moves the range back up and
+leaves it 1.9 % above its top limit at ss_hot and 2.7 % below its bottom limit at ff_cold
+(tuning bench, bank extracted). The schematic bank alone now runs 2 to 3 % high: with
+the fixed capacitors at 30 x 22.9 um the blocks bench on it calibrated to the last band at
+ff_cold, which has no neighbour to compare. Every bench therefore simulates the extracted
+bank.
 
 59. Extracted bank a third slower to simulate
 ---------------------------------------------
@@ -460,4 +464,16 @@ bank had 82 transistors against 25 in its schematic, and one oscillator run at s
 3.87 s of CPU against 2.89 s. Fingers and units that share every terminal and size are
 now merged into one instance with m, with the drain and source areas summed on each net
 (python/aldra/netmerge.py), and the benches simulate that netlist through the sign-off's
-extracted key. The same run then takes 3.15 s.
+extracted key. The same run then takes 3.15 s, and a run of the final layout gives the
+same frequency and swing to five digits with either netlist.
+
+60. Fundamental at the output from the bank's switch slices
+-----------------------------------------------------------
+
+With the bank as first drawn the output bench at tt found the 1.6 GHz fundamental at
+-26.6 dBc against -47.4 dBc on the schematic, with tp and tn 0.37 % apart in amplitude
+(`signoff sim` of the output bench at tt, bank extracted). Every switch unit was drawn sb,
+sa, sb, so each sb net carried twice the drain area of its sa net, and an off bit loaded tn
+with about 50 fF more than tp. Every second unit of a bit is now turned round, so both
+nets carry the same area except in bit 0's single unit, and the same run gives -51.4 dBc
+with tp and tn 0.02 % apart.

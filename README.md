@@ -33,52 +33,59 @@ doc/datasheet.rst.
 ## 1. Results
 
 The table gives the figures of the CI run of `signoff run signoff/aldra.toml` on a fresh
-clone at commit 604d9cf, which ended SIGNOFF OPEN: every item that failed stands in
-signoff/pending. All figures come from the schematics of the leaf cells at the three
-corners of the specification, and the mismatch samples run at tt. The loop rows come from
-the two-run form (a settling run with the oscillator and divider fitted to the oscillator
-fixture's runs at that corner and placed on a transistor start run, and ten reference
-cycles on transistors alone), model_match from the loop model against the whole
-transistor deck on a phase step, and jitter from the linear noise budget, an estimate from
-device noise. The datasheet lists every figure with its bench.
+clone at commit 7952de6, which ended SIGNOFF OPEN: every item that failed stands in
+signoff/pending. The capacitor bank is drawn and simulated from its extracted layout,
+and every other block from its schematic, at the three corners of the specification; the
+mismatch samples run at tt. The loop rows come from the two-run form (a settling run with
+the oscillator and divider fitted to the oscillator fixture's runs at that corner and
+placed on a transistor start run, and ten reference cycles on transistors alone),
+model_match from the loop model against the whole transistor deck on a phase step, and
+jitter from the linear noise budget, an estimate from device noise. The hot-after-cold
+figures at tt and ff_cold are read from the output bench's log, because the sign-off tool
+takes no figure of a row that gave no value at one corner. The datasheet lists every
+figure with its bench.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|
-| range_low | at most 3.12 GHz | 2.89 | 2.737 | 3.046 | tuning | met |
-| range_high | at least 3.28 GHz | 3.495 | 3.34 | 3.654 | tuning | met |
-| band_overlap | at least 30 % | 65.9 | 64.8 | 65.6 | tuning | met |
-| ref_spur | at most -42 dBc | -81.43 | -83.01 | -83.04 | blocks | met |
-| ref_spur_stretch | at most -45 dBc | -81.43 | -83.01 | -83.04 | blocks | stretch |
-| fundamental | at most -25 dBc | -51.26 to -35.67 (10 samples) | - | - | output | met |
-| fundamental_corners | at most -25 dBc | -47.37 | -38.34 | -46.38 | output | met |
-| duty | at least 46 and at most 54 % | 49.31 to 51.04 (10 samples) | - | - | output | met |
-| duty_corners | at least 46 and at most 54 % | 49.91 | 50.33 | 50.26 | output | met |
+| range_low | at most 3.12 GHz | 2.886 | 2.74 | 3.035 | tuning | met |
+| range_high | at least 3.28 GHz | 3.486 | 3.342 | 3.633 | tuning | met |
+| band_overlap | at least 30 % | 62.7 | 62 | 62.2 | tuning | met |
+| ref_spur | at most -42 dBc | -81.5 | -82.94 | -83.06 | blocks | met |
+| ref_spur_stretch | at most -45 dBc | -81.5 | -82.94 | -83.06 | blocks | stretch |
+| fundamental | at most -25 dBc | -61.37 to -36.14 (10 samples) | - | - | output | met |
+| fundamental_corners | at most -25 dBc | -51.35 | -57.73 | -59.56 | output | met |
+| duty | at least 46 and at most 54 % | 49.32 to 51.02 (10 samples) | - | - | output | met |
+| duty_corners | at least 46 and at most 54 % | 49.93 | 50.33 | 50.25 | output | met |
 | static_phase | at most 20 ps | 1.337 to 20.37 (10 samples) | - | - | pump | open |
 | static_phase_corners | at most 20 ps | 4.569 | 5.568 | 1.519 | pump | met |
-| bandwidth | at least 1.4 and at most 2.6 MHz | 2.279 | 2.066 | 2.241 | blocks | met |
-| peaking | at most 1.5 dB | 0.948 | 1.262 | 1.129 | blocks | met |
-| jitter | at most 1.5 ps | 2.473 | 3.078 | 2.011 | blocks | open |
-| jitter_stretch | at most 1.1 ps | 2.473 | 3.078 | 2.011 | blocks | stretch |
+| bandwidth | at least 1.4 and at most 2.6 MHz | 2.272 | 2.073 | 2.265 | blocks | met |
+| peaking | at most 1.5 dB | 0.978 | 1.253 | 1.046 | blocks | met |
+| jitter | at most 1.5 ps | 2.449 | 3.089 | 2.011 | blocks | open |
+| jitter_stretch | at most 1.1 ps | 2.449 | 3.089 | 2.011 | blocks | stretch |
 | lock_typical | at least 1 | 1 | - | - | loop | met |
 | lock | at least 1 | 1 | 1 | 1 | loop | met |
-| model_match | at most 20 % | 3.964 | 14.06 | 6.623 | loop | met |
-| power | at most 36 mW | 24.77 | - | - | loop | met |
-| a2_relation | at most 25 % | 165.3 | 122.7 | 129.2 | tank | open |
+| model_match | at most 20 % | 8.679 | 13.51 | 6.059 | loop | met |
+| power | at most 36 mW | 24.78 | - | - | loop | met |
+| a2_relation | at most 25 % | 153.4 | 114.2 | 118.4 | tank | open |
 | logic_failures | at most 0 | 0 | - | - | logic | met |
 | reset_unknowns | at most 0 | 0 | - | - | logic | met |
 | rail_recovery_low | at most 3000 ns | 1238 | 1682 | 879.4 | pump_rails_low | met |
 | rail_recovery_high | at most 3000 ns | 1167 | 1458 | 937.2 | pump_rails_high | met |
+| oxide | at most 1.95 V | 1.815 | 1.719 | 1.912 | tuning | met |
 | out_swing | at least 1 | 1 | 1 | 1 | loop | met |
 | out_swing_trimmed | at least 1 | 1 | 1 | 1 | output | met |
 | out_swing_trimmed_mismatch | at least 1 | 1 to 1 (10 samples) | - | - | output | met |
 | hot_after_cold_out_swing | at least 1 | 1 | no value | 1 | output | open |
-| hot_after_cold_fundamental | at most -25 dBc | -45.53 | no value | -48.28 | output | open |
+| hot_after_cold_fundamental | at most -25 dBc | -63.36 | no value | -61.04 | output | open |
 | hot_after_cold_trimmed | at least 1 | 1 | 0 | 1 | output | open |
 
-The flow rows wait for the logic's OpenROAD flow. The whole CI run took 39 minutes on 8
-cores (29 for the rows, 10 for the faults), within the 45 minutes that CI must keep to, and
-the CPU time of each bench is in the datasheet. Rows that are not met, and parts not built yet, are listed with their reasons
-in signoff/pending, which CI prints.
+The drawn bank has its own configuration, and `signoff run signoff/cap_bank.toml` in the
+same CI run ended SIGNOFF PASS: DRC clean in the kit's KLayout deck and Magic's rules, LVS
+matched, and bank_step at 0.120, 0.108 and 0.135 LSB at tt, ss_hot and ff_cold against
+at most 0.2 (extracted layout). The flow rows wait for the logic's OpenROAD flow. The
+whole CI run took 16.5 minutes on 8 cores, within the 30 minutes that CI aims at, and the
+CPU time of each bench is in the datasheet. Rows that are not met, and parts not built
+yet, are listed with their reasons in signoff/pending, which CI prints.
 
 ## 2. Tools
 
@@ -98,9 +105,9 @@ into doc/plots/lock_settle_tt.png, whatever rows of the bench are still open:
 
     make lock
 
-The tests netlist every schematic, draw the bank, run the unit tests, run `signoff run` on each
-configuration in signoff/, and print signoff/pending. `.ci/run` installs what is missing
-and calls the same command:
+The tests netlist every schematic, draw the bank, run the unit tests, run `signoff run` on
+each configuration in signoff/, and print signoff/pending. `.ci/run` installs what is
+missing and calls the same command:
 
     make test
 
