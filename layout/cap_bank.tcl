@@ -218,7 +218,6 @@ for {set row 0} {$row < $rows} {incr row} {
     foreach bit $bits {
         lassign [capm_x $column] x1 x2
         if {$bit ne "d"} {
-            set bar_y [expr {$middle + [bar_offset $row $bit]}]
             foreach side {1 -1} {
                 mim [expr {$side * $x1}] $y1 [expr {$side * $x2}] $y2
                 rect metal3 [expr {$side * ($x1 - 0.2)}] [expr {$y1 - 0.2}] [expr {$side * ($x2 + 0.55)}] [expr {$y2 + 0.2}]
