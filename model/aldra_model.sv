@@ -33,6 +33,8 @@ module aldra_model (
     real amp_gm [0:CODES-1];
     real amp_band, amp_band_slope, det_threshold, det_settle_rise, det_settle_fall;
     real bias_start, vco_start, ref_error_ppm, phase_step_gap;
+    real tune_origin;    // the tuning curve's tanh at vmid
+    integer kvco_code;   // kvco_band as a band code
 
     reg [NAMED-1:0]  seen;
     reg [BANDS-1:0]  seen_band;
@@ -178,6 +180,10 @@ module aldra_model (
             $fatal(1, "aldra_model: %s: r1, c1, c2, r_hold and tune_width must be positive and the rails ordered", path);
         if (r_gate > 0 && (c_var <= 0 || c_gate <= 0))
             $fatal(1, "aldra_model: %s: a gate network needs c_var and c_gate", path);
+        // System functions are slow in Icarus, so their constant values are
+        // kept rather than taken in every integration step
+        tune_origin = $tanh((vmid - tune_centre) / tune_width);
+        kvco_code = $rtoi(kvco_band);
         $display("aldra_model: parameters from %s", path);
     endtask
 
@@ -197,6 +203,9 @@ module aldra_model (
 
     reg up, dn;
     reg bias_ok, running;
+    integer gm_least;    // lowest gm code that keeps the tank going
+    real amp_scale;      // factor on every entry of the amplitude table
+    event tank_change;   // after stall or fade
     real updated;        // s, time of the state above
     real next_toggle;    // tank cycles at which fb next changes
     real ref_edge, fb_edge;
@@ -208,7 +217,7 @@ module aldra_model (
     localparam real IDLE       = 1e-6;       // s between updates with the tank at rest
     localparam real STEP       = 1e-9;       // s, longest integration step
 
-    function automatic real now_s;
+    function real now_s;
         now_s = $realtime * 1e-12;
     endfunction
 
@@ -221,35 +230,34 @@ module aldra_model (
     // gain falls to 0.42 of it. A very wide curve is a straight line of slope
     // kvco. The gain scales with the cube of the band's frequency, since
     // df/dC = -f/2C and C goes as 1/f^2.
-    function automatic real tuning(input real vtune);
-        tuning = kvco * tune_width * ($tanh((vtune - tune_centre) / tune_width)
-                                      - $tanh((vmid - tune_centre) / tune_width));
+    function real tuning(input real vtune);
+        tuning = kvco * tune_width * ($tanh((vtune - tune_centre) / tune_width) - tune_origin);
     endfunction
 
-    function automatic real frequency(input real v_ctrl, input real v_gate);
+    function real frequency(input real v_ctrl, input real v_gate);
         real ratio;
         if (!running) begin
             frequency = 0;
         end else begin
-            ratio = f_band[band] / f_band[$rtoi(kvco_band)];
+            ratio = f_band[band] / f_band[kvco_code];
             frequency = (f_band[band] + tank_shift_gm * (gm - gm_ref)
                          + ratio * ratio * ratio * tuning(v_ctrl - v_gate))
                         / (1.0 + ref_error_ppm * 1e-6);
         end
     endfunction
 
-    function automatic real tank_amplitude;
+    function real tank_amplitude;
         if (!running)
             tank_amplitude = 0;
         else
-            tank_amplitude = amp_gm[gm] * (1.0 + amp_band_slope * (band - amp_band));
+            tank_amplitude = amp_scale * amp_gm[gm] * (1.0 + amp_band_slope * (band - amp_band));
     endfunction
 
     // -------------------------------------------------------------------------
     // Pump and filter
     // -------------------------------------------------------------------------
 
-    function automatic real pump_current(input real v);
+    function real pump_current(input real v);
         real up_share, dn_share;
         pump_current = leak;
         if (cp_en && bias_ok) begin
@@ -346,8 +354,9 @@ module aldra_model (
                 tank_phase = tank_phase + 0.5 * h * (f_before + tank_freq);
                 f_before = tank_freq;
             end
+        end else begin
+            tank_freq = frequency(vctrl, vgate);
         end
-        tank_freq = frequency(vctrl, vgate);
         amplitude = tank_amplitude();
         updated = now_s();
     endtask
@@ -380,6 +389,19 @@ module aldra_model (
         -> wake;
     endtask
 
+    // Stops the tank at every gm code below least, now and at later starts.
+    // A least of 16 stops it for good.
+    task stall(input integer least);
+        gm_least = least;
+        -> tank_change;
+    endtask
+
+    // Scales the tank's amplitude at every code, as a collapse of the swing
+    task fade(input real scale);
+        amp_scale = scale;
+        -> tank_change;
+    endtask
+
     // -------------------------------------------------------------------------
     // Start-up
     // -------------------------------------------------------------------------
@@ -404,22 +426,31 @@ module aldra_model (
         end
     end
 
-    always @(vco_en or bias_ok) begin : vco_start_up
-        integer mine;
+    // The core's enable is in series with its gm switches, so the tank runs
+    // only while vco_en is high, whatever gm is. A tank that starts from rest
+    // sets the divider going from its low state.
+    task automatic start_tank(input integer mine);
+        #(vco_start * 1e12);
+        if (mine == vco_generation) begin
+            advance();
+            running = 1'b1;
+            fb = 1'b0;
+            next_toggle = tank_phase + 8.0;
+            -> wake;
+        end
+    endtask
+
+    always @(vco_en or bias_ok or gm or tank_change) begin : vco_start_up
         if (!ready) wait (ready);
         advance();
         vco_generation = vco_generation + 1;
-        mine = vco_generation;
-        if (!(vco_en && bias_ok)) begin
+        if (!(vco_en && bias_ok && gm >= gm_least)) begin
             running = 1'b0;
             -> wake;
         end else if (!running) begin
-            #(vco_start * 1e12);
-            if (mine == vco_generation) begin
-                advance();
-                running = 1'b1;
-                -> wake;
-            end
+            fork
+                start_tank(vco_generation);
+            join_none
         end
     end
 
@@ -471,7 +502,7 @@ module aldra_model (
     reg  above;
     real above_since;
 
-    always @(gm or band or running) begin
+    always @(gm or band or running or tank_change) begin
         if (!ready) wait (ready);
         #0;
         if ((tank_amplitude() > det_threshold) != above) begin
@@ -505,6 +536,8 @@ module aldra_model (
         above_since = 0;
         bias_generation = 0;
         vco_generation = 0;
+        gm_least = 0;
+        amp_scale = 1.0;
         vctrl = 0;
         vc1 = 0;
         vgate = 0;

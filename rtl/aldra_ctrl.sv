@@ -35,6 +35,8 @@ module aldra_ctrl #(
     localparam logic [15:0] BIAS_CYCLES   = 16'd200;    // 2 us of bias start-up
     localparam logic [15:0] START_TIMEOUT = 16'd1024;   // amp_hi must rise within this
     localparam logic [15:0] SETTLE_CYCLES = 16'd16;     // after each band change
+    localparam logic [4:0]  FB_IDLE       = 5'd16;      // cycles without an fb edge
+    localparam logic [8:0]  AMP_LOW       = 9'd256;     // cycles of amp_hi low
     localparam logic [16:0] SYNC_CYCLES   = 17'd2;
     localparam logic [3:0]  LARGEST_SHIFT = 4'd12;
 
@@ -54,11 +56,12 @@ module aldra_ctrl #(
         FAIL      = 4'd8
     } state_type;
 
-    typedef enum logic [1:0] {
-        NO_FAULT       = 2'd0,
-        NO_AMPLITUDE   = 2'd1,
-        AMPLITUDE_LOST = 2'd2,
-        BAND_MISSED    = 2'd3
+    typedef enum logic [2:0] {
+        NO_FAULT        = 3'd0,
+        NO_AMPLITUDE    = 3'd1,
+        AMPLITUDE_LOST  = 3'd2,
+        BAND_MISSED     = 3'd3,
+        AMPLITUDE_STUCK = 3'd4
     } cause_type;
 
     // --------------------------------------------------------------------------
@@ -149,6 +152,43 @@ module aldra_ctrl #(
     aldra_sync amplitude_sync (.clk, .reset_n, .in(amp_hi), .out(amplitude_high));
 
     // --------------------------------------------------------------------------
+    // Oscillator watch in TRACK and HOLD
+    // --------------------------------------------------------------------------
+
+    // fb cannot advance by four counts in one reference cycle, so two bits of
+    // the count show every advance.
+    logic [1:0] fb_previous;
+    logic [4:0] fb_idle;
+    logic [8:0] amplitude_low;
+    logic       watching, fb_lost, amplitude_lost, restart;
+
+    assign watching       = state == TRACK || state == HOLD;
+    assign fb_lost        = fb_idle == FB_IDLE;
+    assign amplitude_lost = amplitude_low == AMP_LOW;
+
+    // A manual gm may leave the amplitude under the threshold on purpose, so
+    // manual mode watches fb alone. Clearing the oscillator enable after the
+    // start also sends the sequence back to START, where it waits.
+    assign restart = (watching && (fb_lost || (amplitude_lost && !manual)))
+                     || (!vco_enable && state != BIAS && state != START && state != FAIL);
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            fb_previous   <= '0;
+            fb_idle       <= '0;
+            amplitude_low <= '0;
+        end else begin
+            fb_previous <= fb_count[1:0];
+
+            if (!watching || fb_count[1:0] != fb_previous) fb_idle <= '0;
+            else if (!fb_lost)                              fb_idle <= fb_idle + 1'b1;
+
+            if (!watching || amplitude_high) amplitude_low <= '0;
+            else if (!amplitude_lost)        amplitude_low <= amplitude_low + 1'b1;
+        end
+    end
+
+    // --------------------------------------------------------------------------
     // Window lengths and measurement
     // --------------------------------------------------------------------------
 
@@ -156,17 +196,17 @@ module aldra_ctrl #(
         return 16'd1 << ((shift > LARGEST_SHIFT) ? LARGEST_SHIFT : shift);
     endfunction
 
-    logic [15:0]           timer, stable_count;
-    logic                  counting, second_pass;
-    logic [4:0]            mask, centre, best_band, chosen_band;
-    logic [1:0]            candidate;
+    logic [15:0]           timer, stable_count, step_timer;
+    logic                  counting, second_pass, candidate, started;
+    logic [4:0]            mask, centre, best_band, chosen_band, neighbour;
+    logic [3:0]            gm_code, gm_toward;
     logic [COUNT_BITS-1:0] fb_start, measured, lock_reference;
     logic [15:0]           measure_length, lock_length;
-    logic                  settle_end, window_end, keep, better;
+    logic                  settle_end, window_end, keep, better, has_neighbour;
     logic [4:0]            kept_code;
     logic signed [COUNT_BITS+1:0] error, best_error, chosen_error;
     logic [COUNT_BITS:0]   magnitude, best_magnitude, chosen_magnitude;
-    logic                  trim_done, hold_done, manual_change;
+    logic                  trim_done, step_due, hold_done, walking, walk_step, manual_change;
     logic [4:0]            gm_raised;
 
     assign measure_length = (state == SEARCH) ? window_length(search_shift)
@@ -180,10 +220,19 @@ module aldra_ctrl #(
     assign keep      = {2'b00, measured} >= measure_length;
     assign kept_code = keep ? band : (band & ~mask);
 
-    // Neighbour comparison
+    // Neighbour comparison. A 10 MHz band step at the tank is 0.625 MHz at fb,
+    // or 25.6 counts of the 4096-cycle default window. Each reading is off by
+    // less than one count, so two bands whose distances to the target differ
+    // by 0.1 step (2.56 counts) never read in the wrong order, whatever the
+    // counters' phase. Only the neighbour on the side of the centre's error can
+    // be nearer (higher codes run slower), so that one alone is measured.
     assign error     = $signed({2'b00, measured}) - $signed({2'b00, measure_length[COUNT_BITS-1:0]});
     assign magnitude = error[COUNT_BITS+1] ? COUNT_BITS'(0) - error[COUNT_BITS:0] : error[COUNT_BITS:0];
-    assign better    = candidate == 2'd0 || magnitude < best_magnitude;
+    assign better    = !candidate || magnitude < best_magnitude;
+
+    assign neighbour     = error[COUNT_BITS+1] ? centre - 1'b1 : centre + 1'b1;
+    assign has_neighbour = !candidate && error != '0
+                           && (error[COUNT_BITS+1] ? centre != 5'd0 : centre != BAND_TOP);
 
     assign chosen_band      = better ? band      : best_band;
     assign chosen_error     = better ? error     : best_error;
@@ -191,10 +240,24 @@ module aldra_ctrl #(
 
     // Waits counted from the step, with the synchroniser's delay added
     assign trim_done = {1'b0, timer} + 17'd1 >= {1'b0, trim_wait} + SYNC_CYCLES;
+    assign step_due  = {1'b0, step_timer} + 17'd1 >= {1'b0, trim_wait} + SYNC_CYCLES;
     assign hold_done = {1'b0, timer} + 17'd1 >= {1'b0, hold_time};
-    assign gm_raised = {1'b0, gm} + {1'b0, gm_margin};
+    assign gm_raised = {1'b0, gm_code} + {1'b0, gm_margin};
 
-    assign manual_change = manual && (band_manual != band || gm_manual != gm);
+    // Manual gm moves one code per trim wait, because a jump of several codes
+    // down can stop the tank. At a manual start it walks down from the largest
+    // gm once amp_hi has risen.
+    assign walking   = state == TRACK || state == HOLD || (state == START && started);
+    assign gm_toward = (gm_manual > gm_code) ? gm_code + 1'b1 : gm_code - 1'b1;
+    assign walk_step = manual && walking && gm_code != gm_manual && step_due;
+
+    assign manual_change = manual && (band_manual != band || gm_manual != gm_code);
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)       step_timer <= '0;
+        else if (walk_step) step_timer <= '0;
+        else if (!step_due) step_timer <= step_timer + 1'b1;
+    end
 
     // --------------------------------------------------------------------------
     // Sequencer
@@ -208,9 +271,10 @@ module aldra_ctrl #(
             timer          <= '0;
             counting       <= 1'b0;
             second_pass    <= 1'b0;
+            started        <= 1'b0;
             mask           <= '0;
             centre         <= BAND_START;
-            candidate      <= '0;
+            candidate      <= 1'b0;
             best_band      <= BAND_START;
             best_error     <= '0;
             best_magnitude <= '0;
@@ -222,7 +286,7 @@ module aldra_ctrl #(
             pump_on        <= 1'b0;
             hold_on        <= 1'b1;
             band           <= BAND_START;
-            gm             <= GM_TOP;
+            gm_code        <= GM_TOP;
             cal_done       <= 1'b0;
             cal_fail       <= 1'b0;
             fail_cause     <= NO_FAULT;
@@ -233,19 +297,35 @@ module aldra_ctrl #(
             timer       <= '0;
             counting    <= 1'b0;
             second_pass <= 1'b0;
+            started     <= 1'b0;
             vco_on      <= 1'b0;
             pump_on     <= 1'b0;
             hold_on     <= 1'b1;
             band        <= BAND_START;
-            gm          <= GM_TOP;
+            gm_code     <= GM_TOP;
             cal_done    <= 1'b0;
             cal_fail    <= 1'b0;
             fail_cause  <= NO_FAULT;
             lock        <= 1'b0;
             lol         <= 1'b0;
+        end else if (restart) begin
+            // Back to the oscillator's start
+            state       <= START;
+            timer       <= '0;
+            counting    <= 1'b0;
+            second_pass <= 1'b0;
+            started     <= 1'b0;
+            pump_on     <= 1'b0;
+            hold_on     <= 1'b1;
+            band        <= manual ? band_manual : BAND_START;
+            gm_code     <= GM_TOP;
+            cal_done    <= 1'b0;
+            lock        <= 1'b0;
+            if (watching) lol <= 1'b1;
         end else begin
             timer <= timer + 1'b1;
             if (lol_clear) lol <= 1'b0;
+            if (walk_step) gm_code <= gm_toward;
 
             case (state)
 
@@ -253,23 +333,35 @@ module aldra_ctrl #(
                 BIAS: begin
                     bias_on <= 1'b1;
                     if (timer == BIAS_CYCLES - 1'b1) begin
-                        state  <= START;
-                        timer  <= '0;
-                        vco_on <= 1'b1;
-                        band   <= manual ? band_manual : BAND_START;
-                        gm     <= manual ? gm_manual   : GM_TOP;
+                        state   <= START;
+                        timer   <= '0;
+                        started <= 1'b0;
+                        vco_on  <= 1'b1;
+                        band    <= manual ? band_manual : BAND_START;
+                        gm_code <= GM_TOP;
                     end
                 end
 
-                // Oscillator start at the largest gm, vctrl pulled to vmid
+                // Oscillator start at the largest gm, vctrl pulled to vmid. The
+                // wait starts again while the oscillator enable is cleared.
                 START: begin
-                    if (hold_done && manual) begin
-                        state          <= TRACK;
-                        cal_done       <= 1'b1;
-                        hold_on        <= 1'b0;
-                        pump_on        <= 1'b1;
-                        lock_reference <= count_difference;
-                        stable_count   <= '0;
+                    if (amplitude_high) started <= 1'b1;
+                    if (!vco_enable) begin
+                        timer   <= '0;
+                        started <= 1'b0;
+                        gm_code <= GM_TOP;
+                    end else if (manual) begin
+                        if (hold_done && started && gm_code == gm_manual) begin
+                            state          <= TRACK;
+                            cal_done       <= 1'b1;
+                            hold_on        <= 1'b0;
+                            pump_on        <= 1'b1;
+                            lock_reference <= count_difference;
+                            stable_count   <= '0;
+                        end else if (hold_done && !started && timer >= START_TIMEOUT - 1'b1) begin
+                            state      <= FAIL;
+                            fail_cause <= NO_AMPLITUDE;
+                        end
                     end else if (hold_done && amplitude_high) begin
                         state    <= SEARCH;
                         timer    <= '0;
@@ -295,7 +387,7 @@ module aldra_ctrl #(
                             state     <= COMPARE;
                             centre    <= kept_code;
                             band      <= kept_code;
-                            candidate <= 2'd0;
+                            candidate <= 1'b0;
                         end else begin
                             band <= kept_code | (mask >> 1);
                             mask <= mask >> 1;
@@ -303,7 +395,7 @@ module aldra_ctrl #(
                     end
                 end
 
-                // Result and both neighbours on long windows
+                // Result and the neighbour toward the target on long windows
                 COMPARE: begin
                     if (settle_end) begin
                         counting <= 1'b1;
@@ -315,17 +407,14 @@ module aldra_ctrl #(
                         best_band      <= chosen_band;
                         best_error     <= chosen_error;
                         best_magnitude <= chosen_magnitude;
-                        if (candidate == 2'd0 && centre != 5'd0) begin
-                            candidate <= 2'd1;
-                            band      <= centre - 1'b1;
-                        end else if (candidate != 2'd2 && centre != BAND_TOP) begin
-                            candidate <= 2'd2;
-                            band      <= centre + 1'b1;
+                        if (has_neighbour) begin
+                            candidate <= 1'b1;
+                            band      <= neighbour;
                         end else begin
                             band <= chosen_band;
                             if (!second_pass) begin
-                                state <= TRIM_DOWN;
-                                gm    <= gm - 1'b1;
+                                state   <= TRIM_DOWN;
+                                gm_code <= gm_code - 1'b1;
                             end else if (chosen_magnitude > {{(COUNT_BITS-7){1'b0}}, band_limit}) begin
                                 state      <= FAIL;
                                 fail_cause <= BAND_MISSED;
@@ -345,11 +434,14 @@ module aldra_ctrl #(
                 TRIM_DOWN: begin
                     if (trim_done) begin
                         timer <= '0;
-                        if (!amplitude_high || gm == 4'd0) begin
-                            state <= TRIM_UP;
-                            gm    <= gm_raised[4] ? GM_TOP : gm_raised[3:0];
+                        if (!amplitude_high) begin
+                            state   <= TRIM_UP;
+                            gm_code <= gm_raised[4] ? GM_TOP : gm_raised[3:0];
+                        end else if (gm_code == 4'd0) begin
+                            state      <= FAIL;
+                            fail_cause <= AMPLITUDE_STUCK;
                         end else begin
-                            gm <= gm - 1'b1;
+                            gm_code <= gm_code - 1'b1;
                         end
                     end
                 end
@@ -363,12 +455,12 @@ module aldra_ctrl #(
                             second_pass <= 1'b1;
                             counting    <= 1'b0;
                             centre      <= band;
-                            candidate   <= 2'd0;
-                        end else if (gm == GM_TOP) begin
+                            candidate   <= 1'b0;
+                        end else if (gm_code == GM_TOP) begin
                             state      <= FAIL;
                             fail_cause <= AMPLITUDE_LOST;
                         end else begin
-                            gm <= gm + 1'b1;
+                            gm_code <= gm_code + 1'b1;
                         end
                     end
                 end
@@ -379,7 +471,6 @@ module aldra_ctrl #(
                         state   <= HOLD;
                         timer   <= '0;
                         band    <= band_manual;
-                        gm      <= gm_manual;
                         hold_on <= 1'b1;
                         pump_on <= 1'b0;
                         lock    <= 1'b0;
@@ -403,11 +494,10 @@ module aldra_ctrl #(
 
                 // vctrl back to vmid before the pump takes over again
                 HOLD: begin
-                    if (manual_change) begin
+                    if (manual && band_manual != band) begin
                         timer <= '0;
                         band  <= band_manual;
-                        gm    <= gm_manual;
-                    end else if (hold_done) begin
+                    end else if (hold_done && !(manual && gm_code != gm_manual)) begin
                         state          <= TRACK;
                         hold_on        <= 1'b0;
                         pump_on        <= 1'b1;
@@ -438,6 +528,7 @@ module aldra_ctrl #(
     assign vco_en  = vco_on  & vco_enable;
     assign cp_en   = pump_on & pump_enable;
     assign hold    = hold_on;
+    assign gm      = vco_en ? gm_code : 4'd0;
 
     assign band_error = (best_error > 127)  ? 8'sd127 :
                         (best_error < -128) ? -8'sd128 : best_error[7:0];

@@ -32,7 +32,7 @@ module aldra_regs (
     // Status
     input  logic        cal_done,
     input  logic        cal_fail,
-    input  logic [1:0]  fail_cause,
+    input  logic [2:0]  fail_cause,
     input  logic        lock,
     input  logic        lol,
     input  logic [4:0]  band,
@@ -78,9 +78,9 @@ module aldra_regs (
             gm_manual     <= 4'd15;
             gm_margin     <= 4'd2;
             search_shift  <= 4'd8;
-            compare_shift <= 4'd10;
+            compare_shift <= 4'd12;
             lock_shift    <= 4'd8;
-            band_limit    <= 8'd5;
+            band_limit    <= 8'd22;     // half a 1.75-step span, 25.6 counts a step
             trim_wait     <= 16'd32;
             hold_time     <= 16'd4000;
         end else begin
@@ -130,7 +130,7 @@ module aldra_regs (
                 TRIM_WAIT_HIGH: reg_rdata <= trim_wait[15:8];
                 HOLD_TIME_LOW:  reg_rdata <= hold_time[7:0];
                 HOLD_TIME_HIGH: reg_rdata <= hold_time[15:8];
-                STATUS:         reg_rdata <= {2'b00, fail_cause, lol, lock, cal_fail, cal_done};
+                STATUS:         reg_rdata <= {1'b0, fail_cause, lol, lock, cal_fail, cal_done};
                 BAND_USED:      reg_rdata <= {3'b000, band};
                 GM_USED:        reg_rdata <= {4'h0, gm};
                 BAND_ERROR:     reg_rdata <= band_error;

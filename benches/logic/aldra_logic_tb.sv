@@ -30,15 +30,27 @@ module aldra_logic_tb;
     localparam logic [7:0] CONTROL_AUTO   = 8'h1C;    // every enable, automatic
     localparam logic [7:0] CONTROL_MANUAL = 8'h1E;
 
+    localparam logic [7:0] CONTROL_NO_VCO  = 8'h14;
+    localparam logic [7:0] CONTROL_NO_PUMP = 8'h0C;
+
+    localparam logic [3:0] STATE_START    = 4'd1;
     localparam logic [3:0] STATE_FAIL     = 4'd8;
 
+    localparam logic [2:0] NO_AMPLITUDE    = 3'd1;
+    localparam logic [2:0] BAND_MISSED     = 3'd3;
+    localparam logic [2:0] AMPLITUDE_STUCK = 3'd4;
+
     // Sequence bounds in reference cycles, with room over the defaults
-    localparam int CAL_LIMIT    = 20000;
+    localparam int CAL_LIMIT    = 30000;
     localparam int LOCK_LIMIT   = 6000;
     localparam int HOLD_DEFAULT = 4000;
-    localparam int FAIL_LIMIT   = 20000;
+    localparam int FAIL_LIMIT   = 30000;
 
-    localparam real VMID_WINDOW = 0.005;    // V, an eighth of a count of 1024
+    // Oscillator watch of the logic
+    localparam int FB_WATCH  = 16;
+    localparam int AMP_WATCH = 256;
+
+    localparam real VMID_WINDOW = 0.005;    // V, half a count of the 4096-cycle window
     localparam real REF_PERIOD  = 10.0;     // ns
 
     // --------------------------------------------------------------------------
@@ -81,27 +93,42 @@ module aldra_logic_tb;
     endtask
 
     // Unknown outputs: the reset test counts them, every other case fails on them
-    logic [24:0] outputs, unknown_mask = '0;
+    logic [24:0] outputs, unknown_now, unknown_mask = '0;
     bit          watch_unknowns = 1'b0;
 
     assign outputs = {reg_rdata, bias_en, vco_en, cp_en, hold, band, gm,
                       cal_done, cal_fail, lock, lol};
 
-    function automatic logic [24:0] unknown_bits(input logic [24:0] value);
-        logic [24:0] mask;
-        for (int index = 0; index < 25; index++)
-            mask[index] = $isunknown(value[index]);
-        return mask;
-    endfunction
+    // One flag a bit, so that the mask costs nothing while the outputs rest
+    for (genvar index = 0; index < 25; index++)
+        assign unknown_now[index] = $isunknown(outputs[index]);
 
     always @(clk or rst_n) begin
         #0.001;
-        if (watch_unknowns) unknown_mask |= unknown_bits(outputs);
+        if (watch_unknowns) unknown_mask |= unknown_now;
     end
 
     // The pump must be off whenever hold is asserted
     int pump_in_hold = 0;
     always @(posedge clk) if (watch_unknowns && hold === 1'b1 && cp_en === 1'b1) pump_in_hold++;
+
+    // gm must be 0 whenever vco_en is low, and must never fall by more than one
+    // code in a cycle while the oscillator runs
+    int         gm_while_off  = 0;
+    int         gm_drops      = 0;
+    logic       vco_en_before = 1'b0;
+    logic [3:0] gm_before     = 4'd0;
+
+    always @(posedge clk) begin
+        #0.001;
+        if (watch_unknowns) begin
+            if (vco_en === 1'b0 && gm !== 4'd0) gm_while_off++;
+            if (vco_en === 1'b1 && vco_en_before === 1'b1 && gm < gm_before && gm_before - gm > 1)
+                gm_drops++;
+        end
+        vco_en_before = vco_en;
+        gm_before     = gm;
+    end
 
     // vctrl when the band search starts
     real vctrl_at_search = -1.0;
@@ -219,7 +246,7 @@ module aldra_logic_tb;
         repeat (6) @(posedge clk);
         check(bias_en === 1'b0 && vco_en === 1'b0 && cp_en === 1'b0 && hold === 1'b1,
               "in reset the bias, oscillator and pump must be off and hold asserted");
-        check(band === 5'd16 && gm === 4'd15, "in reset band must be 16 and gm 15");
+        check(band === 5'd16 && gm === 4'd0, "in reset band must be 16 and gm 0");
         check({cal_done, cal_fail, lock, lol} === 4'b0000, "in reset every status output must be low");
         #3 rst_n = 1'b1;
         repeat (4) @(posedge clk);
@@ -228,20 +255,23 @@ module aldra_logic_tb;
         read_register(BAND_MANUAL, value);    check(value === 8'h10, "BAND_MANUAL must reset to 16");
         read_register(GM_MANUAL, value);      check(value === 8'h0F, "GM_MANUAL must reset to 15");
         read_register(GM_MARGIN, value);      check(value === 8'h02, "GM_MARGIN must reset to 2");
-        read_register(SEARCH_WINDOWS, value); check(value === 8'hA8, "SEARCH_WINDOWS must reset to 0xA8");
+        read_register(SEARCH_WINDOWS, value); check(value === 8'hC8, "SEARCH_WINDOWS must reset to 0xC8");
         read_register(LOCK_WINDOW, value);    check(value === 8'h08, "LOCK_WINDOW must reset to 8");
-        read_register(BAND_LIMIT, value);     check(value === 8'h05, "BAND_LIMIT must reset to 5");
+        read_register(BAND_LIMIT, value);     check(value === 8'd22, "BAND_LIMIT must reset to 22");
         read_register(TRIM_WAIT_LOW, value);  check(value === 8'h20, "TRIM_WAIT must reset to 32");
         read_register(TRIM_WAIT_HIGH, value); check(value === 8'h00, "TRIM_WAIT must reset to 32");
         read_register(HOLD_TIME_LOW, value);  check(value === 8'hA0, "HOLD_TIME must reset to 4000");
         read_register(HOLD_TIME_HIGH, value); check(value === 8'h0F, "HOLD_TIME must reset to 4000");
         read_register(STATUS, value);         check(value === 8'h00, "STATUS must reset to 0");
+        read_register(BAND_USED, value);      check(value === 8'h10, "BAND_USED must reset to 16");
+        read_register(GM_USED, value);        check(value === 8'h00, "GM_USED must reset to 0");
+        read_register(STATE, value);          check(value === 8'h00, "STATE must reset to 0");
 
         repeat (3000) @(posedge clk);
         #2.7 rst_n = 1'b0;
         #0.5;
-        check(vco_en === 1'b0 && hold === 1'b1 && band === 5'd16,
-              "a reset in mid-run must stop the oscillator and assert hold at once");
+        check(vco_en === 1'b0 && gm === 4'd0 && hold === 1'b1 && band === 5'd16,
+              "a reset in mid-run must stop the oscillator, set gm 0 and assert hold at once");
         repeat (3) @(posedge clk);
         #4.1 rst_n = 1'b1;
         repeat (500) @(posedge clk);
@@ -347,25 +377,30 @@ module aldra_logic_tb;
     endtask
 
     // Calibration that cannot succeed ends in a defined state
-    task automatic case_failure(input logic [1:0] cause, input string reason);
+    task automatic check_failed(input logic [2:0] cause, input string reason);
         int waited;
         logic [7:0] value;
-        logic [24:0] settled;
-        reset_and_release();
         wait_calibration(FAIL_LIMIT, waited);
         check(cal_fail === 1'b1 && cal_done === 1'b0,
               $sformatf("%s must end in cal_fail within %0d cycles", reason, FAIL_LIMIT));
         read_register(STATUS, value);
-        check(value[5:4] == cause, $sformatf("STATUS must give fail cause %0d for %s, gave %0d",
-                                             cause, reason, value[5:4]));
+        check(value[6:4] == cause, $sformatf("STATUS must give fail cause %0d for %s, gave %0d",
+                                             cause, reason, value[6:4]));
         read_register(STATE, value);
         check(value[3:0] == STATE_FAIL, "a failed calibration must end in the FAIL state");
+        check(vco_en === 1'b0 && gm === 4'd0 && cp_en === 1'b0 && hold === 1'b1 && lock === 1'b0,
+              "the FAIL state must stop the oscillator with gm 0, stop the pump and hold vctrl");
+    endtask
+
+    task automatic case_failure(input logic [2:0] cause, input string reason);
+        int waited;
+        logic [24:0] settled;
+        reset_and_release();
+        check_failed(cause, reason);
         repeat (4) @(posedge clk);
         settled = outputs;
         repeat (3000) @(posedge clk);
         check(outputs === settled, "outputs must stay put in the FAIL state");
-        check(vco_en === 1'b0 && cp_en === 1'b0 && hold === 1'b1 && lock === 1'b0,
-              "the FAIL state must stop the oscillator and pump and hold vctrl");
         write_register(CONTROL, CONTROL_AUTO | 8'h01);
         repeat (4) @(posedge clk);
         check(cal_fail === 1'b0, "a start written after a failure must begin a new calibration");
@@ -373,11 +408,235 @@ module aldra_logic_tb;
         check(cal_fail === 1'b1, "the repeated calibration must fail again");
     endtask
 
+    // Oscillator enable cleared in lock, then set again
+    task automatic case_enable();
+        int calibration_cycles, lock_cycles;
+        logic [7:0] value;
+        reset_and_release();
+        repeat (100) @(posedge clk);
+        check(bias_en === 1'b1 && vco_en === 1'b0 && gm === 4'd0,
+              "while the bias starts the oscillator must be off with gm 0");
+        calibrate(13, 13, 7, calibration_cycles, lock_cycles);
+        repeat (500) @(posedge clk);
+
+        write_register(CONTROL, CONTROL_NO_VCO);
+        #1;
+        check(vco_en === 1'b0 && gm === 4'd0,
+              "clearing the oscillator enable must set vco_en low and gm 0 at once");
+        repeat (4) @(posedge clk);
+        check(model.running === 1'b0, "the tank must stop while vco_en is low");
+        check(lol === 1'b1 && lock === 1'b0 && cal_done === 1'b0 && hold === 1'b1 && cp_en === 1'b0,
+              "clearing the oscillator enable in lock must set lol, assert hold and stop the pump");
+        repeat (3000) @(posedge clk);
+        read_register(STATE, value);
+        check(value[3:0] == STATE_START && cal_fail === 1'b0 && vco_en === 1'b0 && gm === 4'd0,
+              "with the oscillator enable cleared the sequence must wait in START with gm 0");
+
+        write_register(STATUS, 8'h08);
+        write_register(CONTROL, CONTROL_AUTO);
+        calibrate(13, 13, 7, calibration_cycles, lock_cycles);
+    endtask
+
+    // Restart by the oscillator watch: START at the largest gm, hold asserted,
+    // pump off, lock and cal_done low, lol set
+    task automatic expect_restart(input int earliest, input int latest, input string cause);
+        int waited;
+        logic [7:0] value;
+        waited = 0;
+        while (gm !== 4'd15 && waited < latest + 8) begin
+            @(posedge clk);
+            waited++;
+        end
+        check(waited >= earliest && waited <= latest,
+              $sformatf("%s must restart the calibration %0d to %0d cycles after it, took %0d",
+                        cause, earliest, latest, waited));
+        check(hold === 1'b1 && cp_en === 1'b0 && lock === 1'b0 && cal_done === 1'b0 && lol === 1'b1,
+              $sformatf("the restart after %s must assert hold, stop the pump, clear lock and cal_done and set lol",
+                        cause));
+        check(band === 5'd16 && vco_en === 1'b1, $sformatf("the restart after %s must start at band 16", cause));
+        read_register(STATE, value);
+        check(value[3:0] == STATE_START, $sformatf("the restart after %s must begin in START", cause));
+        $display("%s: restart %0d cycles after %s", case_name, waited, cause);
+        write_register(STATUS, 8'h08);
+    endtask
+
+    // Lock, then a slip with lol cleared again, so the case goes on in hold
+    task automatic lock_then_hold();
+        int calibration_cycles, lock_cycles;
+        reset_and_release();
+        calibrate(13, 13, 7, calibration_cycles, lock_cycles);
+        repeat (500) @(posedge clk);
+        #2 model.phase_step(16.0);
+        repeat (12) @(posedge clk);
+        check(hold === 1'b1 && lol === 1'b1, "a cycle slip must start a hold");
+        write_register(STATUS, 8'h08);
+        repeat (500) @(posedge clk);
+        check(hold === 1'b1 && lol === 1'b0, "the hold must go on after lol is cleared");
+    endtask
+
+    // Tank stops in lock and starts again from gm 9 up
+    task automatic case_track_stop();
+        int calibration_cycles, lock_cycles;
+        reset_and_release();
+        calibrate(13, 13, 7, calibration_cycles, lock_cycles);
+        repeat (500) @(posedge clk);
+        #2 model.stall(8);
+        expect_restart(FB_WATCH, FB_WATCH + 8, "a tank that stops in lock");
+        calibrate(13, 13, 9, calibration_cycles, lock_cycles);
+    endtask
+
+    // amp_hi dips and chatters in lock without a restart, then the amplitude
+    // collapses at every gm
+    task automatic case_track_fade();
+        int calibration_cycles, lock_cycles;
+        reset_and_release();
+        calibrate(13, 13, 7, calibration_cycles, lock_cycles);
+        repeat (500) @(posedge clk);
+        for (int dip = 0; dip < 6; dip++) begin
+            #2 model.fade(0.8);
+            repeat (AMP_WATCH - 60) @(posedge clk);
+            #2 model.fade(1.0);
+            repeat (20) @(posedge clk);
+        end
+        repeat (AMP_WATCH) @(posedge clk);
+        check(lock === 1'b1 && lol === 1'b0 && cal_done === 1'b1,
+              "amp_hi low for less than the watch at a time must not restart the calibration");
+        #2 model.fade(0.4);
+        expect_restart(AMP_WATCH, AMP_WATCH + 24, "an amplitude collapse in lock");
+        check_failed(NO_AMPLITUDE, "a restart whose tank stays under the threshold");
+    endtask
+
+    // Tank stops in a hold and never starts again
+    task automatic case_hold_stop();
+        lock_then_hold();
+        #2 model.stall(16);
+        expect_restart(FB_WATCH, FB_WATCH + 8, "a tank that stops in a hold");
+        check_failed(NO_AMPLITUDE, "a restart whose tank cannot start");
+    endtask
+
+    // Amplitude falls under the threshold in a hold, and the trim ends at gm 10
+    task automatic case_hold_fade();
+        int calibration_cycles, lock_cycles;
+        lock_then_hold();
+        #2 model.fade(0.8);
+        expect_restart(AMP_WATCH, AMP_WATCH + 24, "an amplitude collapse in a hold");
+        calibrate(13, 13, 10, calibration_cycles, lock_cycles);
+    endtask
+
+    // Bands 0.45 and 0.55 of a step from the target. Each run starts the tank
+    // later by an eighth of an fb period, which moves the counters' phase.
+    // The pump stays off, so vctrl stays at vmid and later runs need only a
+    // short hold.
+    localparam int TIE_PHASES = 8;
+
+    task automatic case_tie(input int nearer);
+        int waited, right;
+        real start_delay, fb_period;
+        reset_and_release();
+        write_register(CONTROL, CONTROL_NO_PUMP);
+        start_delay = model.vco_start;
+        fb_period   = 16.0 / model.f_band[16];
+        right       = 0;
+        for (int phase = 0; phase < TIE_PHASES; phase++) begin
+            model.vco_start = start_delay + phase * fb_period / TIE_PHASES;
+            if (phase > 0) begin
+                write_register(CONTROL, CONTROL_NO_PUMP | 8'h01);
+                while (vco_en !== 1'b0) @(posedge clk);
+            end
+            waited = 0;
+            while (gm !== 4'd14 && waited < CAL_LIMIT) begin
+                @(posedge clk);
+                waited++;
+            end
+            check(gm === 4'd14, $sformatf("start phase %0d: the gm trim must begin", phase));
+            check(band == nearer, $sformatf("start phase %0d: the comparison must pick band %0d, picked %0d",
+                                            phase, nearer, band));
+            check(model.vctrl > model.vmid - 0.001 && model.vctrl < model.vmid + 0.001,
+                  $sformatf("start phase %0d: vctrl must be held at vmid (%.4f V)", phase, model.vctrl));
+            if (band == nearer) right++;
+            if (phase == 0) begin
+                write_register(HOLD_TIME_LOW, 8'd64);
+                write_register(HOLD_TIME_HIGH, 8'd0);
+            end
+        end
+        wait_calibration(CAL_LIMIT, waited);
+        check(cal_done === 1'b1 && band == nearer,
+              $sformatf("the calibration must end at band %0d, ended at %0d", nearer, band));
+        $display("%s: band %0d picked at %0d of %0d start phases", case_name, nearer, right, TIE_PHASES);
+    endtask
+
+    // Manual gm moves one code per trim wait, from the manual start on
+    localparam int WALK_WAIT = 20;
+    real amp_rise = -1.0;
+    always @(posedge amp_hi) amp_rise = $realtime;
+
+    task automatic walk_gm(input int target, input bit at_start, input string cause);
+        int previous, since, waited;
+        real first_step;
+        previous   = gm;
+        since      = -1;
+        waited     = 0;
+        first_step = -1.0;
+        while (gm !== target && waited < 40 * (WALK_WAIT + 2)) begin
+            @(posedge clk);
+            #1;
+            waited++;
+            if (since >= 0) since++;
+            if (gm !== previous) begin
+                check(target > previous ? gm == previous + 1 : gm == previous - 1,
+                      $sformatf("%s must move gm one code toward %0d, moved %0d to %0d",
+                                cause, target, previous, gm));
+                if (since >= 0)
+                    check(since == WALK_WAIT + 2,
+                          $sformatf("%s must step gm every %0d cycles, stepped after %0d",
+                                    cause, WALK_WAIT + 2, since));
+                if (first_step < 0.0) first_step = $realtime;
+                since    = 0;
+                previous = gm;
+            end
+        end
+        check(gm === target, $sformatf("%s must bring gm to %0d, left it at %0d", cause, target, gm));
+        check(vco_en === 1'b1, $sformatf("%s must walk gm with the oscillator enabled", cause));
+        if (at_start)
+            check(amp_rise > 0.0 && first_step > amp_rise,
+                  $sformatf("%s must walk gm down only after amp_hi has risen", cause));
+    endtask
+
+    task automatic case_manual_gm();
+        int waited;
+        reset_and_release();
+        write_register(TRIM_WAIT_LOW, WALK_WAIT);
+        write_register(BAND_MANUAL, 8'd13);
+        write_register(GM_MANUAL, 8'd0);
+        write_register(CONTROL, CONTROL_MANUAL | 8'h01);
+        waited = 0;
+        while (vco_en !== 1'b1 && waited < 400) begin
+            @(posedge clk);
+            waited++;
+        end
+        #1;
+        check(gm === 4'd15, "the manual start must begin at gm 15");
+        walk_gm(0, 1'b1, "the manual start");
+        wait_calibration(CAL_LIMIT, waited);
+        check(cal_done === 1'b1, "the manual start must end in cal_done");
+        wait_lock(LOCK_LIMIT, waited);
+        check(lock === 1'b1, "the manual codes must lock");
+
+        write_register(GM_MANUAL, 8'd15);
+        walk_gm(15, 1'b0, "a manual write from 0 to 15");
+        hold_and_relock(HOLD_DEFAULT, "a manual write from 0 to 15");
+
+        write_register(GM_MANUAL, 8'd1);
+        walk_gm(1, 1'b0, "a manual write from 15 to 1");
+        hold_and_relock(HOLD_DEFAULT, "a manual write from 15 to 1");
+        check(lol === 1'b0, "a manual gm change is not a loss of lock");
+    endtask
+
     // --------------------------------------------------------------------------
     // Run
     // --------------------------------------------------------------------------
 
-    real case_limit_us = 400.0;
+    real case_limit_us = 1500.0;
 
     initial begin
         void'($value$plusargs("case=%s", case_name));
@@ -387,7 +646,7 @@ module aldra_logic_tb;
         if (case_name == "reset")                   case_reset();
         else if (case_name == "normal")             case_calibrate(13, 13, 7);
         else if (case_name == "offset_020")         case_calibrate(13, 13, 7);
-        else if (case_name == "offset_045")         case_calibrate(13, 14, 7);
+        else if (case_name == "offset_045")         case_calibrate(13, 13, 7);
         else if (case_name == "range_top")          case_calibrate(0, 0, 7);
         else if (case_name == "range_bottom")       case_calibrate(31, 31, 7);
         else if (case_name == "railed")             case_railed();
@@ -395,11 +654,22 @@ module aldra_logic_tb;
         else if (case_name == "manual_band")        case_manual_band();
         else if (case_name == "gm_tank")            case_gm_tank();
         else if (case_name == "slow_detector")      case_slow_detector();
-        else if (case_name == "band_missed")        case_failure(2'd3, "a target beyond every band");
-        else if (case_name == "no_amplitude")       case_failure(2'd1, "an oscillator whose amp_hi never rises");
+        else if (case_name == "band_missed")        case_failure(BAND_MISSED, "a target beyond every band");
+        else if (case_name == "no_amplitude")       case_failure(NO_AMPLITUDE, "an oscillator whose amp_hi never rises");
+        else if (case_name == "amplitude_stuck")    case_failure(AMPLITUDE_STUCK, "an amp_hi that stays high at gm 0");
+        else if (case_name == "enable")             case_enable();
+        else if (case_name == "track_stop")         case_track_stop();
+        else if (case_name == "track_fade")         case_track_fade();
+        else if (case_name == "hold_stop")          case_hold_stop();
+        else if (case_name == "hold_fade")          case_hold_fade();
+        else if (case_name == "tie_above")          case_tie(13);
+        else if (case_name == "tie_below")          case_tie(14);
+        else if (case_name == "manual_gm")          case_manual_gm();
         else                                        check(1'b0, "unknown case");
 
         check(pump_in_hold == 0, $sformatf("the pump was enabled in hold on %0d cycles", pump_in_hold));
+        check(gm_while_off == 0, $sformatf("gm was not 0 with vco_en low on %0d cycles", gm_while_off));
+        check(gm_drops == 0, $sformatf("gm fell by more than one code at once %0d times", gm_drops));
         if (case_name != "reset")
             check(unknown_mask == '0, $sformatf("outputs went unknown after reset (mask %h)", unknown_mask));
         else
