@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# tank.py               Push-push relation, bias settling and tuning path
+# tank.py               Push-push relation, bias, tuning path and enable
 # ==============================================================================
 
 import os
@@ -57,6 +57,11 @@ START_RAMP    = 1e-6          # supply ramp of the start-up run
 START_STOP    = 5e-6
 CAP_FLAT      = 0.1           # the vctrl capacitance may move this much up to 20 MHz
 CV_POINTS     = [-0.4 + 0.04 * k for k in range(51)]
+ENABLE_RAMP   = 100e-9        # supply ramp of the enable runs
+ENABLE_HOLD   = 50e-9         # from the end of the ramp to the end of the run
+SWING_SPAN    = 5e-9          # eight tank cycles at the end of the run
+SWING_GAP     = 20e-12        # widest sample spacing accepted in that span
+CONTROL_SWING = 1.0           # V peak to peak of tp - tn, 0.25 V peak a node for the divider
 JOBS          = 3             # ngspice runs side by side, one thread each
 
 # The decks run side by side at a lower priority, so that the loop bench's
@@ -229,6 +234,17 @@ def start_deck(vdd):
     return "\n".join(lines)
 
 
+def enable_deck(enable, band):
+    """benches/vco_off.sp with vco_en high or low, gm at 15, band at the preset."""
+    lines = [f"* vco_en {'high' if enable else 'low'} from a supply ramp"] + header()[:2] + [
+        f".param enable = {enable}",
+        f".param band   = {band}",
+        f".param ramp   = {ENABLE_RAMP:g}",
+        f".param hold   = {ENABLE_HOLD:g}",
+        f".include {ROOT}/benches/vco_off.sp", ""]
+    return "\n".join(lines)
+
+
 def folder_of(label):
     return os.path.join(os.environ["SIGNOFF_DIR"], label)
 
@@ -378,6 +394,8 @@ def main():
     started = pool.submit(run_deck, start_deck(vdd), "start")
     small = pool.submit(run_deck, small_signal_deck(band, gm, sections, vdd, vctrls,
                                                     (0.4, vmid, 1.4)), "small_signal")
+    enables = {enable: pool.submit(run_deck, enable_deck(enable, band), f"vco_{state}")
+               for enable, state in ((0, "off"), (1, "on"))}
 
     # Lock band: calibration compares the band with its neighbours again at the
     # trimmed gm, so the band nearest 1.6 GHz at vmid with both neighbours run
@@ -444,9 +462,17 @@ def main():
         loads[vctrl] = (cap_values[0], tank.flat_bandwidth(freqs, cap_values, CAP_FLAT),
                         tank.value_at_frequency(freqs, cap_values, 20e6) / cap_values[0])
 
-    for future in done.values():
+    for future in list(done.values()) + list(enables.values()):
         future.result()
     pool.shutdown()
+
+    # Tank swing 50 ns after the supply ramp, vco_en low and high
+    swings, ends = {}, {}
+    for enable, state in ((0, "off"), (1, "on")):
+        path = os.path.join(folder_of(f"vco_{state}"), "vco_off.txt")
+        swings[enable] = tank.tank_swing(path, ENABLE_RAMP + ENABLE_HOLD, SWING_SPAN, SWING_GAP)
+        time, (supply_current, vmid_run) = read_wrdata(path, ["i(vdd)", "v(vmid)"])
+        ends[enable] = (-average(time, supply_current, time[-1] - SWING_SPAN, time[-1]), vmid_run[-1])
 
     profile = [steady("profile", f"profile{k:+d}", RUN_SETTLE, vectors) for k in PROFILE_STEPS]
     slopes = [((a["vctrl"] + b["vctrl"]) / 2, tuning.gain(a["tank"], b["tank"], a["vctrl"], b["vctrl"]))
@@ -521,6 +547,11 @@ def main():
     print(f"largest oxide voltages at gm {GM_TOP}: "
           + ", ".join(f"{name} {value:.3f} V" for name, value in oxides.items()))
     print(f"step of {STEP_SIZE * 1e3:.0f} mV on vset: gain {step_gain / 1e6:.1f} MHz/V")
+    print(f"supply ramp of {ENABLE_RAMP * 1e9:g} ns, gm {GM_TOP}, band {preset['band']}, after"
+          f" {ENABLE_HOLD * 1e9:g} ns: vco_en  swing_mV  supply_mA  vmid_V (operating point {vmid:.4f})")
+    for enable, state in ((0, "low"), (1, "high")):
+        current, vmid_end = ends[enable]
+        print(f"  {state:>4}  {swings[enable] * 1e3:9.3f}  {current * 1e3:8.2f}  {vmid_end:.4f}")
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"a2_error_pct = {tank.relation_error_pct([(p[5], p[6]) for p in points]):.1f}")
@@ -541,7 +572,16 @@ def main():
     print(f"oxide_max_v = {max(oxides.values()):.3f}")
     print(f"tracking_ns = {track * 1e9:.1f}")
     print(f"step_98_ns = {step_settle * 1e9:.1f}")
+    print(f"enabled_swing_mv = {swings[1] * 1e3:.1f}")
+
+    # A deck in which the tank cannot start would pass the disabled case, so
+    # that figure stands only beside a control run that oscillates.
+    if swings[1] >= CONTROL_SWING:
+        print(f"disabled_swing_mv = {swings[0] * 1e3:.3f}")
     print(f"cpu_min = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
+    if swings[1] < CONTROL_SWING:
+        raise BenchError(f"the control run with vco_en high swings {swings[1] * 1e3:.1f} mV, under"
+                         f" {CONTROL_SWING * 1e3:.0f} mV, so the disabled case proves nothing")
 
 
 if __name__ == "__main__":

@@ -3,9 +3,13 @@
 # ==============================================================================
 
 import math
+import os
 import unittest
 
 from aldra import tank
+from aldra.waveform import WaveformError
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
 def sampled(function, stop, step, start=0.0):
@@ -214,3 +218,57 @@ class SmallSignalTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class SwingTest(unittest.TestCase):
+
+    stop = 150e-9
+    span = 5e-9
+    gap = 20e-12
+
+    def tank(self, amplitude, decay=None):
+        def diff(t):
+            envelope = amplitude if decay is None else amplitude * math.exp(-(t - 100e-9) / decay)
+            return 2 * envelope * math.sin(2 * math.pi * 1.6e9 * t) + 0.003
+        return sampled(diff, self.stop, 10e-12, 90e-9)
+
+    def test_known_swing(self):
+        time, diff = self.tank(0.4)
+        self.assertAlmostEqual(tank.swing_pp(time, diff, self.stop, self.span, self.gap), 1.6, delta=0.01)
+
+    def test_half_the_amplitude_reads_half(self):
+        time, diff = self.tank(0.2)
+        self.assertAlmostEqual(tank.swing_pp(time, diff, self.stop, self.span, self.gap), 0.8, delta=0.005)
+
+    def test_only_the_last_span_counts(self):
+        # rings down from 0.4 V with 10 ns, so 1.6 V e^-4.5 = 17.8 mV at the span's start
+        time, diff = self.tank(0.4, decay=10e-9)
+        swing = tank.swing_pp(time, diff, self.stop, self.span, self.gap)
+        self.assertAlmostEqual(swing / (1.6 * math.exp(-4.5)), 1.0, delta=0.05)
+
+    def test_quiet_tank_with_an_offset(self):
+        time, diff = sampled(lambda t: 0.003, self.stop, 10e-12, 140e-9)
+        self.assertEqual(tank.swing_pp(time, diff, self.stop, self.span, self.gap), 0.0)
+
+    def test_short_or_coarse_data_fails(self):
+        time, diff = self.tank(0.4)
+        cut = [index for index, t in enumerate(time) if t <= 148e-9]
+        with self.assertRaises(tank.TankError):
+            tank.swing_pp(time[:len(cut)], diff[:len(cut)], self.stop, self.span, self.gap)
+        with self.assertRaises(tank.TankError):
+            tank.swing_pp(time[::5], diff[::5], self.stop, self.span, self.gap)
+        with self.assertRaises(tank.TankError):
+            tank.swing_pp(time, diff[:-1], self.stop, self.span, self.gap)
+        late = [t for t in time if t >= 146e-9]
+        with self.assertRaises(tank.TankError):
+            tank.swing_pp(late, diff[-len(late):], self.stop, self.span, self.gap)
+
+    def test_files_that_end_early_or_are_garbled_fail(self):
+        with self.assertRaises(tank.TankError):
+            tank.tank_swing(os.path.join(CASES, "vco_off_short.txt"), self.stop, self.span, self.gap)
+        with self.assertRaises(WaveformError):
+            tank.tank_swing(os.path.join(CASES, "vco_off_garbled.txt"), self.stop, self.span, self.gap)
+        with self.assertRaises(WaveformError):
+            tank.tank_swing(os.path.join(CASES, "wrdata_garbled.txt"), self.stop, self.span, self.gap)
+        with self.assertRaises(WaveformError):
+            tank.tank_swing(os.path.join(CASES, "no_such_file.txt"), self.stop, self.span, self.gap)

@@ -5,7 +5,7 @@
 import math
 from collections import namedtuple
 
-from aldra.waveform import WaveformError, average, crossings
+from aldra.waveform import WaveformError, average, crossings, read_wrdata
 
 
 class TankError(WaveformError):
@@ -151,6 +151,36 @@ def ripple_pp(time, value, start, stop):
     slope = sum((t - mean_t) * (v - mean_v) for t, v in inside) / spread
     rest = [v - mean_v - slope * (t - mean_t) for t, v in inside]
     return max(rest) - min(rest)
+
+
+def swing_pp(time, diff, stop, span, max_gap):
+    """Peak-to-peak of diff over the span that ends at stop.
+
+    The samples must cover the whole span with no gap wider than max_gap, so
+    that a run cut short or written too coarsely cannot read as a quiet tank.
+    """
+    if span <= 0 or max_gap <= 0:
+        raise TankError("span and largest gap must be positive")
+    if len(time) != len(diff):
+        raise TankError("time and value differ in length")
+    if len(time) < 2:
+        raise TankError("fewer than two samples")
+    start = stop - span
+    if time[0] > start or time[-1] < stop - 1e-3 * max_gap:
+        raise TankError(f"the data span {time[0]:g} to {time[-1]:g} s, not {start:g} to {stop:g} s")
+    inside = _window(time, diff, start, stop)
+    moments = [start] + [t for t, _ in inside] + [stop]
+    widest = max(later - earlier for earlier, later in zip(moments, moments[1:]))
+    if widest > max_gap:
+        raise TankError(f"a gap of {widest:g} s between samples, wider than {max_gap:g} s")
+    values = [v for _, v in inside]
+    return max(values) - min(values)
+
+
+def tank_swing(path, stop, span, max_gap):
+    """Peak-to-peak of v(tp) - v(tn) from a wrdata file, over the span that ends at stop."""
+    time, (tp, tn) = read_wrdata(path, ["v(tp)", "v(tn)"])
+    return swing_pp(time, [p - n for p, n in zip(tp, tn)], stop, span, max_gap)
 
 
 def cycle_amplitudes(time, diff):
