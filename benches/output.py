@@ -248,6 +248,7 @@ def control_walk(vdd, band, code, wait, jump=True):
         "  let code = code - 1",
         SET_CODE,
         waits(wait),
+        "  echo walk gm $&code amp_hi $&hi",
         "end",
         f"let code = {code}",
         SET_CODE,
@@ -484,19 +485,35 @@ def trimmed_run(name, header, band, vdd, margin, wait):
     return figures
 
 
-def walked_run(name, header, band, vdd, code, wait):
+def walked_run(name, header, band, vdd, code, wait, jump=True):
+    """Figures of a walk from gm 15 to code, with the code where amp_hi fell on the way.
+
+    Without jump, the walk runs from gm 15 whatever the code. Where the window
+    holds no whole tank cycles, the error gives the fall and the amplitude.
+    """
+    top = GM_TOP
     full_text = deck(header, control_walk(vdd, band, code, wait, False), vdd)
-    if walk_jumps(code):
+    if jump and walk_jumps(code):
         jumped_text = deck(header, control_walk(vdd, band, code, wait), vdd)
-        name, lines, _ = run_jumped(name, jumped_text, full_text, vdd)
+        name, lines, level = run_jumped(name, jumped_text, full_text, vdd)
+        if level is not None:
+            top = JUMP_CODE
     else:
         print(f"{name}: full walk from gm {GM_TOP} to gm {code}", file=sys.stderr)
         lines, _, _ = simulate(name, full_text, data=False)
-    held = [line.split() for line in lines if line.startswith("held gm")]
-    if len(held) != 1 or len(held[0]) != 5 or int(float(held[0][2])) != code:
-        raise BenchError(f"{name}.log: no reading of amp_hi at gm {code}")
-    figures = figures_of(*read_run(name), vdd)
-    figures["amp_hi"] = int(float(held[0][4]) > vdd / 2)
+    readings = output.parse_walk(lines, top, code)
+    fell = output.walk_fell(readings, vdd)
+    time, waves = read_run(name)
+    try:
+        figures = figures_of(time, waves, vdd)
+    except WaveformError as error:
+        span = WINDOW_CYCLES / TANK_TARGET
+        amplitude = 0.5 * (peak_amplitude(time, waves["v(tp)"], time[-1] - span, time[-1])
+                           + peak_amplitude(time, waves["v(tn)"], time[-1] - span, time[-1]))
+        raise WaveformError(f"{name}: {error}; amp_hi fell at gm {fell}, "
+                            f"{amplitude:.3f} V peak at the end") from None
+    figures["amp_hi"] = int(readings[-1][1] > vdd / 2)
+    figures["fell"] = -1 if fell is None else fell
     return figures
 
 
@@ -543,6 +560,20 @@ def main():
             for key in ("out_swing", "out_min_swing_v", "fundamental_dbc", "duty_pct",
                         "a2_mv", "tank_amplitude_v", "amp_hi"):
                 figures[f"hot_after_cold_{key}"] = hot[key]
+
+    # A manual write from gm 15 to the trimmed code, which the logic applies
+    # one code per trim wait. The walk waits wait_at cycles a code, as the trim
+    # does, well short of the 32 cycles of the trim wait register's reset
+    # value, so the tank has less time to follow each step. It runs at the
+    # corners alone, and a tank that stops leaves the walk's figures unprinted.
+    if not sample and not sys.argv[1:]:
+        try:
+            walk = walked_run("gm_walk", header, band, vdd, figures["gm"], wait, jump=False)
+        except WaveformError as error:
+            print(f"gm walk: {error}", file=sys.stderr)
+        else:
+            for key in ("out_swing", "out_min_swing_v", "tank_amplitude_v", "amp_hi", "fell"):
+                figures[f"gm_walk_{key}"] = walk[key]
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_min"] = (cpu.ru_utime + cpu.ru_stime) / 60

@@ -10,7 +10,7 @@ import unittest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "python"))
 
 from aldra.output import (TrimFailure, check_trim, duty_pct, line_ratio_db, parse_trim,
-                          swing_figures, tank_window, wait_cycles)
+                          parse_walk, swing_figures, tank_window, wait_cycles, walk_fell)
 from aldra.waveform import WaveformError
 
 TANK = 1.6e9
@@ -204,6 +204,63 @@ class Trim(unittest.TestCase):
             parse_trim(["final gm 4 amp_hi 1.8"])
         with self.assertRaises(WaveformError):
             parse_trim([])
+
+
+class Walk(unittest.TestCase):
+
+    def log(self, top, code, low=()):
+        lines = ["Doing analysis at TEMP = 125"]
+        for step in range(top - 1, code, -1):
+            lines.append(f"walk gm {step} amp_hi {0.1 if step in low else 1.7}")
+        lines.append(f"held gm {code} amp_hi {0.1 if code in low else 1.7}")
+        return lines + ["Total analysis time (seconds) = 1"]
+
+    def test_full_walk(self):
+        readings = parse_walk(self.log(15, 4), 15, 4)
+        self.assertEqual([code for code, _ in readings], list(range(14, 3, -1)))
+        self.assertIsNone(walk_fell(readings, 1.8))
+
+    def test_walk_of_one_step_or_none(self):
+        self.assertEqual(parse_walk(self.log(15, 14), 15, 14), [(14, 1.7)])
+        self.assertEqual(parse_walk(self.log(15, 15), 15, 15), [(15, 1.7)])
+        self.assertEqual(parse_walk(self.log(4, 3), 4, 3), [(3, 1.7)])
+
+    def test_first_fall(self):
+        readings = parse_walk(self.log(15, 4, low=(9, 6, 5)), 15, 4)
+        self.assertEqual(walk_fell(readings, 1.8), 9)
+        readings = parse_walk(self.log(15, 4, low=(4,)), 15, 4)
+        self.assertEqual(walk_fell(readings, 1.8), 4)
+
+    def test_fall_against_half_the_supply(self):
+        readings = [(5, 0.95), (4, 0.85)]
+        self.assertEqual(walk_fell(readings, 1.8), 4)
+        self.assertIsNone(walk_fell(readings, 1.6))
+
+    def test_skipped_or_extra_code(self):
+        lines = self.log(15, 4)
+        del lines[3]
+        with self.assertRaises(WaveformError):
+            parse_walk(lines, 15, 4)
+        with self.assertRaises(WaveformError):
+            parse_walk(self.log(15, 4), 15, 3)
+        with self.assertRaises(WaveformError):
+            parse_walk(self.log(15, 4), 14, 4)
+
+    def test_reading_after_the_held_code(self):
+        lines = self.log(15, 4)
+        lines.insert(-1, "walk gm 3 amp_hi 1.7")
+        with self.assertRaises(WaveformError):
+            parse_walk(lines, 15, 4)
+
+    def test_garbled_and_missing(self):
+        with self.assertRaises(WaveformError):
+            parse_walk(["walk gm 14 amp_hi x", "held gm 13 amp_hi 1.7"], 15, 13)
+        with self.assertRaises(WaveformError):
+            parse_walk(["walk gm 14 amp_hi 1.7"], 15, 14)
+        with self.assertRaises(WaveformError):
+            parse_walk([], 15, 15)
+        with self.assertRaises(WaveformError):
+            parse_walk(self.log(15, 4), 15, 16)
 
 
 if __name__ == "__main__":

@@ -51,6 +51,12 @@ def trim_log(fell, jumped=True, jump_level=VDD, final=None):
     return lines
 
 
+def walk_log(top, code, low=()):
+    lines = [f"walk gm {step} amp_hi {0.0 if step in low else VDD}"
+             for step in range(top - 1, code, -1)]
+    return lines + [f"held gm {code} amp_hi {0.0 if code in low else VDD}"]
+
+
 # ------------------------------------------------------------------------------
 # Stop times and the jump's timing
 # ------------------------------------------------------------------------------
@@ -184,35 +190,66 @@ class Choice(unittest.TestCase):
         with self.assertRaises(bench.BenchError):
             self.runs([["trim gm 15 amp_hi 1.8", "Total analysis time (seconds) = 1"]])
 
-    def walks(self, code, logs):
+    def walks(self, code, logs, jump=True, figures_of=None, waves=None):
         ran = []
 
         def simulate(name, text, data=True):
             ran.append((name, text))
             return logs[len(ran) - 1], None, None
+        if figures_of is None:
+            def figures_of(time, waves, vdd):
+                return {"run": time}
         with mock.patch.object(bench, "simulate", simulate), \
-                mock.patch.object(bench, "read_run", lambda name: (name, None)), \
-                mock.patch.object(bench, "figures_of", lambda time, waves, vdd: {"run": time}), \
+                mock.patch.object(bench, "read_run",
+                                  lambda name: (name, None) if waves is None else waves), \
+                mock.patch.object(bench, "figures_of", figures_of), \
                 mock.patch.dict(os.environ, {"SIGNOFF_NETLIST": "cells.spice"}), \
                 contextlib.redirect_stderr(io.StringIO()):
-            figures = bench.walked_run("hot_run", "header.spice", 14, VDD, code, 2)
+            figures = bench.walked_run("hot_run", "header.spice", 14, VDD, code, 2, jump)
         return figures, ran
 
     def test_walk_choice(self):
         held = f"held gm 3 amp_hi {VDD}"
         jumped = [f"jump gm {bench.JUMP_CODE} amp_hi {VDD}", held]
         figures, ran = self.walks(3, [jumped])
-        self.assertEqual((figures["run"], figures["amp_hi"]), ("hot_run", 1))
+        self.assertEqual((figures["run"], figures["amp_hi"], figures["fell"]),
+                         ("hot_run", 1, -1))
         self.assertEqual(len(ran), 1)
 
         low = [f"jump gm {bench.JUMP_CODE} amp_hi 0.0"]
-        figures, ran = self.walks(3, [low, [held]])
+        figures, ran = self.walks(3, [low, walk_log(15, 3)])
         self.assertEqual(figures["run"], "hot_run_full")
         self.assertAlmostEqual(tran_stop(ran[1][1]), bench.trim_stop(12, 2))
 
-        figures, ran = self.walks(7, [[f"held gm 7 amp_hi {VDD}"]])
+        figures, ran = self.walks(7, [walk_log(15, 7)])
         self.assertEqual([name for name, _ in ran], ["hot_run"])
         self.assertNotIn("jump gm", ran[0][1])
+
+    def test_walk_without_the_jump(self):
+        figures, ran = self.walks(3, [walk_log(15, 3, low=(5, 4, 3))], jump=False)
+        self.assertEqual([name for name, _ in ran], ["hot_run"])
+        self.assertNotIn("jump gm", ran[0][1])
+        self.assertEqual(ran[0][1].count("echo walk gm"), 1)
+        self.assertAlmostEqual(tran_stop(ran[0][1]), bench.trim_stop(12, 2))
+        self.assertEqual((figures["amp_hi"], figures["fell"]), (0, 5))
+
+    def test_jumped_log_read_as_full_walk(self):
+        low = [f"jump gm {bench.JUMP_CODE} amp_hi 0.0"]
+        with self.assertRaises(WaveformError):
+            self.walks(3, [low, [f"held gm 3 amp_hi {VDD}"]])
+
+    def test_stopped_tank_gives_the_fall_and_amplitude(self):
+        time = [index * 1e-12 for index in range(20001)]
+        level = [0.9 + (0.3 if index % 300 == 0 else 0.0) for index in range(20001)]
+
+        def stopped(name, waves, vdd):
+            raise WaveformError("0 tank cycles before 2e-08 s, 16 needed")
+        with self.assertRaises(WaveformError) as caught:
+            self.walks(3, [walk_log(15, 3, low=(8, 3))], jump=False, figures_of=stopped,
+                       waves=(time, {"v(tp)": level, "v(tn)": level}))
+        said = str(caught.exception)
+        self.assertIn("amp_hi fell at gm 8", said)
+        self.assertRegex(said, r"0\.29\d V peak")
 
 
 # ------------------------------------------------------------------------------

@@ -170,3 +170,50 @@ def check_trim(readings, final, vdd, margin, top=15):
     if final[1] < middle:
         raise TrimFailure(f"amp_hi is low at the trimmed gm {final[0]}")
     return fell
+
+
+# ------------------------------------------------------------------------------
+# gm walk record
+# ------------------------------------------------------------------------------
+
+def parse_walk(lines, top, code):
+    """Readings of a walk from top down to code, one code a step, in order.
+
+    Each step gives a line "walk gm CODE amp_hi VOLTS", and the code held at
+    the end gives "held gm CODE amp_hi VOLTS", the last reading returned.
+    """
+    if not 0 <= code <= top:
+        raise WaveformError(f"no walk from gm {top} to gm {code}")
+    readings = []
+    held = None
+    for line in lines:
+        words = line.split()
+        if len(words) != 5 or words[0] not in ("walk", "held") or words[1] != "gm" \
+                or words[3] != "amp_hi":
+            continue
+        try:
+            reading = (int(round(float(words[2]))), float(words[4]))
+        except ValueError:
+            raise WaveformError(f"garbled walk line: {line.strip()}") from None
+        if held is not None:
+            raise WaveformError("a walk reading follows the held code")
+        if words[0] == "held":
+            held = reading
+        else:
+            readings.append(reading)
+    if held is None:
+        raise WaveformError("no held code in the log")
+    readings.append(held)
+    codes = [step for step, _ in readings]
+    expected = list(range(top - 1, code, -1)) + [code]
+    if codes != expected:
+        raise WaveformError(f"the walk went through gm {codes}, not {expected}")
+    return readings
+
+
+def walk_fell(readings, vdd):
+    """The first code of a walk at which amp_hi is low, or None."""
+    for code, level in readings:
+        if level < vdd / 2:
+            return code
+    return None
