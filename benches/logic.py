@@ -48,6 +48,7 @@ CASES = [
     ("tie_above",        "offset_045"),
     ("tie_below",        "offset_055"),
     ("manual_gm",        "normal"),
+    ("restart_limit",    "restart_limit"),
 ]
 
 # A case ends on its own simulated-time limit. This wall-clock limit only

@@ -24,7 +24,8 @@ module aldra_model (
 
     localparam integer BANDS = 32;
     localparam integer CODES = 16;
-    localparam integer NAMED = 29;           // scalar names below
+    localparam integer NAMED    = 30;        // scalar names below
+    localparam integer REQUIRED = 29;        // the first ones, with no default
 
     real icp_up, icp_dn, leak, pfd_reset;
     real r1, c1, c2, c_var, c_gate, r_gate, r_hold, vmid, vctrl_min, vctrl_max;
@@ -33,6 +34,7 @@ module aldra_model (
     real amp_gm [0:CODES-1];
     real amp_band, amp_band_slope, det_threshold, det_settle_rise, det_settle_fall;
     real bias_start, vco_start, ref_error_ppm, phase_step_gap;
+    real amp_sustain;    // V, least amplitude the tank can hold
     real tune_origin;    // the tuning curve's tanh at vmid
     integer kvco_code;   // kvco_band as a band code
 
@@ -71,6 +73,7 @@ module aldra_model (
             26: scalar_name = "vco_start";
             27: scalar_name = "ref_error_ppm";
             28: scalar_name = "phase_step_gap";
+            29: scalar_name = "amp_sustain";
             default: scalar_name = "";
         endcase
     endfunction
@@ -113,6 +116,7 @@ module aldra_model (
             26: vco_start = value;
             27: ref_error_ppm = value;
             28: phase_step_gap = value;
+            29: amp_sustain = value;
         endcase
     endtask
 
@@ -144,6 +148,8 @@ module aldra_model (
         seen_band = 0;
         seen_amp = 0;
         number = 0;
+        // The blocks bench writes no amp_sustain, and 0 never stops the tank
+        amp_sustain = 0;
         while ($fgets(line, handle) != 0) begin
             number = number + 1;
             name = "";
@@ -172,7 +178,7 @@ module aldra_model (
             end
         end
         $fclose(handle);
-        for (index = 0; index < NAMED; index = index + 1)
+        for (index = 0; index < REQUIRED; index = index + 1)
             if (!seen[index]) $fatal(1, "aldra_model: %s has no %s", path, scalar_name(index));
         if (!(&seen_band)) $fatal(1, "aldra_model: %s lacks an f_band_NN entry", path);
         if (!(&seen_amp))  $fatal(1, "aldra_model: %s lacks an amp_gm_NN entry", path);
@@ -246,11 +252,16 @@ module aldra_model (
         end
     endfunction
 
+    // Amplitude at the present codes once the tank has settled
+    function real held_amplitude;
+        held_amplitude = amp_scale * amp_gm[gm] * (1.0 + amp_band_slope * (band - amp_band));
+    endfunction
+
     function real tank_amplitude;
         if (!running)
             tank_amplitude = 0;
         else
-            tank_amplitude = amp_scale * amp_gm[gm] * (1.0 + amp_band_slope * (band - amp_band));
+            tank_amplitude = held_amplitude();
     endfunction
 
     // -------------------------------------------------------------------------
@@ -428,7 +439,9 @@ module aldra_model (
 
     // The core's enable is in series with its gm switches, so the tank runs
     // only while vco_en is high, whatever gm is. A tank that starts from rest
-    // sets the divider going from its low state.
+    // sets the divider going from its low state. A tank whose settled
+    // amplitude would be under amp_sustain stops, as the transistor tank does
+    // at too low a gm, and starts again from rest when gm rises.
     task automatic start_tank(input integer mine);
         #(vco_start * 1e12);
         if (mine == vco_generation) begin
@@ -440,11 +453,11 @@ module aldra_model (
         end
     endtask
 
-    always @(vco_en or bias_ok or gm or tank_change) begin : vco_start_up
+    always @(vco_en or bias_ok or gm or band or tank_change) begin : vco_start_up
         if (!ready) wait (ready);
         advance();
         vco_generation = vco_generation + 1;
-        if (!(vco_en && bias_ok && gm >= gm_least)) begin
+        if (!(vco_en && bias_ok && gm >= gm_least && held_amplitude() >= amp_sustain)) begin
             running = 1'b0;
             -> wake;
         end else if (!running) begin

@@ -39,6 +39,7 @@ module aldra_ctrl #(
     localparam logic [8:0]  AMP_LOW       = 9'd256;     // cycles of amp_hi low
     localparam logic [16:0] SYNC_CYCLES   = 17'd2;
     localparam logic [3:0]  LARGEST_SHIFT = 4'd12;
+    localparam logic [1:0]  RESTART_LIMIT = 2'd2;       // restarts without a lock
 
     localparam logic [4:0] BAND_START = 5'd16;
     localparam logic [4:0] BAND_TOP   = 5'd31;
@@ -61,7 +62,8 @@ module aldra_ctrl #(
         NO_AMPLITUDE    = 3'd1,
         AMPLITUDE_LOST  = 3'd2,
         BAND_MISSED     = 3'd3,
-        AMPLITUDE_STUCK = 3'd4
+        AMPLITUDE_STUCK = 3'd4,
+        OSCILLATOR_LOST = 3'd5
     } cause_type;
 
     // --------------------------------------------------------------------------
@@ -160,7 +162,8 @@ module aldra_ctrl #(
     logic [1:0] fb_previous;
     logic [4:0] fb_idle;
     logic [8:0] amplitude_low;
-    logic       watching, fb_lost, amplitude_lost, restart;
+    logic [1:0] restarts;
+    logic       watching, fb_lost, amplitude_lost, oscillator_lost, restart, give_up;
 
     assign watching       = state == TRACK || state == HOLD;
     assign fb_lost        = fb_idle == FB_IDLE;
@@ -169,8 +172,15 @@ module aldra_ctrl #(
     // A manual gm may leave the amplitude under the threshold on purpose, so
     // manual mode watches fb alone. Clearing the oscillator enable after the
     // start also sends the sequence back to START, where it waits.
-    assign restart = (watching && (fb_lost || (amplitude_lost && !manual)))
-                     || (!vco_enable && state != BIAS && state != START && state != FAIL);
+    assign oscillator_lost = watching && (fb_lost || (amplitude_lost && !manual));
+    assign restart         = oscillator_lost
+                             || (!vco_enable && state != BIAS && state != START && state != FAIL);
+
+    // One restart rides out an upset of the tank and a second one an upset
+    // during the relock. A third loss with no lock between means the tank
+    // cannot hold at the codes the logic leaves, and further restarts would
+    // only bring the clock back to lose it again.
+    assign give_up = oscillator_lost && restarts == RESTART_LIMIT;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -281,6 +291,7 @@ module aldra_ctrl #(
             fb_start       <= '0;
             lock_reference <= '0;
             stable_count   <= '0;
+            restarts       <= '0;
             bias_on        <= 1'b0;
             vco_on         <= 1'b0;
             pump_on        <= 1'b0;
@@ -298,6 +309,7 @@ module aldra_ctrl #(
             counting    <= 1'b0;
             second_pass <= 1'b0;
             started     <= 1'b0;
+            restarts    <= '0;
             vco_on      <= 1'b0;
             pump_on     <= 1'b0;
             hold_on     <= 1'b1;
@@ -308,6 +320,15 @@ module aldra_ctrl #(
             fail_cause  <= NO_FAULT;
             lock        <= 1'b0;
             lol         <= 1'b0;
+        end else if (give_up) begin
+            // Oscillator lost once too often
+            state      <= FAIL;
+            fail_cause <= OSCILLATOR_LOST;
+            pump_on    <= 1'b0;
+            hold_on    <= 1'b1;
+            cal_done   <= 1'b0;
+            lock       <= 1'b0;
+            lol        <= 1'b1;
         end else if (restart) begin
             // Back to the oscillator's start
             state       <= START;
@@ -321,7 +342,8 @@ module aldra_ctrl #(
             gm_code     <= GM_TOP;
             cal_done    <= 1'b0;
             lock        <= 1'b0;
-            if (watching) lol <= 1'b1;
+            if (watching)        lol      <= 1'b1;
+            if (oscillator_lost) restarts <= restarts + 1'b1;
         end else begin
             timer <= timer + 1'b1;
             if (lol_clear) lol <= 1'b0;
@@ -486,7 +508,8 @@ module aldra_ctrl #(
                             lol     <= 1'b1;
                         end
                     end else if (stable_count == lock_length - 1'b1) begin
-                        lock <= 1'b1;
+                        lock     <= 1'b1;
+                        restarts <= '0;
                     end else begin
                         stable_count <= stable_count + 1'b1;
                     end

@@ -39,6 +39,7 @@ module aldra_logic_tb;
     localparam logic [2:0] NO_AMPLITUDE    = 3'd1;
     localparam logic [2:0] BAND_MISSED     = 3'd3;
     localparam logic [2:0] AMPLITUDE_STUCK = 3'd4;
+    localparam logic [2:0] OSCILLATOR_LOST = 3'd5;
 
     // Sequence bounds in reference cycles, with room over the defaults
     localparam int CAL_LIMIT    = 30000;
@@ -49,6 +50,7 @@ module aldra_logic_tb;
     // Oscillator watch of the logic
     localparam int FB_WATCH  = 16;
     localparam int AMP_WATCH = 256;
+    localparam int RESTARTS  = 2;           // before a loss ends in FAIL
 
     localparam real VMID_WINDOW = 0.005;    // V, half a count of the 4096-cycle window
     localparam real REF_PERIOD  = 10.0;     // ns
@@ -439,7 +441,8 @@ module aldra_logic_tb;
 
     // Restart by the oscillator watch: START at the largest gm, hold asserted,
     // pump off, lock and cal_done low, lol set
-    task automatic expect_restart(input int earliest, input int latest, input string cause);
+    task automatic expect_restart(input int earliest, input int latest, input logic [4:0] start_band,
+                                  input string cause);
         int waited;
         logic [7:0] value;
         waited = 0;
@@ -453,11 +456,32 @@ module aldra_logic_tb;
         check(hold === 1'b1 && cp_en === 1'b0 && lock === 1'b0 && cal_done === 1'b0 && lol === 1'b1,
               $sformatf("the restart after %s must assert hold, stop the pump, clear lock and cal_done and set lol",
                         cause));
-        check(band === 5'd16 && vco_en === 1'b1, $sformatf("the restart after %s must start at band 16", cause));
+        check(band === start_band && vco_en === 1'b1,
+              $sformatf("the restart after %s must start at band %0d", cause, start_band));
         read_register(STATE, value);
         check(value[3:0] == STATE_START, $sformatf("the restart after %s must begin in START", cause));
         $display("%s: restart %0d cycles after %s", case_name, waited, cause);
         write_register(STATUS, 8'h08);
+    endtask
+
+    // A loss after the last restart allowed ends in FAIL instead
+    task automatic expect_give_up(input int earliest, input int latest, input string cause);
+        int  waited;
+        bit  restarted;
+        waited    = 0;
+        restarted = 1'b0;
+        while (cal_fail !== 1'b1 && waited < latest + 8) begin
+            @(posedge clk);
+            waited++;
+            if (gm === 4'd15) restarted = 1'b1;
+        end
+        check(waited >= earliest && waited <= latest,
+              $sformatf("%s must end the calibration in FAIL %0d to %0d cycles after it, took %0d",
+                        cause, earliest, latest, waited));
+        check(!restarted, $sformatf("%s must not restart the calibration", cause));
+        check(lol === 1'b1, $sformatf("%s must set lol", cause));
+        check_failed(OSCILLATOR_LOST, cause);
+        $display("%s: FAIL %0d cycles after %s", case_name, waited, cause);
     endtask
 
     // Lock, then a slip with lol cleared again, so the case goes on in hold
@@ -474,15 +498,36 @@ module aldra_logic_tb;
         check(hold === 1'b1 && lol === 1'b0, "the hold must go on after lol is cleared");
     endtask
 
-    // Tank stops in lock and starts again from gm 9 up
+    // Calibration after a restart, then a stop of the tank before lock
+    task automatic stop_before_lock(input int gm_expected, input int least);
+        int waited;
+        wait_calibration(CAL_LIMIT, waited);
+        check(cal_done === 1'b1 && gm == gm_expected,
+              $sformatf("the calibration after a restart must end at gm %0d, ended at %0d", gm_expected, gm));
+        repeat (100) @(posedge clk);
+        check(lock === 1'b0, "lock must still be low when the tank stops");
+        #2 model.stall(least);
+    endtask
+
+    // Tank stops in lock and starts again from gm 9 up. The relock clears the
+    // restart count, so the next stop in lock and one more before lock both
+    // restart, and only the third loss without a lock ends in FAIL.
     task automatic case_track_stop();
         int calibration_cycles, lock_cycles;
         reset_and_release();
         calibrate(13, 13, 7, calibration_cycles, lock_cycles);
         repeat (500) @(posedge clk);
         #2 model.stall(8);
-        expect_restart(FB_WATCH, FB_WATCH + 8, "a tank that stops in lock");
+        expect_restart(FB_WATCH, FB_WATCH + 8, 5'd16, "a tank that stops in lock");
         calibrate(13, 13, 9, calibration_cycles, lock_cycles);
+
+        repeat (500) @(posedge clk);
+        #2 model.stall(10);
+        expect_restart(FB_WATCH, FB_WATCH + 8, 5'd16, "a second stop in lock");
+        stop_before_lock(11, 12);
+        expect_restart(FB_WATCH, FB_WATCH + 8, 5'd16, "a stop before the relock");
+        stop_before_lock(13, 14);
+        expect_give_up(FB_WATCH + 1, FB_WATCH + 9, "a second stop before the relock");
     endtask
 
     // amp_hi dips and chatters in lock without a restart, then the amplitude
@@ -502,7 +547,7 @@ module aldra_logic_tb;
         check(lock === 1'b1 && lol === 1'b0 && cal_done === 1'b1,
               "amp_hi low for less than the watch at a time must not restart the calibration");
         #2 model.fade(0.4);
-        expect_restart(AMP_WATCH, AMP_WATCH + 24, "an amplitude collapse in lock");
+        expect_restart(AMP_WATCH, AMP_WATCH + 24, 5'd16, "an amplitude collapse in lock");
         check_failed(NO_AMPLITUDE, "a restart whose tank stays under the threshold");
     endtask
 
@@ -510,7 +555,7 @@ module aldra_logic_tb;
     task automatic case_hold_stop();
         lock_then_hold();
         #2 model.stall(16);
-        expect_restart(FB_WATCH, FB_WATCH + 8, "a tank that stops in a hold");
+        expect_restart(FB_WATCH, FB_WATCH + 8, 5'd16, "a tank that stops in a hold");
         check_failed(NO_AMPLITUDE, "a restart whose tank cannot start");
     endtask
 
@@ -519,7 +564,7 @@ module aldra_logic_tb;
         int calibration_cycles, lock_cycles;
         lock_then_hold();
         #2 model.fade(0.8);
-        expect_restart(AMP_WATCH, AMP_WATCH + 24, "an amplitude collapse in a hold");
+        expect_restart(AMP_WATCH, AMP_WATCH + 24, 5'd16, "an amplitude collapse in a hold");
         calibrate(13, 13, 10, calibration_cycles, lock_cycles);
     endtask
 
@@ -632,6 +677,49 @@ module aldra_logic_tb;
         check(lol === 1'b0, "a manual gm change is not a loss of lock");
     endtask
 
+    // Manual gm under the code that holds the tank. Every start at gm 15
+    // reaches TRACK with the tank stopped on the walk down, and the third
+    // loss without a lock ends in FAIL. A start written then clears the
+    // count, so its first loss restarts again, and a code that holds the
+    // tank then locks.
+    task automatic case_restart_limit();
+        int waited;
+        logic [24:0] settled;
+        reset_and_release();
+        write_register(TRIM_WAIT_LOW, WALK_WAIT);
+        write_register(BAND_MANUAL, 8'd13);
+        write_register(GM_MANUAL, 8'd2);
+        write_register(CONTROL, CONTROL_MANUAL | 8'h01);
+        for (int loss = 1; loss <= RESTARTS + 1; loss++) begin
+            wait_calibration(CAL_LIMIT, waited);
+            check(cal_done === 1'b1 && gm === 4'd2 && model.running === 1'b0,
+                  $sformatf("start %0d must end in cal_done at gm 2 with the tank stopped", loss));
+            if (loss <= RESTARTS)
+                expect_restart(FB_WATCH, FB_WATCH + 8, 5'd13, $sformatf("loss %0d of a tank stopped at gm 2", loss));
+            else
+                expect_give_up(FB_WATCH + 1, FB_WATCH + 9, "loss 3 of a tank stopped at gm 2");
+        end
+
+        repeat (4) @(posedge clk);
+        settled = outputs;
+        repeat (3000) @(posedge clk);
+        check(outputs === settled, "outputs must stay put in the FAIL state");
+        check(model.running === 1'b0, "the tank must stay stopped in the FAIL state");
+
+        write_register(CONTROL, CONTROL_MANUAL | 8'h01);
+        repeat (4) @(posedge clk);
+        check(cal_fail === 1'b0 && lol === 1'b0, "a start written after a failure must begin a new calibration");
+        wait_calibration(CAL_LIMIT, waited);
+        check(cal_done === 1'b1 && gm === 4'd2, "the new start must end in cal_done at gm 2");
+        expect_restart(FB_WATCH, FB_WATCH + 8, 5'd13, "the first loss after a new start");
+        write_register(GM_MANUAL, 8'd7);
+        wait_calibration(CAL_LIMIT, waited);
+        check(cal_done === 1'b1 && gm === 4'd7 && model.running === 1'b1,
+              "the restart must end in cal_done at GM_MANUAL 7 with the tank running");
+        wait_lock(LOCK_LIMIT, waited);
+        check(lock === 1'b1, $sformatf("GM_MANUAL 7 must lock within %0d cycles of cal_done", LOCK_LIMIT));
+    endtask
+
     // --------------------------------------------------------------------------
     // Run
     // --------------------------------------------------------------------------
@@ -665,6 +753,7 @@ module aldra_logic_tb;
         else if (case_name == "tie_above")          case_tie(13);
         else if (case_name == "tie_below")          case_tie(14);
         else if (case_name == "manual_gm")          case_manual_gm();
+        else if (case_name == "restart_limit")      case_restart_limit();
         else                                        check(1'b0, "unknown case");
 
         check(pump_in_hold == 0, $sformatf("the pump was enabled in hold on %0d cycles", pump_in_hold));
