@@ -64,6 +64,18 @@ class GateTest(unittest.TestCase):
             with gate.slot():
                 pass
 
+    def test_cores_follow_the_affinity(self):
+        with mock.patch("os.sched_getaffinity", lambda pid: {5, 6}):
+            self.assertEqual(cores.usable(), 2)
+            self.assertEqual(cores.Gate().cores, 2)
+            self.assertEqual(cores.Gate(cores=8).cores, 8)
+
+    def test_cores_without_affinity(self):
+        def refused(pid):
+            raise OSError("no affinity")
+        with mock.patch("os.sched_getaffinity", refused), mock.patch("os.cpu_count", lambda: 6):
+            self.assertEqual(cores.usable(), 6)
+
     def test_runnable_reads_the_fourth_field(self):
         with tempfile.NamedTemporaryFile("w", delete=False) as handle:
             handle.write("3.10 2.50 1.20 7/412 9876\n")
