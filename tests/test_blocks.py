@@ -87,6 +87,61 @@ class CurveTest(unittest.TestCase):
             blocks.solve_vctrl(fit, 0.9, 1.6e9)
 
 
+class TrimTest(unittest.TestCase):
+    """The logic's gm trim on amplitude tables against a 0.5 V threshold."""
+
+    THRESHOLD = 0.5
+
+    def trim(self, table):
+        self.rounds = []
+
+        def amplitudes_at(codes):
+            self.rounds.append(list(codes))
+            return {code: table[code] for code in codes}
+
+        return blocks.trim_code(amplitudes_at, self.THRESHOLD)
+
+    def rising(self, fell):
+        """0.05 V a code, with the highest code under the threshold at fell."""
+        return {code: self.THRESHOLD + 0.05 * (code - fell) - 0.01 for code in range(16)}
+
+    def test_fall_and_margin(self):
+        gm, fell, found = self.trim(self.rising(5))
+        self.assertEqual((gm, fell), (7, 5))
+        self.assertEqual(blocks.GM_MARGIN, 2)
+        self.assertLess(found[5], self.THRESHOLD)
+        self.assertGreaterEqual(found[6], self.THRESHOLD)
+
+    def test_three_codes_a_round(self):
+        for fell in range(15):
+            self.trim(self.rising(fell))
+            self.assertLessEqual(len(self.rounds), 3 if fell == 14 else 2)
+            self.assertTrue(all(len(codes) <= 3 for codes in self.rounds))
+
+    def test_margin_capped_at_the_top(self):
+        self.assertEqual(self.trim(self.rising(13))[:2], (15, 13))
+        self.assertEqual(self.trim(self.rising(14))[:2], (15, 14))
+        self.assertEqual(self.rounds[-1], [15])
+
+    def test_never_falling_fails(self):
+        with self.assertRaisesRegex(blocks.BenchError, "every gm down to 0"):
+            self.trim(self.rising(-1))
+        self.assertEqual(self.trim(self.rising(0))[:2], (2, 0))
+
+    def test_under_the_threshold_at_the_top_fails(self):
+        with self.assertRaisesRegex(blocks.BenchError, "threshold at gm 15"):
+            self.trim(self.rising(15))
+
+    def test_one_code_above_the_lowest_held(self):
+        # the tt model's amplitude table, which first holds the threshold at gm 2
+        table = {0: 0.180, 1: 0.376, 2: 0.572, 3: 0.638, 4: 0.659, 5: 0.681, 6: 0.702,
+                 7: 0.724, 8: 0.729, 9: 0.734, 10: 0.739, 11: 0.744, 12: 0.749,
+                 13: 0.754, 14: 0.759, 15: 0.764}
+        lowest = min(code for code, amplitude in table.items() if amplitude >= self.THRESHOLD)
+        gm, fell, _ = self.trim(table)
+        self.assertEqual((lowest, fell, gm), (2, 1, 3))
+
+
 class CalibrationTest(unittest.TestCase):
     """Calibration on a made-up oscillator: the bank of bank(), 40 MHz/V
     about vmid, 0.2 MHz less a gm code, and 0.22 V plus 0.05 V a gm code of
@@ -94,6 +149,7 @@ class CalibrationTest(unittest.TestCase):
 
     def setUp(self):
         self.runs = []
+        self.swing = 0.22
         self.saved = blocks.vco_run
         blocks.vco_run = self.fake_run
 
@@ -103,7 +159,7 @@ class CalibrationTest(unittest.TestCase):
     def fake_run(self, corner, name, band, gm, vset):
         self.runs.append(name)
         frequency = bank(band) + 40e6 * (vset - 0.9) - 0.2e6 * gm
-        amplitude = 0.22 + 0.05 * gm
+        amplitude = self.swing + 0.05 * gm
         steps = int(blocks.VCO_STOP / blocks.VCO_STEP)
         time = [index * blocks.VCO_STEP for index in range(steps + 1)]
         tp = [0.9 + amplitude * math.sin(2 * math.pi * frequency * moment) for moment in time]
@@ -123,9 +179,21 @@ class CalibrationTest(unittest.TestCase):
 
     def test_band_and_gm(self):
         calibration = self.calibrate(False)
-        self.assertEqual((calibration["band"], calibration["gm"]), (self.nearest_band(6), 6))
+        self.assertEqual((calibration["band"], calibration["gm"]), (self.nearest_band(7), 7))
+        self.assertEqual(calibration["gm_fell"], 5)
         self.assertAlmostEqual(calibration["shift"] / -0.2e6, 1.0, places=3)
         self.assertIn("trim_top", self.runs)
+
+    def test_runs_at_a_trimmed_gm_the_search_skipped(self):
+        # the fall at gm 2 leaves gm 4, which the search never reads
+        self.swing = 0.38
+        calibration = self.calibrate(False)
+        self.assertEqual((calibration["gm_fell"], calibration["gm"]), (2, 4))
+        self.assertNotIn("trim04", self.runs)
+        self.assertIn(f"near{calibration['trim_band']:02d}", self.runs)
+        self.assertAlmostEqual(calibration["amplitudes"][4], 0.58, places=2)
+        self.assertAlmostEqual(calibration["shift"] / -0.2e6, 1.0, places=3)
+        self.assertEqual(calibration["band"], self.nearest_band(4))
 
     def test_from_lock_leaves_out_the_shift_alone(self):
         whole = self.calibrate(False)

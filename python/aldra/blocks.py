@@ -25,6 +25,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 REF_PERIOD     = 10e-9
 TANK_TARGET    = 1.6e9
 GM_TOP         = 15
+GM_MARGIN      = 2                        # reset value of the GM_MARGIN register
 BANDS          = 32
 COARSE_BANDS   = (8, 24)
 CURVE_OFFSETS  = (-0.4, -0.2, 0.2, 0.4)   # V from vmid for the tuning curve
@@ -222,6 +223,36 @@ def band_for(target, coarse):
     return min(max(int(round(code)), 1), BANDS - 2)
 
 
+def trim_code(amplitudes_at, threshold, margin=GM_MARGIN):
+    """gm as the logic's trim leaves it, and the code where amp_hi fell.
+
+    The logic steps gm down from GM_TOP until amp_hi falls, raises it by the
+    margin, and fails when amp_hi is still high at gm 0. With the amplitude
+    rising with gm, the fall is at the highest code under the threshold,
+    which a search of three codes a round finds. amplitudes_at(codes) gives
+    the tank's amplitude at each code. Returns the code, the fall and every
+    amplitude read.
+    """
+    found = {}
+    low, high = -1, GM_TOP
+    while high - low > 1:
+        codes = sorted({low + (high - low) * part // 4 for part in (1, 2, 3)} - {low, high})
+        found.update(amplitudes_at(codes))
+        high = min([code for code in codes if found[code] >= threshold], default=high)
+        low = max([code for code in codes
+                   if code < high and found[code] < threshold], default=low)
+    if low < 0:
+        raise BenchError(f"tank over the {threshold:.3f} V threshold at every gm down to 0, "
+                         "where the logic's trim fails")
+
+    # A fall at the code below the top leaves the top itself unread
+    if low == GM_TOP - 1:
+        found.update(amplitudes_at([GM_TOP]))
+        if found[GM_TOP] < threshold:
+            raise BenchError(f"tank below the {threshold:.3f} V threshold at gm {GM_TOP}")
+    return min(low + margin, GM_TOP), low, found
+
+
 def calibrate(corner, pool, from_lock=False):
     """Band and gm as calibration leaves them, and the tuning curve there.
 
@@ -241,25 +272,19 @@ def calibrate(corner, pool, from_lock=False):
     band = band_for(TANK_TARGET, [(code, top[code]["tank"]) for code in COARSE_BANDS])
     trim_band = band
 
-    # gm trim: lowest code with the tank at the detector's threshold, three
-    # codes at a time, so that sixteen codes take two rounds
+    # gm trim in the band found
     trims = {}
-    low, high = -1, GM_TOP
-    while high - low > 1:
-        codes = sorted({low + (high - low) * part // 4 for part in (1, 2, 3)} - {low, high})
+
+    def amplitudes_at(codes):
         waves = vco_runs(corner, pool, [(f"trim{code:02d}", band, code, vmid) for code in codes])
         for code in codes:
             wave = waves[f"trim{code:02d}"]
             trims[code] = {"amplitude": amplitude_only(wave)}
             if trims[code]["amplitude"] >= MIN_SWING:
                 trims[code] = tank_figures(wave)
-        high = min([code for code in codes if trims[code]["amplitude"] >= threshold],
-                   default=high)
-        low = max([code for code in codes
-                   if code < high and trims[code]["amplitude"] < threshold], default=low)
-    gm = high
-    if gm == GM_TOP and top[COARSE_BANDS[0]]["amplitude"] < threshold:
-        raise BenchError(f"tank below the {threshold:.3f} V threshold at gm {GM_TOP}")
+        return {code: trims[code]["amplitude"] for code in codes}
+
+    gm, fell, _ = trim_code(amplitudes_at, threshold)
 
     # The tank shift a gm code is found between the trimmed code and the
     # largest in the first band, where the coarse runs were made.
@@ -288,6 +313,12 @@ def calibrate(corner, pool, from_lock=False):
     if band - 1 not in near or band + 1 not in near:
         raise BenchError(f"band {band} lacks a measured neighbour")
 
+    # The logic's trim ends only with amp_hi high at the final code
+    trimmed = near[trim_band]
+    if trimmed["amplitude"] < threshold:
+        raise BenchError(f"tank {trimmed['amplitude']:.3f} V at the trimmed gm {gm}, under the "
+                         f"{threshold:.3f} V threshold")
+
     waves = vco_runs(corner, pool, [(f"curve{index}", band, gm, vmid + offset)
                                     for index, offset in enumerate(CURVE_OFFSETS)])
     runs = [near[band]] + [tank_figures(waves[f"curve{index}"])
@@ -298,16 +329,18 @@ def calibrate(corner, pool, from_lock=False):
 
     shift = 0.0
     if top_trim is not None:
-        shift = (tank_figures(top_trim.result())["tank"] - trims[gm]["tank"]) / (GM_TOP - gm)
+        shift = (tank_figures(top_trim.result())["tank"] - trimmed["tank"]) / (GM_TOP - gm)
     return {
-        "band": band, "gm": gm, "vmid": vmid, "threshold": threshold, "from_lock": from_lock,
+        "band": band, "gm": gm, "gm_fell": fell, "vmid": vmid, "threshold": threshold,
+        "from_lock": from_lock,
         "f_vmid": near[band]["tank"], "step": 0.5 * abs(near[band - 1]["tank"] - near[band + 1]["tank"]),
         "curve": curve, "bias_curve": bias_curve, "shift": shift,
         "bands": {**{code: figures["tank"] + shift * (gm - GM_TOP) for code, figures in top.items()},
                   **{code: figures["tank"] for code, figures in near.items()}},
         "amplitude_top": {code: figures["amplitude"] for code, figures in top.items()},
         "trim_band": trim_band,
-        "amplitudes": {code: figures["amplitude"] for code, figures in trims.items()},
+        "amplitudes": {**{code: figures["amplitude"] for code, figures in trims.items()},
+                       gm: trimmed["amplitude"]},
         "vvar_drift": max(abs(figures["vvar_drift"]) for figures in near.values()),
         "vvar_high": near[band]["vvar_high"],
         "vvar_low": near[band]["vvar_low"],
@@ -1060,8 +1093,9 @@ def evaluate(corner, measured, jobs=None):
 def report(corner, measured, results):
     calibration, points = measured["calibration"], measured["points"]
     pump, values = measured["pump"], measured["values"]
-    print(f"Corner {corner.name}: band {calibration['band']}, gm {calibration['gm']}, "
-          f"tank at vmid {calibration['f_vmid'] / 1e6:.2f} MHz, band step "
+    print(f"Corner {corner.name}: band {calibration['band']}, gm {calibration['gm']} "
+          f"(amp_hi falls at gm {calibration['gm_fell']}), tank at vmid "
+          f"{calibration['f_vmid'] / 1e6:.2f} MHz, band step "
           f"{calibration['step'] / 1e6:.2f} MHz, vvar drift in the window "
           f"{calibration['vvar_drift'] * 1e3:.1f} mV ({VIEW})")
     print("Tuning curve (vctrl V, tank MHz): " + ", ".join(
