@@ -214,8 +214,8 @@ module aldra_ctrl #(
     logic [15:0]           measure_length, lock_length;
     logic                  settle_end, window_end, keep, better, has_neighbour;
     logic [4:0]            kept_code;
-    logic signed [COUNT_BITS+1:0] error, best_error, chosen_error;
-    logic [COUNT_BITS:0]   magnitude, best_magnitude, chosen_magnitude;
+    logic signed [COUNT_BITS+1:0] count_error, error, best_error, chosen_error;
+    logic [COUNT_BITS:0]   count_magnitude, magnitude, best_magnitude, chosen_magnitude;
     logic                  trim_done, step_due, hold_done, walking, walk_step, manual_change;
     logic [4:0]            gm_raised;
 
@@ -223,11 +223,30 @@ module aldra_ctrl #(
                                               : window_length(compare_shift);
     assign lock_length    = window_length(lock_shift) << 2;
     assign settle_end     = !counting && timer == SETTLE_CYCLES - 1'b1;
-    assign window_end     = counting && timer == measure_length - 1'b1;
     assign measured       = fb_count - fb_start;
 
+    // The count's error and magnitude are registered, so the window ends one
+    // cycle after its last count and the decision starts from a register.
+    // With the subtractions and the decision in one cycle the flow missed the
+    // 10 ns period by 0.74 ns at the slow corner.
+    assign count_error     = $signed({2'b00, measured})
+                             - $signed({2'b00, measure_length[COUNT_BITS-1:0]});
+    assign count_magnitude = count_error[COUNT_BITS+1] ? COUNT_BITS'(0) - count_error[COUNT_BITS:0]
+                                                       : count_error[COUNT_BITS:0];
+    assign window_end      = counting && timer == measure_length;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            error     <= '0;
+            magnitude <= '0;
+        end else begin
+            error     <= count_error;
+            magnitude <= count_magnitude;
+        end
+    end
+
     // Binary search step
-    assign keep      = {2'b00, measured} >= measure_length;
+    assign keep      = !error[COUNT_BITS+1];
     assign kept_code = keep ? band : (band & ~mask);
 
     // Neighbour comparison. A 10 MHz band step at the tank is 0.625 MHz at fb,
@@ -236,8 +255,6 @@ module aldra_ctrl #(
     // by 0.1 step (2.56 counts) never read in the wrong order, whatever the
     // counters' phase. Only the neighbour on the side of the centre's error can
     // be nearer (higher codes run slower), so that one alone is measured.
-    assign error     = $signed({2'b00, measured}) - $signed({2'b00, measure_length[COUNT_BITS-1:0]});
-    assign magnitude = error[COUNT_BITS+1] ? COUNT_BITS'(0) - error[COUNT_BITS:0] : error[COUNT_BITS:0];
     assign better    = !candidate || magnitude < best_magnitude;
 
     assign neighbour     = error[COUNT_BITS+1] ? centre - 1'b1 : centre + 1'b1;
