@@ -94,7 +94,8 @@ The analog top level, subcircuit aldra, has the following ports.
      - 100 MHz reference
    * - bias_en, vco_en, cp_en
      - in
-     - Enables of the bias, oscillator and pump, from the calibration logic
+     - Enables of the bias, oscillator and pump, from the calibration logic. vco_en gates
+       every gm switch of the core, so the tank cannot run while it is low.
    * - hold
      - in
      - Holds vctrl at vmid during band search and after a loss of lock
@@ -144,7 +145,7 @@ outputs drive the analog inputs of the same names.
      - Enables and hold
    * - band[4:0], gm[3:0]
      - out
-     - Bank and gm codes
+     - Bank and gm codes. gm is 0 whenever vco_en is low.
    * - cal_done, cal_fail
      - out
      - Calibration finished, or stopped with a cause in STATUS
@@ -170,7 +171,7 @@ because the reset is released in step with clk.
      - CONTROL
      - 0x1C
      - bit 0 start (self-clearing), bit 1 manual, bit 2 bias enable, bit 3 oscillator
-       enable, bit 4 pump enable
+       enable (while clear, gm is 0 and the sequence waits in START), bit 4 pump enable
    * - 0x1
      - BAND_MANUAL
      - 16
@@ -178,65 +179,115 @@ because the reset is released in step with clk.
    * - 0x2
      - GM_MANUAL
      - 15
-     - gm code used in manual mode
+     - gm code that manual mode walks to, one code every TRIM_WAIT + 2 cycles
    * - 0x3
      - GM_MARGIN
      - 2
-     - Codes added above the lowest code with amp_hi high
+     - Codes added to the code at which amp_hi falls
    * - 0x4
      - SEARCH_WINDOWS
-     - 0xA8
+     - 0xC8
      - bits 3:0 binary-search window, 2^n cycles; bits 7:4 neighbour window, 2^n cycles
+       (at most 2^12)
    * - 0x5
      - LOCK_WINDOW
      - 8
      - Lock window, 2^n cycles
    * - 0x6
      - BAND_LIMIT
-     - 5
-     - Largest count error in the chosen band before calibration fails
+     - 22
+     - Largest count error in the chosen band, in counts of the neighbour window, before
+       calibration fails
    * - 0x7, 0x8
      - TRIM_WAIT
      - 32
-     - Cycles waited after each gm step before amp_hi is read
+     - Cycles waited after each gm step before amp_hi is read, and between the steps of a
+       manual gm change
    * - 0x9, 0xA
      - HOLD_TIME
      - 4000
-     - Cycles of hold after a loss of lock or a manual band change
+     - Cycles of hold after a loss of lock or a manual change
    * - 0xB
      - STATUS
      - 0
-     - bit 0 cal_done, bit 1 cal_fail, bit 2 lock, bit 3 lol (write 1 to clear), bits 5:4
-       fail cause (1 no amplitude, 2 amplitude lost, 3 band missed)
+     - bit 0 cal_done, bit 1 cal_fail, bit 2 lock, bit 3 lol (write 1 to clear), bits 6:4
+       fail cause (see below)
    * - 0xC, 0xD
      - BAND_USED, GM_USED
-     - 16, 15
-     - Codes in use
+     - 16, 0
+     - Codes in use (GM_USED reads the gm output, 0 while the oscillator is off)
    * - 0xE
      - BAND_ERROR
      - 0
-     - Count error of the chosen band, in reference cycles of the neighbour window
+     - Count error of the chosen band, in counts of the neighbour window
    * - 0xF
      - STATE
      - 0
-     - State of the calibration sequence
+     - State of the calibration sequence (0 BIAS, 1 START, 2 SEARCH, 3 COMPARE, 4 TRIM_DOWN,
+       5 TRIM_UP, 6 TRACK, 7 HOLD, 8 FAIL)
+
+A failed calibration leaves one of the following causes in STATUS bits 6:4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 26 64
+
+   * - Cause
+     - Name
+     - Condition
+   * - 1
+     - NO_AMPLITUDE
+     - amp_hi has not risen 1024 cycles after the oscillator start at gm 15
+   * - 2
+     - AMPLITUDE_LOST
+     - amp_hi is low at gm 15 after the trim's margin
+   * - 3
+     - BAND_MISSED
+     - The chosen band misses the target by more than BAND_LIMIT
+   * - 4
+     - AMPLITUDE_STUCK
+     - The gm trim reaches gm 0 with amp_hi still high
+   * - 5
+     - OSCILLATOR_LOST
+     - The oscillator is lost a third time with no lock in between
 
 5. Calibration
 --------------
 
-After reset the logic holds vctrl at vmid and waits 200 cycles for the bias. It then
-enables the oscillator at band 16 and the largest gm, and fails if amp_hi has not risen
-within 1024 cycles. The band is found by a binary search on 256-cycle counts of fb against
-the reference, and the result and both its neighbours are then compared on 1024 cycles.
-The gm trim steps the code down one at a time, waiting TRIM_WAIT cycles after each step,
-until amp_hi falls, then raises it by GM_MARGIN codes. amp_hi must be high at the final
-code, or calibration fails. The neighbour comparison is then repeated at the trimmed gm,
-because the tank moves with gm. The logic finally releases hold and enables the pump.
+After reset the logic holds vctrl at vmid, keeps the oscillator off with gm at 0, and
+waits 200 cycles for the bias. It then enables the oscillator at band 16 and gm 15, and
+fails if amp_hi has not risen within 1024 cycles. The band is found by a binary search on
+256-cycle counts of fb against the reference. The result is then compared on 4096-cycle
+counts with the one neighbour on the side of its error, because only that neighbour can
+lie nearer the target. The gm trim steps the code down one at a time, waiting TRIM_WAIT
+cycles after each step, until amp_hi falls, then raises it by GM_MARGIN codes. amp_hi must
+be high at the final code, or calibration fails. The comparison is then repeated at the
+trimmed gm, because the tank moves with gm. The logic finally releases hold and enables
+the pump.
 
 Lock is asserted after four unchanged 256-cycle windows of the count difference, and any
 change sets lol. On lol, or on a manual band change, hold is asserted for HOLD_TIME
 cycles, which must outlast C1's return to vmid through the hold switch from either rail,
 and the pump is then enabled again.
+
+In lock and in hold the logic watches the oscillator. If fb does not advance for 16
+cycles, or amp_hi stays low for 256 cycles in automatic mode, calibration starts again
+from the oscillator's start at gm 15 with lol set. amp_hi is not watched in manual mode,
+because a manual gm may sit under the threshold on purpose. The count of these restarts
+is cleared when lock is asserted, and a third loss with no lock in between ends in FAIL
+with cause 5. Clearing the oscillator enable sends the sequence back to START, where it
+waits with gm at 0 until the enable is set again.
+
+In manual mode the band is applied at once, but gm moves one code every TRIM_WAIT + 2
+cycles toward GM_MANUAL, because a jump of many codes down can stop the tank. A manual
+start also begins at gm 15 and walks down once amp_hi has risen. Hold lasts until
+HOLD_TIME after the last band change and the end of the walk.
+
+The neighbour window is long enough to order two bands whose distances to the target
+differ by 0.1 of a band step. A 10 MHz step at the tank is 25.6 counts of the 4096-cycle
+window, so 0.1 step is 2.56 counts, more than the two counts by which the rounding of two
+readings can move their difference. BAND_LIMIT's 22 counts are half the span of 1.75
+steps.
 
 The defaults were set from the transistor benches. amp_det's worst falling settling time
 is 21.5 ns (2.2 reference cycles) at ss_hot, 16.5 ns at tt and 13.9 ns at ff_cold (amp_det
@@ -247,9 +298,21 @@ returns to vmid within 10 mV through the hold switch in 16.6 and 18.8 us from th
 high rail at tt, 23.3 and 25.0 us at ss_hot and 11.8 and 13.4 us at ff_cold (make
 hold-release, schematic), so HOLD_TIME is 4000 cycles.
 
-In the logic bench, whose loop model has the blocks bench's pump and filter at tt, a
-normal calibration sets cal_done 12175 reference cycles (122 us) after reset, of which the
-first hold takes 4000, and lock follows 1023 cycles later (logic bench, model).
+CALIBRATION_TIMES
+
+5.1 Detector threshold
+~~~~~~~~~~~~~~~~~~~~~~
+
+amp_det compares the tank's peak with vref, which the bias cell makes at vdd/2 + 0.5 V,
+about its own mid-supply point rather than vmid. Its threshold is therefore vref less its
+own mid point and does not move with vmid. In the output bench's ten mismatch samples at
+tt of the CI run at commit 7952de6 (schematic cells, bank extracted), vmid over the output
+window spread from 0.770 to 0.902 V, while the threshold, read from each trim run's
+operating point, stayed within 0.4992 to 0.5048 V (sigma 1.9 mV). Every sample trimmed to
+gm 3 with amp_hi falling at gm 1, and the trimmed amplitude was 0.645 to 0.652 V peak with
+every ck_out cycle at full swing. The detector's own mid point therefore serves, and it is
+kept. The operating-point figures leave out offsets of the detector's source followers
+under mismatch, which the trimmed codes and amplitudes above include.
 
 6. Loop
 -------

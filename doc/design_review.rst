@@ -357,9 +357,16 @@ still to come the table says so, and the case stands in signoff/pending.
      - vco_en does not stop the oscillator, so the tank runs from the supply ramp and in
        FAIL, and the model stops where the transistors do not.
      - major
-     - Not made yet. gm is to be forced to 0 while vco_en is low, in the logic and in the
-       core.
-     - Listed in signoff/pending as vco_enable.
+     - Fixed. Each gm switch of the core is driven by a NAND2 and inverter of en and its
+       gm bit, so no switch conducts while en is low, and the source path of the pair is
+       unchanged. The logic holds gm at 0 whenever vco_en is low (reset, BIAS, FAIL and the
+       oscillator enable cleared). The model stops the tank on vco_en, as the transistors
+       now do.
+     - Row vco_disabled at every corner (bench tank, a supply ramp with vco_en low and gm
+       at 15: 0.000 mV of swing at tt and ff_cold against 2985.6 and 3386.2 mV with
+       vco_en high, and 2980.3 mV with the former core). Logic bench cases reset, enable
+       and the failure cases, and a check in every case that gm is 0 while vco_en is
+       low.
    * - 26
      - model_match compares 20 reference cycles, which end before the overshoot, so C1
        halved reads 2.7 % and the capacitance on vctrl times 1.5 reads 10.4 %.
@@ -389,9 +396,16 @@ still to come the table says so, and the case stands in signoff/pending.
        never restarted, the neighbour comparison can pick the farther band on a tie, and a
        manual gm write moves many codes at once.
      - major
-     - Not made yet. Each case is to get a failure cause or a recovery and a logic bench
-       case.
-     - Listed in signoff/pending as logic_recoveries and manual_gm_step.
+     - Fixed. A trim that reaches gm 0 with amp_hi high fails with cause 4. In TRACK and
+       HOLD the loss of fb for 16 cycles, or of amp_hi for 256 cycles in automatic mode,
+       restarts calibration from the oscillator's start with lol set, and a third loss
+       with no lock in between fails with cause 5. The comparison counts 4096 cycles, so
+       0.1 of a band step is 2.56 counts, and measures the neighbour on the side of the
+       centre's error. A manual gm moves one code every TRIM_WAIT + 2 cycles.
+     - Logic bench cases amplitude_stuck, track_stop, track_fade, hold_stop, hold_fade,
+       restart_limit, tie_above and tie_below (eight counter phases each) and manual_gm.
+       Row gm_walk at every corner (bench output, a walk from gm 15 to the trimmed code,
+       one code per wait).
    * - 30
      - A run cache kept runs in build/runs and handed the loop bench the blocks bench's
        outputs.
@@ -411,6 +425,7 @@ still to come the table says so, and the case stands in signoff/pending.
      - The blocks and loop benches run one gm code below the code that the logic's trim
        leaves.
      - minor
-     - Not made yet. The benches are to use the trim's rule, the code where amp_hi falls
-       plus GM_MARGIN.
-     - Listed in signoff/pending as bench_gm_code.
+     - Fixed. The blocks and loop benches take the highest code under the detector's
+       threshold and add GM_MARGIN, and fail where the tank never falls under it, as the
+       logic does. The code rose by one at tt and ss_hot (3 and 4).
+     - Benches blocks and loop, and unit tests of the rule.

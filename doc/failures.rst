@@ -477,3 +477,32 @@ sa, sb, so each sb net carried twice the drain area of its sa net, and an off bi
 with about 50 fF more than tp. Every second unit of a bit is now turned round, so both
 nets carry the same area except in bit 0's single unit, and the same run gives -51.4 dBc
 with tp and tn 0.02 % apart.
+
+61. Model tank started after its enable fell
+--------------------------------------------
+
+The loop model waited out its 50 ns oscillator start inside the block that watches
+vco_en, so a fall of vco_en during that wait went unseen and the tank still started.
+No case of the former logic bench toggled the enable that quickly. The new enable cases
+need the model to stop on every fall, so the start now runs in a forked process that a
+later change of vco_en cancels (logic bench, model).
+
+62. Logic bench CPU doubled by its own monitor
+----------------------------------------------
+
+With the recovery, tie and walk cases added, the logic bench took 4.63 CPU minutes. About
+a quarter of every case went to the monitor of unknown outputs, a function looping over 25
+bits on both edges of clk, and much of the rest to system-function calls on constants in
+the model. The monitor is now one continuous flag for each bit, and the model keeps its
+constant values, so the bench takes about 3 CPU minutes with 23 cases (logic bench,
+model).
+
+63. Calibration decision too slow for 10 ns at the slow corner
+--------------------------------------------------------------
+
+The first flow run on the logic missed setup by 0.737 ns at the slow corner (ss, 1.60 V,
+100 C, with the 5 % derate). The worst path ran from the window's start count through the
+count subtraction, the error against the window length, its magnitude, the comparison
+with the best band and the state decision, in one cycle. The count's error and magnitude
+are now registered, and the window ends one cycle after its last count, so each reading
+is unchanged and the decision starts from a register.
