@@ -240,7 +240,7 @@ def antenna_violations(text):
     """Nets that check_antennas finds in violation; its pin count must be read too."""
     counts = {}
     for line in text.splitlines():
-        if "violation" not in line:
+        if not re.search(r"Found .* violations", line):
             continue
         match = ANTENNA_COUNT.search(line)
         if not match or not re.fullmatch(r"\d+", match.group(2)):
