@@ -52,7 +52,7 @@ set_false_path -from [get_ports amp_hi]
 
 # The Gray count crosses from fb into clk on clk's falling edge. In lock fb
 # rises within a few hundred ps of clk, so the bits must settle within 4 ns
-# to be sampled whole 5 ns later; hold does not apply between the domains.
+# to be sampled whole 5 ns later. Hold is not checked between the domains.
 set_max_delay -ignore_clock_latency 4.0 -from [get_clocks fb] -to [get_clocks clk]
 set_false_path -hold -from [get_clocks fb] -to [get_clocks clk]
 

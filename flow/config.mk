@@ -45,7 +45,6 @@ export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # ------------------------------------------------------------------------------
 
 export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.60
 
 # conb_1 needs a free site each side, or npc.2 breaks beside some cells
 export PRE_DETAIL_PLACE_TCL = $(FLOW_DIR)/padding.tcl
