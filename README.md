@@ -90,9 +90,10 @@ yet, are listed with their reasons in signoff/pending, which CI prints.
 ## 2. Tools
 
 The build needs ngspice 45, xschem 3.4, Magic 8.3 (the bank's layout and extraction),
-Icarus Verilog 13, GNU make, Python 3 (standard library only for the tests and benches,
-matplotlib for the plots, and the klayout module of `$PYTHON_EXE` for the layout plot) and
-the SKY130 PDK under `$PDK_ROOT`. The
+Icarus Verilog 13, Yosys with its built-in read_slang and OpenROAD-flow-scripts under
+`$FLOW_HOME` (the logic's flow), GNU make, Python 3 (standard library only for the tests
+and benches, matplotlib for the plots, and the klayout module of `$PYTHON_EXE` for the
+layout plot) and the SKY130 PDK under `$PDK_ROOT`. The
 project is signed off by the machine's `signoff` command, which the project needs and
 never modifies. Its last line is the verdict, and only `SIGNOFF PASS` means signed off.
 `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its
@@ -144,6 +145,7 @@ The sources are arranged as follows.
 | spice/ | hand-written levels above the leaf cells |
 | layout/ | the bank's Magic layout script, its extraction script and the layout plot |
 | rtl/ | calibration logic, synthesisable SystemVerilog |
+| flow/ | the logic's OpenROAD flow settings, constraints and the script of the flow bench |
 | model/ | real-number SystemVerilog model of the loop and its parameters |
 | benches/ | ngspice testbenches and the scripts that run them |
 | python/aldra/ | measurements used by the benches |
