@@ -39,8 +39,9 @@ calibration logic in rtl/.
    * - Cell
      - Function
    * - vco_core
-     - Tailless NMOS/PMOS cross-coupled pair, gm set by four binary source switches, with a
-       source capacitor that returns the pair's even-harmonic current to the tank
+     - Tailless NMOS/PMOS cross-coupled pair, gm set by four binary source switches and an
+       always-on start segment, each switch gated by en, with a source capacitor that
+       returns the pair's even-harmonic current to the tank
    * - varactor
      - I-MOS nfet_01v8 in deep n-well, two tuned sections per side with gates 0.4 V apart,
        a fixed section for the second harmonic, channel on vctrl through 440 ohm with a
@@ -298,7 +299,12 @@ returns to vmid within 10 mV through the hold switch in 16.6 and 18.8 us from th
 high rail at tt, 23.3 and 25.0 us at ss_hot and 11.8 and 13.4 us at ff_cold (make
 hold-release, schematic), so HOLD_TIME is 4000 cycles.
 
-CALIBRATION_TIMES
+In the logic bench of the CI run at commit 9dfe059, whose loop model has the blocks
+bench's pump and filter at tt, a calibration with a band centre on the target sets cal_done
+14166 reference cycles (142 us) after reset, of which the first hold takes 4000, and lock
+follows 1023 cycles later. With the target 0.2 or 0.45 of a band step from a centre,
+cal_done comes after 22392 cycles (224 us), because each pass then measures a neighbour
+as well (logic bench, model).
 
 5.1 Detector threshold
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -336,11 +342,11 @@ is built of the bias cell's icp resistor unit, so Icp R1 moves only with the sup
      - 16
      - output = 32 x reference
    * - Icp at DC
-     - 346 uA at tt (282 at ss_hot, 430 at ff_cold)
-     - blocks bench, pump fixtures (CI run at 7952de6)
+     - 345 uA at tt (282 at ss_hot, 430 at ff_cold)
+     - blocks bench, pump fixtures (CI run at 9dfe059)
    * - Icp as the loop sees it
-     - 387 uA at tt (312 at ss_hot, 488 at ff_cold)
-     - blocks bench, charge per phase error in the ripple runs (CI run at 7952de6)
+     - 386 uA at tt (312 at ss_hot, 488 at ff_cold)
+     - blocks bench, charge per phase error in the ripple runs (CI run at 9dfe059)
    * - R1
      - 9.75 kohm
      - one 6.5 kohm res_high_po unit and two in parallel
@@ -349,10 +355,10 @@ is built of the bias cell's icp resistor unit, so Icp R1 moves only with the sup
      - 80 cap_mim_m3_1 units
    * - C on vctrl
      - 6.4 pF at tt (7.4 at ss_hot, 6.2 at ff_cold)
-     - blocks bench, AC run from 100 kHz to 1 GHz (CI run at 7952de6)
+     - blocks bench, AC run from 100 kHz to 1 GHz (CI run at 9dfe059)
    * - Kvco at the tank over the lock window
      - 41.5 to 43.7 MHz/V at tt (40.8 to 44.6 at ss_hot, 38.6 to 41.7 at ff_cold)
-     - tank bench, vvar settled, bank extracted (CI run at 7952de6)
+     - tank bench, vvar settled, bank extracted (CI run at 9dfe059)
 
 7. Varactor
 -----------
@@ -368,15 +374,15 @@ Three things changed against the accumulation form. A single I-MOS section has a
 inversion knee, so its Kvco peaks near one vctrl and falls away on either side. Each side
 therefore holds two tuned sections whose gates sit 0.4 V apart (vvar_high and vvar_low),
 and their slopes overlap into a Kvco of 38.6 to 44.6 MHz/V over every corner's lock window
-(tank bench in the CI run at commit 7952de6, bank extracted). The gate bias comes from two low-impedance replica
+(tank bench in the CI run at commit 9dfe059, bank extracted). The gate bias comes from two low-impedance replica
 loops, because a high-impedance bias moved with the tank's start (Design review, finding
 15). And the channel is tied to vctrl through 440 ohm with a local RF return, so the loop
 sees the varactor as a plain capacitance up to beyond 20 MHz and the tank's common mode
 stays off vctrl (findings 16 and 17).
 
 A fixed section with its gate 0.4 V above its channel adds to a2 and not to Kvco. The a2
-relation does not hold for this oscillator: the tank bench finds a2 at 114 to 153 % of the
-relation's value (CI run at commit 7952de6, bank extracted). Most of the second harmonic comes from the tailless
+relation does not hold for this oscillator: the tank bench finds a2 at 115 to 154 % of the
+relation's value (CI run at commit 9dfe059, bank extracted). Most of the second harmonic comes from the tailless
 pair's own current, which the relation leaves out, and three attempts to bring the
 varactor's share to the relation are recorded (row a2_relation, doc/attempts/).
 
@@ -541,7 +547,7 @@ overlap and at most 1.908 V across an oxide. At ss_cold the tank does not start 
 ----------
 
 All figures in this section come from the CI run of `signoff run signoff/aldra.toml` on a
-fresh clone at commit 7952de6, with the capacitor bank extracted from its layout and every
+fresh clone at commit 9dfe059, with the capacitor bank extracted from its layout and every
 other leaf cell simulated from its schematic, at the three corners of the specification
 (tt at 1.8 V and 27 C, ss_hot at 1.71 V and 125 C with the passives high, ff_cold at 1.89
 V and -40 C with the passives low). The mismatch samples run at tt with fixed seeds.
@@ -581,43 +587,43 @@ signoff/pending with their reasons.
      - at least 30 %
      - 62.7
      - 62
-     - 62.2
+     - 62.5
      - tuning
    * - ref_spur
      - at most -42 dBc
-     - -81.5
-     - -82.94
-     - -83.06
+     - -81.72
+     - -83.11
+     - -83.55
      - blocks
    * - ref_spur_stretch
      - at most -45 dBc (stretch)
-     - -81.5
-     - -82.94
-     - -83.06
+     - -81.72
+     - -83.11
+     - -83.55
      - blocks
    * - fundamental
      - at most -25 dBc
-     - -61.37 to -36.14 in 10 samples
+     - -48.34 to -41.7 in 10 samples
      - not run there
      - not run there
      - output
    * - fundamental_corners
      - at most -25 dBc
-     - -51.35
-     - -57.73
-     - -59.56
+     - -51.34
+     - -57.63
+     - -59.89
      - output
    * - duty
      - at least 46 and at most 54 %
-     - 49.32 to 51.02 in 10 samples
+     - 49.21 to 50.57 in 10 samples
      - not run there
      - not run there
      - output
    * - duty_corners
      - at least 46 and at most 54 %
-     - 49.93
+     - 49.95
      - 50.33
-     - 50.25
+     - 50.26
      - output
    * - static_phase
      - at most 20 ps
@@ -633,27 +639,27 @@ signoff/pending with their reasons.
      - pump
    * - bandwidth
      - at least 1.4 and at most 2.6 MHz
-     - 2.272
-     - 2.073
-     - 2.265
+     - 2.249
+     - 2.049
+     - 2.166
      - blocks
    * - peaking
      - at most 1.5 dB
-     - 0.978
-     - 1.253
-     - 1.046
+     - 0.907
+     - 1.23
+     - 1.09
      - blocks
    * - jitter
      - at most 1.5 ps
-     - 2.449
-     - 3.089
-     - 2.011
+     - 2.444
+     - 3.064
+     - 1.97
      - blocks
    * - jitter_stretch
      - at most 1.1 ps (stretch)
-     - 2.449
-     - 3.089
-     - 2.011
+     - 2.444
+     - 3.064
+     - 1.97
      - blocks
    * - lock_typical
      - at least 1
@@ -669,21 +675,21 @@ signoff/pending with their reasons.
      - loop
    * - model_match
      - at most 20 %
-     - 8.679
-     - 13.51
-     - 6.059
+     - 8.855
+     - 17.58
+     - 10.11
      - loop
    * - power
      - at most 36 mW
-     - 24.78
+     - 26
      - not run there
      - not run there
      - loop
    * - a2_relation
      - at most 25 %
-     - 153.4
-     - 114.2
-     - 118.4
+     - 153.7
+     - 114.8
+     - 118.2
      - tank
    * - logic_failures
      - at most 0
@@ -697,6 +703,54 @@ signoff/pending with their reasons.
      - not run there
      - not run there
      - logic
+   * - flow_period
+     - at most 10 ns
+     - 10
+     - not run there
+     - not run there
+     - flow
+   * - flow_derate
+     - at least 5 %
+     - 5
+     - not run there
+     - not run there
+     - flow
+   * - flow_setup_slow
+     - at least 0 ns
+     - 0.796
+     - not run there
+     - not run there
+     - flow
+   * - flow_hold_slow
+     - at least 0 ns
+     - 0.301
+     - not run there
+     - not run there
+     - flow
+   * - flow_setup_fast
+     - at least 0 ns
+     - 3.636
+     - not run there
+     - not run there
+     - flow
+   * - flow_hold_fast
+     - at least 0 ns
+     - 0.118
+     - not run there
+     - not run there
+     - flow
+   * - flow_route_violations
+     - at most 0
+     - 0
+     - not run there
+     - not run there
+     - flow
+   * - flow_antenna_violations
+     - at most 0
+     - 0
+     - not run there
+     - not run there
+     - flow
    * - rail_recovery_low
      - at most 3000 ns
      - 1238
@@ -741,9 +795,9 @@ signoff/pending with their reasons.
      - output
    * - hot_after_cold_fundamental
      - at most -25 dBc
-     - -63.36
+     - -63.28
      - no value
-     - -61.04
+     - -61.25
      - output
    * - hot_after_cold_trimmed
      - at least 1
@@ -751,10 +805,21 @@ signoff/pending with their reasons.
      - 0
      - 1
      - output
+   * - vco_disabled
+     - at most 5 mV
+     - 0
+     - 0
+     - 0
+     - tank
+   * - gm_walk
+     - at least 1
+     - 1
+     - 1
+     - 1
+     - output
 
-The flow rows (flow_period to flow_antenna_violations) wait for the logic's OpenROAD flow
-and stand in signoff/pending, as do jitter, static_phase, a2_relation and the
-hot-after-cold rows at ss_hot. The hot-after-cold figures at tt and ff_cold are read from
+Jitter, static_phase, a2_relation and the hot-after-cold rows at ss_hot stand in
+signoff/pending. The hot-after-cold figures at tt and ff_cold are read from
 the output bench's log of the same run, because the sign-off tool reports a row that gave
 no value at one corner as not measured.
 
@@ -763,7 +828,10 @@ no value at one corner as not measured.
 
 The tuning bench sweeps every band at vctrl 0.4 and 1.4 V with gm 15. The tank bench runs
 the lock band at the trimmed gm with vvar settled, and takes the C-V fit, Kvco over the
-lock window, a2 at three gm codes and two vctrl values, and the bias figures.
+lock window, a2 at three gm codes and two vctrl values, and the bias figures. Its enable
+run (benches/vco_off.sp) ramps the supply with every gm input high and vco_en low, and
+again with vco_en high as a control, and measures the tank's differential swing over the
+last 5 ns up to 50 ns after the ramp (row vco_disabled).
 
 .. list-table::
    :header-rows: 1
@@ -774,25 +842,25 @@ lock window, a2 at three gm codes and two vctrl values, and the bias figures.
      - ss_hot
      - ff_cold
    * - Lowest output (GHz)
-     - 2.8863
-     - 2.7398
-     - 3.0348
+     - 2.886
+     - 2.740
+     - 3.035
    * - Highest output (GHz)
-     - 3.4864
-     - 3.3420
-     - 3.6332
+     - 3.486
+     - 3.342
+     - 3.633
    * - Least band overlap (%)
      - 62.7
      - 62.0
-     - 62.2
+     - 62.5
    * - Largest oxide voltage, band sweep (V)
      - 1.815
      - 1.719
      - 1.912
    * - CPU (min)
-     - 3.1
-     - 2.9
-     - 3.8
+     - 4.4
+     - 4.1
+     - 5.5
 
 .. list-table::
    :header-rows: 1
@@ -811,21 +879,21 @@ lock window, a2 at three gm codes and two vctrl values, and the bias figures.
      - 44.6
      - 41.7
    * - a2 at the centre tap, trimmed gm (mV)
-     - 29.8
-     - 25.2
-     - 33.7
+     - 29.6
+     - 25.0
+     - 33.6
    * - a2 against the push-push relation (%)
-     - 153.4
-     - 114.2
-     - 118.4
+     - 153.7
+     - 114.8
+     - 118.2
    * - C_bias from the AC run (pF)
-     - 2.333
-     - 2.316
-     - 2.445
+     - 2.33
+     - 2.31
+     - 2.44
    * - Capacitance on vctrl at vmid (pF)
      - 6.74
      - 7.20
-     - 6.31
+     - 6.30
    * - vctrl plain capacitance up to (MHz)
      - 24.4
      - 21.5
@@ -859,13 +927,21 @@ lock window, a2 at three gm codes and two vctrl values, and the bias figures.
      - 1.712
      - 1.899
    * - Frequency step, 98 % settled (ns)
-     - 52.1
-     - 66.5
+     - 53.3
+     - 65.9
      - 41.4
+   * - Tank swing 50 ns after the supply ramp, vco_en low, gm 15 (mV)
+     - 0.000
+     - 0.000
+     - 0.000
+   * - the same, vco_en high (mV)
+     - 2985.6
+     - 2593.0
+     - 3386.2
    * - CPU (min)
-     - 3.9
-     - 3.9
-     - 4.4
+     - 5.8
+     - 5.7
+     - 6.5
 
 .. figure:: plots/tuning.png
 
@@ -919,69 +995,69 @@ noise budget.
      - ss_hot
      - ff_cold
    * - Bandwidth, worst lock point (MHz)
-     - 2.272
-     - 2.073
-     - 2.265
+     - 2.249
+     - 2.049
+     - 2.166
    * - Peaking, worst lock point (dB)
-     - 0.98
-     - 1.25
-     - 1.05
+     - 0.91
+     - 1.23
+     - 1.09
    * - Jitter, 10 kHz to 50 MHz (ps rms, estimate)
-     - 2.45
-     - 3.09
-     - 2.01
+     - 2.44
+     - 3.06
+     - 1.97
    * - share of the varactor gate bias (%)
-     - 98.8
+     - 98.7
      - 99.0
-     - 98.4
+     - 98.3
    * - share of the reference (%)
      - 0.58
      - 0.36
-     - 0.86
+     - 0.88
    * - share of the pump (%)
-     - 0.57
-     - 0.47
-     - 0.64
+     - 0.56
+     - 0.48
+     - 0.65
    * - share of R1 (%)
      - 0.05
      - 0.05
      - 0.04
    * - share of the tank (%)
-     - 0.04
+     - 0.09
+     - 0.13
      - 0.07
-     - 0.05
    * - Reference spur (dBc)
-     - -81.5
-     - -82.9
+     - -81.7
      - -83.1
+     - -83.5
    * - Kvco at the low end of the lock window (MHz/V)
-     - 44.4
-     - 45.8
-     - 41.0
+     - 43.4
+     - 45.0
+     - 38.8
    * - Kvco at the high end of the lock window (MHz/V)
-     - 40.4
-     - 41.1
-     - 38.1
+     - 38.6
+     - 39.9
+     - 35.3
    * - Icp at DC (uA)
-     - 345.7
-     - 281.6
-     - 429.7
+     - 344.7
+     - 281.8
+     - 429.6
    * - Icp as charge per phase error (uA)
-     - 387.1
-     - 312.1
-     - 488.1
+     - 385.5
+     - 312.4
+     - 488.0
    * - Icp up and down mismatch at lock (%)
-     - 0.008
-     - 0.001
+     - 0.009
+     - 0.000
      - 0.012
    * - Capacitance on vctrl, AC fit (pF)
-     - 6.39
+     - 6.38
      - 7.42
      - 6.18
    * - CPU (min)
-     - 4.7
-     - 4.5
-     - 5.4
+     - 6.3
+     - 6.3
+     - 7.2
 
 .. figure:: plots/phase_noise_tt.png
 
@@ -993,7 +1069,11 @@ noise budget.
 
 Bench output runs the oscillator with every real load, amp_det, the TIA and the buffer
 into 30 fF, trims gm as the logic does, and measures ck_out at the final code. At each
-corner's process and supply it also trims at -40 C and runs the same code at 125 C.
+corner's process and supply it also trims at -40 C and runs the same code at 125 C. A
+third run walks gm from 15 down to the trimmed code one code per wait, as the logic moves
+a manual gm, with no jump (row gm_walk). Its wait is the trim's, two or three reference
+cycles over amp_det's falling settling, which is harder on the tank than the 34 cycles
+that the logic waits after reset.
 
 .. list-table::
    :header-rows: 1
@@ -1016,17 +1096,17 @@ corner's process and supply it also trims at -40 C and runs the same code at 125
      - 0.539
      - 0.747
    * - a2 at the centre tap (mV)
-     - 28.5
-     - 25.6
+     - 28.4
+     - 25.4
      - 30.8
    * - Fundamental at ck_out (dBc)
-     - -51.4
-     - -57.7
-     - -59.6
+     - -51.3
+     - -57.6
+     - -59.9
    * - Duty at vdd/2 (%)
-     - 49.93
+     - 49.95
      - 50.33
-     - 50.25
+     - 50.26
    * - Smallest ck_out cycle into 30 fF (V)
      - 1.91
      - 1.74
@@ -1036,9 +1116,9 @@ corner's process and supply it also trims at -40 C and runs the same code at 125
      - 0
      - 1
    * - the same: fundamental (dBc)
-     - -63.4
+     - -63.3
      - no oscillation at -40 C
-     - -61.0
+     - -61.2
    * - the same: smallest cycle (V)
      - 1.84
      - no oscillation at -40 C
@@ -1047,10 +1127,22 @@ corner's process and supply it also trims at -40 C and runs the same code at 125
      - 0.591
      - no oscillation at -40 C
      - 0.589
+   * - Walk from gm 15 to the trimmed code: smallest cycle (V)
+     - 1.91
+     - 1.74
+     - 1.97
+   * - the same: tank amplitude (V peak)
+     - 0.649
+     - 0.539
+     - 0.747
+   * - the same: amp_hi at the end
+     - 1
+     - 1
+     - 1
    * - CPU (min)
-     - 3.4
-     - 1.4
-     - 2.4
+     - 6.2
+     - 4.3
+     - 5.1
 
 The trim starts at gm 15 and, after the two start cycles, jumps to gm 4, where it is held
 for two of the corner's gm waits before it steps down by the logic's rule. The tank
@@ -1139,83 +1231,175 @@ halved.
      - ss_hot
      - ff_cold
    * - Band picked
-     - 14
+     - 13
      - 6
-     - 24
+     - 23
    * - gm picked
-     - 2
      - 3
-     - 1
+     - 4
+     - 2
    * - vctrl at lock (V)
-     - 0.878
-     - 0.852
-     - 0.875
+     - 0.769
+     - 0.897
+     - 0.870
    * - Kvco of the fitted stand-in (MHz/V)
-     - 41.6
-     - 43.4
-     - 39.0
+     - 41.4
+     - 42.1
+     - 36.5
    * - Settling run: locked
      - 1
      - 1
      - 1
    * - Settling run: overshoot (ps)
-     - 186
+     - 197
      - 209
-     - 173
+     - 185
    * - Settling run: worst error, last 20 cycles (ps)
-     - 20.5
-     - 17.1
-     - 10.9
+     - 20.6
+     - 17.6
+     - 12.1
    * - Settling run: within 50 ps from (ns)
-     - 980
-     - 670
-     - 1060
+     - 1100
+     - 720
+     - 1200
    * - Ten-cycle run: count and correction right
      - 1
      - 1
      - 1
    * - Power in lock (mW)
-     - 24.78
-     - 19.06
-     - 32.55
+     - 26.00
+     - 19.88
+     - 35.13
    * - Output frequency (GHz)
-     - 3.1979
      - 3.1978
-     - 3.1981
+     - 3.1977
+     - 3.1980
    * - Smallest ck_out cycle (V)
-     - 1.91
+     - 1.90
      - 1.73
-     - 1.98
+     - 1.97
    * - a2 at the centre tap (mV)
-     - 29.9
-     - 25.4
-     - 33.9
+     - 28.0
+     - 25.3
+     - 31.1
    * - Model against the transistor step (%)
-     - 8.7
-     - 13.5
-     - 6.1
+     - 8.9
+     - 17.6
+     - 10.1
    * - the same, model Kvco doubled (%)
-     - 46.5
+     - 46.7
      - run at tt only
      - run at tt only
    * - the same, model Icp halved (%)
-     - 43.5
+     - 41.4
      - run at tt only
      - run at tt only
    * - CPU (min)
-     - 7.0
-     - 6.5
-     - 8.1
+     - 7.7
+     - 7.7
+     - 8.7
 
 9.6 Logic
 ~~~~~~~~~
 
-The logic bench runs the calibration logic in Icarus around the loop model in twelve
-cases, among them targets at 0.2 and 0.45 of a band step, each end of the range, a 0.15 %
-frequency error, one cycle slip, a tank that moves with gm, a slow amplitude detector, a
-manual band change and two cases where calibration cannot succeed, and in a reset test
-that fails on any unknown output. It reported
-logic.failures = 0 and logic.unknown_outputs = 0 in 1.3 CPU minutes (model).
+The logic bench runs the calibration logic in Icarus around the loop model in 23 cases,
+and in a reset test that fails on any unknown output. Every case also counts the cycles in
+which gm is not 0 while vco_en is low, the pump is enabled in hold, or gm falls by more
+than one code at once while the oscillator runs. The cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Case
+     - Checks
+   * - reset
+     - Outputs and registers out of reset (gm 0, band 16), and a reset in mid-run
+   * - normal, offset_020, offset_045
+     - The band on the target or 0.2 and 0.45 of a step from it, the nearer band picked,
+       gm trimmed to the fall plus GM_MARGIN, lock within 6000 cycles and held for 2000
+   * - range_top, range_bottom
+     - The target at band 0 and band 31
+   * - tie_above, tie_below
+     - Two bands 0.45 and 0.55 of a step from the target, in both orders, each at eight
+       start phases over one fb period, the nearer band picked every time
+   * - gm_tank, slow_detector
+     - A tank that moves 1 MHz a gm code, and amp_det settling over 100 cycles with
+       TRIM_WAIT at 110
+   * - railed, slip, manual_band
+     - A loop 0.15 % off that never shows lock, a cycle slip that sets lol and relocks
+       after the hold, and manual band changes with hold and relock
+   * - manual_gm
+     - A manual start at gm 15 walking to 0, then writes from 0 to 15 and 15 to 1, each step
+       one code and TRIM_WAIT + 2 cycles apart
+   * - enable
+     - gm 0 through BIAS, and the oscillator enable cleared in lock: vco_en and gm low at
+       once, lol, and a new lock once the enable is set again
+   * - track_stop, track_fade, hold_stop, hold_fade
+     - The tank stopped or its amplitude lost in lock and in hold: a restart from the
+       oscillator's start with lol set, then lock again or FAIL with cause 1, no restart on
+       dips of amp_hi shorter than 256 cycles, and the restart count cleared by a lock
+   * - restart_limit
+     - A manual gm too low to sustain the tank: two restarts, then FAIL with cause 5, and a
+       new start that clears the count
+   * - band_missed, no_amplitude, amplitude_stuck
+     - FAIL with causes 3, 1 and 4, outputs held in FAIL with gm 0, and a new start that
+       fails again
+
+In the CI run at commit 9dfe059 the bench reported logic.failures = 0 and
+logic.unknown_outputs = 0 in 3.0 CPU minutes (model).
+
+9.7 Logic flow
+~~~~~~~~~~~~~~
+
+The flow bench (flow/run_flow.py) takes rtl/ through OpenROAD-flow-scripts on sky130hd
+with the kit's slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty as the flow's
+two corners. The SDC constrains clk at 10 ns and fb at 8.6 ns, its rate at the top band,
+with a derate of 0.95 early and 1.05 late. The crossing of the Gray count into clk is
+bounded at 4 ns, amp_hi enters through its synchroniser, and the port budgets count from
+the built clock tree. The figures are read from one OpenSTA session for each corner on the
+routed design and its extracted parasitics, from the detailed router's log and from
+check_antennas. The flow leaves out the platform's ripple adder map and the slowest
+stacked cells at the slow corner (Design failure notes, notes 64 and 65). The kit has no
+slow Liberty at 1.71 V, so the slow corner is 110 mV below the specification's lowest
+supply, and both corners use the flow's one nominal extraction.
+
+The figures of the CI run at commit 9dfe059 are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Slow
+     - Fast
+   * - Setup slack (ns)
+     - 0.796
+     - 3.636
+   * - Hold slack (ns)
+     - 0.301
+     - 0.118
+   * - Clock period of clk (ns)
+     - 10.0
+     - 10.0
+   * - Derate (%)
+     - 5
+     - 5
+   * - Detailed-route violations
+     - 0
+     -
+   * - Antenna violations after routing
+     - 0
+     -
+   * - Core area in cells (um2)
+     - 26467, 45 % of the core
+     -
+   * - Cells, taps included, fillers left out
+     - 3759 (2985 logic cells)
+     -
+   * - CPU (min)
+     - 18.9 (10.9 minutes of wall time on two threads)
+     -
 
 10. Runs outside CI
 -------------------
@@ -1372,12 +1556,13 @@ crossings, so bandwidth and peaking there are not known.
 11. CI time
 -----------
 
-The CI run at commit 7952de6 (.ci/run on a fresh clone with ../shared beside it and an
-empty HOME, 8 cores) took 16.5 minutes: 12.1 for the specification's rows, 3.8 for the
+The CI run at commit 9dfe059 (.ci/run on a fresh clone with ../shared beside it and an
+empty HOME, 8 cores) took 28.3 minutes: 23.6 for the specification's rows, 4.5 for the
 three planted faults of signoff/aldra.toml, which the sign-off tool runs after every other
-check, about 15 seconds for signoff/cap_bank.toml with its fault, and the rest for the
-build and the unit tests. That is within the 30 minutes that CI aims at. The CPU minutes
-of each bench in that run are listed below.
+check, about 10 seconds for signoff/cap_bank.toml with its fault, and the rest for the
+build and the unit tests. That is within the 30 minutes that CI aims at, with little to
+spare. The CPU minutes of each bench in that run are listed below. The pump decks give
+ngspice's analysis time, and the other benches their own CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -1389,62 +1574,63 @@ of each bench in that run are listed below.
      - ff_cold
      - Samples at tt
    * - tuning
-     - 3.1
-     - 2.9
-     - 3.8
+     - 4.4
+     - 4.1
+     - 5.5
      -
    * - tank
-     - 3.9
-     - 3.9
-     - 4.4
+     - 5.8
+     - 5.7
+     - 6.5
      -
    * - pump
+     - 0.8
+     - 0.8
      - 1.0
-     - 1.0
-     - 1.1
-     - 0.8 to 1.0 each, 8.2 in all
+     - 0.8 to 0.9 each, 8.2 in all
    * - pump_rails_low
      - 0.5
      - 0.7
-     - 0.6
+     - 0.5
      -
    * - pump_rails_high
+     - 0.5
      - 0.6
-     - 0.7
-     - 0.6
+     - 0.5
      -
    * - blocks
-     - 4.7
-     - 4.5
-     - 5.4
+     - 6.3
+     - 6.3
+     - 7.2
      -
    * - loop
-     - 7.0
-     - 6.5
-     - 8.1
+     - 7.7
+     - 7.7
+     - 8.7
      -
    * - output
-     - 3.4
-     - 1.4
-     - 2.4
-     - 1.2 to 1.3 each, 12.9 in all
+     - 6.2
+     - 4.3
+     - 5.1
+     - 1.6 to 1.8 each, 17.0 in all
    * - logic
-     - 1.3
+     - 3.0
      -
      -
      -
-   * - bank (cap_bank.toml)
-     - 0.001
-     - 0.001
-     - 0.006
+   * - flow
+     - 18.9
+     -
+     -
      -
 
-The rows took 94 CPU minutes in all. The tuning bench, whose 64 runs are the same as in
-the run at commit 604d9cf apart from the drawn bank, took 3.1 CPU minutes at tt against
-7.7 there, so the machine and its load account for most of the difference between the
-38.9 minutes of that run and this one. In this run the loop bench started 6.4 minutes into
-the check, after the runs of the tuning, blocks, output and pump rows, and ended at 11.7,
-and the tank bench ended the rows at 12.1.
+The rows took about 145 CPU minutes in all, against 94 in the CI run at commit 7952de6.
+Three changes account for most of it. The gates of vco_en on the gm switches add 24
+transistors to every oscillator run, which made each run about 16 % slower in a side by
+side comparison of eight tuning runs. The output bench's walk from gm 15 adds 317 to 407
+ns of simulated time at the 6.25 ps step at each corner. The flow bench takes 18.9 CPU
+minutes on two threads, and because its rows come last in the specification it started
+about 13 minutes into the check and ended the rows at 23.6 minutes.
 
 The run cache of the run at commit 604d9cf was taken out (Design review, finding 30), so
 the loop bench makes its own calibration and block runs again. The CPU was won back by

@@ -363,8 +363,9 @@ still to come the table says so, and the case stands in signoff/pending.
        oscillator enable cleared). The model stops the tank on vco_en, as the transistors
        now do.
      - Row vco_disabled at every corner (bench tank, a supply ramp with vco_en low and gm
-       at 15: 0.000 mV of swing at tt and ff_cold against 2985.6 and 3386.2 mV with
-       vco_en high, and 2980.3 mV with the former core). Logic bench cases reset, enable
+       at 15: 0.000 mV of swing at every corner in the CI run at commit 9dfe059, against
+       2985.6, 2593.0 and 3386.2 mV with vco_en high, and 2980.3 mV with the former core
+       at tt in a run outside CI). Logic bench cases reset, enable
        and the failure cases, and a check in every case that gm is 0 while vco_en is
        low.
    * - 26
@@ -427,5 +428,6 @@ still to come the table says so, and the case stands in signoff/pending.
      - minor
      - Fixed. The blocks and loop benches take the highest code under the detector's
        threshold and add GM_MARGIN, and fail where the tank never falls under it, as the
-       logic does. The code rose by one at tt and ss_hot (3 and 4).
+       logic does. The code rose by one at tt and ss_hot, to gm 3 and 4 in the CI run at
+       commit 9dfe059.
      - Benches blocks and loop, and unit tests of the rule.

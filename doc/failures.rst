@@ -506,3 +506,30 @@ count subtraction, the error against the window length, its magnitude, the compa
 with the best band and the state decision, in one cycle. The count's error and magnitude
 are now registered, and the window ends one cycle after its last count, so each reading
 is unchanged and the decision starts from a register.
+
+64. Ripple adders of the flow's adder map
+-----------------------------------------
+
+The first complete flow run missed setup by 6.70 ns at the slow corner. The platform's
+adder map builds every adder from full- and half-adder cells in a ripple chain, and the
+logic's 14- and 16-bit counters and subtractions each became one long chain at ss, 1.60 V
+and 100 C. The flow now clears ADDER_MAP_FILE, so synthesis builds the adders from gates,
+which left -1.64 ns.
+
+65. Tall cells at the slow corner
+---------------------------------
+
+With the adders built from gates the worst path still held or4, nor4, the 2111 stacks,
+mux2 and maj3, each 0.6 to 1.3 ns at the slow corner. They are in the flow's list of cells
+that synthesis and repair may not use, and a second setup repair after the clock tree
+brought the slack to -0.737 ns. The rest came from the logic (note 63). Synthesis against
+the slow Liberty and ABC's speed script changed nothing.
+
+66. Padding that matched no cell
+--------------------------------
+
+Detailed placement stopped with DPL-0039, because the padding script that gives conb_1 a
+free site each side found its master through get_lib_cells, which returns nothing usable
+with two corners loaded. The script now names the master directly. Routing at 50 %
+utilisation cost the router 1917 violations to start with and 30 iterations on the
+present logic, so the core stays at 40 %.

@@ -33,14 +33,15 @@ doc/datasheet.rst.
 ## 1. Results
 
 The table gives the figures of the CI run of `signoff run signoff/aldra.toml` on a fresh
-clone at commit 7952de6, which ended SIGNOFF OPEN: every item that failed stands in
+clone at commit 9dfe059, which ended SIGNOFF OPEN: every item that failed stands in
 signoff/pending. The capacitor bank is drawn and simulated from its extracted layout,
 and every other block from its schematic, at the three corners of the specification; the
 mismatch samples run at tt. The loop rows come from the two-run form (a settling run with
 the oscillator and divider fitted to the oscillator fixture's runs at that corner and
 placed on a transistor start run, and ten reference cycles on transistors alone),
 model_match from the loop model against the whole transistor deck on a phase step, and
-jitter from the linear noise budget, an estimate from device noise. The hot-after-cold
+jitter from the linear noise budget, an estimate from device noise, and the flow rows from
+the logic's OpenROAD flow with OpenSTA at the kit's slow and fast Liberty. The hot-after-cold
 figures at tt and ff_cold are read from the output bench's log, because the sign-off tool
 takes no figure of a row that gave no value at one corner. The datasheet lists every
 figure with its bench.
@@ -49,26 +50,34 @@ figure with its bench.
 |---|---|---|---|---|---|---|
 | range_low | at most 3.12 GHz | 2.886 | 2.74 | 3.035 | tuning | met |
 | range_high | at least 3.28 GHz | 3.486 | 3.342 | 3.633 | tuning | met |
-| band_overlap | at least 30 % | 62.7 | 62 | 62.2 | tuning | met |
-| ref_spur | at most -42 dBc | -81.5 | -82.94 | -83.06 | blocks | met |
-| ref_spur_stretch | at most -45 dBc | -81.5 | -82.94 | -83.06 | blocks | stretch |
-| fundamental | at most -25 dBc | -61.37 to -36.14 (10 samples) | - | - | output | met |
-| fundamental_corners | at most -25 dBc | -51.35 | -57.73 | -59.56 | output | met |
-| duty | at least 46 and at most 54 % | 49.32 to 51.02 (10 samples) | - | - | output | met |
-| duty_corners | at least 46 and at most 54 % | 49.93 | 50.33 | 50.25 | output | met |
+| band_overlap | at least 30 % | 62.7 | 62 | 62.5 | tuning | met |
+| ref_spur | at most -42 dBc | -81.72 | -83.11 | -83.55 | blocks | met |
+| ref_spur_stretch | at most -45 dBc | -81.72 | -83.11 | -83.55 | blocks | stretch |
+| fundamental | at most -25 dBc | -48.34 to -41.7 (10 samples) | - | - | output | met |
+| fundamental_corners | at most -25 dBc | -51.34 | -57.63 | -59.89 | output | met |
+| duty | at least 46 and at most 54 % | 49.21 to 50.57 (10 samples) | - | - | output | met |
+| duty_corners | at least 46 and at most 54 % | 49.95 | 50.33 | 50.26 | output | met |
 | static_phase | at most 20 ps | 1.337 to 20.37 (10 samples) | - | - | pump | open |
 | static_phase_corners | at most 20 ps | 4.569 | 5.568 | 1.519 | pump | met |
-| bandwidth | at least 1.4 and at most 2.6 MHz | 2.272 | 2.073 | 2.265 | blocks | met |
-| peaking | at most 1.5 dB | 0.978 | 1.253 | 1.046 | blocks | met |
-| jitter | at most 1.5 ps | 2.449 | 3.089 | 2.011 | blocks | open |
-| jitter_stretch | at most 1.1 ps | 2.449 | 3.089 | 2.011 | blocks | stretch |
+| bandwidth | at least 1.4 and at most 2.6 MHz | 2.249 | 2.049 | 2.166 | blocks | met |
+| peaking | at most 1.5 dB | 0.907 | 1.23 | 1.09 | blocks | met |
+| jitter | at most 1.5 ps | 2.444 | 3.064 | 1.97 | blocks | open |
+| jitter_stretch | at most 1.1 ps | 2.444 | 3.064 | 1.97 | blocks | stretch |
 | lock_typical | at least 1 | 1 | - | - | loop | met |
 | lock | at least 1 | 1 | 1 | 1 | loop | met |
-| model_match | at most 20 % | 8.679 | 13.51 | 6.059 | loop | met |
-| power | at most 36 mW | 24.78 | - | - | loop | met |
-| a2_relation | at most 25 % | 153.4 | 114.2 | 118.4 | tank | open |
+| model_match | at most 20 % | 8.855 | 17.58 | 10.11 | loop | met |
+| power | at most 36 mW | 26 | - | - | loop | met |
+| a2_relation | at most 25 % | 153.7 | 114.8 | 118.2 | tank | out of reach |
 | logic_failures | at most 0 | 0 | - | - | logic | met |
 | reset_unknowns | at most 0 | 0 | - | - | logic | met |
+| flow_period | at most 10 ns | 10 | - | - | flow | met |
+| flow_derate | at least 5 % | 5 | - | - | flow | met |
+| flow_setup_slow | at least 0 ns | 0.796 | - | - | flow | met |
+| flow_hold_slow | at least 0 ns | 0.301 | - | - | flow | met |
+| flow_setup_fast | at least 0 ns | 3.636 | - | - | flow | met |
+| flow_hold_fast | at least 0 ns | 0.118 | - | - | flow | met |
+| flow_route_violations | at most 0 | 0 | - | - | flow | met |
+| flow_antenna_violations | at most 0 | 0 | - | - | flow | met |
 | rail_recovery_low | at most 3000 ns | 1238 | 1682 | 879.4 | pump_rails_low | met |
 | rail_recovery_high | at most 3000 ns | 1167 | 1458 | 937.2 | pump_rails_high | met |
 | oxide | at most 1.95 V | 1.815 | 1.719 | 1.912 | tuning | met |
@@ -76,15 +85,16 @@ figure with its bench.
 | out_swing_trimmed | at least 1 | 1 | 1 | 1 | output | met |
 | out_swing_trimmed_mismatch | at least 1 | 1 to 1 (10 samples) | - | - | output | met |
 | hot_after_cold_out_swing | at least 1 | 1 | no value | 1 | output | open |
-| hot_after_cold_fundamental | at most -25 dBc | -63.36 | no value | -61.04 | output | open |
+| hot_after_cold_fundamental | at most -25 dBc | -63.28 | no value | -61.25 | output | open |
 | hot_after_cold_trimmed | at least 1 | 1 | 0 | 1 | output | open |
+| vco_disabled | at most 5 mV | 0 | 0 | 0 | tank | met |
+| gm_walk | at least 1 | 1 | 1 | 1 | output | met |
 
 The drawn bank has its own configuration, and `signoff run signoff/cap_bank.toml` in the
 same CI run ended SIGNOFF PASS: DRC clean in the kit's KLayout deck and Magic's rules, LVS
 matched, and bank_step at 0.120, 0.108 and 0.135 LSB at tt, ss_hot and ff_cold against
-at most 0.2 (extracted layout). The flow rows wait for the logic's OpenROAD flow. The
-whole CI run took 16.5 minutes on 8 cores, within the 30 minutes that CI aims at, and the
-CPU time of each bench is in the datasheet. Rows that are not met, and parts not built
+at most 0.2 (extracted layout). The whole CI run took 28.3 minutes on 8 cores, within the
+30 minutes that CI aims at, and the CPU time of each bench is in the datasheet. Rows that are not met, and parts not built
 yet, are listed with their reasons in signoff/pending, which CI prints.
 
 ## 2. Tools
