@@ -463,7 +463,7 @@ def trim_record(lines, vdd, margin, level):
     if level is not None:
         readings = passed_over(readings, level)
     fell = output.check_trim(readings, final, vdd, margin, GM_TOP)
-    return final[0], -1 if fell is None else fell
+    return final[0], fell
 
 
 def trim_run(name, header, band, vdd, margin, measure, wait):

@@ -155,7 +155,12 @@ class Trim(unittest.TestCase):
     def test_never_falls(self):
         lines = [f"trim gm {code} amp_hi 1.8" for code in range(15, -1, -1)]
         readings, final = parse_trim(lines + ["final gm 0 amp_hi 1.8"])
-        self.assertIsNone(check_trim(readings, final, 1.8, margin=2))
+        with self.assertRaises(TrimFailure):
+            check_trim(readings, final, 1.8, margin=2)
+
+    def test_falls_at_zero(self):
+        readings, final = parse_trim(self.log(fell_at=0, final=2))
+        self.assertEqual(check_trim(readings, final, 1.8, margin=2), 0)
 
     def test_wrong_final_code(self):
         for final in (3, 5):

@@ -271,7 +271,8 @@ class Record(unittest.TestCase):
         lines = trim_log(fell=0)
         lines[-3] = "trim gm 0 amp_hi 1.8"
         lines[-2] = "final gm 0 amp_hi 1.8"
-        self.assertEqual(bench.trim_record(lines, VDD, 2, VDD), (0, -1))
+        with self.assertRaises(TrimFailure):
+            bench.trim_record(lines, VDD, 2, VDD)
 
     def test_wrong_final_code(self):
         for final in (2, 4):

@@ -145,8 +145,9 @@ def check_trim(readings, final, vdd, margin, top=15):
 
     The trim starts at top with amp_hi high, steps down one code at a time
     while amp_hi stays high, and ends margin codes above the first code where
-    amp_hi is low (at 0 if it never falls). amp_hi must be high at the final
-    code. Returns the code where it fell, or None.
+    amp_hi is low. amp_hi must be high at the final code. A trim that reaches
+    gm 0 with amp_hi still high fails, as the logic's does. Returns the code
+    where it fell.
     """
     middle = vdd / 2
     codes = [code for code, _ in readings]
@@ -164,7 +165,9 @@ def check_trim(readings, final, vdd, margin, top=15):
             fell = code
     if fell is None and codes[-1] != 0:
         raise WaveformError(f"the trim stopped at gm {codes[-1]} with amp_hi high")
-    expected = 0 if fell is None else min(fell + margin, top)
+    if fell is None:
+        raise TrimFailure("amp_hi is still high at gm 0, where the logic's trim fails")
+    expected = min(fell + margin, top)
     if final[0] != expected:
         raise WaveformError(f"the trim ended at gm {final[0]}, the rule gives {expected}")
     if final[1] < middle:
