@@ -241,7 +241,7 @@ A failed calibration leaves one of the following causes in STATUS bits 6:4.
      - amp_hi has not risen 1024 cycles after the oscillator start at gm 15
    * - 2
      - AMPLITUDE_LOST
-     - amp_hi is low at gm 15 after the trim's margin
+     - amp_hi stays low after the trim's margin while gm is raised up to 15
    * - 3
      - BAND_MISSED
      - The chosen band misses the target by more than BAND_LIMIT
