@@ -1632,6 +1632,12 @@ ns of simulated time at the 6.25 ps step at each corner. The flow bench takes 18
 minutes on two threads, and because its rows come last in the specification it started
 about 13 minutes into the check and ended the rows at 23.6 minutes.
 
+A second CI run, at commit 792096a, which only makes the output bench fail a trim that
+never sees amp_hi fall, gave the same figure for every row at every corner and in every
+sample, with the same verdicts, and took 30.7 minutes: over the 30 minutes that CI aims
+at and within the 45 that it may take. Moving the flow's start earlier, or giving it more
+threads once the other benches end, is the next step for CI time.
+
 The run cache of the run at commit 604d9cf was taken out (Design review, finding 30), so
 the loop bench makes its own calibration and block runs again. The CPU was won back by
 shorter and fewer runs, measured with `signoff sim` at tt on the schematic bank, where the

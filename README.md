@@ -94,7 +94,8 @@ The drawn bank has its own configuration, and `signoff run signoff/cap_bank.toml
 same CI run ended SIGNOFF PASS: DRC clean in the kit's KLayout deck and Magic's rules, LVS
 matched, and bank_step at 0.120, 0.108 and 0.135 LSB at tt, ss_hot and ff_cold against
 at most 0.2 (extracted layout). The whole CI run took 28.3 minutes on 8 cores, within the
-30 minutes that CI aims at, and the CPU time of each bench is in the datasheet. Rows that are not met, and parts not built
+30 minutes that CI aims at, and a second run at commit 792096a gave the same figures in
+30.7 minutes. The CPU time of each bench is in the datasheet. Rows that are not met, and parts not built
 yet, are listed with their reasons in signoff/pending, which CI prints.
 
 ## 2. Tools
