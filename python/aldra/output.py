@@ -107,6 +107,23 @@ def wait_cycles(settle):
     return math.floor(settle) + 1
 
 
+def gm_readings(lines, tags):
+    """Tag and (code, amp_hi volts) of each "TAG gm CODE amp_hi VOLTS" line in the log.
+
+    Lines of any other form are skipped; one of this form with an unreadable
+    number raises WaveformError.
+    """
+    for line in lines:
+        words = line.split()
+        if len(words) != 5 or words[0] not in tags or words[1] != "gm" or words[3] != "amp_hi":
+            continue
+        try:
+            reading = (int(round(float(words[2]))), float(words[4]))
+        except ValueError:
+            raise WaveformError(f"garbled {words[0]} line: {line.strip()}") from None
+        yield words[0], reading
+
+
 def parse_trim(lines):
     """Readings of the trim from the deck's log, in order.
 
@@ -115,17 +132,8 @@ def parse_trim(lines):
     """
     readings = []
     final = None
-    for line in lines:
-        words = line.split()
-        if len(words) != 5 or words[0] not in ("trim", "final") or words[1] != "gm" \
-                or words[3] != "amp_hi":
-            continue
-        try:
-            code = int(round(float(words[2])))
-            level = float(words[4])
-        except ValueError:
-            raise WaveformError(f"garbled trim line: {line.strip()}") from None
-        if words[0] == "trim":
+    for tag, (code, level) in gm_readings(lines, ("trim", "final")):
+        if tag == "trim":
             if final is not None:
                 raise WaveformError("a trim reading follows the final code")
             readings.append((code, level))
@@ -189,18 +197,10 @@ def parse_walk(lines, top, code):
         raise WaveformError(f"no walk from gm {top} to gm {code}")
     readings = []
     held = None
-    for line in lines:
-        words = line.split()
-        if len(words) != 5 or words[0] not in ("walk", "held") or words[1] != "gm" \
-                or words[3] != "amp_hi":
-            continue
-        try:
-            reading = (int(round(float(words[2]))), float(words[4]))
-        except ValueError:
-            raise WaveformError(f"garbled walk line: {line.strip()}") from None
+    for tag, reading in gm_readings(lines, ("walk", "held")):
         if held is not None:
             raise WaveformError("a walk reading follows the held code")
-        if words[0] == "held":
+        if tag == "held":
             held = reading
         else:
             readings.append(reading)
