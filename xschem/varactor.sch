@@ -17,11 +17,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 100 100 0 0 {name=C1 model=cap_mim_m3_1 W=22.8
 C {lab_pin.sym} 100 70 0 1 {name=l1 lab=tp}
 C {lab_pin.sym} 100 130 0 1 {name=l2 lab=gp}
 T {passes 0.5 to 0.7 of the tank swing} 150 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 520 100 0 0 {name=R1 W=2.85 L=1.5 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 520 100 0 0 {name=R1 W=1.41 L=7 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 520 70 0 1 {name=l3 lab=vvar_high}
 C {lab_pin.sym} 520 130 0 1 {name=l4 lab=gp}
 C {lab_pin.sym} 500 100 0 0 {name=l5 lab=vss}
-T {314 ohm: the gate holds vvar_high past 20 MHz} 570 45 0 0 0.2 0.2 {}
+T {1.9 kohm: the gate follows vvar_high to 35 MHz with a sixth of the tank loss of 314 ohm} 570 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 940 100 0 0 {name=M1 L=0.5 W=260 nf=26 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 960 70 0 1 {name=l6 lab=ch}
 C {lab_pin.sym} 920 100 0 0 {name=l7 lab=gp}
@@ -32,7 +32,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 100 0 0 {name=C3 model=cap_mim_m3_1 W=22.
 C {lab_pin.sym} 1360 70 0 1 {name=l10 lab=tp}
 C {lab_pin.sym} 1360 130 0 1 {name=l11 lab=gpl}
 T {as C1} 1410 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1780 100 0 0 {name=R3 W=2.85 L=1.5 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1780 100 0 0 {name=R3 W=1.41 L=7 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 1780 70 0 1 {name=l12 lab=vvar_low}
 C {lab_pin.sym} 1780 130 0 1 {name=l13 lab=gpl}
 C {lab_pin.sym} 1760 100 0 0 {name=l14 lab=vss}
@@ -52,7 +52,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 100 700 0 0 {name=C2 model=cap_mim_m3_1 W=22.8
 C {lab_pin.sym} 100 670 0 1 {name=l21 lab=tn}
 C {lab_pin.sym} 100 730 0 1 {name=l22 lab=gn}
 T {matches C1} 150 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 520 700 0 0 {name=R2 W=2.85 L=1.5 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 520 700 0 0 {name=R2 W=1.41 L=7 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 520 670 0 1 {name=l23 lab=vvar_high}
 C {lab_pin.sym} 520 730 0 1 {name=l24 lab=gn}
 C {lab_pin.sym} 500 700 0 0 {name=l25 lab=vss}
@@ -67,7 +67,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 700 0 0 {name=C4 model=cap_mim_m3_1 W=22.
 C {lab_pin.sym} 1360 670 0 1 {name=l30 lab=tn}
 C {lab_pin.sym} 1360 730 0 1 {name=l31 lab=gnl}
 T {matches C3} 1410 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1780 700 0 0 {name=R4 W=2.85 L=1.5 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1780 700 0 0 {name=R4 W=1.41 L=7 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 1780 670 0 1 {name=l32 lab=vvar_low}
 C {lab_pin.sym} 1780 730 0 1 {name=l33 lab=gnl}
 C {lab_pin.sym} 1760 700 0 0 {name=l34 lab=vss}
