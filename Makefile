@@ -172,7 +172,7 @@ build/hold/%/pump_hold.log: netlists
 # (make -j8 crossings). Its results are recorded in the datasheet, failures
 # too, and a failing case stands in signoff/pending.
 CROSSINGS        := ss_cold ff_hot_low ss_hot_passives_low ff_cold_passives_high
-CROSSING_BENCHES := tank tuning pump output
+CROSSING_BENCHES := tank tuning pump output blocks
 CROSSING_RUNS    := $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),build/crossings/$(c)_$(b).log))
 
 crossings: $(CROSSING_RUNS)
