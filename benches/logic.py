@@ -49,6 +49,7 @@ CASES = [
     ("tie_below",        "offset_055"),
     ("manual_gm",        "normal"),
     ("restart_limit",    "restart_limit"),
+    ("gate_settle",      "gate_settle"),
 ]
 
 # A case ends on its own simulated-time limit. This wall-clock limit only

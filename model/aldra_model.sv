@@ -24,7 +24,7 @@ module aldra_model (
 
     localparam integer BANDS = 32;
     localparam integer CODES = 16;
-    localparam integer NAMED    = 30;        // scalar names below
+    localparam integer NAMED    = 32;        // scalar names below
     localparam integer REQUIRED = 29;        // the first ones, with no default
 
     real icp_up, icp_dn, leak, pfd_reset;
@@ -35,6 +35,8 @@ module aldra_model (
     real amp_band, amp_band_slope, det_threshold, det_settle_rise, det_settle_fall;
     real bias_start, vco_start, ref_error_ppm, phase_step_gap;
     real amp_sustain;    // V, least amplitude the tank can hold
+    real gate_tau;       // s, settling of the varactor gates' bias
+    real gate_offset;    // V, the gates' departure from vvar as the bias starts
     real tune_origin;    // the tuning curve's tanh at vmid
     integer kvco_code;   // kvco_band as a band code
 
@@ -74,6 +76,8 @@ module aldra_model (
             27: scalar_name = "ref_error_ppm";
             28: scalar_name = "phase_step_gap";
             29: scalar_name = "amp_sustain";
+            30: scalar_name = "gate_tau";
+            31: scalar_name = "gate_offset";
             default: scalar_name = "";
         endcase
     endfunction
@@ -117,6 +121,8 @@ module aldra_model (
             27: ref_error_ppm = value;
             28: phase_step_gap = value;
             29: amp_sustain = value;
+            30: gate_tau = value;
+            31: gate_offset = value;
         endcase
     endtask
 
@@ -148,8 +154,11 @@ module aldra_model (
         seen_band = 0;
         seen_amp = 0;
         number = 0;
-        // The blocks bench writes no amp_sustain, and 0 never stops the tank
+        // The blocks bench writes none of these. An amp_sustain of 0 never
+        // stops the tank, and a gate_offset of 0 leaves the gates settled.
         amp_sustain = 0;
+        gate_tau = 0;
+        gate_offset = 0;
         while ($fgets(line, handle) != 0) begin
             number = number + 1;
             name = "";
@@ -186,6 +195,8 @@ module aldra_model (
             $fatal(1, "aldra_model: %s: r1, c1, c2, r_hold and tune_width must be positive and the rails ordered", path);
         if (r_gate > 0 && (c_var <= 0 || c_gate <= 0))
             $fatal(1, "aldra_model: %s: a gate network needs c_var and c_gate", path);
+        if (gate_tau < 0 || (gate_offset != 0 && gate_tau <= 0))
+            $fatal(1, "aldra_model: %s: a gate_offset needs a positive gate_tau", path);
         // System functions are slow in Icarus, so their constant values are
         // kept rather than taken in every integration step
         tune_origin = $tanh((vmid - tune_centre) / tune_width);
@@ -200,6 +211,7 @@ module aldra_model (
     real vctrl;          // V, pump output and C2
     real vc1;            // V, C1 node behind R1
     real vgate;          // V, varactor gates' departure from vvar
+    real gate_settle;    // V, further departure while their bias settles
     real tank_phase;     // tank cycles
     real tank_freq;      // Hz, at the last update
     real amplitude;      // V peak on the tank
@@ -218,10 +230,11 @@ module aldra_model (
     event wake;
     reg ready = 1'b0;    // parameters read
 
-    localparam real RAIL_KNEE  = 0.05;       // V over which the pump leaves a rail
-    localparam real RESOLUTION = 2e-15;      // s, twice the time precision
-    localparam real IDLE       = 1e-6;       // s between updates with the tank at rest
-    localparam real STEP       = 1e-9;       // s, longest integration step
+    localparam real RAIL_KNEE    = 0.05;     // V over which the pump leaves a rail
+    localparam real RESOLUTION   = 2e-15;    // s, twice the time precision
+    localparam real IDLE         = 1e-6;     // s between updates with the tank at rest
+    localparam real STEP         = 1e-9;     // s, longest integration step
+    localparam real GATE_SETTLED = 1e-9;     // V, gate_settle taken as 0
 
     function real now_s;
         now_s = $realtime * 1e-12;
@@ -247,7 +260,7 @@ module aldra_model (
         end else begin
             ratio = f_band[band] / f_band[kvco_code];
             frequency = (f_band[band] + tank_shift_gm * (gm - gm_ref)
-                         + ratio * ratio * ratio * tuning(v_ctrl - v_gate))
+                         + ratio * ratio * ratio * tuning(v_ctrl - v_gate - gate_settle))
                         / (1.0 + ref_error_ppm * 1e-6);
         end
     endfunction
@@ -344,7 +357,7 @@ module aldra_model (
     // Bring the state up to the present time with the inputs held since the
     // last update
     task advance;
-        real span, h, f_before, u, target, v0, v1, v2;
+        real span, h, f_before, u, target, v0, v1, v2, decay;
         integer steps, n;
         span = now_s() - updated;
         if (span > 0) begin
@@ -352,6 +365,7 @@ module aldra_model (
             h = span / steps;
             step_matrices(h);
             target = bias_ok ? vmid : 0.0;
+            decay = (bias_ok && gate_settle != 0) ? $exp(-h / gate_tau) : 1.0;
             f_before = frequency(vctrl, vgate);
             for (n = 0; n < steps; n = n + 1) begin
                 u = pump_current(vctrl) + (hold ? target / r_hold : 0.0);
@@ -361,6 +375,7 @@ module aldra_model (
                 vctrl = p00 * v0 + p01 * v1 + p02 * v2 + q0 * u;
                 vc1   = p10 * v0 + p11 * v1 + p12 * v2 + q1 * u;
                 vgate = p20 * v0 + p21 * v1 + p22 * v2 + q2 * u;
+                gate_settle = gate_settle * decay;
                 tank_freq = frequency(vctrl, vgate);
                 tank_phase = tank_phase + 0.5 * h * (f_before + tank_freq);
                 f_before = tank_freq;
@@ -368,6 +383,7 @@ module aldra_model (
         end else begin
             tank_freq = frequency(vctrl, vgate);
         end
+        if (gate_settle < GATE_SETTLED && gate_settle > -GATE_SETTLED) gate_settle = 0;
         amplitude = tank_amplitude();
         updated = now_s();
     endtask
@@ -426,6 +442,9 @@ module aldra_model (
         bias_generation = bias_generation + 1;
         mine = bias_generation;
         bias_ok = 1'b0;
+        // The gates start from gate_offset at every bias edge and settle
+        // only once the bias is up
+        gate_settle = gate_offset;
         -> wake;
         if (bias_en) begin
             #(bias_start * 1e12);
@@ -554,6 +573,7 @@ module aldra_model (
         vctrl = 0;
         vc1 = 0;
         vgate = 0;
+        gate_settle = 0;
         tank_phase = 0;
         tank_freq = 0;
         amplitude = 0;

@@ -33,6 +33,7 @@ module aldra_ctrl #(
     // --------------------------------------------------------------------------
 
     localparam logic [15:0] BIAS_CYCLES   = 16'd200;    // 2 us of bias start-up
+    localparam logic [15:0] GATE_CYCLES   = 16'd8192;   // varactor gate low-pass settling
     localparam logic [15:0] START_TIMEOUT = 16'd1024;   // amp_hi must rise within this
     localparam logic [15:0] SETTLE_CYCLES = 16'd16;     // after each band change
     localparam logic [4:0]  FB_IDLE       = 5'd16;      // cycles without an fb edge
@@ -196,6 +197,27 @@ module aldra_ctrl #(
             if (!watching || amplitude_high) amplitude_low <= '0;
             else if (!amplitude_lost)        amplitude_low <= amplitude_low + 1'b1;
         end
+    end
+
+    // --------------------------------------------------------------------------
+    // Gate bias wait
+    // --------------------------------------------------------------------------
+
+    // The varactor gates settle through a low-pass of a few microseconds, and
+    // until they do the tank sits off its final frequency. The band search
+    // waits GATE_CYCLES from the rise of bias_en. The count runs in every
+    // state, which lets the bias and oscillator start overlap it. It is
+    // cleared only while bias_en is low, and a restart with the bias on does
+    // not wait again.
+    logic [15:0] gate_timer;
+    logic        gates_settled;
+
+    assign gates_settled = gate_timer == GATE_CYCLES - 1'b1;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)            gate_timer <= '0;
+        else if (!bias_en)       gate_timer <= '0;
+        else if (!gates_settled) gate_timer <= gate_timer + 1'b1;
     end
 
     // --------------------------------------------------------------------------
@@ -382,7 +404,9 @@ module aldra_ctrl #(
                 end
 
                 // Oscillator start at the largest gm, vctrl pulled to vmid. The
-                // wait starts again while the oscillator enable is cleared.
+                // wait starts again while the oscillator enable is cleared. The
+                // band search also waits for the gates, and amp_hi must still
+                // be high when they have settled.
                 START: begin
                     if (amplitude_high) started <= 1'b1;
                     if (!vco_enable) begin
@@ -401,13 +425,13 @@ module aldra_ctrl #(
                             state      <= FAIL;
                             fail_cause <= NO_AMPLITUDE;
                         end
-                    end else if (hold_done && amplitude_high) begin
+                    end else if (hold_done && amplitude_high && gates_settled) begin
                         state    <= SEARCH;
                         timer    <= '0;
                         counting <= 1'b0;
                         band     <= BAND_START;
                         mask     <= BAND_START;
-                    end else if (hold_done && timer >= START_TIMEOUT - 1'b1) begin
+                    end else if (hold_done && !amplitude_high && timer >= START_TIMEOUT - 1'b1) begin
                         state      <= FAIL;
                         fail_cause <= NO_AMPLITUDE;
                     end

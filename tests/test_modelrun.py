@@ -2,6 +2,7 @@
 # test_modelrun.py      Tests of the model runs and the step comparison
 # ==============================================================================
 
+import math
 import os
 import shutil
 import sys
@@ -161,6 +162,35 @@ class ModelRunTest(unittest.TestCase):
             target.write("".join(line for line in source if not line.startswith("r_hold")))
         with self.assertRaises(modelrun.ModelError):
             modelrun.run_from_state(bad, self.state(0.0), 5, self.folder, "missing")
+
+    def gate_file(self, name, extra):
+        path = os.path.join(self.folder, name + "_params.txt")
+        with open(PARAMS) as source, open(path, "w") as target:
+            target.write(source.read() + extra)
+        return path
+
+    def test_gates_settle_from_the_bias_start(self):
+        # In lock vctrl follows the gates, here 50 mV under vvar when the bias
+        # is up and settling with 8 us. The tank starts 50 ns after the bias,
+        # and the loop lags the gates by about 0.2 us.
+        tau, offset = 8e-6, -0.05
+        params = self.gate_file("gates", f"gate_tau {tau}\ngate_offset {offset}\n")
+        modelrun.run_from_state(params, self.state(0.0), 1101, self.folder, "gates")
+        with open(os.path.join(self.folder, "gates.txt")) as handle:
+            vctrl = [float(line.split()[2]) for line in handle.readlines()[1:]]
+        for cycle in (500, 1100):
+            expected = offset * math.exp(-(60e-9 + cycle * 10e-9) / tau)
+            self.assertAlmostEqual((vctrl[cycle] - self.vctrl) / expected, 1.0, delta=0.05)
+
+    def test_gate_offset_without_time_constant_fails(self):
+        params = self.gate_file("no_tau", "gate_offset -0.05\n")
+        with self.assertRaises(modelrun.ModelError):
+            modelrun.run_from_state(params, self.state(0.0), 5, self.folder, "no_tau")
+
+    def test_negative_gate_time_constant_fails(self):
+        params = self.gate_file("negative_tau", "gate_tau -1e-6\n")
+        with self.assertRaises(modelrun.ModelError):
+            modelrun.run_from_state(params, self.state(0.0), 5, self.folder, "negative_tau")
 
 
 if __name__ == "__main__":

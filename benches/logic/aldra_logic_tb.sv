@@ -32,8 +32,10 @@ module aldra_logic_tb;
 
     localparam logic [7:0] CONTROL_NO_VCO  = 8'h14;
     localparam logic [7:0] CONTROL_NO_PUMP = 8'h0C;
+    localparam logic [7:0] CONTROL_NO_BIAS = 8'h18;
 
     localparam logic [3:0] STATE_START    = 4'd1;
+    localparam logic [3:0] STATE_SEARCH   = 4'd2;
     localparam logic [3:0] STATE_FAIL     = 4'd8;
 
     localparam logic [2:0] NO_AMPLITUDE    = 3'd1;
@@ -134,7 +136,33 @@ module aldra_logic_tb;
 
     // vctrl when the band search starts
     real vctrl_at_search = -1.0;
-    always @(dut.state) if (dut.state == 4'd2 && vctrl_at_search < 0.0) vctrl_at_search = model.vctrl;
+    always @(dut.state) if (dut.state == STATE_SEARCH && vctrl_at_search < 0.0) vctrl_at_search = model.vctrl;
+
+    // Latest rise of bias_en, entry to START and start of the band search
+    real bias_rise = 0.0;
+    real start_entry = 0.0;
+    real search_start = 0.0;
+    real gate_at_search = 0.0;
+    always @(posedge bias_en) bias_rise = $realtime;
+    always @(dut.state) begin
+        if (dut.state == STATE_START) start_entry = $realtime;
+        if (dut.state == STATE_SEARCH) begin
+            search_start   = $realtime;
+            gate_at_search = model.gate_settle;
+        end
+    end
+
+    function automatic int cycles_between(input real earlier, input real later);
+        return $rtoi((later - earlier) / REF_PERIOD + 0.5);
+    endfunction
+
+    // Cycles from bias_en to the band search, which waits for the gates and
+    // for the hold in START
+    function automatic int search_due();
+        int hold_end;
+        hold_end = cycles_between(bias_rise, start_entry) + HOLD_DEFAULT;
+        return dut.GATE_CYCLES > hold_end ? dut.GATE_CYCLES : hold_end;
+    endfunction
 
     // Lock seen at any time
     bit lock_seen = 1'b0;
@@ -286,6 +314,9 @@ module aldra_logic_tb;
         calibrate(band_low, band_high, gm_expected, calibration_cycles, lock_cycles);
         check(vctrl_at_search > model.vmid - VMID_WINDOW && vctrl_at_search < model.vmid + VMID_WINDOW,
               $sformatf("vctrl must be at vmid when the band search starts (%.4f V)", vctrl_at_search));
+        check(cycles_between(bias_rise, search_start) == search_due(),
+              $sformatf("the band search must start %0d cycles after bias_en rises, started after %0d",
+                        search_due(), cycles_between(bias_rise, search_start)));
         $display("%s: cal_done %0d cycles after reset, lock %0d cycles after cal_done, band %0d, gm %0d",
                  case_name, calibration_cycles + 2, lock_cycles, band, gm);
         repeat (2000) @(posedge clk);
@@ -566,6 +597,9 @@ module aldra_logic_tb;
         #2 model.fade(0.8);
         expect_restart(AMP_WATCH, AMP_WATCH + 24, 5'd16, "an amplitude collapse in a hold");
         calibrate(13, 13, 10, calibration_cycles, lock_cycles);
+        check(cycles_between(start_entry, search_start) == HOLD_DEFAULT,
+              $sformatf("a restart from a hold must start the band search after the %0d-cycle hold alone, started after %0d",
+                        HOLD_DEFAULT, cycles_between(start_entry, search_start)));
     endtask
 
     // Bands 0.45 and 0.55 of a step from the target. Each run starts the tank
@@ -720,6 +754,75 @@ module aldra_logic_tb;
         check(lock === 1'b1, $sformatf("GM_MANUAL 7 must lock within %0d cycles of cal_done", LOCK_LIMIT));
     endtask
 
+    // Varactor gates that settle slowly from the bias start. The band search
+    // waits for them from the rise of bias_en, a restart with the bias on
+    // starts it after the hold alone, and a start after the bias was off
+    // waits again.
+    localparam real GATE_WINDOW = 0.001;     // V, gates taken as settled
+
+    task automatic check_gate_wait(input string cause);
+        real expected;
+        check(cycles_between(bias_rise, search_start) == search_due(),
+              $sformatf("after %s the band search must start %0d cycles after bias_en rises, started after %0d",
+                        cause, search_due(), cycles_between(bias_rise, search_start)));
+        check(gate_at_search > -GATE_WINDOW && gate_at_search < GATE_WINDOW,
+              $sformatf("after %s the gates must be within 1 mV of their bias when the band search starts (%.3f mV)",
+                        cause, gate_at_search * 1e3));
+
+        // The model's own settling, from the end of the bias start-up
+        expected = model.gate_offset
+                   * $exp(-((search_start - bias_rise) * 1e-9 - model.bias_start) / model.gate_tau);
+        check(gate_at_search / expected > 0.98 && gate_at_search / expected < 1.02,
+              $sformatf("the model's gates must settle with gate_tau from the bias start (%.4f mV, expected %.4f mV)",
+                        gate_at_search * 1e3, expected * 1e3));
+    endtask
+
+    task automatic case_gate_settle();
+        int calibration_cycles, lock_cycles;
+        real step, shift;
+        reset_and_release();
+
+        // The tank at the end of the first hold must still be well off, or
+        // the case would not test the wait
+        wait (dut.state == STATE_START);
+        repeat (HOLD_DEFAULT) @(posedge clk);
+        step  = model.f_band[12] - model.f_band[13];
+        shift = model.tuning(model.vmid - model.gate_settle) - model.tuning(model.vmid);
+        check(shift > 0.05 * step,
+              $sformatf("the gates must move the tank by over 0.05 of a step at the end of the first hold, moved %.3f",
+                        shift / step));
+
+        calibrate(13, 13, 7, calibration_cycles, lock_cycles);
+        check_gate_wait("reset");
+        check(band_at_trim == 13,
+              $sformatf("the comparison at the largest gm must pick band 13, picked %0d", band_at_trim));
+        $display("%s: band search %0d cycles after bias_en with the gates %.3f mV off, tank %.2f MHz off at the end of the first hold",
+                 case_name, cycles_between(bias_rise, search_start), gate_at_search * 1e3, shift * 1e-6);
+
+        // Restart in lock with the bias on
+        repeat (500) @(posedge clk);
+        #2 model.stall(8);
+        expect_restart(FB_WATCH, FB_WATCH + 8, 5'd16, "a tank that stops in lock");
+        calibrate(13, 13, 9, calibration_cycles, lock_cycles);
+        check(cycles_between(start_entry, search_start) == HOLD_DEFAULT,
+              $sformatf("a restart with the bias on must start the band search after the %0d-cycle hold alone, started after %0d",
+                        HOLD_DEFAULT, cycles_between(start_entry, search_start)));
+        $display("%s: band search %0d cycles after the restart", case_name,
+                 cycles_between(start_entry, search_start));
+
+        // Start after the bias was off
+        model.stall(0);
+        repeat (500) @(posedge clk);
+        write_register(CONTROL, CONTROL_NO_BIAS);
+        repeat (100) @(posedge clk);
+        check(bias_en === 1'b0 && model.running === 1'b0, "clearing the bias enable must stop the bias and the tank");
+        write_register(CONTROL, CONTROL_AUTO | 8'h01);
+        calibrate(13, 13, 7, calibration_cycles, lock_cycles);
+        check_gate_wait("a start with the bias off");
+        $display("%s: band search %0d cycles after bias_en again, gates %.3f mV off", case_name,
+                 cycles_between(bias_rise, search_start), gate_at_search * 1e3);
+    endtask
+
     // --------------------------------------------------------------------------
     // Run
     // --------------------------------------------------------------------------
@@ -754,6 +857,7 @@ module aldra_logic_tb;
         else if (case_name == "tie_below")          case_tie(14);
         else if (case_name == "manual_gm")          case_manual_gm();
         else if (case_name == "restart_limit")      case_restart_limit();
+        else if (case_name == "gate_settle")        case_gate_settle();
         else                                        check(1'b0, "unknown case");
 
         check(pump_in_hold == 0, $sformatf("the pump was enabled in hold on %0d cycles", pump_in_hold));
