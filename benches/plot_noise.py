@@ -3,11 +3,16 @@
 # plot_noise.py         Output phase noise by source
 # ==============================================================================
 
+import os
 import sys
 
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plot
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "python"))
+
+from aldra.noise import SOURCES     # noqa: E402
 
 
 def read_table(path):
@@ -17,6 +22,9 @@ def read_table(path):
     if len(rows) < 3 or rows[0][0] != "offset_hz":
         sys.exit(f"{path}: no phase noise table")
     names = rows[0][1:]
+    unknown = [name for name in names if name not in SOURCES and name != "total"]
+    if unknown or "total" not in names:
+        sys.exit(f"{path}: columns {unknown} are not sources of the budget, or no total")
     try:
         values = [[float(field) for field in row] for row in rows[1:]]
     except ValueError:
@@ -37,7 +45,7 @@ def main():
     for name, levels in sources.items():
         style = "k-" if name == "total" else "-"
         axes.semilogx(offsets, levels, style, linewidth=1.4 if name == "total" else 0.9,
-                      label=name)
+                      label=SOURCES.get(name, name))
     axes.set_xlabel("offset from 3.2 GHz (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")
     axes.set_title(title, fontsize=9)

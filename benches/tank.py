@@ -14,7 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
 
-from aldra import tank, tuning                  # noqa: E402
+from aldra import pushing, tank, tuning         # noqa: E402
 from aldra.waveform import WaveformError, average, read_wrdata  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -272,6 +272,12 @@ def run_deck(text, label):
     return lines
 
 
+def run_in_folder(text, label):
+    """run_deck for aldra.pushing, which reads the run's folder."""
+    run_deck(text, label)
+    return folder_of(label)
+
+
 def echoed(lines, tag):
     """Values of the echo lines that start with tag, as lists of numbers."""
     found = []
@@ -434,6 +440,7 @@ def main():
     oxide_runs.append(("step", band, gm, vmid, STEP_STOP, STEP_TIMESTEP, VECTORS, STEP_SIZE))
     decks = {"profile": profile_runs, "a2": a2_runs, "oxide": oxide_runs}
     done = {label: pool.submit(run_deck, transient_deck(runs), label) for label, runs in decks.items()}
+    pushed = pool.submit(pushing.measure, run_in_folder, header()[:2], vdd, band, gm, vmid)
 
     # Bias start-up from the supply ramp, against the operating point
     started.result()
@@ -464,6 +471,7 @@ def main():
 
     for future in list(done.values()) + list(enables.values()):
         future.result()
+    push = pushed.result()
     pool.shutdown()
 
     # Tank swing 50 ns after the supply ramp, vco_en low and high
@@ -553,6 +561,10 @@ def main():
         current, vmid_end = ends[enable]
         print(f"  {state:>4}  {swings[enable] * 1e3:9.3f}  {current * 1e3:8.2f}  {vmid_end:.4f}")
 
+    (low_supply, low_tank), (high_supply, high_tank) = push["low"], push["high"]
+    print(f"supply pushing at band {band}, gm {gm}, vctrl {vmid:.4f} V: tank {low_tank / 1e6:.3f} MHz"
+          f" at {low_supply:.3f} V, {high_tank / 1e6:.3f} MHz at {high_supply:.3f} V")
+
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"a2_error_pct = {tank.relation_error_pct([(p[5], p[6]) for p in points]):.1f}")
     print(f"alpha_v = {fit.alpha:.3f}")
@@ -573,6 +585,7 @@ def main():
     print(f"tracking_ns = {track * 1e9:.1f}")
     print(f"step_98_ns = {step_settle * 1e9:.1f}")
     print(f"enabled_swing_mv = {swings[1] * 1e3:.1f}")
+    print(f"pushing_mhz_v = {push['pushing'] / 1e6:.2f}")
 
     # A deck in which the tank cannot start would pass the disabled case, so
     # that figure stands only beside a control run that oscillates.

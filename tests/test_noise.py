@@ -117,10 +117,50 @@ class BudgetTest(unittest.TestCase):
         zero = lambda f: 1e-40
         sources = noise.output_sources(loop, zero, zero, zero, zero, zero, zero,
                                        gate=lambda f: 1e-10)
-        self.assertAlmostEqual(sources["gate"](50e6) / 4e-10, 1.0, places=2)
-        self.assertLess(sources["gate"](1e4), 1e-4 * 4e-10)
-        self.assertGreater(noise.jitter_budget(sources)["shares_pct"]["gate"], 99.9)
-        self.assertNotIn("gate", noise.output_sources(loop, zero, zero, zero, zero, zero, zero))
+        self.assertAlmostEqual(sources["gate_bias"](50e6) / 4e-10, 1.0, places=2)
+        self.assertLess(sources["gate_bias"](1e4), 1e-4 * 4e-10)
+        self.assertGreater(noise.jitter_budget(sources)["shares_pct"]["gate_bias"], 99.9)
+        self.assertNotIn("gate_bias", noise.output_sources(loop, zero, zero, zero, zero, zero, zero))
+
+    def test_every_source_named_in_order(self):
+        loop = linloop.Loop(200e-6, 30e6, linloop.Filter(19.5e3, 64e-12, 3e-12))
+        zero = lambda f: 1e-40
+        sources = noise.output_sources(loop, zero, zero, zero, zero, zero, zero, gate=zero,
+                                       supply=zero)
+        self.assertEqual(list(sources), list(noise.SOURCES))
+
+    def test_supply_through_a_slow_loop(self):
+        # With the loop far below the band, 1 uV/rtHz and 30 MHz/V give
+        # 2 x 30 Hz/rtHz at the output and 60 sqrt(1/10k - 1/50M) / (2 pi 3.2 GHz)
+        loop = linloop.Loop(1e-9, 30e6, linloop.Filter(19.5e3, 64e-12, 3e-12))
+        zero = lambda f: 1e-40
+        expected = 60 * math.sqrt(1 / noise.BAND[0] - 1 / noise.BAND[1]) / (2 * math.pi * noise.CARRIER)
+        for pushing in (30e6, -30e6):
+            sources = noise.output_sources(loop, zero, zero, zero, zero, zero, zero,
+                                           supply=noise.supply_phase(1e-6, pushing))
+            part = noise.jitter_budget(sources)["parts_ps"]["supply"] * 1e-12
+            self.assertAlmostEqual(part / expected, 1.0, delta=0.02)
+
+    def test_supply_part_is_rejected_in_band(self):
+        loop = linloop.Loop(200e-6, 30e6, linloop.Filter(19.5e3, 64e-12, 3e-12))
+        zero = lambda f: 1e-40
+        supply = noise.supply_phase(50e-9, 35e6)
+        self.assertAlmostEqual(supply(1e6) / (35e6 * 50e-9 / 1e6) ** 2, 1.0, places=9)
+        sources = noise.output_sources(loop, zero, zero, zero, zero, zero, zero, supply=supply)
+        self.assertLess(sources["supply"](1e4), 1e-3 * 4 * supply(1e4))
+
+    def test_supply_limit(self):
+        self.assertAlmostEqual(noise.supply_limit(50e-9, 0.1e-12) / 150e-9, 1.0, places=9)
+        self.assertAlmostEqual(noise.supply_limit(50e-9, 0.6e-12) / 25e-9, 1.0, places=9)
+        for density, part in ((0.0, 0.1e-12), (50e-9, 0.0), (50e-9, -0.1e-12)):
+            with self.assertRaises(noise.NoiseError):
+                noise.supply_limit(density, part)
+
+    def test_missing_supply_input_fails(self):
+        for density, pushing in ((0.0, 30e6), (-1e-9, 30e6), (float("nan"), 30e6),
+                                 (50e-9, float("nan"))):
+            with self.assertRaises(noise.NoiseError):
+                noise.supply_phase(density, pushing)
 
     def test_empty_budget_fails(self):
         with self.assertRaises(noise.NoiseError):

@@ -10,7 +10,7 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from aldra import cores, fitting, linloop, modelrun, noise
+from aldra import cores, fitting, linloop, modelrun, noise, pushing
 from aldra.noise import BOLTZMANN
 from aldra.pump import read_table, run_figures, zero_charge_offset
 from aldra.tuning import frequency as tank_frequency, peak_amplitude
@@ -1003,7 +1003,18 @@ def queue_block_runs(corner, pool, calibration, with_noise):
                        for index in range(len(RIPPLE_SKEWS))]
     if with_noise:
         runs["density"] = pool.submit(pump_noise, corner, vlock)
+        runs["pushing"] = pool.submit(supply_pushing, corner, calibration, vlock)
     return {"calibration": calibration, "fit": fit, "points": points, "runs": runs}
+
+
+def supply_pushing(corner, calibration, vlock):
+    """The tank bench's pushing runs, here at the lock point."""
+    def run(text, label):
+        simulate(corner, label, text)
+        return path(corner, label)
+
+    return pushing.measure(run, corner.includes().splitlines(), corner.vdd,
+                           calibration["band"], calibration["gm"], vlock)
 
 
 def collect_block_runs(corner, queued):
@@ -1026,6 +1037,8 @@ def collect_block_runs(corner, queued):
                 "ripple": rippled, "values": values}
     if "density" in runs:
         pump["noise"] = runs["density"].result()
+    if "pushing" in runs:
+        measured["pushing"] = runs["pushing"].result()
     if "kicks" in runs:
         measured["oscillator"] = oscillator_noise(corner, calibration, points["target"]["vctrl"],
                                                   [run.result() for run in runs["kicks"]])
@@ -1034,7 +1047,7 @@ def collect_block_runs(corner, queued):
 
 def evaluate(corner, measured, jobs=None):
     """Model runs and the budget at each lock point."""
-    if "oscillator" not in measured:
+    if "oscillator" not in measured or "pushing" not in measured:
         raise BenchError("the budget needs the noise runs, measured without them")
     values = measured["values"]
     band, gm = measured["calibration"]["band"], measured["calibration"]["gm"]
@@ -1046,6 +1059,7 @@ def evaluate(corner, measured, jobs=None):
 
     pump_noise = noise.interpolator(*pump["noise"])
     tank = noise.oscillator_phase(osc["sensitivity"], osc["sources"])
+    supply = noise.supply_phase(noise.SUPPLY_DENSITY, measured["pushing"]["pushing"])
     divider_sigma, buffer_sigma = osc["divider_sigma"], osc["output_sigma"]
 
     # model runs of the lock points side by side, on one build
@@ -1077,7 +1091,8 @@ def evaluate(corner, measured, jobs=None):
             oscillator=tank,
             divider=lambda f: noise.white_jitter_phase(divider_sigma, 1 / REF_PERIOD),
             buffers=lambda f: noise.white_jitter_phase(buffer_sigma, noise.CARRIER),
-            gate=noise.gate_phase(osc["gate"], point["kvco"]))
+            gate=noise.gate_phase(osc["gate"], point["kvco"]),
+            supply=supply)
         budget = noise.jitter_budget(sources)
         spur = noise.reference_spur_dbc(rippled["first"], lowpass.tuning(1 / REF_PERIOD),
                                         point["kvco"])
@@ -1125,11 +1140,27 @@ def report(corner, measured, results):
     jitter_point = max(results, key=lambda key: results[key]["budget"]["jitter_ps"])
     budget = results[jitter_point]["budget"]
     spur = max(r["spur"] for r in results.values())
+    parts = budget["parts_ps"]
+    quiet = math.sqrt(max(budget["jitter_ps"] ** 2 - parts["supply"] ** 2, 0.0))
+
+    # The supply's part at the worst lock point sets its density limit
+    supply_point = max(results, key=lambda key: results[key]["budget"]["parts_ps"]["supply"])
+    supply_ps = results[supply_point]["budget"]["parts_ps"]["supply"]
+    limit = noise.supply_limit(noise.SUPPLY_DENSITY, supply_ps * 1e-12)
+    pushed = measured["pushing"]
+    (low_supply, low_tank), (high_supply, high_tank) = pushed["low"], pushed["high"]
+    print(f"Supply pushing at band {pushed['band']}, gm {pushed['gm']}, vctrl {pushed['vctrl']:.4f} V:"
+          f" tank {low_tank / 1e6:.3f} MHz at {low_supply:.3f} V, {high_tank / 1e6:.3f} MHz at"
+          f" {high_supply:.3f} V, {pushed['pushing'] / 1e6:.2f} MHz/V")
     print(f"Jitter at lock point {jitter_point}, 10 kHz to 50 MHz at 3.2 GHz. Random jitter is "
           "estimated from device noise (.noise) and simulated sensitivities, since the "
-          "transients are noiseless; the reference is an assumed crystal oscillator.")
+          "transients are noiseless; the reference is an assumed crystal oscillator and the "
+          f"supply an assumed LDO output of {noise.SUPPLY_DENSITY * 1e9:.0f} nV/rtHz.")
     for source, share in budget["shares_pct"].items():
-        print(f"  {source:10s} {budget['parts_ps'][source]:7.3f} ps  {share:5.1f} %")
+        print(f"  {noise.SOURCES[source]:10s} {parts[source]:7.3f} ps  {share:5.1f} %")
+    print(f"  {'total':10s} {budget['jitter_ps']:7.3f} ps, {quiet:.3f} ps without the supply")
+    print(f"supply part {supply_ps:.3f} ps at lock point {supply_point}, its largest, and "
+          f"{limit * 1e9:.0f} nV/rtHz would give {noise.SUPPLY_SHARE * 1e12:.1f} ps")
     print(f"tank phase noise at 1 MHz {results['target']['tank_1mhz_dbc']:.1f} dBc/Hz from the "
           f"tank's devices and {results['target']['gate_1mhz_dbc']:.1f} dBc/Hz from the noise "
           "at the varactor gates (estimates)")
@@ -1146,6 +1177,10 @@ def report(corner, measured, results):
     print(f"jitter_ps = {budget['jitter_ps']:.4f}")
     for source, share in budget["shares_pct"].items():
         print(f"jitter_{source}_pct = {share:.2f}")
+    print(f"gate_jitter_ps = {parts['gate_bias']:.4f}")
+    print(f"supply_jitter_ps = {supply_ps:.4f}")
+    print(f"supply_density_limit_nv = {limit * 1e9:.1f}")
+    print(f"pushing_mhz_v = {pushed['pushing'] / 1e6:.2f}")
     print(f"ref_spur_dbc = {spur:.2f}")
     print(f"kvco_low_mhz_v = {points['low']['kvco'] / 1e6:.3f}")
     print(f"kvco_high_mhz_v = {points['high']['kvco'] / 1e6:.3f}")

@@ -19,6 +19,24 @@ BAND = (10e3, 50e6)
 REFERENCE_AT_10K = -130.0
 REFERENCE_FLOOR = -155.0
 
+# The supply is taken to be a quiet LDO output with white noise of 50 nV/rtHz
+# over the band, which reaches the tank through the oscillator's pushing. This
+# is an assumption of the budget, not a measurement.
+SUPPLY_DENSITY = 50e-9        # V/rtHz
+SUPPLY_SHARE   = 0.3e-12      # s rms, the supply's part of the jitter limit
+
+# Each source of the budget, in the order printed, with its printed name
+SOURCES = {
+    "oscillator": "oscillator",
+    "gate_bias":  "gate bias",
+    "pump":       "pump",
+    "r1":         "R1",
+    "reference":  "reference",
+    "dividers":   "dividers",
+    "buffers":    "buffers",
+    "supply":     "supply",
+}
+
 
 class NoiseError(ValueError):
     pass
@@ -164,15 +182,28 @@ def gate_phase(gate, kvco):
     return lambda offset: kvco ** 2 * gate(offset) / offset ** 2
 
 
-def output_sources(loop, reference, pump, resistor, oscillator, divider, buffers, gate=None):
+def supply_phase(density, pushing):
+    """Tank phase PSD (rad^2/Hz) from white supply noise of density (V/rtHz)
+    through the pushing (Hz/V), of either sign."""
+    if not density > 0 or not math.isfinite(density):
+        raise NoiseError("the supply noise density must be positive")
+    if not math.isfinite(pushing):
+        raise NoiseError("the pushing is not a number")
+    level = (pushing * density) ** 2
+    return lambda offset: level / offset ** 2
+
+
+def output_sources(loop, reference, pump, resistor, oscillator, divider, buffers, gate=None,
+                   supply=None):
     """Output phase PSD of each source, as functions of offset.
 
     reference and divider are phase PSDs at the reference rate, pump is the
     pump's noise current (A^2/Hz) averaged over the cycle, resistor the noise
     voltage of R1 (V^2/Hz), oscillator the tank phase PSD and buffers the
-    phase PSD the output path adds at the output. gate, where given, is the
-    tank phase PSD that the varactor's gate bias adds, kept apart from the
-    tank's own.
+    phase PSD the output path adds at the output. gate and supply, where
+    given, are the tank phase PSDs that the varactor's gate bias and the
+    supply add, each kept apart from the tank's own. The keys are those of
+    SOURCES, in its order.
     """
     ratio = DIVIDE * OUTPUT
     through = lambda f: abs(loop.closed(f)) ** 2
@@ -184,16 +215,25 @@ def output_sources(loop, reference, pump, resistor, oscillator, divider, buffers
         return OUTPUT ** 2 * resistor(f) * abs(moved / (2j * math.pi * f)) ** 2 * rejected(f)
 
     sources = {
-        "reference": lambda f: ratio ** 2 * reference(f) * through(f),
-        "pump": lambda f: ratio ** 2 * pump(f) * gain ** 2 * through(f),
-        "resistor": resistor_output,
         "oscillator": lambda f: OUTPUT ** 2 * oscillator(f) * rejected(f),
+        "gate_bias": None if gate is None else lambda f: OUTPUT ** 2 * gate(f) * rejected(f),
+        "pump": lambda f: ratio ** 2 * pump(f) * gain ** 2 * through(f),
+        "r1": resistor_output,
+        "reference": lambda f: ratio ** 2 * reference(f) * through(f),
         "dividers": lambda f: ratio ** 2 * divider(f) * through(f),
         "buffers": buffers,
+        "supply": None if supply is None else lambda f: OUTPUT ** 2 * supply(f) * rejected(f),
     }
-    if gate is not None:
-        sources["gate"] = lambda f: OUTPUT ** 2 * gate(f) * rejected(f)
-    return sources
+    return {name: spectrum for name, spectrum in sources.items() if spectrum is not None}
+
+
+def supply_limit(density, part, share=SUPPLY_SHARE):
+    """Supply noise density that gives the supply's part of the jitter the
+    share, from its part (s rms) at density. The part is linear in the
+    density."""
+    if not density > 0 or not part > 0:
+        raise NoiseError("a supply limit needs a positive density and a positive part")
+    return density * share / part
 
 
 def integrate(spectrum, low=BAND[0], high=BAND[1], per_decade=200):
