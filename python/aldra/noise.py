@@ -19,10 +19,11 @@ BAND = (10e3, 50e6)
 REFERENCE_AT_10K = -130.0
 REFERENCE_FLOOR = -155.0
 
-# The supply is taken to be a quiet LDO output with white noise of 50 nV/rtHz
-# over the band, which reaches the tank through the oscillator's pushing. This
-# is an assumption of the budget, not a measurement.
-SUPPLY_DENSITY = 50e-9        # V/rtHz
+# The supply is taken to be a quiet LDO output, 30 nV/rtHz (9.5 uV rms from
+# 10 Hz to 100 kHz), white over the whole band, which reaches the tank through
+# the oscillator's pushing. This is an assumption of the budget, not a
+# measurement.
+SUPPLY_DENSITY = 30e-9        # V/rtHz
 SUPPLY_SHARE   = 0.3e-12      # s rms, the supply's part of the jitter limit
 
 # Each source of the budget, in the order printed, with its printed name
