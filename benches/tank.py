@@ -234,11 +234,14 @@ def start_deck(vdd):
     return "\n".join(lines)
 
 
-def enable_deck(enable, band):
-    """benches/vco_off.sp with vco_en high or low, gm at 15, band at the preset."""
+def enable_deck(enable, band, quiet_high, quiet_low):
+    """benches/vco_off.sp with vco_en high or low, gm at 15, band at the preset,
+    and the varactor's filtered gate bias at its settled levels."""
     lines = [f"* vco_en {'high' if enable else 'low'} from a supply ramp"] + header()[:2] + [
         f".param enable = {enable}",
         f".param band   = {band}",
+        f".param quiet_high = {quiet_high:.5f}",
+        f".param quiet_low  = {quiet_low:.5f}",
         f".param ramp   = {ENABLE_RAMP:g}",
         f".param hold   = {ENABLE_HOLD:g}",
         f".include {ROOT}/benches/vco_off.sp", ""]
@@ -368,6 +371,61 @@ def tracking(run):
 
 
 # ------------------------------------------------------------------------------
+# Gate settling
+# ------------------------------------------------------------------------------
+
+GATE_STOP    = 300e-6         # about three times the settling at tt
+GATE_STEP    = 20e-9          # the tank is held, so no RF to resolve
+GATE_LIMIT   = 1e-3           # V from the settled level
+GATE_TAIL    = 20e-6          # settled at least this long before the end of the run
+SETTLE_NODES = ["quiet_high", "quiet_low", "gp", "gn", "gpl", "gnl"]
+
+
+def gate_settle_deck(vdd):
+    """benches/gate_settle.sp at the corner's supply, from the start-up run's ramp."""
+    lines = ["* varactor gate settling from a supply ramp"] + header()[:2] + [
+        f".param supply = {vdd:.4f}",
+        f".param ramp   = {START_RAMP:g}",
+        f".param stop   = {GATE_STOP:g}",
+        f".param step   = {GATE_STEP:g}",
+        f".include {ROOT}/benches/gate_settle.sp", ""]
+    return "\n".join(lines)
+
+
+def gate_settle_time(time, columns, settled, ramp, limit=GATE_LIMIT, tail=GATE_TAIL):
+    """Time from the end of the ramp until every column stays within limit of
+    its settled level. A column still outside in the last tail of the run fails."""
+    if len(columns) != len(settled) or not columns:
+        raise BenchError(f"{len(columns)} gate waveforms for {len(settled)} settled levels")
+    if not time or time[-1] - tail <= ramp:
+        raise BenchError("the gate run is too short to show the settling")
+    last = ramp
+    for values, level in zip(columns, settled):
+        if len(values) != len(time):
+            raise BenchError("a gate waveform is shorter than its time axis")
+        outside = [t for t, v in zip(time, values) if t >= ramp and not abs(v - level) <= limit]
+        if outside and outside[-1] > time[-1] - tail:
+            raise BenchError(f"a gate is more than {limit * 1e3:g} mV from its settled level"
+                             f" within {tail * 1e6:g} us of the end of the run")
+        if outside:
+            last = max(last, outside[-1])
+    return last - ramp
+
+
+def gate_figures(log):
+    """Settling time after the supply ramp and the largest DC shift of a gate
+    or filter node from its vvar, from the gate run's log and waveforms."""
+    settled, shifts = echoed(log, "settled")[0], echoed(log, "shift")[0]
+    if len(settled) != len(SETTLE_NODES) or len(shifts) != len(SETTLE_NODES):
+        raise BenchError(f"{len(settled)} settled levels and {len(shifts)} shifts for"
+                         f" {len(SETTLE_NODES)} gate nodes")
+    shift = 1e-6 * max(abs(value) for value in shifts)
+    vectors = [f"v(xvar.{node})" for node in SETTLE_NODES]
+    time, columns = read_wrdata(os.path.join(folder_of("gate_settle"), "gate_settle.txt"), vectors)
+    return gate_settle_time(time, columns, settled, START_RAMP), shift
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
@@ -392,9 +450,11 @@ def main():
     # The start-up and small-signal decks run beside the band runs
     pool = ThreadPoolExecutor(max_workers=JOBS)
     started = pool.submit(run_deck, start_deck(vdd), "start")
+    gates = pool.submit(run_deck, gate_settle_deck(vdd), "gate_settle")
     small = pool.submit(run_deck, small_signal_deck(band, gm, sections, vdd, vctrls,
                                                     (0.4, vmid, 1.4)), "small_signal")
-    enables = {enable: pool.submit(run_deck, enable_deck(enable, band), f"vco_{state}")
+    enables = {enable: pool.submit(run_deck, enable_deck(enable, band, vvar_high, vvar_low),
+                                   f"vco_{state}")
                for enable, state in ((0, "off"), (1, "on"))}
 
     # Lock band: calibration compares the band with its neighbours again at the
@@ -445,6 +505,8 @@ def main():
         if outside and outside[-1] >= time[-1] - 0.5e-6:
             raise BenchError(f"the bias has not started {START_STOP * 1e6:g} us after the supply ramp")
         start_us = max(start_us, (outside[-1] if outside else 0.0) * 1e6)
+
+    gate_settle, gate_shift = gate_figures(gates.result())
 
     log = small.result()
     couples = [row[0] for row in echoed(log, "cc")]
@@ -566,6 +628,8 @@ def main():
     print(f"vvar_supply_mv = {1e3 * max(abs(step_high - vvar_high), abs(step_low - vvar_low)):.2f}")
     print(f"vmid_v = {vmid:.4f}")
     print(f"bias_start_us = {start_us:.2f}")
+    print(f"gate_settle_us = {gate_settle * 1e6:.2f}")
+    print(f"gate_shift_mv = {gate_shift * 1e3:.3f}")
     print(f"vctrl_ripple_mv = {centre['ripple'] * 1e3:.2f}")
     print(f"cvctrl_pf = {loads[vmid][0] * 1e12:.3f}")
     print(f"cvctrl_flat_mhz = {min(flat for _, flat, _ in loads.values()) / 1e6:.1f}")

@@ -4,17 +4,22 @@
 * ==============================================================================
 
 * benches/tank.py includes this deck after the kit's models and the cells, and
-* sets enable (0 or 1), band, ramp and hold. Every control input of the
-* oscillator rises with the supply, as the logic's outputs would, and vctrl
-* follows the bias cell's vmid as in the pump's hold. The kick at the end of
-* the ramp is the same as in the other tank runs, so a tank that can start is
-* started, and with enable at 0 it must ring down.
+* sets enable (0 or 1), band, ramp, hold, quiet_high and quiet_low. Every
+* control input of the oscillator rises with the supply, as the logic's outputs
+* would, and vctrl follows the bias cell's vmid as in the pump's hold. The kick
+* at the end of the ramp is the same as in the other tank runs, so a tank that
+* can start is started, and with enable at 0 it must ring down.
 
 .include ../spice/vco.spice
 .include vco_loads.spice
 
 vset   vset vmid 0
 ikick  xvco.xvar.gn xvco.xvar.gp pulse(0 3m {ramp} 100p 100p 300p 1)
+
+* The varactor's gate filter starts at its settled levels, the vvar values of
+* the operating point at full supply, because it takes tens of microseconds to
+* settle from the supply ramp, far longer than this run.
+.ic v(xvco.xvar.quiet_high)={quiet_high} v(xvco.xvar.quiet_low)={quiet_low}
 
 .csparam enable = {enable}
 .csparam band   = {band}

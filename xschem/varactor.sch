@@ -12,13 +12,16 @@ T {The gates of the upper sections sit 0.4 V above those of the lower ones, so t
 T {overlap into a gain near 40 MHz/V that stays flat across the lock window at every corner.} -20 -600 0 0 0.2 0.2 {}
 T {The deep n-well and p-well ride on ch with source and drain, so the well junction carries no} -20 -570 0 0 0.2 0.2 {}
 T {signal. Only the n-well to substrate junction is modelled, with its series resistance to vss.} -20 -550 0 0 0.2 0.2 {}
+T {Every gate takes its bias from quiet_high and quiet_low, which low-pass vvar_high and vvar_low at} -20 -520 0 0 0.2 0.2 {}
+T {about 10 kHz. The gates tune the tank outside the loop filter, and the bias core's flicker near the} -20 -500 0 0 0.2 0.2 {}
+T {corner still sets their share of the jitter. The gates settle about 0.1 ms after the bias starts.} -20 -480 0 0 0.2 0.2 {}
 T {Side on tp} -60 -90 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 100 0 0 {name=C1 model=cap_mim_m3_1 W=22.8 L=22.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 70 0 1 {name=l1 lab=tp}
 C {lab_pin.sym} 100 130 0 1 {name=l2 lab=gp}
 T {passes 0.5 to 0.7 of the tank swing} 150 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 520 100 0 0 {name=R1 W=1.41 L=7 mult=1 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 520 70 0 1 {name=l3 lab=vvar_high}
+C {lab_pin.sym} 520 70 0 1 {name=l3 lab=quiet_high}
 C {lab_pin.sym} 520 130 0 1 {name=l4 lab=gp}
 C {lab_pin.sym} 500 100 0 0 {name=l5 lab=vss}
 T {1.9 kohm: the gate follows vvar_high to 35 MHz with a sixth of the tank loss of 314 ohm} 570 45 0 0 0.2 0.2 {}
@@ -33,7 +36,7 @@ C {lab_pin.sym} 1360 70 0 1 {name=l10 lab=tp}
 C {lab_pin.sym} 1360 130 0 1 {name=l11 lab=gpl}
 T {as C1} 1410 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1780 100 0 0 {name=R3 W=1.41 L=7 mult=1 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 1780 70 0 1 {name=l12 lab=vvar_low}
+C {lab_pin.sym} 1780 70 0 1 {name=l12 lab=quiet_low}
 C {lab_pin.sym} 1780 130 0 1 {name=l13 lab=gpl}
 C {lab_pin.sym} 1760 100 0 0 {name=l14 lab=vss}
 T {as R1} 1830 45 0 0 0.2 0.2 {}
@@ -53,7 +56,7 @@ C {lab_pin.sym} 100 670 0 1 {name=l21 lab=tn}
 C {lab_pin.sym} 100 730 0 1 {name=l22 lab=gn}
 T {matches C1} 150 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 520 700 0 0 {name=R2 W=1.41 L=7 mult=1 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 520 670 0 1 {name=l23 lab=vvar_high}
+C {lab_pin.sym} 520 670 0 1 {name=l23 lab=quiet_high}
 C {lab_pin.sym} 520 730 0 1 {name=l24 lab=gn}
 C {lab_pin.sym} 500 700 0 0 {name=l25 lab=vss}
 T {matches R1} 570 645 0 0 0.2 0.2 {}
@@ -68,7 +71,7 @@ C {lab_pin.sym} 1360 670 0 1 {name=l30 lab=tn}
 C {lab_pin.sym} 1360 730 0 1 {name=l31 lab=gnl}
 T {matches C3} 1410 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1780 700 0 0 {name=R4 W=1.41 L=7 mult=1 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 1780 670 0 1 {name=l32 lab=vvar_low}
+C {lab_pin.sym} 1780 670 0 1 {name=l32 lab=quiet_low}
 C {lab_pin.sym} 1780 730 0 1 {name=l33 lab=gnl}
 C {lab_pin.sym} 1760 700 0 0 {name=l34 lab=vss}
 T {matches R3} 1830 645 0 0 0.2 0.2 {}
@@ -88,7 +91,7 @@ C {lab_pin.sym} 100 1270 0 1 {name=l41 lab=tp}
 C {lab_pin.sym} 100 1330 0 1 {name=l42 lab=gpf}
 T {2 pF: the gate sees 0.75 of the swing} 150 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 520 1300 0 0 {name=R7 W=0.35 L=6 mult=1 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 520 1270 0 1 {name=l43 lab=vvar_high}
+C {lab_pin.sym} 520 1270 0 1 {name=l43 lab=quiet_high}
 C {lab_pin.sym} 520 1330 0 1 {name=l44 lab=gpf}
 C {lab_pin.sym} 500 1300 0 0 {name=l45 lab=vss}
 T {7 kohm: this gate is off the loop, so it may be slow} 570 1245 0 0 0.2 0.2 {}
@@ -103,7 +106,7 @@ C {lab_pin.sym} 1360 1270 0 1 {name=l50 lab=tn}
 C {lab_pin.sym} 1360 1330 0 1 {name=l51 lab=gnf}
 T {matches C7} 1410 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1780 1300 0 0 {name=R8 W=0.35 L=6 mult=1 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 1780 1270 0 1 {name=l52 lab=vvar_high}
+C {lab_pin.sym} 1780 1270 0 1 {name=l52 lab=quiet_high}
 C {lab_pin.sym} 1780 1330 0 1 {name=l53 lab=gnf}
 C {lab_pin.sym} 1760 1300 0 0 {name=l54 lab=vss}
 T {matches R7} 1830 1245 0 0 0.2 0.2 {}
@@ -115,7 +118,7 @@ C {lab_pin.sym} 2220 1300 0 1 {name=l58 lab=chf}
 T {matches M5} 2250 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 100 1600 0 0 {name=R9 W=1.41 L=4 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 100 1570 0 1 {name=l59 lab=chf}
-C {lab_pin.sym} 100 1630 0 1 {name=l60 lab=vvar_low}
+C {lab_pin.sym} 100 1630 0 1 {name=l60 lab=quiet_low}
 C {lab_pin.sym} 80 1600 0 0 {name=l61 lab=vss}
 T {1.1 kohm: settles chf in about 10 ns} 150 1545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1600 0 0 {name=C9 model=cap_mim_m3_1 W=50 L=50 MF=2 spiceprefix=X}
@@ -140,6 +143,25 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 940 1900 0 0 {name=C6 model=cap_mim_m3_1 W=40 
 C {lab_pin.sym} 940 1870 0 1 {name=l71 lab=vctrl}
 C {lab_pin.sym} 940 1930 0 1 {name=l72 lab=vss}
 T {3.2 pF: holds the 3.2 GHz ripple on vctrl near 3 mV} 990 1845 0 0 0.2 0.2 {}
+T {Gate bias filter} -60 2010 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 100 2200 0 0 {name=R10 W=0.35 L=801 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 100 2170 0 1 {name=l73 lab=vvar_high}
+C {lab_pin.sym} 100 2230 0 1 {name=l74 lab=quiet_high}
+C {lab_pin.sym} 80 2200 0 0 {name=l75 lab=vss}
+T {800 kohm: with C10 and 10 pF of gates a 10 kHz corner. res_high_po: ngspice gives res_xhigh_po's body no noise} 150 2145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 2200 0 0 {name=C10 model=cap_mim_m3_1 W=50 L=50 MF=2 spiceprefix=X}
+C {lab_pin.sym} 520 2170 0 1 {name=l76 lab=quiet_high}
+C {lab_pin.sym} 520 2230 0 1 {name=l77 lab=vss}
+T {10 pF: two 50 um plates, so the charge the gates pump at tank start moves it a few mV} 570 2145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 940 2200 0 0 {name=R11 W=0.35 L=601 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 940 2170 0 1 {name=l78 lab=vvar_low}
+C {lab_pin.sym} 940 2230 0 1 {name=l79 lab=quiet_low}
+C {lab_pin.sym} 920 2200 0 0 {name=l80 lab=vss}
+T {600 kohm: C9 adds 10 pF here, so the corner matches quiet_high's} 990 2145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 2200 0 0 {name=C11 model=cap_mim_m3_1 W=50 L=50 MF=2 spiceprefix=X}
+C {lab_pin.sym} 1360 2170 0 1 {name=l81 lab=quiet_low}
+C {lab_pin.sym} 1360 2230 0 1 {name=l82 lab=vss}
+T {matches C10} 1410 2145 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=tp}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=tn}
 C {ipin.sym} -400 -360 0 0 {name=p3 lab=vctrl}

@@ -805,21 +805,60 @@ iload_ck_out  0 ck_out  dc 0 ac 0
 LOAD_NODES = ("ck", "tia_out", "ck_out")
 LOAD_AT    = 10e9
 
+# The gate bias moves the tank through the upper gates, the lower gates and the
+# fixed section's gate to channel voltage. Per volt of vctrl, the upper and
+# lower gates together move it by Kvco, split between them by the lock point,
+# and the fixed section by 0.7 to 0.8 of Kvco at tt. Probes at the corners of
+# that range (upper or lower alone, the fixed section at 0 or 1 Kvco) give
+# densities whose largest bounds every split. The probes observe the gates and
+# drive nothing.
+GATE_PAIRS = {
+    "upper": "(v(xvco.xvar.gp) + v(xvco.xvar.gn)) / 2",
+    "lower": "(v(xvco.xvar.gpl) + v(xvco.xvar.gnl)) / 2",
+}
+GATE_FIXED = "(v(xvco.xvar.gpf) + v(xvco.xvar.gnf)) / 2 - v(xvco.xvar.chf)"
+GATE_PROBES = {f"gate_{pair}{suffix}": expression + extra
+               for pair, expression in GATE_PAIRS.items()
+               for suffix, extra in (("", ""), ("_fixed", f" + {GATE_FIXED}"))}
+
+
+def gate_probe_lines():
+    return [f"bprobe_{name} probe_{name} 0 v = {expression}"
+            for name, expression in GATE_PROBES.items()]
+
+
+def gate_density(spectra):
+    """Noise density (V^2/Hz) that moves the tank as the gates do: the largest
+    of the probes' densities at each frequency. spectra holds the
+    (frequencies, density) of each probe, all from one sweep."""
+    if len(spectra) < 2:
+        raise BenchError("the gate noise needs every probe")
+    frequencies = spectra[0][0]
+    for others, values in spectra:
+        if len(values) != len(others) or len(others) != len(frequencies) or len(others) < 2:
+            raise BenchError("a gate probe's spectrum does not match the others' sweep")
+        if any(abs(a - b) > 1e-6 * b for a, b in zip(others, frequencies)):
+            raise BenchError("a gate probe's spectrum has other frequencies")
+        if any(not value >= 0 for value in values):
+            raise BenchError("a gate probe's spectrum has a negative or missing density")
+    return list(frequencies), [max(column) for column in zip(*(values for _, values in spectra))]
+
 
 def bias_point_noise(corner, calibration, vlock, points):
     middle = sum(p[1] + p[2] for p in points) / (2 * len(points))
     lines = ["* noise at the cycle's bias points",
              corner.includes("spice/vco.spice", "benches/vco_loads.spice"),
-             NOISE_CIRCUIT.replace("{vlock}", f"{vlock:.5f}"),
+             NOISE_CIRCUIT.replace("{vlock}", f"{vlock:.5f}"), *gate_probe_lines(),
              ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
     lines += code_levels("b", calibration["band"], 5) + code_levels("gm", calibration["gm"], 4)
     for index, (_, tp, tn) in enumerate(points):
         lines += [f"alter vtp dc={tp:.5f}", f"alter vtn dc={tn:.5f}",
                   "noise v(isense) vtp dec 5 1e4 2e9", "setplot noise1",
                   f"wrdata point{index:02d}.txt onoise_spectrum", "setplot const", "destroy all"]
-    lines += [f"alter vtp dc={middle:.5f}", f"alter vtn dc={middle:.5f}",
-              "noise v(xvco.xvar.gp) vtp dec 5 1e3 1e9", "setplot noise1",
-              "wrdata gate.txt onoise_spectrum", "setplot const", "destroy all"]
+    lines += [f"alter vtp dc={middle:.5f}", f"alter vtn dc={middle:.5f}"]
+    for name in GATE_PROBES:
+        lines += [f"noise v(probe_{name}) vtp dec 5 1e3 1e9", "setplot noise1",
+                  f"wrdata {name}.txt onoise_spectrum", "setplot const", "destroy all"]
     # node capacitance of each stage's output, from its impedance at 10 GHz
     lines.append("alter @vtp[acmag]=0")
     for node in LOAD_NODES:
@@ -838,9 +877,11 @@ def bias_point_noise(corner, calibration, vlock, points):
         white = noise.interpolator(frequencies, density)(WHITE_AT)
         spectrum = noise.interpolator(frequencies, density)
         sources.append((phase, white, lambda f, s=spectrum, w=white: s(f) - w))
-    gate_table = read_table(path(corner, "bias_points", "gate.txt"))
-    gate = noise.interpolator(gate_table["frequency"],
-                              [value ** 2 for value in gate_table["onoise_spectrum"]])
+    spectra = {}
+    for name in GATE_PROBES:
+        table = read_table(path(corner, "bias_points", f"{name}.txt"))
+        spectra[name] = (table["frequency"], [value ** 2 for value in table["onoise_spectrum"]])
+    gate = noise.interpolator(*gate_density(list(spectra.values())))
 
     loads = {node: read_point(path(corner, "bias_points", f"load_{node}.txt"))["load"]
              for node in LOAD_NODES}
