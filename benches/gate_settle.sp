@@ -34,14 +34,17 @@ let gp         = v(xvar.gp)
 let gn         = v(xvar.gn)
 let gpl        = v(xvar.gpl)
 let gnl        = v(xvar.gnl)
-echo settled $&quiet_high $&quiet_low $&gp $&gn $&gpl $&gnl
+let chf        = v(xvar.chf)
+echo settled $&quiet_high $&quiet_low $&gp $&gn $&gpl $&gnl $&chf
 let shift_quiet_high = 1e6 * (quiet_high - v(vvar_high))
 let shift_quiet_low  = 1e6 * (quiet_low - v(vvar_low))
 let shift_gp         = 1e6 * (gp - v(vvar_high))
 let shift_gn         = 1e6 * (gn - v(vvar_high))
 let shift_gpl        = 1e6 * (gpl - v(vvar_low))
 let shift_gnl        = 1e6 * (gnl - v(vvar_low))
+let shift_chf        = 1e6 * (chf - v(vvar_low))
 echo shift $&shift_quiet_high $&shift_quiet_low $&shift_gp $&shift_gn $&shift_gpl $&shift_gnl
+echo channel $&shift_chf
 destroy all
 
 * The DC values go to 0 as well, because a source with a DC value keeps it in
@@ -52,7 +55,7 @@ alter @vdd[pwl] = [ 0 0 $&ramp $&supply 1 $&supply ]
 alter @vtq[pwl] = [ 0 0 $&ramp $&half   1 $&half ]
 
 tran $&step $&stop 0 $&step
-wrdata gate_settle.txt v(xvar.quiet_high) v(xvar.quiet_low) v(xvar.gp) v(xvar.gn) v(xvar.gpl) v(xvar.gnl)
+wrdata gate_settle.txt v(xvar.quiet_high) v(xvar.quiet_low) v(xvar.gp) v(xvar.gn) v(xvar.gpl) v(xvar.gnl) v(xvar.chf)
 .endc
 
 .end

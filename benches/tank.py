@@ -378,7 +378,7 @@ GATE_STOP    = 300e-6         # about three times the settling at tt
 GATE_STEP    = 20e-9          # the tank is held, so no RF to resolve
 GATE_LIMIT   = 1e-3           # V from the settled level
 GATE_TAIL    = 20e-6          # settled at least this long before the end of the run
-SETTLE_NODES = ["quiet_high", "quiet_low", "gp", "gn", "gpl", "gnl"]
+SETTLE_NODES = ["quiet_high", "quiet_low", "gp", "gn", "gpl", "gnl", "chf"]
 
 
 def gate_settle_deck(vdd):
@@ -413,16 +413,18 @@ def gate_settle_time(time, columns, settled, ramp, limit=GATE_LIMIT, tail=GATE_T
 
 
 def gate_figures(log):
-    """Settling time after the supply ramp and the largest DC shift of a gate
-    or filter node from its vvar, from the gate run's log and waveforms."""
+    """Settling time after the supply ramp, the largest DC shift of a tuning
+    gate or its filter node from its vvar, and that of the fixed section's
+    channel, from the gate run's log and waveforms."""
     settled, shifts = echoed(log, "settled")[0], echoed(log, "shift")[0]
-    if len(settled) != len(SETTLE_NODES) or len(shifts) != len(SETTLE_NODES):
-        raise BenchError(f"{len(settled)} settled levels and {len(shifts)} shifts for"
+    channel = echoed(log, "channel")[0]
+    if len(settled) != len(SETTLE_NODES) or len(shifts) != len(SETTLE_NODES) - 1 or len(channel) != 1:
+        raise BenchError(f"{len(settled)} settled levels and {len(shifts) + len(channel)} shifts for"
                          f" {len(SETTLE_NODES)} gate nodes")
     shift = 1e-6 * max(abs(value) for value in shifts)
     vectors = [f"v(xvar.{node})" for node in SETTLE_NODES]
     time, columns = read_wrdata(os.path.join(folder_of("gate_settle"), "gate_settle.txt"), vectors)
-    return gate_settle_time(time, columns, settled, START_RAMP), shift
+    return gate_settle_time(time, columns, settled, START_RAMP), shift, 1e-6 * abs(channel[0])
 
 
 # ------------------------------------------------------------------------------
@@ -506,7 +508,7 @@ def main():
             raise BenchError(f"the bias has not started {START_STOP * 1e6:g} us after the supply ramp")
         start_us = max(start_us, (outside[-1] if outside else 0.0) * 1e6)
 
-    gate_settle, gate_shift = gate_figures(gates.result())
+    gate_settle, gate_shift, channel_shift = gate_figures(gates.result())
 
     log = small.result()
     couples = [row[0] for row in echoed(log, "cc")]
@@ -630,6 +632,7 @@ def main():
     print(f"bias_start_us = {start_us:.2f}")
     print(f"gate_settle_us = {gate_settle * 1e6:.2f}")
     print(f"gate_shift_mv = {gate_shift * 1e3:.3f}")
+    print(f"channel_shift_mv = {channel_shift * 1e3:.3f}")
     print(f"vctrl_ripple_mv = {centre['ripple'] * 1e3:.2f}")
     print(f"cvctrl_pf = {loads[vmid][0] * 1e12:.3f}")
     print(f"cvctrl_flat_mhz = {min(flat for _, flat, _ in loads.values()) / 1e6:.1f}")

@@ -148,40 +148,44 @@ class GateSettleTest(unittest.TestCase):
 
 class GateFiguresTest(unittest.TestCase):
 
+    LEVELS = [1.5, 1.1, 1.5, 1.5, 1.1, 1.1, 1.09]
+
     def write_run(self, folder, shifts="12.5 -30 1 1 -2 -2"):
         os.makedirs(os.path.join(folder, "gate_settle"))
-        time, columns = settling([1.5, 1.1, 1.5, 1.5, 1.1, 1.1], [4 * US] * 6)
+        time, columns = settling(self.LEVELS, [4 * US] * 6 + [6 * US])
         with open(os.path.join(folder, "gate_settle", "gate_settle.txt"), "w") as handle:
             handle.write(" ".join(["time"] + [f"v(xvar.{n})" for n in bench.SETTLE_NODES]) + "\n")
             for index, moment in enumerate(time):
                 handle.write(" ".join(f"{v:.9e}" for v in [moment] + [c[index] for c in columns])
                              + "\n")
-        return ["settled 1.5 1.1 1.5 1.5 1.1 1.1", f"shift {shifts}"]
+        return ["settled " + " ".join(str(level) for level in self.LEVELS), f"shift {shifts}",
+                "channel -5000"]
 
     def test_reads_run(self):
         with tempfile.TemporaryDirectory() as folder, \
                 mock.patch.dict(os.environ, {"SIGNOFF_DIR": folder}):
             log = self.write_run(folder)
-            settle, shift = bench.gate_figures(log)
-        self.assertAlmostEqual(settle / (4 * US * math.log(1500)), 1.0, delta=0.02)
+            settle, shift, channel = bench.gate_figures(log)
+        # the channel is slowest: 1.09 V at 6 us
+        self.assertAlmostEqual(settle / (6 * US * math.log(1090)), 1.0, delta=0.02)
         self.assertAlmostEqual(shift, 30e-6)
+        self.assertAlmostEqual(channel, 5e-3)
 
     def test_garbled_or_missing_lines_fail(self):
         with tempfile.TemporaryDirectory() as folder, \
                 mock.patch.dict(os.environ, {"SIGNOFF_DIR": folder}):
             log = self.write_run(folder)
-            with self.assertRaises(bench.BenchError):
-                bench.gate_figures(log[:1])
-            with self.assertRaises(bench.BenchError):
-                bench.gate_figures([log[0], "shift 1 2 x 4 5 6"])
-            with self.assertRaises(bench.BenchError):
-                bench.gate_figures([log[0], "shift 1 2 3"])
+            for broken in (log[:1] + log[2:], log[:2], [log[0], "shift 1 2 x 4 5 6", log[2]],
+                           [log[0], "shift 1 2 3", log[2]], ["settled 1.5 1.1", *log[1:]]):
+                with self.assertRaises(bench.BenchError):
+                    bench.gate_figures(broken)
 
     def test_missing_waveform_fails(self):
         with tempfile.TemporaryDirectory() as folder, \
                 mock.patch.dict(os.environ, {"SIGNOFF_DIR": folder}):
             with self.assertRaises(WaveformError):
-                bench.gate_figures(["settled 1.5 1.1 1.5 1.5 1.1 1.1", "shift 0 0 0 0 0 0"])
+                bench.gate_figures(["settled 1.5 1.1 1.5 1.5 1.1 1.1 1.09", "shift 0 0 0 0 0 0",
+                                    "channel 0"])
 
 
 if __name__ == "__main__":

@@ -118,7 +118,7 @@ C {lab_pin.sym} 2220 1300 0 1 {name=l58 lab=chf}
 T {matches M5} 2250 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 100 1600 0 0 {name=R9 W=1.41 L=4 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 100 1570 0 1 {name=l59 lab=chf}
-C {lab_pin.sym} 100 1630 0 1 {name=l60 lab=quiet_low}
+C {lab_pin.sym} 100 1630 0 1 {name=l60 lab=quiet_channel}
 C {lab_pin.sym} 80 1600 0 0 {name=l61 lab=vss}
 T {1.1 kohm: settles chf in about 10 ns} 150 1545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1600 0 0 {name=C9 model=cap_mim_m3_1 W=50 L=50 MF=2 spiceprefix=X}
@@ -153,15 +153,21 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 520 2200 0 0 {name=C10 model=cap_mim_m3_1 W=50
 C {lab_pin.sym} 520 2170 0 1 {name=l76 lab=quiet_high}
 C {lab_pin.sym} 520 2230 0 1 {name=l77 lab=vss}
 T {10 pF: two 50 um plates, so the charge the gates pump at tank start moves it a few mV} 570 2145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 940 2200 0 0 {name=R11 W=0.35 L=601 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 940 2200 0 0 {name=R11 W=0.35 L=801 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 940 2170 0 1 {name=l78 lab=vvar_low}
 C {lab_pin.sym} 940 2230 0 1 {name=l79 lab=quiet_low}
 C {lab_pin.sym} 920 2200 0 0 {name=l80 lab=vss}
-T {600 kohm: C9 adds 10 pF here, so the corner matches quiet_high's} 990 2145 0 0 0.2 0.2 {}
+T {matches R10; 4 pF of gates, so a 15 kHz corner} 990 2145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 2200 0 0 {name=C11 model=cap_mim_m3_1 W=50 L=50 MF=2 spiceprefix=X}
 C {lab_pin.sym} 1360 2170 0 1 {name=l81 lab=quiet_low}
 C {lab_pin.sym} 1360 2230 0 1 {name=l82 lab=vss}
 T {matches C10} 1410 2145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1780 2200 0 0 {name=R12 W=0.35 L=801 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 1780 2170 0 1 {name=l83 lab=vvar_low}
+C {lab_pin.sym} 1780 2230 0 1 {name=l84 lab=quiet_channel}
+C {lab_pin.sym} 1760 2200 0 0 {name=l85 lab=vss}
+T {800 kohm: with C9 a 15 kHz corner. D3 leaks 10 nA at 125 C, so chf has a feed of its own} 1830 2145 0 0 0.2 0.2 {}
+T {to keep that drop off the lower gates} 1830 2165 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=tp}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=tn}
 C {ipin.sym} -400 -360 0 0 {name=p3 lab=vctrl}
