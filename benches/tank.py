@@ -14,7 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
 
-from aldra import tank, tuning                  # noqa: E402
+from aldra import startup, tank, tuning         # noqa: E402
 from aldra.waveform import WaveformError, average, read_wrdata  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -37,6 +37,7 @@ PRESETS = {
 }
 
 GM_TOP        = 15
+TOP_BAND      = 31            # the bank's largest loss, for the start margin in every band
 TANK_TARGET   = 1.6e9
 STEP          = 10e-12        # 60 steps a tank cycle near 1.6 GHz
 RUN_STOP      = 25e-9
@@ -245,6 +246,46 @@ def enable_deck(enable, band):
     return "\n".join(lines)
 
 
+def core_deck(gm, frequency):
+    """benches/core_gneg.sp: the pair alone at the tank's DC point."""
+    lines = ["* pair's conductance at the tank's DC point"] + header()[:2] + [
+        f".param gm   = {gm}",
+        f".param freq = {frequency:.6e}",
+        f".include {ROOT}/benches/core_gneg.sp", ""]
+    return "\n".join(lines)
+
+
+def loss_deck(band, frequency, level, resistors):
+    """benches/tank_loss.sp: coil, bank and varactor at the band code."""
+    lines = ["* tank loss at the band code"] + header()[:2] + [
+        f".param band = {band}",
+        f".param freq = {frequency:.6e}",
+        f".param cm   = {level:.4f}"]
+    for gate in startup.GATES:
+        width, length = resistors[gate]
+        lines.append(f".param w_{gate} = {width:g} l_{gate} = {length:g}")
+    lines += [f".include {ROOT}/benches/tank_loss.sp", ""]
+    return "\n".join(lines)
+
+
+def start_margin(bands, frequency):
+    """Loss of each part and the start margin at gm 15, at each band code.
+
+    The pair runs first, since its DC point is where the parts are driven.
+    """
+    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+        resistors = startup.gate_resistors(handle.read())
+    log = run_deck(core_deck(GM_TOP, frequency), "core_gneg")
+    level, current = startup.echo_values(log, "point", 2)
+    core = startup.echo_values(log, "core", 2)[0]
+    found = {}
+    for band in dict.fromkeys(bands):
+        log = run_deck(loss_deck(band, frequency, level, resistors), f"loss{band:02d}")
+        coil, bank, varactor, gate = startup.echo_values(log, "loss", 4)
+        found[band] = startup.loss_figures(coil, bank, varactor, gate, core)
+    return level, current, found
+
+
 def folder_of(label):
     return os.path.join(os.environ["SIGNOFF_DIR"], label)
 
@@ -421,6 +462,7 @@ def main():
         raise BenchError(f"no band settles as nearest near the preset {preset['band']}")
     steps = [abs(at_vmid[b]["tank"] - at_vmid[band]["tank"]) for b in (band - 1, band + 1) if b in at_vmid]
     half_step = 0.5 * min(steps)
+    tank_cm, core_current, losses = start_margin((band, TOP_BAND), at_vmid[band]["tank"])
 
     # Kvco profile, a2 points, vvar settling, oxide and tuning dynamics, in
     # three decks of about the same length side by side
@@ -547,6 +589,13 @@ def main():
     print(f"largest oxide voltages at gm {GM_TOP}: "
           + ", ".join(f"{name} {value:.3f} V" for name, value in oxides.items()))
     print(f"step of {STEP_SIZE * 1e3:.0f} mV on vset: gain {step_gain / 1e6:.1f} MHz/V")
+    print(f"tank loss at gm {GM_TOP}, {at_vmid[band]['tank'] / 1e6:.1f} MHz, DC point {tank_cm:.3f} V,"
+          f" core {core_current * 1e3:.2f} mA: band  coil_mS  bank_mS  varactor_mS  gate_mS"
+          "  added_%  gneg_mS  margin")
+    for code, figures in losses.items():
+        print(f"  {code:2d}  " + "  ".join(f"{figures[key]:.3f}" for key in (
+            "loss_coil_ms", "loss_bank_ms", "loss_varactor_ms", "loss_gate_ms", "loss_added_pct",
+            "gneg_ms", "start_margin")))
     print(f"supply ramp of {ENABLE_RAMP * 1e9:g} ns, gm {GM_TOP}, band {preset['band']}, after"
           f" {ENABLE_HOLD * 1e9:g} ns: vco_en  swing_mV  supply_mA  vmid_V (operating point {vmid:.4f})")
     for enable, state in ((0, "low"), (1, "high")):
@@ -573,6 +622,9 @@ def main():
     print(f"tracking_ns = {track * 1e9:.1f}")
     print(f"step_98_ns = {step_settle * 1e9:.1f}")
     print(f"enabled_swing_mv = {swings[1] * 1e3:.1f}")
+    for key, value in losses[band].items():
+        print(f"{key} = {value:.4g}")
+    print(f"start_margin_top_band = {losses[TOP_BAND]['start_margin']:.4g}")
 
     # A deck in which the tank cannot start would pass the disabled case, so
     # that figure stands only beside a control run that oscillates.
