@@ -43,10 +43,10 @@ HOT           = 125
 # First band tried at vctrl = vmid, by corner and temperature. The bench moves
 # from it to the band nearest 1.6 GHz at gm 15, as the band search does.
 BANDS = {
-    ("tt", 27):        13,
+    ("tt", 27):        11,
     ("ss_hot", 125):   5,
-    ("ff_cold", -40):  22,
-    ("tt", -40):       13,
+    ("ff_cold", -40):  20,
+    ("tt", -40):       12,
     ("ss_hot", -40):   5,
 }
 

@@ -21,16 +21,17 @@ from aldra.waveform import WaveformError, average, read_wrdata  # noqa: E402
 # Settings
 # ------------------------------------------------------------------------------
 
-# Where the lock band search starts, and the lowest gm with 0.5 V peak on the
-# tank as the tuning bench trims it on the schematic. The band that the bench
-# uses is the nearest to 1.6 GHz at vmid at that gm, with both neighbours run.
+# Where the lock band search starts, and the gm that the output bench's trim
+# leaves on the schematic (ss_cold: its trim at -40 C at ss_hot's process and
+# supply). The band that the bench uses is the nearest to 1.6 GHz at vmid at
+# that gm, with both neighbours run.
 PRESETS = {
-    "tt":      {"band": 14, "gm": 2},
-    "ss_hot":  {"band": 6,  "gm": 4},
-    "ff_cold": {"band": 24, "gm": 1},
+    "tt":      {"band": 13, "gm": 3},
+    "ss_hot":  {"band": 5,  "gm": 4},
+    "ff_cold": {"band": 22, "gm": 2},
 
     # crossings of the specified ranges, run outside CI (make crossings)
-    "ss_cold":               {"band": 7,  "gm": 4},
+    "ss_cold":               {"band": 6,  "gm": 3},
     "ff_hot_low":            {"band": 26, "gm": 2},
     "ss_hot_passives_low":   {"band": 22, "gm": 4},
     "ff_cold_passives_high": {"band": 6,  "gm": 1},

@@ -59,19 +59,19 @@ C {lab_pin.sym} 80 700 0 0 {name=l29 lab=enb}
 C {lab_pin.sym} 120 730 0 1 {name=l30 lab=vdd}
 C {lab_pin.sym} 120 700 0 1 {name=l31 lab=vdd}
 T {weak pull-up, well under 1 uA} 150 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 700 0 0 {name=M8 L=0.5 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 520 700 0 0 {name=M8 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 670 0 1 {name=l32 lab=st}
 C {lab_pin.sym} 500 700 0 0 {name=l33 lab=nb}
 C {lab_pin.sym} 540 730 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} 540 700 0 1 {name=l35 lab=vss}
-T {16 um: at ss, 1.71 V and -40 C the kick holds pb to nb at 0.57 V, where 4 um
-could not outpull M7 and the multiplier stayed off} 570 645 0 0 0.2 0.2 {}
+T {releases the kick once running} 570 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 940 700 0 0 {name=M9 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 960 670 0 1 {name=l36 lab=pb}
+C {lab_pin.sym} 960 670 0 1 {name=l36 lab=vdd}
 C {lab_pin.sym} 920 700 0 0 {name=l37 lab=st}
 C {lab_pin.sym} 960 730 0 1 {name=l38 lab=nb}
 C {lab_pin.sym} 960 700 0 1 {name=l39 lab=vss}
-T {kick} 990 645 0 0 0.2 0.2 {}
+T {kick from vdd: from pb it could lift nb only to vdd less a pfet threshold,
+below M8's own at ss, 1.71 V and -40 C, where the kick then never let go} 990 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 700 0 0 {name=M10 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 670 0 1 {name=l40 lab=nb}
 C {lab_pin.sym} 1340 700 0 0 {name=l41 lab=enb}
