@@ -28,7 +28,7 @@ from aldra.waveform import WaveformError, average, read_wrdata  # noqa: E402
 PRESETS = {
     "tt":      {"band": 13, "gm": 3},
     "ss_hot":  {"band": 5,  "gm": 4},
-    "ff_cold": {"band": 22, "gm": 2},
+    "ff_cold": {"band": 21, "gm": 2},
 
     # crossings of the specified ranges, run outside CI (make crossings)
     "ss_cold":               {"band": 6,  "gm": 3},
