@@ -403,19 +403,28 @@ def oxide(run):
     return worst
 
 
-def tracking(run):
+def tracking(run, flat):
     """Tracking time of the frequency after the vset step, the step's gain, and
-    the time the frequency takes to stay within 2 % of its change."""
-    time, nodes = run["time"], run["nodes"]
-    diff = [p - n for p, n in zip(nodes["v(tp)"], nodes["v(tn)"])]
-    cycles = tank.cycle_frequencies(time, diff, RUN_SETTLE)
-    control = []
-    edges = [t - 0.5 / f for t, f in cycles] + [cycles[-1][0] + 0.5 / cycles[-1][1]]
-    for (moment, _), start, stop in zip(cycles, edges, edges[1:]):
-        control.append((moment, average(time, nodes["v(vctrl)"], start, stop)))
-    smoothed = tank.smooth(cycles, 8)
-    track, gain = tank.tracking_time(smoothed, tank.smooth(control, 8), STEP_AT)
-    return track, gain, tank.step_settle_time(smoothed, STEP_AT)
+    the time the frequency takes to stay within 2 % of its change.
+
+    The tank is still drifting from its start when vset steps, so frequency
+    and vctrl are taken less those of a run without the step, whose drift is
+    the same.
+    """
+    def per_cycle(figures):
+        time, nodes = figures["time"], figures["nodes"]
+        diff = [p - n for p, n in zip(nodes["v(tp)"], nodes["v(tn)"])]
+        cycles = tank.cycle_frequencies(time, diff, RUN_SETTLE)
+        control = []
+        edges = [t - 0.5 / f for t, f in cycles] + [cycles[-1][0] + 0.5 / cycles[-1][1]]
+        for (moment, _), start, stop in zip(cycles, edges, edges[1:]):
+            control.append((moment, average(time, nodes["v(vctrl)"], start, stop)))
+        return tank.smooth(cycles, 8), tank.smooth(control, 8)
+
+    stepped, flat = per_cycle(run), per_cycle(flat)
+    frequency = [tank.less_reference(points, reference) for points, reference in zip(stepped, flat)]
+    track, gain = tank.tracking_time(*frequency, STEP_AT)
+    return track, gain, tank.step_settle_time(frequency[0], STEP_AT)
 
 
 # ------------------------------------------------------------------------------
@@ -540,6 +549,7 @@ def main():
     a2_runs = [(f"a2_gm{code:02d}{k:+d}", band, code, vmid + k * PROFILE_STEP, RUN_STOP, STEP,
                 vectors, None) for code in gm_codes[1:] for k in A2_STEPS]
     a2_runs.append(("settle", band, GM_TOP, vmid, SETTLE_STOP, STEP, VECTORS, None))
+    a2_runs.append(("flat", band, gm, vmid, STEP_STOP, STEP_TIMESTEP, VECTORS, None))
     oxide_runs = [(f"oxide{b:02d}_{vctrl}", b, GM_TOP, vctrl, OXIDE_STOP, STEP,
                    VECTORS + GATE_NODES + SWITCH_NODES, None) for b in (0, 31) for vctrl in (0.4, 1.4)]
     oxide_runs.append(("step", band, gm, vmid, STEP_STOP, STEP_TIMESTEP, VECTORS, STEP_SIZE))
@@ -633,7 +643,7 @@ def main():
                                         VECTORS + GATE_NODES + SWITCH_NODES))
 
     jump = steady("oxide", "step", RUN_SETTLE)
-    track, step_gain, step_settle = tracking(jump)
+    track, step_gain, step_settle = tracking(jump, steady("a2", "flat", RUN_SETTLE))
 
     # Report
     print(f"Tank at {corner}: band {band} (preset {preset['band']}), trimmed gm {gm}, vmid {vmid:.4f} V,"

@@ -150,6 +150,29 @@ class TransientTest(unittest.TestCase):
         with self.assertRaises(tank.TankError):
             tank.step_settle_time([(k * 1e-9, 1.0) for k in range(100)], 50e-9)
 
+    def test_reference_run_removes_the_start_drift(self):
+        # both runs fall 1 MHz after the start; only one steps 2 MHz at 50 ns
+        step, times = 50e-9, [k * 1e-9 for k in range(300)]
+        drift = lambda t: 1.6e9 - 1e6 * (1 - math.exp(-t / 40e-9))
+        flat = [(t, drift(t)) for t in times]
+        stepped = [(t, drift(t) + (2e6 if t >= step else 0.0)) for t in times]
+        control = [(t, 0.85 + (0.05 if t >= step else 0.0)) for t in times]
+        level = [(t, 0.85) for t in times]
+        raw = tank.tracking_time(stepped, control, step)[1]
+        self.assertLess(raw, 36e6)
+        frequency = tank.less_reference(stepped, flat)
+        found = tank.tracking_time(frequency, tank.less_reference(control, level), step)[1]
+        self.assertAlmostEqual(found / 40e6, 1.0, delta=1e-3)
+        falling = tank.less_reference(flat, stepped)
+        self.assertAlmostEqual(falling[-1][1], -2e6, delta=1.0)
+
+    def test_reference_run_must_cover_the_points(self):
+        points = [(k * 1e-9, 1.6e9) for k in range(100)]
+        with self.assertRaises(tank.TankError):
+            tank.less_reference(points, points[80:])
+        with self.assertRaises(tank.TankError):
+            tank.less_reference(points, points[:1])
+
     def test_tracking_needs_a_step(self):
         times = [k * 1e-9 for k in range(100)]
         flat = [(t, 0.85) for t in times]

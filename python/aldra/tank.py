@@ -300,6 +300,22 @@ def step_settle_time(points, step_time, fraction=0.02):
     return last_out - step_time
 
 
+def less_reference(points, reference):
+    """(time, value) points less a reference run's value at the same times.
+
+    The reference is the same run without the step, so the drift that both
+    carry from the tank's start cancels. Points outside the reference's span
+    are dropped, and too few left fails.
+    """
+    if len(reference) < 2:
+        raise TankError("the reference run has fewer than two points")
+    first, last = reference[0][0], reference[-1][0]
+    found = [(t, v - interpolate(reference, t)) for t, v in points if first <= t <= last]
+    if len(found) < max(6, len(points) // 2):
+        raise TankError(f"the reference run covers {len(found)} of {len(points)} points")
+    return found
+
+
 def oxide_max(gate, terminals):
     """Largest |gate - terminal| over the samples, terminals given as lists or constants."""
     if not gate:
