@@ -592,6 +592,11 @@ def main():
     jump = steady("oxide", "step", RUN_SETTLE)
     track, step_gain, step_settle = tracking(jump)
 
+    # The step runs from vmid to vmid + 50 mV, so its static gain is the slope
+    # at the middle of that span
+    gain_ratio, static_gain = tank.step_gain_ratio(slopes, centre["vctrl"] + 0.5 * STEP_SIZE, step_gain)
+    static_at_vmid = tank.interpolate(slopes, centre["vctrl"])
+
     # Report
     print(f"Tank at {corner}: band {band} (preset {preset['band']}), trimmed gm {gm}, vmid {vmid:.4f} V,"
           f" full swing {swing_at * 1e9:.1f} ns after the kick,"
@@ -618,7 +623,8 @@ def main():
         print(f"            {vctrl:.3f}  {c_low * 1e12:5.2f}  {ratio:10.3f}  {flat_to / 1e6:10.1f}")
     print(f"largest oxide voltages at gm {GM_TOP}: "
           + ", ".join(f"{name} {value:.3f} V" for name, value in oxides.items()))
-    print(f"step of {STEP_SIZE * 1e3:.0f} mV on vset: gain {step_gain / 1e6:.1f} MHz/V")
+    print(f"step of {STEP_SIZE * 1e3:.0f} mV on vset: gain {step_gain / 1e6:.1f} MHz/V, static"
+          f" {static_gain / 1e6:.1f} MHz/V over the step, {static_at_vmid / 1e6:.1f} MHz/V at vmid")
     print(f"supply ramp of {ENABLE_RAMP * 1e9:g} ns, gm {GM_TOP}, band {preset['band']}, after"
           f" {ENABLE_HOLD * 1e9:g} ns: vco_en  swing_mV  supply_mA  vmid_V (operating point {vmid:.4f})")
     for enable, state in ((0, "low"), (1, "high")):
@@ -651,6 +657,7 @@ def main():
     print(f"oxide_max_v = {max(oxides.values()):.3f}")
     print(f"tracking_ns = {track * 1e9:.1f}")
     print(f"step_98_ns = {step_settle * 1e9:.1f}")
+    print(f"step_gain_ratio = {gain_ratio:.4f}")
     print(f"enabled_swing_mv = {swings[1] * 1e3:.1f}")
     print(f"pushing_mhz_v = {push['pushing'] / 1e6:.2f}")
 

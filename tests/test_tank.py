@@ -196,6 +196,29 @@ class WindowTest(unittest.TestCase):
             tank.lock_window(profile, 0.85, 5e6)
 
 
+
+class StepGainTest(unittest.TestCase):
+
+    SLOPES = [(0.765, 40e6), (0.865, 44e6), (0.965, 42e6)]
+
+    def test_static_gain_between_slopes(self):
+        ratio, static = tank.step_gain_ratio(self.SLOPES, 0.815, 35e6)
+        self.assertAlmostEqual(static / 42e6, 1.0, places=9)
+        self.assertAlmostEqual(ratio, 35 / 42, places=9)
+
+    def test_half_gain_and_swapped_sign(self):
+        self.assertAlmostEqual(tank.step_gain_ratio(self.SLOPES, 0.865, 22e6)[0], 0.5, places=9)
+        self.assertAlmostEqual(tank.step_gain_ratio(self.SLOPES, 0.865, -44e6)[0], -1.0, places=9)
+
+    def test_missing_or_garbled_input_fails(self):
+        for slopes, vctrl, gain in (([], 0.8, 40e6), (self.SLOPES[:1], 0.765, 40e6),
+                                    (self.SLOPES[::-1], 0.815, 40e6), (self.SLOPES, 1.2, 40e6),
+                                    (self.SLOPES, 0.815, float("nan")),
+                                    ([(0.7, -3e6), (0.8, -1e6)], 0.75, 40e6)):
+            with self.assertRaises(tank.TankError):
+                tank.step_gain_ratio(slopes, vctrl, gain)
+
+
 class SmallSignalTest(unittest.TestCase):
 
     def test_flat_bandwidth_of_a_series_rc(self):

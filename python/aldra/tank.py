@@ -357,6 +357,24 @@ def lock_window(profile, centre, half_step):
     return v_low, v_high, min(inside), max(inside)
 
 
+def step_gain_ratio(slopes, vctrl, step_gain):
+    """Gain of a control step over the static gain at vctrl.
+
+    slopes holds (vctrl, gain) of the static runs, sorted by vctrl, and the
+    static gain is interpolated between them. Returns (ratio, static gain).
+    """
+    if len(slopes) < 2:
+        raise TankError("the static gain needs two slopes")
+    if any(b[0] <= a[0] for a, b in zip(slopes, slopes[1:])):
+        raise TankError("the slopes are not sorted by vctrl")
+    if not math.isfinite(step_gain):
+        raise TankError(f"step gain {step_gain!r} is not a number")
+    static = interpolate(slopes, vctrl)
+    if not static > 0:
+        raise TankError(f"static gain {static:g} Hz/V at {vctrl:g} V is not positive")
+    return step_gain / static, static
+
+
 # ------------------------------------------------------------------------------
 # Small-signal figures
 # ------------------------------------------------------------------------------
