@@ -116,11 +116,6 @@ C {lab_pin.sym} 2180 1300 0 0 {name=l56 lab=gnf}
 C {lab_pin.sym} 2220 1330 0 1 {name=l57 lab=chf}
 C {lab_pin.sym} 2220 1300 0 1 {name=l58 lab=chf}
 T {matches M5} 2250 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 100 1600 0 0 {name=R9 W=1.41 L=4 mult=1 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 100 1570 0 1 {name=l59 lab=chf}
-C {lab_pin.sym} 100 1630 0 1 {name=l60 lab=quiet_channel}
-C {lab_pin.sym} 80 1600 0 0 {name=l61 lab=vss}
-T {1.1 kohm: settles chf in about 10 ns} 150 1545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1600 0 0 {name=C9 model=cap_mim_m3_1 W=50 L=50 MF=4 spiceprefix=X}
 C {lab_pin.sym} 520 1570 0 1 {name=l62 lab=chf}
 C {lab_pin.sym} 520 1630 0 1 {name=l63 lab=vss}
@@ -179,15 +174,15 @@ C {lab_pin.sym} 1380 2500 0 1 {name=l90 lab=vss}
 T {matches M7; at 1.05 to 1.2 V still 0.4 V past threshold at every corner} 1410 2445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 100 2800 0 0 {name=R12 W=0.35 L=150 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 100 2770 0 1 {name=l91 lab=vvar_low}
-C {lab_pin.sym} 100 2830 0 1 {name=l92 lab=quiet_channel}
+C {lab_pin.sym} 100 2830 0 1 {name=l92 lab=chf}
 C {lab_pin.sym} 80 2800 0 0 {name=l93 lab=vss}
 T {matches R10. D3 leaks 10 nA at 125 C, so chf has a feed of its own and drops 1.5 mV across it} 150 2745 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 2800 0 0 {name=M9 L=10.4 W=1000 nf=100 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 2770 0 1 {name=l94 lab=vss}
-C {lab_pin.sym} 1340 2800 0 0 {name=l95 lab=quiet_channel}
+C {lab_pin.sym} 1340 2800 0 0 {name=l95 lab=chf}
 C {lab_pin.sym} 1380 2830 0 1 {name=l96 lab=vss}
 C {lab_pin.sym} 1380 2800 0 1 {name=l97 lab=vss}
-T {matches M7; with C9 behind R9 a 10 kHz corner} 1410 2745 0 0 0.2 0.2 {}
+T {matches M7, on chf itself: the tank's swing pumps charge into chf when vctrl moves, and 20 pF alone let it drift 3 mV in 200 ns} 1410 2745 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=tp}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=tn}
 C {ipin.sym} -400 -360 0 0 {name=p3 lab=vctrl}
