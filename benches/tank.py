@@ -361,9 +361,8 @@ def oxide(run):
     return worst
 
 
-def tracking(run):
-    """Tracking time of the frequency after the vset step, the step's gain, and
-    the time the frequency takes to stay within 2 % of its change."""
+def cycle_track(run):
+    """Frequency and vctrl of every cycle, each a running mean over 8 cycles."""
     time, nodes = run["time"], run["nodes"]
     diff = [p - n for p, n in zip(nodes["v(tp)"], nodes["v(tn)"])]
     cycles = tank.cycle_frequencies(time, diff, RUN_SETTLE)
@@ -371,8 +370,14 @@ def tracking(run):
     edges = [t - 0.5 / f for t, f in cycles] + [cycles[-1][0] + 0.5 / cycles[-1][1]]
     for (moment, _), start, stop in zip(cycles, edges, edges[1:]):
         control.append((moment, average(time, nodes["v(vctrl)"], start, stop)))
-    smoothed = tank.smooth(cycles, 8)
-    track, gain = tank.tracking_time(smoothed, tank.smooth(control, 8), STEP_AT)
+    return tank.smooth(cycles, 8), tank.smooth(control, 8)
+
+
+def tracking(run):
+    """Tracking time of the frequency after the vset step, the step's gain, and
+    the time the frequency takes to stay within 2 % of its change."""
+    smoothed, control = cycle_track(run)
+    track, gain = tank.tracking_time(smoothed, control, STEP_AT)
     return track, gain, tank.step_settle_time(smoothed, STEP_AT)
 
 
@@ -500,7 +505,12 @@ def main():
     oxide_runs = [(f"oxide{b:02d}_{vctrl}", b, GM_TOP, vctrl, OXIDE_STOP, STEP,
                    VECTORS + GATE_NODES + SWITCH_NODES, None) for b in (0, 31) for vctrl in (0.4, 1.4)]
     oxide_runs.append(("step", band, gm, vmid, STEP_STOP, STEP_TIMESTEP, VECTORS, STEP_SIZE))
-    decks = {"profile": profile_runs, "a2": a2_runs, "oxide": oxide_runs}
+
+    # The tank is still settling from its start when the step comes, at ss_hot
+    # by 8 % of the step's frequency change, so a run without the step gives
+    # that drift to take out of the step's gain
+    flat_runs = [("flat", band, gm, vmid, STEP_STOP, STEP_TIMESTEP, VECTORS, None)]
+    decks = {"profile": profile_runs, "a2": a2_runs, "oxide": oxide_runs, "flat": flat_runs}
     done = {label: pool.submit(run_deck, transient_deck(runs), label) for label, runs in decks.items()}
     pushed = pool.submit(pushing.measure, run_in_folder, header()[:2], vdd, band, gm, vmid)
 
@@ -594,7 +604,9 @@ def main():
 
     # The step runs from vmid to vmid + 50 mV, so its static gain is the slope
     # at the middle of that span
-    gain_ratio, static_gain = tank.step_gain_ratio(slopes, centre["vctrl"] + 0.5 * STEP_SIZE, step_gain)
+    paired = tank.paired_gain(tank.step_change(*cycle_track(jump), STEP_AT),
+                              tank.step_change(*cycle_track(steady("flat", "flat", RUN_SETTLE)), STEP_AT))
+    gain_ratio, static_gain = tank.step_gain_ratio(slopes, centre["vctrl"] + 0.5 * STEP_SIZE, paired)
     static_at_vmid = tank.interpolate(slopes, centre["vctrl"])
 
     # Report
@@ -623,8 +635,9 @@ def main():
         print(f"            {vctrl:.3f}  {c_low * 1e12:5.2f}  {ratio:10.3f}  {flat_to / 1e6:10.1f}")
     print(f"largest oxide voltages at gm {GM_TOP}: "
           + ", ".join(f"{name} {value:.3f} V" for name, value in oxides.items()))
-    print(f"step of {STEP_SIZE * 1e3:.0f} mV on vset: gain {step_gain / 1e6:.1f} MHz/V, static"
-          f" {static_gain / 1e6:.1f} MHz/V over the step, {static_at_vmid / 1e6:.1f} MHz/V at vmid")
+    print(f"step of {STEP_SIZE * 1e3:.0f} mV on vset: gain {step_gain / 1e6:.1f} MHz/V, {paired / 1e6:.1f}"
+          f" MHz/V without the drift, static {static_gain / 1e6:.1f} MHz/V over the step,"
+          f" {static_at_vmid / 1e6:.1f} MHz/V at vmid")
     print(f"supply ramp of {ENABLE_RAMP * 1e9:g} ns, gm {GM_TOP}, band {preset['band']}, after"
           f" {ENABLE_HOLD * 1e9:g} ns: vco_en  swing_mV  supply_mA  vmid_V (operating point {vmid:.4f})")
     for enable, state in ((0, "low"), (1, "high")):

@@ -210,6 +210,27 @@ class StepGainTest(unittest.TestCase):
         self.assertAlmostEqual(tank.step_gain_ratio(self.SLOPES, 0.865, 22e6)[0], 0.5, places=9)
         self.assertAlmostEqual(tank.step_gain_ratio(self.SLOPES, 0.865, -44e6)[0], -1.0, places=9)
 
+    def test_change_across_a_step(self):
+        times = [1e-9 * k for k in range(200)]
+        control = [(t, 0.85 + (0.05 if t >= 40e-9 else 0.0)) for t in times]
+        frequencies = [(t, 1.6e9 + 40e6 * v - 1e12 * t) for t, v in control]
+        df, dv = tank.step_change(frequencies, control, 40e-9)
+        self.assertAlmostEqual(dv, 0.05, places=9)
+        self.assertAlmostEqual(df / 1e6, 1.84, places=6)
+        with self.assertRaises(tank.TankError):
+            tank.step_change(frequencies[:41], control[:41], 40e-9)
+
+    def test_drift_of_the_flat_run_is_taken_out(self):
+        self.assertAlmostEqual(tank.paired_gain((1.8e6, 0.05), (-0.2e6, 0.0)) / 40e6, 1.0, places=9)
+        self.assertAlmostEqual(tank.paired_gain((2.0e6, 0.05), (0.0, 0.01)) / 50e6, 1.0, places=9)
+        self.assertAlmostEqual(tank.paired_gain((-2.0e6, 0.05), (0.0, 0.0)) / -40e6, 1.0, places=9)
+
+    def test_unpaired_or_garbled_runs_fail(self):
+        for step, flat in (((2e6, 0.05), (1e6, 0.04)), ((2e6, 0.0), (0.0, 0.0)),
+                           ((float("nan"), 0.05), (0.0, 0.0)), ((2e6, 0.05), (0.0, float("inf")))):
+            with self.assertRaises(tank.TankError):
+                tank.paired_gain(step, flat)
+
     def test_missing_or_garbled_input_fails(self):
         for slopes, vctrl, gain in (([], 0.8, 40e6), (self.SLOPES[:1], 0.765, 40e6),
                                     (self.SLOPES[::-1], 0.815, 40e6), (self.SLOPES, 1.2, 40e6),

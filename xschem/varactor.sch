@@ -141,12 +141,12 @@ T {3.2 pF: holds the 3.2 GHz ripple on vctrl near 3 mV} 990 1845 0 0 0.2 0.2 {}
 T {Gate bias filter} -60 2010 0 0 0.3 0.3 {}
 T {Each filter node carries about 100 pF, so that the MOS capacitance of the gates, driven from vctrl through} -60 2050 0 0 0.2 0.2 {}
 T {the channel, moves it by 1 % of a vctrl step and the tank keeps its static gain at loop frequencies.} -60 2070 0 0 0.2 0.2 {}
-T {The MIM plates lie over the MOS capacitors, so each node takes about 110 x 100 um.} -60 2090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 100 2200 0 0 {name=R10 W=0.35 L=150 mult=1 model=res_high_po spiceprefix=X}
+T {The MIM plates lie over the MOS capacitors, so each node takes about 110 x 110 um.} -60 2090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 100 2200 0 0 {name=R10 W=0.35 L=130 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 100 2170 0 1 {name=l73 lab=vvar_high}
 C {lab_pin.sym} 100 2230 0 1 {name=l74 lab=quiet_high}
 C {lab_pin.sym} 80 2200 0 0 {name=l75 lab=vss}
-T {150 kohm: with 110 pF a 10 kHz corner, 49 nV/rtHz of its own. res_high_po: ngspice gives res_xhigh_po's body no noise} 150 2145 0 0 0.2 0.2 {}
+T {130 kohm: with 110 pF an 11 kHz corner, and the gates settle 0.1 ms after the bias starts. res_high_po: ngspice gives res_xhigh_po's body no noise} 150 2145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 940 2200 0 0 {name=C10 model=cap_mim_m3_1 W=50 L=50 MF=4 spiceprefix=X}
 C {lab_pin.sym} 940 2170 0 1 {name=l76 lab=quiet_high}
 C {lab_pin.sym} 940 2230 0 1 {name=l77 lab=vss}
@@ -157,11 +157,11 @@ C {lab_pin.sym} 1340 2200 0 0 {name=l79 lab=quiet_high}
 C {lab_pin.sym} 1380 2230 0 1 {name=l80 lab=vss}
 C {lab_pin.sym} 1380 2200 0 1 {name=l81 lab=vss}
 T {80 pF MOS capacitor, 10400 um2 (the kit bins nfet_01v8 only to W = 1000 um), inverted at 1.45 to 1.65 V. With C10 a vctrl step reaches the gates at 1 %, not 10 %} 1410 2145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 100 2500 0 0 {name=R11 W=0.35 L=150 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 100 2500 0 0 {name=R11 W=0.35 L=130 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 100 2470 0 1 {name=l82 lab=vvar_low}
 C {lab_pin.sym} 100 2530 0 1 {name=l83 lab=quiet_low}
 C {lab_pin.sym} 80 2500 0 0 {name=l84 lab=vss}
-T {matches R10; fewer gates, so the corner is 10 kHz as well} 150 2445 0 0 0.2 0.2 {}
+T {matches R10; fewer gates, so a 12 kHz corner} 150 2445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 940 2500 0 0 {name=C11 model=cap_mim_m3_1 W=50 L=50 MF=4 spiceprefix=X}
 C {lab_pin.sym} 940 2470 0 1 {name=l85 lab=quiet_low}
 C {lab_pin.sym} 940 2530 0 1 {name=l86 lab=vss}
@@ -172,11 +172,11 @@ C {lab_pin.sym} 1340 2500 0 0 {name=l88 lab=quiet_low}
 C {lab_pin.sym} 1380 2530 0 1 {name=l89 lab=vss}
 C {lab_pin.sym} 1380 2500 0 1 {name=l90 lab=vss}
 T {matches M7; at 1.05 to 1.2 V still 0.4 V past threshold at every corner} 1410 2445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 100 2800 0 0 {name=R12 W=0.35 L=150 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 100 2800 0 0 {name=R12 W=0.35 L=130 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 100 2770 0 1 {name=l91 lab=vvar_low}
 C {lab_pin.sym} 100 2830 0 1 {name=l92 lab=chf}
 C {lab_pin.sym} 80 2800 0 0 {name=l93 lab=vss}
-T {matches R10. D3 leaks 10 nA at 125 C, so chf has a feed of its own and drops 1.5 mV across it} 150 2745 0 0 0.2 0.2 {}
+T {matches R10. D3 leaks 10 nA at 125 C, so chf has a feed of its own and drops 1.3 mV across it} 150 2745 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 2800 0 0 {name=M9 L=10.4 W=1000 nf=100 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 2770 0 1 {name=l94 lab=vss}
 C {lab_pin.sym} 1340 2800 0 0 {name=l95 lab=chf}

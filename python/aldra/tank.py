@@ -279,6 +279,31 @@ def tracking_time(frequencies, control, step_time, fraction=0.02):
     return last_out - step_time, gain
 
 
+def step_change(frequencies, control, step_time):
+    """Changes of frequency and control from the last three points before
+    step_time to the last three of the run, as tracking_time takes them.
+    frequencies and control are (time, value) lists on the same times."""
+    before = [(f, v) for (t, f), (_, v) in zip(frequencies, control) if t < step_time]
+    after = [(f, v) for (t, f), (_, v) in zip(frequencies, control) if t >= step_time]
+    if len(before) < 3 or len(after) < 6:
+        raise TankError("too few points before or after the step")
+    df = sum(f for f, _ in after[-3:]) / 3 - sum(f for f, _ in before[-3:]) / 3
+    dv = sum(v for _, v in after[-3:]) / 3 - sum(v for _, v in before[-3:]) / 3
+    return df, dv
+
+
+def paired_gain(step, flat):
+    """Gain of a control step once the drift of a run without the step is taken
+    out. step and flat are the (frequency change, control change) of the two
+    runs over the same windows."""
+    if any(not math.isfinite(value) for value in (*step, *flat)):
+        raise TankError("a frequency or control change is not a number")
+    control = step[1] - flat[1]
+    if step[1] == 0 or abs(control) < 0.5 * abs(step[1]):
+        raise TankError("the control moved as much in the run without the step")
+    return (step[0] - flat[0]) / control
+
+
 def step_settle_time(points, step_time, fraction=0.02):
     """Time after step_time from which a (time, value) response stays within
     fraction of its final change, taking the final value from the last three
