@@ -403,6 +403,18 @@ def oxide(run):
     return worst
 
 
+def cycle_track(run):
+    """Frequency and vctrl of every cycle, each a running mean over 8 cycles."""
+    time, nodes = run["time"], run["nodes"]
+    diff = [p - n for p, n in zip(nodes["v(tp)"], nodes["v(tn)"])]
+    cycles = tank.cycle_frequencies(time, diff, RUN_SETTLE)
+    control = []
+    edges = [t - 0.5 / f for t, f in cycles] + [cycles[-1][0] + 0.5 / cycles[-1][1]]
+    for (moment, _), start, stop in zip(cycles, edges, edges[1:]):
+        control.append((moment, average(time, nodes["v(vctrl)"], start, stop)))
+    return tank.smooth(cycles, 8), tank.smooth(control, 8)
+
+
 def tracking(run, flat):
     """Tracking time of the frequency after the vset step, the step's gain, and
     the time the frequency takes to stay within 2 % of its change.
@@ -411,17 +423,7 @@ def tracking(run, flat):
     and vctrl are taken less those of a run without the step, whose drift is
     the same.
     """
-    def per_cycle(figures):
-        time, nodes = figures["time"], figures["nodes"]
-        diff = [p - n for p, n in zip(nodes["v(tp)"], nodes["v(tn)"])]
-        cycles = tank.cycle_frequencies(time, diff, RUN_SETTLE)
-        control = []
-        edges = [t - 0.5 / f for t, f in cycles] + [cycles[-1][0] + 0.5 / cycles[-1][1]]
-        for (moment, _), start, stop in zip(cycles, edges, edges[1:]):
-            control.append((moment, average(time, nodes["v(vctrl)"], start, stop)))
-        return tank.smooth(cycles, 8), tank.smooth(control, 8)
-
-    stepped, flat = per_cycle(run), per_cycle(flat)
+    stepped, flat = cycle_track(run), cycle_track(flat)
     frequency = [tank.less_reference(points, reference) for points, reference in zip(stepped, flat)]
     track, gain = tank.tracking_time(*frequency, STEP_AT)
     return track, gain, tank.step_settle_time(frequency[0], STEP_AT)
@@ -549,11 +551,15 @@ def main():
     a2_runs = [(f"a2_gm{code:02d}{k:+d}", band, code, vmid + k * PROFILE_STEP, RUN_STOP, STEP,
                 vectors, None) for code in gm_codes[1:] for k in A2_STEPS]
     a2_runs.append(("settle", band, GM_TOP, vmid, SETTLE_STOP, STEP, VECTORS, None))
-    a2_runs.append(("flat", band, gm, vmid, STEP_STOP, STEP_TIMESTEP, VECTORS, None))
     oxide_runs = [(f"oxide{b:02d}_{vctrl}", b, GM_TOP, vctrl, OXIDE_STOP, STEP,
                    VECTORS + GATE_NODES + SWITCH_NODES, None) for b in (0, 31) for vctrl in (0.4, 1.4)]
     oxide_runs.append(("step", band, gm, vmid, STEP_STOP, STEP_TIMESTEP, VECTORS, STEP_SIZE))
-    decks = {"profile": profile_runs, "a2": a2_runs, "oxide": oxide_runs}
+
+    # The tank is still settling from its start when the step comes, at ss_hot
+    # by 8 % of the step's frequency change, so a run without the step gives
+    # that drift to take out of the step's gain
+    flat_runs = [("flat", band, gm, vmid, STEP_STOP, STEP_TIMESTEP, VECTORS, None)]
+    decks = {"profile": profile_runs, "a2": a2_runs, "oxide": oxide_runs, "flat": flat_runs}
     done = {label: pool.submit(run_deck, transient_deck(runs), label) for label, runs in decks.items()}
     pushed = pool.submit(pushing.measure, run_in_folder, header()[:2], vdd, band, gm, vmid)
 
@@ -643,7 +649,15 @@ def main():
                                         VECTORS + GATE_NODES + SWITCH_NODES))
 
     jump = steady("oxide", "step", RUN_SETTLE)
-    track, step_gain, step_settle = tracking(jump, steady("a2", "flat", RUN_SETTLE))
+    flat = steady("flat", "flat", RUN_SETTLE)
+    track, step_gain, step_settle = tracking(jump, flat)
+
+    # The step runs from vmid to vmid + 50 mV, so its static gain is the slope
+    # at the middle of that span
+    paired = tank.paired_gain(tank.step_change(*cycle_track(jump), STEP_AT),
+                              tank.step_change(*cycle_track(flat), STEP_AT))
+    gain_ratio, static_gain = tank.step_gain_ratio(slopes, centre["vctrl"] + 0.5 * STEP_SIZE, paired)
+    static_at_vmid = tank.interpolate(slopes, centre["vctrl"])
 
     # Report
     print(f"Tank at {corner}: band {band} (preset {preset['band']}), trimmed gm {gm}, vmid {vmid:.4f} V,"
@@ -671,7 +685,9 @@ def main():
         print(f"            {vctrl:.3f}  {c_low * 1e12:5.2f}  {ratio:10.3f}  {flat_to / 1e6:10.1f}")
     print(f"largest oxide voltages at gm {GM_TOP}: "
           + ", ".join(f"{name} {value:.3f} V" for name, value in oxides.items()))
-    print(f"step of {STEP_SIZE * 1e3:.0f} mV on vset: gain {step_gain / 1e6:.1f} MHz/V")
+    print(f"step of {STEP_SIZE * 1e3:.0f} mV on vset: gain {step_gain / 1e6:.1f} MHz/V, {paired / 1e6:.1f}"
+          f" MHz/V without the drift, static {static_gain / 1e6:.1f} MHz/V over the step,"
+          f" {static_at_vmid / 1e6:.1f} MHz/V at vmid")
     print(f"tank loss at gm {GM_TOP}, {at_vmid[band]['tank'] / 1e6:.1f} MHz, DC point {tank_cm:.3f} V,"
           f" core {core_current * 1e3:.2f} mA: band  coil_mS  bank_mS  varactor_mS  gate_mS"
           "  added_%  gneg_mS  margin")
@@ -711,6 +727,7 @@ def main():
     print(f"oxide_max_v = {max(oxides.values()):.3f}")
     print(f"tracking_ns = {track * 1e9:.1f}")
     print(f"step_98_ns = {step_settle * 1e9:.1f}")
+    print(f"step_gain_ratio = {gain_ratio:.4f}")
     print(f"enabled_swing_mv = {swings[1] * 1e3:.1f}")
     print(f"pushing_mhz_v = {push['pushing'] / 1e6:.2f}")
     for key, value in losses[band].items():

@@ -279,6 +279,31 @@ def tracking_time(frequencies, control, step_time, fraction=0.02):
     return last_out - step_time, gain
 
 
+def step_change(frequencies, control, step_time):
+    """Changes of frequency and control from the last three points before
+    step_time to the last three of the run, as tracking_time takes them.
+    frequencies and control are (time, value) lists on the same times."""
+    before = [(f, v) for (t, f), (_, v) in zip(frequencies, control) if t < step_time]
+    after = [(f, v) for (t, f), (_, v) in zip(frequencies, control) if t >= step_time]
+    if len(before) < 3 or len(after) < 6:
+        raise TankError("too few points before or after the step")
+    df = sum(f for f, _ in after[-3:]) / 3 - sum(f for f, _ in before[-3:]) / 3
+    dv = sum(v for _, v in after[-3:]) / 3 - sum(v for _, v in before[-3:]) / 3
+    return df, dv
+
+
+def paired_gain(step, flat):
+    """Gain of a control step once the drift of a run without the step is taken
+    out. step and flat are the (frequency change, control change) of the two
+    runs over the same windows."""
+    if any(not math.isfinite(value) for value in (*step, *flat)):
+        raise TankError("a frequency or control change is not a number")
+    control = step[1] - flat[1]
+    if step[1] == 0 or abs(control) < 0.5 * abs(step[1]):
+        raise TankError("the control moved as much in the run without the step")
+    return (step[0] - flat[0]) / control
+
+
 def step_settle_time(points, step_time, fraction=0.02):
     """Time after step_time from which a (time, value) response stays within
     fraction of its final change, taking the final value from the last three
@@ -371,6 +396,24 @@ def lock_window(profile, centre, half_step):
 
     inside += [slope_at(v_low), slope_at(v_high)]
     return v_low, v_high, min(inside), max(inside)
+
+
+def step_gain_ratio(slopes, vctrl, step_gain):
+    """Gain of a control step over the static gain at vctrl.
+
+    slopes holds (vctrl, gain) of the static runs, sorted by vctrl, and the
+    static gain is interpolated between them. Returns (ratio, static gain).
+    """
+    if len(slopes) < 2:
+        raise TankError("the static gain needs two slopes")
+    if any(b[0] <= a[0] for a, b in zip(slopes, slopes[1:])):
+        raise TankError("the slopes are not sorted by vctrl")
+    if not math.isfinite(step_gain):
+        raise TankError(f"step gain {step_gain!r} is not a number")
+    static = interpolate(slopes, vctrl)
+    if not static > 0:
+        raise TankError(f"static gain {static:g} Hz/V at {vctrl:g} V is not positive")
+    return step_gain / static, static
 
 
 # ------------------------------------------------------------------------------
