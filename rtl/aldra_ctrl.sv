@@ -33,7 +33,7 @@ module aldra_ctrl #(
     // --------------------------------------------------------------------------
 
     localparam logic [15:0] BIAS_CYCLES   = 16'd200;    // 2 us of bias start-up
-    localparam logic [15:0] GATE_CYCLES   = 16'd8192;   // varactor gate low-pass settling
+    localparam logic [15:0] GATE_CYCLES   = 16'd16384;  // 164 us, over the gate low-pass settling
     localparam logic [15:0] START_TIMEOUT = 16'd1024;   // amp_hi must rise within this
     localparam logic [15:0] SETTLE_CYCLES = 16'd16;     // after each band change
     localparam logic [4:0]  FB_IDLE       = 5'd16;      // cycles without an fb edge
@@ -203,7 +203,7 @@ module aldra_ctrl #(
     // Gate bias wait
     // --------------------------------------------------------------------------
 
-    // The varactor gates settle through a low-pass of a few microseconds, and
+    // The varactor gates settle through a low-pass of about 10 kHz, and
     // until they do the tank sits off its final frequency. The band search
     // waits GATE_CYCLES from the rise of bias_en. The count runs in every
     // state, which lets the bias and oscillator start overlap it. It is

@@ -44,10 +44,10 @@ module aldra_logic_tb;
     localparam logic [2:0] OSCILLATOR_LOST = 3'd5;
 
     // Sequence bounds in reference cycles, with room over the defaults
-    localparam int CAL_LIMIT    = 30000;
+    localparam int CAL_LIMIT    = 40000;
     localparam int LOCK_LIMIT   = 6000;
     localparam int HOLD_DEFAULT = 4000;
-    localparam int FAIL_LIMIT   = 30000;
+    localparam int FAIL_LIMIT   = 40000;
 
     // Oscillator watch of the logic
     localparam int FB_WATCH  = 16;
