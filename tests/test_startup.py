@@ -43,6 +43,15 @@ class GateResistorTest(unittest.TestCase):
         self.assertNotIn("chf", found)
         self.assertNotIn("ch", found)
 
+    def test_filter_capacitor_node_is_not_a_gate(self):
+        filtered = (VARACTOR.replace("XR1 gp vvar_high", "XR1 gp quiet_high")
+                    .replace(".ends", "XR10 vvar_high quiet_high vss sky130_fd_pr__res_high_po w=0.35 l=130\n"
+                                      "XM7 vss quiet_high vss vss sky130_fd_pr__nfet_01v8 l=10.4 w=1000 nf=100\n"
+                                      ".ends"))
+        found = startup.gate_resistors(filtered)
+        self.assertEqual(found["gp"], (1.41, 7.0))
+        self.assertNotIn("quiet_high", found)
+
     def test_missing_gate_resistor_fails(self):
         text = VARACTOR.replace("XR4 gnl vvar_low", "XR4 gnx vvar_low")
         with self.assertRaises(startup.StartupError):

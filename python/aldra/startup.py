@@ -22,7 +22,7 @@ def gate_resistors(text, gates=GATES):
     """Width and length of the res_high_po on each varactor gate, by gate node.
 
     Every gate must have exactly one such resistor, and a resistor on any
-    other nfet gate of the cell fails too, because the loss deck would then
+    other varactor gate of the cell fails too, because the loss deck would then
     leave its power out.
     """
     block = re.search(r"^\.subckt varactor .*?^\.ends", text, re.S | re.M | re.I)
@@ -33,7 +33,9 @@ def gate_resistors(text, gates=GATES):
         words = line.split()
         if len(words) < 4 or not words[0].startswith("x"):
             continue
-        if "nfet_01v8" in line:
+        # A MOS capacitor of the bias filter has drain, source and body on
+        # vss, and its gate is a filter node, not a varactor gate
+        if "nfet_01v8" in line and words[1] != "vss":
             fet_gates.add(words[2])
     for line in block.group(0).lower().splitlines():
         words = line.split()
