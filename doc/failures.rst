@@ -533,3 +533,90 @@ free site each side found its master through get_lib_cells, which returns nothin
 with two corners loaded. The script now names the master directly. Routing at 50 %
 utilisation cost the router 1917 violations to start with and 30 iterations on the
 present logic, so the core stays at 40 %.
+
+67. Bias start-up kick that never let go
+----------------------------------------
+
+At ss, 1.71 V and -40 C the bias cell had not started 5 us after the supply ramp. The kick
+transistor M9 took its drain from pb, so it could lift nb only to vdd less a PMOS
+threshold, 0.57 V there, which is below the threshold of M8, and the multiplier stayed off
+with the kick held on. M9 now takes its drain from vdd. A first fix, M8 widened to 16 um,
+also started the cell, but with the LVT core it left the tank bench's operating point at
+ff_cold without convergence, so it was dropped (tank bench runs at ss_cold and ff_cold,
+schematic, branch of commit 9b2f46b).
+
+68. Oscillator pair in weak inversion when cold
+-----------------------------------------------
+
+With standard thresholds the pair's NMOS and PMOS share a 1.71 V stack, and at ss and -40 C
+both sit in weak inversion. The new AC run of the core alone gave 3.88 mS of negative
+conductance at gm 15 against 5.5 mS of tank loss (start margin 0.70), after the varactor's
+gate resistors had already gone from 314 ohm to 1.9 kohm. An LVT pair (nfet_01v8_lvt 80 um
+at 0.15 um and pfet_01v8_lvt 120 um at 0.35 um) gave 14.7 mS, a margin of 2.67 (tank
+bench at ss_cold, schematic with the bank extracted, commit 6a1c5fd).
+
+69. Gate noise read on one gate
+-------------------------------
+
+The blocks bench took the noise of gp alone, times Kvco, as the gate source. That left out
+the fixed section, whose gate-to-channel voltage moves the tank by 0.67 to 0.79 of Kvco and
+carried 294 nV/rtHz at 1 MHz, and it counted the noise of R1 as if it reached all four
+gates. The .noise run now reads four probes, the mean of the upper gates and of the lower
+gates, each with and without the fixed section's gate-to-channel voltage, and takes the
+largest at each frequency, which bounds every split of Kvco between the sections.
+
+70. A filter resistor without noise
+-----------------------------------
+
+The kit's res_xhigh_po is a voltage-dependent behavioural resistor in ngspice, and its body
+has no thermal noise: 498 kohm read 1.7 nV/rtHz where 91 nV/rtHz is expected. A gate
+filter built of it would have left its own noise out of the budget, so the filter uses
+res_high_po, which reads 40.8 nV/rtHz for 100 kohm as it should.
+
+71. Well leakage through the gate filter
+----------------------------------------
+
+With the first gate filter (800 kohm and 10 pF) quiet_low sat 5.8 mV under vvar_low at
+ss_hot, because the fixed section's deep n-well leaks about 10 nA at 125 C and that
+current ran through the filter resistor. The channel node got its own feed, and the
+stiffer filter of note 73 brought the shift on chf to 1.26 mV (tank bench at ss_hot,
+schematic).
+
+72. Flicker under a 20 kHz filter corner
+----------------------------------------
+
+At a corner of 20 kHz (400 kohm and 10 pF) the gate bias still gave 0.283 ps at tt. The
+bias core's flicker (about 1.4 uV/rtHz at 10 kHz) lies below the corner, where the loop
+leaves it about 60 dB high. The corner was lowered to about 10 kHz, which brought the
+share to 0.13 ps (blocks bench at tt, schematic, branch of commit 83d6f7c).
+
+73. Gate filter that followed vctrl
+-----------------------------------
+
+Behind 800 kohm, a 10 pF filter node is high-impedance at the loop's frequencies, so a move
+of vctrl on the varactor channels coupled through the MOS capacitance onto the gates. A
+vctrl step reached quiet_high at 9.7 % and quiet_low at 6.8 %, and the gain that the loop
+sees fell 10 to 14 % under the static Kvco that the model is given. Each filter node now
+carries about 100 pF (20 pF of MIM over an 80 pF nfet_01v8 MOS capacitor) behind 130 kohm,
+at the same corner, and the channel's capacitor sits on chf itself. A vctrl step now
+reaches the gates at 0.9 to 1.7 %, and the tank bench's step gain is within 0.8 % of the
+static Kvco at every corner (row step_gain). The kit's nfet_01v8 model stops at 1000 um of
+total width, which set the capacitor's shape.
+
+74. Step gain read during the tank's start
+------------------------------------------
+
+The tank bench's step of vset came 40 ns after the tank started, while the tank was still
+drifting from its start, and it took that drift as gain. With the LVT core the start pulls
+the tank's common mode down 47 mV, which the fixed section's 2 pF coupling passes to its
+gate, and the gate recovers through 7 kohm in about 25 ns, so the old figure read 36.9
+against a static 44.4 MHz/V. The bench now runs the same deck without the step and takes
+frequency and vctrl less that run, which gives 44.8 MHz/V for the same tank.
+
+75. Loss bench that took a filter node for a gate
+-------------------------------------------------
+
+After the gate filter gained MOS capacitors, the tank bench stopped with "gate quiet_high
+has more than one resistor", because the loss bench took every nfet gate in the varactor
+for a varactor gate. It now leaves out MOS capacitors whose drain, source and body are on
+vss.
