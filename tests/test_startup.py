@@ -43,6 +43,14 @@ class GateResistorTest(unittest.TestCase):
         self.assertNotIn("chf", found)
         self.assertNotIn("ch", found)
 
+    def test_decoupling_capacitor_is_not_a_gate(self):
+        text = VARACTOR.replace(".ends varactor",
+                                "XR10 quiet vvar_high vss sky130_fd_pr__res_high_po w=0.35 l=130 mult=1 m=1\n"
+                                "XR11 quiet vdd vss sky130_fd_pr__res_high_po w=0.35 l=130 mult=1 m=1\n"
+                                "XM7 vss quiet vss vss sky130_fd_pr__nfet_01v8 l=10.4 w=1000 nf=100\n"
+                                ".ends varactor")
+        self.assertEqual(set(startup.gate_resistors(text)), set(startup.GATES))
+
     def test_missing_gate_resistor_fails(self):
         text = VARACTOR.replace("XR4 gnl vvar_low", "XR4 gnx vvar_low")
         with self.assertRaises(startup.StartupError):

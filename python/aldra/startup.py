@@ -33,7 +33,9 @@ def gate_resistors(text, gates=GATES):
         words = line.split()
         if len(words) < 4 or not words[0].startswith("x"):
             continue
-        if "nfet_01v8" in line:
+        # A MOS capacitor with drain, source and body on vss decouples a
+        # filter node, which is not a varactor gate and may carry several feeds
+        if "nfet_01v8" in line and not words[1] == words[3] == words[4] == "vss":
             fet_gates.add(words[2])
     for line in block.group(0).lower().splitlines():
         words = line.split()
