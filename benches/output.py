@@ -44,8 +44,8 @@ HOT           = 125
 # from it to the band nearest 1.6 GHz at gm 15, as the band search does.
 BANDS = {
     ("tt", 27):        11,
-    ("ss_hot", 125):   5,
-    ("ff_cold", -40):  20,
+    ("ss_hot", 125):   4,
+    ("ff_cold", -40):  19,
     ("tt", -40):       12,
     ("ss_hot", -40):   5,
 }
