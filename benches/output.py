@@ -48,18 +48,33 @@ BANDS = {
     ("ff_cold", -40):  19,
     ("tt", -40):       12,
     ("ss_hot", -40):   5,
+
+    # crossings of the specified ranges, run outside CI (make crossings)
+    ("ss_cold", -40):                5,
+    ("ff_hot_low", 125):             24,
+    ("ff_hot_low", -40):             19,
+    ("ss_hot_passives_low", 125):    20,
+    ("ss_hot_passives_low", -40):    21,
+    ("ff_cold_passives_high", -40):  4,
 }
 
 # Worst falling settling of amp_hi in reference cycles, from the amp_det bench
 # at each corner and temperature that the trim runs at (tt at -40 C by --at
-# temp=-40). ss at -40 C has not been measured, so it takes the slowest
-# corner's figure.
+# temp=-40). ss at -40 C and the crossings have not been measured, so they
+# take the slowest corner's figure.
 FALL_SETTLE = {
     ("tt", 27):        1.65,
     ("ss_hot", 125):   2.15,
     ("ff_cold", -40):  1.39,
     ("tt", -40):       1.67,
     ("ss_hot", -40):   2.15,
+
+    ("ss_cold", -40):                2.15,
+    ("ff_hot_low", 125):             2.15,
+    ("ff_hot_low", -40):             2.15,
+    ("ss_hot_passives_low", 125):    2.15,
+    ("ss_hot_passives_low", -40):    2.15,
+    ("ff_cold_passives_high", -40):  2.15,
 }
 
 VECTORS = ["v(tp)", "v(tn)", "v(ct)", "v(ck_out)", "v(amp_hi)", "i(vdd)", "v(vctrl)",
