@@ -32,7 +32,7 @@ PRESETS = {
 
     # crossings of the specified ranges, run outside CI (make crossings)
     "ss_cold":               {"band": 5,  "gm": 3},
-    "ff_hot_low":            {"band": 26, "gm": 2},
+    "ff_hot_low":            {"band": 22, "gm": 2},
     "ss_hot_passives_low":   {"band": 22, "gm": 4},
     "ff_cold_passives_high": {"band": 6,  "gm": 1},
 }
@@ -532,7 +532,7 @@ def main():
             at_vmid.update({b: steady(label, f"band{b:02d}", RUN_SETTLE, vectors) for b in codes})
 
     run_bands([band - 1, band, band + 1])
-    for _ in range(4):
+    for _ in range(32):             # the walk moves one band a step, and the bank has 32
         band = min(at_vmid, key=lambda b: abs(at_vmid[b]["tank"] - TANK_TARGET))
         missing = [b for b in (band - 1, band + 1) if 0 <= b < 32 and b not in at_vmid]
         if not missing:

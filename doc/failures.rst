@@ -620,3 +620,16 @@ After the gate filter gained MOS capacitors, the tank bench stopped with "gate q
 has more than one resistor", because the loss bench took every nfet gate in the varactor
 for a varactor gate. It now leaves out MOS capacitors whose drain, source and body are on
 vss.
+
+76. Router stuck on pins beside a power stripe
+----------------------------------------------
+
+The CI run of the design of commit b5acca0, whose gate wait of 16384 cycles widened one
+counter, ran the flow's detailed route for over 30 minutes and CI past its 45 minutes. The
+new floorplan, 246.78 um square, put the kit's last met4 power stripe at the core's right
+edge (x 244.84 to 246.44 um), and the stripe's via stacks down to the met1 rails put met3
+beside five met3 pins on that edge. The router kept 10 met3 spacing violations from its
+fifth to its 21st iteration, when the run was stopped (run outside CI at commit b5acca0).
+The pins now go on the top and bottom edges alone, on met2, away from the met4 stripes'
+via stacks; the flow then routes with no violation in 11.0 CPU minutes (flow bench, run
+outside CI, in the branch of this change).

@@ -63,3 +63,13 @@ export ALDRA_SDC              = $(SDC_FILE)
 
 export SETUP_SLACK_MARGIN = 0.1
 export HOLD_SLACK_MARGIN  = 0.1
+
+# ------------------------------------------------------------------------------
+# Pins
+# ------------------------------------------------------------------------------
+
+# The kit's met4 power stripe can fall at the right edge of the core, where the
+# via stacks down to the met1 rails put met3 beside the met3 pins of the side
+# edges, which the router cannot clear; pins go on the top and bottom edges
+# (met2) alone, which hold the 60-odd ports with room to spare
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
