@@ -257,7 +257,17 @@ A failed calibration leaves one of the following causes in STATUS bits 6:4.
 
 After reset the logic holds vctrl at vmid, keeps the oscillator off with gm at 0, and
 waits 200 cycles for the bias. It then enables the oscillator at band 16 and gm 15, and
-fails if amp_hi has not risen within 1024 cycles. The band is found by a binary search on
+fails if amp_hi has not risen within 1024 cycles. The band search also waits until
+GATE_CYCLES = 16384 cycles (164 us) have passed since bias_en rose, because the varactor's
+gate bias settles through a low-pass near 10 kHz (section 7) and until it has settled the
+tank sits off its final frequency. The tank bench's gate_settle_us, the time from the end
+of a 1 us supply ramp until every gate node stays within 1 mV of its operating point (about
+40 kHz at the output for all gates together, against band steps of over 10 MHz), is 101.7, 120.7
+and 85.4 us at tt, ss_hot and ff_cold (CI run at commit c735546, schematic) and at most
+120.5 us at the four crossings (make crossings at commit c735546), so the wait leaves
+at least 43 us. The count runs from bias_en in every state, so the bias and oscillator
+start overlap it, and a restart with the bias on does not wait again. A manual start
+does not wait for it. The band is found by a binary search on
 256-cycle counts of fb against the reference. The result is then compared on 4096-cycle
 counts with the one neighbour on the side of its error, because only that neighbour can
 lie nearer the target. The gm trim steps the code down one at a time, waiting TRIM_WAIT
@@ -299,12 +309,13 @@ returns to vmid within 10 mV through the hold switch in 16.6 and 18.8 us from th
 high rail at tt, 23.3 and 25.0 us at ss_hot and 11.8 and 13.4 us at ff_cold (make
 hold-release, schematic), so HOLD_TIME is 4000 cycles.
 
-In the logic bench of the CI run at commit 9dfe059, whose loop model has the blocks
+In the logic bench of the CI run at commit c735546, whose loop model has the blocks
 bench's pump and filter at tt, a calibration with a band centre on the target sets cal_done
-14166 reference cycles (142 us) after reset, of which the first hold takes 4000, and lock
-follows 1023 cycles later. With the target 0.2 or 0.45 of a band step from a centre,
-cal_done comes after 22392 cycles (224 us), because each pass then measures a neighbour
-as well (logic bench, model).
+26351 reference cycles (264 us) after reset, of which the gate wait takes the first 16384
+and the first hold 4000, and lock follows 1037 cycles later. With the target 0.45 of a
+band step from a centre, cal_done comes after 34577 cycles (346 us), because each pass
+then measures a neighbour as well (logic bench, model). In the CI run at commit 9dfe059,
+before the gate wait, they were 14166 and 22392 cycles.
 
 5.1 Detector threshold
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -323,7 +334,7 @@ under mismatch, which the trimmed codes and amplitudes above include.
 6. Loop
 -------
 
-The loop parameters are listed below. The varactor puts 6.2 to 7.4 pF on vctrl, a plain
+The loop parameters are listed below. The varactor puts 5.8 to 7.5 pF on vctrl, a plain
 capacitance to beyond 20 MHz (tank and blocks benches), so the filter has no drawn C2. R1
 is built of the bias cell's icp resistor unit, so Icp R1 moves only with the supply
 (Design review, finding 3).
@@ -342,11 +353,11 @@ is built of the bias cell's icp resistor unit, so Icp R1 moves only with the sup
      - 16
      - output = 32 x reference
    * - Icp at DC
-     - 345 uA at tt (282 at ss_hot, 430 at ff_cold)
-     - blocks bench, pump fixtures (CI run at 9dfe059)
+     - 345 uA at tt (281 at ss_hot, 429 at ff_cold)
+     - blocks bench, pump fixtures (CI run at c735546)
    * - Icp as the loop sees it
-     - 386 uA at tt (312 at ss_hot, 488 at ff_cold)
-     - blocks bench, charge per phase error in the ripple runs (CI run at 9dfe059)
+     - 385 uA at tt (312 at ss_hot, 487 at ff_cold)
+     - blocks bench, charge per phase error in the ripple runs (CI run at c735546)
    * - R1
      - 9.75 kohm
      - one 6.5 kohm res_high_po unit and two in parallel
@@ -354,11 +365,11 @@ is built of the bias cell's icp resistor unit, so Icp R1 moves only with the sup
      - 128 pF
      - 80 cap_mim_m3_1 units
    * - C on vctrl
-     - 6.4 pF at tt (7.4 at ss_hot, 6.2 at ff_cold)
-     - blocks bench, AC run from 100 kHz to 1 GHz (CI run at 9dfe059)
+     - 5.8 pF at tt (7.5 at ss_hot, 6.4 at ff_cold)
+     - blocks bench, AC run from 100 kHz to 1 GHz (CI run at c735546)
    * - Kvco at the tank over the lock window
-     - 41.5 to 43.7 MHz/V at tt (40.8 to 44.6 at ss_hot, 38.6 to 41.7 at ff_cold)
-     - tank bench, vvar settled, bank extracted (CI run at 9dfe059)
+     - 41.8 to 44.4 MHz/V at tt (41.3 to 45.5 at ss_hot, 38.3 to 40.8 at ff_cold)
+     - tank bench, vvar settled, bank extracted (CI run at c735546)
 
 7. Varactor
 -----------
@@ -373,16 +384,37 @@ cap_mim_m3_1 and biased from the bias cell.
 Three things changed against the accumulation form. A single I-MOS section has a sharp
 inversion knee, so its Kvco peaks near one vctrl and falls away on either side. Each side
 therefore holds two tuned sections whose gates sit 0.4 V apart (vvar_high and vvar_low),
-and their slopes overlap into a Kvco of 38.6 to 44.6 MHz/V over every corner's lock window
-(tank bench in the CI run at commit 9dfe059, bank extracted). The gate bias comes from two low-impedance replica
-loops, because a high-impedance bias moved with the tank's start (Design review, finding
-15). And the channel is tied to vctrl through 440 ohm with a local RF return, so the loop
+and their slopes overlap into a Kvco of 38.3 to 45.5 MHz/V over every corner's lock window
+(tank bench in the CI run at commit c735546, bank extracted). The gate bias comes from two
+low-impedance replica loops, because a high-impedance bias moved with the tank's start
+(Design review, finding 15). And the channel is tied to vctrl through 440 ohm with a local RF return, so the loop
 sees the varactor as a plain capacitance up to beyond 20 MHz and the tank's common mode
 stays off vctrl (findings 16 and 17).
 
+The replica loops carry the noise of the bias core to the gates with tens of megahertz of
+bandwidth, and in the CI run at commit 9dfe059 that noise made 98 to 99 % of a jitter of
+2.0 to 3.1 ps (Design review, finding 23). Each gate bias node (the upper and lower tuned
+sections and the fixed section) is therefore fed from its replica through 130 kohm of
+res_high_po into about 100 pF, 20 pF of cap_mim_m3_1 over an 80 pF nfet_01v8 MOS
+capacitor, a corner near 10 kHz that lies far under the loop bandwidth. The filter is
+about 0.037 mm2. res_xhigh_po would be smaller, but its model carries no thermal noise in
+ngspice, so the budget could not count it. The filter resistors' own noise is in the
+budget as its own source. The gates reach the tank through 1.9 kohm of res_high_po
+(W 1.41 um, L 7 um) each, where they had 314 ohm, which took the gate network's loss at
+1.6 GHz from about 1.1 mS to 0.22 to 0.28 mS (finding 24). The 100 pF holds the gates
+against the channel: a 50 mV step of vctrl reaches them at 0.9 to 1.7 % (Design failure
+notes, note 73), and the tank bench's step gain is within 0.9 % of the static Kvco at the
+three corners (row step_gain). The filter carries only leakage, so the tuning gates sit
+within 0.001 mV of vvar_high and vvar_low and the fixed section's channel within 1.3 mV
+of its level (tank bench figures gate_shift_mv and channel_shift_mv, a run with the tank
+nodes held at mid-supply). The gates take 85 to 121 us to settle after the supply ramp,
+which the calibration waits for (section 5). Figures of this paragraph without a run
+named come from the CI run at commit c735546 (schematic, bank extracted).
+
 A fixed section with its gate 0.4 V above its channel adds to a2 and not to Kvco. The a2
-relation does not hold for this oscillator: the tank bench finds a2 at 115 to 154 % of the
-relation's value (CI run at commit 9dfe059, bank extracted). Most of the second harmonic comes from the tailless
+relation does not hold for this oscillator: the tank bench finds a2 off the relation's
+value by 187, 59 and 378 % at tt, ss_hot and ff_cold (CI run at commit c735546, bank
+extracted). Most of the second harmonic comes from the tailless
 pair's own current, which the relation leaves out, and three attempts to bring the
 varactor's share to the relation are recorded (row a2_relation, doc/attempts/).
 
@@ -547,7 +579,7 @@ overlap and at most 1.908 V across an oxide. At ss_cold the tank does not start 
 ----------
 
 All figures in this section come from the CI run of `signoff run signoff/aldra.toml` on a
-fresh clone at commit 9dfe059, with the capacitor bank extracted from its layout and every
+fresh clone at commit c735546, unless a run is named beside them, with the capacitor bank extracted from its layout and every
 other leaf cell simulated from its schematic, at the three corners of the specification
 (tt at 1.8 V and 27 C, ss_hot at 1.71 V and 125 C with the passives high, ff_cold at 1.89
 V and -40 C with the passives low). The mismatch samples run at tt with fixed seeds.
@@ -573,93 +605,93 @@ signoff/pending with their reasons.
      - Bench
    * - range_low
      - at most 3.12 GHz
-     - 2.886
-     - 2.74
-     - 3.035
+     - 2.864
+     - 2.726
+     - 3.006
      - tuning
    * - range_high
      - at least 3.28 GHz
-     - 3.486
-     - 3.342
-     - 3.633
+     - 3.446
+     - 3.31
+     - 3.584
      - tuning
    * - band_overlap
      - at least 30 %
-     - 62.7
-     - 62
-     - 62.5
+     - 63.6
+     - 62.6
+     - 64.2
      - tuning
    * - ref_spur
      - at most -42 dBc
-     - -81.72
-     - -83.11
-     - -83.55
+     - -80.8
+     - -82.93
+     - -83.37
      - blocks
    * - ref_spur_stretch
      - at most -45 dBc (stretch)
-     - -81.72
-     - -83.11
-     - -83.55
+     - -80.8
+     - -82.93
+     - -83.37
      - blocks
    * - fundamental
      - at most -25 dBc
-     - -48.34 to -41.7 in 10 samples
+     - -60.67 to -43.33 in 10 samples
      - not run there
      - not run there
      - output
    * - fundamental_corners
      - at most -25 dBc
-     - -51.34
-     - -57.63
-     - -59.89
+     - -57.24
+     - -47.34
+     - -50.17
      - output
    * - duty
      - at least 46 and at most 54 %
-     - 49.21 to 50.57 in 10 samples
+     - 49.75 to 50.66 in 10 samples
      - not run there
      - not run there
      - output
    * - duty_corners
      - at least 46 and at most 54 %
-     - 49.95
-     - 50.33
-     - 50.26
+     - 50.17
+     - 50.34
+     - 48.37
      - output
    * - static_phase
      - at most 20 ps
-     - 1.337 to 20.37 in 10 samples
+     - 1.336 to 20.37 in 10 samples
      - not run there
      - not run there
      - pump
    * - static_phase_corners
      - at most 20 ps
      - 4.569
-     - 5.568
+     - 5.567
      - 1.519
      - pump
    * - bandwidth
      - at least 1.4 and at most 2.6 MHz
-     - 2.249
-     - 2.049
-     - 2.166
+     - 2.285
+     - 2.081
+     - 2.24
      - blocks
    * - peaking
      - at most 1.5 dB
-     - 0.907
-     - 1.23
-     - 1.09
+     - 0.837
+     - 1.276
+     - 1.091
      - blocks
    * - jitter
      - at most 1.5 ps
-     - 2.444
-     - 3.064
-     - 1.97
+     - 0.3515
+     - 0.3906
+     - 0.3389
      - blocks
    * - jitter_stretch
      - at most 1.1 ps (stretch)
-     - 2.444
-     - 3.064
-     - 1.97
+     - 0.3515
+     - 0.3906
+     - 0.3389
      - blocks
    * - lock_typical
      - at least 1
@@ -675,21 +707,21 @@ signoff/pending with their reasons.
      - loop
    * - model_match
      - at most 20 %
-     - 8.855
-     - 17.58
-     - 10.11
+     - 11.22
+     - 18.23
+     - 8.042
      - loop
    * - power
      - at most 36 mW
-     - 26
+     - 26.78
      - not run there
      - not run there
      - loop
    * - a2_relation
      - at most 25 %
-     - 153.7
-     - 114.8
-     - 118.2
+     - 187.2
+     - 58.9
+     - 377.5
      - tank
    * - logic_failures
      - at most 0
@@ -717,25 +749,25 @@ signoff/pending with their reasons.
      - flow
    * - flow_setup_slow
      - at least 0 ns
-     - 0.796
+     - 0.862
      - not run there
      - not run there
      - flow
    * - flow_hold_slow
      - at least 0 ns
-     - 0.301
+     - 0.353
      - not run there
      - not run there
      - flow
    * - flow_setup_fast
      - at least 0 ns
-     - 3.636
+     - 3.635
      - not run there
      - not run there
      - flow
    * - flow_hold_fast
      - at least 0 ns
-     - 0.118
+     - 0.137
      - not run there
      - not run there
      - flow
@@ -753,27 +785,51 @@ signoff/pending with their reasons.
      - flow
    * - rail_recovery_low
      - at most 3000 ns
-     - 1238
-     - 1682
-     - 879.4
+     - 1229
+     - 1672
+     - 871.5
      - pump_rails_low
    * - rail_recovery_high
      - at most 3000 ns
-     - 1167
-     - 1458
-     - 937.2
+     - 1165
+     - 1449
+     - 935.5
      - pump_rails_high
    * - oxide
      - at most 1.95 V
-     - 1.815
-     - 1.719
-     - 1.912
+     - 1.814
+     - 1.72
+     - 1.909
      - tuning
+   * - start_margin
+     - at least 2
+     - 3.039
+     - 2.35
+     - 3.968
+     - tank
+   * - bias_start
+     - at most 3 us
+     - 1.86
+     - 2.04
+     - 1.81
+     - tank
+   * - step_gain
+     - at least 0.97
+     - 1.009
+     - 1.005
+     - 1.001
+     - tank
    * - out_swing
      - at least 1
      - 1
      - 1
      - 1
+     - loop
+   * - out_frequency
+     - at least 3.15 and at most 3.25 GHz
+     - 3.198
+     - 3.198
+     - 3.198
      - loop
    * - out_swing_trimmed
      - at least 1
@@ -790,19 +846,19 @@ signoff/pending with their reasons.
    * - hot_after_cold_out_swing
      - at least 1
      - 1
-     - no value
+     - 1
      - 1
      - output
    * - hot_after_cold_fundamental
      - at most -25 dBc
-     - -63.28
-     - no value
-     - -61.25
+     - -60.08
+     - -59.07
+     - -62.35
      - output
    * - hot_after_cold_trimmed
      - at least 1
      - 1
-     - 0
+     - 1
      - 1
      - output
    * - vco_disabled
@@ -818,10 +874,10 @@ signoff/pending with their reasons.
      - 1
      - output
 
-Jitter, static_phase, a2_relation and the hot-after-cold rows at ss_hot stand in
-signoff/pending. The hot-after-cold figures at tt and ff_cold are read from
-the output bench's log of the same run, because the sign-off tool reports a row that gave
-no value at one corner as not measured.
+static_phase and a2_relation stand in signoff/pending. Jitter and the three hot-after-cold
+rows, which the CI run at commit 9dfe059 missed, are met at every corner since the gate
+bias filter, the LVT pair and the bias cell's kick from vdd (Design review, findings 23 and
+24).
 
 9.2 Tank and tuning
 ~~~~~~~~~~~~~~~~~~~
@@ -842,25 +898,25 @@ last 5 ns up to 50 ns after the ramp (row vco_disabled).
      - ss_hot
      - ff_cold
    * - Lowest output (GHz)
-     - 2.886
-     - 2.740
-     - 3.035
+     - 2.864
+     - 2.726
+     - 3.006
    * - Highest output (GHz)
-     - 3.486
-     - 3.342
-     - 3.633
+     - 3.446
+     - 3.310
+     - 3.584
    * - Least band overlap (%)
-     - 62.7
-     - 62.0
-     - 62.5
+     - 63.6
+     - 62.6
+     - 64.2
    * - Largest oxide voltage, band sweep (V)
-     - 1.815
-     - 1.719
-     - 1.912
+     - 1.814
+     - 1.720
+     - 1.909
    * - CPU (min)
-     - 4.4
+     - 3.3
+     - 3.2
      - 4.1
-     - 5.5
 
 .. list-table::
    :header-rows: 1
@@ -871,40 +927,40 @@ last 5 ns up to 50 ns after the ramp (row vco_disabled).
      - ss_hot
      - ff_cold
    * - Kvco over the lock window, least (MHz/V)
-     - 41.5
-     - 40.8
-     - 38.6
+     - 41.8
+     - 41.3
+     - 38.3
    * - Kvco over the lock window, most (MHz/V)
-     - 43.7
-     - 44.6
-     - 41.7
+     - 44.4
+     - 45.5
+     - 40.8
    * - a2 at the centre tap, trimmed gm (mV)
-     - 29.6
-     - 25.0
-     - 33.6
+     - 26.6
+     - 29.5
+     - 21.1
    * - a2 against the push-push relation (%)
-     - 153.7
-     - 114.8
-     - 118.2
+     - 187.2
+     - 58.9
+     - 377.5
    * - C_bias from the AC run (pF)
-     - 2.33
-     - 2.31
-     - 2.44
+     - 2.57
+     - 2.51
+     - 2.52
    * - Capacitance on vctrl at vmid (pF)
-     - 6.74
-     - 7.20
-     - 6.30
+     - 6.70
+     - 7.17
+     - 6.26
    * - vctrl plain capacitance up to (MHz)
-     - 24.4
-     - 21.5
-     - 28.1
+     - 18.2
+     - 16.6
+     - 20.4
    * - vvar dip when the tank starts (mV)
-     - 4.53
-     - 6.20
-     - 4.88
+     - 0.00
+     - 0.00
+     - 0.00
    * - vvar settling after the tank starts (ns)
      - 0.0
-     - 2.7
+     - 0.0
      - 0.0
    * - vvar move for a 5 % supply step (mV)
      - 1.20
@@ -914,34 +970,95 @@ last 5 ns up to 50 ns after the ramp (row vco_disabled).
      - 0.8598
      - 0.8585
      - 0.8492
-   * - Bias start-up from the supply ramp (us)
-     - 1.85
-     - 2.02
+   * - Bias start-up from the start of the 1 us supply ramp (us)
+     - 1.86
+     - 2.04
      - 1.81
    * - 3.2 GHz ripple on vctrl, peak to peak (mV)
-     - 1.88
-     - 0.80
-     - 3.00
+     - 1.13
+     - 1.28
+     - 3.20
    * - Largest voltage across a 1.8 V oxide, gm 15 (V)
-     - 1.803
-     - 1.712
-     - 1.899
+     - 1.806
+     - 1.715
+     - 1.895
    * - Frequency step, 98 % settled (ns)
-     - 53.3
-     - 65.9
-     - 41.4
+     - 76.5
+     - 81.2
+     - 82.0
    * - Tank swing 50 ns after the supply ramp, vco_en low, gm 15 (mV)
      - 0.000
      - 0.000
      - 0.000
    * - the same, vco_en high (mV)
-     - 2985.6
-     - 2593.0
-     - 3386.2
+     - 3134.1
+     - 2599.8
+     - 3561.7
+   * - Gain of a 50 mV vctrl step against the static Kvco
+     - 1.0089
+     - 1.0053
+     - 1.0008
+   * - Gate bias settling after the supply ramp, within 1 mV (us)
+     - 101.7
+     - 120.7
+     - 85.4
+   * - Supply pushing at the tank (MHz/V)
+     - -40.8
+     - -32.9
+     - -41.5
+   * - Coil loss at 1.6 GHz (mS)
+     - 4.908
+     - 4.883
+     - 4.898
+   * - Bank loss, lock band (mS)
+     - 0.437
+     - 0.313
+     - 0.379
+   * - Varactor loss (mS)
+     - 0.293
+     - 0.260
+     - 0.326
+   * - Varactor gate network loss (mS)
+     - 0.251
+     - 0.225
+     - 0.278
+   * - Added loss, share of the coil's (%)
+     - 14.9
+     - 11.7
+     - 14.4
+   * - Pair's negative conductance at gm 15 (mS)
+     - 17.13
+     - 12.82
+     - 22.24
+   * - Start margin, lock band
+     - 3.04
+     - 2.35
+     - 3.97
+   * - Start margin, band 31
+     - 2.78
+     - 1.84
+     - 3.90
    * - CPU (min)
-     - 5.8
-     - 5.7
-     - 6.5
+     - 7.0
+     - 6.7
+     - 7.5
+
+The tank's loss at 1.6 GHz comes from an AC run of the lock band at gm 15 (benches/
+tank_loss.sp): the coil, the bank and the varactor each on tank nodes of its own, driven
+differentially at the tank's DC point, with the varactor's gates biased by the bias cell;
+the gate network's share is the power in the gate resistors. The pair's small-signal negative
+conductance comes from an AC run of the core at the same point (benches/core_gneg.sp), and
+the start margin is its ratio to the whole loss; row start_margin asks for 2 in the lock
+band. In band 31, where the bank's switches add the most loss, the margin is 2.78, 1.85 and
+3.90 at tt, ss_hot and ff_cold, so at ss_hot it is under 2 there; the tank still starts
+in every band at gm 15 at every corner (tuning bench), and this stands in signoff/pending
+as start_margin_top_band. The network of the varactor's gates, the bank and the varactor
+add 14.9, 11.7 and 14.4 % to the coil's loss, against a budget of 10 % (tank_loss in
+signoff/pending). The bank's switches give most of it.
+
+The pushing is the tank's frequency change between two runs at the supply less and more
+30 mV, at the lock band and trimmed gm with vctrl held at vmid, and with the bias cell and
+every control input on the same supply as the core (benches/vco_push.sp).
 
 .. figure:: plots/tuning.png
 
@@ -982,9 +1099,9 @@ noise budget.
      - 181.8
      - 108.4
    * - CPU (min)
-     - 1.0
-     - 1.0
-     - 1.1
+     - 0.7
+     - 1.2
+     - 1.3
 
 .. list-table::
    :header-rows: 1
@@ -995,69 +1112,109 @@ noise budget.
      - ss_hot
      - ff_cold
    * - Bandwidth, worst lock point (MHz)
-     - 2.249
-     - 2.049
-     - 2.166
+     - 2.285
+     - 2.081
+     - 2.240
    * - Peaking, worst lock point (dB)
-     - 0.91
-     - 1.23
+     - 0.84
+     - 1.28
      - 1.09
    * - Jitter, 10 kHz to 50 MHz (ps rms, estimate)
-     - 2.44
-     - 3.06
-     - 1.97
-   * - share of the varactor gate bias (%)
-     - 98.7
-     - 99.0
-     - 98.3
+     - 0.351
+     - 0.391
+     - 0.339
+   * - share of the gate bias (%)
+     - 19.4
+     - 19.4
+     - 16.6
    * - share of the reference (%)
-     - 0.58
-     - 0.36
-     - 0.88
+     - 27.8
+     - 22.5
+     - 29.5
    * - share of the pump (%)
-     - 0.56
-     - 0.48
-     - 0.65
+     - 27.2
+     - 29.4
+     - 21.6
    * - share of R1 (%)
-     - 0.05
-     - 0.05
+     - 2.42
+     - 3.37
+     - 1.34
+   * - share of the oscillator (%)
+     - 7.07
+     - 13.22
+     - 4.02
+   * - share of the dividers (%)
+     - 0.08
+     - 0.11
      - 0.04
-   * - share of the tank (%)
-     - 0.09
-     - 0.13
-     - 0.07
+   * - share of the buffers (%)
+     - 0.36
+     - 0.47
+     - 4.17
+   * - share of the supply at 30 nV/rtHz (%)
+     - 15.8
+     - 11.5
+     - 22.8
+   * - Jitter of the gate bias alone (ps rms)
+     - 0.155
+     - 0.172
+     - 0.138
+   * - Jitter of the supply alone at 30 nV/rtHz (ps rms)
+     - 0.145
+     - 0.138
+     - 0.162
+   * - Supply density that gives 0.3 ps (nV/rtHz)
+     - 61.8
+     - 65.1
+     - 55.6
+   * - Supply pushing in the budget (MHz/V)
+     - -37.1
+     - -32.0
+     - -41.5
    * - Reference spur (dBc)
-     - -81.7
-     - -83.1
-     - -83.5
+     - -80.8
+     - -82.9
+     - -83.4
    * - Kvco at the low end of the lock window (MHz/V)
-     - 43.4
-     - 45.0
-     - 38.8
+     - 44.0
+     - 45.8
+     - 40.6
    * - Kvco at the high end of the lock window (MHz/V)
-     - 38.6
-     - 39.9
-     - 35.3
+     - 39.3
+     - 40.4
+     - 37.4
    * - Icp at DC (uA)
      - 344.7
-     - 281.8
-     - 429.6
+     - 281.2
+     - 429.3
    * - Icp as charge per phase error (uA)
      - 385.5
-     - 312.4
-     - 488.0
+     - 311.6
+     - 487.4
    * - Icp up and down mismatch at lock (%)
      - 0.009
-     - 0.000
+     - 0.001
      - 0.012
    * - Capacitance on vctrl, AC fit (pF)
-     - 6.38
-     - 7.42
-     - 6.18
+     - 5.79
+     - 7.54
+     - 6.36
    * - CPU (min)
-     - 6.3
-     - 6.3
-     - 7.2
+     - 4.8
+     - 4.9
+     - 6.1
+
+The noise budget integrates each source's phase noise at the output from 10 kHz to
+50 MHz: the oscillator's own (from the tank's and pair's device noise), the gate bias (the
+noise at the four gate nodes of the varactor from .noise runs of the bias cell and the
+filter, through each node's sensitivity), the pump, R1, the reference (an assumed crystal
+oscillator), the dividers, the buffers and the supply. The supply term assumes a flat 30
+nV/rtHz on vdd from 10 kHz to 50 MHz through the pushing at the lock point, and gives 0.138
+to 0.162 ps at the three corners and 0.257 ps at ss_cold (section 10.4). A supply density
+of at most 55.6 nV/rtHz at the three corners, and 35.1 nV/rtHz at ss_cold, keeps the
+supply's share within 0.3 ps (figure supply_density_limit_nv), so 35 nV/rtHz is the
+density that the IP asks of its supply. The gate bias gives 0.155, 0.172 and 0.138 ps at
+tt, ss_hot and ff_cold, within its budget of 0.3 ps.
 
 .. figure:: plots/phase_noise_tt.png
 
@@ -1084,65 +1241,65 @@ that the logic waits after reset.
      - ss_hot
      - ff_cold
    * - Band nearest 1.6 GHz
-     - 12
-     - 5
-     - 21
+     - 11
+     - 4
+     - 19
    * - gm after the trim
-     - 3
+     - 2
      - 4
      - 2
    * - Tank amplitude at the trimmed gm (V peak)
-     - 0.650
-     - 0.539
-     - 0.747
+     - 0.614
+     - 0.540
+     - 0.760
    * - a2 at the centre tap (mV)
-     - 28.4
-     - 25.4
-     - 30.8
+     - 26.5
+     - 29.6
+     - 21.4
    * - Fundamental at ck_out (dBc)
-     - -51.3
-     - -57.6
-     - -59.9
+     - -57.2
+     - -47.3
+     - -50.2
    * - Duty at vdd/2 (%)
-     - 49.95
-     - 50.33
-     - 50.26
+     - 50.17
+     - 50.34
+     - 48.37
    * - Smallest ck_out cycle into 30 fF (V)
      - 1.91
-     - 1.74
-     - 1.97
+     - 1.75
+     - 2.00
    * - Trimmed at -40 C, then run at 125 C: trimmed
      - 1
-     - 0
+     - 1
      - 1
    * - the same: fundamental (dBc)
-     - -63.3
-     - no oscillation at -40 C
-     - -61.2
+     - -60.1
+     - -59.1
+     - -62.3
    * - the same: smallest cycle (V)
-     - 1.84
-     - no oscillation at -40 C
-     - 1.84
+     - 1.86
+     - 1.76
+     - 1.88
    * - the same: tank amplitude (V peak)
-     - 0.591
-     - no oscillation at -40 C
-     - 0.589
+     - 0.507
+     - 0.493
+     - 0.571
    * - Walk from gm 15 to the trimmed code: smallest cycle (V)
      - 1.91
-     - 1.74
-     - 1.97
+     - 1.75
+     - 2.00
    * - the same: tank amplitude (V peak)
-     - 0.649
+     - 0.612
      - 0.539
-     - 0.747
+     - 0.759
    * - the same: amp_hi at the end
      - 1
      - 1
      - 1
    * - CPU (min)
-     - 6.2
-     - 4.3
-     - 5.1
+     - 6.1
+     - 6.1
+     - 4.7
 
 The trim starts at gm 15 and, after the two start cycles, jumps to gm 4, where it is held
 for two of the corner's gm waits before it steps down by the logic's rule. The tank
@@ -1231,78 +1388,78 @@ halved.
      - ss_hot
      - ff_cold
    * - Band picked
-     - 13
-     - 6
-     - 23
+     - 11
+     - 4
+     - 20
    * - gm picked
      - 3
      - 4
      - 2
    * - vctrl at lock (V)
-     - 0.769
-     - 0.897
-     - 0.870
+     - 0.782
+     - 0.806
+     - 0.848
    * - Kvco of the fitted stand-in (MHz/V)
-     - 41.4
-     - 42.1
-     - 36.5
+     - 42.0
+     - 44.0
+     - 38.4
    * - Settling run: locked
      - 1
      - 1
      - 1
    * - Settling run: overshoot (ps)
-     - 197
-     - 209
-     - 185
+     - 241
+     - 223
+     - 188
    * - Settling run: worst error, last 20 cycles (ps)
-     - 20.6
-     - 17.6
-     - 12.1
+     - 31.3
+     - 18.0
+     - 12.0
    * - Settling run: within 50 ps from (ns)
-     - 1100
-     - 720
-     - 1200
+     - 1490
+     - 680
+     - 1140
    * - Ten-cycle run: count and correction right
      - 1
      - 1
      - 1
    * - Power in lock (mW)
-     - 26.00
-     - 19.88
-     - 35.13
+     - 26.78
+     - 20.18
+     - 36.21
    * - Output frequency (GHz)
-     - 3.1978
+     - 3.1976
      - 3.1977
      - 3.1980
    * - Smallest ck_out cycle (V)
-     - 1.90
-     - 1.73
-     - 1.97
+     - 1.91
+     - 1.74
+     - 1.99
    * - a2 at the centre tap (mV)
-     - 28.0
-     - 25.3
-     - 31.1
+     - 24.8
+     - 29.6
+     - 21.8
    * - Model against the transistor step (%)
-     - 8.9
-     - 17.6
-     - 10.1
+     - 11.2
+     - 18.2
+     - 8.0
    * - the same, model Kvco doubled (%)
-     - 46.7
+     - 40.7
      - run at tt only
      - run at tt only
    * - the same, model Icp halved (%)
-     - 41.4
+     - 30.8
      - run at tt only
      - run at tt only
    * - CPU (min)
-     - 7.7
-     - 7.7
-     - 8.7
+     - 7.2
+     - 7.6
+     - 8.8
 
 9.6 Logic
 ~~~~~~~~~
 
-The logic bench runs the calibration logic in Icarus around the loop model in 23 cases,
+The logic bench runs the calibration logic in Icarus around the loop model in 24 cases,
 and in a reset test that fails on any unknown output. Every case also counts the cycles in
 which gm is not 0 while vco_en is low, the pump is enabled in hold, or gm falls by more
 than one code at once while the oscillator runs. The cases are listed below.
@@ -1345,9 +1502,16 @@ than one code at once while the oscillator runs. The cases are listed below.
    * - band_missed, no_amplitude, amplitude_stuck
      - FAIL with causes 3, 1 and 4, outputs held in FAIL with gm 0, and a new start that
        fails again
+   * - gate_settle
+     - The model's gates settling with a 10 us time constant from 1.4 V under their
+       level, which still moves the tank by over 0.05 of a band step at the end of the
+       first hold (1.10 MHz in the CI run at commit c735546): the band
+       search starts GATE_CYCLES after bias_en, and the comparison at gm 15 picks the
+       right band; a restart in lock with the bias on waits for the hold alone; a start
+       after the bias enable was cleared waits GATE_CYCLES again
 
-In the CI run at commit 9dfe059 the bench reported logic.failures = 0 and
-logic.unknown_outputs = 0 in 3.0 CPU minutes (model).
+In the CI run at commit c735546 the bench reported logic.failures = 0 and
+logic.unknown_outputs = 0 in 3.6 CPU minutes (model).
 
 9.7 Logic flow
 ~~~~~~~~~~~~~~
@@ -1490,14 +1654,13 @@ times its return through the hold switch to within 10 mV of vmid (schematic).
 10.4 Crossings of the specified ranges
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-`make -j8 crossings` runs the tuning, tank and pump benches at four crossings that the
-three corners of CI do not cover: slow transistors at -40 C and 1.71 V with the passives
-high (ss_cold), fast transistors at 125 C and 1.71 V with the passives low (ff_hot_low),
-and the passives moved against the transistors at both extremes (ss_hot_passives_low,
-ff_cold_passives_high). The output bench was not run there. The range, overlap and oxide
-figures come from the tuning bench on the extracted bank at commit 7952de6 (section 8.3),
-and the other figures from the schematic run of the tank and pump benches before the bank
-was drawn. At ss_cold the tank does not start on the extracted bank either.
+`make -j8 crossings` runs the tuning, tank, pump, output and blocks benches at four
+crossings that the three corners of CI do not cover: slow transistors at -40 C and 1.71 V
+with the passives high (ss_cold), fast transistors at 125 C and 1.71 V with the passives
+low (ff_hot_low), and the passives moved against the transistors at both extremes
+(ss_hot_passives_low at ss, 1.71 V and 125 C; ff_cold_passives_high at ff, 1.89 V and
+-40 C). The figures below come from one such run at commit c735546 (schematic cells, bank
+extracted, no mismatch samples), made outside CI with ALDRA_LOOP_JOBS=2 on six cores.
 
 .. list-table::
    :header-rows: 1
@@ -1509,49 +1672,140 @@ was drawn. At ss_cold the tank does not start on the extracted bank either.
      - ss_hot_passives_low
      - ff_cold_passives_high
    * - Lowest output (GHz)
-     - no oscillation
-     - 3.0438
-     - 3.0491
-     - 2.7344
+     - 2.738
+     - 3.013
+     - 3.029
+     - 2.712
    * - Highest output (GHz)
-     - no oscillation
-     - 3.6397
-     - 3.6516
-     - 3.3248
+     - 3.331
+     - 3.587
+     - 3.613
+     - 3.284
    * - Least band overlap (%)
-     - no oscillation
-     - 59.9
-     - 63.7
-     - 59.3
-   * - Static phase error (ps)
-     - 20.19
+     - 65.6
+     - 63.3
+     - 66.6
+     - 58.9
+   * - Largest oxide voltage, band sweep (V)
+     - 1.770
+     - 1.723
+     - 1.722
+     - 1.906
+   * - Bias start-up from the start of the 1 us ramp (us)
+     - 2.27
+     - 1.68
+     - 1.69
+     - 2.25
+   * - Gate bias settling after the ramp (us)
+     - 113.6
+     - 90.7
+     - 85.6
+     - 120.5
+   * - Start margin at gm 15, lock band
+     - 2.64
+     - 2.58
+     - 2.16
+     - 4.15
+   * - Start margin at gm 15, band 31
+     - 2.26
+     - 2.45
+     - 2.06
+     - 3.71
+   * - Added tank loss, share of the coil's (%)
+     - 11.9
+     - 21.5
+     - 21.8
+     - 9.8
+   * - Kvco over the lock window (MHz/V)
+     - 46.7 to 51.6
+     - 37.9 to 39.8
+     - 37.9 to 39.3
+     - 46.5 to 50.1
+   * - Step gain against the static Kvco
+     - 1.0089
+     - 0.9913
+     - 0.9918
+     - 1.0052
+   * - Supply pushing at the tank (MHz/V)
+     - -59.5
+     - -33.8
+     - -34.8
+     - -45.0
+   * - a2 against the push-push relation (%)
+     - 290.5
+     - 43.6
+     - 30.7
+     - 353.5
+   * - Static phase error, worst level (ps)
+     - 20.18
      - 10.88
      - 28.47
      - 4.78
-   * - Pump mismatch, worst level (%)
-     - 0.26
-     - 0.37
-     - 17.63
-     - 0.01
-   * - Kvco over the lock window (MHz/V)
-     - bias not started
-     - 33.9 to 35.6
-     - 33.6 to 35.7
-     - 46.7 to 50.6
-   * - Largest oxide voltage (V)
-     - no oscillation
-     - 1.721
-     - 1.721
-     - 1.908
+   * - Fundamental at ck_out after the trim (dBc)
+     - -58.0
+     - -62.1
+     - -60.0
+     - -52.8
+   * - Duty at vdd/2 (%)
+     - 49.79
+     - 50.04
+     - 50.50
+     - 50.88
+   * - Trimmed at -40 C, run at 125 C: fundamental (dBc)
+     - -59.1
+     - -54.9
+     - -48.6
+     - -60.2
+   * - Bandwidth, worst lock point (MHz)
+     - 1.590
+     - 1.846
+     - 2.009
+     - 2.360
+   * - Peaking, worst lock point (dB)
+     - 1.06
+     - 1.25
+     - 1.20
+     - 1.23
+   * - Jitter, 10 kHz to 50 MHz (ps rms, estimate)
+     - 0.473
+     - 0.338
+     - 0.353
+     - 0.372
+   * - Jitter of the gate bias alone (ps rms)
+     - 0.239
+     - 0.153
+     - 0.157
+     - 0.156
+   * - Jitter of the supply alone at 30 nV/rtHz (ps rms)
+     - 0.257
+     - 0.128
+     - 0.140
+     - 0.162
+   * - Supply density that gives 0.3 ps (nV/rtHz)
+     - 35.1
+     - 70.3
+     - 64.3
+     - 55.6
+   * - Reference spur (dBc)
+     - -84.7
+     - -82.3
+     - -82.8
+     - -84.2
 
-Three cases fail and stand in signoff/pending. At ss_cold the bias cell has not started
-5 us after the supply ramp in the tank bench, and with its operating point forced the tank
-does not oscillate at any gm. At ss_cold the static phase error is 20.19 ps against 20 ps.
-With the passives low at ss and 125 C, Icp rises to 477 uA and the UP side falls 17.6 %
-short of DN, so the static phase error reaches 28.47 ps. Kvco at ff_hot_low and
-ss_hot_passives_low lies about 15 % under the 38.8 to 44.6 MHz/V of the three corners, and
-at ff_cold_passives_high about 15 % over it. The blocks bench was not run at the
-crossings, so bandwidth and peaking there are not known.
+The tank starts at gm 15 and the bias cell within 3 us of the ramp's start, 2 us after its
+end, at every crossing, and every output row (the trim, swing, duty, fundamental, the cold
+trim run hot and the gm walk) is met at each. Three kinds of case fail. The static phase
+error is 20.18 ps at ss_cold and 28.47 ps at ss_hot_passives_low against 20 ps; both stand
+in signoff/pending (crossing_pump_ss_cold, crossing_pump_passives_low) and are taken up
+with the row static_phase. a2 against the push-push relation misses at every crossing, as
+it does at the corners (row a2_relation, out of reach). The added tank loss is 21.5 and
+21.8 % with the passives low, where the lock band lies higher in the bank, against a budget
+of 10 % (tank_loss in signoff/pending). With slow transistors cold, the supply's share of
+the jitter at 30 nV/rtHz is 0.257 ps, and a supply under 35.1 nV/rtHz keeps it within 0.3
+ps; the pushing is -59.5 MHz/V there, against -32.9 to -41.5 MHz/V at the three corners.
+
+The crossing runs took 3.2 to 3.9 CPU minutes for the tuning bench, 6.8 to 7.3 for the
+tank bench, 4.7 to 5.8 for the blocks bench and 4.8 to 7.1 for the output bench.
 
 11. CI time
 -----------

@@ -338,21 +338,34 @@ still to come the table says so, and the case stands in signoff/pending.
        to 99 % of it is noise on the varactor gates that the replica loops carry from the
        bias core with tens of megahertz of bandwidth.
      - blocker
-     - Not made yet. The gate bias is to be low-passed well below the loop bandwidth,
-       with the filter resistor's noise counted and calibration waiting for the gates to
-       settle.
-     - Row jitter, bench blocks, unmet at every corner and listed in signoff/pending
-       (doc/attempts/jitter-1.rst).
+     - Fixed. Each gate bias node of the varactor (upper, lower and fixed sections) is fed
+       through 130 kohm of res_high_po into about 100 pF (20 pF of MIM over an 80 pF
+       nfet_01v8 MOS capacitor), a corner near 10 kHz, and the filter resistors' own noise
+       is in the budget. The gates then settle in 85 to 121 us after the supply ramp, so
+       the logic waits 16384 reference cycles (164 us) from bias_en before the band search.
+     - Row jitter at every corner: 0.352, 0.391 and 0.339 ps at tt, ss_hot and ff_cold,
+       with the gate bias's share 0.155, 0.172 and 0.138 ps (blocks bench in the CI run at
+       commit c735546, schematic, bank extracted), and 0.34 to 0.47 ps at the four
+       crossings (make crossings at commit c735546). Tank bench figure gate_settle_us;
+       logic bench case gate_settle.
    * - 24
      - At ss, 1.71 V and -40 C the tank does not start at gm 15 and the bias cell has not
        started 5 us after the supply ramp. The varactor gates' 314 ohm resistors put
        about 1.1 mS of loss across the tank.
      - blocker
-     - Not made yet. The gate resistors are the first candidate, then start-up gain with
-       the oxide held at ff_cold.
-     - Listed in signoff/pending as vco_start_ss_cold and crossing_bias_start_ss_cold, and
-       the rows hot_after_cold_trimmed, hot_after_cold_out_swing and
-       hot_after_cold_fundamental at ss_hot.
+     - Fixed. The gate resistors are 1.9 kohm, which took the gate network's loss from
+       about 1.1 mS to 0.22 to 0.28 mS. The pair is LVT (nfet 60 um, pfet 160 um at 0.35
+       um, with a 2 um segment always on), and the bias cell's start-up kick takes its
+       drain from vdd. The added loss of the gate network, bank and varactor is still 12
+       to 15 % of the coil's at the three corners against a budget of 10 %, and stands
+       in signoff/pending as tank_loss.
+     - Rows start_margin (negative conductance at gm 15 over the tank's loss, at least 2:
+       3.04, 2.35 and 3.97 at tt, ss_hot and ff_cold) and bias_start (at most 3 us from the
+       start of the 1 us ramp: 1.86, 2.04 and 1.81 us), bench tank in the CI run at commit
+       c735546, and 2.16 to 4.15 and 1.68 to 2.27 us at the four crossings (make crossings
+       at commit c735546). Rows hot_after_cold_trimmed, hot_after_cold_out_swing and
+       hot_after_cold_fundamental met at every corner in the same CI run. Row oxide at
+       ff_cold, 1.909 V.
    * - 25
      - vco_en does not stop the oscillator, so the tank runs from the supply ramp and in
        FAIL, and the model stops where the transistors do not.
@@ -380,9 +393,14 @@ still to come the table says so, and the case stands in signoff/pending.
      - The tailless core sits on vdd with 26 to 35 MHz/V of pushing at the tank, and the
        noise budget has no supply term.
      - major
-     - Not made yet. The tank bench is to print the pushing and the budget to carry a
-       supply term at a stated density.
-     - Listed in signoff/pending as supply_pushing.
+     - Fixed in the budget. The tank bench prints the pushing at the tank, and the noise
+       budget carries a supply term at 30 nV/rtHz, flat from 10 kHz to 50 MHz. The
+       datasheet gives the density that keeps the supply's share within 0.3 ps.
+     - Tank bench figure pushing_mhz_v: -40.8, -32.9 and -41.5 MHz/V at tt, ss_hot and
+       ff_cold, -59.5 at ss_cold (CI run and make crossings at commit c735546). Blocks
+       bench figures supply_jitter_ps (0.138 to 0.162 ps at the corners, 0.257 ps at
+       ss_cold) and supply_density_limit_nv (55.6 to 65.1 nV/rtHz at the corners, 35.1 at
+       ss_cold).
    * - 28
      - Static phase error is 20.37 ps in one mismatch sample, 20.19 ps at ss_cold and
        28.47 ps at ss_hot with the passives low, and a coarser time step moves the sample

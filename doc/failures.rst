@@ -633,3 +633,13 @@ fifth to its 21st iteration, when the run was stopped (run outside CI at commit 
 The pins now go on the top and bottom edges alone, on met2, away from the met4 stripes'
 via stacks; the flow then routes with no violation in 11.0 CPU minutes (flow bench, run
 outside CI, in the branch of this change).
+
+77. Band search that stopped short of the lock band
+---------------------------------------------------
+
+At ff, 1.71 V and 125 C with the passives low (make crossings at commit b2ae722) the tank
+bench stopped with "no band settles as nearest near the preset 26". Its preset dated from
+before the LVT core, and the search walked at most four bands from it. The walk now goes
+on one band a step until the nearest band has both neighbours run, which the bank's 32
+bands bound, and the preset is 22; the run at commit c735546 found its lock band, 20,
+two bands from it.

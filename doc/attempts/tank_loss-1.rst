@@ -25,3 +25,9 @@ switches at about twice their width, which adds off-capacitance and costs tuning
 ss_hot (the top of the range is 3.328 GHz against at least 3.28 GHz), and the gate
 resistors at about 3.5 to 4 kohm, which brings the gate corner down to about 18 MHz. The
 bank is drawn, so its change goes through layout/cap_bank.tcl and its own sign-off.
+
+In the CI run at commit c735546 the added loss is 14.9, 11.7 and 14.4 % at tt, ss_hot and
+ff_cold, and make crossings at the same commit gives 11.9 % at ss_cold, 9.8 % at
+ff_cold_passives_high and 21.5 and 21.8 % at the two crossings with the passives low, where
+the lock band sits higher in the bank and the bank alone gives 0.78 mS (tank bench,
+schematic with the bank extracted).

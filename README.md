@@ -48,45 +48,49 @@ figure with its bench.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|
-| range_low | at most 3.12 GHz | 2.886 | 2.74 | 3.035 | tuning | met |
-| range_high | at least 3.28 GHz | 3.486 | 3.342 | 3.633 | tuning | met |
-| band_overlap | at least 30 % | 62.7 | 62 | 62.5 | tuning | met |
-| ref_spur | at most -42 dBc | -81.72 | -83.11 | -83.55 | blocks | met |
-| ref_spur_stretch | at most -45 dBc | -81.72 | -83.11 | -83.55 | blocks | stretch |
-| fundamental | at most -25 dBc | -48.34 to -41.7 (10 samples) | - | - | output | met |
-| fundamental_corners | at most -25 dBc | -51.34 | -57.63 | -59.89 | output | met |
-| duty | at least 46 and at most 54 % | 49.21 to 50.57 (10 samples) | - | - | output | met |
-| duty_corners | at least 46 and at most 54 % | 49.95 | 50.33 | 50.26 | output | met |
-| static_phase | at most 20 ps | 1.337 to 20.37 (10 samples) | - | - | pump | open |
-| static_phase_corners | at most 20 ps | 4.569 | 5.568 | 1.519 | pump | met |
-| bandwidth | at least 1.4 and at most 2.6 MHz | 2.249 | 2.049 | 2.166 | blocks | met |
-| peaking | at most 1.5 dB | 0.907 | 1.23 | 1.09 | blocks | met |
-| jitter | at most 1.5 ps | 2.444 | 3.064 | 1.97 | blocks | open |
-| jitter_stretch | at most 1.1 ps | 2.444 | 3.064 | 1.97 | blocks | stretch |
+| range_low | at most 3.12 GHz | 2.864 | 2.726 | 3.006 | tuning | met |
+| range_high | at least 3.28 GHz | 3.446 | 3.31 | 3.584 | tuning | met |
+| band_overlap | at least 30 % | 63.6 | 62.6 | 64.2 | tuning | met |
+| ref_spur | at most -42 dBc | -80.8 | -82.93 | -83.37 | blocks | met |
+| ref_spur_stretch | at most -45 dBc | -80.8 | -82.93 | -83.37 | blocks | stretch |
+| fundamental | at most -25 dBc | -60.67 to -43.33 (10 samples) | - | - | output | met |
+| fundamental_corners | at most -25 dBc | -57.24 | -47.34 | -50.17 | output | met |
+| duty | at least 46 and at most 54 % | 49.75 to 50.66 (10 samples) | - | - | output | met |
+| duty_corners | at least 46 and at most 54 % | 50.17 | 50.34 | 48.37 | output | met |
+| static_phase | at most 20 ps | 1.336 to 20.37 (10 samples) | - | - | pump | open |
+| static_phase_corners | at most 20 ps | 4.569 | 5.567 | 1.519 | pump | met |
+| bandwidth | at least 1.4 and at most 2.6 MHz | 2.285 | 2.081 | 2.24 | blocks | met |
+| peaking | at most 1.5 dB | 0.837 | 1.276 | 1.091 | blocks | met |
+| jitter | at most 1.5 ps | 0.3515 | 0.3906 | 0.3389 | blocks | met |
+| jitter_stretch | at most 1.1 ps | 0.3515 | 0.3906 | 0.3389 | blocks | stretch |
 | lock_typical | at least 1 | 1 | - | - | loop | met |
 | lock | at least 1 | 1 | 1 | 1 | loop | met |
-| model_match | at most 20 % | 8.855 | 17.58 | 10.11 | loop | met |
-| power | at most 36 mW | 26 | - | - | loop | met |
-| a2_relation | at most 25 % | 153.7 | 114.8 | 118.2 | tank | out of reach |
+| model_match | at most 20 % | 11.22 | 18.23 | 8.042 | loop | met |
+| power | at most 36 mW | 26.78 | - | - | loop | met |
+| a2_relation | at most 25 % | 187.2 | 58.9 | 377.5 | tank | out of reach |
 | logic_failures | at most 0 | 0 | - | - | logic | met |
 | reset_unknowns | at most 0 | 0 | - | - | logic | met |
 | flow_period | at most 10 ns | 10 | - | - | flow | met |
 | flow_derate | at least 5 % | 5 | - | - | flow | met |
-| flow_setup_slow | at least 0 ns | 0.796 | - | - | flow | met |
-| flow_hold_slow | at least 0 ns | 0.301 | - | - | flow | met |
-| flow_setup_fast | at least 0 ns | 3.636 | - | - | flow | met |
-| flow_hold_fast | at least 0 ns | 0.118 | - | - | flow | met |
+| flow_setup_slow | at least 0 ns | 0.862 | - | - | flow | met |
+| flow_hold_slow | at least 0 ns | 0.353 | - | - | flow | met |
+| flow_setup_fast | at least 0 ns | 3.635 | - | - | flow | met |
+| flow_hold_fast | at least 0 ns | 0.137 | - | - | flow | met |
 | flow_route_violations | at most 0 | 0 | - | - | flow | met |
 | flow_antenna_violations | at most 0 | 0 | - | - | flow | met |
-| rail_recovery_low | at most 3000 ns | 1238 | 1682 | 879.4 | pump_rails_low | met |
-| rail_recovery_high | at most 3000 ns | 1167 | 1458 | 937.2 | pump_rails_high | met |
-| oxide | at most 1.95 V | 1.815 | 1.719 | 1.912 | tuning | met |
+| rail_recovery_low | at most 3000 ns | 1229 | 1672 | 871.5 | pump_rails_low | met |
+| rail_recovery_high | at most 3000 ns | 1165 | 1449 | 935.5 | pump_rails_high | met |
+| oxide | at most 1.95 V | 1.814 | 1.72 | 1.909 | tuning | met |
+| start_margin | at least 2 | 3.039 | 2.35 | 3.968 | tank | met |
+| bias_start | at most 3 us | 1.86 | 2.04 | 1.81 | tank | met |
+| step_gain | at least 0.97 | 1.009 | 1.005 | 1.001 | tank | met |
 | out_swing | at least 1 | 1 | 1 | 1 | loop | met |
+| out_frequency | at least 3.15 and at most 3.25 GHz | 3.198 | 3.198 | 3.198 | loop | met |
 | out_swing_trimmed | at least 1 | 1 | 1 | 1 | output | met |
 | out_swing_trimmed_mismatch | at least 1 | 1 to 1 (10 samples) | - | - | output | met |
-| hot_after_cold_out_swing | at least 1 | 1 | no value | 1 | output | open |
-| hot_after_cold_fundamental | at most -25 dBc | -63.28 | no value | -61.25 | output | open |
-| hot_after_cold_trimmed | at least 1 | 1 | 0 | 1 | output | open |
+| hot_after_cold_out_swing | at least 1 | 1 | 1 | 1 | output | met |
+| hot_after_cold_fundamental | at most -25 dBc | -60.08 | -59.07 | -62.35 | output | met |
+| hot_after_cold_trimmed | at least 1 | 1 | 1 | 1 | output | met |
 | vco_disabled | at most 5 mV | 0 | 0 | 0 | tank | met |
 | gm_walk | at least 1 | 1 | 1 | 1 | output | met |
 
