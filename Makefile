@@ -129,7 +129,7 @@ noise-plot: all packages
 	-signoff sim signoff/aldra.toml blocks --corner tt --out build/noise
 	@test -s $(NOISE_RUN)/phase_noise.txt || (echo "noise-plot: no phase noise table"; exit 1)
 	$(PLOT_PYTHON) benches/plot_noise.py $(NOISE_RUN)/phase_noise.txt doc/plots/phase_noise_tt.png \
-	  "Phase noise by source at 3.2 GHz, tt: estimated from device noise, blocks bench, schematic, bank extracted"
+	  "Phase noise by source at 3.2 GHz, tt (blocks bench, device-noise estimate)"
 
 # The whole transistor loop at one corner, over 30 minutes of CPU, beside the
 # settling run on the fitted stand-in and the loop model from the same step.

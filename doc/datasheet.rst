@@ -39,13 +39,13 @@ calibration logic in rtl/.
    * - Cell
      - Function
    * - vco_core
-     - Tailless NMOS/PMOS cross-coupled pair, gm set by four binary source switches and an
-       always-on start segment, each switch gated by en, with a source capacitor that
+     - Tailless LVT NMOS/PMOS cross-coupled pair, gm set by four binary source switches and
+       an always-on start segment, each switch gated by en, with a source capacitor that
        returns the pair's even-harmonic current to the tank
    * - varactor
      - I-MOS nfet_01v8 in deep n-well, two tuned sections per side with gates 0.4 V apart,
        a fixed section for the second harmonic, channel on vctrl through 440 ohm with a
-       local RF return
+       local RF return, gate bias low-passed near 10 kHz
    * - cap_bank
      - Five-bit switched cap_mim_m3_1 bank, off gates held at 0.55 vdd, drawn in Magic
    * - coil
@@ -1050,11 +1050,13 @@ the gate network's share is the power in the gate resistors. The pair's small-si
 conductance comes from an AC run of the core at the same point (benches/core_gneg.sp), and
 the start margin is its ratio to the whole loss; row start_margin asks for 2 in the lock
 band. In band 31, where the bank's switches add the most loss, the margin is 2.78, 1.85 and
-3.90 at tt, ss_hot and ff_cold, so at ss_hot it is under 2 there; the tank still starts
-in every band at gm 15 at every corner (tuning bench), and this stands in signoff/pending
-as start_margin_top_band. The network of the varactor's gates, the bank and the varactor
-add 14.9, 11.7 and 14.4 % to the coil's loss, against a budget of 10 % (tank_loss in
-signoff/pending). The bank's switches give most of it.
+3.90 at tt, ss_hot and ff_cold, so at ss_hot it is under 2 there. The negative
+conductance still exceeds the loss there, and the tank oscillates in every band at gm 15
+at every corner in the tuning bench, which starts each band with a kick; the shortfall
+stands in signoff/pending as start_margin_top_band. The network of the varactor's gates,
+the bank and the varactor add 14.9, 11.7 and 14.4 % to the coil's loss, against a budget
+of 10 % (tank_loss in signoff/pending). The bank's switches give the largest share, 0.44
+of the 0.98 mS at tt.
 
 The pushing is the tank's frequency change between two runs at the supply less and more
 30 mV, at the lock band and trimmed gm with vctrl held at vmid, and with the bias cell and
@@ -1062,8 +1064,9 @@ every control input on the same supply as the core (benches/vco_push.sp).
 
 .. figure:: plots/tuning.png
 
-   Band ranges over vctrl 0.4 to 1.4 V at the three corners (make plots at commit 7952de6,
-   tuning bench, bank extracted, other cells schematic).
+   Band ranges over vctrl 0.4 to 1.4 V at the three corners, drawn by
+   benches/plot_tuning.py from the tuning bench's logs of the CI run at commit c735546
+   (bank extracted, other cells schematic). make plots draws it from runs of its own.
 
 9.3 Pump and loop dynamics
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1205,9 +1208,10 @@ noise budget.
      - 6.1
 
 The noise budget integrates each source's phase noise at the output from 10 kHz to
-50 MHz: the oscillator's own (from the tank's and pair's device noise), the gate bias (the
-noise at the four gate nodes of the varactor from .noise runs of the bias cell and the
-filter, through each node's sensitivity), the pump, R1, the reference (an assumed crystal
+50 MHz: the oscillator's own (from the tank's and pair's device noise), the gate bias (a .noise
+run of the bias cell, the gate filter and the varactor at the lock point, read at four
+probes that combine the upper, lower and fixed sections' gate voltages in the ways that
+bound how they move the tank, and taking the largest density at each frequency), the pump, R1, the reference (an assumed crystal
 oscillator), the dividers, the buffers and the supply. The supply term assumes a flat 30
 nV/rtHz on vdd from 10 kHz to 50 MHz through the pushing at the lock point, and gives 0.138
 to 0.162 ps at the three corners and 0.257 ps at ss_cold (section 10.4). A supply density
@@ -1218,8 +1222,10 @@ tt, ss_hot and ff_cold, within its budget of 0.3 ps.
 
 .. figure:: plots/phase_noise_tt.png
 
-   Output phase noise by source at tt, estimated from device noise (make noise-plot at
-   commit 7952de6, blocks bench, bank extracted, other cells schematic).
+   Output phase noise by source at tt, estimated from device noise, drawn by
+   benches/plot_noise.py from the blocks bench's phase noise table of the CI run at commit
+   c735546 (bank extracted, other cells schematic). make noise-plot draws it from a run of
+   its own.
 
 9.4 Output
 ~~~~~~~~~~
@@ -1307,8 +1313,9 @@ amplitude rises with gm and every wait outlasts amp_det's falling settling, so t
 logic's walk from gm 15 reaches gm 4 in the same settled state and takes the same
 decisions below it. Where amp_hi is low at gm 4 after the jump, the bench runs the full
 walk from gm 15 in its place. The run at 125 C after the cold trim takes the same jump
-when its code is below 4. In the CI run every trim, cold trim and hot run took the jump,
-and none needed the full walk.
+when its code is below 4. In the CI run at commit c735546 every trim, cold trim and hot
+run took the jump, and none needed the full walk. At ff_cold, whose own temperature is
+-40 C, the cold trim is the corner's trim.
 
 The jump was made first to gm 6, in signoff sim runs of the schematic at commit 55d684c
 (ss_hot and ff_cold at 0484f8d, which adds tests alone). Those runs and the CI run at
@@ -1456,6 +1463,10 @@ halved.
      - 7.6
      - 8.8
 
+model_match at ss_hot is 18.2 % against at most 20 %, a thin margin, and the row compares
+only 20 reference cycles, which end before the overshoot (model_match_overshoot in
+signoff/pending; Design review, finding 26).
+
 9.6 Logic
 ~~~~~~~~~
 
@@ -1526,9 +1537,12 @@ routed design and its extracted parasitics, from the detailed router's log and f
 check_antennas. The flow leaves out the platform's ripple adder map and the slowest
 stacked cells at the slow corner (Design failure notes, notes 64 and 65). The kit has no
 slow Liberty at 1.71 V, so the slow corner is 110 mV below the specification's lowest
-supply, and both corners use the flow's one nominal extraction.
+supply, and both corners use the flow's one nominal extraction. The pins lie on the top
+and bottom edges alone, on met2, because a met4 power stripe at the core's right edge
+left the router unable to clear met3 pins beside its via stacks (Design failure notes,
+note 76).
 
-The figures of the CI run at commit 9dfe059 are listed below.
+The figures of the CI run at commit c735546 are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1538,11 +1552,11 @@ The figures of the CI run at commit 9dfe059 are listed below.
      - Slow
      - Fast
    * - Setup slack (ns)
-     - 0.796
-     - 3.636
+     - 0.862
+     - 3.635
    * - Hold slack (ns)
-     - 0.301
-     - 0.118
+     - 0.353
+     - 0.137
    * - Clock period of clk (ns)
      - 10.0
      - 10.0
@@ -1556,13 +1570,13 @@ The figures of the CI run at commit 9dfe059 are listed below.
      - 0
      -
    * - Core area in cells (um2)
-     - 26467, 45 % of the core
+     - 26776, 45 % of the core (59130 um2)
      -
    * - Cells, taps included, fillers left out
-     - 3759 (2985 logic cells)
+     - 3793
      -
    * - CPU (min)
-     - 18.9 (10.9 minutes of wall time on two threads)
+     - 12.3 (7.5 minutes of wall time on two threads)
      -
 
 10. Runs outside CI
@@ -1810,13 +1824,30 @@ tank bench, 4.7 to 5.8 for the blocks bench and 4.8 to 7.1 for the output bench.
 11. CI time
 -----------
 
-The CI run at commit 9dfe059 (.ci/run on a fresh clone with ../shared beside it and an
-empty HOME, 8 cores) took 28.3 minutes: 23.6 for the specification's rows, 4.5 for the
+The CI run at commit c735546 (.ci/run on a fresh clone with ../shared beside it and an
+empty HOME, 8 cores) took 23.8 minutes: 18.7 for the specification's rows, 4.4 for the
 three planted faults of signoff/aldra.toml, which the sign-off tool runs after every other
-check, about 10 seconds for signoff/cap_bank.toml with its fault, and the rest for the
-build and the unit tests. That is within the 30 minutes that CI aims at, with little to
-spare. The CPU minutes of each bench in that run are listed below. The pump decks give
-ngspice's analysis time, and the other benches their own CPU time.
+check, a few seconds for signoff/cap_bank.toml with its fault, and the rest for the build
+and the unit tests. It failed only because four rows that it met still stood in
+signoff/pending (jitter and the three hot-after-cold rows), which the sign-off tool
+reports as a failure until they are taken out. The commit that took them out, 0642a5b, which
+changes nothing else that CI runs, was run in the same way: .ci/run finished with exit
+code 0 in 23.3 minutes, 19.1 for the rows and 3.9 for the faults, and signoff/aldra.toml
+ended SIGNOFF OPEN with static_phase and a2_relation open and the three faults caught, and
+signoff/cap_bank.toml SIGNOFF PASS.
+
+The two runs gave the same figure for every row at every corner and in every sample except
+six figures of four rows, which moved in the fourth digit: bandwidth at ss_hot and ff_cold (2.0808 and 2.2405
+against 2.0809 and 2.2395 MHz), peaking at ff_cold (1.091 against 1.087 dB), model_match
+at ff_cold (8.042 against 8.044 %) and step_gain at tt and ff_cold (1.0089 and 1.0008
+against 1.0069 and 0.9979). The decks of the two runs differ only in their paths; the
+tank bench's run without a step already differs in the last printed digit of one sample
+after 17 ns, and the oscillator's runs carry such a difference on. A run of the tank bench
+outside CI at commit b5acca0 gave 1.0059 at tt. Each of these moves is far inside its
+row's margin.
+
+The CPU minutes of each bench in the run at commit c735546 are listed below. The pump
+decks give ngspice's analysis time, and the other benches their own CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -1828,23 +1859,23 @@ ngspice's analysis time, and the other benches their own CPU time.
      - ff_cold
      - Samples at tt
    * - tuning
-     - 4.4
+     - 3.3
+     - 3.2
      - 4.1
-     - 5.5
      -
    * - tank
-     - 5.8
-     - 5.7
-     - 6.5
+     - 7.0
+     - 6.7
+     - 7.5
      -
    * - pump
-     - 0.8
-     - 0.8
-     - 1.0
-     - 0.8 to 0.9 each, 8.2 in all
+     - 0.7
+     - 1.2
+     - 1.3
+     - 0.7 to 0.9 each, 7.7 in all
    * - pump_rails_low
      - 0.5
-     - 0.7
+     - 0.6
      - 0.5
      -
    * - pump_rails_high
@@ -1853,79 +1884,65 @@ ngspice's analysis time, and the other benches their own CPU time.
      - 0.5
      -
    * - blocks
-     - 6.3
-     - 6.3
-     - 7.2
+     - 4.8
+     - 4.9
+     - 6.1
      -
    * - loop
-     - 7.7
-     - 7.7
-     - 8.7
+     - 7.2
+     - 7.6
+     - 8.8
      -
    * - output
-     - 6.2
-     - 4.3
-     - 5.1
-     - 1.6 to 1.8 each, 17.0 in all
+     - 6.1
+     - 6.1
+     - 4.7
+     - 1.2 to 1.5 each, 13.7 in all
    * - logic
-     - 3.0
+     - 3.8
      -
      -
      -
    * - flow
-     - 18.9
+     - 12.3
      -
      -
      -
 
-The rows took about 145 CPU minutes in all, against 94 in the CI run at commit 7952de6.
-Three changes account for most of it. The gates of vco_en on the gm switches add 24
-transistors to every oscillator run, which made each run about 16 % slower in a side by
-side comparison of eight tuning runs. The output bench's walk from gm 15 adds 317 to 407
-ns of simulated time at the 6.25 ps step at each corner. The flow bench takes 18.9 CPU
-minutes on two threads, and because its rows come last in the specification it started
-about 13 minutes into the check and ended the rows at 23.6 minutes.
+The rows took about 132 CPU minutes, against 145 in the CI run at commit 9dfe059. The tank
+bench's new runs (the loss and negative conductance AC runs, the gate settling run of 300
+us, the pushing runs and the step gain's run without a step) added 1.0 to 1.2 minutes at
+each corner, and the logic bench took 0.8 minutes more with the gate wait in every case
+and the gate_settle case. The flow took 12.3 CPU minutes against 18.9 in the CI run at
+commit 9dfe059, and started about 11 minutes into the check, so the rows ended at 18.7
+minutes. The blocks bench, the output bench's samples and the tuning bench took less than
+in that run.
 
-A second CI run, at commit 792096a, which only makes the output bench fail a trim that
-never sees amp_hi fall, gave the same figure for every row at every corner and in every
-sample, with the same verdicts, and took 30.7 minutes: over the 30 minutes that CI aims
-at and within the 45 that it may take. Moving the flow's start earlier, or giving it more
-threads once the other benches end, is the next step for CI time.
-
-The run cache of the run at commit 604d9cf was taken out (Design review, finding 30), so
-the loop bench makes its own calibration and block runs again. The CPU was won back by
-shorter and fewer runs, measured with `signoff sim` at tt on the schematic bank, where the
-blocks and loop benches took 5.3 and 4.0 CPU minutes with the cache, the loop bench 6.9
-without it, and 4.2 and 6.2 after these changes:
-
-- The oscillator fixture's runs end at 26 ns in place of 32, and are measured from 14 ns
-  in place of 20. Every run at tt is at 90 % of its swing by 13.9 ns.
-- The kick runs end two tank cycles after the last kick's settling and span window, at
-  about 75 ns in place of 86.
-- The loop bench's start runs end at 62 ns in place of 70, which still holds an fb edge
-  after the 50 ns step point.
-- The loop bench leaves out the run that gives the tank's shift with gm and the pump
-  fixture's points at the rails, which a model run from lock never reads.
-
-The drawn bank takes about a third more CPU in an oscillator run as Magic's flat
-extraction than as its schematic, so the benches simulate the extraction with its
-parallel fingers and units merged, which takes about 9 % more than the schematic in one
-run of the tuning deck at ss_hot (Design failure notes, note 59).
-
-Five further steps were tried and not kept. Device bypass (ngspice option bypass=1) took
-about 15 % off the oscillator runs, but the bias cell's operating point at ff_cold was then
-not found, gmin and source stepping failed, and the runs hung in the transient operating
-point. KLU as the solver of every deck (commit 2c79929) made the loop bench's settling run
-on the fitted stand-in take more than 24 minutes in place of 6.5. KLU in the tank bench's
-transient decks, in a signoff sim run at tt, moved tracking_ns from 20.7 to 24.4 ns and
-step_98_ns from 55.0 to 57.4 ns, although the circuit was the same, so those two figures
-carry a few nanoseconds of numerical uncertainty, and the tank bench keeps the default
-solver. A 9 ns tuning run leaves fewer than the eight tank cycles that the frequency
-measurement needs. A 25 ps largest step in the pump bench moved a mismatch sample's static
-phase error from 20.37 to 24.65 ps.
+The CI run of the design of commit b5acca0, before the logic's pins were moved, took 59.2
+minutes and failed. In a run of the same commit outside CI, the floorplan put a met4 power
+stripe at the core's right edge, and the detailed router kept ten met3 spacing violations
+beside the pins there from its fifth iteration to its 21st, 17 minutes into the route,
+when that run was stopped (Design failure notes, note 76). With the pins on the top and
+bottom edges the flow takes 7.5 minutes of wall time.
 
 12. Open items
 --------------
 
 Every row of the specification that is not met, and every part not yet built, stands in
 signoff/pending with its reason, and CI prints that list after each run.
+
+After the CI run at commit c735546 the list holds:
+
+- static_phase: 20.37 ps in one of the ten mismatch samples at tt, and 20.18 and 28.47 ps
+  at ss_cold and ss_hot_passives_low (crossing_pump_ss_cold, crossing_pump_passives_low),
+  against 20 ps (Design review, finding 28).
+- a2_relation: off the push-push relation by 59 to 378 % at the corners against 25 %,
+  out of reach with three recorded attempts.
+- tank_loss: the bank, the varactor and its gate network add 11.7 to 14.9 % of the coil's
+  loss at the corners and up to 21.8 % at the crossings, against a budget of 10 %.
+- start_margin_top_band: in band 31 the start margin at ss_hot is 1.85 against the 2 that
+  the lock band meets.
+- model_match_overshoot: model_match ends before the overshoot (Design review, finding
+  26).
+- vco_loads_detector_load: the output bench's tank nodes carry about 8 fF more than the
+  design.

@@ -625,14 +625,15 @@ vss.
 ----------------------------------------------
 
 The CI run of the design of commit b5acca0, whose gate wait of 16384 cycles widened one
-counter, ran the flow's detailed route for over 30 minutes and CI past its 45 minutes. The
-new floorplan, 246.78 um square, put the kit's last met4 power stripe at the core's right
-edge (x 244.84 to 246.44 um), and the stripe's via stacks down to the met1 rails put met3
-beside five met3 pins on that edge. The router kept 10 met3 spacing violations from its
-fifth to its 21st iteration, when the run was stopped (run outside CI at commit b5acca0).
-The pins now go on the top and bottom edges alone, on met2, away from the met4 stripes'
-via stacks; the flow then routes with no violation in 11.0 CPU minutes (flow bench, run
-outside CI, in the branch of this change).
+counter, took 59.2 minutes, past the 45 that CI may take. In a run of the same commit
+outside CI, the new floorplan, 246.78 um square, put the kit's last met4 power stripe at
+the core's right edge (x 244.84 to 246.44 um), and the stripe's via stacks down to the
+met1 rails put met3 beside five met3 pins on that edge. The router kept 10 met3 spacing
+violations from its fifth to its 21st iteration, 17 minutes into the route, when the run
+was stopped. The pins now go on the top and bottom edges alone, on met2, away from the
+met4 stripes' via stacks; the flow then routes with no violation in 11.0 CPU minutes
+(flow bench, run outside CI, branch of commit c735546) and in 12.3 in the CI run at
+commit c735546.
 
 77. Band search that stopped short of the lock band
 ---------------------------------------------------

@@ -33,18 +33,20 @@ doc/datasheet.rst.
 ## 1. Results
 
 The table gives the figures of the CI run of `signoff run signoff/aldra.toml` on a fresh
-clone at commit 9dfe059, which ended SIGNOFF OPEN: every item that failed stands in
-signoff/pending. The capacitor bank is drawn and simulated from its extracted layout,
+clone at commit c735546. That run failed only on four rows that it met while they still
+stood in signoff/pending (jitter and the three hot-after-cold rows). The commit that took
+them out, 0642a5b, changes nothing else that CI runs; its CI run finished green in 23.3
+minutes and ended SIGNOFF OPEN, with every item that failed in signoff/pending and the
+same figures but for six of four rows that moved in the fourth digit (the datasheet's
+section 11, CI time). The capacitor bank is drawn and simulated from its extracted layout,
 and every other block from its schematic, at the three corners of the specification; the
 mismatch samples run at tt. The loop rows come from the two-run form (a settling run with
 the oscillator and divider fitted to the oscillator fixture's runs at that corner and
 placed on a transistor start run, and ten reference cycles on transistors alone),
 model_match from the loop model against the whole transistor deck on a phase step, and
 jitter from the linear noise budget, an estimate from device noise, and the flow rows from
-the logic's OpenROAD flow with OpenSTA at the kit's slow and fast Liberty. The hot-after-cold
-figures at tt and ff_cold are read from the output bench's log, because the sign-off tool
-takes no figure of a row that gave no value at one corner. The datasheet lists every
-figure with its bench.
+the logic's OpenROAD flow with OpenSTA at the kit's slow and fast Liberty. The datasheet
+lists every figure with its bench.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -97,10 +99,10 @@ figure with its bench.
 The drawn bank has its own configuration, and `signoff run signoff/cap_bank.toml` in the
 same CI run ended SIGNOFF PASS: DRC clean in the kit's KLayout deck and Magic's rules, LVS
 matched, and bank_step at 0.120, 0.108 and 0.135 LSB at tt, ss_hot and ff_cold against
-at most 0.2 (extracted layout). The whole CI run took 28.3 minutes on 8 cores, within the
-30 minutes that CI aims at, and a second run at commit 792096a gave the same figures in
-30.7 minutes. The CPU time of each bench is in the datasheet. Rows that are not met, and parts not built
-yet, are listed with their reasons in signoff/pending, which CI prints.
+at most 0.2 (extracted layout). The two CI runs took 23.8 and 23.3 minutes on 8 cores,
+within the 30 minutes that CI aims at. The CPU time of each bench is in the datasheet.
+Rows that are not met, and parts not built yet, are listed with their reasons in
+signoff/pending, which CI prints.
 
 ## 2. Tools
 
