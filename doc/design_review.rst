@@ -358,7 +358,8 @@ still to come the table says so, and the case stands in signoff/pending.
        um, with a 2 um segment always on), and the bias cell's start-up kick takes its
        drain from vdd. The added loss of the gate network, bank and varactor is still 12
        to 15 % of the coil's at the three corners against a budget of 10 %, and stands
-       in signoff/pending as tank_loss.
+       in signoff/pending as tank_loss. In band 31 the start margin at ss_hot is 1.85,
+       under the 2 of the lock band (start_margin_top_band in signoff/pending).
      - Rows start_margin (negative conductance at gm 15 over the tank's loss, at least 2:
        3.04, 2.35 and 3.97 at tt, ss_hot and ff_cold) and bias_start (at most 3 us from the
        start of the 1 us ramp: 1.86, 2.04 and 1.81 us), bench tank in the CI run at commit
