@@ -38,43 +38,54 @@ TANK_TARGET   = 1.6e9
 BANDS_TOTAL   = 32
 BAND_MOVES    = 6
 COLD          = -40
+COLD_VDD      = 1.89          # top of the 1.8 V +-5 % supply
 HOT           = 125
+HOT_VDD       = 1.71          # bottom of the supply
 
-# First band tried at vctrl = vmid, by corner and temperature. The bench moves
-# from it to the band nearest 1.6 GHz at gm 15, as the band search does.
+# First band tried at vctrl = vmid, by corner, temperature and supply. The
+# bench moves from it to the band nearest 1.6 GHz at gm 15, as the band search
+# does.
 BANDS = {
-    ("tt", 27):        11,
-    ("ss_hot", 125):   4,
-    ("ff_cold", -40):  19,
-    ("tt", -40):       12,
-    ("ss_hot", -40):   5,
+    ("tt", 27, 1.8):        11,
+    ("ss_hot", 125, 1.71):  4,
+    ("ff_cold", -40, 1.89): 19,
+    ("tt", -40, 1.8):       12,
+
+    # the cold trim of the hot-after-cold part
+    ("tt", -40, 1.89):      12,
+    ("ss_hot", -40, 1.89):  5,
 
     # crossings of the specified ranges, run outside CI (make crossings)
-    ("ss_cold", -40):                5,
-    ("ff_hot_low", 125):             24,
-    ("ff_hot_low", -40):             19,
-    ("ss_hot_passives_low", 125):    20,
-    ("ss_hot_passives_low", -40):    21,
-    ("ff_cold_passives_high", -40):  4,
+    ("ss_cold", -40, 1.71):                5,
+    ("ss_cold", -40, 1.89):                5,
+    ("ff_hot_low", 125, 1.71):             24,
+    ("ff_hot_low", -40, 1.89):             19,
+    ("ss_hot_passives_low", 125, 1.71):    20,
+    ("ss_hot_passives_low", -40, 1.89):    21,
+    ("ff_cold_passives_high", -40, 1.89):  4,
 }
 
 # Worst falling settling of amp_hi in reference cycles, from the amp_det bench
-# at each corner and temperature that the trim runs at (tt at -40 C by --at
-# temp=-40). ss at -40 C and the crossings have not been measured, so they
-# take the slowest corner's figure.
+# at each corner, temperature and supply that the trim runs at (tt at -40 C
+# by --at temp=-40, the cold trims by --at temp=-40 --at vdd=1.89). The
+# crossings have not been measured, so they take the slowest corner's figure.
 FALL_SETTLE = {
-    ("tt", 27):        1.65,
-    ("ss_hot", 125):   2.15,
-    ("ff_cold", -40):  1.39,
-    ("tt", -40):       1.67,
-    ("ss_hot", -40):   2.15,
+    ("tt", 27, 1.8):        1.65,
+    ("ss_hot", 125, 1.71):  2.15,
+    ("ff_cold", -40, 1.89): 1.39,
+    ("tt", -40, 1.8):       1.67,
 
-    ("ss_cold", -40):                2.15,
-    ("ff_hot_low", 125):             2.15,
-    ("ff_hot_low", -40):             2.15,
-    ("ss_hot_passives_low", 125):    2.15,
-    ("ss_hot_passives_low", -40):    2.15,
-    ("ff_cold_passives_high", -40):  2.15,
+    # the cold trim of the hot-after-cold part
+    ("tt", -40, 1.89):      1.65,
+    ("ss_hot", -40, 1.89):  1.91,
+
+    ("ss_cold", -40, 1.71):                2.15,
+    ("ss_cold", -40, 1.89):                2.15,
+    ("ff_hot_low", 125, 1.71):             2.15,
+    ("ff_hot_low", -40, 1.89):             2.15,
+    ("ss_hot_passives_low", 125, 1.71):    2.15,
+    ("ss_hot_passives_low", -40, 1.89):    2.15,
+    ("ff_cold_passives_high", -40, 1.89):  2.15,
 }
 
 VECTORS = ["v(tp)", "v(tn)", "v(ct)", "v(ck_out)", "v(amp_hi)", "i(vdd)", "v(vctrl)",
@@ -303,13 +314,20 @@ def deck(header, control, vdd):
     return "\n".join(lines)
 
 
-def header_at(temp, name):
-    """The corner's header with its temperature replaced."""
+def header_at(temp, vdd, name):
+    """The corner's header with its temperature and supply replaced.
+
+    Every card that sets either counts, and each must be set by one plain card.
+    """
     with open(os.environ["SIGNOFF_HEADER"]) as handle:
         text = handle.read()
-    text, count = re.subn(r"(?m)^\.temp\s+\S+\s*$", f".temp {temp}", text)
-    if count != 1:
-        raise BenchError(f"the header holds {count} .temp lines, one expected")
+    for card, plain, line in ((r"\.temp\b", r"\.temp\s+\S+", f".temp {temp}"),
+                              (r"\.param\b.*\bvdd\s*=", r"\.param\s+vdd\s*=\s*\S+",
+                               f".param vdd={vdd}")):
+        found = re.findall(rf"(?mi)^{card}.*$", text)
+        if len(found) != 1 or not re.fullmatch(rf"(?i){plain}\s*", found[0]):
+            raise BenchError(f"the header holds {found}, one card like '{line}' expected")
+        text = re.sub(rf"(?mi)^{card}.*$", line, text)
     path = os.path.join(os.environ["SIGNOFF_DIR"], name)
     with open(path, "w") as handle:
         handle.write(text)
@@ -393,11 +411,11 @@ def trim_stop(steps, wait, settle=0):
             + (WINDOW_CYCLES + 3) / TANK_TARGET)
 
 
-def wait_at(corner, temp):
+def wait_at(corner, temp, vdd):
     """Reference cycles a gm step waits, over amp_hi's falling settling."""
-    if (corner, temp) not in FALL_SETTLE:
-        raise BenchError(f"no settling of amp_hi known for {corner} at {temp} C")
-    return output.wait_cycles(FALL_SETTLE[(corner, temp)])
+    if (corner, temp, vdd) not in FALL_SETTLE:
+        raise BenchError(f"no settling of amp_hi known for {corner} at {temp} C, {vdd} V")
+    return output.wait_cycles(FALL_SETTLE[(corner, temp, vdd)])
 
 
 def probe(name, header, band, vdd):
@@ -413,8 +431,8 @@ def probe(name, header, band, vdd):
 
 def nearest_band(label, header, corner, temp, vdd):
     """Band nearest 1.6 GHz at gm 15, walking from the preset one band at a time."""
-    if (corner, temp) not in BANDS:
-        raise BenchError(f"no band preset for {corner} at {temp} C")
+    if (corner, temp, vdd) not in BANDS:
+        raise BenchError(f"no band preset for {corner} at {temp} C, {vdd} V")
     found = {}
 
     def tank_at(band):
@@ -422,7 +440,7 @@ def nearest_band(label, header, corner, temp, vdd):
             found[band] = probe(f"{label}_band{band:02d}", header, band, vdd)
         return found[band]
 
-    band = BANDS[(corner, temp)]
+    band = BANDS[(corner, temp, vdd)]
     for _ in range(BAND_MOVES):
         error = abs(tank_at(band) - TANK_TARGET)
         moves = [other for other in (band - 1, band + 1) if 0 <= other < BANDS_TOTAL]
@@ -546,34 +564,37 @@ def main():
     sample = os.environ.get("SIGNOFF_SEED", "") not in ("", "0")
     header = os.environ["SIGNOFF_HEADER"]
 
-    wait = wait_at(corner, temp)
+    wait = wait_at(corner, temp, vdd)
     band, tanks = nearest_band("main", header, corner, temp, vdd)
     figures = trimmed_run("trim", header, band, vdd, GM_MARGIN, wait)
     figures.update({"band": band, "band_tank_mhz": tanks[band] / 1e6, "wait_cycles": wait})
 
-    # A part trimmed cold and run hot, at the corner's process and supply. It
-    # runs at the corners alone, not in mismatch samples. A trim that fails at
-    # -40 C leaves the hot figures unprinted, so that their rows fail.
+    # A part trimmed cold at the top of the supply and run hot at its bottom,
+    # at the corner's process. It runs at the corners alone, not in mismatch
+    # samples. A trim that fails at -40 C leaves the hot figures unprinted, so
+    # that their rows fail.
     if not sample and not sys.argv[1:]:
-        cold_header = header if temp == COLD else header_at(COLD, "header_cold.spice")
+        own = (temp, vdd) == (COLD, COLD_VDD)
+        cold_header = header if own else header_at(COLD, COLD_VDD, "header_cold.spice")
         cold = None
-        cold_wait = wait_at(corner, COLD)
-        if temp == COLD:
-            cold = (band, figures["gm"])
+        cold_wait = wait_at(corner, COLD, COLD_VDD)
+        if own:
+            cold = (band, figures["gm"], figures["gm_fell"])
         else:
             try:
-                cold_band, _ = nearest_band("cold", cold_header, corner, COLD, vdd)
-                cold = (cold_band, trimmed_code("cold_trim", cold_header, cold_band, vdd,
-                                                GM_MARGIN, cold_wait)[0])
+                cold_band, _ = nearest_band("cold", cold_header, corner, COLD, COLD_VDD)
+                cold = (cold_band, *trimmed_code("cold_trim", cold_header, cold_band,
+                                                 COLD_VDD, GM_MARGIN, cold_wait))
             except output.TrimFailure as error:
-                print(f"hot after cold: the trim at {COLD} C failed: {error}", file=sys.stderr)
+                print(f"hot after cold: the trim at {COLD} C and {COLD_VDD} V failed: {error}",
+                      file=sys.stderr)
         figures["hot_after_cold_trimmed"] = int(cold is not None)
         if cold is not None:
-            hot = walked_run("hot_run", header_at(HOT, "header_hot.spice"), cold[0], vdd,
-                             cold[1], cold_wait)
-            figures["cold_band"], figures["cold_gm"] = cold
+            hot = walked_run("hot_run", header_at(HOT, HOT_VDD, "header_hot.spice"), cold[0],
+                             HOT_VDD, cold[1], cold_wait)
+            figures["cold_band"], figures["cold_gm"], figures["cold_gm_fell"] = cold
             for key in ("out_swing", "out_min_swing_v", "fundamental_dbc", "duty_pct",
-                        "a2_mv", "tank_amplitude_v", "amp_hi"):
+                        "a2_mv", "tank_amplitude_v", "amp_hi", "fell"):
                 figures[f"hot_after_cold_{key}"] = hot[key]
 
     # A manual write from gm 15 to the trimmed code, which the logic applies

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_output_walk.py   Tests of the output bench's gm walk schedule
+# test_output_walk.py   Tests of the output bench's gm walk and run conditions
 # ==============================================================================
 
 import contextlib
@@ -8,6 +8,7 @@ import io
 import os
 import re
 import sys
+import tempfile
 import unittest
 from unittest import mock
 
@@ -294,6 +295,128 @@ class Record(unittest.TestCase):
         lines[1] = "trim gm 15 amp_hi 0.0"
         with self.assertRaises(TrimFailure):
             bench.trim_record(lines, VDD, 2, VDD)
+
+
+# ------------------------------------------------------------------------------
+# Conditions of the hot-after-cold part
+# ------------------------------------------------------------------------------
+
+HEADER = """\
+.lib /pdk/sky130.lib.spice tt
+.option seed=1 
+.temp 27
+.param vdd=1.8
+"""
+
+
+class Conditions(unittest.TestCase):
+
+    def header_at(self, text, temp=-40, vdd=1.89):
+        with tempfile.TemporaryDirectory() as folder:
+            source = os.path.join(folder, "header.spice")
+            with open(source, "w") as handle:
+                handle.write(text)
+            with mock.patch.dict(os.environ, {"SIGNOFF_HEADER": source,
+                                              "SIGNOFF_DIR": folder}):
+                path = bench.header_at(temp, vdd, "header_cold.spice")
+            with open(path) as handle:
+                return handle.read()
+
+    def test_header_takes_both(self):
+        text = self.header_at(HEADER)
+        self.assertEqual(text, HEADER.replace(".temp 27", ".temp -40")
+                         .replace(".param vdd=1.8", ".param vdd=1.89"))
+
+    def test_header_needs_one_plain_card_of_each(self):
+        for text in (HEADER.replace(".temp 27\n", ""),
+                     HEADER + ".temp 27\n",
+                     HEADER.replace(".param vdd=1.8\n", ""),
+                     HEADER + ".param vdd=1.8\n",
+                     HEADER + ".param vddio=3.0 vdd=1.8\n",
+                     HEADER.replace(".param vdd=1.8", ".param vdd=1.8 vddio=3.0")):
+            with self.assertRaises(bench.BenchError):
+                self.header_at(text)
+
+    def test_other_params_kept(self):
+        text = self.header_at(HEADER + ".param vddio=3.0\n", 125, 1.71)
+        self.assertIn(".param vddio=3.0\n", text)
+        self.assertIn(".param vdd=1.71\n", text)
+        self.assertIn(".temp 125\n", text)
+
+    def test_every_corner_has_its_cold_trim(self):
+        for corner in ("tt", "ss_hot", "ff_cold", "ss_cold", "ff_hot_low",
+                       "ss_hot_passives_low", "ff_cold_passives_high"):
+            key = (corner, bench.COLD, bench.COLD_VDD)
+            self.assertIn(key, bench.BANDS)
+            self.assertIn(key, bench.FALL_SETTLE)
+
+    def run_main(self, corner, temp, vdd):
+        """main() with its runs replaced, and what each was given."""
+        calls = []
+
+        def band(label, header, corner, temp, vdd):
+            calls.append(("band", label, header, temp, vdd))
+            return 7, {7: 1.6e9}
+
+        def trimmed(name, header, band, vdd, margin, wait):
+            calls.append(("trim", name, header, vdd, wait))
+            return {"gm": 3, "gm_fell": 1}
+
+        def code(name, header, band, vdd, margin, wait):
+            calls.append(("cold", name, header, vdd, wait))
+            return 2, 0
+
+        def walked(name, header, band, vdd, code, wait, jump=True):
+            calls.append(("walk", name, header, vdd, code, wait))
+            return dict.fromkeys(("out_swing", "out_min_swing_v", "fundamental_dbc",
+                                  "duty_pct", "a2_mv", "tank_amplitude_v", "amp_hi",
+                                  "fell"), 1)
+
+        def header_at(temp, vdd, name):
+            calls.append(("header", temp, vdd, name))
+            return name
+
+        environ = {"SIGNOFF_VDD": str(vdd), "SIGNOFF_TEMP": str(temp),
+                   "SIGNOFF_CORNER": corner, "SIGNOFF_HEADER": "header.spice",
+                   "SIGNOFF_SEED": ""}
+        stdout = io.StringIO()
+        with mock.patch.object(bench, "nearest_band", band), \
+                mock.patch.object(bench, "trimmed_run", trimmed), \
+                mock.patch.object(bench, "trimmed_code", code), \
+                mock.patch.object(bench, "walked_run", walked), \
+                mock.patch.object(bench, "header_at", header_at), \
+                mock.patch.object(sys, "argv", ["output.py"]), \
+                mock.patch.dict(os.environ, environ), \
+                contextlib.redirect_stdout(stdout):
+            bench.main()
+        return calls, stdout.getvalue()
+
+    def test_trimmed_at_the_top_and_run_at_the_bottom(self):
+        calls, said = self.run_main("tt", 27, 1.8)
+        cold_wait = bench.wait_at("tt", bench.COLD, bench.COLD_VDD)
+        self.assertIn(("header", bench.COLD, bench.COLD_VDD, "header_cold.spice"), calls)
+        self.assertIn(("header", bench.HOT, bench.HOT_VDD, "header_hot.spice"), calls)
+        self.assertIn(("band", "cold", "header_cold.spice", bench.COLD, bench.COLD_VDD), calls)
+        self.assertIn(("cold", "cold_trim", "header_cold.spice", bench.COLD_VDD, cold_wait),
+                      calls)
+        self.assertIn(("walk", "hot_run", "header_hot.spice", bench.HOT_VDD, 2, cold_wait),
+                      calls)
+        self.assertIn(("trim", "trim", "header.spice", 1.8, bench.wait_at("tt", 27, 1.8)),
+                      calls)
+        self.assertIn("cold_gm = 2\n", said)
+        self.assertIn("cold_gm_fell = 0\n", said)
+        self.assertIn("hot_after_cold_amp_hi = 1\n", said)
+
+    def test_trim_at_the_cold_condition_is_the_cold_trim(self):
+        calls, said = self.run_main("ff_cold", -40, 1.89)
+        self.assertEqual([call for call in calls if call[0] in ("cold", "header")],
+                         [("header", bench.HOT, bench.HOT_VDD, "header_hot.spice")])
+        self.assertIn("cold_gm = 3\n", said)
+
+    def test_cold_at_another_supply_is_trimmed_again(self):
+        calls, _ = self.run_main("tt", -40, 1.8)
+        self.assertIn(("header", bench.COLD, bench.COLD_VDD, "header_cold.spice"), calls)
+        self.assertEqual(len([call for call in calls if call[0] == "cold"]), 1)
 
 
 if __name__ == "__main__":
