@@ -23,7 +23,7 @@ from aldra.waveform import WaveformError, average, read_wrdata  # noqa: E402
 REF_PERIOD    = 10e-9
 REF_RISE      = 5e-9          # first rising edge of the reference source
 GM_TOP        = 15
-GM_MARGIN     = 2
+GM_MARGIN     = 3             # the register resets to 2, which ends hot after cold with amp_hi low
 START_CYCLES  = 2             # tank start and the detector's first rise
 JUMP_CODE     = 4             # two codes above the highest fall seen
 JUMP_WAITS    = 2             # waits held at JUMP_CODE after the jump

@@ -25,6 +25,7 @@ SPEC.loader.exec_module(bench)
 
 VDD = 1.8
 NS = 1e-9
+MARGIN = 2                    # the margin that the canned trims take
 
 
 def tran_stop(text):
@@ -47,7 +48,7 @@ def trim_log(fell, jumped=True, jump_level=VDD, final=None):
         codes = range(14, fell - 1, -1)
     for code in codes:
         lines.append(f"trim gm {code} amp_hi {0.0 if code == fell else VDD}")
-    final = fell + bench.GM_MARGIN if final is None else final
+    final = fell + MARGIN if final is None else final
     lines += [f"final gm {final} amp_hi {VDD}", "Total analysis time (seconds) = 1"]
     return lines
 
