@@ -4,7 +4,6 @@
 # ==============================================================================
 
 import os
-import re
 import resource
 import subprocess
 import sys
@@ -12,7 +11,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
 
-from aldra import output, tuning                           # noqa: E402
+from aldra import output, service, tuning                  # noqa: E402
 from aldra.tuning import harmonic, peak_amplitude          # noqa: E402
 from aldra.waveform import WaveformError, average, read_wrdata  # noqa: E402
 
@@ -23,7 +22,7 @@ from aldra.waveform import WaveformError, average, read_wrdata  # noqa: E402
 REF_PERIOD    = 10e-9
 REF_RISE      = 5e-9          # first rising edge of the reference source
 GM_TOP        = 15
-GM_MARGIN     = 3             # the register resets to 2, which ends hot after cold with amp_hi low
+GM_MARGIN     = 3
 START_CYCLES  = 2             # tank start and the detector's first rise
 JUMP_CODE     = 4             # two codes above the highest fall seen
 JUMP_WAITS    = 2             # waits held at JUMP_CODE after the jump
@@ -315,19 +314,12 @@ def deck(header, control, vdd):
 
 
 def header_at(temp, vdd, name):
-    """The corner's header with its temperature and supply replaced.
-
-    Every card that sets either counts, and each must be set by one plain card.
-    """
+    """The corner's header with its temperature and supply replaced."""
     with open(os.environ["SIGNOFF_HEADER"]) as handle:
-        text = handle.read()
-    for card, plain, line in ((r"\.temp\b", r"\.temp\s+\S+", f".temp {temp}"),
-                              (r"\.param\b.*\bvdd\s*=", r"\.param\s+vdd\s*=\s*\S+",
-                               f".param vdd={vdd}")):
-        found = re.findall(rf"(?mi)^{card}.*$", text)
-        if len(found) != 1 or not re.fullmatch(rf"(?i){plain}\s*", found[0]):
-            raise BenchError(f"the header holds {found}, one card like '{line}' expected")
-        text = re.sub(rf"(?mi)^{card}.*$", line, text)
+        try:
+            text = service.rewrite_header(handle.read(), temp, vdd)
+        except service.ServiceError as error:
+            raise BenchError(str(error)) from None
     path = os.path.join(os.environ["SIGNOFF_DIR"], name)
     with open(path, "w") as handle:
         handle.write(text)
