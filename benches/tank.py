@@ -26,15 +26,15 @@ from aldra.waveform import WaveformError, average, read_wrdata  # noqa: E402
 # supply). The band that the bench uses is the nearest to 1.6 GHz at vmid at
 # that gm, with both neighbours run.
 PRESETS = {
-    "tt":      {"band": 11, "gm": 2},
-    "ss_hot":  {"band": 4,  "gm": 4},
-    "ff_cold": {"band": 20, "gm": 2},
+    "tt":      {"band": 11, "gm": 3},
+    "ss_hot":  {"band": 4,  "gm": 5},
+    "ff_cold": {"band": 20, "gm": 3},
 
     # crossings of the specified ranges, run outside CI (make crossings)
-    "ss_cold":               {"band": 5,  "gm": 3},
-    "ff_hot_low":            {"band": 22, "gm": 2},
-    "ss_hot_passives_low":   {"band": 22, "gm": 4},
-    "ff_cold_passives_high": {"band": 6,  "gm": 1},
+    "ss_cold":               {"band": 5,  "gm": 4},
+    "ff_hot_low":            {"band": 22, "gm": 3},
+    "ss_hot_passives_low":   {"band": 22, "gm": 5},
+    "ff_cold_passives_high": {"band": 6,  "gm": 2},
 }
 
 GM_TOP        = 15

@@ -76,7 +76,7 @@ module aldra_regs (
             pump_enable   <= 1'b1;
             band_manual   <= 5'd16;
             gm_manual     <= 4'd15;
-            gm_margin     <= 4'd2;
+            gm_margin     <= 4'd3;
             search_shift  <= 4'd8;
             compare_shift <= 4'd12;
             lock_shift    <= 4'd8;

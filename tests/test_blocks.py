@@ -107,8 +107,8 @@ class TrimTest(unittest.TestCase):
 
     def test_fall_and_margin(self):
         gm, fell, found = self.trim(self.rising(5))
-        self.assertEqual((gm, fell), (7, 5))
-        self.assertEqual(blocks.GM_MARGIN, 2)
+        self.assertEqual((gm, fell), (8, 5))
+        self.assertEqual(blocks.GM_MARGIN, 3)
         self.assertLess(found[5], self.THRESHOLD)
         self.assertGreaterEqual(found[6], self.THRESHOLD)
 
@@ -119,6 +119,7 @@ class TrimTest(unittest.TestCase):
             self.assertTrue(all(len(codes) <= 3 for codes in self.rounds))
 
     def test_margin_capped_at_the_top(self):
+        self.assertEqual(self.trim(self.rising(12))[:2], (15, 12))
         self.assertEqual(self.trim(self.rising(13))[:2], (15, 13))
         self.assertEqual(self.trim(self.rising(14))[:2], (15, 14))
         self.assertEqual(self.rounds[-1], [15])
@@ -126,20 +127,20 @@ class TrimTest(unittest.TestCase):
     def test_never_falling_fails(self):
         with self.assertRaisesRegex(blocks.BenchError, "every gm down to 0"):
             self.trim(self.rising(-1))
-        self.assertEqual(self.trim(self.rising(0))[:2], (2, 0))
+        self.assertEqual(self.trim(self.rising(0))[:2], (3, 0))
 
     def test_under_the_threshold_at_the_top_fails(self):
         with self.assertRaisesRegex(blocks.BenchError, "threshold at gm 15"):
             self.trim(self.rising(15))
 
-    def test_one_code_above_the_lowest_held(self):
+    def test_two_codes_above_the_lowest_held(self):
         # the tt model's amplitude table, which first holds the threshold at gm 2
         table = {0: 0.180, 1: 0.376, 2: 0.572, 3: 0.638, 4: 0.659, 5: 0.681, 6: 0.702,
                  7: 0.724, 8: 0.729, 9: 0.734, 10: 0.739, 11: 0.744, 12: 0.749,
                  13: 0.754, 14: 0.759, 15: 0.764}
         lowest = min(code for code, amplitude in table.items() if amplitude >= self.THRESHOLD)
         gm, fell, _ = self.trim(table)
-        self.assertEqual((lowest, fell, gm), (2, 1, 3))
+        self.assertEqual((lowest, fell, gm), (2, 1, 4))
 
 
 class CalibrationTest(unittest.TestCase):
@@ -179,21 +180,21 @@ class CalibrationTest(unittest.TestCase):
 
     def test_band_and_gm(self):
         calibration = self.calibrate(False)
-        self.assertEqual((calibration["band"], calibration["gm"]), (self.nearest_band(7), 7))
+        self.assertEqual((calibration["band"], calibration["gm"]), (self.nearest_band(8), 8))
         self.assertEqual(calibration["gm_fell"], 5)
         self.assertAlmostEqual(calibration["shift"] / -0.2e6, 1.0, places=3)
         self.assertIn("trim_top", self.runs)
 
     def test_runs_at_a_trimmed_gm_the_search_skipped(self):
-        # the fall at gm 2 leaves gm 4, which the search never reads
+        # the fall at gm 2 leaves gm 5, which the search never reads
         self.swing = 0.38
         calibration = self.calibrate(False)
-        self.assertEqual((calibration["gm_fell"], calibration["gm"]), (2, 4))
-        self.assertNotIn("trim04", self.runs)
+        self.assertEqual((calibration["gm_fell"], calibration["gm"]), (2, 5))
+        self.assertNotIn("trim05", self.runs)
         self.assertIn(f"near{calibration['trim_band']:02d}", self.runs)
-        self.assertAlmostEqual(calibration["amplitudes"][4], 0.58, places=2)
+        self.assertAlmostEqual(calibration["amplitudes"][5], 0.63, places=2)
         self.assertAlmostEqual(calibration["shift"] / -0.2e6, 1.0, places=3)
-        self.assertEqual(calibration["band"], self.nearest_band(4))
+        self.assertEqual(calibration["band"], self.nearest_band(5))
 
     def test_from_lock_leaves_out_the_shift_alone(self):
         whole = self.calibrate(False)
