@@ -284,7 +284,7 @@ module aldra_logic_tb;
         read_register(CONTROL, value);        check(value === 8'h1C, "CONTROL must reset to 0x1C");
         read_register(BAND_MANUAL, value);    check(value === 8'h10, "BAND_MANUAL must reset to 16");
         read_register(GM_MANUAL, value);      check(value === 8'h0F, "GM_MANUAL must reset to 15");
-        read_register(GM_MARGIN, value);      check(value === 8'h02, "GM_MARGIN must reset to 2");
+        read_register(GM_MARGIN, value);      check(value === 8'h03, "GM_MARGIN must reset to 3");
         read_register(SEARCH_WINDOWS, value); check(value === 8'hC8, "SEARCH_WINDOWS must reset to 0xC8");
         read_register(LOCK_WINDOW, value);    check(value === 8'h08, "LOCK_WINDOW must reset to 8");
         read_register(BAND_LIMIT, value);     check(value === 8'd22, "BAND_LIMIT must reset to 22");
@@ -349,7 +349,7 @@ module aldra_logic_tb;
         int calibration_cycles, lock_cycles;
         logic [7:0] value;
         reset_and_release();
-        calibrate(13, 13, 7, calibration_cycles, lock_cycles);
+        calibrate(13, 13, 8, calibration_cycles, lock_cycles);
         repeat (500) @(posedge clk);
         #2 model.phase_step(16.0);
         repeat (12) @(posedge clk);
@@ -368,9 +368,9 @@ module aldra_logic_tb;
     task automatic case_manual_band();
         int calibration_cycles, lock_cycles;
         reset_and_release();
-        calibrate(13, 13, 7, calibration_cycles, lock_cycles);
+        calibrate(13, 13, 8, calibration_cycles, lock_cycles);
         write_register(BAND_MANUAL, 8'd13);
-        write_register(GM_MANUAL, 8'd7);
+        write_register(GM_MANUAL, 8'd8);
         write_register(CONTROL, CONTROL_MANUAL);
         repeat (20) @(posedge clk);
         check(lock === 1'b1 && hold === 1'b0, "manual mode with the calibrated codes must not disturb lock");
@@ -395,7 +395,7 @@ module aldra_logic_tb;
     task automatic case_gm_tank();
         int calibration_cycles, lock_cycles;
         reset_and_release();
-        calibrate(14, 14, 7, calibration_cycles, lock_cycles);
+        calibrate(14, 14, 8, calibration_cycles, lock_cycles);
         check(band_at_trim == 13,
               $sformatf("the comparison at the largest gm must pick band 13, picked %0d", band_at_trim));
     endtask
@@ -406,7 +406,7 @@ module aldra_logic_tb;
         reset_and_release();
         write_register(TRIM_WAIT_LOW, 8'd110);
         write_register(CONTROL, CONTROL_AUTO | 8'h01);
-        calibrate(13, 13, 7, calibration_cycles, lock_cycles);
+        calibrate(13, 13, 8, calibration_cycles, lock_cycles);
     endtask
 
     // Calibration that cannot succeed ends in a defined state
@@ -449,7 +449,7 @@ module aldra_logic_tb;
         repeat (100) @(posedge clk);
         check(bias_en === 1'b1 && vco_en === 1'b0 && gm === 4'd0,
               "while the bias starts the oscillator must be off with gm 0");
-        calibrate(13, 13, 7, calibration_cycles, lock_cycles);
+        calibrate(13, 13, 8, calibration_cycles, lock_cycles);
         repeat (500) @(posedge clk);
 
         write_register(CONTROL, CONTROL_NO_VCO);
@@ -467,7 +467,7 @@ module aldra_logic_tb;
 
         write_register(STATUS, 8'h08);
         write_register(CONTROL, CONTROL_AUTO);
-        calibrate(13, 13, 7, calibration_cycles, lock_cycles);
+        calibrate(13, 13, 8, calibration_cycles, lock_cycles);
     endtask
 
     // Restart by the oscillator watch: START at the largest gm, hold asserted,
@@ -499,12 +499,21 @@ module aldra_logic_tb;
     task automatic expect_give_up(input int earliest, input int latest, input string cause);
         int  waited;
         bit  restarted;
+        logic [3:0] gm_before;
+        logic [4:0] band_before;
         waited    = 0;
         restarted = 1'b0;
+        // A restart moves gm up to 15 and the band to 16, and a trim may
+        // already have left gm at 15, so either move counts
+        gm_before   = gm;
+        band_before = band;
         while (cal_fail !== 1'b1 && waited < latest + 8) begin
             @(posedge clk);
             waited++;
-            if (gm === 4'd15) restarted = 1'b1;
+            if ((gm === 4'd15 && gm_before !== 4'd15) || (band === 5'd16 && band_before !== 5'd16))
+                restarted = 1'b1;
+            gm_before   = gm;
+            band_before = band;
         end
         check(waited >= earliest && waited <= latest,
               $sformatf("%s must end the calibration in FAIL %0d to %0d cycles after it, took %0d",
@@ -519,7 +528,7 @@ module aldra_logic_tb;
     task automatic lock_then_hold();
         int calibration_cycles, lock_cycles;
         reset_and_release();
-        calibrate(13, 13, 7, calibration_cycles, lock_cycles);
+        calibrate(13, 13, 8, calibration_cycles, lock_cycles);
         repeat (500) @(posedge clk);
         #2 model.phase_step(16.0);
         repeat (12) @(posedge clk);
@@ -546,18 +555,18 @@ module aldra_logic_tb;
     task automatic case_track_stop();
         int calibration_cycles, lock_cycles;
         reset_and_release();
-        calibrate(13, 13, 7, calibration_cycles, lock_cycles);
+        calibrate(13, 13, 8, calibration_cycles, lock_cycles);
         repeat (500) @(posedge clk);
-        #2 model.stall(8);
+        #2 model.stall(9);
         expect_restart(FB_WATCH, FB_WATCH + 8, 5'd16, "a tank that stops in lock");
-        calibrate(13, 13, 9, calibration_cycles, lock_cycles);
+        calibrate(13, 13, 11, calibration_cycles, lock_cycles);
 
         repeat (500) @(posedge clk);
-        #2 model.stall(10);
+        #2 model.stall(12);
         expect_restart(FB_WATCH, FB_WATCH + 8, 5'd16, "a second stop in lock");
-        stop_before_lock(11, 12);
+        stop_before_lock(14, 15);
         expect_restart(FB_WATCH, FB_WATCH + 8, 5'd16, "a stop before the relock");
-        stop_before_lock(13, 14);
+        stop_before_lock(15, 16);
         expect_give_up(FB_WATCH + 1, FB_WATCH + 9, "a second stop before the relock");
     endtask
 
@@ -566,7 +575,7 @@ module aldra_logic_tb;
     task automatic case_track_fade();
         int calibration_cycles, lock_cycles;
         reset_and_release();
-        calibrate(13, 13, 7, calibration_cycles, lock_cycles);
+        calibrate(13, 13, 8, calibration_cycles, lock_cycles);
         repeat (500) @(posedge clk);
         for (int dip = 0; dip < 6; dip++) begin
             #2 model.fade(0.8);
@@ -590,13 +599,13 @@ module aldra_logic_tb;
         check_failed(NO_AMPLITUDE, "a restart whose tank cannot start");
     endtask
 
-    // Amplitude falls under the threshold in a hold, and the trim ends at gm 10
+    // Amplitude falls under the threshold in a hold, and the trim ends at gm 11
     task automatic case_hold_fade();
         int calibration_cycles, lock_cycles;
         lock_then_hold();
         #2 model.fade(0.8);
         expect_restart(AMP_WATCH, AMP_WATCH + 24, 5'd16, "an amplitude collapse in a hold");
-        calibrate(13, 13, 10, calibration_cycles, lock_cycles);
+        calibrate(13, 13, 11, calibration_cycles, lock_cycles);
         check(cycles_between(start_entry, search_start) == HOLD_DEFAULT,
               $sformatf("a restart from a hold must start the band search after the %0d-cycle hold alone, started after %0d",
                         HOLD_DEFAULT, cycles_between(start_entry, search_start)));
@@ -792,7 +801,7 @@ module aldra_logic_tb;
               $sformatf("the gates must move the tank by over 0.05 of a step at the end of the first hold, moved %.3f",
                         shift / step));
 
-        calibrate(13, 13, 7, calibration_cycles, lock_cycles);
+        calibrate(13, 13, 8, calibration_cycles, lock_cycles);
         check_gate_wait("reset");
         check(band_at_trim == 13,
               $sformatf("the comparison at the largest gm must pick band 13, picked %0d", band_at_trim));
@@ -801,9 +810,9 @@ module aldra_logic_tb;
 
         // Restart in lock with the bias on
         repeat (500) @(posedge clk);
-        #2 model.stall(8);
+        #2 model.stall(9);
         expect_restart(FB_WATCH, FB_WATCH + 8, 5'd16, "a tank that stops in lock");
-        calibrate(13, 13, 9, calibration_cycles, lock_cycles);
+        calibrate(13, 13, 11, calibration_cycles, lock_cycles);
         check(cycles_between(start_entry, search_start) == HOLD_DEFAULT,
               $sformatf("a restart with the bias on must start the band search after the %0d-cycle hold alone, started after %0d",
                         HOLD_DEFAULT, cycles_between(start_entry, search_start)));
@@ -817,7 +826,7 @@ module aldra_logic_tb;
         repeat (100) @(posedge clk);
         check(bias_en === 1'b0 && model.running === 1'b0, "clearing the bias enable must stop the bias and the tank");
         write_register(CONTROL, CONTROL_AUTO | 8'h01);
-        calibrate(13, 13, 7, calibration_cycles, lock_cycles);
+        calibrate(13, 13, 8, calibration_cycles, lock_cycles);
         check_gate_wait("a start with the bias off");
         $display("%s: band search %0d cycles after bias_en again, gates %.3f mV off", case_name,
                  cycles_between(bias_rise, search_start), gate_at_search * 1e3);
@@ -835,11 +844,11 @@ module aldra_logic_tb;
         #0.1 watch_unknowns = 1'b1;
 
         if (case_name == "reset")                   case_reset();
-        else if (case_name == "normal")             case_calibrate(13, 13, 7);
-        else if (case_name == "offset_020")         case_calibrate(13, 13, 7);
-        else if (case_name == "offset_045")         case_calibrate(13, 13, 7);
-        else if (case_name == "range_top")          case_calibrate(0, 0, 7);
-        else if (case_name == "range_bottom")       case_calibrate(31, 31, 7);
+        else if (case_name == "normal")             case_calibrate(13, 13, 8);
+        else if (case_name == "offset_020")         case_calibrate(13, 13, 8);
+        else if (case_name == "offset_045")         case_calibrate(13, 13, 8);
+        else if (case_name == "range_top")          case_calibrate(0, 0, 8);
+        else if (case_name == "range_bottom")       case_calibrate(31, 31, 8);
         else if (case_name == "railed")             case_railed();
         else if (case_name == "slip")               case_slip();
         else if (case_name == "manual_band")        case_manual_band();
