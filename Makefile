@@ -18,6 +18,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all packages netlists symbols layout layout-plot unit test signoff lock loop-full loop-supply \
+        service-supply \
         hold-release noise-plot plots crossings clean
 
 all: netlists layout
@@ -159,6 +160,12 @@ loop-supply: all packages
 	$(PLOT_PYTHON) benches/plot_lock.py build/loop_supply_$(CORNER)/supply.png \
 	  "vdd stepped 5 % down at $(CORNER), whole loop schematic, bank extracted" \
 	  "transistors=$(SUPPLY_RUN)/supply_errors.txt"
+
+# A part calibrated at one end of the supply range and used at the other, at
+# the corner's temperature. Its results are recorded in the datasheet.
+service-supply: all
+	signoff sim signoff/sweeps/service_supply.toml service_supply --corner $(CORNER) \
+	  --out build/service_supply_$(CORNER)
 
 # C1 back to vmid through the hold switch from each rail, at the three
 # corners (make -j3 hold-release). Its results are recorded in the datasheet.

@@ -24,13 +24,8 @@ SUPPLY_RANGE = (1.71, 1.89)           # V, the specified supply bounds the move
 CURVE_VCTRL  = [0.40 + 0.15 * index for index in range(8)]   # 0.40 to 1.45 V
 WINDOW       = (0.45, 1.35)           # V, the lock point's allowed range
 MARGIN       = 0.05                   # V kept at each side of the usable span
-BW_LIMITS    = (1.4e6, 2.6e6)
 PEAKING_MAX  = 1.5
 JOBS         = 6
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 # ------------------------------------------------------------------------------
@@ -65,9 +60,7 @@ def loop_at(corner, pool, calibration, vmid, levels):
     impedance = pool.submit(blocks.impedance_run, corner, calibration, vlock)
     ripples = [pool.submit(blocks.ripple_run, corner, vlock, index)
                for index in range(len(blocks.RIPPLE_SKEWS))]
-    nominal = {"r1": 9.75e3, "c1": 128e-12, "c2": 0.5e-12, "c_var": 7e-12,
-               "c_gate": 9e-12, "r_gate": 100.0}
-    values, rms = blocks.fit_filter(impedance.result(), nominal)
+    values, rms = blocks.fit_filter(impedance.result(), blocks.FILTER_START)
     pump = fixtures.result()
     rippled = blocks.ripple([run.result() for run in ripples])
     gain = blocks.charge_gain(pump["p0"], rippled["icp_slope"])
@@ -76,14 +69,14 @@ def loop_at(corner, pool, calibration, vmid, levels):
     return linloop.Filter(**values), icp, rms
 
 
-def loop_figures(icp, kvco, lowpass):
-    """Bandwidth and peaking of the linear loop; a railed or flat point has none."""
-    if kvco is None or kvco <= 0:
-        return {"bw_hz": 0.0, "peaking_db": float("inf")}
+def keeps_loop(icp, kvco, lowpass):
+    """Whether the linear loop keeps the bandwidth and peaking rows at this gain."""
     try:
-        return linloop.loop_figures(linloop.Loop(icp, kvco, lowpass))
+        figures = linloop.loop_figures(linloop.Loop(icp, kvco, lowpass))
     except linloop.LoopError:
-        return {"bw_hz": 0.0, "peaking_db": float("inf")}
+        return False
+    return (blocks.BW_LIMITS[0] <= figures["bw_hz"] <= blocks.BW_LIMITS[1]
+            and figures["peaking_db"] <= PEAKING_MAX)
 
 
 # ------------------------------------------------------------------------------
@@ -96,12 +89,29 @@ def use_supplies(vdd):
     return {"low": max(low, vdd * (1 - SUPPLY_MOVE)), "high": min(high, vdd * (1 + SUPPLY_MOVE))}
 
 
-def direction(base, pool, calibration, cal_end, use_end):
-    """Lock points of the three targets at the use end, at both use supplies."""
+def plan(base, mode):
+    """Calibration conditions (temp, vdd) by name, and the use conditions of each move.
+
+    temperature: calibrated at each temperature end at the corner's supply and
+    used at the other end at both use supplies. supply: calibrated at each end
+    of the supply range at the corner's temperature and used at the other end.
+    """
+    if mode == "temperature":
+        ends = {name: (temp, base.vdd) for name, temp in ENDS.items()}
+        uses = use_supplies(base.vdd)
+        return ends, {(cal, use): {tag: (ENDS[use], vdd) for tag, vdd in uses.items()}
+                      for cal, use in (("cold", "hot"), ("hot", "cold"))}
+    low, high = SUPPLY_RANGE
+    ends = {"low": (base.temp, low), "high": (base.temp, high)}
+    return ends, {("low", "high"): {"use": ends["high"]}, ("high", "low"): {"use": ends["low"]}}
+
+
+def direction(base, pool, calibration, move, uses):
+    """Lock points of the three targets at each use condition of one move."""
     found = {"curves": {}, "points": []}
-    for tag, vdd in use_supplies(base.vdd).items():
-        label = f"{cal_end}_to_{use_end}_{tag}"
-        corner = corner_at(base, label, ENDS[use_end], vdd)
+    for tag, (temp, vdd) in uses.items():
+        label = f"{move[0]}_to_{move[1]}_{tag}"
+        corner = corner_at(base, label, temp, vdd)
         curve, vmid = tuning_curve(corner, pool, calibration["band"], calibration["gm"])
         found["curves"][tag] = curve
         aimed = service.targets(calibration["f_vmid"], calibration["step"])
@@ -110,19 +120,21 @@ def direction(base, pool, calibration, cal_end, use_end):
                                                 if vctrl is not None]
         lowpass, icp, rms = loop_at(corner, pool, calibration, vmid, levels)
         for name, (vctrl, kvco) in locks.items():
-            current = icp.get(vctrl, icp[levels[0]])
-            figures = loop_figures(current, kvco, lowpass)
-            side = None if vctrl is not None else (
-                "high" if aimed[name] > max(f for _, f in curve) else "low")
-            found["points"].append({"name": f"{label}_{name}", "vctrl": vctrl, "kvco": kvco,
-                                    "target": aimed[name], "icp": current, "side": side,
-                                    **figures})
+            # a point where the curve has turned flat holds no lock either
+            if vctrl is not None and kvco <= 0:
+                vctrl = None
+            point = {"name": f"{label}_{name}", "vctrl": vctrl, "kvco": kvco,
+                     "target": aimed[name], "side": None}
+            if vctrl is None:
+                middle = 0.5 * (curve[0][1] + curve[-1][1])
+                point["side"] = "high" if aimed[name] > middle else "low"
+            else:
+                point["icp"] = icp[vctrl]
+                point.update(linloop.loop_figures(linloop.Loop(icp[vctrl], kvco, lowpass)))
+            found["points"].append(point)
 
         # the usable span of this curve, at the pump current of the hold target
-        def keeps(vctrl):
-            figures = loop_figures(icp[levels[0]], service.gain(curve, vctrl), lowpass)
-            return (BW_LIMITS[0] <= figures["bw_hz"] <= BW_LIMITS[1]
-                    and figures["peaking_db"] <= PEAKING_MAX)
+        keeps = lambda vctrl: keeps_loop(icp[levels[0]], service.gain(curve, vctrl), lowpass)
         found[f"usable_{tag}"] = service.usable_span(curve, keeps, *WINDOW)
         found[f"filter_rms_{tag}"] = rms
     return found
@@ -132,15 +144,15 @@ def direction(base, pool, calibration, cal_end, use_end):
 # Bench
 # ------------------------------------------------------------------------------
 
-def measure(base, pool):
-    with ThreadPoolExecutor(len(ENDS)) as outer:
+def measure(base, pool, mode):
+    ends, moves = plan(base, mode)
+    with ThreadPoolExecutor(len(ends)) as outer:
         # from_lock leaves out the tank's shift with gm, which no lock point reads
-        runs = {end: outer.submit(blocks.calibrate, corner_at(base, f"cal_{end}", temp, base.vdd),
-                                  pool, True) for end, temp in ENDS.items()}
+        runs = {end: outer.submit(blocks.calibrate, corner_at(base, f"cal_{end}", *condition),
+                                  pool, True) for end, condition in ends.items()}
         calibrations = {end: run.result() for end, run in runs.items()}
-        moves = {("cold", "hot"), ("hot", "cold")}
-        runs = {move: outer.submit(direction, base, pool, calibrations[move[0]], *move)
-                for move in moves}
+        runs = {move: outer.submit(direction, base, pool, calibrations[move[0]], move, uses)
+                for move, uses in moves.items()}
         return calibrations, {move: run.result() for move, run in runs.items()}
 
 
@@ -157,59 +169,41 @@ def budget(calibrations, directions):
     return figures
 
 
-def report(base, calibrations, directions):
-    supplies = use_supplies(base.vdd)
-    print(f"Corner {base.name}: calibrated at each temperature end at {base.vdd:g} V, "
-          f"used at the other end at {supplies['low']:.4g} and {supplies['high']:.4g} V "
-          "(schematic, bank extracted)")
+def report(base, mode, calibrations, directions):
+    ends, moves = plan(base, mode)
+    print(f"Corner {base.name}, in service across {mode} (schematic, bank extracted)")
     for end, calibration in calibrations.items():
-        print(f"  calibrated {end} ({ENDS[end]} C): band {calibration['band']}, gm "
+        temp, vdd = ends[end]
+        print(f"  calibrated {end} ({temp:g} C, {vdd:.4g} V): band {calibration['band']}, gm "
               f"{calibration['gm']}, hold {calibration['vmid']:.3f} V at "
               f"{calibration['f_vmid'] / 1e6:.2f} MHz, band step {calibration['step'] / 1e6:.2f} MHz")
     points = []
     print("point                      target_MHz  vctrl_V  kvco_MHz/V  icp_uA  bw_MHz  peak_dB")
     for move in sorted(directions):
         found = directions[move]
-        for tag in ("low", "high"):
-            curve = found["curves"][tag]
-            print(f"  curve {move[0]} to {move[1]}, supply {tag}: " + ", ".join(
-                f"{v:.3f} {f / 1e6:.2f}" for v, f in curve))
+        for tag, (temp, vdd) in moves[move].items():
+            print(f"  curve {move[0]} to {move[1]} at {temp:g} C, {vdd:.4g} V: " + ", ".join(
+                f"{v:.3f} {f / 1e6:.2f}" for v, f in found["curves"][tag]))
         for point in found["points"]:
             points.append(point)
-            vctrl = "railed" if point["vctrl"] is None else f"{point['vctrl']:.3f}"
-            kvco = 0.0 if point["kvco"] is None else point["kvco"] / 1e6
-            print(f"{point['name']:26s} {point['target'] / 1e6:10.2f}  {vctrl:>7s}  {kvco:10.2f}  "
-                  f"{point['icp'] * 1e6:6.1f}  {point['bw_hz'] / 1e6:6.3f}  {point['peaking_db']:7.2f}")
+            if point["vctrl"] is None:
+                print(f"{point['name']:26s} {point['target'] / 1e6:10.2f}   railed")
+                continue
+            print(f"{point['name']:26s} {point['target'] / 1e6:10.2f}  {point['vctrl']:7.3f}  "
+                  f"{point['kvco'] / 1e6:10.2f}  {point['icp'] * 1e6:6.1f}  "
+                  f"{point['bw_hz'] / 1e6:6.3f}  {point['peaking_db']:7.2f}")
 
     spans = []
     for move, found in sorted(directions.items()):
-        for tag in ("low", "high"):
+        for tag in moves[move]:
             span = found[f"usable_{tag}"]
             if span is None:
-                print(f"  usable span {move[0]} to {move[1]}, supply {tag}: none")
+                print(f"  usable span {move[0]} to {move[1]}, {tag}: none")
                 spans.append(0.0)
                 continue
             spans.append(span[3] - span[2])
-            print(f"  usable span {move[0]} to {move[1]}, supply {tag}: {span[0]:.3f} to "
+            print(f"  usable span {move[0]} to {move[1]}, {tag}: {span[0]:.3f} to "
                   f"{span[1]:.3f} V, {span[2] / 1e6:.2f} to {span[3] / 1e6:.2f} MHz")
-
-    # The step, the drift both ways, the supply both ways and MARGIN at each
-    # side of the hold must fit the usable span
-    parts = budget(calibrations, directions)
-    step = max(calibration["step"] for calibration in calibrations.values())
-    drift = abs(parts["drift_cold_to_hot"]) + abs(parts["drift_hot_to_cold"])
-    supply = max(abs(parts["supply_cold_to_hot"]), abs(parts["supply_hot_to_cold"]))
-    peak = max(max(service.gain(found["curves"][tag], vctrl) for vctrl in CURVE_VCTRL[1:-1])
-               for found in directions.values() for tag in ("low", "high"))
-    needed = step + drift + 2 * supply + 2 * MARGIN * peak
-    span = min(spans)
-    delta = ENDS["hot"] - ENDS["cold"]
-    reference = calibrations["cold"]["f_vmid"]
-    print(f"Budget: step {step / 1e6:.2f} MHz, drift {parts['drift_cold_to_hot'] / 1e6:+.2f} MHz "
-          f"cold to hot and {parts['drift_hot_to_cold'] / 1e6:+.2f} MHz hot to cold at the hold "
-          f"point, supply {supply / 1e6:.2f} MHz, margin {MARGIN:g} V at "
-          f"{peak / 1e6:.1f} MHz/V each side: {needed / 1e6:.2f} MHz needed against "
-          f"{span / 1e6:.2f} MHz usable")
 
     # A target outside the measured curve rails the loop, which leaves the
     # figures of that side, and the loop's, unprinted so that their rows fail
@@ -226,25 +220,51 @@ def report(base, calibrations, directions):
         print(f"vctrl_max_v = {max(p['vctrl'] for p in locked):.4f}")
     if locked and not railed:
         _, bandwidth = linloop.worst_bandwidth([(p["name"], p["bw_hz"]) for p in locked],
-                                               *BW_LIMITS)
+                                               *blocks.BW_LIMITS)
         print(f"bw_mhz = {bandwidth / 1e6:.4f}")
         print(f"peaking_db = {max(p['peaking_db'] for p in locked):.3f}")
+    step = max(calibration["step"] for calibration in calibrations.values())
+    print(f"step_mhz = {step / 1e6:.3f}")
+    print(f"usable_span_mhz = {min(spans) / 1e6:.3f}")
+    if mode == "temperature":
+        budget_report(base, calibrations, directions, step)
+
+
+def budget_report(base, calibrations, directions, step):
+    """The step, the drift both ways, the supply both ways and MARGIN at each
+    side of the hold, which must fit the usable span."""
+    parts = budget(calibrations, directions)
+    supplies = use_supplies(base.vdd)
+    drift = abs(parts["drift_cold_to_hot"]) + abs(parts["drift_hot_to_cold"])
+    supply = max(abs(parts["supply_cold_to_hot"]), abs(parts["supply_hot_to_cold"]))
+    peak = max(max(service.gain(found["curves"][tag], vctrl) for vctrl in CURVE_VCTRL[1:-1])
+               for found in directions.values() for tag in ("low", "high"))
+    needed = step + drift + 2 * supply + 2 * MARGIN * peak
+    delta = ENDS["hot"] - ENDS["cold"]
+    reference = calibrations["cold"]["f_vmid"]
+    print(f"Budget: step {step / 1e6:.2f} MHz, drift {parts['drift_cold_to_hot'] / 1e6:+.2f} MHz "
+          f"cold to hot and {parts['drift_hot_to_cold'] / 1e6:+.2f} MHz hot to cold at the hold "
+          f"point, supply {supply / 1e6:.2f} MHz, margin {MARGIN:g} V at {peak / 1e6:.1f} MHz/V "
+          f"each side: {needed / 1e6:.2f} MHz needed")
     print(f"drift_ppm_c = {1e6 * parts['drift_cold_to_hot'] / reference / delta:.2f}")
     print(f"pushing_mhz_v = {-2 * supply / (supplies['high'] - supplies['low']) / 1e6:.2f}")
-    print(f"step_mhz = {step / 1e6:.3f}")
-    print(f"usable_span_mhz = {span / 1e6:.3f}")
     print(f"needed_span_mhz = {needed / 1e6:.3f}")
 
 
 def main():
+    # supply: calibrated at one end of the supply range and used at the other,
+    # at the corner's temperature, a run outside CI (make service-supply)
+    mode = {(): "temperature", ("supply",): "supply"}.get(tuple(sys.argv[1:]))
+    if mode is None:
+        sys.exit("usage: service.py [supply]")
     blocks.RUN_GATE = cores.Gate()
     base = blocks.Corner.from_environment()
     try:
         with ThreadPoolExecutor(JOBS) as pool:
-            calibrations, directions = measure(base, pool)
-        report(base, calibrations, directions)
-    except (BenchError, blocks.BenchError, WaveformError, fitting.FitError,
-            linloop.LoopError, OSError, KeyError) as error:
+            calibrations, directions = measure(base, pool, mode)
+        report(base, mode, calibrations, directions)
+    except (blocks.BenchError, WaveformError, fitting.FitError, linloop.LoopError,
+            OSError, KeyError) as error:
         print(f"service bench failed: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
     finally:

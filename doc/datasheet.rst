@@ -183,7 +183,7 @@ because the reset is released in step with clk.
      - gm code that manual mode walks to, one code every TRIM_WAIT + 2 cycles
    * - 0x3
      - GM_MARGIN
-     - 2
+     - 3
      - Codes added to the code at which amp_hi falls
    * - 0x4
      - SEARCH_WINDOWS
@@ -302,9 +302,9 @@ steps.
 
 The defaults were set from the transistor benches. amp_det's worst falling settling time
 is 21.5 ns (2.2 reference cycles) at ss_hot, 16.5 ns at tt and 13.9 ns at ff_cold (amp_det
-bench, schematic), so TRIM_WAIT's 32 cycles leave a wide margin. GM_MARGIN = 2 keeps
-amp_hi high for a part trimmed at -40 C and run at 125 C at tt and ff_cold (output bench,
-0.593 and 0.588 V peak against the 0.5 V threshold), where a margin of 1 left 14 mV. C1
+bench, schematic), so TRIM_WAIT's 32 cycles leave a wide margin. GM_MARGIN = 3 keeps
+amp_hi high for a part trimmed at -40 C and 1.89 V and run at 125 C and 1.71 V at every
+corner, where a margin of 2 left amp_hi low at tt and ss_hot (section 10.6). C1
 returns to vmid within 10 mV through the hold switch in 16.6 and 18.8 us from the low and
 high rail at tt, 23.3 and 25.0 us at ss_hot and 11.8 and 13.4 us at ff_cold (make
 hold-release, schematic), so HOLD_TIME is 4000 cycles.
@@ -573,7 +573,7 @@ specified ranges (`make crossings` form, `signoff sim signoff/sweeps/crossings.t
 tuning`, outside CI): 3.0438 to 3.6397 GHz at ff_hot_low, 3.0491 to 3.6516 GHz at
 ss_hot_passives_low and 2.7344 to 3.3248 GHz at ff_cold_passives_high, with at least 59.3 %
 overlap and at most 1.908 V across an oxide. At ss_cold the tank does not start (section
-10.4).
+11.4).
 
 9. Results
 ----------
@@ -1214,7 +1214,7 @@ probes that combine the upper, lower and fixed sections' gate voltages in the wa
 bound how they move the tank, and taking the largest density at each frequency), the pump, R1, the reference (an assumed crystal
 oscillator), the dividers, the buffers and the supply. The supply term assumes a flat 30
 nV/rtHz on vdd from 10 kHz to 50 MHz through the pushing at the lock point, and gives 0.138
-to 0.162 ps at the three corners and 0.257 ps at ss_cold (section 10.4). A supply density
+to 0.162 ps at the three corners and 0.257 ps at ss_cold (section 11.4). A supply density
 of at most 55.6 nV/rtHz at the three corners, and 35.1 nV/rtHz at ss_cold, keeps the
 supply's share within 0.3 ps (figure supply_density_limit_nv), so 35 nV/rtHz is the
 density that the IP asks of its supply. The gate bias gives 0.155, 0.172 and 0.138 ps at
@@ -1369,7 +1369,7 @@ the CI runs did.
 9.5 Closed loop
 ~~~~~~~~~~~~~~~
 
-The whole transistor loop takes longer than 30 minutes of CPU at a corner (section 10.1),
+The whole transistor loop takes longer than 30 minutes of CPU at a corner (section 11.1),
 so the loop bench uses the two-run form at every corner. It first runs the blocks bench's
 calibration on the oscillator fixture in its own folder, which picks the band and gm (gm
 trimmed against the detector threshold measured at the corner) and gives the tuning curve
@@ -1579,10 +1579,234 @@ The figures of the CI run at commit c735546 are listed below.
      - 12.3 (7.5 minutes of wall time on two threads)
      -
 
-10. Runs outside CI
+10. Use in service
+------------------
+
+A DRAM PHY calibrates its clock once and then uses it while the die heats, cools and its
+supply moves. The band and gm that calibration leaves must then hold lock over -40 to
+125 C and 1.71 to 1.89 V, with the lock point inside 0.45 to 1.35 V and where the
+oscillator's gain keeps the bandwidth and peaking rows. This section gives what the
+present design does in service. It does not yet meet that aim at tt and ss.
+
+10.1 Service bench
+~~~~~~~~~~~~~~~~~~
+
+Bench service calibrates the part at -40 C and at 125 C at the corner's process and
+supply, with the blocks bench's calibration (band search at gm 15, gm trim, neighbour
+comparison at the trimmed gm, vctrl held at vmid). The band of each calibration is then
+run at the other temperature end with the supply 3 % under and over the corner's, bounded
+by the specified 1.71 to 1.89 V, so the use supplies are 1.746 and 1.854 V at tt, 1.71 and
+1.761 V at ss_hot and 1.833 and 1.89 V at ff_cold. Each use condition gives a tuning curve
+of eight vctrl points from 0.40 to 1.45 V, which ends where the tank stops rising.
+
+Three targets are placed at the hold frequency and half a band step either side, which
+covers every target for which calibration can choose that band. The lock point of each
+target is found on the curve, and the oscillator's gain there is the slope of a parabola
+through the three nearest points. The linear loop then gives bandwidth and peaking with the
+pump current, the filter and the pump's charge gain measured at the same use condition
+(pump fixtures, an AC run of vctrl and the ripple runs, as in the blocks bench). The
+linear loop matches the model's phase-step runs within 3 % (section 9.3). A target above
+the top of the curve rails the loop, and the bench then prints no vctrl figure for that
+side and no bandwidth or peaking, so that their rows fail.
+
+The gm of each calibration comes from the blocks bench's trim rule, which compares the
+tank's peak with an ideal threshold instead of amp_det (Design review, finding 34). At tt
+it leaves gm 3 at -40 C and gm 4 at 125 C.
+
+10.2 Lock points
+~~~~~~~~~~~~~~~~
+
+The rows of use in service are listed below, from runs of the service bench outside CI at
+commit 8edfeb5 (schematic, bank extracted). A railed point is a target that the band
+cannot reach at the use condition.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 22 17 17 18
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - service_vctrl_low
+     - at least 0.45 V
+     - 0.546
+     - 0.558
+     - 0.610
+   * - service_vctrl_high
+     - at most 1.35 V
+     - 1.265
+     - railed (1.190 at the points reached)
+     - 1.004
+   * - service_bandwidth
+     - 1.4 to 2.6 MHz
+     - 0.595
+     - not printed (railed)
+     - 1.707
+   * - service_peaking
+     - at most 1.5 dB
+     - 1.876
+     - not printed (railed)
+     - 1.123
+
+At tt the worst point is a part calibrated at -40 C and used at 125 C and 1.854 V with
+the target half a step above the hold frequency. It locks at 1.265 V, where the gain has
+fallen to 10.8 MHz/V against 38 to 44 MHz/V near the hold point. At ss_hot the same case
+asks for 1607.25 MHz from a band whose curve at 125 C tops out at 1606.17 MHz at 1.71 V
+and 1604.21 MHz at 1.761 V, so the loop rails. In the other direction, calibrated at
+125 C and used at -40 C, every target locks at every corner, between 0.546 and 0.883 V,
+but at ss and 1.71 V the bandwidth there is 1.21 to 1.48 MHz, because the pump gives
+237 uA at -40 C and 1.71 V against 334 uA at 1.761 V.
+
+10.3 Budget
+~~~~~~~~~~~
+
+The range that a part needs in service is the band step, the drift at the hold point in
+both directions, the supply's push in both directions and 50 mV of margin at each side at
+the curve's steepest gain. The usable span is the part of 0.45 to 1.35 V where the linear
+loop keeps 1.4 to 2.6 MHz and at most 1.5 dB with that condition's pump and filter, taken
+as the smallest over the four use conditions. The budget of each process is listed below,
+from the same runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Band step at the hold point (MHz)
+     - 9.02
+     - 10.35
+     - 7.93
+   * - Drift at the hold point, -40 to 125 C (ppm/C)
+     - -18.5
+     - -36.1
+     - -2.3
+   * - Drift, calibrated cold and used hot (MHz)
+     - -4.88
+     - -9.55
+     - -0.61
+   * - Drift, calibrated hot and used cold (MHz)
+     - +4.70
+     - +6.79
+     - +2.35
+   * - Pushing between the use supplies (MHz/V)
+     - -42.5
+     - -52.1
+     - -36.0
+   * - Supply term, half the spread at the hold (MHz)
+     - 2.30
+     - 1.34
+     - 1.02
+   * - Margin, 50 mV at each side (MHz)
+     - 4.42
+     - 4.90
+     - 3.89
+   * - Needed (MHz)
+     - 27.6
+     - 34.3
+     - 16.8
+   * - Usable span (MHz)
+     - 22.1
+     - 17.9
+     - 19.7
+
+The budget closes at ff_cold alone. At ss the drift both ways takes 16.3 MHz, near the
+whole usable span. The smallest span at ss_hot, 17.9 MHz, is the one at -40 C and 1.71 V,
+where the pump's low current keeps the loop's gain low over the whole band.
+
+10.4 Design changes
+~~~~~~~~~~~~~~~~~~~
+
+Moving the hold point 0.1 V up each band, by raising both tuned gate biases against vmid,
+removed the railed point at ss_hot but put the lowest lock point at 0.420 V with 0.91 MHz,
+because the needed range is larger than the usable span (doc/attempts/service-1.rst). The
+change was not kept. The budget shows that the tuned varactor cannot absorb the drift at
+ss, whatever its hold point. The candidate kept open is a slow tracking path, an
+integrator far below the loop's bandwidth that moves the varactor's fixed section until
+vctrl returns to the hold point, so that the tuned sections stay at their steepest point
+and the fixed section absorbs the step, the drift and the supply
+(doc/attempts/service-2.rst). The rows service_vctrl_high, service_bandwidth and
+service_peaking stand in signoff/pending.
+
+10.5 Supply at room temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The supply alone was moved from one end of 1.71 to 1.89 V to the other at 27 C by make
+service-supply, which runs the same bench with the part calibrated at each supply end at
+the corner's temperature and used at the other end. At tt (run outside CI at commit
+8edfeb5, schematic, bank extracted) calibration at 1.71 V leaves band 12 and gm 4 with
+the hold at 1595.62 MHz. At 1.89 V the target half a step above it locks at 1.232 V,
+where the gain is 14.3 MHz/V and the linear loop gives 0.77 MHz and 1.47 dB. Calibrated at
+1.89 V and used at 1.71 V, the three targets lock between 0.596 and 0.817 V with 1.71 to
+2.12 MHz. The supply's push over the whole range thus takes a part out of its bandwidth
+at tt by itself, without any change of temperature.
+
+10.6 Amplitude in service
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The output bench trims a part at -40 C and 1.89 V and runs the trimmed code at 125 C and
+1.71 V at the corner's process, the hottest use at the lowest supply of a part trimmed
+cold at the highest. With GM_MARGIN 2 the tank settled under the detector's threshold at
+tt and ss_hot, so GM_MARGIN now resets to 3 (Design failure notes, note 78). The runs of
+both margins are listed below (output bench outside CI, schematic with the bank
+extracted, the detector's threshold from amp_det bench runs at 125 C and 1.71 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Band and gm of the cold trim, GM_MARGIN 3
+     - 11, 3
+     - 4, 3
+     - 19, 3
+   * - amp_hi fell in the cold trim at gm
+     - 0
+     - 0
+     - 0
+   * - Tank at 125 C and 1.71 V, GM_MARGIN 2 (V peak)
+     - 0.454
+     - 0.435
+     - 0.467
+   * - Tank at 125 C and 1.71 V, GM_MARGIN 3 (V peak)
+     - 0.521
+     - 0.501
+     - 0.536
+   * - Detector threshold at 125 C and 1.71 V (V)
+     - 0.486
+     - 0.486
+     - 0.482
+   * - amp_hi at the end, GM_MARGIN 2 and 3
+     - 0 and 1
+     - 0 and 1
+     - 1 and 1
+   * - Fundamental at ck_out, GM_MARGIN 3 (dBc)
+     - -59.2
+     - -47.8
+     - -62.3
+   * - Every ck_out cycle at full swing, GM_MARGIN 3
+     - 1
+     - 1
+     - 1
+
+At ss_hot GM_MARGIN 3 clears the threshold by about 15 mV. The bench's amplitude and the
+detector's threshold are measured in different ways, so their difference is good to about
+20 mV, and amp_hi itself, from amp_det in the same run, is what the row
+hot_after_cold_amp_hi judges. In lock the logic still restarts calibration when amp_hi
+stays low for 256 cycles (section 5). Raising gm a code at a time in lock instead is
+listed in signoff/pending.
+
+11. Runs outside CI
 -------------------
 
-10.1 Whole transistor loop
+11.1 Whole transistor loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 `make loop-full CORNER=tt` runs every block on transistors through a 1 ns phase step,
@@ -1630,7 +1854,7 @@ and the remaining difference is recorded in doc/attempts/model_match-1.rst.
    Lock transient of the loop bench's settling run at tt (make lock, fitted oscillator and
    divider, other blocks schematic).
 
-10.2 Supply step
+11.2 Supply step
 ~~~~~~~~~~~~~~~~
 
 `make loop-supply` starts the whole transistor loop in lock at tt and steps vdd from 1.80
@@ -1642,7 +1866,7 @@ ps. The step moves vvar by at most 1.5 mV (tank bench), so most of the excursion
 from the core's own supply sensitivity, which the loop removes within its bandwidth. The
 specification sets no limit on it.
 
-10.3 Hold release
+11.3 Hold release
 ~~~~~~~~~~~~~~~~~
 
 `make -j3 hold-release` starts C1 at each rail with hold asserted and the pump off, and
@@ -1665,7 +1889,7 @@ times its return through the hold switch to within 10 mV of vmid (schematic).
      - 25.01
      - 13.41
 
-10.4 Crossings of the specified ranges
+11.4 Crossings of the specified ranges
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 `make -j8 crossings` runs the tuning, tank, pump, output and blocks benches at four
@@ -1821,7 +2045,7 @@ ps; the pushing is -59.5 MHz/V there, against -32.9 to -41.5 MHz/V at the three 
 The crossing runs took 3.2 to 3.9 CPU minutes for the tuning bench, 6.8 to 7.3 for the
 tank bench, 4.7 to 5.8 for the blocks bench and 4.8 to 7.1 for the output bench.
 
-11. CI time
+12. CI time
 -----------
 
 The CI run at commit c735546 (.ci/run on a fresh clone with ../shared beside it and an
@@ -1925,7 +2149,7 @@ beside the pins there from its fifth iteration to its 21st, 17 minutes into the 
 when that run was stopped (Design failure notes, note 76). With the pins on the top and
 bottom edges the flow takes 7.5 minutes of wall time.
 
-12. Open items
+13. Open items
 --------------
 
 Every row of the specification that is not met, and every part not yet built, stands in

@@ -450,3 +450,39 @@ still to come the table says so, and the case stands in signoff/pending.
        logic does. The code rose by one at tt and ss_hot, to gm 3 and 4 in the CI run at
        commit 9dfe059.
      - Benches blocks and loop, and unit tests of the rule.
+   * - 32
+     - Lock asserts after 1024 cycles with no change of the count difference, so a loop
+       within about 1000 ppm shows lock, and a loop that cannot hold its band slips, goes
+       through hold and relocks without a band search.
+     - major
+     - Not made yet. Lock is to rise only after a window that resolves the error of a
+       railed loop, and a loop that cannot hold its band is to search again from it.
+     - Open. Logic bench cases with the tank drifting 1 % down and up in lock and a loop
+       that slips every 3000 cycles are still to be written.
+   * - 33
+     - A part trimmed cool ends at gm 2 at tt, and at 125 C and 1.71 V its tank settles
+       under the detector's threshold, so amp_hi stays low and the logic restarts
+       calibration in use.
+     - major
+     - GM_MARGIN resets to 3, sized from the output bench's run trimmed at -40 C and
+       1.89 V and run at 125 C and 1.71 V. Raising gm a code at a time in lock, with no
+       restart, is not made yet.
+     - Row hot_after_cold_amp_hi at every corner (bench output), with out_swing and the
+       fundamental in the same run. The logic case with amp_hi falling in lock is open.
+   * - 34
+     - The blocks and loop benches trim gm against an ideal threshold instead of the
+       detector.
+     - minor
+     - Not made yet. Both benches take the logic's margin, now 3 codes, over the code
+       where the ideal threshold falls.
+     - Open. The output bench trims with amp_det; the blocks and loop benches do not.
+   * - 35
+     - A part calibrated at -40 C and used at 125 C leaves its band's usable window at ss,
+       and at tt its lock point reaches a gain at which bandwidth and peaking fail.
+     - major
+     - Not made yet. Moving the hold point 0.1 V up the band (doc/attempts/service-1.rst)
+       moved the failure from the top of the band to its bottom, and a slow tracking path
+       through the varactor's fixed section is under study (doc/attempts/service-2.rst).
+     - Rows service_vctrl_low (met), service_vctrl_high, service_bandwidth and
+       service_peaking at every corner (bench service), and the budget in section 10 of
+       the datasheet. The three open rows stand in signoff/pending.

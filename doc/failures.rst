@@ -644,3 +644,43 @@ before the LVT core, and the search walked at most four bands from it. The walk 
 on one band a step until the nearest band has both neighbours run, which the bank's 32
 bands bound, and the preset is 22; the run at commit c735546 found its lock band, 20,
 two bands from it.
+
+78. Hot-after-cold amplitude under the detector with a margin of two codes
+-------------------------------------------------------------------------
+
+With the output bench's hot-after-cold part trimmed at -40 C and 1.89 V and run at 125 C
+and 1.71 V, GM_MARGIN = 2 left amp_hi low at tt and ss_hot. The trim at the high supply
+sees amp_hi fall at gm 0, so the part ends at gm 2, and at the hot end and the low supply
+the tank settles at 0.454 and 0.435 V peak against the detector's 0.486 V (output bench,
+schematic with the bank extracted, runs outside CI). The trim had only been judged at each
+corner's own supply. GM_MARGIN now resets to 3, and the same runs end at 0.521, 0.501 and
+0.536 V peak with amp_hi high at tt, ss_hot and ff_cold.
+
+79. Service bench stopped in an operating point below the supply range
+----------------------------------------------------------------------
+
+The first service bench took its use supply 3 % under the corner's, 1.659 V at ss_hot. The
+AC run of vctrl at ss, -40 C and 1.659 V failed gmin and source stepping and sat in
+ngspice's transient operating point for 13 minutes before it was stopped. The supply is
+specified from 1.71 to 1.89 V, so the use supply is now 3 % either side of the corner's
+within that range, and the same deck at 1.71 V converges at once.
+
+80. Tuning curve that falls past its top
+----------------------------------------
+
+The service bench stopped at ss_hot with "the tank falls from 1608.83 to 1608.75 MHz as
+vctrl rises from 1.300 to 1.449 V". Past the top of its tuning range the tank falls a
+little as vctrl rises, because the tuned sections are fully depleted and the channel's
+junctions still move. A loop cannot lock on that part, so the curve now ends at its first
+fall and a target above it reads as a railed loop.
+
+81. Logic cases tied to a margin of two codes
+---------------------------------------------
+
+With GM_MARGIN at 3 the logic bench failed 44 checks. Its cases expected the trimmed code
+of a margin of two, stalled the model's tank at codes that the new trim no longer sits
+under, wrote a manual gm one code below the calibrated one, and placed the gm_tank case's
+target so that the new code gave a tie. The expected codes, the stall codes and the
+manual code moved with the margin, and the gm_tank band table moved up 1 MHz. The give-up
+check took gm 15 for a restart, which a trim capped at 15 now also gives, so it now looks
+for gm rising to 15 or the band moving to 16.

@@ -53,6 +53,8 @@ LOCK_STEP      = 20e-12                   # phase step of the model runs
 LOCK_CYCLES    = 3000
 
 BW_LIMITS      = (1.4e6, 2.6e6)
+FILTER_START   = {"r1": 9.75e3, "c1": 128e-12, "c2": 0.5e-12, "c_var": 7e-12,
+                  "c_gate": 9e-12, "r_gate": 100.0}   # where the filter fit starts
 VIEW           = "schematic, bank extracted"
 JOBS_DEFAULT   = 6                        # ngspice runs at once, one thread each
 OPTIONAL_DEFAULTS = {
@@ -1062,9 +1064,7 @@ def collect_block_runs(corner, queued):
     """Everything measured, once the queued runs are done, and the model's values."""
     calibration, fit, points, runs = (queued[key]
                                       for key in ("calibration", "fit", "points", "runs"))
-    nominal = {"r1": 9.75e3, "c1": 128e-12, "c2": 0.5e-12, "c_var": 7e-12,
-               "c_gate": 9e-12, "r_gate": 100.0}
-    filter_values, filter_rms = fit_filter(runs["impedance"].result(), nominal)
+    filter_values, filter_rms = fit_filter(runs["impedance"].result(), FILTER_START)
     lowpass = linloop.Filter(**filter_values)
 
     pump = runs["fixtures"].result()
