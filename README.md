@@ -38,7 +38,7 @@ stood in signoff/pending (jitter and the three hot-after-cold rows). The commit 
 them out, 0642a5b, changes nothing else that CI runs; its CI run finished green in 23.3
 minutes and ended SIGNOFF OPEN, with every item that failed in signoff/pending and the
 same figures but for six of four rows that moved in the fourth digit (the datasheet's
-section 11, CI time). The capacitor bank is drawn and simulated from its extracted layout,
+section 12, CI time). The capacitor bank is drawn and simulated from its extracted layout,
 and every other block from its schematic, at the three corners of the specification; the
 mismatch samples run at tt. The loop rows come from the two-run form (a settling run with
 the oscillator and divider fitted to the oscillator fixture's runs at that corner and
@@ -148,6 +148,7 @@ the datasheet, failures too:
 | `make loop-full CORNER=tt` | the whole transistor loop from a 1 ns phase step |
 | `make loop-supply` | a 5 % supply step in the locked loop |
 | `make -j3 hold-release` | C1 back to vmid through the hold switch from each rail |
+| `make service-supply CORNER=tt` | a part calibrated at one end of 1.71 to 1.89 V and used at the other, at the corner's temperature |
 | `make -j8 crossings` | the shortest bench of each block at the crossings of the specified ranges |
 | `make -j3 plots` | the tuning bench at the three corners, drawn into doc/plots/tuning.png |
 | `make layout-plot` | the drawn bank, drawn into doc/plots/cap_bank_layout.png |
