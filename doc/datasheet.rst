@@ -309,12 +309,14 @@ returns to vmid within 10 mV through the hold switch in 16.6 and 18.8 us from th
 high rail at tt, 23.3 and 25.0 us at ss_hot and 11.8 and 13.4 us at ff_cold (make
 hold-release, schematic), so HOLD_TIME is 4000 cycles.
 
-In the logic bench of the CI run at commit c735546, whose loop model has the blocks
+In the logic bench of the CI run at commit 557e72c, whose loop model has the blocks
 bench's pump and filter at tt, a calibration with a band centre on the target sets cal_done
 26351 reference cycles (264 us) after reset, of which the gate wait takes the first 16384
 and the first hold 4000, and lock follows 1037 cycles later. With the target 0.45 of a
 band step from a centre, cal_done comes after 34577 cycles (346 us), because each pass
-then measures a neighbour as well (logic bench, model). In the CI run at commit 9dfe059,
+then measures a neighbour as well (logic bench, model). Both trims end at gm 8 with
+GM_MARGIN 3, and the cycle counts are those of the CI run at commit c735546 with
+GM_MARGIN 2, since the trim walks down from gm 15 to the same fall either way. In the CI run at commit 9dfe059,
 before the gate wait, they were 14166 and 22392 cycles.
 
 5.1 Detector threshold
@@ -578,9 +580,11 @@ overlap and at most 1.908 V across an oxide. At ss_cold the tank does not start 
 9. Results
 ----------
 
-All figures in this section come from the CI run of `signoff run signoff/aldra.toml` on a
-fresh clone at commit c735546, unless a run is named beside them, with the capacitor bank extracted from its layout and every
-other leaf cell simulated from its schematic, at the three corners of the specification
+The tables of sections 9.1 and 9.4 come from the CI run of `signoff run
+signoff/aldra.toml` on a fresh clone at commit 557e72c, with GM_MARGIN 3. The other
+figures of this section come from the CI run at commit c735546, with GM_MARGIN 2, unless
+a run is named beside them. Both runs have the capacitor bank extracted from its layout
+and every other leaf cell simulated from its schematic, at the three corners of the specification
 (tt at 1.8 V and 27 C, ss_hot at 1.71 V and 125 C with the passives high, ff_cold at 1.89
 V and -40 C with the passives low). The mismatch samples run at tt with fixed seeds.
 Random jitter is an estimate from device noise (.noise) and simulated sensitivities,
@@ -623,15 +627,15 @@ signoff/pending with their reasons.
      - tuning
    * - ref_spur
      - at most -42 dBc
-     - -80.8
-     - -82.93
-     - -83.37
+     - -80.87
+     - -83.09
+     - -84.05
      - blocks
    * - ref_spur_stretch
      - at most -45 dBc (stretch)
-     - -80.8
-     - -82.93
-     - -83.37
+     - -80.87
+     - -83.09
+     - -84.05
      - blocks
    * - fundamental
      - at most -25 dBc
@@ -641,9 +645,9 @@ signoff/pending with their reasons.
      - output
    * - fundamental_corners
      - at most -25 dBc
-     - -57.24
-     - -47.34
-     - -50.17
+     - -55.08
+     - -47.15
+     - -48.79
      - output
    * - duty
      - at least 46 and at most 54 %
@@ -653,9 +657,9 @@ signoff/pending with their reasons.
      - output
    * - duty_corners
      - at least 46 and at most 54 %
-     - 50.17
-     - 50.34
-     - 48.37
+     - 50.35
+     - 50.33
+     - 47.51
      - output
    * - static_phase
      - at most 20 ps
@@ -671,27 +675,27 @@ signoff/pending with their reasons.
      - pump
    * - bandwidth
      - at least 1.4 and at most 2.6 MHz
-     - 2.285
-     - 2.081
-     - 2.24
+     - 2.241
+     - 2.061
+     - 2.167
      - blocks
    * - peaking
      - at most 1.5 dB
-     - 0.837
-     - 1.276
-     - 1.091
+     - 0.767
+     - 1.295
+     - 1.181
      - blocks
    * - jitter
      - at most 1.5 ps
-     - 0.3515
-     - 0.3906
-     - 0.3389
+     - 0.3482
+     - 0.3896
+     - 0.3347
      - blocks
    * - jitter_stretch
      - at most 1.1 ps (stretch)
-     - 0.3515
-     - 0.3906
-     - 0.3389
+     - 0.3482
+     - 0.3896
+     - 0.3347
      - blocks
    * - lock_typical
      - at least 1
@@ -707,21 +711,21 @@ signoff/pending with their reasons.
      - loop
    * - model_match
      - at most 20 %
-     - 11.22
-     - 18.23
-     - 8.042
+     - 11.84
+     - 19.59
+     - 9.239
      - loop
    * - power
      - at most 36 mW
-     - 26.78
+     - 27.57
      - not run there
      - not run there
      - loop
    * - a2_relation
      - at most 25 %
-     - 187.2
-     - 58.9
-     - 377.5
+     - 197.8
+     - 61
+     - 401.1
      - tank
    * - logic_failures
      - at most 0
@@ -749,25 +753,25 @@ signoff/pending with their reasons.
      - flow
    * - flow_setup_slow
      - at least 0 ns
-     - 0.862
+     - 0.674
      - not run there
      - not run there
      - flow
    * - flow_hold_slow
      - at least 0 ns
-     - 0.353
+     - 0.561
      - not run there
      - not run there
      - flow
    * - flow_setup_fast
      - at least 0 ns
-     - 3.635
+     - 3.637
      - not run there
      - not run there
      - flow
    * - flow_hold_fast
      - at least 0 ns
-     - 0.137
+     - 0.158
      - not run there
      - not run there
      - flow
@@ -803,9 +807,9 @@ signoff/pending with their reasons.
      - tuning
    * - start_margin
      - at least 2
-     - 3.039
-     - 2.35
-     - 3.968
+     - 3.08
+     - 2.346
+     - 3.957
      - tank
    * - bias_start
      - at most 3 us
@@ -815,9 +819,9 @@ signoff/pending with their reasons.
      - tank
    * - step_gain
      - at least 0.97
-     - 1.009
-     - 1.005
-     - 1.001
+     - 0.9951
+     - 0.9989
+     - 1.007
      - tank
    * - out_swing
      - at least 1
@@ -851,9 +855,9 @@ signoff/pending with their reasons.
      - output
    * - hot_after_cold_fundamental
      - at most -25 dBc
-     - -60.08
-     - -59.07
-     - -62.35
+     - -59.18
+     - -47.82
+     - -62.33
      - output
    * - hot_after_cold_trimmed
      - at least 1
@@ -873,11 +877,42 @@ signoff/pending with their reasons.
      - 1
      - 1
      - output
+   * - hot_after_cold_amp_hi
+     - at least 1
+     - 1
+     - 1
+     - 1
+     - output
+   * - service_vctrl_low
+     - at least 0.45 V
+     - 0.5459
+     - 0.5576
+     - 0.6104
+     - service
+   * - service_vctrl_high
+     - at most 1.35 V
+     - 1.265
+     - railed
+     - 1.004
+     - service
+   * - service_bandwidth
+     - at least 1.4 and at most 2.6 MHz
+     - 0.5949
+     - not printed
+     - 1.707
+     - service
+   * - service_peaking
+     - at most 1.5 dB
+     - 1.876
+     - not printed
+     - 1.123
+     - service
 
-static_phase and a2_relation stand in signoff/pending. Jitter and the three hot-after-cold
-rows, which the CI run at commit 9dfe059 missed, are met at every corner since the gate
-bias filter, the LVT pair and the bias cell's kick from vdd (Design review, findings 23 and
-24).
+static_phase, a2_relation, service_vctrl_high, service_bandwidth and service_peaking stand
+in signoff/pending. The hot-after-cold rows now trim at -40 C and 1.89 V and run at 125 C
+and 1.71 V, and the service rows are described in section 10. With GM_MARGIN 3 every code
+that the blocks, loop, tank and output benches use is one higher than in the CI run at
+commit c735546, and model_match at ss_hot rose from 18.23 to 19.59 %.
 
 9.2 Tank and tuning
 ~~~~~~~~~~~~~~~~~~~
@@ -1232,11 +1267,12 @@ tt, ss_hot and ff_cold, within its budget of 0.3 ps.
 
 Bench output runs the oscillator with every real load, amp_det, the TIA and the buffer
 into 30 fF, trims gm as the logic does, and measures ck_out at the final code. At each
-corner's process and supply it also trims at -40 C and runs the same code at 125 C. A
-third run walks gm from 15 down to the trimmed code one code per wait, as the logic moves
-a manual gm, with no jump (row gm_walk). Its wait is the trim's, two or three reference
-cycles over amp_det's falling settling, which is harder on the tank than the 34 cycles
-that the logic waits after reset.
+corner's process it also trims at -40 C and 1.89 V and runs the same code at 125 C and
+1.71 V (section 10.6). A third run walks gm from 15 down to the trimmed code one code per
+wait, as the logic moves a manual gm, with no jump (row gm_walk). Its wait is the trim's,
+two or three reference cycles over amp_det's falling settling, which is harder on the
+tank than the 34 cycles that the logic waits after reset. The figures of the CI run at
+commit 557e72c, with GM_MARGIN 3, are listed below (schematic, bank extracted).
 
 .. list-table::
    :header-rows: 1
@@ -1251,61 +1287,65 @@ that the logic waits after reset.
      - 4
      - 19
    * - gm after the trim
-     - 2
-     - 4
-     - 2
+     - 3
+     - 5
+     - 3
    * - Tank amplitude at the trimmed gm (V peak)
-     - 0.614
-     - 0.540
-     - 0.760
+     - 0.672
+     - 0.564
+     - 0.808
    * - a2 at the centre tap (mV)
-     - 26.5
-     - 29.6
-     - 21.4
+     - 24.6
+     - 29.4
+     - 20.4
    * - Fundamental at ck_out (dBc)
-     - -57.2
-     - -47.3
-     - -50.2
+     - -55.1
+     - -47.1
+     - -48.8
    * - Duty at vdd/2 (%)
-     - 50.17
-     - 50.34
-     - 48.37
+     - 50.35
+     - 50.33
+     - 47.51
    * - Smallest ck_out cycle into 30 fF (V)
      - 1.91
      - 1.75
      - 2.00
-   * - Trimmed at -40 C, then run at 125 C: trimmed
+   * - Trimmed at -40 C and 1.89 V: band and gm
+     - 11, 3
+     - 4, 3
+     - 19, 3
+   * - Then run at 125 C and 1.71 V: amp_hi at the end
      - 1
      - 1
      - 1
    * - the same: fundamental (dBc)
-     - -60.1
-     - -59.1
+     - -59.2
+     - -47.8
      - -62.3
    * - the same: smallest cycle (V)
-     - 1.86
-     - 1.76
-     - 1.88
+     - 1.75
+     - 1.75
+     - 1.67
    * - the same: tank amplitude (V peak)
-     - 0.507
-     - 0.493
-     - 0.571
+     - 0.521
+     - 0.501
+     - 0.536
    * - Walk from gm 15 to the trimmed code: smallest cycle (V)
      - 1.91
      - 1.75
      - 2.00
    * - the same: tank amplitude (V peak)
-     - 0.612
-     - 0.539
-     - 0.759
+     - 0.670
+     - 0.564
+     - 0.807
    * - the same: amp_hi at the end
      - 1
      - 1
      - 1
    * - CPU (min)
-     - 6.1
-     - 6.1
-     - 4.7
+     - 7.3
+     - 7.7
+     - 5.6
 
 The trim starts at gm 15 and, after the two start cycles, jumps to gm 4, where it is held
 for two of the corner's gm waits before it steps down by the logic's rule. The tank
@@ -1313,7 +1353,7 @@ amplitude rises with gm and every wait outlasts amp_det's falling settling, so t
 logic's walk from gm 15 reaches gm 4 in the same settled state and takes the same
 decisions below it. Where amp_hi is low at gm 4 after the jump, the bench runs the full
 walk from gm 15 in its place. The run at 125 C after the cold trim takes the same jump
-when its code is below 4. In the CI run at commit c735546 every trim, cold trim and hot
+when its code is below 4. In the CI run at commit 557e72c every trim, cold trim and hot
 run took the jump, and none needed the full walk. At ff_cold, whose own temperature is
 -40 C, the cold trim is the corner's trim.
 
@@ -1616,8 +1656,9 @@ it leaves gm 3 at -40 C and gm 4 at 125 C.
 10.2 Lock points
 ~~~~~~~~~~~~~~~~
 
-The rows of use in service are listed below, from runs of the service bench outside CI at
-commit 8edfeb5 (schematic, bank extracted). A railed point is a target that the band
+The rows of use in service are listed below, from the service bench in the CI run at
+commit 557e72c (schematic, bank extracted), which gave the same figures as runs outside
+CI at commit 8edfeb5. A railed point is a target that the band
 cannot reach at the use condition.
 
 .. list-table::
@@ -1667,7 +1708,7 @@ both directions, the supply's push in both directions and 50 mV of margin at eac
 the curve's steepest gain. The usable span is the part of 0.45 to 1.35 V where the linear
 loop keeps 1.4 to 2.6 MHz and at most 1.5 dB with that condition's pump and filter, taken
 as the smallest over the four use conditions. The budget of each process is listed below,
-from the same runs.
+from the same CI run.
 
 .. list-table::
    :header-rows: 1
@@ -2048,30 +2089,18 @@ tank bench, 4.7 to 5.8 for the blocks bench and 4.8 to 7.1 for the output bench.
 12. CI time
 -----------
 
-The CI run at commit c735546 (.ci/run on a fresh clone with ../shared beside it and an
-empty HOME, 8 cores) took 23.8 minutes: 18.7 for the specification's rows, 4.4 for the
-three planted faults of signoff/aldra.toml, which the sign-off tool runs after every other
-check, a few seconds for signoff/cap_bank.toml with its fault, and the rest for the build
-and the unit tests. It failed only because four rows that it met still stood in
-signoff/pending (jitter and the three hot-after-cold rows), which the sign-off tool
-reports as a failure until they are taken out. The commit that took them out, 0642a5b, which
-changes nothing else that CI runs, was run in the same way: .ci/run finished with exit
-code 0 in 23.3 minutes, 19.1 for the rows and 3.9 for the faults, and signoff/aldra.toml
-ended SIGNOFF OPEN with static_phase and a2_relation open and the three faults caught, and
-signoff/cap_bank.toml SIGNOFF PASS.
+The CI run at commit 557e72c (.ci/run on a fresh clone with ../shared beside it and an
+empty HOME, 8 cores) finished with exit code 0 in 35.3 minutes: 29.6 for the
+specification's rows, 4.8 for the three planted faults of signoff/aldra.toml, which the
+sign-off tool runs after every other check, a few seconds for signoff/cap_bank.toml with
+its fault, and the rest for the packages, the build and the unit tests. A design study's
+simulations ran beside it on the same machine, with up to six ngspice processes of their
+own, so the wall time and the CPU of every bench are higher than the run alone would give.
+signoff/aldra.toml ended SIGNOFF OPEN with every failed item in signoff/pending and the
+three faults caught, and signoff/cap_bank.toml SIGNOFF PASS.
 
-The two runs gave the same figure for every row at every corner and in every sample except
-six figures of four rows, which moved in the fourth digit: bandwidth at ss_hot and ff_cold (2.0808 and 2.2405
-against 2.0809 and 2.2395 MHz), peaking at ff_cold (1.091 against 1.087 dB), model_match
-at ff_cold (8.042 against 8.044 %) and step_gain at tt and ff_cold (1.0089 and 1.0008
-against 1.0069 and 0.9979). The decks of the two runs differ only in their paths; the
-tank bench's run without a step already differs in the last printed digit of one sample
-after 17 ns, and the oscillator's runs carry such a difference on. A run of the tank bench
-outside CI at commit b5acca0 gave 1.0059 at tt. Each of these moves is far inside its
-row's margin.
-
-The CPU minutes of each bench in the run at commit c735546 are listed below. The pump
-decks give ngspice's analysis time, and the other benches their own CPU time.
+The CPU minutes of each bench in that run are listed below. The pump decks give ngspice's
+analysis time, and the other benches their own CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -2083,71 +2112,67 @@ decks give ngspice's analysis time, and the other benches their own CPU time.
      - ff_cold
      - Samples at tt
    * - tuning
-     - 3.3
-     - 3.2
-     - 4.1
+     - 4.8
+     - 4.7
+     - 5.8
      -
    * - tank
-     - 7.0
-     - 6.7
-     - 7.5
+     - 8.8
+     - 8.4
+     - 9.5
      -
    * - pump
-     - 0.7
+     - 1.1
      - 1.2
-     - 1.3
-     - 0.7 to 0.9 each, 7.7 in all
+     - 1.7
+     - 0.9 to 1.1 each, 9.7 in all
    * - pump_rails_low
-     - 0.5
+     - 0.7
+     - 0.8
      - 0.6
-     - 0.5
      -
    * - pump_rails_high
-     - 0.5
      - 0.6
-     - 0.5
+     - 0.7
+     - 0.6
      -
    * - blocks
-     - 4.8
-     - 4.9
-     - 6.1
+     - 7.2
+     - 6.8
+     - 8.0
      -
    * - loop
-     - 7.2
-     - 7.6
-     - 8.8
+     - 10.0
+     - 10.4
+     - 11.3
      -
    * - output
-     - 6.1
-     - 6.1
-     - 4.7
-     - 1.2 to 1.5 each, 13.7 in all
+     - 7.3
+     - 7.7
+     - 5.6
+     - 1.6 to 2.1 each, 18.3 in all
+   * - service
+     - 13.0
+     - 12.5
+     - 12.4
+     -
    * - logic
-     - 3.8
+     - 5.2
      -
      -
      -
    * - flow
-     - 12.3
+     - 14.8
      -
      -
      -
 
-The rows took about 132 CPU minutes, against 145 in the CI run at commit 9dfe059. The tank
-bench's new runs (the loss and negative conductance AC runs, the gate settling run of 300
-us, the pushing runs and the step gain's run without a step) added 1.0 to 1.2 minutes at
-each corner, and the logic bench took 0.8 minutes more with the gate wait in every case
-and the gate_settle case. The flow took 12.3 CPU minutes against 18.9 in the CI run at
-commit 9dfe059, and started about 11 minutes into the check, so the rows ended at 18.7
-minutes. The blocks bench, the output bench's samples and the tuning bench took less than
-in that run.
-
-The CI run of the design of commit b5acca0, before the logic's pins were moved, took 59.2
-minutes and failed. In a run of the same commit outside CI, the floorplan put a met4 power
-stripe at the core's right edge, and the detailed router kept ten met3 spacing violations
-beside the pins there from its fifth iteration to its 21st, 17 minutes into the route,
-when that run was stopped (Design failure notes, note 76). With the pins on the top and
-bottom edges the flow takes 7.5 minutes of wall time.
+The rows took about 210 CPU minutes, against 132 in the CI run at commit c735546, which
+ran alone. The service bench adds 38 of them. The rest of the rise is the load of the
+study's runs beside the CI run: the tuning bench, whose runs did not change, took 4.7 to
+5.8 minutes against 3.2 to 4.1, and the oversubscribed cores cost each run about half as
+much CPU again (the note in python/aldra/cores.py). The CI run of a commit alone has not been made since the
+service bench was added.
 
 13. Open items
 --------------
@@ -2155,8 +2180,14 @@ bottom edges the flow takes 7.5 minutes of wall time.
 Every row of the specification that is not met, and every part not yet built, stands in
 signoff/pending with its reason, and CI prints that list after each run.
 
-After the CI run at commit c735546 the list holds:
+After the CI run at commit 557e72c the list holds:
 
+- service_vctrl_high, service_bandwidth and service_peaking: a part calibrated at one
+  temperature end and used at the other leaves its band's usable span at tt and ss, and
+  rails at ss (section 10, Design review, finding 35).
+- lock_in_service, amplitude_in_lock and one_trim_rule: the logic's lock and recovery in
+  use, its gm step in lock, and the blocks and loop benches' trim (Design review,
+  findings 32 to 34).
 - static_phase: 20.37 ps in one of the ten mismatch samples at tt, and 20.18 and 28.47 ps
   at ss_cold and ss_hot_passives_low (crossing_pump_ss_cold, crossing_pump_passives_low),
   against 20 ps (Design review, finding 28).
@@ -2167,6 +2198,6 @@ After the CI run at commit c735546 the list holds:
 - start_margin_top_band: in band 31 the start margin at ss_hot is 1.85 against the 2 that
   the lock band meets.
 - model_match_overshoot: model_match ends before the overshoot (Design review, finding
-  26).
+  26), and with GM_MARGIN 3 it reads 19.59 % at ss_hot against 20 %.
 - vco_loads_detector_load: the output bench's tank nodes carry about 8 fF more than the
   design.
