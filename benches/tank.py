@@ -30,7 +30,8 @@ PRESETS = {
     "ss_hot":  {"band": 4,  "gm": 5},
     "ff_cold": {"band": 20, "gm": 3},
 
-    # crossings of the specified ranges, run outside CI (make crossings)
+    # crossings of the specified ranges, run outside CI (make crossings); their
+    # codes are the trims of make crossings at GM_MARGIN 2 plus one, not yet rerun
     "ss_cold":               {"band": 5,  "gm": 4},
     "ff_hot_low":            {"band": 22, "gm": 3},
     "ss_hot_passives_low":   {"band": 22, "gm": 5},
