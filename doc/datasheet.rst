@@ -2171,8 +2171,8 @@ The rows took about 210 CPU minutes, against 132 in the CI run at commit c735546
 ran alone. The service bench adds 38 of them. The rest of the rise is the load of the
 study's runs beside the CI run: the tuning bench, whose runs did not change, took 4.7 to
 5.8 minutes against 3.2 to 4.1, and the oversubscribed cores cost each run about half as
-much CPU again (the note in python/aldra/cores.py). The CI run of a commit alone has not been made since the
-service bench was added.
+much CPU again (the note in python/aldra/cores.py). The CI run of a commit alone has not
+been made since the service bench was added.
 
 13. Open items
 --------------
