@@ -1770,8 +1770,11 @@ ss, whatever its hold point. The candidate kept open is a slow tracking path, an
 integrator far below the loop's bandwidth that moves the varactor's fixed section until
 vctrl returns to the hold point, so that the tuned sections stay at their steepest point
 and the fixed section absorbs the step, the drift and the supply
-(doc/attempts/service-2.rst). The rows service_vctrl_high, service_bandwidth and
-service_peaking stand in signoff/pending.
+(doc/attempts/service-2.rst). A study with chf forced by an ideal source, outside CI,
+reached all twelve targets at every corner with the loop's rows met once the fixed
+section's feed sat 0.2 V lower, and 9 of 12 at ss_hot with the feed as drawn. The path
+is not built yet, so the rows service_vctrl_high, service_bandwidth and service_peaking
+stand in signoff/pending.
 
 10.5 Supply at room temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
