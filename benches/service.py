@@ -66,7 +66,8 @@ def loop_at(corner, pool, calibration, vmid, levels):
     gain = blocks.charge_gain(pump["p0"], rippled["icp_slope"])
     icp = {level: gain * 0.5 * (pump[name]["up"] + pump[name]["dn"])
            for name, level in zip(points, levels)}
-    return linloop.Filter(**values), icp, rms
+    print(f"{corner.name}: filter fitted within {rms:.3f} in log and radians", file=sys.stderr)
+    return linloop.Filter(**values), icp
 
 
 def keeps_loop(icp, kvco, lowpass):
@@ -118,7 +119,7 @@ def direction(base, pool, calibration, move, uses):
         locks = {name: service.lock_point(curve, target) for name, target in aimed.items()}
         levels = [locks["hold"][0] or vmid] + [vctrl for vctrl, _ in locks.values()
                                                 if vctrl is not None]
-        lowpass, icp, rms = loop_at(corner, pool, calibration, vmid, levels)
+        lowpass, icp = loop_at(corner, pool, calibration, vmid, levels)
         for name, (vctrl, kvco) in locks.items():
             # a point where the curve has turned flat holds no lock either
             if vctrl is not None and kvco <= 0:
@@ -136,7 +137,6 @@ def direction(base, pool, calibration, move, uses):
         # the usable span of this curve, at the pump current of the hold target
         keeps = lambda vctrl: keeps_loop(icp[levels[0]], service.gain(curve, vctrl), lowpass)
         found[f"usable_{tag}"] = service.usable_span(curve, keeps, *WINDOW)
-        found[f"filter_rms_{tag}"] = rms
     return found
 
 
@@ -157,7 +157,7 @@ def measure(base, pool, mode):
 
 
 def budget(calibrations, directions):
-    """Drift at fixed vctrl, the supply's push and the usable span, in Hz."""
+    """Drift at the hold point's vctrl and the supply's push there, in Hz."""
     figures = {}
     for (cal_end, use_end), found in directions.items():
         calibration = calibrations[cal_end]
