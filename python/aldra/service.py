@@ -4,6 +4,7 @@
 
 import re
 
+from aldra.loopmeas import value_at
 from aldra.waveform import WaveformError
 
 
@@ -64,11 +65,11 @@ def lock_point(curve, target):
 def value(curve, vctrl):
     """The curve's frequency at vctrl, straight between measured points."""
     points = ordered(curve)
-    for (v1, f1), (v2, f2) in zip(points, points[1:]):
-        if v1 <= vctrl <= v2:
-            return f1 + (f2 - f1) * (vctrl - v1) / (v2 - v1)
-    raise ServiceError(f"vctrl {vctrl:g} V lies outside the curve's {points[0][0]:g} "
-                       f"to {points[-1][0]:g} V")
+    try:
+        return value_at([v for v, _ in points], [f for _, f in points], vctrl)
+    except WaveformError:
+        raise ServiceError(f"vctrl {vctrl:g} V lies outside the curve's {points[0][0]:g} "
+                           f"to {points[-1][0]:g} V") from None
 
 
 # ------------------------------------------------------------------------------
