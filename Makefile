@@ -11,7 +11,7 @@ PYTHON   ?= python3
 # Plots use Debian's interpreter, where .ci/packages installs matplotlib
 PLOT_PYTHON ?= /usr/bin/python3
 
-CELLS := vco_core varactor cap_bank coil tank_buf tspc_div2 pfd charge_pump \
+CELLS := vco_core varactor chf_track cap_bank coil tank_buf tspc_div2 pfd charge_pump \
          loop_filter bias amp_det tia out_buffer
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)

@@ -12,7 +12,7 @@
 
 * Phase is counted in tank cycles on a 1 F integrator. tp and tn leave through
 * 100 ohm, about half the tank's parallel resistance.
-.subckt vco_model vdd vss vctrl vvar_high vvar_low en gm0 gm1 gm2 gm3 b0 b1 b2 b3 b4 ct ck tp tn
+.subckt vco_model vdd vss vctrl vvar_high vvar_low vmid ibias track en gm0 gm1 gm2 gm3 b0 b1 b2 b3 b4 ct ck tp tn
 + ftank0=1.6e9 kvtank=40e6 vlock=0.9 amplitude=0.5 a2=0.03 phase0=0
 bphase 0 phase i = {ftank0} + {kvtank}*(v(vctrl)-{vlock})
 cphase phase 0 1
@@ -121,7 +121,7 @@ bout out vss v = v(in,vss)
 * divide-by-16 is taken here from the phase, so ck carries the divided clock
 * and the divider stand-in only buffers it. Nothing in this pair runs at the
 * tank frequency, which keeps the settling run's time steps long.
-.subckt vco_fitted vdd vss vctrl vvar_high vvar_low en gm0 gm1 gm2 gm3 b0 b1 b2 b3 b4 ct ck tp tn
+.subckt vco_fitted vdd vss vctrl vvar_high vvar_low vmid ibias track en gm0 gm1 gm2 gm3 b0 b1 b2 b3 b4 ct ck tp tn
 + f0=1.6e9 k1=40e6 k2=0 vcg0=-0.7 phase0=0
 bvcg vcg 0 v = v(vctrl) - 0.25*(v(xvar.gp) + v(xvar.gn) + v(xvar.gpl) + v(xvar.gnl)) - {vcg0}
 bphase 0 phase i = ({f0} + {k1}*v(vcg) + {k2}*v(vcg)*v(vcg))/16
@@ -131,7 +131,10 @@ btank tank vss v = v(vdd,vss)/2
 rtp tank tp 10
 rtn tank tn 10
 rct tank ct 50
-xvar tp tn vctrl vvar_high vvar_low vdd vss varactor
+* The fit has no term in chf, so its tracking cell stays held and chf at its
+* reset; the tracking path is three decades slower than the settling run.
+xvar tp tn vctrl vvar_high vvar_low vdd vss chf varactor
+xtrk vdd vss ibias vctrl vmid 0 vvar_low chf chf_track
 bck cks vss v = v(vdd,vss)/2*(1 + tanh(8*sin(2*pi*v(phase))))
 xckp ckb cks vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2
 xckn ckb cks vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1

@@ -9,7 +9,8 @@
 * point at full supply gives the settled levels.
 
 xbias  vdd 0 vdd ibias icp vmid vvar_high vvar_low vref bias
-xvar   tq tq vq vvar_high vvar_low vdd 0 varactor
+xvar   tq tq vq vvar_high vvar_low vdd 0 chf varactor
+xtrk   vdd 0 ibias vq vmid 0 vvar_low chf chf_track
 vdd    vdd 0 {supply}
 vtq    tq  0 {supply / 2}
 vq     vq  0 0.85
@@ -34,7 +35,7 @@ let gp         = v(xvar.gp)
 let gn         = v(xvar.gn)
 let gpl        = v(xvar.gpl)
 let gnl        = v(xvar.gnl)
-let chf        = v(xvar.chf)
+let chf        = v(chf)
 echo settled $&quiet_high $&quiet_low $&gp $&gn $&gpl $&gnl $&chf
 let shift_quiet_high = 1e6 * (quiet_high - v(vvar_high))
 let shift_quiet_low  = 1e6 * (quiet_low - v(vvar_low))
@@ -42,7 +43,7 @@ let shift_gp         = 1e6 * (gp - v(vvar_high))
 let shift_gn         = 1e6 * (gn - v(vvar_high))
 let shift_gpl        = 1e6 * (gpl - v(vvar_low))
 let shift_gnl        = 1e6 * (gnl - v(vvar_low))
-let shift_chf        = 1e6 * (chf - v(vvar_low))
+let shift_chf        = 1e6 * (chf - v(xtrk.tap))
 echo shift $&shift_quiet_high $&shift_quiet_low $&shift_gp $&shift_gn $&shift_gpl $&shift_gnl
 echo channel $&shift_chf
 destroy all
@@ -55,7 +56,7 @@ alter @vdd[pwl] = [ 0 0 $&ramp $&supply 1 $&supply ]
 alter @vtq[pwl] = [ 0 0 $&ramp $&half   1 $&half ]
 
 tran $&step $&stop 0 $&step
-wrdata gate_settle.txt v(xvar.quiet_high) v(xvar.quiet_low) v(xvar.gp) v(xvar.gn) v(xvar.gpl) v(xvar.gnl) v(xvar.chf)
+wrdata gate_settle.txt v(xvar.quiet_high) v(xvar.quiet_low) v(xvar.gp) v(xvar.gn) v(xvar.gpl) v(xvar.gnl) v(chf)
 .endc
 
 .end

@@ -166,6 +166,15 @@ def reference(vdd, rises, stop):
     return pwl(points)
 
 
+def track_source(vdd, pumped):
+    """The logic's track, which rises one reference cycle after the pump comes
+    on out of hold. It starts low, so the operating point finds chf at its
+    reset, as calibration leaves it; with the pump off it stays low."""
+    if not pumped:
+        return "vtrsrc trsrc 0 0"
+    return (f"vtrsrc trsrc 0 pulse(0 {vdd} {REF_PERIOD:.6e} {EDGE:.3e} {EDGE:.3e} 1 2)")
+
+
 def deck(setup, name, codes, ref_text, pumped, stop, max_step, supply=None):
     includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
     for block, files in LEVELS.items():
@@ -190,8 +199,10 @@ def deck(setup, name, codes, ref_text, pumped, stop, max_step, supply=None):
         "xrefdrv refsrc ref bench 0 clock_drive",
         f"vcpsrc cpsrc 0 {vdd if pumped else 0}",
         "xcpdrv cpsrc cp_en bench 0 clock_drive",
+        track_source(vdd, pumped),
+        "xtrdrv trsrc track bench 0 clock_drive",
         "",
-        "xtop vdd 0 ref vdd vdd cp_en 0",
+        "xtop vdd 0 ref vdd vdd cp_en 0 track",
         "+ " + code_nets(codes["band"], 5) + " " + code_nets(codes["gm"], 4),
         "+ ck_out fb amp_hi aldra",
         "",

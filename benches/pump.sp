@@ -46,7 +46,8 @@ xlf   vctrl 0 loop_filter
 
 * The varactor is the other load on vctrl. Its tank nodes sit at vmid, since
 * only their DC level matters here.
-xvar  vmid vmid vctrl vvar_high vvar_low vdd 0 varactor
+xvar  vmid vmid vctrl vvar_high vvar_low vdd 0 chf varactor
+xtrk  vdd 0 ibias vctrl vmid 0 vvar_low chf chf_track
 
 * ------------------------------------------------------------------------------
 * Wire loads, as at the top level

@@ -28,7 +28,8 @@ xbias vdd 0 vdd ibias icp vmid vvar_high vvar_low vref bias
 xpfd  vdd 0 ref fb up upb dn dnb pfd
 xcp   vdd 0 up upb dn dnb vctrl icp vmid 0 vdd charge_pump
 xlf   vctrl 0 loop_filter
-xvar  vmid vmid vctrl vvar_high vvar_low vdd 0 varactor
+xvar  vmid vmid vctrl vvar_high vvar_low vdd 0 chf varactor
+xtrk  vdd 0 ibias vctrl vmid 0 vvar_low chf chf_track
 
 cwref   ref   0 20f
 cwfb    fb    0 15f

@@ -11,7 +11,8 @@ from concurrent.futures import ThreadPoolExecutor
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
 
-from aldra import blocks, cores, fitting, linloop, service    # noqa: E402
+from aldra import blocks, cores, fitting, linloop, service, tank  # noqa: E402
+from aldra.loopmeas import value_at                           # noqa: E402
 from aldra.waveform import WaveformError                      # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -21,11 +22,18 @@ from aldra.waveform import WaveformError                      # noqa: E402
 ENDS         = {"cold": -40, "hot": 125}
 SUPPLY_MOVE  = 0.03                   # the use supply, either side of the corner's
 SUPPLY_RANGE = (1.71, 1.89)           # V, the specified supply bounds the move
-CURVE_VCTRL  = [0.40 + 0.15 * index for index in range(8)]   # 0.40 to 1.45 V
 WINDOW       = (0.45, 1.35)           # V, the lock point's allowed range
-MARGIN       = 0.05                   # V kept at each side of the usable span
 PEAKING_MAX  = 1.5
 JOBS         = 6
+
+# The tracking path (chf_track): the oscillator fixture holds track low, so a
+# source on chf sets the fixed section where the path would leave it
+CHF_NODE     = "xvco.chf"
+TRACK_GRID   = 5                      # chf levels across the path's reach
+GAIN_STEP    = 0.05                   # V from the lock point for the tuned sections' gain
+TRACK_MISS   = 0.1e6                  # Hz from the target that ends a search at a railed chf
+TRACK_TRIES  = 3                      # runs of that search after the first two
+CURVE_ENDS   = (0.40, 1.45)           # V, the vctrl range that a railed chf's search may use
 
 
 # ------------------------------------------------------------------------------
@@ -42,14 +50,6 @@ def corner_at(base, label, temp, vdd):
     with open(header, "w") as handle:
         handle.write(text)
     return blocks.Corner(f"{base.name}_{label}", vdd, temp, folder, header, base.netlist)
-
-
-def tuning_curve(corner, pool, band, gm):
-    """Measured (vctrl, tank) points of one band at one gm."""
-    runs = [(f"curve{index}", band, gm, vctrl) for index, vctrl in enumerate(CURVE_VCTRL)]
-    waves = blocks.vco_runs(corner, pool, runs)
-    figures = [blocks.tank_figures(waves[run[0]]) for run in runs]
-    return [(run["vctrl"], run["tank"]) for run in figures], figures[0]["vmid"]
 
 
 def loop_at(corner, pool, calibration, vmid, levels):
@@ -70,14 +70,118 @@ def loop_at(corner, pool, calibration, vmid, levels):
     return linloop.Filter(**values), icp
 
 
-def keeps_loop(icp, kvco, lowpass):
-    """Whether the linear loop keeps the bandwidth and peaking rows at this gain."""
-    try:
-        figures = linloop.loop_figures(linloop.Loop(icp, kvco, lowpass))
-    except linloop.LoopError:
-        return False
-    return (blocks.BW_LIMITS[0] <= figures["bw_hz"] <= blocks.BW_LIMITS[1]
-            and figures["peaking_db"] <= PEAKING_MAX)
+# ------------------------------------------------------------------------------
+# The tracking path at one use condition
+# ------------------------------------------------------------------------------
+
+def track_run(corner):
+    """benches/chf_track.sp at the use condition: vmid, chf's reset and the
+    settled input of chf_track at each chf level."""
+    text = "\n".join([f"* tracking path at {corner.name}", corner.includes(),
+                      f".param vsup = {corner.vdd:.5f}",
+                      f".include {os.path.join(ROOT, 'benches', 'chf_track.sp')}", ".end", ""])
+    blocks.simulate(corner, "track", text)
+    with open(blocks.path(corner, "track", "track.log")) as handle:
+        return service.track_levels(handle)
+
+
+FIXED_GATES = ["v(xvco.xvar.gpf)", "v(xvco.xvar.gnf)"]
+
+
+def forced_run(corner, pool, name, calibration, vctrl, chf):
+    """Tank figures with vset at vctrl and chf held at chf, and the largest
+    voltage across the fixed section's gate oxide."""
+    vectors = blocks.VCO_VECTORS + FIXED_GATES
+    wave = pool.submit(blocks.vco_run, corner, name, calibration["band"], calibration["gm"],
+                       vctrl, extra=f"vchf {CHF_NODE} 0 dc {chf:.5f}", vectors=vectors).result()
+    figures = blocks.tank_figures(wave)
+    time, columns = wave
+    gates = [[value for moment, value in zip(time, column) if moment >= blocks.VCO_SETTLE]
+             for column in columns[-len(FIXED_GATES):]]
+    figures["fixed_oxide"] = max(tank.oxide_max(gate, [chf]) for gate in gates)
+    return figures
+
+
+def railed_search(corner, pool, calibration, name, target, chf, runs):
+    """vctrl that meets the target with chf held at the end of the path's
+    reach, by secant steps from the two runs given. None where the step leaves
+    the measured vctrl range."""
+    points = [(run["vctrl"], run["tank"]) for run in runs]
+    for attempt in range(TRACK_TRIES + 1):
+        (v1, f1), (v2, f2) = points[-2:]
+        slope = (f2 - f1) / (v2 - v1)
+        if slope <= 0:
+            return None, slope
+        vctrl = v2 + (target - f2) / slope
+        if abs(target - f2) < TRACK_MISS or attempt == TRACK_TRIES:
+            inside = CURVE_ENDS[0] <= vctrl <= CURVE_ENDS[1]
+            return (vctrl if inside else None), slope
+        if not CURVE_ENDS[0] <= vctrl <= CURVE_ENDS[1]:
+            return None, slope
+        run = forced_run(corner, pool, f"{name}_s{attempt}", calibration, vctrl, chf)
+        points.append((run["vctrl"], run["tank"]))
+
+
+def track_point(corner, pool, calibration, track, name, target):
+    """Lock point of one target with the tracking path in service.
+
+    Inside the reach the path settles vctrl at its settled input for the chf
+    that meets the target; the grid places that chf, and a run there gives
+    the tank and, with a second run GAIN_STEP away, the tuned sections' gain.
+    Past the reach chf rails at its end and the loop moves vctrl instead.
+    """
+    grid, span, settled = track["grid"], track["reach"], track["settled"]
+    chf = service.chf_for(grid, target)
+    railed = chf is None
+    if railed:
+        chf = span[1] if target > grid[-1][1] else span[0]
+    vctrl = service.settled_at(settled, chf)
+    centre = forced_run(corner, pool, f"{name}_c", calibration, vctrl, chf)
+    side = GAIN_STEP if vctrl < 0.5 * sum(CURVE_ENDS) else -GAIN_STEP
+    other = forced_run(corner, pool, f"{name}_g", calibration, vctrl + side, chf)
+    kvco = (other["tank"] - centre["tank"]) / (other["vctrl"] - centre["vctrl"])
+    point = {"target": target, "chf": chf, "railed": railed, "tank": centre["tank"],
+             "vctrl": centre["vctrl"], "kvco": kvco,
+             "fixed_oxide": max(centre["fixed_oxide"], other["fixed_oxide"])}
+    if not railed:
+        # the grid's straight line misses by a little chf, which the path
+        # takes up; it must stay inside the reach
+        index = min(range(len(grid) - 1), key=lambda i: abs(0.5 * (grid[i][0] + grid[i + 1][0]) - chf))
+        k_fixed = (grid[index + 1][1] - grid[index][1]) / (grid[index + 1][0] - grid[index][0])
+        point["chf"] = chf + (target - centre["tank"]) / k_fixed
+        if span[0] <= point["chf"] <= span[1]:
+            return point
+        point["railed"], chf = True, min(max(point["chf"], span[0]), span[1])
+        point["chf"] = chf
+        centre = forced_run(corner, pool, f"{name}_e", calibration, vctrl, chf)
+        other = forced_run(corner, pool, f"{name}_f", calibration, vctrl + side, chf)
+        point["fixed_oxide"] = max(centre["fixed_oxide"], other["fixed_oxide"])
+    point["vctrl"], point["kvco"] = railed_search(corner, pool, calibration, name, target, chf,
+                                                  [centre, other])
+    return point
+
+
+def tracked(corner, pool, calibration, aimed):
+    """The tracking path's reach at this use condition, the tank across it at
+    the settled input, and the lock point of each target."""
+    vmid, reset, settled = track_run(corner)
+    span = service.reach(settled, reset)
+    if span is None:
+        raise blocks.BenchError(f"{corner.name}: chf_track holds no settled input around chf's "
+                                f"reset at {reset:.3f} V")
+    low, high = span
+    levels = [low + (high - low) * index / (TRACK_GRID - 1) for index in range(TRACK_GRID)]
+    with ThreadPoolExecutor(TRACK_GRID) as outer:
+        runs = [outer.submit(forced_run, corner, pool, f"grid{index}", calibration,
+                             service.settled_at(settled, chf), chf)
+                for index, chf in enumerate(levels)]
+        grid = [(chf, run.result()["tank"]) for chf, run in zip(levels, runs)]
+    track = {"vmid": vmid, "reset": reset, "reach": span, "settled": settled, "grid": grid}
+    with ThreadPoolExecutor(len(aimed)) as outer:
+        runs = {name: outer.submit(track_point, corner, pool, calibration, track, name, target)
+                for name, target in aimed.items()}
+        track["points"] = {name: run.result() for name, run in runs.items()}
+    return track
 
 
 # ------------------------------------------------------------------------------
@@ -108,35 +212,32 @@ def plan(base, mode):
 
 
 def direction(base, pool, calibration, move, uses):
-    """Lock points of the three targets at each use condition of one move."""
-    found = {"curves": {}, "points": []}
+    """Lock points of the three targets at each use condition of one move,
+    with the tracking path in service."""
+    found = {"points": [], "tracks": {}}
     for tag, (temp, vdd) in uses.items():
         label = f"{move[0]}_to_{move[1]}_{tag}"
         corner = corner_at(base, label, temp, vdd)
-        curve, vmid = tuning_curve(corner, pool, calibration["band"], calibration["gm"])
-        found["curves"][tag] = curve
         aimed = service.targets(calibration["f_vmid"], calibration["step"])
-        locks = {name: service.lock_point(curve, target) for name, target in aimed.items()}
-        levels = [locks["hold"][0] or vmid] + [vctrl for vctrl, _ in locks.values()
-                                                if vctrl is not None]
-        lowpass, icp = loop_at(corner, pool, calibration, vmid, levels)
-        for name, (vctrl, kvco) in locks.items():
-            # a point where the curve has turned flat holds no lock either
+        track = found["tracks"][tag] = tracked(corner, pool, calibration, aimed)
+        levels = [point["vctrl"] for point in track["points"].values() if point["vctrl"]]
+        lowpass, icp = loop_at(corner, pool, calibration, track["vmid"], levels or [track["vmid"]])
+        for name, target in aimed.items():
+            tracked_point = track["points"][name]
+            vctrl, kvco = tracked_point["vctrl"], tracked_point["kvco"]
+            # a point where the tank has turned flat holds no lock either
             if vctrl is not None and kvco <= 0:
                 vctrl = None
-            point = {"name": f"{label}_{name}", "vctrl": vctrl, "kvco": kvco,
-                     "target": aimed[name], "side": None}
+            point = {"name": f"{label}_{name}", "vctrl": vctrl, "kvco": kvco, "target": target,
+                     "side": None, "chf": tracked_point["chf"],
+                     "chf_railed": tracked_point["railed"],
+                     "fixed_oxide": tracked_point["fixed_oxide"]}
             if vctrl is None:
-                middle = 0.5 * (curve[0][1] + curve[-1][1])
-                point["side"] = "high" if aimed[name] > middle else "low"
+                point["side"] = "high" if target > calibration["f_vmid"] else "low"
             else:
                 point["icp"] = icp[vctrl]
                 point.update(linloop.loop_figures(linloop.Loop(icp[vctrl], kvco, lowpass)))
             found["points"].append(point)
-
-        # the usable span of this curve, at the pump current of the hold target
-        keeps = lambda vctrl: keeps_loop(icp[levels[0]], service.gain(curve, vctrl), lowpass)
-        found[f"usable_{tag}"] = service.usable_span(curve, keeps, *WINDOW)
     return found
 
 
@@ -156,17 +257,59 @@ def measure(base, pool, mode):
         return calibrations, {move: run.result() for move, run in runs.items()}
 
 
+def at_reset(track):
+    """The tank at the settled input with chf at its reset, straight between
+    the grid's points: the part as calibration left it, before the path moves."""
+    grid = track["grid"]
+    return value_at([chf for chf, _ in grid], [f for _, f in grid], track["reset"])
+
+
 def budget(calibrations, directions):
-    """Drift at the hold point's vctrl and the supply's push there, in Hz."""
+    """Drift at the hold point and the supply's push there, in Hz, with chf
+    at its reset."""
     figures = {}
     for (cal_end, use_end), found in directions.items():
         calibration = calibrations[cal_end]
-        hold = calibration["vmid"]
-        low, high = found["curves"]["low"], found["curves"]["high"]
-        at_hold = [service.value(curve, hold) for curve in (low, high)]
+        at_hold = [at_reset(found["tracks"][tag]) for tag in ("low", "high")]
         figures[f"drift_{cal_end}_to_{use_end}"] = 0.5 * sum(at_hold) - calibration["f_vmid"]
         figures[f"supply_{cal_end}_to_{use_end}"] = 0.5 * (at_hold[0] - at_hold[1])
     return figures
+
+
+def point_rows(points, title):
+    print(f"{title:26s} target_MHz  vctrl_V  kvco_MHz/V  icp_uA  bw_MHz  peak_dB  chf_V")
+    for point in points:
+        if point["vctrl"] is None:
+            print(f"{point['name']:26s} {point['target'] / 1e6:10.2f}   railed")
+            continue
+        chf = f"  {point['chf']:.3f}{' at its end' if point['chf_railed'] else ''}"
+        print(f"{point['name']:26s} {point['target'] / 1e6:10.2f}  {point['vctrl']:7.3f}  "
+              f"{point['kvco'] / 1e6:10.2f}  {point['icp'] * 1e6:6.1f}  "
+              f"{point['bw_hz'] / 1e6:6.3f}  {point['peaking_db']:7.2f}{chf}")
+
+
+def figures(points, prefix=""):
+    """The window's and the loop's figures of a set of lock points.
+
+    A target outside the reach rails the loop, which leaves the figures of
+    that side, and the loop's, unprinted so that their rows fail.
+    """
+    railed = [point for point in points if point["vctrl"] is None]
+    locked = [point for point in points if point["vctrl"] is not None]
+    for point in railed:
+        print(f"{prefix}railed: {point['name']}, target {point['target'] / 1e6:.2f} MHz")
+    if locked:
+        name, _ = service.worst_window([(p["name"], p["vctrl"]) for p in locked], *WINDOW)
+        print(f"{prefix}worst lock point for the window: {name}")
+    if locked and not any(p["side"] == "low" for p in railed):
+        print(f"{prefix}vctrl_min_v = {min(p['vctrl'] for p in locked):.4f}")
+    if locked and not any(p["side"] == "high" for p in railed):
+        print(f"{prefix}vctrl_max_v = {max(p['vctrl'] for p in locked):.4f}")
+    if locked and not railed:
+        _, bandwidth = linloop.worst_bandwidth([(p["name"], p["bw_hz"]) for p in locked],
+                                               *blocks.BW_LIMITS)
+        print(f"{prefix}bw_mhz = {bandwidth / 1e6:.4f}")
+        print(f"{prefix}peaking_db = {max(p['peaking_db'] for p in locked):.3f}")
 
 
 def report(base, mode, calibrations, directions):
@@ -177,75 +320,44 @@ def report(base, mode, calibrations, directions):
         print(f"  calibrated {end} ({temp:g} C, {vdd:.4g} V): band {calibration['band']}, gm "
               f"{calibration['gm']}, hold {calibration['vmid']:.3f} V at "
               f"{calibration['f_vmid'] / 1e6:.2f} MHz, band step {calibration['step'] / 1e6:.2f} MHz")
-    points = []
-    print("point                      target_MHz  vctrl_V  kvco_MHz/V  icp_uA  bw_MHz  peak_dB")
+    points, spans = [], []
     for move in sorted(directions):
         found = directions[move]
         for tag, (temp, vdd) in moves[move].items():
-            print(f"  curve {move[0]} to {move[1]} at {temp:g} C, {vdd:.4g} V: " + ", ".join(
-                f"{v:.3f} {f / 1e6:.2f}" for v, f in found["curves"][tag]))
-        for point in found["points"]:
-            points.append(point)
-            if point["vctrl"] is None:
-                print(f"{point['name']:26s} {point['target'] / 1e6:10.2f}   railed")
-                continue
-            print(f"{point['name']:26s} {point['target'] / 1e6:10.2f}  {point['vctrl']:7.3f}  "
-                  f"{point['kvco'] / 1e6:10.2f}  {point['icp'] * 1e6:6.1f}  "
-                  f"{point['bw_hz'] / 1e6:6.3f}  {point['peaking_db']:7.2f}")
-
-    spans = []
-    for move, found in sorted(directions.items()):
-        for tag in moves[move]:
-            span = found[f"usable_{tag}"]
-            if span is None:
-                print(f"  usable span {move[0]} to {move[1]}, {tag}: none")
-                spans.append(0.0)
-                continue
-            spans.append(span[3] - span[2])
-            print(f"  usable span {move[0]} to {move[1]}, {tag}: {span[0]:.3f} to "
-                  f"{span[1]:.3f} V, {span[2] / 1e6:.2f} to {span[3] / 1e6:.2f} MHz")
-
-    # A target outside the measured curve rails the loop, which leaves the
-    # figures of that side, and the loop's, unprinted so that their rows fail
-    railed = [point for point in points if point["vctrl"] is None]
-    locked = [point for point in points if point["vctrl"] is not None]
-    for point in railed:
-        print(f"railed: {point['name']}, target {point['target'] / 1e6:.2f} MHz")
-    if locked:
-        name, _ = service.worst_window([(p["name"], p["vctrl"]) for p in locked], *WINDOW)
-        print(f"worst lock point for the window: {name}")
-    if locked and not any(p["side"] == "low" for p in railed):
-        print(f"vctrl_min_v = {min(p['vctrl'] for p in locked):.4f}")
-    if locked and not any(p["side"] == "high" for p in railed):
-        print(f"vctrl_max_v = {max(p['vctrl'] for p in locked):.4f}")
-    if locked and not railed:
-        _, bandwidth = linloop.worst_bandwidth([(p["name"], p["bw_hz"]) for p in locked],
-                                               *blocks.BW_LIMITS)
-        print(f"bw_mhz = {bandwidth / 1e6:.4f}")
-        print(f"peaking_db = {max(p['peaking_db'] for p in locked):.3f}")
+            track = found["tracks"][tag]
+            held = [value for _, value in track["settled"] if value is not None]
+            print(f"  {move[0]} to {move[1]} at {temp:g} C, {vdd:.4g} V: chf_track settles "
+                  f"vctrl at {min(held):.4f} to {max(held):.4f} V (vmid {track['vmid']:.4f} V), "
+                  f"chf resets to {track['reset']:.3f} V and reaches {track['reach'][0]:.2f} to "
+                  f"{track['reach'][1]:.2f} V")
+            print("    tank at the settled input, chf_V MHz: " + ", ".join(
+                f"{chf:.3f} {f / 1e6:.2f}" for chf, f in track["grid"]))
+            spans.append(track["grid"][-1][1] - track["grid"][0][1])
+        points += found["points"]
+    point_rows(points, "point")
+    figures(points)
     step = max(calibration["step"] for calibration in calibrations.values())
+    print(f"fixed_oxide_v = {max(point['fixed_oxide'] for point in points):.3f}")
     print(f"step_mhz = {step / 1e6:.3f}")
-    print(f"usable_span_mhz = {min(spans) / 1e6:.3f}")
+    print(f"tracking_span_mhz = {min(spans) / 1e6:.3f}")
     if mode == "temperature":
-        budget_report(base, calibrations, directions, step)
+        budget_report(base, calibrations, directions, step, min(spans))
 
 
-def budget_report(base, calibrations, directions, step):
-    """The step, the drift both ways, the supply both ways and MARGIN at each
-    side of the hold, which must fit the usable span."""
+def budget_report(base, calibrations, directions, step, span):
+    """The step, the drift both ways and the supply both ways, which the
+    tracking path's span must hold."""
     parts = budget(calibrations, directions)
     supplies = use_supplies(base.vdd)
     drift = abs(parts["drift_cold_to_hot"]) + abs(parts["drift_hot_to_cold"])
     supply = max(abs(parts["supply_cold_to_hot"]), abs(parts["supply_hot_to_cold"]))
-    peak = max(max(service.gain(found["curves"][tag], vctrl) for vctrl in CURVE_VCTRL[1:-1])
-               for found in directions.values() for tag in ("low", "high"))
-    needed = step + drift + 2 * supply + 2 * MARGIN * peak
+    needed = step + drift + 2 * supply
     delta = ENDS["hot"] - ENDS["cold"]
     reference = calibrations["cold"]["f_vmid"]
     print(f"Budget: step {step / 1e6:.2f} MHz, drift {parts['drift_cold_to_hot'] / 1e6:+.2f} MHz "
           f"cold to hot and {parts['drift_hot_to_cold'] / 1e6:+.2f} MHz hot to cold at the hold "
-          f"point, supply {supply / 1e6:.2f} MHz, margin {MARGIN:g} V at {peak / 1e6:.1f} MHz/V "
-          f"each side: {needed / 1e6:.2f} MHz needed")
+          f"point, supply {supply / 1e6:.2f} MHz each way: {needed / 1e6:.2f} MHz needed against "
+          f"{span / 1e6:.2f} MHz of the tracking path")
     print(f"drift_ppm_c = {1e6 * parts['drift_cold_to_hot'] / reference / delta:.2f}")
     print(f"pushing_mhz_v = {-2 * supply / (supplies['high'] - supplies['low']) / 1e6:.2f}")
     print(f"needed_span_mhz = {needed / 1e6:.3f}")

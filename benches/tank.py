@@ -91,6 +91,21 @@ class BenchError(RuntimeError):
 Section = namedtuple("Section", "gate channel cap nfet")
 
 
+def section_vector(node):
+    """The vector of a varactor node in the oscillator level: a port of the
+    cell (chf) is the oscillator's own net, the rest lie inside the cell."""
+    return f"v(xvco.{node})" if node in VARACTOR_PORTS else f"v(xvco.xvar.{node})"
+
+
+VARACTOR_PORTS = ("chf",)
+
+
+def varactor_nodes(nodes):
+    """The varactor's nodes among the vectors of a run."""
+    found = [name[len("v(xvco.xvar."):-1] for name in nodes if name.startswith("v(xvco.xvar.")]
+    return found + [node for node in VARACTOR_PORTS if section_vector(node) in nodes]
+
+
 def varactor_sections():
     """Every section on tp: its gate and channel nodes, coupling capacitor and nfet.
 
@@ -177,7 +192,7 @@ def small_signal_deck(band, gm, sections, vdd, vctrls=(), loads=(), full=True):
     # oscillator level with its loads, vctrl on a source of its own for its load
     # and on the fixture's feed for the common-mode capacitance
     lines += [
-        "xvco vdd 0 vctrl vvar_high vvar_low en gm0 gm1 gm2 gm3 b0 b1 b2 b3 b4 ct ck tp tn vco",
+        "xvco vdd 0 vctrl vvar_high vvar_low vmid ibias 0 en gm0 gm1 gm2 gm3 b0 b1 b2 b3 b4 ct ck tp tn vco",
         "vdd vdd 0 {vdd}",
         "xdiv vdd 0 ck ck2 ck2b tspc_div2",
         "xamp_p tp 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1",
@@ -227,7 +242,8 @@ def start_deck(vdd):
     lines = ["* bias start-up from a supply ramp"] + header()[:2] + [
         f"vdd vdd 0 pwl(0 0 {START_RAMP:g} {vdd:.4f})",
         "xbias vdd 0 vdd ibias icp vmid vvar_high vvar_low vref bias",
-        "xvar tq tq vq vvar_high vvar_low vdd 0 varactor",
+        "xvar tq tq vq vvar_high vvar_low vdd 0 chf varactor",
+        "xtrk vdd 0 ibias vq vmid 0 vvar_low chf chf_track",
         f"vtq tq 0 {vdd / 2:.4f}",
         "vq vq 0 0.85",
         "cw_vmid vmid 0 10f",
@@ -381,8 +397,8 @@ def steady(label, name, settle, vectors=VECTORS):
         "vvar_high": average(time, nodes["v(vvar_high)"], first, last),
         "vvar_low": average(time, nodes["v(vvar_low)"], first, last),
         "ripple": tank.ripple_pp(time, nodes["v(vctrl)"], first, last),
-        "means": {name[len("v(xvco.xvar."):-1]: average(time, values, first, last)
-                  for name, values in nodes.items() if name.startswith("v(xvco.xvar.")},
+        "means": {node: average(time, nodes[section_vector(node)], first, last)
+                  for node in varactor_nodes(nodes)},
     }
     return figures
 
@@ -482,7 +498,9 @@ def gate_figures(log):
         raise BenchError(f"{len(settled)} settled levels and {len(shifts) + len(channel)} shifts for"
                          f" {len(SETTLE_NODES)} gate nodes")
     shift = 1e-6 * max(abs(value) for value in shifts)
-    vectors = [f"v(xvar.{node})" for node in SETTLE_NODES]
+    # chf is a port of the varactor, so the gate deck names it at its own level
+    vectors = [f"v(xvar.{node})" if node not in VARACTOR_PORTS else f"v({node})"
+               for node in SETTLE_NODES]
     time, columns = read_wrdata(os.path.join(folder_of("gate_settle"), "gate_settle.txt"), vectors)
     return gate_settle_time(time, columns, settled, START_RAMP), shift, 1e-6 * abs(channel[0])
 
@@ -499,7 +517,7 @@ def main():
     preset = PRESETS[corner]
     band, gm = preset["band"], preset["gm"]
     sections = varactor_sections()
-    vectors = VECTORS + sorted({f"v(xvco.xvar.{node})" for section in sections
+    vectors = VECTORS + sorted({section_vector(node) for section in sections
                                 for node in (section.gate, section.channel)} - set(VECTORS))
 
     # Operating point, supply step and small-signal figures

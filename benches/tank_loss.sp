@@ -45,7 +45,8 @@ vb4   b4  0 {vdd * (floor(band / 16) - 2 * floor(band / 32))}
 
 xbias vdd 0 vdd ibias icp vmid vvar_high vvar_low vref bias
 xfeed vctrl vmid 0 sky130_fd_pr__res_high_po W=1.41 L=7.7 mult=1 m=1
-xvar  vtp vtn vctrl vvar_high vvar_low vdd 0 varactor
+xvar  vtp vtn vctrl vvar_high vvar_low vdd 0 chf varactor
+xtrk  vdd 0 ibias vctrl vmid 0 vvar_low chf chf_track
 vvtp  vtp 0 dc {cm} ac 0.5
 vvtn  vtn 0 dc {cm} ac 0.5 180
 

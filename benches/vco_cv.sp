@@ -85,15 +85,18 @@ vc20 c20 0 {vctl_ref}
 vdd  vdd  0 {vdd}
 vvar_high vvar_high 0 1.544
 vvar_low  vvar_low  0 1.143
-xt1 tp1 tn1 vt1 vvar_high vvar_low vdd 0 varactor
+xt1 tp1 tn1 vt1 vvar_high vvar_low vdd 0 chf_xt1 varactor
+xxt1k vdd 0 0 vt1 vt1 0 vvar_low chf_xt1 chf_track
 vtp1 tp1 0 dc 0.95 ac 0.5
 vtn1 tn1 0 dc 0.95 ac -0.5
 vvt1 vt1 0 0.4
-xt2 tp2 tn2 vt2 vvar_high vvar_low vdd 0 varactor
+xt2 tp2 tn2 vt2 vvar_high vvar_low vdd 0 chf_xt2 varactor
+xxt2k vdd 0 0 vt2 vt2 0 vvar_low chf_xt2 chf_track
 vtp2 tp2 0 dc 0.95 ac 0.5
 vtn2 tn2 0 dc 0.95 ac -0.5
 vvt2 vt2 0 0.9
-xt3 tp3 tn3 vt3 vvar_high vvar_low vdd 0 varactor
+xt3 tp3 tn3 vt3 vvar_high vvar_low vdd 0 chf_xt3 varactor
+xxt3k vdd 0 0 vt3 vt3 0 vvar_low chf_xt3 chf_track
 vtp3 tp3 0 dc 0.95 ac 0.5
 vtn3 tn3 0 dc 0.95 ac -0.5
 vvt3 vt3 0 1.4
@@ -102,13 +105,16 @@ vvt3 vt3 0 1.4
 * Capacitance on vctrl, at vctrl 0.4, 0.9 and 1.4 V
 * ------------------------------------------------------------------------------
 
-xv1 tq1 tq1 vq1 vvar_high vvar_low vdd 0 varactor
+xv1 tq1 tq1 vq1 vvar_high vvar_low vdd 0 chf_xv1 varactor
+xxv1k vdd 0 0 vq1 vq1 0 vvar_low chf_xv1 chf_track
 vtq1 tq1 0 0.95
 vvq1 vq1 0 dc 0.4 ac 1
-xv2 tq2 tq2 vq2 vvar_high vvar_low vdd 0 varactor
+xv2 tq2 tq2 vq2 vvar_high vvar_low vdd 0 chf_xv2 varactor
+xxv2k vdd 0 0 vq2 vq2 0 vvar_low chf_xv2 chf_track
 vtq2 tq2 0 0.95
 vvq2 vq2 0 dc 0.9 ac 1
-xv3 tq3 tq3 vq3 vvar_high vvar_low vdd 0 varactor
+xv3 tq3 tq3 vq3 vvar_high vvar_low vdd 0 chf_xv3 varactor
+xxv3k vdd 0 0 vq3 vq3 0 vvar_low chf_xv3 chf_track
 vtq3 tq3 0 0.95
 vvq3 vq3 0 dc 1.4 ac 1
 

@@ -9,7 +9,7 @@
 * static f(vctrl) is what a run measures. The varactor cell returns its own
 * 3.2 GHz current, so the feed does not touch the harmonic.
 
-xvco  vdd 0 vctrl vvar_high vvar_low en gm0 gm1 gm2 gm3 b0 b1 b2 b3 b4 ct ck tp tn vco
+xvco  vdd 0 vctrl vvar_high vvar_low vmid ibias track en gm0 gm1 gm2 gm3 b0 b1 b2 b3 b4 ct ck tp tn vco
 vdd   vdd 0 {vdd}
 
 * ------------------------------------------------------------------------------
@@ -39,6 +39,8 @@ xpump  vdd 0 0 vdd 0 vdd vctrl icp vmid 0 0 charge_pump
 * ------------------------------------------------------------------------------
 
 ven  en  0 {vdd}
+* track low, as in calibration: chf_track holds chf at its reset
+vtrack track 0 0
 vgm0 gm0 0 0
 vgm1 gm1 0 0
 vgm2 gm2 0 0

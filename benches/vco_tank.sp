@@ -19,7 +19,8 @@ vco_tank amplitude, second harmonic and power against the gm code
 vdd    vdd  0 {vdd}
 vddc   vddc 0 {vdd}
 xcore  vddc 0 tp tn en gm0 gm1 gm2 gm3 vco_core
-xvar   tp tn vctrl vvar_high vvar_low vdd 0 varactor
+xvar   tp tn vctrl vvar_high vvar_low vdd 0 chf varactor
+xtrk   vdd 0 ibias vctrl vmid 0 vvar_low chf chf_track
 xbank  tp tn b0 b1 b2 b3 b4 vdd 0 cap_bank
 xcoil  tp ct tn coil
 xbufp  vdd 0 tp ck tank_buf

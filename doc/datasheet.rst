@@ -44,8 +44,14 @@ calibration logic in rtl/.
        returns the pair's even-harmonic current to the tank
    * - varactor
      - I-MOS nfet_01v8 in deep n-well, two tuned sections per side with gates 0.4 V apart,
-       a fixed section for the second harmonic, channel on vctrl through 440 ohm with a
-       local RF return, gate bias low-passed near 10 kHz
+       a fixed section for the second harmonic whose channel chf is a port driven by
+       chf_track, tuned channel on vctrl through 440 ohm with a local RF return, gate bias
+       low-passed near 10 kHz
+   * - chf_track
+     - Slow tracking path on the varactor's fixed section: a symmetric OTA of about 2 uS
+       from vctrl against vmid drives chf while track is high, so vctrl stays near vmid as
+       the die's temperature and supply move; while track is low chf resets to 0.82 of
+       vvar_low through 147 kohm
    * - cap_bank
      - Five-bit switched cap_mim_m3_1 bank, off gates held at 0.55 vdd, drawn in Magic
    * - coil
@@ -63,7 +69,7 @@ calibration logic in rtl/.
    * - bias
      - Beta multiplier with start-up, Icp from a voltage across a res_high_po matched to
        R1, a bandgap-style reference core for vmid, two replica loops for vvar_high and
-       vvar_low, and the detector's vref
+       vvar_low, the detector's vref and chf_track's 10 uA
    * - amp_det
      - Tank amplitude detector against vref, clocked comparator and latch, amp_hi for the
        gm trim
@@ -100,6 +106,9 @@ The analog top level, subcircuit aldra, has the following ports.
    * - hold
      - in
      - Holds vctrl at vmid during band search and after a loss of lock
+   * - track
+     - in
+     - Lets chf_track move the varactor's fixed section; low, chf sits at its reset
    * - band0 to band4
      - in
      - Bank code
@@ -144,6 +153,10 @@ outputs drive the analog inputs of the same names.
    * - bias_en, vco_en, cp_en, hold
      - out
      - Enables and hold
+   * - track
+     - out
+     - High one cycle after the pump comes on out of hold, and low in the cycle that
+       hold or a pump disable arrives
    * - band[4:0], gm[3:0]
      - out
      - Bank and gm codes. gm is 0 whenever vco_en is low.

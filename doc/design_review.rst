@@ -480,9 +480,12 @@ still to come the table says so, and the case stands in signoff/pending.
      - A part calibrated at -40 C and used at 125 C leaves its band's usable window at ss,
        and at tt its lock point reaches a gain at which bandwidth and peaking fail.
      - major
-     - Not made yet. Moving the hold point 0.1 V up the band (doc/attempts/service-1.rst)
-       moved the failure from the top of the band to its bottom, and a slow tracking path
-       through the varactor's fixed section is under study (doc/attempts/service-2.rst).
-     - Rows service_vctrl_low (met), service_vctrl_high, service_bandwidth and
-       service_peaking at every corner (bench service), and the budget in section 10 of
-       the datasheet. The three open rows stand in signoff/pending.
+     - Made. A slow tracking path, chf_track, moves the varactor's fixed section from
+       vctrl against vmid while the loop runs, and chf resets 0.2 V under vvar_low in hold
+       ("Use in service, attempt 3"). Moving the hold point alone ("Use in service,
+       attempt 1") moved the failure to the bottom of the band and was not kept.
+     - Rows service_vctrl_low, service_vctrl_high, service_bandwidth, service_peaking and
+       service_oxide at every corner (bench service, with the path's settled state from a
+       DC deck of the cell and oscillator runs with chf where it settles), and the budget
+       in section 10 of the datasheet. The tracking loop's settling in time is not
+       simulated, which signoff/pending lists.

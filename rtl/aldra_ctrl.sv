@@ -19,6 +19,7 @@ module aldra_ctrl #(
     output logic       vco_en,
     output logic       cp_en,
     output logic       hold,
+    output logic       track,
     output logic [4:0] band,
     output logic [3:0] gm,
 
@@ -592,6 +593,18 @@ module aldra_ctrl #(
     assign vco_en  = vco_on  & vco_enable;
     assign cp_en   = pump_on & pump_enable;
     assign hold    = hold_on;
+
+    // chf_track follows the pump out of hold one cycle later, so the fixed
+    // varactor section leaves its reset only once the loop runs, and it stops
+    // in the cycle that hold or a pump disable arrives.
+    logic track_on;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) track_on <= 1'b0;
+        else          track_on <= cp_en & ~hold_on;
+    end
+
+    assign track   = track_on & cp_en & ~hold_on;
     assign gm      = vco_en ? gm_code : 4'd0;
 
     assign band_error = (best_error > 127)  ? 8'sd127 :

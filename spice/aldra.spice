@@ -5,7 +5,7 @@
 * Wire loads are estimates at 0.1 fF/um of mid-level metal for a floorplan of
 * about 400 x 300 um. They go once the top level is drawn and extracted.
 
-.subckt aldra vdd vss ref bias_en vco_en cp_en hold
+.subckt aldra vdd vss ref bias_en vco_en cp_en hold track
 + band0 band1 band2 band3 band4 gm0 gm1 gm2 gm3 ck_out fb amp_hi
 
 * ------------------------------------------------------------------------------
@@ -26,7 +26,7 @@ xfilter vctrl vss loop_filter
 * Oscillator and divider
 * ------------------------------------------------------------------------------
 
-xvco vdd vss vctrl vvar_high vvar_low vco_en gm0 gm1 gm2 gm3 band0 band1 band2 band3 band4
+xvco vdd vss vctrl vvar_high vvar_low vmid ibias track vco_en gm0 gm1 gm2 gm3 band0 band1 band2 band3 band4
 + ct ck tp tn vco
 xdiv vdd vss ck fb divider
 

@@ -3,7 +3,9 @@
 * ==============================================================================
 
 * The ports add tp and tn after ck, because the amplitude detector at the top
-* level senses the tank nodes.
+* level senses the tank nodes. vmid, ibias (the bias cell's spare 10 uA) and
+* track (from the logic, high while the loop tracks) serve chf_track, which
+* holds vctrl near vmid in service through the varactor's fixed section.
 *
 * Wire loads are estimates for the leads of a tank beside a 250 um coil, at
 * 0.2 fF/um for the wide top-metal tank leads and 0.1 fF/um for the rest: tp
@@ -14,14 +16,15 @@
 * carries the 3 fF that ck has in the divider level, so the dummy stays
 * matched.
 
-.subckt vco vdd vss vctrl vvar_high vvar_low en gm0 gm1 gm2 gm3 b0 b1 b2 b3 b4 ct ck tp tn
+.subckt vco vdd vss vctrl vvar_high vvar_low vmid ibias track en gm0 gm1 gm2 gm3 b0 b1 b2 b3 b4 ct ck tp tn
 
 * ------------------------------------------------------------------------------
 * Tank
 * ------------------------------------------------------------------------------
 
 xcore  vdd vss tp tn en gm0 gm1 gm2 gm3 vco_core
-xvar   tp tn vctrl vvar_high vvar_low vdd vss varactor
+xvar   tp tn vctrl vvar_high vvar_low vdd vss chf varactor
+xtrk   vdd vss ibias vctrl vmid track vvar_low chf chf_track
 xbank  tp tn b0 b1 b2 b3 b4 vdd vss cap_bank
 xcoil  tp ct tn coil
 

@@ -79,7 +79,7 @@ class GateDensityTest(unittest.TestCase):
         with_fixed = [text for text in probes.values() if "gpf" in text]
         self.assertEqual(len(with_fixed), 2)
         for text in with_fixed:
-            self.assertIn("- v(xvco.xvar.chf)", text)
+            self.assertIn("- v(xvco.chf)", text)
         self.assertEqual(sum("v(xvco.xvar.gp)" in text for text in probes.values()), 2)
         self.assertEqual(sum("v(xvco.xvar.gpl)" in text for text in probes.values()), 2)
         for line in blocks.gate_probe_lines():

@@ -11,12 +11,6 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "python"))
 from aldra import service
 
 
-def parabola(a, b, c, vctrls):
-    return [(v, a + b * v + c * v * v) for v in vctrls]
-
-
-VCTRLS = [0.4 + 0.15 * index for index in range(8)]
-
 HEADER = """* tt
 .include models.spice
 .option seed=1
@@ -26,58 +20,7 @@ HEADER = """* tt
 
 
 # ------------------------------------------------------------------------------
-# Curve
-# ------------------------------------------------------------------------------
-
-class CurveTest(unittest.TestCase):
-
-    def test_gain_of_a_parabola_is_exact(self):
-        curve = parabola(1.6e9, 60e6, -20e6, VCTRLS)
-        for vctrl in (0.5, 0.9, 1.3):
-            self.assertAlmostEqual(service.gain(curve, vctrl), 60e6 - 40e6 * vctrl, delta=1.0)
-
-    def test_gain_ignores_point_order(self):
-        curve = parabola(1.6e9, 60e6, -20e6, VCTRLS)
-        self.assertAlmostEqual(service.gain(list(reversed(curve)), 0.9),
-                               service.gain(curve, 0.9), delta=1e-6)
-
-    def test_lock_point_of_a_line(self):
-        curve = parabola(1.58e9, 40e6, 0.0, VCTRLS)
-        vctrl, gain = service.lock_point(curve, 1.6e9)
-        self.assertAlmostEqual(vctrl, 0.5, places=9)
-        self.assertAlmostEqual(gain, 40e6, delta=1.0)
-
-    def test_lock_point_outside_the_curve_rails(self):
-        curve = parabola(1.58e9, 40e6, 0.0, VCTRLS)
-        self.assertEqual(service.lock_point(curve, 1.7e9), (None, None))
-        self.assertEqual(service.lock_point(curve, 1.5e9), (None, None))
-
-    def test_falling_curve_fails(self):
-        with self.assertRaises(service.ServiceError):
-            service.lock_point(parabola(1.6e9, -40e6, 0.0, VCTRLS), 1.59e9)
-
-    def test_curve_ends_at_its_first_fall(self):
-        # rises to 1.5 V, where the parabola turns over
-        curve = parabola(1.6e9, 60e6, -20e6, [0.4 + 0.3 * index for index in range(6)])
-        self.assertEqual(service.ordered(curve)[-1][0], 1.6)
-        self.assertEqual(service.lock_point(curve, 1.645e9), (None, None))
-        self.assertAlmostEqual(service.lock_point(curve, 1.6448e9)[0], 1.6, places=6)
-
-    def test_short_curve_fails(self):
-        with self.assertRaises(service.ServiceError):
-            service.gain([(0.4, 1.59e9), (0.6, 1.6e9)], 0.5)
-
-    def test_repeated_vctrl_fails(self):
-        with self.assertRaises(service.ServiceError):
-            service.value([(0.4, 1.59e9), (0.4, 1.6e9), (0.6, 1.61e9)], 0.5)
-
-    def test_value_outside_the_curve_fails(self):
-        with self.assertRaises(service.ServiceError):
-            service.value(parabola(1.58e9, 40e6, 0.0, VCTRLS), 1.6)
-
-
-# ------------------------------------------------------------------------------
-# Targets, span and worst point
+# Targets and the worst lock point
 # ------------------------------------------------------------------------------
 
 class TargetTest(unittest.TestCase):
@@ -89,32 +32,6 @@ class TargetTest(unittest.TestCase):
     def test_step_must_be_positive(self):
         with self.assertRaises(service.ServiceError):
             service.targets(1.6e9, 0.0)
-
-    def test_usable_span_of_a_gain_window(self):
-        # gain 60 - 40 v MHz/V, kept above 30 MHz/V below v = 0.75 V
-        curve = parabola(1.6e9, 60e6, -20e6, VCTRLS)
-        keeps = lambda vctrl: service.gain(curve, vctrl) >= 30e6
-        low, high, f_low, f_high = service.usable_span(curve, keeps, 0.45, 1.35, points=900)
-        self.assertAlmostEqual(low, 0.45, places=6)
-        self.assertAlmostEqual(high, 0.75, delta=0.002)
-        self.assertAlmostEqual(f_high - f_low, 60e6 * 0.3 - 20e6 * (0.75 ** 2 - 0.45 ** 2),
-                               delta=0.2e6)
-
-    def test_usable_span_takes_the_stretch_at_the_steepest_point(self):
-        curve = parabola(1.6e9, 60e6, -20e6, VCTRLS)
-        keeps = lambda vctrl: not 0.8 < vctrl < 0.9
-        low, high, _, _ = service.usable_span(curve, keeps, 0.45, 1.35, points=900)
-        self.assertAlmostEqual(low, 0.45, places=6)
-        self.assertLess(high, 0.81)
-
-    def test_usable_span_ends_with_the_rising_curve(self):
-        curve = parabola(1.6e9, 60e6, -20e6, [0.4 + 0.3 * index for index in range(6)])
-        low, high, _, _ = service.usable_span(curve, lambda vctrl: True, 0.45, 1.9)
-        self.assertEqual((low, high), (0.45, 1.6))
-
-    def test_usable_span_none(self):
-        curve = parabola(1.6e9, 60e6, -20e6, VCTRLS)
-        self.assertIsNone(service.usable_span(curve, lambda vctrl: False, 0.45, 1.35))
 
     def test_worst_window_in_both_orders(self):
         points = [("a", 0.50), ("b", 1.32), ("c", 0.90)]
@@ -131,6 +48,73 @@ class TargetTest(unittest.TestCase):
     def test_no_points_fails(self):
         with self.assertRaises(service.ServiceError):
             service.worst_window([], 0.45, 1.35)
+
+
+# ------------------------------------------------------------------------------
+# Tracking path
+# ------------------------------------------------------------------------------
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "service")
+
+
+def case_lines(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.readlines()
+
+
+class TrackTest(unittest.TestCase):
+
+    def test_levels_read_from_the_log(self):
+        vmid, reset, settled = service.track_levels(case_lines("track.log"))
+        self.assertEqual((vmid, reset), (0.858481, 0.883053))
+        self.assertEqual(len(settled), 9)
+        self.assertEqual(settled[0], (0.20, None))
+        self.assertEqual(settled[1], (0.30, 0.861862))
+
+    def test_garbled_level_fails(self):
+        with self.assertRaises(service.ServiceError):
+            service.track_levels(case_lines("track_garbled.log"))
+
+    def test_missing_levels_line_fails(self):
+        lines = [line for line in case_lines("track.log") if not line.startswith("levels")]
+        with self.assertRaises(service.ServiceError):
+            service.track_levels(lines)
+
+    def test_falling_levels_fail(self):
+        lines = ["levels 0.86 0.88\n", "settled 0.5 0.861\n", "settled 0.4 0.862\n",
+                 "settled 0.6 0.863\n"]
+        with self.assertRaises(service.ServiceError):
+            service.track_levels(lines)
+
+    def test_reach_stops_at_the_first_gap_either_side(self):
+        _, reset, settled = service.track_levels(case_lines("track.log"))
+        self.assertEqual(service.reach(settled, reset), (0.30, 1.55))
+
+    def test_reach_none_where_the_reset_is_not_held(self):
+        settled = [(0.4, 0.86), (0.8, None), (1.2, 0.87)]
+        self.assertIsNone(service.reach(settled, 0.9))
+        self.assertIsNone(service.reach(settled, 1.5))
+
+    def test_settled_input_straight_between_levels(self):
+        settled = [(0.4, 0.860), (0.8, 0.868), (1.2, None)]
+        self.assertAlmostEqual(service.settled_at(settled, 0.5), 0.862, places=9)
+        with self.assertRaises(service.ServiceError):
+            service.settled_at(settled, 1.0)
+
+    def test_chf_for_a_target_on_a_line(self):
+        grid = [(0.3 + 0.3 * index, 3.1e9 + 40e6 * index) for index in range(5)]
+        self.assertAlmostEqual(service.chf_for(grid, 3.15e9), 0.675, places=9)
+        self.assertAlmostEqual(service.chf_for(list(reversed(grid)), 3.15e9), 0.675, places=9)
+        self.assertIsNone(service.chf_for(grid, 3.3e9))
+        self.assertIsNone(service.chf_for(grid, 3.0e9))
+
+    def test_chf_for_stops_where_the_grid_falls(self):
+        grid = [(0.3, 3.10e9), (0.6, 3.14e9), (0.9, 3.13e9), (1.2, 3.20e9)]
+        self.assertIsNone(service.chf_for(grid, 3.17e9))
+
+    def test_chf_for_a_flat_grid_fails(self):
+        with self.assertRaises(service.ServiceError):
+            service.chf_for([(0.3, 3.1e9), (0.6, 3.1e9)], 3.1e9)
 
 
 # ------------------------------------------------------------------------------

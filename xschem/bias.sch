@@ -96,7 +96,7 @@ C {lab_pin.sym} 120 970 0 1 {name=l52 lab=ibias}
 C {lab_pin.sym} 80 1000 0 0 {name=l53 lab=pb}
 C {lab_pin.sym} 120 1030 0 1 {name=l54 lab=vdd}
 C {lab_pin.sym} 120 1000 0 1 {name=l55 lab=vdd}
-T {10 uA sourced, unloaded for now} 150 945 0 0 0.2 0.2 {}
+T {10 uA sourced into chf_track} 150 945 0 0 0.2 0.2 {}
 T {Detector reference string} -60 1110 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 100 1300 0 0 {name=R2 W=1.41 L=85.6 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 100 1270 0 1 {name=l56 lab=vdd}

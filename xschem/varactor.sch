@@ -15,6 +15,8 @@ T {signal. Only the n-well to substrate junction is modelled, with its series re
 T {Every gate takes its bias from quiet_high and quiet_low, which low-pass vvar_high and vvar_low at} -20 -520 0 0 0.2 0.2 {}
 T {about 10 kHz. The gates tune the tank outside the loop filter, and the bias core's flicker near the} -20 -500 0 0 0.2 0.2 {}
 T {corner still sets their share of the jitter. The gates settle about 0.1 ms after the bias starts.} -20 -480 0 0 0.2 0.2 {}
+T {The fixed section tunes slowly from chf, a port: chf_track resets it 0.2 V under vvar_low while the} -20 -450 0 0 0.2 0.2 {}
+T {loop is held, and drives it while the loop tracks, so that vctrl stays near vmid in service.} -20 -430 0 0 0.2 0.2 {}
 T {Side on tp} -60 -90 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 100 0 0 {name=C1 model=cap_mim_m3_1 W=22.8 L=22.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 70 0 1 {name=l1 lab=tp}
@@ -85,7 +87,7 @@ C {sky130_fd_pr/diode.sym} 100 1000 0 0 {name=D2 model=model__parasitic__diode_p
 C {lab_pin.sym} 100 1030 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 100 970 0 1 {name=l40 lab=ch}
 T {DNW of M2 and M4} 150 945 0 0 0.2 0.2 {}
-T {Fixed section, steepest at its own bias} -60 1110 0 0 0.3 0.3 {}
+T {Fixed section, tuned slowly from chf} -60 1110 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1300 0 0 {name=C7 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 1270 0 1 {name=l41 lab=tp}
 C {lab_pin.sym} 100 1330 0 1 {name=l42 lab=gpf}
@@ -100,7 +102,7 @@ C {lab_pin.sym} 960 1270 0 1 {name=l46 lab=chf}
 C {lab_pin.sym} 920 1300 0 0 {name=l47 lab=gpf}
 C {lab_pin.sym} 960 1330 0 1 {name=l48 lab=chf}
 C {lab_pin.sym} 960 1300 0 1 {name=l49 lab=chf}
-T {Vgs = vvar_high - vvar_low = 0.4 V: adds to a2, not to Kvco} 990 1245 0 0 0.2 0.2 {}
+T {Vgs = vvar_high - chf, 0.6 V at the reset of chf: chf_track moves chf so that vctrl stays at vmid in lock} 990 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 1300 0 0 {name=C8 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1360 1270 0 1 {name=l50 lab=tn}
 C {lab_pin.sym} 1360 1330 0 1 {name=l51 lab=gnf}
@@ -172,11 +174,6 @@ C {lab_pin.sym} 1340 2500 0 0 {name=l88 lab=quiet_low}
 C {lab_pin.sym} 1380 2530 0 1 {name=l89 lab=vss}
 C {lab_pin.sym} 1380 2500 0 1 {name=l90 lab=vss}
 T {matches M7; at 1.05 to 1.2 V still 0.4 V past threshold at every corner} 1410 2445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 100 2800 0 0 {name=R12 W=0.35 L=130 mult=1 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 100 2770 0 1 {name=l91 lab=vvar_low}
-C {lab_pin.sym} 100 2830 0 1 {name=l92 lab=chf}
-C {lab_pin.sym} 80 2800 0 0 {name=l93 lab=vss}
-T {matches R10. D3 leaks 10 nA at 125 C, so chf has a feed of its own and drops 1.3 mV across it} 150 2745 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 2800 0 0 {name=M9 L=10.4 W=1000 nf=100 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 2770 0 1 {name=l94 lab=vss}
 C {lab_pin.sym} 1340 2800 0 0 {name=l95 lab=chf}
@@ -190,3 +187,4 @@ C {ipin.sym} -400 -340 0 0 {name=p4 lab=vvar_high}
 C {ipin.sym} -400 -320 0 0 {name=p5 lab=vvar_low}
 C {iopin.sym} -400 -300 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 -280 0 0 {name=p7 lab=vss}
+C {iopin.sym} -400 -260 0 0 {name=p8 lab=chf}

@@ -71,7 +71,7 @@ module aldra_logic_tb;
     logic [7:0] reg_wdata = 8'h00;
     logic       reg_we = 1'b0;
     logic [7:0] reg_rdata;
-    logic       bias_en, vco_en, cp_en, hold;
+    logic       bias_en, vco_en, cp_en, hold, track;
     logic [4:0] band;
     logic [3:0] gm;
     logic       cal_done, cal_fail, lock, lol;
@@ -97,14 +97,14 @@ module aldra_logic_tb;
     endtask
 
     // Unknown outputs: the reset test counts them, every other case fails on them
-    logic [24:0] outputs, unknown_now, unknown_mask = '0;
+    logic [25:0] outputs, unknown_now, unknown_mask = '0;
     bit          watch_unknowns = 1'b0;
 
-    assign outputs = {reg_rdata, bias_en, vco_en, cp_en, hold, band, gm,
+    assign outputs = {reg_rdata, bias_en, vco_en, cp_en, hold, track, band, gm,
                       cal_done, cal_fail, lock, lol};
 
     // One flag a bit, so that the mask costs nothing while the outputs rest
-    for (genvar index = 0; index < 25; index++)
+    for (genvar index = 0; index < 26; index++)
         assign unknown_now[index] = $isunknown(outputs[index]);
 
     always @(clk or rst_n) begin
@@ -115,6 +115,11 @@ module aldra_logic_tb;
     // The pump must be off whenever hold is asserted
     int pump_in_hold = 0;
     always @(posedge clk) if (watch_unknowns && hold === 1'b1 && cp_en === 1'b1) pump_in_hold++;
+
+    // Tracking must be off whenever hold is asserted or the pump is off
+    int track_off_loop = 0;
+    always @(posedge clk)
+        if (watch_unknowns && track === 1'b1 && (hold !== 1'b0 || cp_en !== 1'b1)) track_off_loop++;
 
     // gm must be 0 whenever vco_en is low, and must never fall by more than one
     // code in a cycle while the oscillator runs
@@ -228,6 +233,7 @@ module aldra_logic_tb;
         check(value[4:0] == band, "register BAND_USED must read the band in use");
         wait_lock(LOCK_LIMIT, lock_cycles);
         check(lock === 1'b1, $sformatf("lock must be asserted within %0d cycles of cal_done", LOCK_LIMIT));
+        check(track === 1'b1, "track must be high while the loop runs out of hold");
         check(lol === 1'b0, "lol must stay low through a clean calibration and lock");
     endtask
 
@@ -427,7 +433,7 @@ module aldra_logic_tb;
 
     task automatic case_failure(input logic [2:0] cause, input string reason);
         int waited;
-        logic [24:0] settled;
+        logic [25:0] settled;
         reset_and_release();
         check_failed(cause, reason);
         repeat (4) @(posedge clk);
@@ -727,7 +733,7 @@ module aldra_logic_tb;
     // tank then locks.
     task automatic case_restart_limit();
         int waited;
-        logic [24:0] settled;
+        logic [25:0] settled;
         reset_and_release();
         write_register(TRIM_WAIT_LOW, WALK_WAIT);
         write_register(BAND_MANUAL, 8'd13);
@@ -870,6 +876,8 @@ module aldra_logic_tb;
         else                                        check(1'b0, "unknown case");
 
         check(pump_in_hold == 0, $sformatf("the pump was enabled in hold on %0d cycles", pump_in_hold));
+        check(track_off_loop == 0, $sformatf("track was high in hold or with the pump off on %0d cycles",
+                                             track_off_loop));
         check(gm_while_off == 0, $sformatf("gm was not 0 with vco_en low on %0d cycles", gm_while_off));
         check(gm_drops == 0, $sformatf("gm fell by more than one code at once %0d times", gm_drops));
         if (case_name != "reset")

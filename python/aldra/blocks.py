@@ -422,7 +422,7 @@ def lock_window(calibration, fit):
 # vctrl. The pump is on with both switches off, as in lock.
 AC_CIRCUIT = """\
 vdd     vdd 0 {vdd}
-xvco    vdd 0 vctrl vvar_high vvar_low vdd gm0 gm1 gm2 gm3 b0 b1 b2 b3 b4 ct ck tp tn vco
+xvco    vdd 0 vctrl vvar_high vvar_low vmid ibias 0 vdd gm0 gm1 gm2 gm3 b0 b1 b2 b3 b4 ct ck tp tn vco
 xdiv    vdd 0 ck ck2 ck2b tspc_div2
 xtia    vdd 0 ct tia_out tia
 xbuf    vdd 0 tia_out ck_out out_buffer
@@ -533,7 +533,8 @@ def fixture_deck(corner, levels, vlock):
             f"vs{name} o{name} vfix 0",
         ]
     # the varactor's junctions leak on vctrl in lock too
-    lines += ["xvoff vmidoff vmidoff ooff vvhoff vvloff vdd 0 varactor",
+    lines += ["xvoff vmidoff vmidoff ooff vvhoff vvloff vdd 0 chfoff varactor",
+              "xtoff vdd 0 iboff ooff vmidoff 0 vvloff chfoff chf_track",
               ".options klu", ".control", "set num_threads=1", "set wr_vecnames",
               "set wr_singlescale"]
     for name, level in levels.items():
@@ -631,7 +632,8 @@ xpfd  vdd 0 ref fb up upb dn dnb pfd
 xcp   vdd 0 up upb dn dnb vout icp vmid 0 vdd charge_pump
 vam   vout vctrl 0
 xlf   vctrl 0 loop_filter
-xvar  vmid vmid vctrl vvar_high vvar_low vdd 0 varactor
+xvar  vmid vmid vctrl vvar_high vvar_low vdd 0 chf varactor
+xtrk  vdd 0 ibias vctrl vmid 0 vvar_low chf chf_track
 cwref   ref   0 20f
 cwfb    fb    0 15f
 cwup    up    0 5f
@@ -818,7 +820,7 @@ GATE_PAIRS = {
     "upper": "(v(xvco.xvar.gp) + v(xvco.xvar.gn)) / 2",
     "lower": "(v(xvco.xvar.gpl) + v(xvco.xvar.gnl)) / 2",
 }
-GATE_FIXED = "(v(xvco.xvar.gpf) + v(xvco.xvar.gnf)) / 2 - v(xvco.xvar.chf)"
+GATE_FIXED = "(v(xvco.xvar.gpf) + v(xvco.xvar.gnf)) / 2 - v(xvco.chf)"
 GATE_PROBES = {f"gate_{pair}{suffix}": expression + extra
                for pair, expression in GATE_PAIRS.items()
                for suffix, extra in (("", ""), ("_fixed", f" + {GATE_FIXED}"))}

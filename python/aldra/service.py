@@ -13,66 +13,6 @@ class ServiceError(WaveformError):
 
 
 # ------------------------------------------------------------------------------
-# One tuning curve
-# ------------------------------------------------------------------------------
-
-def ordered(curve):
-    """The (vctrl, f) points sorted by vctrl, up to where the tank stops rising.
-
-    Past the top of its tuning range the tank can fall a little as vctrl
-    rises, and a loop cannot lock there, so the curve ends at its first fall.
-    """
-    points = sorted(curve)
-    for (v1, _), (v2, _) in zip(points, points[1:]):
-        if not v2 > v1:
-            raise ServiceError(f"two points at vctrl {v1:g} V")
-    rising = points[:1]
-    for point in points[1:]:
-        if not point[1] > rising[-1][1]:
-            break
-        rising.append(point)
-    if len(rising) < 3:
-        raise ServiceError(f"{len(rising)} rising points on the tuning curve from "
-                           f"{points[0][0]:g} V, at least 3 needed")
-    return rising
-
-
-def gain(curve, vctrl):
-    """Slope at vctrl of the parabola through the three measured points nearest it."""
-    points = ordered(curve)
-    nearest = sorted(sorted(points, key=lambda point: abs(point[0] - vctrl))[:3])
-    (v0, f0), (v1, f1), (v2, f2) = nearest
-    slope_01 = (f1 - f0) / (v1 - v0)
-    slope_12 = (f2 - f1) / (v2 - v1)
-    curvature = (slope_12 - slope_01) / (v2 - v0)
-    return slope_01 + curvature * (2 * vctrl - v0 - v1)
-
-
-def lock_point(curve, target):
-    """vctrl where the curve reaches the target, and the gain there.
-
-    Between measured points the curve is taken as straight. A target outside
-    the measured span returns None for both, since the loop then rails.
-    """
-    points = ordered(curve)
-    for (v1, f1), (v2, f2) in zip(points, points[1:]):
-        if f1 <= target <= f2:
-            vctrl = v1 + (v2 - v1) * (target - f1) / (f2 - f1)
-            return vctrl, gain(points, vctrl)
-    return None, None
-
-
-def value(curve, vctrl):
-    """The curve's frequency at vctrl, straight between measured points."""
-    points = ordered(curve)
-    try:
-        return value_at([v for v, _ in points], [f for _, f in points], vctrl)
-    except WaveformError:
-        raise ServiceError(f"vctrl {vctrl:g} V lies outside the curve's {points[0][0]:g} "
-                           f"to {points[-1][0]:g} V") from None
-
-
-# ------------------------------------------------------------------------------
 # Targets and the worst lock point
 # ------------------------------------------------------------------------------
 
@@ -81,28 +21,6 @@ def targets(f_hold, step):
     if step <= 0:
         raise ServiceError(f"band step {step:g} Hz is not positive")
     return {"below": f_hold - 0.5 * step, "hold": f_hold, "above": f_hold + 0.5 * step}
-
-
-def usable_span(curve, keeps, low, high, points=200):
-    """The part of [low, high] V on the rising curve where keeps(vctrl) holds,
-    around its steepest point that holds, as (v_low, v_high, f_low, f_high).
-    None where it holds nowhere."""
-    rising = ordered(curve)
-    low, high = max(low, rising[0][0]), min(high, rising[-1][0])
-    if not high > low:
-        return None
-    steps = [low + (high - low) * index / points for index in range(points + 1)]
-    good = [keeps(vctrl) for vctrl in steps]
-    if not any(good):
-        return None
-    steepest = max((index for index in range(len(steps)) if good[index]),
-                   key=lambda index: gain(curve, steps[index]))
-    first = last = steepest
-    while first > 0 and good[first - 1]:
-        first -= 1
-    while last < len(steps) - 1 and good[last + 1]:
-        last += 1
-    return steps[first], steps[last], value(curve, steps[first]), value(curve, steps[last])
 
 
 def worst_window(points, low, high):
@@ -135,3 +53,83 @@ def rewrite_header(text, temp, vdd):
             raise ServiceError(f"the header holds {found}, one card like '{line}' expected")
         text = re.sub(rf"(?mi)^{card}.*$", line, text)
     return text
+
+
+# ------------------------------------------------------------------------------
+# The tracking path: chf_track's settled input and its reach
+# ------------------------------------------------------------------------------
+
+def track_levels(lines):
+    """vmid, chf's reset and the settled input at each chf level, from the
+    echoed lines of benches/chf_track.sp. A level that holds no settled input
+    within the deck's window gives None."""
+    levels, settled = None, []
+    for line in lines:
+        words = line.split()
+        if not words or words[0] not in ("levels", "settled") or "=" in words:
+            continue
+        try:
+            if words[0] == "levels":
+                if len(words) != 3 or levels is not None:
+                    raise ValueError
+                levels = (float(words[1]), float(words[2]))
+            else:
+                if len(words) != 3:
+                    raise ValueError
+                chf = float(words[1])
+                settled.append((chf, None if words[2] == "none" else float(words[2])))
+        except ValueError:
+            raise ServiceError(f"unreadable line of the tracking run: {line.strip()!r}") from None
+    if levels is None:
+        raise ServiceError("the tracking run echoed no levels line")
+    if len(settled) < 3:
+        raise ServiceError(f"the tracking run echoed {len(settled)} chf levels, at least 3 needed")
+    chfs = [chf for chf, _ in settled]
+    if any(not b > a for a, b in zip(chfs, chfs[1:])):
+        raise ServiceError("the tracking run's chf levels do not rise")
+    return levels[0], levels[1], settled
+
+
+def reach(settled, reset):
+    """The chf span, (low, high), over which the path holds a settled input:
+    the unbroken run of levels that do, around the reset. None where the levels
+    either side of the reset do not both hold one."""
+    below = [index for index, (chf, _) in enumerate(settled) if chf <= reset]
+    above = [index for index, (chf, _) in enumerate(settled) if chf >= reset]
+    if not below or not above:
+        return None
+    first, last = below[-1], above[0]
+    if settled[first][1] is None or settled[last][1] is None:
+        return None
+    while first > 0 and settled[first - 1][1] is not None:
+        first -= 1
+    while last < len(settled) - 1 and settled[last + 1][1] is not None:
+        last += 1
+    return settled[first][0], settled[last][0]
+
+
+def settled_at(settled, chf):
+    """The settled input at chf, straight between levels that hold one."""
+    held = [(level, value) for level, value in settled if value is not None]
+    try:
+        return value_at([level for level, _ in held], [value for _, value in held], chf)
+    except WaveformError:
+        raise ServiceError(f"chf {chf:g} V lies outside the levels that hold a settled "
+                           "input") from None
+
+
+def chf_for(grid, target):
+    """chf at which the (chf, f) grid reaches the target, straight between its
+    points, on its rising part. None outside it."""
+    points = sorted(grid)
+    rising = points[:1]
+    for point in points[1:]:
+        if not point[1] > rising[-1][1]:
+            break
+        rising.append(point)
+    if len(rising) < 2:
+        raise ServiceError("the chf grid does not rise")
+    for (c1, f1), (c2, f2) in zip(rising, rising[1:]):
+        if f1 <= target <= f2:
+            return c1 + (c2 - c1) * (target - f1) / (f2 - f1)
+    return None

@@ -26,8 +26,10 @@ doc/datasheet.rst.
                  +----------------------------| TSPC / 16 |
                                               +-----------+
               amp_det senses tp and tn against vref and gives amp_hi to the gm trim
+              chf_track moves the varactor's fixed section while track is high, so that
+              vctrl stays near vmid as temperature and supply move
 
- ref, fb, amp_hi --> aldra_ctrl (rtl/) --> bias_en, vco_en, cp_en, hold, band, gm; lock, lol
+ ref, fb, amp_hi --> aldra_ctrl (rtl/) --> bias_en, vco_en, cp_en, hold, track, band, gm; lock, lol
 ```
 
 ## 1. Results
@@ -42,8 +44,9 @@ placed on a transistor start run, and ten reference cycles on transistors alone)
 model_match from the loop model against the whole transistor deck on a phase step, and
 jitter from the linear noise budget, an estimate from device noise, and the flow rows from
 the logic's OpenROAD flow with OpenSTA at the kit's slow and fast Liberty. The service
-rows take tuning curves on transistors at the other temperature end from calibration and
-the linear loop at each lock point. The datasheet lists every figure with its bench.
+rows take the oscillator on transistors at the other temperature end from calibration,
+with the varactor's fixed section where chf_track settles it, and the linear loop at each
+lock point. The datasheet lists every figure with its bench.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|
