@@ -154,7 +154,9 @@ class GateFiguresTest(unittest.TestCase):
         os.makedirs(os.path.join(folder, "gate_settle"))
         time, columns = settling(self.LEVELS, [4 * US] * 6 + [6 * US])
         with open(os.path.join(folder, "gate_settle", "gate_settle.txt"), "w") as handle:
-            handle.write(" ".join(["time"] + [f"v(xvar.{n})" for n in bench.SETTLE_NODES]) + "\n")
+            # the names that benches/gate_settle.sp writes; chf is a port of the varactor
+            names = [f"v(xvar.{n})" for n in ("quiet_high", "quiet_low", "gp", "gn", "gpl", "gnl")]
+            handle.write(" ".join(["time"] + names + ["v(chf)"]) + "\n")
             for index, moment in enumerate(time):
                 handle.write(" ".join(f"{v:.9e}" for v in [moment] + [c[index] for c in columns])
                              + "\n")
