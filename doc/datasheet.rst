@@ -317,7 +317,7 @@ The defaults were set from the transistor benches. amp_det's worst falling settl
 is 21.5 ns (2.2 reference cycles) at ss_hot, 16.5 ns at tt and 13.9 ns at ff_cold (amp_det
 bench, schematic), so TRIM_WAIT's 32 cycles leave a wide margin. GM_MARGIN = 3 keeps
 amp_hi high for a part trimmed at -40 C and 1.89 V and run at 125 C and 1.71 V at every
-corner, where a margin of 2 left amp_hi low at tt and ss_hot (section 10.6). C1
+corner, where a margin of 2 left amp_hi low at tt and ss_hot (section 10.7). C1
 returns to vmid within 10 mV through the hold switch in 16.6 and 18.8 us from the low and
 high rail at tt, 23.3 and 25.0 us at ss_hot and 11.8 and 13.4 us at ff_cold (make
 hold-release, schematic), so HOLD_TIME is 4000 cycles.
@@ -411,7 +411,9 @@ bandwidth, and in the CI run at commit 9dfe059 that noise made 98 to 99 % of a j
 2.0 to 3.1 ps (Design review, finding 23). Each gate bias node (the upper and lower tuned
 sections and the fixed section) is therefore fed from its replica through 130 kohm of
 res_high_po into about 100 pF, 20 pF of cap_mim_m3_1 over an 80 pF nfet_01v8 MOS
-capacitor, a corner near 10 kHz that lies far under the loop bandwidth. The filter is
+capacitor, a corner near 10 kHz that lies far under the loop bandwidth. The fixed
+section's channel chf has the same 100 pF, fed in hold from a tap at 0.82 of vvar_low
+through 147 kohm (section 10.2). The filter is
 about 0.037 mm2. res_xhigh_po would be smaller, but its model carries no thermal noise in
 ngspice, so the budget could not count it. The filter resistors' own noise is in the
 budget as its own source. The gates reach the tank through 1.9 kohm of res_high_po
@@ -420,13 +422,15 @@ budget as its own source. The gates reach the tank through 1.9 kohm of res_high_
 against the channel: a 50 mV step of vctrl reaches them at 0.9 to 1.7 % (Design failure
 notes, note 73), and the tank bench's step gain is within 0.9 % of the static Kvco at the
 three corners (row step_gain). The filter carries only leakage, so the tuning gates sit
-within 0.001 mV of vvar_high and vvar_low and the fixed section's channel within 1.3 mV
-of its level (tank bench figures gate_shift_mv and channel_shift_mv, a run with the tank
-nodes held at mid-supply). The gates take 85 to 121 us to settle after the supply ramp,
+within 0.001 mV of vvar_high and vvar_low (tank bench figure gate_shift_mv, a run with the
+tank nodes held at mid-supply). Before chf_track the fixed section's channel sat within
+1.3 mV of vvar_low through its own 130 kohm; it now sits on the tap, whose 147 kohm carries
+the channel's leakage, and channel_shift_mv reads chf against the tap across the switch. The gates take 85 to 121 us to settle after the supply ramp,
 which the calibration waits for (section 5). Figures of this paragraph without a run
 named come from the CI run at commit c735546 (schematic, bank extracted).
 
-A fixed section with its gate 0.4 V above its channel adds to a2 and not to Kvco. The a2
+A fixed section, its gate 0.6 V above its channel at chf's reset, adds to a2 and not to
+Kvco. The a2
 relation does not hold for this oscillator: the tank bench finds a2 off the relation's
 value by 187, 59 and 378 % at tt, ss_hot and ff_cold (CI run at commit c735546, bank
 extracted). Most of the second harmonic comes from the tailless
@@ -594,7 +598,8 @@ overlap and at most 1.908 V across an oxide. At ss_cold the tank does not start 
 ----------
 
 The tables of sections 9.1 and 9.4 come from the CI run of `signoff run
-signoff/aldra.toml` on a fresh clone at commit 557e72c, with GM_MARGIN 3. The other
+signoff/aldra.toml` on a fresh clone at commit f1e49df, with GM_MARGIN 3 and chf_track.
+The other
 figures of this section come from the CI run at commit c735546, with GM_MARGIN 2, unless
 a run is named beside them. Both runs have the capacitor bank extracted from its layout
 and every other leaf cell simulated from its schematic, at the three corners of the specification
@@ -622,93 +627,93 @@ signoff/pending with their reasons.
      - Bench
    * - range_low
      - at most 3.12 GHz
-     - 2.864
-     - 2.726
-     - 3.006
+     - 2.853
+     - 2.713
+     - 2.995
      - tuning
    * - range_high
      - at least 3.28 GHz
-     - 3.446
-     - 3.31
-     - 3.584
+     - 3.429
+     - 3.294
+     - 3.568
      - tuning
    * - band_overlap
      - at least 30 %
-     - 63.6
+     - 63.4
      - 62.6
-     - 64.2
+     - 63.9
      - tuning
    * - ref_spur
      - at most -42 dBc
-     - -80.87
-     - -83.09
-     - -84.05
+     - -80.9
+     - -83.08
+     - -84.11
      - blocks
    * - ref_spur_stretch
      - at most -45 dBc (stretch)
-     - -80.87
-     - -83.09
-     - -84.05
+     - -80.9
+     - -83.08
+     - -84.11
      - blocks
    * - fundamental
      - at most -25 dBc
-     - -60.67 to -43.33 in 10 samples
+     - -47.48 to -40.15 in 10 samples
      - not run there
      - not run there
      - output
    * - fundamental_corners
      - at most -25 dBc
-     - -55.08
-     - -47.15
-     - -48.79
+     - -43.7
+     - -56.73
+     - -38.62
      - output
    * - duty
      - at least 46 and at most 54 %
-     - 49.75 to 50.66 in 10 samples
+     - 49.83 to 50.53 in 10 samples
      - not run there
      - not run there
      - output
    * - duty_corners
      - at least 46 and at most 54 %
-     - 50.35
-     - 50.33
-     - 47.51
+     - 50.2
+     - 50.3
+     - 49.01
      - output
    * - static_phase
      - at most 20 ps
-     - 1.336 to 20.37 in 10 samples
+     - 1.338 to 20.37 in 10 samples
      - not run there
      - not run there
      - pump
    * - static_phase_corners
      - at most 20 ps
-     - 4.569
-     - 5.567
-     - 1.519
+     - 4.57
+     - 5.566
+     - 1.517
      - pump
    * - bandwidth
      - at least 1.4 and at most 2.6 MHz
-     - 2.241
-     - 2.061
-     - 2.167
+     - 2.234
+     - 2.048
+     - 2.165
      - blocks
    * - peaking
      - at most 1.5 dB
-     - 0.767
-     - 1.295
-     - 1.181
+     - 0.732
+     - 1.232
+     - 1.122
      - blocks
    * - jitter
      - at most 1.5 ps
-     - 0.3482
-     - 0.3896
-     - 0.3347
+     - 0.3476
+     - 0.3879
+     - 0.3381
      - blocks
    * - jitter_stretch
      - at most 1.1 ps (stretch)
-     - 0.3482
-     - 0.3896
-     - 0.3347
+     - 0.3476
+     - 0.3879
+     - 0.3381
      - blocks
    * - lock_typical
      - at least 1
@@ -724,21 +729,21 @@ signoff/pending with their reasons.
      - loop
    * - model_match
      - at most 20 %
-     - 11.84
-     - 19.59
-     - 9.239
+     - 13.4
+     - 19.2
+     - 10.21
      - loop
    * - power
      - at most 36 mW
-     - 27.57
+     - 27.55
      - not run there
      - not run there
      - loop
    * - a2_relation
      - at most 25 %
-     - 197.8
-     - 61
-     - 401.1
+     - 145.6
+     - 48.5
+     - 268.7
      - tank
    * - logic_failures
      - at most 0
@@ -766,13 +771,13 @@ signoff/pending with their reasons.
      - flow
    * - flow_setup_slow
      - at least 0 ns
-     - 0.674
+     - 1.088
      - not run there
      - not run there
      - flow
    * - flow_hold_slow
      - at least 0 ns
-     - 0.561
+     - 0.564
      - not run there
      - not run there
      - flow
@@ -784,7 +789,7 @@ signoff/pending with their reasons.
      - flow
    * - flow_hold_fast
      - at least 0 ns
-     - 0.158
+     - 0.157
      - not run there
      - not run there
      - flow
@@ -803,38 +808,38 @@ signoff/pending with their reasons.
    * - rail_recovery_low
      - at most 3000 ns
      - 1229
-     - 1672
-     - 871.5
+     - 1682
+     - 871.7
      - pump_rails_low
    * - rail_recovery_high
      - at most 3000 ns
      - 1165
-     - 1449
-     - 935.5
+     - 1456
+     - 935.7
      - pump_rails_high
    * - oxide
      - at most 1.95 V
-     - 1.814
+     - 1.813
      - 1.72
      - 1.909
      - tuning
    * - start_margin
      - at least 2
-     - 3.08
-     - 2.346
-     - 3.957
+     - 3.068
+     - 2.391
+     - 4.01
      - tank
    * - bias_start
      - at most 3 us
      - 1.86
-     - 2.04
+     - 2.03
      - 1.81
      - tank
    * - step_gain
      - at least 0.97
-     - 0.9951
-     - 0.9989
-     - 1.007
+     - 1.008
+     - 0.9999
+     - 1.012
      - tank
    * - out_swing
      - at least 1
@@ -844,7 +849,7 @@ signoff/pending with their reasons.
      - loop
    * - out_frequency
      - at least 3.15 and at most 3.25 GHz
-     - 3.198
+     - 3.197
      - 3.198
      - 3.198
      - loop
@@ -868,9 +873,9 @@ signoff/pending with their reasons.
      - output
    * - hot_after_cold_fundamental
      - at most -25 dBc
-     - -59.18
-     - -47.82
-     - -62.33
+     - -46.35
+     - -57.51
+     - -48.91
      - output
    * - hot_after_cold_trimmed
      - at least 1
@@ -898,34 +903,41 @@ signoff/pending with their reasons.
      - output
    * - service_vctrl_low
      - at least 0.45 V
-     - 0.5459
-     - 0.5576
-     - 0.6104
+     - 0.8425
+     - 0.8691
+     - 0.8168
      - service
    * - service_vctrl_high
      - at most 1.35 V
-     - 1.265
-     - railed
-     - 1.004
+     - 0.8795
+     - 0.9011
+     - 0.8552
      - service
    * - service_bandwidth
      - at least 1.4 and at most 2.6 MHz
-     - 0.5949
-     - not printed
-     - 1.707
+     - 2.219
+     - 2.229
+     - 2.148
      - service
    * - service_peaking
      - at most 1.5 dB
-     - 1.876
-     - not printed
-     - 1.123
+     - 1.043
+     - 1.191
+     - 1.056
+     - service
+   * - service_oxide
+     - at most 1.95 V
+     - 1.482
+     - 1.509
+     - 1.389
      - service
 
-static_phase, a2_relation, service_vctrl_high, service_bandwidth and service_peaking stand
-in signoff/pending. The hot-after-cold rows now trim at -40 C and 1.89 V and run at 125 C
-and 1.71 V, and the service rows are described in section 10. With GM_MARGIN 3 every code
-that the blocks, loop, tank and output benches use is one higher than in the CI run at
-commit c735546, and model_match at ss_hot rose from 18.23 to 19.59 %.
+static_phase and a2_relation stand in signoff/pending. The hot-after-cold rows trim at
+-40 C and 1.89 V and run at 125 C and 1.71 V, and the service rows, which judge the lock
+points with chf_track in service, are described in section 10. chf now resets 0.2 V
+lower than in the CI run at commit 557e72c, which adds to the fixed section's capacitance
+in every band: range_high at ss_hot fell from 3.31 to 3.294 GHz against at least 3.28,
+and model_match at ss_hot moved from 19.59 to 19.20 %.
 
 9.2 Tank and tuning
 ~~~~~~~~~~~~~~~~~~~
@@ -1281,11 +1293,12 @@ tt, ss_hot and ff_cold, within its budget of 0.3 ps.
 Bench output runs the oscillator with every real load, amp_det, the TIA and the buffer
 into 30 fF, trims gm as the logic does, and measures ck_out at the final code. At each
 corner's process it also trims at -40 C and 1.89 V and runs the same code at 125 C and
-1.71 V (section 10.6). A third run walks gm from 15 down to the trimmed code one code per
+1.71 V (section 10.7). A third run walks gm from 15 down to the trimmed code one code per
 wait, as the logic moves a manual gm, with no jump (row gm_walk). Its wait is the trim's,
 two or three reference cycles over amp_det's falling settling, which is harder on the
 tank than the 34 cycles that the logic waits after reset. The figures of the CI run at
-commit 557e72c, with GM_MARGIN 3, are listed below (schematic, bank extracted).
+commit f1e49df, with GM_MARGIN 3 and chf_track, are listed below (schematic, bank
+extracted).
 
 .. list-table::
    :header-rows: 1
@@ -1296,69 +1309,69 @@ commit 557e72c, with GM_MARGIN 3, are listed below (schematic, bank extracted).
      - ss_hot
      - ff_cold
    * - Band nearest 1.6 GHz
-     - 11
-     - 4
-     - 19
+     - 10
+     - 3
+     - 18
    * - gm after the trim
      - 3
      - 5
      - 3
    * - Tank amplitude at the trimmed gm (V peak)
-     - 0.672
-     - 0.564
+     - 0.673
+     - 0.573
      - 0.808
    * - a2 at the centre tap (mV)
-     - 24.6
-     - 29.4
-     - 20.4
+     - 24.3
+     - 27.3
+     - 21.2
    * - Fundamental at ck_out (dBc)
-     - -55.1
-     - -47.1
-     - -48.8
+     - -43.7
+     - -56.7
+     - -38.6
    * - Duty at vdd/2 (%)
-     - 50.35
-     - 50.33
-     - 47.51
+     - 50.20
+     - 50.30
+     - 49.01
    * - Smallest ck_out cycle into 30 fF (V)
      - 1.91
      - 1.75
      - 2.00
    * - Trimmed at -40 C and 1.89 V: band and gm
-     - 11, 3
-     - 4, 3
-     - 19, 3
+     - 10, 3
+     - 3, 3
+     - 18, 3
    * - Then run at 125 C and 1.71 V: amp_hi at the end
      - 1
      - 1
      - 1
    * - the same: fundamental (dBc)
-     - -59.2
-     - -47.8
-     - -62.3
+     - -46.4
+     - -57.5
+     - -48.9
    * - the same: smallest cycle (V)
+     - 1.74
      - 1.75
-     - 1.75
-     - 1.67
+     - 1.66
    * - the same: tank amplitude (V peak)
-     - 0.521
-     - 0.501
-     - 0.536
+     - 0.526
+     - 0.512
+     - 0.541
    * - Walk from gm 15 to the trimmed code: smallest cycle (V)
      - 1.91
      - 1.75
-     - 2.00
+     - 1.99
    * - the same: tank amplitude (V peak)
-     - 0.670
-     - 0.564
+     - 0.672
+     - 0.573
      - 0.807
    * - the same: amp_hi at the end
      - 1
      - 1
      - 1
    * - CPU (min)
-     - 7.3
-     - 7.7
-     - 5.6
+     - 7.4
+     - 7.6
+     - 5.8
 
 The trim starts at gm 15 and, after the two start cycles, jumps to gm 4, where it is held
 for two of the corner's gm waits before it steps down by the logic's rule. The tank
@@ -1366,7 +1379,7 @@ amplitude rises with gm and every wait outlasts amp_det's falling settling, so t
 logic's walk from gm 15 reaches gm 4 in the same settled state and takes the same
 decisions below it. Where amp_hi is low at gm 4 after the jump, the bench runs the full
 walk from gm 15 in its place. The run at 125 C after the cold trim takes the same jump
-when its code is below 4. In the CI run at commit 557e72c every trim, cold trim and hot
+when its code is below 4. In the CI run at commit f1e49df every trim, cold trim and hot
 run took the jump, and none needed the full walk. At ff_cold, whose own temperature is
 -40 C, the cold trim is the corner's trim.
 
@@ -1638,96 +1651,24 @@ The figures of the CI run at commit c735546 are listed below.
 A DRAM PHY calibrates its clock once and then uses it while the die heats, cools and its
 supply moves. The band and gm that calibration leaves must then hold lock over -40 to
 125 C and 1.71 to 1.89 V, with the lock point inside 0.45 to 1.35 V and where the
-oscillator's gain keeps the bandwidth and peaking rows. This section gives what the
-present design does in service. It does not yet meet that aim at tt and ss.
+oscillator's gain keeps the bandwidth and peaking rows. A slow tracking path, chf_track,
+keeps the lock point near vmid in service by moving the varactor's fixed section.
 
-10.1 Service bench
-~~~~~~~~~~~~~~~~~~
+10.1 Why the tuned sections alone fall short
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Bench service calibrates the part at -40 C and at 125 C at the corner's process and
-supply, with the blocks bench's calibration (band search at gm 15, gm trim, neighbour
-comparison at the trimmed gm, vctrl held at vmid). The band of each calibration is then
-run at the other temperature end with the supply 3 % under and over the corner's, bounded
-by the specified 1.71 to 1.89 V, so the use supplies are 1.746 and 1.854 V at tt, 1.71 and
-1.761 V at ss_hot and 1.833 and 1.89 V at ff_cold. Each use condition gives a tuning curve
-of eight vctrl points from 0.40 to 1.45 V, which ends where the tank stops rising.
-
-Three targets are placed at the hold frequency and half a band step either side, which
-covers every target for which calibration can choose that band. The lock point of each
-target is found on the curve, and the oscillator's gain there is the slope of a parabola
-through the three nearest points. The linear loop then gives bandwidth and peaking with the
-pump current, the filter and the pump's charge gain measured at the same use condition
-(pump fixtures, an AC run of vctrl and the ripple runs, as in the blocks bench). The
-linear loop matches the model's phase-step runs within 3 % (section 9.3). A target above
-the top of the curve rails the loop, and the bench then prints no vctrl figure for that
-side and no bandwidth or peaking, so that their rows fail.
-
-The gm of each calibration comes from the blocks bench's trim rule, which compares the
-tank's peak with an ideal threshold instead of amp_det (Design review, finding 34). At tt
-it leaves gm 3 at -40 C and gm 4 at 125 C.
-
-10.2 Lock points
-~~~~~~~~~~~~~~~~
-
-The rows of use in service are listed below, from the service bench in the CI run at
-commit 557e72c (schematic, bank extracted), which gave the same figures as runs outside
-CI at commit 8edfeb5. A railed point is a target that the band
-cannot reach at the use condition.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 26 22 17 17 18
-
-   * - Row
-     - Limit
-     - tt
-     - ss_hot
-     - ff_cold
-   * - service_vctrl_low
-     - at least 0.45 V
-     - 0.546
-     - 0.558
-     - 0.610
-   * - service_vctrl_high
-     - at most 1.35 V
-     - 1.265
-     - railed (1.190 at the points reached)
-     - 1.004
-   * - service_bandwidth
-     - 1.4 to 2.6 MHz
-     - 0.595
-     - not printed (railed)
-     - 1.707
-   * - service_peaking
-     - at most 1.5 dB
-     - 1.876
-     - not printed (railed)
-     - 1.123
-
-At tt the worst point is a part calibrated at -40 C and used at 125 C and 1.854 V with
-the target half a step above the hold frequency. It locks at 1.265 V, where the gain has
-fallen to 10.8 MHz/V against 38 to 44 MHz/V near the hold point. At ss_hot the same case
-asks for 1607.25 MHz from a band whose curve at 125 C tops out at 1606.17 MHz at 1.71 V
-and 1604.21 MHz at 1.761 V, so the loop rails. In the other direction, calibrated at
-125 C and used at -40 C, every target locks at every corner, between 0.546 and 0.883 V,
-but at ss and 1.71 V the bandwidth there is 1.21 to 1.48 MHz, because the pump gives
-237 uA at -40 C and 1.71 V against 334 uA at 1.761 V.
-
-10.3 Budget
-~~~~~~~~~~~
-
-The range that a part needs in service is the band step, the drift at the hold point in
-both directions, the supply's push in both directions and 50 mV of margin at each side at
-the curve's steepest gain. The usable span is the part of 0.45 to 1.35 V where the linear
-loop keeps 1.4 to 2.6 MHz and at most 1.5 dB with that condition's pump and filter, taken
-as the smallest over the four use conditions. The budget of each process is listed below,
-from the same CI run.
+Before the tracking path, the service bench took the tuned sections' tuning curve at the
+other temperature end with chf at its reset and found each lock point on it (CI run at
+commit 557e72c, schematic with the bank extracted). The range that a part needs in
+service is the band step, the drift at the hold point both ways, the supply's push both
+ways and 50 mV of margin at each side at the curve's steepest gain. The usable span is the
+part of 0.45 to 1.35 V where the linear loop keeps 1.4 to 2.6 MHz and at most 1.5 dB.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Figure
+   * - Figure, tuned sections alone (CI at 557e72c)
      - tt
      - ss_hot
      - ff_cold
@@ -1739,26 +1680,10 @@ from the same CI run.
      - -18.5
      - -36.1
      - -2.3
-   * - Drift, calibrated cold and used hot (MHz)
-     - -4.88
-     - -9.55
-     - -0.61
-   * - Drift, calibrated hot and used cold (MHz)
-     - +4.70
-     - +6.79
-     - +2.35
    * - Pushing between the use supplies (MHz/V)
      - -42.5
      - -52.1
      - -36.0
-   * - Supply term, half the spread at the hold (MHz)
-     - 2.30
-     - 1.34
-     - 1.02
-   * - Margin, 50 mV at each side (MHz)
-     - 4.42
-     - 4.90
-     - 3.89
    * - Needed (MHz)
      - 27.6
      - 34.3
@@ -1767,50 +1692,214 @@ from the same CI run.
      - 22.1
      - 17.9
      - 19.7
+   * - Highest lock point (V)
+     - 1.265
+     - railed
+     - 1.004
+   * - Bandwidth, least margin (MHz)
+     - 0.595
+     - not printed
+     - 1.707
 
-The budget closes at ff_cold alone. At ss the drift both ways takes 16.3 MHz, near the
-whole usable span. The smallest span at ss_hot, 17.9 MHz, is the one at -40 C and 1.71 V,
-where the pump's low current keeps the loop's gain low over the whole band.
+The budget closed at ff_cold alone. At tt a part calibrated at -40 C and used at 125 C
+locked at 1.265 V, where the gain had fallen to 10.8 MHz/V, and at ss_hot the same case
+asked for a frequency above the band's top at 125 C, so the loop railed. Moving the hold
+point 0.1 V up each band moved the failure to the bottom of the band ("Use in service,
+attempt 1"). A study with chf forced by an ideal source showed that the fixed section can
+take up the step, the drift and the supply at every corner once chf resets 0.2 V under
+vvar_low ("Use in service, attempt 2").
 
-10.4 Design changes
-~~~~~~~~~~~~~~~~~~~
+10.2 The tracking path
+~~~~~~~~~~~~~~~~~~~~~~
 
-Moving the hold point 0.1 V up each band, by raising both tuned gate biases against vmid,
-removed the railed point at ss_hot but put the lowest lock point at 0.420 V with 0.91 MHz,
-because the needed range is larger than the usable span (doc/attempts/service-1.rst). The
-change was not kept. The budget shows that the tuned varactor cannot absorb the drift at
-ss, whatever its hold point. The candidate kept open is a slow tracking path, an
-integrator far below the loop's bandwidth that moves the varactor's fixed section until
-vctrl returns to the hold point, so that the tuned sections stay at their steepest point
-and the fixed section absorbs the step, the drift and the supply
-(doc/attempts/service-2.rst). A study with chf forced by an ideal source, outside CI,
-reached all twelve targets at every corner with the loop's rows met once the fixed
-section's feed sat 0.2 V lower, and 9 of 12 at ss_hot with the feed as drawn. The path
-is not built yet, so the rows service_vctrl_high, service_bandwidth and service_peaking
-stand in signoff/pending.
+chf_track is a leaf cell beside the varactor. While track is high, a symmetric OTA with a
+200 nA tail, mirrored at a fiftieth from the bias cell's spare 10 uA, drives chf from vctrl
+against vmid. chf moves until vctrl is back near vmid, so the tuned sections stay where
+their gain is flat and the fixed section takes up the drift, the supply and the band step.
+The OTA's gm is 1.9 uS at ss, 125 C and 1.71 V, 2.4 uS at tt and 3.2 uS at ff, -40 C and
+1.89 V (DC runs of the cell of commit 03bbf4d with the bias cell's schematic, outside CI). With about 100 pF on chf, the
+fixed section's 30 to 37 MHz/V at the tank against the tuned sections' 44 to 50 MHz/V
+(service bench at ss_hot), that makes a loop of a few kilohertz by hand, near three
+decades under the loop's bandwidth.
 
-10.5 Supply at room temperature
+While track is low the OTA is off, its output switch open, and chf returns through a
+transmission gate to a tap at 0.82 of vvar_low (180 and 810 kohm of res_high_po, 147 kohm
+together), 0.197 V under vvar_low at ss, 125 C and 1.71 V, 0.209 V at tt and 0.215 V at
+ff, -40 C and 1.89 V (the same DC runs). The tap replaces the varactor's former 130 kohm feed from vvar_low
+itself, which left too little reach upward at ss. The logic raises track one reference
+cycle after the pump comes on out of hold and drops it in the cycle that hold or a pump
+disable arrives, so band search and the gm trim always see chf at its reset. The cell
+draws 10 uA from the bias cell and 1.1 uA from vvar_low.
+
+10.3 Service bench
+~~~~~~~~~~~~~~~~~~
+
+Bench service calibrates the part at -40 C and at 125 C at the corner's process and
+supply, with the blocks bench's calibration (band search at gm 15, gm trim, neighbour
+comparison at the trimmed gm, vctrl held at vmid, chf at its reset). The band of each
+calibration is then run at the other temperature end with the supply 3 % under and over
+the corner's, bounded by the specified 1.71 to 1.89 V: 1.746 and 1.854 V at tt, 1.71 and
+1.761 V at ss_hot, 1.833 and 1.89 V at ff_cold. Three targets sit at the hold frequency and
+half a band step either side, which covers every target for which calibration can choose
+that band.
+
+A tracking loop near a kilohertz settles in milliseconds, longer than a transient run at
+3.2 GHz can cover, so the bench finds its settled state from transistor runs of two kinds
+at each use condition. A DC deck (benches/chf_track.sp) holds chf at levels from 0.2 to
+1.65 V with chf_track on, the varactor on chf (its leakage included) and the bias cell, and
+finds at each level the vctrl at which the cell's output current is zero, where the path
+settles. The reach is the span of chf over which that input stays within 30 mV of vmid.
+The oscillator fixture, with track low and a source on chf, then runs at five chf levels
+across the reach with vctrl at the settled input; for each target it runs at the chf that
+this grid gives and 50 mV of vctrl beside it, which gives the tank there and the tuned
+sections' gain. The lock point is the settled input at that chf. A target beyond the reach
+holds chf at the reach's end, and the bench then searches vctrl for the target. The
+linear loop gives bandwidth and peaking with the pump current, the filter and the pump's
+charge gain measured at the same use condition (pump fixtures, an AC run of vctrl and the
+ripple runs, as in the blocks bench). The same runs read the fixed section's gates, whose
+oxide row service_oxide judges, since chf now moves in service.
+
+10.4 Lock points
+~~~~~~~~~~~~~~~~
+
+The rows of use in service and the figures behind them are listed below, from the service
+bench in the CI run at commit f1e49df (schematic, bank extracted). Calibrated at -40 C
+the part takes band 11 at gm 3 at tt, band 4 at gm 4 at ss_hot and band 19 at gm 3 at
+ff_cold; calibrated at 125 C, band 10 at gm 4, band 3 at gm 5 and band 18 at gm 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure (CI at f1e49df)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - service_vctrl_low (V), at least 0.45
+     - 0.8425
+     - 0.8691
+     - 0.8168
+   * - service_vctrl_high (V), at most 1.35
+     - 0.8795
+     - 0.9011
+     - 0.8552
+   * - service_bandwidth (MHz), 1.4 to 2.6, least margin
+     - 2.2187
+     - 2.2290
+     - 2.1481
+   * - service_peaking (dB), at most 1.5
+     - 1.043
+     - 1.191
+     - 1.056
+   * - service_oxide (V), at most 1.95
+     - 1.482
+     - 1.509
+     - 1.389
+   * - Bandwidth at the lock points (MHz)
+     - 2.010 to 2.219
+     - 1.692 to 2.229
+     - 2.019 to 2.148
+   * - Tuned gain at the lock points (MHz/V)
+     - 40.3 to 45.5
+     - 44.1 to 49.8
+     - 36.5 to 40.4
+   * - chf at the lock points (V)
+     - 0.585 to 1.183
+     - 0.573 to 1.258
+     - 0.708 to 1.017
+   * - Targets reached of 12
+     - 12
+     - 12
+     - 12
+
+Every target of every use condition is reached with chf inside the path's reach, so the
+loop locks at the path's settled input, 0.817 to 0.901 V, within 12 mV of each
+condition's vmid; the settled input departs from vmid by up to 29 mV only near the top of
+the reach. At each use condition the reach
+covers the whole of the deck's 0.20 to 1.65 V of chf, and the lock points use 0.573 to
+1.258 V of it. The bandwidth's least margin is at ss, -40 C and 1.71 V (1.692 MHz, where
+the pump gives 241 uA), and the largest peaking at ss, 125 C and 1.761 V (1.191 dB).
+
+10.5 Budget with the path
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tracking path must cover the band step, the drift at the hold point both ways and the
+supply's push both ways, all with chf at its reset. Its span is the tank's change from
+one end of the reach to the other at the settled input, the least of the four use
+conditions. The budget of each process is listed below, from the same CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (CI at f1e49df)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Band step at the hold point (MHz)
+     - 9.17
+     - 10.49
+     - 8.01
+   * - Drift at the hold point, chf at its reset, -40 to 125 C (ppm/C)
+     - -18.33
+     - -34.33
+     - -3.19
+   * - Drift, calibrated cold and used hot (MHz)
+     - -4.83
+     - -9.08
+     - -0.84
+   * - Drift, calibrated hot and used cold (MHz)
+     - +5.73
+     - +7.91
+     - +3.25
+   * - Pushing between the use supplies (MHz/V)
+     - -36.20
+     - -42.22
+     - -31.08
+   * - Supply term each way (MHz)
+     - 1.95
+     - 1.08
+     - 0.88
+   * - Needed: step, drift both ways, supply both ways (MHz)
+     - 23.65
+     - 29.65
+     - 13.86
+   * - Span of the tracking path at the settled input, least of four (MHz)
+     - 28.14
+     - 30.65
+     - 26.01
+   * - CPU (min)
+     - 15.27
+     - 15.36
+     - 15.40
+
+The budget closes at every process. At ss it holds with 1.0 MHz to spare as a sum of
+both directions; each direction alone has more, since a part calibrated cold and used hot
+needs the path upward from chf's reset and a part calibrated hot and used cold needs it
+downward. The drift and pushing here are those of the tuned and fixed sections together
+at chf's reset, and differ from section 10.1's by the reset's 0.2 V.
+
+10.6 Supply at room temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The supply alone was moved from one end of 1.71 to 1.89 V to the other at 27 C by make
-service-supply, which runs the same bench with the part calibrated at each supply end at
-the corner's temperature and used at the other end. At tt (run outside CI at commit
-8edfeb5, schematic, bank extracted) calibration at 1.71 V leaves band 12 and gm 4 with
-the hold at 1595.62 MHz. At 1.89 V the target half a step above it locks at 1.232 V,
-where the gain is 14.3 MHz/V and the linear loop gives 0.77 MHz and 1.47 dB. Calibrated at
-1.89 V and used at 1.71 V, the three targets lock between 0.596 and 0.817 V with 1.71 to
-2.12 MHz. The supply's push over the whole range thus takes a part out of its bandwidth
-at tt by itself, without any change of temperature.
+make service-supply runs the same bench with the part calibrated at each end of 1.71 to
+1.89 V at the corner's temperature and used at the other end. It was run at tt before the
+tracking path (outside CI at commit 8edfeb5, schematic, bank extracted): calibrated at
+1.71 V and used at 1.89 V, the target half a step above the hold locked at 1.232 V with
+14.3 MHz/V, 0.77 MHz and 1.47 dB. It has not been run with the path.
 
-10.6 Amplitude in service
+10.7 Amplitude in service
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The output bench trims a part at -40 C and 1.89 V and runs the trimmed code at 125 C and
 1.71 V at the corner's process, the hottest use at the lowest supply of a part trimmed
 cold at the highest. With GM_MARGIN 2 the tank settled under the detector's threshold at
 tt and ss_hot, so GM_MARGIN now resets to 3 (Design failure notes, note 78). The runs of
-both margins are listed below (output bench outside CI, schematic with the bank
-extracted, the detector's threshold from amp_det bench runs at 125 C and 1.71 V).
+both margins are listed below (output bench outside CI at commit 8edfeb5, before
+chf_track, schematic with the bank extracted, the detector's threshold from amp_det bench
+runs at 125 C and 1.71 V). With chf_track and chf's lower reset, the CI run at commit
+f1e49df gives 0.526, 0.512 and 0.541 V peak at 125 C and 1.71 V at tt, ss_hot and ff_cold,
+with amp_hi high at each (section 9.4).
 
 .. list-table::
    :header-rows: 1
@@ -2105,18 +2194,17 @@ tank bench, 4.7 to 5.8 for the blocks bench and 4.8 to 7.1 for the output bench.
 12. CI time
 -----------
 
-The CI run at commit 557e72c (.ci/run on a fresh clone with ../shared beside it and an
-empty HOME, 8 cores) finished with exit code 0 in 35.3 minutes: 29.6 for the
-specification's rows, 4.8 for the three planted faults of signoff/aldra.toml, which the
+The CI run at commit f1e49df (.ci/run on a fresh clone with ../shared beside it and an
+empty HOME, 8 cores) finished with exit code 0 in 32.5 minutes: 27.8 for the
+specification's rows, 4.4 for the three planted faults of signoff/aldra.toml, which the
 sign-off tool runs after every other check, a few seconds for signoff/cap_bank.toml with
-its fault, and the rest for the packages, the build and the unit tests. A design study's
-simulations ran beside it on the same machine, with up to six ngspice processes of their
-own, so the wall time and the CPU of every bench are higher than the run alone would give.
-signoff/aldra.toml ended SIGNOFF OPEN with every failed item in signoff/pending and the
-three faults caught, and signoff/cap_bank.toml SIGNOFF PASS.
+its fault, and the rest for the packages, the build and the unit tests. One output bench
+run at ss_hot went beside it for its first 15 minutes. signoff/aldra.toml ended SIGNOFF
+OPEN with every failed item in signoff/pending and the three faults caught, and
+signoff/cap_bank.toml SIGNOFF PASS.
 
-The CPU minutes of each bench in that run are listed below. The pump decks give ngspice's
-analysis time, and the other benches their own CPU time.
+The CPU minutes of each bench in that run are listed below. The pump decks give their
+post-processing's count of ngspice's time, and the other benches their own CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -2128,67 +2216,65 @@ analysis time, and the other benches their own CPU time.
      - ff_cold
      - Samples at tt
    * - tuning
-     - 4.8
-     - 4.7
-     - 5.8
+     - 4.4
+     - 4.2
+     - 5.5
      -
    * - tank
-     - 8.8
-     - 8.4
-     - 9.5
+     - 8.7
+     - 8.5
+     - 9.4
      -
    * - pump
-     - 1.1
      - 1.2
-     - 1.7
-     - 0.9 to 1.1 each, 9.7 in all
+     - 1.1
+     - 1.6
+     - 1.0 to 1.2 each, 11.1 in all
    * - pump_rails_low
-     - 0.7
-     - 0.8
      - 0.6
+     - 0.8
+     - 0.7
      -
    * - pump_rails_high
-     - 0.6
      - 0.7
-     - 0.6
+     - 0.9
+     - 0.7
      -
    * - blocks
-     - 7.2
-     - 6.8
-     - 8.0
+     - 6.5
+     - 6.3
+     - 7.7
      -
    * - loop
-     - 10.0
-     - 10.4
-     - 11.3
+     - 8.8
+     - 8.7
+     - 10.2
      -
    * - output
-     - 7.3
-     - 7.7
-     - 5.6
-     - 1.6 to 2.1 each, 18.3 in all
+     - 7.4
+     - 7.6
+     - 5.8
+     - 1.7 to 1.9 each, 18.1 in all
    * - service
-     - 13.0
-     - 12.5
-     - 12.4
+     - 15.3
+     - 15.4
+     - 15.4
      -
    * - logic
-     - 5.2
+     - 4.8
      -
      -
      -
    * - flow
-     - 14.8
+     - 14.1
      -
      -
      -
 
-The rows took about 210 CPU minutes, against 132 in the CI run at commit c735546, which
-ran alone. The service bench adds 38 of them. The rest of the rise is the load of the
-study's runs beside the CI run: the tuning bench, whose runs did not change, took 4.7 to
-5.8 minutes against 3.2 to 4.1, and the oversubscribed cores cost each run about half as
-much CPU again (the note in python/aldra/cores.py). The CI run of a commit alone has not
-been made since the service bench was added.
+The rows took about 212 CPU minutes. The service bench takes 46 of them, against 38 in the
+CI run at commit 557e72c: it runs fewer oscillator runs than before (it no longer takes an
+eight-point curve with chf at its reset) but adds the path's grid, two runs at each
+target and the DC deck of chf_track.
 
 13. Open items
 --------------
@@ -2196,24 +2282,26 @@ been made since the service bench was added.
 Every row of the specification that is not met, and every part not yet built, stands in
 signoff/pending with its reason, and CI prints that list after each run.
 
-After the CI run at commit 557e72c the list holds:
+After the CI run at commit f1e49df the list holds:
 
-- service_vctrl_high, service_bandwidth and service_peaking: a part calibrated at one
-  temperature end and used at the other leaves its band's usable span at tt and ss, and
-  rails at ss (section 10, Design review, finding 35).
 - lock_in_service, amplitude_in_lock and one_trim_rule: the logic's lock and recovery in
   use, its gm step in lock, and the blocks and loop benches' trim (Design review,
   findings 32 to 34).
 - static_phase: 20.37 ps in one of the ten mismatch samples at tt, and 20.18 and 28.47 ps
   at ss_cold and ss_hot_passives_low (crossing_pump_ss_cold, crossing_pump_passives_low),
   against 20 ps (Design review, finding 28).
-- a2_relation: off the push-push relation by 59 to 378 % at the corners against 25 %,
+- a2_relation: off the push-push relation by 48.5 to 268.7 % at the corners against 25 %,
   out of reach with three recorded attempts.
-- tank_loss: the bank, the varactor and its gate network add 11.7 to 14.9 % of the coil's
+- tank_loss: the bank, the varactor and its gate network add 10.0 to 13.4 % of the coil's
   loss at the corners and up to 21.8 % at the crossings, against a budget of 10 %.
 - start_margin_top_band: in band 31 the start margin at ss_hot is 1.85 against the 2 that
   the lock band meets.
 - model_match_overshoot: model_match ends before the overshoot (Design review, finding
-  26), and with GM_MARGIN 3 it reads 19.59 % at ss_hot against 20 %.
+  26), and it reads 19.20 % at ss_hot against 20 %.
 - vco_loads_detector_load: the output bench's tank nodes carry about 8 fF more than the
   design.
+- oxide_fixed_section: the oxide row's tuning bench does not read the fixed section's
+  gates; service_oxide reads them at the lock points in service (at most 1.509 V).
+- tracking_settling, tracking_noise and service_supply_tracking: chf_track is judged by
+  its settled state and no run follows its loop in time; the noise runs hold track low;
+  make service-supply has not been run with the path (section 10).

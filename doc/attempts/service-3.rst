@@ -16,8 +16,8 @@ The change
 - chf_track, a leaf cell of its own. While track is high, a symmetric OTA with a 200 nA tail
   (mirrored at a fiftieth from the bias cell's spare 10 uA) drives chf from vctrl against
   vmid, so chf moves until vctrl is back near vmid. Its gm is 1.9 uS at ss, 125 C and
-  1.71 V and 3.2 uS at ff, -40 C and 1.89 V (DC runs of the cell with the bias cell at those
-  conditions), which with the 100 pF on chf and the fixed section's gain makes a loop of
+  1.71 V and 3.2 uS at ff, -40 C and 1.89 V (DC runs of the cell of commit 03bbf4d with the bias cell's
+  schematic at those conditions, outside CI), which with the 100 pF on chf and the fixed section's gain makes a loop of
   about a kilohertz, three decades under the loop's bandwidth. While track is low the OTA is
   off and chf returns to a tap at 0.82 of vvar_low (180 and 810 kohm of res_high_po) through
   a transmission gate, 0.197 V under vvar_low at ss, 125 C and 1.71 V, 0.209 V at tt and
@@ -88,5 +88,13 @@ at the settled input (the least of the four conditions), against 29.65 MHz that 
 both ways (1.08 MHz each) need.
 
 The rows service_vctrl_low, service_vctrl_high, service_bandwidth and service_peaking are
-met at ss_hot in this run. The CI run that follows this change gives the figures at every
-corner, and the datasheet's section on use in service lists them.
+met at ss_hot in this run. The CI run at commit f1e49df gave the same figures at ss_hot
+and met the four rows at tt and ff_cold too, with every target reached inside the path's
+reach (lock points 0.817 to 0.901 V, bandwidth 1.692 to 2.229 MHz, peaking at most
+1.191 dB at the three corners); the datasheet's section on use in service lists them. The
+same runs read the fixed section's gates at the lock points, at most 1.509 V across their
+oxide (row service_oxide).
+
+What this attempt leaves open: the tracking loop is judged by its settled state, and no
+run follows it in time; the noise runs hold track low; and make service-supply has not
+been run with the path. signoff/pending lists the three.

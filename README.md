@@ -35,7 +35,7 @@ doc/datasheet.rst.
 ## 1. Results
 
 The table gives the figures of the CI run of `signoff run signoff/aldra.toml` on a fresh
-clone at commit 557e72c, which finished green and ended SIGNOFF OPEN with every item that
+clone at commit f1e49df, which finished green and ended SIGNOFF OPEN with every item that
 failed in signoff/pending. The capacitor bank is drawn and simulated from its extracted layout,
 and every other block from its schematic, at the three corners of the specification; the
 mismatch samples run at tt. The loop rows come from the two-run form (a settling run with
@@ -50,63 +50,64 @@ lock point. The datasheet lists every figure with its bench.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|
-| range_low | at most 3.12 GHz | 2.864 | 2.726 | 3.006 | tuning | met |
-| range_high | at least 3.28 GHz | 3.446 | 3.31 | 3.584 | tuning | met |
-| band_overlap | at least 30 % | 63.6 | 62.6 | 64.2 | tuning | met |
-| ref_spur | at most -42 dBc | -80.87 | -83.09 | -84.05 | blocks | met |
-| ref_spur_stretch | at most -45 dBc | -80.87 | -83.09 | -84.05 | blocks | stretch |
-| fundamental | at most -25 dBc | -61.47 to -43.14 (10 samples) | - | - | output | met |
-| fundamental_corners | at most -25 dBc | -55.08 | -47.15 | -48.79 | output | met |
-| duty | at least 46 and at most 54 % | 49.73 to 50.76 (10 samples) | - | - | output | met |
-| duty_corners | at least 46 and at most 54 % | 50.35 | 50.33 | 47.51 | output | met |
-| static_phase | at most 20 ps | 1.336 to 20.37 (10 samples) | - | - | pump | open |
-| static_phase_corners | at most 20 ps | 4.569 | 5.567 | 1.519 | pump | met |
-| bandwidth | at least 1.4 and at most 2.6 MHz | 2.241 | 2.061 | 2.167 | blocks | met |
-| peaking | at most 1.5 dB | 0.767 | 1.295 | 1.181 | blocks | met |
-| jitter | at most 1.5 ps | 0.3482 | 0.3896 | 0.3347 | blocks | met |
-| jitter_stretch | at most 1.1 ps | 0.3482 | 0.3896 | 0.3347 | blocks | stretch |
+| range_low | at most 3.12 GHz | 2.853 | 2.713 | 2.995 | tuning | met |
+| range_high | at least 3.28 GHz | 3.429 | 3.294 | 3.568 | tuning | met |
+| band_overlap | at least 30 % | 63.4 | 62.6 | 63.9 | tuning | met |
+| ref_spur | at most -42 dBc | -80.9 | -83.08 | -84.11 | blocks | met |
+| ref_spur_stretch | at most -45 dBc | -80.9 | -83.08 | -84.11 | blocks | stretch |
+| fundamental | at most -25 dBc | -47.48 to -40.15 (10 samples) | - | - | output | met |
+| fundamental_corners | at most -25 dBc | -43.7 | -56.73 | -38.62 | output | met |
+| duty | at least 46 and at most 54 % | 49.83 to 50.53 (10 samples) | - | - | output | met |
+| duty_corners | at least 46 and at most 54 % | 50.2 | 50.3 | 49.01 | output | met |
+| static_phase | at most 20 ps | 1.338 to 20.37 (10 samples) | - | - | pump | open |
+| static_phase_corners | at most 20 ps | 4.57 | 5.566 | 1.517 | pump | met |
+| bandwidth | at least 1.4 and at most 2.6 MHz | 2.234 | 2.048 | 2.165 | blocks | met |
+| peaking | at most 1.5 dB | 0.732 | 1.232 | 1.122 | blocks | met |
+| jitter | at most 1.5 ps | 0.3476 | 0.3879 | 0.3381 | blocks | met |
+| jitter_stretch | at most 1.1 ps | 0.3476 | 0.3879 | 0.3381 | blocks | stretch |
 | lock_typical | at least 1 | 1 | - | - | loop | met |
 | lock | at least 1 | 1 | 1 | 1 | loop | met |
-| model_match | at most 20 % | 11.84 | 19.59 | 9.239 | loop | met |
-| power | at most 36 mW | 27.57 | - | - | loop | met |
-| a2_relation | at most 25 % | 197.8 | 61 | 401.1 | tank | out of reach |
+| model_match | at most 20 % | 13.4 | 19.2 | 10.21 | loop | met |
+| power | at most 36 mW | 27.55 | - | - | loop | met |
+| a2_relation | at most 25 % | 145.6 | 48.5 | 268.7 | tank | out of reach |
 | logic_failures | at most 0 | 0 | - | - | logic | met |
 | reset_unknowns | at most 0 | 0 | - | - | logic | met |
 | flow_period | at most 10 ns | 10 | - | - | flow | met |
 | flow_derate | at least 5 % | 5 | - | - | flow | met |
-| flow_setup_slow | at least 0 ns | 0.674 | - | - | flow | met |
-| flow_hold_slow | at least 0 ns | 0.561 | - | - | flow | met |
+| flow_setup_slow | at least 0 ns | 1.088 | - | - | flow | met |
+| flow_hold_slow | at least 0 ns | 0.564 | - | - | flow | met |
 | flow_setup_fast | at least 0 ns | 3.637 | - | - | flow | met |
-| flow_hold_fast | at least 0 ns | 0.158 | - | - | flow | met |
+| flow_hold_fast | at least 0 ns | 0.157 | - | - | flow | met |
 | flow_route_violations | at most 0 | 0 | - | - | flow | met |
 | flow_antenna_violations | at most 0 | 0 | - | - | flow | met |
-| rail_recovery_low | at most 3000 ns | 1229 | 1672 | 871.5 | pump_rails_low | met |
-| rail_recovery_high | at most 3000 ns | 1165 | 1449 | 935.5 | pump_rails_high | met |
-| oxide | at most 1.95 V | 1.814 | 1.72 | 1.909 | tuning | met |
-| start_margin | at least 2 | 3.08 | 2.346 | 3.957 | tank | met |
-| bias_start | at most 3 us | 1.86 | 2.04 | 1.81 | tank | met |
-| step_gain | at least 0.97 | 0.9951 | 0.9989 | 1.007 | tank | met |
+| rail_recovery_low | at most 3000 ns | 1229 | 1682 | 871.7 | pump_rails_low | met |
+| rail_recovery_high | at most 3000 ns | 1165 | 1456 | 935.7 | pump_rails_high | met |
+| oxide | at most 1.95 V | 1.813 | 1.72 | 1.909 | tuning | met |
+| start_margin | at least 2 | 3.068 | 2.391 | 4.01 | tank | met |
+| bias_start | at most 3 us | 1.86 | 2.03 | 1.81 | tank | met |
+| step_gain | at least 0.97 | 1.008 | 0.9999 | 1.012 | tank | met |
 | out_swing | at least 1 | 1 | 1 | 1 | loop | met |
-| out_frequency | at least 3.15 and at most 3.25 GHz | 3.198 | 3.198 | 3.198 | loop | met |
+| out_frequency | at least 3.15 and at most 3.25 GHz | 3.197 | 3.198 | 3.198 | loop | met |
 | out_swing_trimmed | at least 1 | 1 | 1 | 1 | output | met |
 | out_swing_trimmed_mismatch | at least 1 | 1 to 1 (10 samples) | - | - | output | met |
 | hot_after_cold_out_swing | at least 1 | 1 | 1 | 1 | output | met |
-| hot_after_cold_fundamental | at most -25 dBc | -59.18 | -47.82 | -62.33 | output | met |
+| hot_after_cold_fundamental | at most -25 dBc | -46.35 | -57.51 | -48.91 | output | met |
 | hot_after_cold_trimmed | at least 1 | 1 | 1 | 1 | output | met |
 | hot_after_cold_amp_hi | at least 1 | 1 | 1 | 1 | output | met |
 | vco_disabled | at most 5 mV | 0 | 0 | 0 | tank | met |
 | gm_walk | at least 1 | 1 | 1 | 1 | output | met |
-| service_vctrl_low | at least 0.45 V | 0.5459 | 0.5576 | 0.6104 | service | met |
-| service_vctrl_high | at most 1.35 V | 1.265 | railed | 1.004 | service | open |
-| service_bandwidth | at least 1.4 and at most 2.6 MHz | 0.5949 | not printed | 1.707 | service | open |
-| service_peaking | at most 1.5 dB | 1.876 | not printed | 1.123 | service | open |
+| service_vctrl_low | at least 0.45 V | 0.8425 | 0.8691 | 0.8168 | service | met |
+| service_vctrl_high | at most 1.35 V | 0.8795 | 0.9011 | 0.8552 | service | met |
+| service_bandwidth | at least 1.4 and at most 2.6 MHz | 2.219 | 2.229 | 2.148 | service | met |
+| service_peaking | at most 1.5 dB | 1.043 | 1.191 | 1.056 | service | met |
+| service_oxide | at most 1.95 V | 1.482 | 1.509 | 1.389 | service | met |
 
 The drawn bank has its own configuration, and `signoff run signoff/cap_bank.toml` in the
 same CI run ended SIGNOFF PASS: DRC clean in the kit's KLayout deck and Magic's rules, LVS
 matched, and bank_step at 0.120, 0.108 and 0.135 LSB at tt, ss_hot and ff_cold against
-at most 0.2 (extracted layout). The CI run took 35.3 minutes on 8 cores, with a design
-study's simulations running beside it on the same machine, against the 30 minutes that CI
-aims at and the 45 that it may take. The CPU time of each bench is in the datasheet.
+at most 0.2 (extracted layout). The CI run took 32.5 minutes on 8 cores, with one output
+bench run beside it for its first 15 minutes, against the 30 minutes that CI aims at and
+the 45 that it may take. The CPU time of each bench is in the datasheet.
 Rows that are not met, and parts not built yet, are listed with their reasons in
 signoff/pending, which CI prints.
 
