@@ -33,7 +33,7 @@ TRACK_GRID   = 5                      # chf levels across the path's reach
 GAIN_STEP    = 0.05                   # V from the lock point for the tuned sections' gain
 TRACK_MISS   = 0.1e6                  # Hz from the target that ends a search at a railed chf
 TRACK_TRIES  = 3                      # runs of that search after the first two
-CURVE_ENDS   = (0.40, 1.45)           # V, the vctrl range that a railed chf's search may use
+VCTRL_RANGE  = (0.40, 1.45)           # V, the vctrl range that a railed chf's search may use
 
 
 # ------------------------------------------------------------------------------
@@ -104,20 +104,16 @@ def forced_run(corner, pool, name, calibration, vctrl, chf):
 
 def railed_search(corner, pool, calibration, name, target, chf, runs):
     """vctrl that meets the target with chf held at the end of the path's
-    reach, by secant steps from the two runs given. None where the step leaves
-    the measured vctrl range."""
+    reach, by secant steps from the two runs given, and the gain there. vctrl
+    is None where the tank falls or a step leaves VCTRL_RANGE."""
     points = [(run["vctrl"], run["tank"]) for run in runs]
+    inside = lambda vctrl: vctrl is not None and VCTRL_RANGE[0] <= vctrl <= VCTRL_RANGE[1]
     for attempt in range(TRACK_TRIES + 1):
-        (v1, f1), (v2, f2) = points[-2:]
-        slope = (f2 - f1) / (v2 - v1)
-        if slope <= 0:
+        vctrl, slope = service.secant(points, target)
+        if not inside(vctrl):
             return None, slope
-        vctrl = v2 + (target - f2) / slope
-        if abs(target - f2) < TRACK_MISS or attempt == TRACK_TRIES:
-            inside = CURVE_ENDS[0] <= vctrl <= CURVE_ENDS[1]
-            return (vctrl if inside else None), slope
-        if not CURVE_ENDS[0] <= vctrl <= CURVE_ENDS[1]:
-            return None, slope
+        if abs(target - points[-1][1]) < TRACK_MISS or attempt == TRACK_TRIES:
+            return vctrl, slope
         run = forced_run(corner, pool, f"{name}_s{attempt}", calibration, vctrl, chf)
         points.append((run["vctrl"], run["tank"]))
 
@@ -137,7 +133,7 @@ def track_point(corner, pool, calibration, track, name, target):
         chf = span[1] if target > grid[-1][1] else span[0]
     vctrl = service.settled_at(settled, chf)
     centre = forced_run(corner, pool, f"{name}_c", calibration, vctrl, chf)
-    side = GAIN_STEP if vctrl < 0.5 * sum(CURVE_ENDS) else -GAIN_STEP
+    side = GAIN_STEP if vctrl < 0.5 * sum(VCTRL_RANGE) else -GAIN_STEP
     other = forced_run(corner, pool, f"{name}_g", calibration, vctrl + side, chf)
     kvco = (other["tank"] - centre["tank"]) / (other["vctrl"] - centre["vctrl"])
     point = {"target": target, "chf": chf, "railed": railed, "tank": centre["tank"],
@@ -146,11 +142,11 @@ def track_point(corner, pool, calibration, track, name, target):
     if not railed:
         # the grid's straight line misses by a little chf, which the path
         # takes up; it must stay inside the reach
-        index = min(range(len(grid) - 1), key=lambda i: abs(0.5 * (grid[i][0] + grid[i + 1][0]) - chf))
-        k_fixed = (grid[index + 1][1] - grid[index][1]) / (grid[index + 1][0] - grid[index][0])
-        point["chf"] = chf + (target - centre["tank"]) / k_fixed
-        if span[0] <= point["chf"] <= span[1]:
-            return point
+        k_fixed = service.grid_slope(grid, chf)
+        if k_fixed > 0:
+            point["chf"] = chf + (target - centre["tank"]) / k_fixed
+            if span[0] <= point["chf"] <= span[1]:
+                return point
         point["railed"], chf = True, min(max(point["chf"], span[0]), span[1])
         point["chf"] = chf
         centre = forced_run(corner, pool, f"{name}_e", calibration, vctrl, chf)

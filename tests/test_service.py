@@ -117,6 +117,45 @@ class TrackTest(unittest.TestCase):
             service.chf_for([(0.3, 3.1e9), (0.6, 3.1e9)], 3.1e9)
 
 
+class SearchTest(unittest.TestCase):
+
+    def test_secant_meets_a_line_in_one_step(self):
+        points = [(0.8, 1.600e9), (0.9, 1.604e9)]
+        vctrl, slope = service.secant(points, 1.606e9)
+        self.assertAlmostEqual(vctrl, 0.95, places=9)
+        self.assertAlmostEqual(slope, 40e6, delta=1.0)
+        vctrl, _ = service.secant(points, 1.598e9)
+        self.assertAlmostEqual(vctrl, 0.75, places=9)
+
+    def test_secant_uses_the_last_two_points_in_either_order(self):
+        points = [(0.5, 1.0e9), (0.8, 1.600e9), (0.9, 1.604e9)]
+        self.assertAlmostEqual(service.secant(points, 1.606e9)[0], 0.95, places=9)
+        self.assertAlmostEqual(service.secant([(0.9, 1.604e9), (0.8, 1.600e9)], 1.606e9)[0],
+                               0.95, places=9)
+
+    def test_secant_on_a_falling_tank_gives_none(self):
+        vctrl, slope = service.secant([(1.3, 1.6088e9), (1.4, 1.6087e9)], 1.609e9)
+        self.assertIsNone(vctrl)
+        self.assertLess(slope, 0)
+
+    def test_secant_needs_two_distinct_points(self):
+        with self.assertRaises(service.ServiceError):
+            service.secant([(0.9, 1.6e9)], 1.6e9)
+        with self.assertRaises(service.ServiceError):
+            service.secant([(0.9, 1.6e9), (0.9, 1.61e9)], 1.6e9)
+
+    def test_grid_slope_of_the_segment_that_holds_chf(self):
+        grid = [(0.2, 1.582e9), (0.5, 1.585e9), (0.9, 1.597e9), (1.3, 1.610e9)]
+        self.assertAlmostEqual(service.grid_slope(grid, 0.3), 10e6, delta=1.0)
+        self.assertAlmostEqual(service.grid_slope(grid, 0.7), 30e6, delta=1.0)
+        self.assertAlmostEqual(service.grid_slope(list(reversed(grid)), 1.1), 32.5e6, delta=1.0)
+        self.assertAlmostEqual(service.grid_slope(grid, 1.5), 32.5e6, delta=1.0)
+
+    def test_grid_slope_needs_two_points(self):
+        with self.assertRaises(service.ServiceError):
+            service.grid_slope([(0.2, 1.582e9)], 0.2)
+
+
 # ------------------------------------------------------------------------------
 # Header
 # ------------------------------------------------------------------------------

@@ -133,3 +133,31 @@ def chf_for(grid, target):
         if f1 <= target <= f2:
             return c1 + (c2 - c1) * (target - f1) / (f2 - f1)
     return None
+
+
+def secant(points, target):
+    """The vctrl at which the line through the last two (vctrl, f) points
+    meets the target, and that line's slope. vctrl is None where the slope is
+    not positive, since a loop cannot lock on a falling tank."""
+    if len(points) < 2:
+        raise ServiceError(f"{len(points)} points for a secant step, 2 needed")
+    (v1, f1), (v2, f2) = points[-2:]
+    if v1 == v2:
+        raise ServiceError(f"two points at vctrl {v1:g} V")
+    slope = (f2 - f1) / (v2 - v1)
+    if slope <= 0:
+        return None, slope
+    return v2 + (target - f2) / slope, slope
+
+
+def grid_slope(grid, chf):
+    """Slope of the (chf, f) grid over the segment that holds chf, or the
+    nearest end segment outside it."""
+    points = sorted(grid)
+    if len(points) < 2:
+        raise ServiceError("the chf grid has fewer than 2 points")
+    index = next((i for i in range(len(points) - 1) if chf <= points[i + 1][0]), len(points) - 2)
+    (c1, f1), (c2, f2) = points[index], points[index + 1]
+    if c1 == c2:
+        raise ServiceError(f"two grid points at chf {c1:g} V")
+    return (f2 - f1) / (c2 - c1)
