@@ -2201,7 +2201,13 @@ sign-off tool runs after every other check, a few seconds for signoff/cap_bank.t
 its fault, and the rest for the packages, the build and the unit tests. One output bench
 run at ss_hot went beside it for its first 15 minutes. signoff/aldra.toml ended SIGNOFF
 OPEN with every failed item in signoff/pending and the three faults caught, and
-signoff/cap_bank.toml SIGNOFF PASS.
+signoff/cap_bank.toml SIGNOFF PASS. The CI run at commit 8fd55ee, which changed only the service
+bench's code (a refactor with tests), ran alone and took 38.6 minutes (33.7 for the rows,
+4.6 for the faults), with the same verdicts; the machine gave every bench more CPU time
+in that run (the service bench 17.7 to 17.8 minutes a corner). Its figures equal those of
+the run at f1e49df except four at ff_cold (bandwidth 2.1649 MHz, peaking 1.14 dB,
+step_gain 1.0001, model_match 10.216 %), whose cause is open (signoff/pending,
+run_repeatability).
 
 The CPU minutes of each bench in that run are listed below. The pump decks give their
 post-processing's count of ngspice's time, and the other benches their own CPU time.

@@ -106,8 +106,10 @@ The drawn bank has its own configuration, and `signoff run signoff/cap_bank.toml
 same CI run ended SIGNOFF PASS: DRC clean in the kit's KLayout deck and Magic's rules, LVS
 matched, and bank_step at 0.120, 0.108 and 0.135 LSB at tt, ss_hot and ff_cold against
 at most 0.2 (extracted layout). The CI run took 32.5 minutes on 8 cores, with one output
-bench run beside it for its first 15 minutes, against the 30 minutes that CI aims at and
-the 45 that it may take. The CPU time of each bench is in the datasheet.
+bench run beside it for its first 15 minutes, and the CI run at commit 8fd55ee, which
+changed only the service bench's code, took 38.6 minutes alone, against the 30 minutes
+that CI aims at and the 45 that it may take; it gave the same verdicts and figures except
+four at ff_cold, listed in signoff/pending. The CPU time of each bench is in the datasheet.
 Rows that are not met, and parts not built yet, are listed with their reasons in
 signoff/pending, which CI prints.
 
