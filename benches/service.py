@@ -147,8 +147,8 @@ def track_point(corner, pool, calibration, track, name, target):
             point["chf"] = chf + (target - centre["tank"]) / k_fixed
             if span[0] <= point["chf"] <= span[1]:
                 return point
-        point["railed"], chf = True, min(max(point["chf"], span[0]), span[1])
-        point["chf"] = chf
+        chf = min(max(point["chf"], span[0]), span[1])
+        point.update(railed=True, chf=chf)
         centre = forced_run(corner, pool, f"{name}_e", calibration, vctrl, chf)
         other = forced_run(corner, pool, f"{name}_f", calibration, vctrl + side, chf)
         point["fixed_oxide"] = max(centre["fixed_oxide"], other["fixed_oxide"])

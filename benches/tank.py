@@ -91,10 +91,10 @@ class BenchError(RuntimeError):
 Section = namedtuple("Section", "gate channel cap nfet")
 
 
-def section_vector(node):
-    """The vector of a varactor node in the oscillator level: a port of the
-    cell (chf) is the oscillator's own net, the rest lie inside the cell."""
-    return f"v(xvco.{node})" if node in VARACTOR_PORTS else f"v(xvco.xvar.{node})"
+def section_vector(node, level="xvco."):
+    """The vector of a varactor node, by default in the oscillator level: a
+    port of the cell (chf) is the level's own net, the rest lie inside xvar."""
+    return f"v({level}{node})" if node in VARACTOR_PORTS else f"v({level}xvar.{node})"
 
 
 VARACTOR_PORTS = ("chf",)
@@ -498,9 +498,8 @@ def gate_figures(log):
         raise BenchError(f"{len(settled)} settled levels and {len(shifts) + len(channel)} shifts for"
                          f" {len(SETTLE_NODES)} gate nodes")
     shift = 1e-6 * max(abs(value) for value in shifts)
-    # chf is a port of the varactor, so the gate deck names it at its own level
-    vectors = [f"v(xvar.{node})" if node not in VARACTOR_PORTS else f"v({node})"
-               for node in SETTLE_NODES]
+    # the gate deck holds the varactor at its top level
+    vectors = [section_vector(node, level="") for node in SETTLE_NODES]
     time, columns = read_wrdata(os.path.join(folder_of("gate_settle"), "gate_settle.txt"), vectors)
     return gate_settle_time(time, columns, settled, START_RAMP), shift, 1e-6 * abs(channel[0])
 
