@@ -2207,7 +2207,9 @@ bench's code (a refactor with tests), ran alone and took 38.6 minutes (33.7 for 
 in that run (the service bench 17.7 to 17.8 minutes a corner). Its figures equal those of
 the run at f1e49df except four at ff_cold (bandwidth 2.1649 MHz, peaking 1.14 dB,
 step_gain 1.0001, model_match 10.216 %), whose cause is open (signoff/pending,
-run_repeatability).
+run_repeatability). The CI run at commit fe08116, a second refactor of bench code, took
+39.9 minutes (32.5 for the rows, 7.1 for the faults) with the same verdicts, and the same
+four ff_cold figures moved again (2.1685 MHz, 1.139 dB, 0.9984, 10.218 %).
 
 The CPU minutes of each bench in that run are listed below. The pump decks give their
 post-processing's count of ngspice's time, and the other benches their own CPU time.
