@@ -24,7 +24,7 @@ module aldra_model (
 
     localparam integer BANDS = 32;
     localparam integer CODES = 16;
-    localparam integer NAMED    = 32;        // scalar names below
+    localparam integer NAMED    = 33;        // scalar names below
     localparam integer REQUIRED = 29;        // the first ones, with no default
 
     real icp_up, icp_dn, leak, pfd_reset;
@@ -37,6 +37,7 @@ module aldra_model (
     real amp_sustain;    // V, least amplitude the tank can hold
     real gate_tau;       // s, settling of the varactor gates' bias
     real gate_offset;    // V, the gates' departure from vvar as the bias starts
+    real amp_drift;      // relative fall of the amplitude per relative drift
     real tune_origin;    // the tuning curve's tanh at vmid
     integer kvco_code;   // kvco_band as a band code
 
@@ -78,6 +79,7 @@ module aldra_model (
             29: scalar_name = "amp_sustain";
             30: scalar_name = "gate_tau";
             31: scalar_name = "gate_offset";
+            32: scalar_name = "amp_drift";
             default: scalar_name = "";
         endcase
     endfunction
@@ -123,6 +125,7 @@ module aldra_model (
             29: amp_sustain = value;
             30: gate_tau = value;
             31: gate_offset = value;
+            32: amp_drift = value;
         endcase
     endtask
 
@@ -155,10 +158,12 @@ module aldra_model (
         seen_amp = 0;
         number = 0;
         // The blocks bench writes none of these. An amp_sustain of 0 never
-        // stops the tank, and a gate_offset of 0 leaves the gates settled.
+        // stops the tank, a gate_offset of 0 leaves the gates settled, and an
+        // amp_drift of 0 leaves the amplitude as it is under a drift.
         amp_sustain = 0;
         gate_tau = 0;
         gate_offset = 0;
+        amp_drift = 0;
         while ($fgets(line, handle) != 0) begin
             number = number + 1;
             name = "";
@@ -215,6 +220,7 @@ module aldra_model (
     real tank_phase;     // tank cycles
     real tank_freq;      // Hz, at the last update
     real amplitude;      // V peak on the tank
+    real tank_drift;     // relative move of the band table, at the last update
     real phase_error;    // s, fb edge minus its reference edge, last pair
     integer pfd_cycles;  // pairs of edges seen by the PFD
     event cycle_done;    // after each phase_error update
@@ -225,6 +231,12 @@ module aldra_model (
     real amp_scale;      // factor on every entry of the amplitude table
     event tank_change;   // after stall or fade
     real updated;        // s, time of the state above
+    reg  ramping;        // a drift ramp that advance has not yet passed
+    reg  amp_moving;     // the drift moved the amplitude since the detector looked
+    real drift_from;     // relative, drift at the start of the last ramp
+    real drift_to;       // relative, and at its end
+    real drift_start;    // s, start of the last ramp
+    real drift_end;      // s, and its end
     real next_toggle;    // tank cycles at which fb next changes
     real ref_edge, fb_edge;
     event wake;
@@ -253,21 +265,45 @@ module aldra_model (
         tuning = kvco * tune_width * ($tanh((vtune - tune_centre) / tune_width) - tune_origin);
     endfunction
 
+    // Drift of the band table at time t (s), linear over the last ramp
+    function real drift_at(input real t);
+        if (t >= drift_end)
+            drift_at = drift_to;
+        else if (t <= drift_start)
+            drift_at = drift_from;
+        else
+            drift_at = drift_from
+                       + (drift_to - drift_from) * (t - drift_start) / (drift_end - drift_start);
+    endfunction
+
+    // Drift at the present time, also between updates
+    function real drift_now;
+        drift_now = ramping ? drift_at(now_s()) : tank_drift;
+    endfunction
+
+    // The drift moves the whole table, so the ratio of two bands stays. A
+    // tank_drift of 0 gives the same doubles as the table alone.
     function real frequency(input real v_ctrl, input real v_gate);
         real ratio;
         if (!running) begin
             frequency = 0;
         end else begin
             ratio = f_band[band] / f_band[kvco_code];
-            frequency = (f_band[band] + tank_shift_gm * (gm - gm_ref)
+            frequency = (f_band[band] * (1.0 + tank_drift) + tank_shift_gm * (gm - gm_ref)
                          + ratio * ratio * ratio * tuning(v_ctrl - v_gate - gate_settle))
                         / (1.0 + ref_error_ppm * 1e-6);
         end
     endfunction
 
-    // Amplitude at the present codes once the tank has settled
+    // Amplitude at the present codes and drift once the tank has settled
     function real held_amplitude;
+        real factor;
         held_amplitude = amp_scale * amp_gm[gm] * (1.0 + amp_band_slope * (band - amp_band));
+        if (amp_drift != 0) begin
+            factor = 1.0 + amp_drift * drift_now();
+            if (factor < 0) factor = 0;
+            held_amplitude = held_amplitude * factor;
+        end
     endfunction
 
     function real tank_amplitude;
@@ -376,6 +412,8 @@ module aldra_model (
                 vc1   = p10 * v0 + p11 * v1 + p12 * v2 + q1 * u;
                 vgate = p20 * v0 + p21 * v1 + p22 * v2 + q2 * u;
                 gate_settle = gate_settle * decay;
+                // Each step takes the drift at its own end, the last one at now
+                if (ramping) tank_drift = drift_at(n + 1 < steps ? updated + (n + 1) * h : now_s());
                 tank_freq = frequency(vctrl, vgate);
                 tank_phase = tank_phase + 0.5 * h * (f_before + tank_freq);
                 f_before = tank_freq;
@@ -384,6 +422,7 @@ module aldra_model (
             tank_freq = frequency(vctrl, vgate);
         end
         if (gate_settle < GATE_SETTLED && gate_settle > -GATE_SETTLED) gate_settle = 0;
+        if (ramping && now_s() >= drift_end) ramping = 1'b0;
         amplitude = tank_amplitude();
         updated = now_s();
     endtask
@@ -427,6 +466,27 @@ module aldra_model (
     task fade(input real scale);
         amp_scale = scale;
         -> tank_change;
+    endtask
+
+    // Moves the whole band table by `fraction` more (relative, -0.01 is 1 %
+    // down) linearly over `duration` seconds from now, as a temperature ramp
+    // would, and holds it there. A duration of 0 is a step.
+    task drift(input real fraction, input real duration);
+        if (duration < 0)
+            $fatal(1, "aldra_model: a drift needs a duration of 0 or more");
+        advance();
+        drift_from = tank_drift;
+        drift_to = tank_drift + fraction;
+        drift_start = now_s();
+        drift_end = drift_start + duration;
+        ramping = duration > 0;
+        if (amp_drift != 0) amp_moving = 1'b1;
+        if (!ramping) begin
+            tank_drift = drift_to;
+            tank_freq = frequency(vctrl, vgate);
+            amplitude = tank_amplitude();
+        end
+        -> wake;
     endtask
 
     // -------------------------------------------------------------------------
@@ -534,17 +594,29 @@ module aldra_model (
     reg  above;
     real above_since;
 
-    always @(gm or band or running or tank_change) begin
-        if (!ready) wait (ready);
-        #0;
+    task detect;
         if ((tank_amplitude() > det_threshold) != above) begin
             above = tank_amplitude() > det_threshold;
             above_since = now_s();
         end
+    endtask
+
+    always @(gm or band or running or tank_change) begin
+        if (!ready) wait (ready);
+        #0;
+        detect();
     end
 
+    // A drift moves the amplitude between those events, so while it does the
+    // detector looks again at each ref edge, and once more after the ramp.
+    // The tank-stop rule (amp_sustain, gm_least) still looks only at code
+    // changes and tank_change.
     always @(posedge \ref ) begin
         if (!ready) wait (ready);
+        if (amp_moving) begin
+            if (now_s() >= drift_end) amp_moving = 1'b0;
+            detect();
+        end
         if (above != amp_hi
             && now_s() - above_since >= (above ? det_settle_rise : det_settle_fall))
             amp_hi <= above;
@@ -577,6 +649,13 @@ module aldra_model (
         tank_phase = 0;
         tank_freq = 0;
         amplitude = 0;
+        tank_drift = 0;
+        ramping = 1'b0;
+        amp_moving = 1'b0;
+        drift_from = 0;
+        drift_to = 0;
+        drift_start = 0;
+        drift_end = 0;
         phase_error = 0;
         pfd_cycles = 0;
         ref_edge = 0;

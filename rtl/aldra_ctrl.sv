@@ -42,6 +42,10 @@ module aldra_ctrl #(
     localparam logic [16:0] SYNC_CYCLES   = 17'd2;
     localparam logic [3:0]  LARGEST_SHIFT = 4'd12;
     localparam logic [1:0]  RESTART_LIMIT = 2'd2;       // restarts without a lock
+    localparam logic [15:0] ACQUIRE_CYCLES = 16'd1024;  // after a hold release
+    localparam logic [1:0]  SEARCH_LIMIT  = 2'd2;       // recovery searches without a lock
+    localparam logic [3:0]  LOCK_SHIFT_LEAST = 4'd14;   // 16384 cycles, 61 ppm
+    localparam logic [3:0]  LOCK_SHIFT_MOST  = 4'd15;
 
     localparam logic [4:0] BAND_START = 5'd16;
     localparam logic [4:0] BAND_TOP   = 5'd31;
@@ -65,7 +69,8 @@ module aldra_ctrl #(
         AMPLITUDE_LOST  = 3'd2,
         BAND_MISSED     = 3'd3,
         AMPLITUDE_STUCK = 3'd4,
-        OSCILLATOR_LOST = 3'd5
+        OSCILLATOR_LOST = 3'd5,
+        LOCK_UNHELD     = 3'd6
     } cause_type;
 
     // --------------------------------------------------------------------------
@@ -165,16 +170,26 @@ module aldra_ctrl #(
     logic [4:0] fb_idle;
     logic [8:0] amplitude_low;
     logic [1:0] restarts;
-    logic       watching, fb_lost, amplitude_lost, oscillator_lost, restart, give_up;
+    logic       watching, fb_lost, amplitude_lost, amplitude_restart, oscillator_lost;
+    logic       restart, give_up, raising, raise_gm, step_due;
+    logic [3:0] gm_code;
 
     assign watching       = state == TRACK || state == HOLD;
     assign fb_lost        = fb_idle == FB_IDLE;
     assign amplitude_lost = amplitude_low == AMP_LOW;
 
-    // A manual gm may leave the amplitude under the threshold on purpose, so
-    // manual mode watches fb alone. Clearing the oscillator enable after the
-    // start also sends the sequence back to START, where it waits.
-    assign oscillator_lost = watching && (fb_lost || (amplitude_lost && !manual));
+    // In TRACK a sagging amplitude raises gm one code per trim wait, with the
+    // loop left running, because a tank a little under the detector's
+    // threshold still gives a clean clock. Only at the largest gm, or in a
+    // hold, does it restart the calibration. A manual gm may leave the
+    // amplitude under the threshold on purpose, so manual mode watches fb
+    // alone. Clearing the oscillator enable after the start also sends the
+    // sequence back to START, where it waits.
+    assign raise_gm          = state == TRACK && !manual && amplitude_lost && gm_code != GM_TOP
+                               && (!raising || step_due);
+    assign amplitude_restart = !manual && amplitude_lost
+                               && (state == HOLD || (gm_code == GM_TOP && (!raising || step_due)));
+    assign oscillator_lost   = watching && (fb_lost || amplitude_restart);
     assign restart         = oscillator_lost
                              || (!vco_enable && state != BIAS && state != START && state != FAIL);
 
@@ -229,22 +244,33 @@ module aldra_ctrl #(
         return 16'd1 << ((shift > LARGEST_SHIFT) ? LARGEST_SHIFT : shift);
     endfunction
 
+    // A loop 61 ppm off slips once in 16384 cycles, so no shorter window can
+    // tell it from a locked one
+    function automatic logic [15:0] lock_window(input logic [3:0] shift);
+        if (shift < LOCK_SHIFT_LEAST)     return 16'd1 << LOCK_SHIFT_LEAST;
+        else if (shift > LOCK_SHIFT_MOST) return 16'd1 << LOCK_SHIFT_MOST;
+        else                              return 16'd1 << shift;
+    endfunction
+
     logic [15:0]           timer, stable_count, step_timer;
     logic                  counting, second_pass, candidate, started;
-    logic [4:0]            mask, centre, best_band, chosen_band, neighbour;
-    logic [3:0]            gm_code, gm_toward;
+    logic [4:0]            mask, best_band, chosen_band;
+    logic [3:0]            gm_toward;
     logic [COUNT_BITS-1:0] fb_start, measured, lock_reference;
     logic [15:0]           measure_length, lock_length;
-    logic                  settle_end, window_end, keep, better, has_neighbour;
+    logic                  settle_end, window_end, keep, better;
+    logic                  walk_down, step_down, can_step, walk_on;
     logic [4:0]            kept_code;
     logic signed [COUNT_BITS+1:0] count_error, error, best_error, chosen_error;
     logic [COUNT_BITS:0]   count_magnitude, magnitude, best_magnitude, chosen_magnitude;
-    logic                  trim_done, step_due, hold_done, walking, walk_step, manual_change;
+    logic                  trim_done, hold_done, walking, walk_step, manual_change;
     logic [4:0]            gm_raised;
+    logic                  acquired, band_lost, recovering;
+    logic [1:0]            searches;
 
     assign measure_length = (state == SEARCH) ? window_length(search_shift)
                                               : window_length(compare_shift);
-    assign lock_length    = window_length(lock_shift) << 2;
+    assign lock_length    = lock_window(lock_shift);
     assign settle_end     = !counting && timer == SETTLE_CYCLES - 1'b1;
     assign measured       = fb_count - fb_start;
 
@@ -272,17 +298,19 @@ module aldra_ctrl #(
     assign keep      = !error[COUNT_BITS+1];
     assign kept_code = keep ? band : (band & ~mask);
 
-    // Neighbour comparison. A 10 MHz band step at the tank is 0.625 MHz at fb,
-    // or 25.6 counts of the 4096-cycle default window. Each reading is off by
+    // Neighbour walk. A 10 MHz band step at the tank is 0.625 MHz at fb, or
+    // 25.6 counts of the 4096-cycle default window. Each reading is off by
     // less than one count, so two bands whose distances to the target differ
     // by 0.1 step (2.56 counts) never read in the wrong order, whatever the
-    // counters' phase. Only the neighbour on the side of the centre's error can
-    // be nearer (higher codes run slower), so that one alone is measured.
+    // counters' phase. Only a band on the side of the error can be nearer
+    // (higher codes run slower), so the walk steps that way while each band
+    // reads nearer than the last and the error keeps its sign. After the
+    // binary search it stops after one neighbour, and a search from a band
+    // that no longer holds the target walks as far as the tank has moved.
     assign better    = !candidate || magnitude < best_magnitude;
-
-    assign neighbour     = error[COUNT_BITS+1] ? centre - 1'b1 : centre + 1'b1;
-    assign has_neighbour = !candidate && error != '0
-                           && (error[COUNT_BITS+1] ? centre != 5'd0 : centre != BAND_TOP);
+    assign step_down = error[COUNT_BITS+1];
+    assign can_step  = error != '0 && (step_down ? band != 5'd0 : band != BAND_TOP);
+    assign walk_on   = better && can_step && (!candidate || step_down == walk_down);
 
     assign chosen_band      = better ? band      : best_band;
     assign chosen_error     = better ? error     : best_error;
@@ -304,9 +332,15 @@ module aldra_ctrl #(
     assign manual_change = manual && (band_manual != band || gm_manual != gm_code);
 
     always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n)       step_timer <= '0;
-        else if (walk_step) step_timer <= '0;
-        else if (!step_due) step_timer <= step_timer + 1'b1;
+        if (!reset_n)                   step_timer <= '0;
+        else if (walk_step || raise_gm) step_timer <= '0;
+        else if (!step_due)             step_timer <= step_timer + 1'b1;
+    end
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)                                 raising <= 1'b0;
+        else if (state != TRACK || amplitude_high)    raising <= 1'b0;
+        else if (raise_gm)                            raising <= 1'b1;
     end
 
     // --------------------------------------------------------------------------
@@ -323,8 +357,8 @@ module aldra_ctrl #(
             second_pass    <= 1'b0;
             started        <= 1'b0;
             mask           <= '0;
-            centre         <= BAND_START;
             candidate      <= 1'b0;
+            walk_down      <= 1'b0;
             best_band      <= BAND_START;
             best_error     <= '0;
             best_magnitude <= '0;
@@ -332,6 +366,10 @@ module aldra_ctrl #(
             lock_reference <= '0;
             stable_count   <= '0;
             restarts       <= '0;
+            acquired       <= 1'b0;
+            band_lost      <= 1'b0;
+            recovering     <= 1'b0;
+            searches       <= '0;
             bias_on        <= 1'b0;
             vco_on         <= 1'b0;
             pump_on        <= 1'b0;
@@ -350,6 +388,9 @@ module aldra_ctrl #(
             second_pass <= 1'b0;
             started     <= 1'b0;
             restarts    <= '0;
+            band_lost   <= 1'b0;
+            recovering  <= 1'b0;
+            searches    <= '0;
             vco_on      <= 1'b0;
             pump_on     <= 1'b0;
             hold_on     <= 1'b1;
@@ -380,14 +421,18 @@ module aldra_ctrl #(
             hold_on     <= 1'b1;
             band        <= manual ? band_manual : BAND_START;
             gm_code     <= GM_TOP;
+            band_lost   <= 1'b0;
+            recovering  <= 1'b0;
+            searches    <= '0;
             cal_done    <= 1'b0;
             lock        <= 1'b0;
             if (watching)        lol      <= 1'b1;
             if (oscillator_lost) restarts <= restarts + 1'b1;
         end else begin
             timer <= timer + 1'b1;
-            if (lol_clear) lol <= 1'b0;
-            if (walk_step) gm_code <= gm_toward;
+            if (lol_clear && lock) lol <= 1'b0;
+            if (walk_step)         gm_code <= gm_toward;
+            if (raise_gm)          gm_code <= gm_code + 1'b1;
 
             case (state)
 
@@ -417,6 +462,8 @@ module aldra_ctrl #(
                     end else if (manual) begin
                         if (hold_done && started && gm_code == gm_manual) begin
                             state          <= TRACK;
+                            timer          <= '0;
+                            acquired       <= 1'b0;
                             cal_done       <= 1'b1;
                             hold_on        <= 1'b0;
                             pump_on        <= 1'b1;
@@ -449,7 +496,6 @@ module aldra_ctrl #(
                         timer    <= '0;
                         if (mask[0]) begin
                             state     <= COMPARE;
-                            centre    <= kept_code;
                             band      <= kept_code;
                             candidate <= 1'b0;
                         end else begin
@@ -459,7 +505,7 @@ module aldra_ctrl #(
                     end
                 end
 
-                // Result and the neighbour toward the target on long windows
+                // Result and the neighbours toward the target on long windows
                 COMPARE: begin
                     if (settle_end) begin
                         counting <= 1'b1;
@@ -471,9 +517,10 @@ module aldra_ctrl #(
                         best_band      <= chosen_band;
                         best_error     <= chosen_error;
                         best_magnitude <= chosen_magnitude;
-                        if (has_neighbour) begin
+                        if (walk_on) begin
                             candidate <= 1'b1;
-                            band      <= neighbour;
+                            walk_down <= step_down;
+                            band      <= step_down ? band - 1'b1 : band + 1'b1;
                         end else begin
                             band <= chosen_band;
                             if (!second_pass) begin
@@ -484,6 +531,8 @@ module aldra_ctrl #(
                                 fail_cause <= BAND_MISSED;
                             end else begin
                                 state          <= TRACK;
+                                acquired       <= 1'b0;
+                                band_lost      <= 1'b0;
                                 cal_done       <= 1'b1;
                                 hold_on        <= 1'b0;
                                 pump_on        <= 1'b1;
@@ -518,7 +567,6 @@ module aldra_ctrl #(
                             state       <= COMPARE;
                             second_pass <= 1'b1;
                             counting    <= 1'b0;
-                            centre      <= band;
                             candidate   <= 1'b0;
                         end else if (gm_code == GM_TOP) begin
                             state      <= FAIL;
@@ -529,8 +577,13 @@ module aldra_ctrl #(
                     end
                 end
 
-                // Lock detection on the count difference
+                // Lock detection on the count difference. A change in lock
+                // is a slip, and so is one in the automatic sequence with the
+                // pump enabled once the loop has had ACQUIRE_CYCLES to pull
+                // in. The second slip in a band with no lock between sends
+                // the sequence back to the band search from that band.
                 TRACK: begin
+                    if (timer == ACQUIRE_CYCLES - 1'b1) acquired <= 1'b1;
                     if (manual_change) begin
                         state   <= HOLD;
                         timer   <= '0;
@@ -541,29 +594,53 @@ module aldra_ctrl #(
                     end else if (count_difference != lock_reference) begin
                         lock_reference <= count_difference;
                         stable_count   <= '0;
-                        if (lock) begin
+                        if (lock || (acquired && !manual && pump_enable)) begin
                             state   <= HOLD;
                             timer   <= '0;
                             hold_on <= 1'b1;
                             pump_on <= 1'b0;
                             lock    <= 1'b0;
-                            lol     <= 1'b1;
+                            if (lock) lol <= 1'b1;
+                            if (!manual) begin
+                                band_lost <= 1'b1;
+                                if (band_lost && searches == SEARCH_LIMIT) begin
+                                    state      <= FAIL;
+                                    fail_cause <= LOCK_UNHELD;
+                                    cal_done   <= 1'b0;
+                                end else if (band_lost) begin
+                                    recovering <= 1'b1;
+                                    searches   <= searches + 1'b1;
+                                    cal_done   <= 1'b0;
+                                end
+                            end
                         end
                     end else if (stable_count == lock_length - 1'b1) begin
-                        lock     <= 1'b1;
-                        restarts <= '0;
+                        lock      <= 1'b1;
+                        restarts  <= '0;
+                        searches  <= '0;
+                        band_lost <= 1'b0;
                     end else begin
                         stable_count <= stable_count + 1'b1;
                     end
                 end
 
-                // vctrl back to vmid before the pump takes over again
+                // vctrl back to vmid before the pump takes over again, or
+                // before a search from the present band
                 HOLD: begin
                     if (manual && band_manual != band) begin
                         timer <= '0;
                         band  <= band_manual;
+                    end else if (hold_done && recovering) begin
+                        state       <= COMPARE;
+                        timer       <= '0;
+                        counting    <= 1'b0;
+                        second_pass <= 1'b1;
+                        candidate   <= 1'b0;
+                        recovering  <= 1'b0;
                     end else if (hold_done && !(manual && gm_code != gm_manual)) begin
                         state          <= TRACK;
+                        timer          <= '0;
+                        acquired       <= 1'b0;
                         hold_on        <= 1'b0;
                         pump_on        <= 1'b1;
                         lock_reference <= count_difference;

@@ -79,7 +79,7 @@ module aldra_regs (
             gm_margin     <= 4'd3;
             search_shift  <= 4'd8;
             compare_shift <= 4'd12;
-            lock_shift    <= 4'd8;
+            lock_shift    <= 4'd14;     // 16384 cycles, the least the logic uses
             band_limit    <= 8'd22;     // half a 1.75-step span, 25.6 counts a step
             trim_wait     <= 16'd32;
             hold_time     <= 16'd4000;

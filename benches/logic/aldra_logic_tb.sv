@@ -36,18 +36,21 @@ module aldra_logic_tb;
 
     localparam logic [3:0] STATE_START    = 4'd1;
     localparam logic [3:0] STATE_SEARCH   = 4'd2;
+    localparam logic [3:0] STATE_COMPARE  = 4'd3;
     localparam logic [3:0] STATE_FAIL     = 4'd8;
 
     localparam logic [2:0] NO_AMPLITUDE    = 3'd1;
     localparam logic [2:0] BAND_MISSED     = 3'd3;
     localparam logic [2:0] AMPLITUDE_STUCK = 3'd4;
     localparam logic [2:0] OSCILLATOR_LOST = 3'd5;
+    localparam logic [2:0] LOCK_UNHELD     = 3'd6;
 
     // Sequence bounds in reference cycles, with room over the defaults
     localparam int CAL_LIMIT    = 40000;
-    localparam int LOCK_LIMIT   = 6000;
+    localparam int LOCK_LIMIT   = 20000;
+    localparam int LOCK_WINDOW_CYCLES = 16384;
     localparam int HOLD_DEFAULT = 4000;
-    localparam int FAIL_LIMIT   = 40000;
+    localparam int FAIL_LIMIT   = 100000;
 
     // Oscillator watch of the logic
     localparam int FB_WATCH  = 16;
@@ -169,9 +172,65 @@ module aldra_logic_tb;
         return dut.GATE_CYCLES > hold_end ? dut.GATE_CYCLES : hold_end;
     endfunction
 
-    // Lock seen at any time
+    // Lock seen at any time, and its falls
     bit lock_seen = 1'b0;
+    int lock_falls = 0;
     always @(posedge clk) if (lock === 1'b1) lock_seen = 1'b1;
+    always @(negedge lock) if (watch_unknowns) lock_falls++;
+
+    real cal_done_rise = 0.0;
+    real lock_rise = 0.0;
+    always @(posedge cal_done) cal_done_rise = $realtime;
+    always @(posedge lock) lock_rise = $realtime;
+
+    // lol, once set, may fall only in lock or at a new start
+    int lol_cleared_unlocked = 0;
+    always @(negedge lol) begin
+        #0.001;
+        if (watch_unknowns && rst_n === 1'b1 && lock !== 1'b1 && dut.state != 4'd0) lol_cleared_unlocked++;
+    end
+
+    // A loss before this calibration leaves lol set until lock returns
+    bit loss_pending = 1'b0;
+
+    // Every wrap of the PFD's phase is a slip, and lock must be low within
+    // 8 cycles of it
+    real phase_before = 0.0;
+    int  wraps = 0;
+    int  lock_after_wrap = 0;
+
+    always @(model.cycle_done) begin
+        if (model.phase_error - phase_before > REF_PERIOD * 0.5e-9
+            || phase_before - model.phase_error > REF_PERIOD * 0.5e-9) begin
+            wraps++;
+            fork
+                begin
+                    repeat (8) @(posedge clk);
+                    #1;
+                    if (watch_unknowns && lock === 1'b1) lock_after_wrap++;
+                end
+            join_none
+        end
+        phase_before = model.phase_error;
+    end
+
+    // Entries to the start and to the comparison, the bands where lock
+    // rises, and the loop's state where it falls
+    int  start_entries = 0;
+    int  compare_entries = 0;
+    int  lock_band [$];
+    real vctrl_at_fall = 0.0;
+    real lock_fall = 0.0;
+
+    always @(dut.state) begin
+        if (dut.state == STATE_START) start_entries++;
+        if (dut.state == STATE_COMPARE) compare_entries++;
+    end
+    always @(posedge lock) lock_band.push_back(band);
+    always @(negedge lock) begin
+        vctrl_at_fall = model.vctrl;
+        lock_fall     = $realtime;
+    end
 
     // --------------------------------------------------------------------------
     // Bus and waits
@@ -233,8 +292,19 @@ module aldra_logic_tb;
         check(value[4:0] == band, "register BAND_USED must read the band in use");
         wait_lock(LOCK_LIMIT, lock_cycles);
         check(lock === 1'b1, $sformatf("lock must be asserted within %0d cycles of cal_done", LOCK_LIMIT));
+        check(cycles_between(cal_done_rise, lock_rise) >= LOCK_WINDOW_CYCLES,
+              $sformatf("lock must wait a window of %0d cycles from cal_done, came after %0d",
+                        LOCK_WINDOW_CYCLES, cycles_between(cal_done_rise, lock_rise)));
         check(track === 1'b1, "track must be high while the loop runs out of hold");
-        check(lol === 1'b0, "lol must stay low through a clean calibration and lock");
+        if (loss_pending) begin
+            check(lol === 1'b1, "lol must stay set after a loss until lock returns");
+            write_register(STATUS, 8'h08);
+            repeat (2) @(posedge clk);
+            check(lol === 1'b0, "writing 1 to STATUS bit 3 in lock must clear lol");
+            loss_pending = 1'b0;
+        end else begin
+            check(lol === 1'b0, "lol must stay low through a clean calibration and lock");
+        end
     endtask
 
     // Hold after a band change or loss of lock, then relock
@@ -242,7 +312,9 @@ module aldra_logic_tb;
     real hold_start = 0.0;
     int  hold_length = 0;
     always @(posedge hold) hold_start = $realtime;
+    real hold_release = 0.0;
     always @(negedge hold) begin
+        hold_release = $realtime;
         vctrl_at_release = model.vctrl;
         hold_length = $rtoi((($realtime - hold_start) / REF_PERIOD) + 0.5);
     end
@@ -270,6 +342,11 @@ module aldra_logic_tb;
         check(cp_en === 1'b1, $sformatf("the pump must be enabled again after the hold for %s", cause));
         wait_lock(LOCK_LIMIT, waited);
         check(lock === 1'b1, $sformatf("the loop must relock within %0d cycles after %s", LOCK_LIMIT, cause));
+        check(cycles_between(hold_release, lock_rise) >= LOCK_WINDOW_CYCLES,
+              $sformatf("lock after %s must wait a window of %0d cycles from the hold release, came after %0d",
+                        cause, LOCK_WINDOW_CYCLES, cycles_between(hold_release, lock_rise)));
+        $display("%s: lock %0d cycles after the hold release that follows %s", case_name,
+                 cycles_between(hold_release, lock_rise), cause);
     endtask
 
     // --------------------------------------------------------------------------
@@ -292,7 +369,7 @@ module aldra_logic_tb;
         read_register(GM_MANUAL, value);      check(value === 8'h0F, "GM_MANUAL must reset to 15");
         read_register(GM_MARGIN, value);      check(value === 8'h03, "GM_MARGIN must reset to 3");
         read_register(SEARCH_WINDOWS, value); check(value === 8'hC8, "SEARCH_WINDOWS must reset to 0xC8");
-        read_register(LOCK_WINDOW, value);    check(value === 8'h08, "LOCK_WINDOW must reset to 8");
+        read_register(LOCK_WINDOW, value);    check(value === 8'h0E, "LOCK_WINDOW must reset to 14");
         read_register(BAND_LIMIT, value);     check(value === 8'd22, "BAND_LIMIT must reset to 22");
         read_register(TRIM_WAIT_LOW, value);  check(value === 8'h20, "TRIM_WAIT must reset to 32");
         read_register(TRIM_WAIT_HIGH, value); check(value === 8'h00, "TRIM_WAIT must reset to 32");
@@ -324,13 +401,14 @@ module aldra_logic_tb;
               $sformatf("the band search must start %0d cycles after bias_en rises, started after %0d",
                         search_due(), cycles_between(bias_rise, search_start)));
         $display("%s: cal_done %0d cycles after reset, lock %0d cycles after cal_done, band %0d, gm %0d",
-                 case_name, calibration_cycles + 2, lock_cycles, band, gm);
+                 case_name, calibration_cycles + 2, cycles_between(cal_done_rise, lock_rise), band, gm);
         repeat (2000) @(posedge clk);
         check(lock === 1'b1 && lol === 1'b0, "lock must hold without a slip for 2000 cycles");
     endtask
 
-    // A loop railed one band off keeps a 0.15 % error and must never show lock
-    task automatic case_railed();
+    // A loop railed one band off by hand keeps its error and must never show
+    // lock. At 0.15 % it slips every 670 cycles, and at 0.033 % every 3000.
+    task automatic case_railed(input real error_low, input real error_high, input int cycles);
         real error_pct, phase_start, time_start;
         reset_and_release();
         write_register(BAND_MANUAL, 8'd14);
@@ -339,15 +417,103 @@ module aldra_logic_tb;
         repeat (HOLD_DEFAULT + 3000) @(posedge clk);
         phase_start = model.tank_phase;
         time_start  = $realtime;
-        repeat (5000) @(posedge clk);
+        repeat (cycles) @(posedge clk);
         error_pct = ((model.tank_phase - phase_start) / (($realtime - time_start) * 1e-9) / 1.6e9 - 1.0) * 100.0;
         check(cal_done === 1'b1 && hold === 1'b0 && cp_en === 1'b1,
               "manual start must release hold and enable the pump");
-        check(error_pct > -0.16 && error_pct < -0.14,
-              $sformatf("the railed loop must run 0.15 %% slow, runs %.3f %%", error_pct));
-        $display("railed: frequency error %.3f %%", error_pct);
-        check(!lock_seen, "a loop railed one band off (0.15 % error) must never show lock");
+        check(error_pct > error_low && error_pct < error_high,
+              $sformatf("the railed loop must run %.3f to %.3f %% off, runs %.4f %%", error_low, error_high, error_pct));
+        $display("%s: frequency error %.4f %%, a slip every %.0f cycles, %0d wraps in %0d cycles",
+                 case_name, error_pct, 100.0 / (error_pct < 0 ? -error_pct : error_pct), wraps, cycles);
+        check(!lock_seen, $sformatf("a railed loop %.4f %% off must never show lock", error_pct));
         check(lol === 1'b0, "lol must not be set in a loop that never locked");
+    endtask
+
+    // Automatic calibration ends in a band whose loop cannot reach the
+    // target. Two searches from it find no better band, and the third loss
+    // ends in FAIL.
+    task automatic case_no_band_holds();
+        int waited;
+        reset_and_release();
+        waited = 0;
+        while (cal_fail !== 1'b1 && waited < FAIL_LIMIT) begin
+            @(posedge clk);
+            waited++;
+        end
+        check_failed(LOCK_UNHELD, "a loop that no band holds");
+        check(compare_entries == 4,
+              $sformatf("two searches from the band must follow the calibration's own, took %0d comparisons in all",
+                        compare_entries));
+        check(start_entries == 1, "a loop that no band holds must not restart the oscillator");
+        check(!lock_seen && lol === 1'b0, "a loop that never locked must show neither lock nor lol");
+        $display("%s: FAIL after %0d wraps and %0d comparisons", case_name, wraps, compare_entries);
+    endtask
+
+    // The tank drifts over 1 ms while locked. Within the loop's range lock
+    // holds with no hold or lol. Past it the loop rails and slips, lock and
+    // lol show the loss, and the logic searches from the band to another
+    // that holds, with no restart of the oscillator.
+    localparam real DRIFT_TIME      = 1e-3;
+    localparam int  DRIFT_CYCLES    = 100000;
+    localparam int  RECOVERY_LIMIT  = 80000;
+
+    task automatic ride_drift(input real fraction, input int band_after, input string cause);
+        int  falls, starts, compares, rises, waited, stray;
+        real drift_start;
+        bit  recovery;
+        recovery    = band_after != band;
+        falls       = lock_falls;
+        starts      = start_entries;
+        compares    = compare_entries;
+        rises       = lock_band.size();
+        drift_start = $realtime;
+        check(lock === 1'b1 && lol === 1'b0, $sformatf("the loop must be locked with lol clear before %s", cause));
+
+        #2 model.drift(fraction, DRIFT_TIME);
+        repeat (DRIFT_CYCLES) @(posedge clk);
+        waited = 0;
+        while (!(lock === 1'b1 && band == band_after) && waited < RECOVERY_LIMIT) begin
+            @(posedge clk);
+            waited++;
+        end
+        repeat (5000) @(posedge clk);
+
+        stray = 0;
+        for (int index = rises; index < lock_band.size(); index++)
+            if (lock_band[index] != band_after) stray++;
+        check(lock === 1'b1 && band == band_after,
+              $sformatf("after %s the loop must hold lock in band %0d, band %0d, lock %b", cause, band_after, band, lock));
+        check(start_entries == starts, $sformatf("%s must not restart the oscillator", cause));
+        check(gm === 4'd8, $sformatf("%s must leave gm at 8, left %0d", cause, gm));
+        if (recovery) begin
+            check(lock_falls > falls, $sformatf("%s must drop lock", cause));
+            check(stray == 0, $sformatf("%s: lock must not rise again before the band changes (%0d times)",
+                                        cause, stray));
+            check(compare_entries > compares, $sformatf("%s must search from the band", cause));
+            check(lol === 1'b1, $sformatf("lol must stay set after %s", cause));
+            write_register(STATUS, 8'h08);
+            repeat (2) @(posedge clk);
+            check(lol === 1'b0, "writing 1 to STATUS bit 3 in lock must clear lol");
+            $display("%s: first loss %.0f us into the drift with vctrl %.3f V, lock back in band %0d %.0f us into it",
+                     case_name, (lock_fall - drift_start) * 1e-3, vctrl_at_fall, band,
+                     (lock_rise - drift_start) * 1e-3);
+        end else begin
+            check(lock_falls == falls && lol === 1'b0 && hold === 1'b0,
+                  $sformatf("%s must leave lock high with no hold and no lol", cause));
+            $display("%s: lock held in band %0d with vctrl at %.3f V", case_name, band, model.vctrl);
+        end
+    endtask
+
+    task automatic case_drift(input real first, input int first_band, input real second, input int second_band);
+        int calibration_cycles, lock_cycles;
+        reset_and_release();
+        calibrate(13, 13, 8, calibration_cycles, lock_cycles);
+        repeat (500) @(posedge clk);
+        ride_drift(first, first_band, $sformatf("a drift of %.1f %%", first * 100.0));
+        if (second != 0.0) begin
+            repeat (500) @(posedge clk);
+            ride_drift(second, second_band, $sformatf("a drift of %.1f %% back", second * 100.0));
+        end
     endtask
 
     // One cycle slip after lock sets lol, then hold and relock
@@ -472,6 +638,9 @@ module aldra_logic_tb;
               "with the oscillator enable cleared the sequence must wait in START with gm 0");
 
         write_register(STATUS, 8'h08);
+        repeat (2) @(posedge clk);
+        check(lol === 1'b1, "a clear of lol before lock returns must leave it set");
+        loss_pending = 1'b1;
         write_register(CONTROL, CONTROL_AUTO);
         calibrate(13, 13, 8, calibration_cycles, lock_cycles);
     endtask
@@ -483,7 +652,7 @@ module aldra_logic_tb;
         int waited;
         logic [7:0] value;
         waited = 0;
-        while (gm !== 4'd15 && waited < latest + 8) begin
+        while (!(gm === 4'd15 && hold === 1'b1 && band === start_band) && waited < latest + 8) begin
             @(posedge clk);
             waited++;
         end
@@ -498,7 +667,7 @@ module aldra_logic_tb;
         read_register(STATE, value);
         check(value[3:0] == STATE_START, $sformatf("the restart after %s must begin in START", cause));
         $display("%s: restart %0d cycles after %s", case_name, waited, cause);
-        write_register(STATUS, 8'h08);
+        loss_pending = 1'b1;
     endtask
 
     // A loss after the last restart allowed ends in FAIL instead
@@ -530,7 +699,7 @@ module aldra_logic_tb;
         $display("%s: FAIL %0d cycles after %s", case_name, waited, cause);
     endtask
 
-    // Lock, then a slip with lol cleared again, so the case goes on in hold
+    // Lock, then a slip, so the case goes on in hold
     task automatic lock_then_hold();
         int calibration_cycles, lock_cycles;
         reset_and_release();
@@ -541,7 +710,8 @@ module aldra_logic_tb;
         check(hold === 1'b1 && lol === 1'b1, "a cycle slip must start a hold");
         write_register(STATUS, 8'h08);
         repeat (500) @(posedge clk);
-        check(hold === 1'b1 && lol === 1'b0, "the hold must go on after lol is cleared");
+        check(hold === 1'b1 && lol === 1'b1, "a clear of lol in a hold must leave lol set and the hold going");
+        loss_pending = 1'b1;
     endtask
 
     // Calibration after a restart, then a stop of the tank before lock
@@ -576,8 +746,74 @@ module aldra_logic_tb;
         expect_give_up(FB_WATCH + 1, FB_WATCH + 9, "a second stop before the relock");
     endtask
 
-    // amp_hi dips and chatters in lock without a restart, then the amplitude
-    // collapses at every gm
+    // gm raised in TRACK, one code a trim wait from AMP_WATCH cycles of
+    // amp_hi low, with the loop left running
+    localparam int RAISE_WAIT = 32 + 2;     // default trim wait and the synchroniser
+
+    task automatic expect_raise(input int target, input int limit, input bit paced, input string cause);
+        int previous, since, waited, upset;
+        previous = gm;
+        since    = -1;
+        waited   = 0;
+        upset    = 0;
+        while (gm !== target && waited < limit) begin
+            @(posedge clk);
+            #1;
+            waited++;
+            if (since >= 0) since++;
+            if (hold !== 1'b0 || cp_en !== 1'b1 || lol !== 1'b0) upset++;
+            if (gm !== previous) begin
+                check(gm == previous + 1, $sformatf("%s must raise gm one code at a time, moved %0d to %0d",
+                                                    cause, previous, gm));
+                if (paced && since >= 0)
+                    check(since == RAISE_WAIT, $sformatf("%s must raise gm every %0d cycles, raised after %0d",
+                                                         cause, RAISE_WAIT, since));
+                else if (paced)
+                    check(waited >= AMP_WATCH && waited <= AMP_WATCH + 24,
+                          $sformatf("%s must raise gm %0d to %0d cycles after it, raised after %0d",
+                                    cause, AMP_WATCH, AMP_WATCH + 24, waited));
+                since    = 0;
+                previous = gm;
+            end
+        end
+        check(gm === target, $sformatf("%s must raise gm to %0d, left it at %0d", cause, target, gm));
+        check(upset == 0, $sformatf("%s must leave the loop running with no hold and no lol (%0d cycles not)",
+                                    cause, upset));
+        $display("%s: gm raised to %0d, %0d cycles after %s", case_name, gm, waited, cause);
+    endtask
+
+    // The amplitude falls under the threshold in lock. gm rises to the code
+    // that holds it, and the loop stays in lock throughout.
+    task automatic case_amplitude_lock();
+        int calibration_cycles, lock_cycles, falls;
+        reset_and_release();
+        calibrate(13, 13, 8, calibration_cycles, lock_cycles);
+        repeat (500) @(posedge clk);
+        falls = lock_falls;
+        #2 model.fade(0.6);
+        expect_raise(13, AMP_WATCH + 40 + 16 * RAISE_WAIT, 1'b1, "an amplitude 0.6 of its trimmed value");
+        repeat (5000) @(posedge clk);
+        check(gm === 4'd13 && lock === 1'b1 && lol === 1'b0 && cal_done === 1'b1 && lock_falls == falls,
+              "gm must stay at 13 and lock stay high with no fall after the amplitude is restored");
+    endtask
+
+    // A tank drift of -0.6 % over 200 us whose amplitude falls with it, 30 %
+    // at the end. gm follows it up two codes, and the loop stays in lock.
+    task automatic case_amplitude_drift();
+        int calibration_cycles, lock_cycles, falls;
+        reset_and_release();
+        calibrate(13, 13, 8, calibration_cycles, lock_cycles);
+        repeat (500) @(posedge clk);
+        falls = lock_falls;
+        #2 model.drift(-0.006, 200e-6);
+        expect_raise(10, 20000 + AMP_WATCH + 40, 1'b0, "an amplitude that falls with the drift");
+        repeat (5000) @(posedge clk);
+        check(gm === 4'd10 && lock === 1'b1 && lol === 1'b0 && hold === 1'b0 && lock_falls == falls,
+              $sformatf("gm must end at 10 (%0d) with the loop in lock throughout the drift", gm));
+    endtask
+
+    // amp_hi dips and chatters in lock with no action, then the amplitude
+    // collapses at every gm, which raises gm to the top and then restarts
     task automatic case_track_fade();
         int calibration_cycles, lock_cycles;
         reset_and_release();
@@ -590,10 +826,11 @@ module aldra_logic_tb;
             repeat (20) @(posedge clk);
         end
         repeat (AMP_WATCH) @(posedge clk);
-        check(lock === 1'b1 && lol === 1'b0 && cal_done === 1'b1,
-              "amp_hi low for less than the watch at a time must not restart the calibration");
+        check(lock === 1'b1 && lol === 1'b0 && cal_done === 1'b1 && gm === 4'd8,
+              "amp_hi low for less than the watch at a time must leave gm and the loop alone");
         #2 model.fade(0.4);
-        expect_restart(AMP_WATCH, AMP_WATCH + 24, 5'd16, "an amplitude collapse in lock");
+        expect_raise(15, AMP_WATCH + 40 + 16 * RAISE_WAIT, 1'b1, "an amplitude collapse in lock");
+        expect_restart(RAISE_WAIT - 4, RAISE_WAIT + 4, 5'd16, "amp_hi still low at the largest gm");
         check_failed(NO_AMPLITUDE, "a restart whose tank stays under the threshold");
     endtask
 
@@ -842,7 +1079,7 @@ module aldra_logic_tb;
     // Run
     // --------------------------------------------------------------------------
 
-    real case_limit_us = 1500.0;
+    real case_limit_us = 5000.0;
 
     initial begin
         void'($value$plusargs("case=%s", case_name));
@@ -855,7 +1092,12 @@ module aldra_logic_tb;
         else if (case_name == "offset_045")         case_calibrate(13, 13, 8);
         else if (case_name == "range_top")          case_calibrate(0, 0, 8);
         else if (case_name == "range_bottom")       case_calibrate(31, 31, 8);
-        else if (case_name == "railed")             case_railed();
+        else if (case_name == "railed")             case_railed(-0.16, -0.14, 5000);
+        else if (case_name == "railed_slow")        case_railed(-0.037, -0.030, 40000);
+        else if (case_name == "no_band_holds")      case_no_band_holds();
+        else if (case_name == "drift_down")         case_drift(-0.01, 11, 0.0, 0);
+        else if (case_name == "drift_up")           case_drift(0.01, 13, 0.0, 0);
+        else if (case_name == "drift_back")         case_drift(-0.01, 11, 0.015, 14);
         else if (case_name == "slip")               case_slip();
         else if (case_name == "manual_band")        case_manual_band();
         else if (case_name == "gm_tank")            case_gm_tank();
@@ -866,6 +1108,8 @@ module aldra_logic_tb;
         else if (case_name == "enable")             case_enable();
         else if (case_name == "track_stop")         case_track_stop();
         else if (case_name == "track_fade")         case_track_fade();
+        else if (case_name == "amplitude_lock")     case_amplitude_lock();
+        else if (case_name == "amplitude_drift")    case_amplitude_drift();
         else if (case_name == "hold_stop")          case_hold_stop();
         else if (case_name == "hold_fade")          case_hold_fade();
         else if (case_name == "tie_above")          case_tie(13);
@@ -880,6 +1124,9 @@ module aldra_logic_tb;
                                              track_off_loop));
         check(gm_while_off == 0, $sformatf("gm was not 0 with vco_en low on %0d cycles", gm_while_off));
         check(gm_drops == 0, $sformatf("gm fell by more than one code at once %0d times", gm_drops));
+        check(lock_after_wrap == 0, $sformatf("lock was high 8 cycles after a slip %0d times", lock_after_wrap));
+        check(lol_cleared_unlocked == 0,
+              $sformatf("lol fell with lock low, outside a new start, %0d times", lol_cleared_unlocked));
         if (case_name != "reset")
             check(unknown_mask == '0, $sformatf("outputs went unknown after reset (mask %h)", unknown_mask));
         else
