@@ -165,7 +165,8 @@ outputs drive the analog inputs of the same names.
      - Calibration finished, or stopped with a cause in STATUS
    * - lock, lol
      - out
-     - Lock after four unchanged 256-cycle windows, and loss of lock (sticky)
+     - Lock after 16384 cycles with no change of the count difference, and loss of lock
+       (sticky, cleared only in lock)
 
 4. Registers
 ------------
@@ -205,8 +206,8 @@ because the reset is released in step with clk.
        (at most 2^12)
    * - 0x5
      - LOCK_WINDOW
-     - 8
-     - Lock window, 2^n cycles
+     - 14
+     - Lock window, 2^n cycles (values under 14 act as 14, and over 15 as 15)
    * - 0x6
      - BAND_LIMIT
      - 22
@@ -216,16 +217,16 @@ because the reset is released in step with clk.
      - TRIM_WAIT
      - 32
      - Cycles waited after each gm step before amp_hi is read, and between the steps of a
-       manual gm change
+       manual gm change or of a gm raise in lock
    * - 0x9, 0xA
      - HOLD_TIME
      - 4000
-     - Cycles of hold after a loss of lock or a manual change
+     - Cycles of hold after a slip or a manual change, and before a search from the band
    * - 0xB
      - STATUS
      - 0
-     - bit 0 cal_done, bit 1 cal_fail, bit 2 lock, bit 3 lol (write 1 to clear), bits 6:4
-       fail cause (see below)
+     - bit 0 cal_done, bit 1 cal_fail, bit 2 lock, bit 3 lol (write 1 to clear, which acts
+       only while lock is high), bits 6:4 fail cause (see below)
    * - 0xC, 0xD
      - BAND_USED, GM_USED
      - 16, 0
@@ -264,6 +265,10 @@ A failed calibration leaves one of the following causes in STATUS bits 6:4.
    * - 5
      - OSCILLATOR_LOST
      - The oscillator is lost a third time with no lock in between
+   * - 6
+     - LOCK_UNHELD
+     - The loop slips a second time in the band that a second search from a slipping band
+       has left it in, with no lock since the first search
 
 5. Calibration
 --------------
@@ -282,25 +287,14 @@ at least 43 us. The count runs from bias_en in every state, so the bias and osci
 start overlap it, and a restart with the bias on does not wait again. A manual start
 does not wait for it. The band is found by a binary search on
 256-cycle counts of fb against the reference. The result is then compared on 4096-cycle
-counts with the one neighbour on the side of its error, because only that neighbour can
-lie nearer the target. The gm trim steps the code down one at a time, waiting TRIM_WAIT
+counts with the neighbour on the side of its error, because only a band on that side can
+lie nearer the target. The comparison walks on in that direction while each band reads
+nearer than the last and its error keeps its sign, so after the binary search it ends
+after one neighbour. The gm trim steps the code down one at a time, waiting TRIM_WAIT
 cycles after each step, until amp_hi falls, then raises it by GM_MARGIN codes. amp_hi must
 be high at the final code, or calibration fails. The comparison is then repeated at the
 trimmed gm, because the tank moves with gm. The logic finally releases hold and enables
 the pump.
-
-Lock is asserted after four unchanged 256-cycle windows of the count difference, and any
-change sets lol. On lol, or on a manual band change, hold is asserted for HOLD_TIME
-cycles, which must outlast C1's return to vmid through the hold switch from either rail,
-and the pump is then enabled again.
-
-In lock and in hold the logic watches the oscillator. If fb does not advance for 16
-cycles, or amp_hi stays low for 256 cycles in automatic mode, calibration starts again
-from the oscillator's start at gm 15 with lol set. amp_hi is not watched in manual mode,
-because a manual gm may sit under the threshold on purpose. The count of these restarts
-is cleared when lock is asserted, and a third loss with no lock in between ends in FAIL
-with cause 5. Clearing the oscillator enable sends the sequence back to START, where it
-waits with gm at 0 until the enable is set again.
 
 In manual mode the band is applied at once, but gm moves one code every TRIM_WAIT + 2
 cycles toward GM_MANUAL, because a jump of many codes down can stop the tank. A manual
@@ -322,17 +316,72 @@ returns to vmid within 10 mV through the hold switch in 16.6 and 18.8 us from th
 high rail at tt, 23.3 and 25.0 us at ss_hot and 11.8 and 13.4 us at ff_cold (make
 hold-release, schematic), so HOLD_TIME is 4000 cycles.
 
-In the logic bench of the CI run at commit 557e72c, whose loop model has the blocks
-bench's pump and filter at tt, a calibration with a band centre on the target sets cal_done
-26351 reference cycles (264 us) after reset, of which the gate wait takes the first 16384
-and the first hold 4000, and lock follows 1037 cycles later. With the target 0.45 of a
-band step from a centre, cal_done comes after 34577 cycles (346 us), because each pass
-then measures a neighbour as well (logic bench, model). Both trims end at gm 8 with
-GM_MARGIN 3, and the cycle counts are those of the CI run at commit c735546 with
-GM_MARGIN 2, since the trim walks down from gm 15 to the same fall either way. In the CI run at commit 9dfe059,
-before the gate wait, they were 14166 and 22392 cycles.
+5.1 Lock and recovery
+~~~~~~~~~~~~~~~~~~~~~
 
-5.1 Detector threshold
+Lock is asserted after 2^LOCK_WINDOW reference cycles, 16384 by default, with no change
+of the count difference between ref and fb. A loop 61 ppm off its target slips a cycle
+once in 16384 cycles, so a loop that will slip does not show lock. In lock any change of
+the count difference is a slip. Lock then falls and lol is set in the same cycle, hold is
+asserted for HOLD_TIME cycles, which must outlast C1's return to vmid through the hold
+switch from either rail, and the pump is then enabled again. A manual band or gm change
+goes through the same hold without setting lol.
+
+In the automatic sequence the loop has ACQUIRE_CYCLES = 1024 cycles (10 us) after each
+hold release to pull in, after which a change of the count difference is a slip even
+before lock. The second slip in a band with no lock between shows that the loop cannot
+hold that band, for example because the tank has drifted past the reach of vctrl. The
+logic then holds vctrl at vmid for HOLD_TIME and searches again from that band, with
+cal_done low, by the same walk on 4096-cycle counts. The loop runs on in the band where
+the walk ends. A lock clears the count of these searches. A slip that would start a third
+search with no lock between ends in FAIL with cause 6, because no band within the walk's
+reach then holds the loop, and a search whose band misses the target by more than
+BAND_LIMIT ends in FAIL with cause 3. In manual mode a change of the count difference
+before lock only restarts the window, and no search is made. lol stays set until lock
+returns, so a write of 1 to STATUS bit 3 clears it only while lock is high.
+
+5.2 Oscillator watch
+~~~~~~~~~~~~~~~~~~~~
+
+In TRACK, amp_hi low for 256 cycles in automatic mode raises gm by one code, and again
+every TRIM_WAIT + 2 cycles while amp_hi stays low, with no hold and no lol and with lock
+left as the count difference has it. A part trimmed cool and used hot at the low supply
+can settle just under the detector's threshold with its tank still running (section
+10.7), and a restart would cost it the clock for about 150 us. The raised code stays until
+the next calibration. If amp_hi is still low a trim wait after gm has reached 15,
+calibration starts again from the oscillator's start at gm 15 with lol set. The same
+restart follows when fb does not advance for 16 cycles in TRACK or HOLD, and when amp_hi
+stays low for 256 cycles in HOLD. amp_hi is not watched in manual mode, because a manual
+gm may sit under the threshold on purpose. The count of these restarts is cleared when
+lock is asserted, and a third loss with no lock in between ends in FAIL with cause 5.
+Clearing the oscillator enable sends the sequence back to START, where it waits with gm
+at 0 until the enable is set again.
+
+5.3 Timing
+~~~~~~~~~~
+
+The times below come from the logic bench of the CI run at commit f989ccb, whose loop
+model has the blocks bench's pump and filter at tt (model). With a band centre on the
+target, cal_done is set 26351 reference cycles (264 us) after reset, of which the gate wait
+takes the first 16384 and the first hold 4000, and lock follows 16398 cycles later, so the
+loop shows lock 42749 cycles (427 us) after reset. With the target 0.45 of a band step
+from a centre, cal_done comes after 34577 cycles (346 us), because each pass then measures
+a neighbour as well, and lock follows 16384 cycles later. Both trims end at gm 8. After a
+slip or a manual change, lock follows the hold release by 16384 cycles (164 us) where the
+loop pulls in without a change of the count difference. After the change back from band
+14 to band 13 in case manual_band the count difference changed during the pull-in, which
+restarts the window, and lock came 16425 cycles after the release.
+
+With the tank drifting 1 % down over 1 ms in lock (case drift_down), lock holds until the
+loop rails with vctrl at 1.692 V, 1022 us into the drift. The logic then holds, searches
+from band 13 and shows lock in band 11 1438 us into the drift, 416 us after the first
+loss. Drifting 1.5 % back up (case drift_back), band 11 rails at 0.049 V 709 us into the
+second drift, and lock returns in band 14 423 us later. A loop that no band holds (case
+no_band_holds) ends in FAIL with cause 6 after two searches. The amplitude falling to 0.6
+of its trimmed value in lock raises gm from 8 to 13 in 406 cycles (case amplitude_lock),
+with lock held throughout.
+
+5.4 Detector threshold
 ~~~~~~~~~~~~~~~~~~~~~~
 
 amp_det compares the tank's peak with vref, which the bias cell makes at vdd/2 + 0.5 V,
@@ -598,8 +647,10 @@ overlap and at most 1.908 V across an oxide. At ss_cold the tank does not start 
 ----------
 
 The tables of sections 9.1 and 9.4 come from the CI run of `signoff run
-signoff/aldra.toml` on a fresh clone at commit f1e49df, with GM_MARGIN 3 and chf_track.
-The other
+signoff/aldra.toml` on a fresh clone at commit f989ccb, with GM_MARGIN 3 and chf_track.
+They equal those of the CI run at commit f1e49df except the flow's slacks, from the new
+logic, and four figures at ff_cold that move between runs of the same design (bandwidth,
+peaking, step_gain and model_match, signoff/pending). The other
 figures of this section come from the CI run at commit c735546, with GM_MARGIN 2, unless
 a run is named beside them. Both runs have the capacitor bank extracted from its layout
 and every other leaf cell simulated from its schematic, at the three corners of the specification
@@ -695,13 +746,13 @@ signoff/pending with their reasons.
      - at least 1.4 and at most 2.6 MHz
      - 2.234
      - 2.048
-     - 2.165
+     - 2.169
      - blocks
    * - peaking
      - at most 1.5 dB
      - 0.732
      - 1.232
-     - 1.122
+     - 1.138
      - blocks
    * - jitter
      - at most 1.5 ps
@@ -731,7 +782,7 @@ signoff/pending with their reasons.
      - at most 20 %
      - 13.4
      - 19.2
-     - 10.21
+     - 10.22
      - loop
    * - power
      - at most 36 mW
@@ -771,25 +822,25 @@ signoff/pending with their reasons.
      - flow
    * - flow_setup_slow
      - at least 0 ns
-     - 1.088
+     - 0.373
      - not run there
      - not run there
      - flow
    * - flow_hold_slow
      - at least 0 ns
-     - 0.564
+     - 0.481
      - not run there
      - not run there
      - flow
    * - flow_setup_fast
      - at least 0 ns
-     - 3.637
+     - 3.64
      - not run there
      - not run there
      - flow
    * - flow_hold_fast
      - at least 0 ns
-     - 0.157
+     - 0.15
      - not run there
      - not run there
      - flow
@@ -839,7 +890,7 @@ signoff/pending with their reasons.
      - at least 0.97
      - 1.008
      - 0.9999
-     - 1.012
+     - 1.01
      - tank
    * - out_swing
      - at least 1
@@ -1536,10 +1587,15 @@ signoff/pending; Design review, finding 26).
 9.6 Logic
 ~~~~~~~~~
 
-The logic bench runs the calibration logic in Icarus around the loop model in 24 cases,
-and in a reset test that fails on any unknown output. Every case also counts the cycles in
-which gm is not 0 while vco_en is low, the pump is enabled in hold, or gm falls by more
-than one code at once while the oscillator runs. The cases are listed below.
+The logic bench runs the calibration logic in Icarus around the loop model in 31 cases,
+and in a reset test that fails on any unknown output. It runs four cases at a time, each
+in its own folder. Every case also counts the cycles in which gm is not 0 while vco_en is
+low, the pump is enabled in hold, track is high in hold or with the pump off, or gm falls
+by more than one code at once while the oscillator runs. It also fails where lock is high
+8 cycles after a wrap of the PFD's phase (a jump of the model's phase error by over half
+a reference period between two comparisons), and where lol falls while lock is low
+outside a new start. Every calibration must wait the whole lock window from cal_done, and
+every relock the whole window from the hold release. The cases are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1551,7 +1607,7 @@ than one code at once while the oscillator runs. The cases are listed below.
      - Outputs and registers out of reset (gm 0, band 16), and a reset in mid-run
    * - normal, offset_020, offset_045
      - The band on the target or 0.2 and 0.45 of a step from it, the nearer band picked,
-       gm trimmed to the fall plus GM_MARGIN, lock within 6000 cycles and held for 2000
+       gm trimmed to the fall plus GM_MARGIN, lock within 20000 cycles and held for 2000
    * - range_top, range_bottom
      - The target at band 0 and band 31
    * - tie_above, tie_below
@@ -1560,19 +1616,39 @@ than one code at once while the oscillator runs. The cases are listed below.
    * - gm_tank, slow_detector
      - A tank that moves 1 MHz a gm code, and amp_det settling over 100 cycles with
        TRIM_WAIT at 110
-   * - railed, slip, manual_band
-     - A loop 0.15 % off that never shows lock, a cycle slip that sets lol and relocks
-       after the hold, and manual band changes with hold and relock
+   * - railed, railed_slow, slip, manual_band
+     - Loops railed by hand 0.15 % and 0.033 % off (a slip every 670 and every 3000
+       cycles) that never show lock, a cycle slip that sets lol and relocks after the hold,
+       and manual band changes with hold and relock
+   * - drift_down, drift_up
+     - The tank drifting 1 % down and 1 % up over 1 ms in lock. Up, vctrl stays in reach
+       and lock holds in band 13 with no hold and no lol. Down, vctrl rails and the loop
+       slips; lock falls, lol is set, the logic searches from band 13 and locks in band 11
+       with no restart, and lol stays set until lock returns
+   * - drift_back
+     - The drift of drift_down, then 1.5 % back up, past the start. Band 11 then rails at
+       the low end, and the search walks from it to band 14
+   * - no_band_holds
+     - A loop whose lower rail stops it short of the target in its band, while the
+       neighbour is farther: two searches from the band, then FAIL with cause 6 and no
+       restart of the oscillator
+   * - amplitude_lock, amplitude_drift
+     - The amplitude falling to 0.6 of its trimmed value in lock, which raises gm from 8 to
+       13 one code every TRIM_WAIT + 2 cycles, and a drift of -0.6 % over 200 us whose
+       amplitude falls 5 % for each 0.1 %, which gm follows to 10. In both the loop stays
+       in lock with no hold and no lol
    * - manual_gm
      - A manual start at gm 15 walking to 0, then writes from 0 to 15 and 15 to 1, each step
        one code and TRIM_WAIT + 2 cycles apart
    * - enable
      - gm 0 through BIAS, and the oscillator enable cleared in lock: vco_en and gm low at
-       once, lol, and a new lock once the enable is set again
+       once, lol, which a clear before lock returns leaves set, and a new lock once the
+       enable is set again
    * - track_stop, track_fade, hold_stop, hold_fade
-     - The tank stopped or its amplitude lost in lock and in hold: a restart from the
-       oscillator's start with lol set, then lock again or FAIL with cause 1, no restart on
-       dips of amp_hi shorter than 256 cycles, and the restart count cleared by a lock
+     - The tank stopped in lock or in hold, its amplitude lost in hold, or lost in lock at
+       every gm, which raises gm to 15 and then restarts: a restart from the oscillator's
+       start with lol set, then lock again or FAIL with cause 1, no action on dips of
+       amp_hi shorter than 256 cycles, and the restart count cleared by a lock
    * - restart_limit
      - A manual gm too low to sustain the tank: two restarts, then FAIL with cause 5, and a
        new start that clears the count
@@ -1587,8 +1663,11 @@ than one code at once while the oscillator runs. The cases are listed below.
        right band; a restart in lock with the bias on waits for the hold alone; a start
        after the bias enable was cleared waits GATE_CYCLES again
 
-In the CI run at commit c735546 the bench reported logic.failures = 0 and
-logic.unknown_outputs = 0 in 3.6 CPU minutes (model).
+In the CI run at commit f989ccb the bench reported logic.failures = 0 and
+logic.unknown_outputs = 0 in 16.1 CPU minutes (model). A run of the bench alone outside
+CI, before the case amplitude_drift and the checks of the window from each hold release
+were added, took 13.4 CPU minutes and 4.3 minutes of wall time on its four workers, and
+its longest case, drift_back, about 110 s.
 
 9.7 Logic flow
 ~~~~~~~~~~~~~~
@@ -1608,7 +1687,7 @@ and bottom edges alone, on met2, because a met4 power stripe at the core's right
 left the router unable to clear met3 pins beside its via stacks (Design failure notes,
 note 76).
 
-The figures of the CI run at commit c735546 are listed below.
+The figures of the CI run at commit f989ccb, on the logic of section 5, are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1618,11 +1697,11 @@ The figures of the CI run at commit c735546 are listed below.
      - Slow
      - Fast
    * - Setup slack (ns)
-     - 0.862
-     - 3.635
+     - 0.373
+     - 3.640
    * - Hold slack (ns)
-     - 0.353
-     - 0.137
+     - 0.481
+     - 0.150
    * - Clock period of clk (ns)
      - 10.0
      - 10.0
@@ -1636,14 +1715,18 @@ The figures of the CI run at commit c735546 are listed below.
      - 0
      -
    * - Core area in cells (um2)
-     - 26776, 45 % of the core (59130 um2)
+     - 27556, 47 % of the core (59130 um2)
      -
    * - Cells, taps included, fillers left out
-     - 3793
+     - 3899
      -
    * - CPU (min)
-     - 12.3 (7.5 minutes of wall time on two threads)
+     - 19.0 (12.5 minutes of wall time on two threads)
      -
+
+The slow corner's setup slack fell from 0.862 ns in the CI run at commit c735546 to
+0.373 ns with the logic of section 5, which adds the band walk, the search from a
+slipping band and the gm raise in lock.
 
 10. Use in service
 ------------------
@@ -1945,9 +2028,9 @@ with amp_hi high at each (section 9.4).
 At ss_hot GM_MARGIN 3 clears the threshold by about 15 mV. The bench's amplitude and the
 detector's threshold are measured in different ways, so their difference is good to about
 20 mV, and amp_hi itself, from amp_det in the same run, is what the row
-hot_after_cold_amp_hi judges. In lock the logic still restarts calibration when amp_hi
-stays low for 256 cycles (section 5). Raising gm a code at a time in lock instead is
-listed in signoff/pending.
+hot_after_cold_amp_hi judges. Should a part still settle under the threshold in use, the
+logic raises gm a code at a time in lock, with no hold and no lol, and keeps the clock
+(section 5).
 
 11. Runs outside CI
 -------------------
@@ -2194,22 +2277,18 @@ tank bench, 4.7 to 5.8 for the blocks bench and 4.8 to 7.1 for the output bench.
 12. CI time
 -----------
 
-The CI run at commit f1e49df (.ci/run on a fresh clone with ../shared beside it and an
-empty HOME, 8 cores) finished with exit code 0 in 32.5 minutes: 27.8 for the
-specification's rows, 4.4 for the three planted faults of signoff/aldra.toml, which the
+The CI run at commit f989ccb (.ci/run on a fresh clone with ../shared beside it and an
+empty HOME, 8 cores) finished with exit code 0 in 42.6 minutes: 35.4 for the
+specification's rows, 6.8 for the three planted faults of signoff/aldra.toml, which the
 sign-off tool runs after every other check, a few seconds for signoff/cap_bank.toml with
-its fault, and the rest for the packages, the build and the unit tests. One output bench
-run at ss_hot went beside it for its first 15 minutes. signoff/aldra.toml ended SIGNOFF
-OPEN with every failed item in signoff/pending and the three faults caught, and
-signoff/cap_bank.toml SIGNOFF PASS. The CI run at commit 8fd55ee, which changed only the service
-bench's code (a refactor with tests), ran alone and took 38.6 minutes (33.7 for the rows,
-4.6 for the faults), with the same verdicts; the machine gave every bench more CPU time
-in that run (the service bench 17.7 to 17.8 minutes a corner). Its figures equal those of
-the run at f1e49df except four at ff_cold (bandwidth 2.1649 MHz, peaking 1.14 dB,
-step_gain 1.0001, model_match 10.216 %), whose cause is open (signoff/pending,
-run_repeatability). The CI run at commit fe08116, a second refactor of bench code, took
-39.9 minutes (32.5 for the rows, 7.1 for the faults) with the same verdicts, and the same
-four ff_cold figures moved again (2.1685 MHz, 1.139 dB, 0.9984, 10.218 %).
+its fault, and the rest for the packages, the build and the unit tests. That is within the
+45 minutes that CI may take but over the 30 that it aims at. The rows are bound by CPU
+time, about 278 CPU minutes on 8 cores, and the logic bench's longer lock window and new
+cases added about 11 of them. signoff/aldra.toml ended SIGNOFF OPEN with every failed item
+in signoff/pending and the three faults caught, and signoff/cap_bank.toml SIGNOFF PASS.
+Earlier runs of one design took 32.5 to 39.9 minutes (commits f1e49df, 8fd55ee and
+fe08116), so the time of a run moves by several minutes with the machine's load. Four
+figures at ff_cold move between runs as well (signoff/pending, run_repeatability).
 
 The CPU minutes of each bench in that run are listed below. The pump decks give their
 post-processing's count of ngspice's time, and the other benches their own CPU time.
@@ -2224,65 +2303,66 @@ post-processing's count of ngspice's time, and the other benches their own CPU t
      - ff_cold
      - Samples at tt
    * - tuning
-     - 4.4
-     - 4.2
-     - 5.5
+     - 4.9
+     - 4.8
+     - 6.5
      -
    * - tank
-     - 8.7
-     - 8.5
-     - 9.4
+     - 11.2
+     - 11.0
+     - 12.0
      -
    * - pump
-     - 1.2
-     - 1.1
-     - 1.6
-     - 1.0 to 1.2 each, 11.1 in all
+     - 1.3
+     - 1.3
+     - 1.7
+     - 1.1 to 1.3 each, 12.4 in all
    * - pump_rails_low
-     - 0.6
-     - 0.8
-     - 0.7
+     - 0.9
+     - 1.3
+     - 1.0
      -
    * - pump_rails_high
-     - 0.7
-     - 0.9
-     - 0.7
+     - 0.8
+     - 1.0
+     - 0.8
      -
    * - blocks
-     - 6.5
-     - 6.3
-     - 7.7
+     - 7.9
+     - 8.2
+     - 9.6
      -
    * - loop
-     - 8.8
-     - 8.7
-     - 10.2
+     - 11.5
+     - 12.5
+     - 13.8
      -
    * - output
-     - 7.4
-     - 7.6
-     - 5.8
-     - 1.7 to 1.9 each, 18.1 in all
+     - 9.0
+     - 9.4
+     - 6.8
+     - 1.9 to 2.8 each, 23.1 in all
    * - service
-     - 15.3
-     - 15.4
-     - 15.4
+     - 19.5
+     - 19.4
+     - 19.0
      -
    * - logic
-     - 4.8
+     - 16.1
      -
      -
      -
    * - flow
-     - 14.1
+     - 19.0
      -
      -
      -
 
-The rows took about 212 CPU minutes. The service bench takes 46 of them, against 38 in the
-CI run at commit 557e72c: it runs fewer oscillator runs than before (it no longer takes an
-eight-point curve with chf at its reset) but adds the path's grid, two runs at each
-target and the DC deck of chf_track.
+The rows took about 278 CPU minutes, against about 212 in the CI run at commit f1e49df.
+Every transistor bench took more CPU time in this run than in that one (the service bench
+19.0 to 19.5 minutes a corner against 15.3 to 15.4) with the same decks, so most of the
+rise is the machine's. The logic bench's rise from 4.8 to 16.1 minutes comes from the
+design: every lock now waits 16384 cycles, and the drift cases run 1 ms of drift each.
 
 13. Open items
 --------------
@@ -2290,11 +2370,10 @@ target and the DC deck of chf_track.
 Every row of the specification that is not met, and every part not yet built, stands in
 signoff/pending with its reason, and CI prints that list after each run.
 
-After the CI run at commit f1e49df the list holds:
+After the CI run at commit f989ccb the list holds:
 
-- lock_in_service, amplitude_in_lock and one_trim_rule: the logic's lock and recovery in
-  use, its gm step in lock, and the blocks and loop benches' trim (Design review,
-  findings 32 to 34).
+- one_trim_rule: the blocks and loop benches' trim against an ideal threshold (Design
+  review, finding 34).
 - static_phase: 20.37 ps in one of the ten mismatch samples at tt, and 20.18 and 28.47 ps
   at ss_cold and ss_hot_passives_low (crossing_pump_ss_cold, crossing_pump_passives_low),
   against 20 ps (Design review, finding 28).
@@ -2313,3 +2392,4 @@ After the CI run at commit f1e49df the list holds:
 - tracking_settling, tracking_noise and service_supply_tracking: chf_track is judged by
   its settled state and no run follows its loop in time; the noise runs hold track low;
   make service-supply has not been run with the path (section 10).
+- run_repeatability: four figures at ff_cold differ between CI runs of the same design.

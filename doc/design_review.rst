@@ -59,8 +59,9 @@ stands in signoff/pending.
      - Lock asserted and loss of lock never fired for a frequency error below 1.6 %.
      - major
      - Free-running counters, Gray count of fb sampled on the falling edge of ref, lock
-       after four unchanged 256-cycle windows, loss of lock on any change.
-     - Logic bench cases railed (0.15 % error) and slip.
+       after four unchanged 256-cycle windows, loss of lock on any change. The window is
+       now 16384 cycles (finding 32).
+     - Logic bench cases railed (0.15 % error), railed_slow (0.033 %) and slip.
    * - 7
      - Band span budgeted at 1.43 times the step leaves 19 to 22 % overlap at ss_hot.
      - major
@@ -421,7 +422,9 @@ still to come the table says so, and the case stands in signoff/pending.
        restarts calibration from the oscillator's start with lol set, and a third loss
        with no lock in between fails with cause 5. The comparison counts 4096 cycles, so
        0.1 of a band step is 2.56 counts, and measures the neighbour on the side of the
-       centre's error. A manual gm moves one code every TRIM_WAIT + 2 cycles.
+       centre's error, walking on while each band reads nearer. A manual gm moves one code
+       every TRIM_WAIT + 2 cycles. A loss of amp_hi in TRACK now raises gm first
+       (finding 33).
      - Logic bench cases amplitude_stuck, track_stop, track_fade, hold_stop, hold_fade,
        restart_limit, tie_above and tie_below (eight counter phases each) and manual_gm.
        Row gm_walk at every corner (bench output, a walk from gm 15 to the trimmed code,
@@ -455,20 +458,29 @@ still to come the table says so, and the case stands in signoff/pending.
        within about 1000 ppm shows lock, and a loop that cannot hold its band slips, goes
        through hold and relocks without a band search.
      - major
-     - Not made yet. Lock is to rise only after a window that resolves the error of a
-       railed loop, and a loop that cannot hold its band is to search again from it.
-     - Open. Logic bench cases with the tank drifting 1 % down and up in lock and a loop
-       that slips every 3000 cycles are still to be written.
+     - Made. Lock rises after 16384 cycles with no change of the count difference, which
+       resolves 61 ppm. In the automatic sequence a change 1024 cycles after a hold
+       release is a slip even before lock, and the second slip in a band with no lock
+       between holds vctrl at vmid and walks the comparison from that band. Two searches
+       with no lock between end in FAIL with cause 6, and lol stays set until lock
+       returns.
+     - Logic bench cases drift_down, drift_up and drift_back (the tank drifting 1 % over
+       1 ms in lock, and 1.5 % back), railed_slow (a slip every 3000 cycles, never lock),
+       no_band_holds (FAIL with cause 6), and in every case the window from cal_done and
+       from each hold release, and lock low 8 cycles after every wrap of the PFD's phase.
    * - 33
      - A part trimmed cool ends at gm 2 at tt, and at 125 C and 1.71 V its tank settles
        under the detector's threshold, so amp_hi stays low and the logic restarts
        calibration in use.
      - major
      - GM_MARGIN resets to 3, sized from the output bench's run trimmed at -40 C and
-       1.89 V and run at 125 C and 1.71 V. Raising gm a code at a time in lock, with no
-       restart, is not made yet.
+       1.89 V and run at 125 C and 1.71 V. In TRACK, amp_hi low for 256 cycles now raises
+       gm one code every TRIM_WAIT + 2 cycles with no hold and no lol, and calibration
+       restarts only from gm 15 with amp_hi still low, or on a loss of fb.
      - Row hot_after_cold_amp_hi at every corner (bench output), with out_swing and the
-       fundamental in the same run. The logic case with amp_hi falling in lock is open.
+       fundamental in the same run. Logic bench cases amplitude_lock (gm 8 to 13 in lock),
+       amplitude_drift (an amplitude falling with a tank drift, gm 8 to 10) and
+       track_fade (gm raised to 15, then the restart).
    * - 34
      - The blocks and loop benches trim gm against an ideal threshold instead of the
        detector.

@@ -712,3 +712,20 @@ chf = 1.50 V. The settled input lies within 10 mV of vmid wherever the path hold
 sweep now covers 30 mV either side of vmid in 15 mV steps and interpolates the zero. At
 ss, 125 C and 1.71 V the deck takes 4 s, reads every level, and gives settled inputs
 within 0.05 mV of a sweep in 5 mV steps.
+
+85. Drift-back case whose band still held
+-----------------------------------------
+
+The first drift_back case drifted the tank 1 % down and then 1 % back, and expected band
+11, where the loop had recovered, to lose the target on the way back. It held lock. Band
+11 needs 20 MHz down at vmid once the drift is gone, and the model's tuning reaches
+20.45 MHz at the lower rail there, because its gain scales with the cube of the band's
+frequency. The case now drifts 1.5 % back, past the start, where band 11 needs 28 MHz
+and the search walks to band 14.
+
+86. Lock window counted from a register read
+--------------------------------------------
+
+The first check that lock waits the whole window counted cycles from the return of the
+bench's register read after cal_done, and read 16383 against 16384 in every case. It now
+takes the times of the rise of cal_done and of lock, and reads 16384 or more.

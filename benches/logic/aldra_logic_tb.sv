@@ -430,8 +430,8 @@ module aldra_logic_tb;
     endtask
 
     // Automatic calibration ends in a band whose loop cannot reach the
-    // target. Two searches from it find no better band, and the third loss
-    // ends in FAIL.
+    // target. Two searches from it find no better band, and the second slip
+    // after the second search ends in FAIL.
     task automatic case_no_band_holds();
         int waited;
         reset_and_release();
@@ -794,7 +794,7 @@ module aldra_logic_tb;
         expect_raise(13, AMP_WATCH + 40 + 16 * RAISE_WAIT, 1'b1, "an amplitude 0.6 of its trimmed value");
         repeat (5000) @(posedge clk);
         check(gm === 4'd13 && lock === 1'b1 && lol === 1'b0 && cal_done === 1'b1 && lock_falls == falls,
-              "gm must stay at 13 and lock stay high with no fall after the amplitude is restored");
+              "gm must stay at 13 and lock stay high with no fall once gm has brought amp_hi back");
     endtask
 
     // A tank drift of -0.6 % over 200 us whose amplitude falls with it, 30 %

@@ -35,7 +35,7 @@ doc/datasheet.rst.
 ## 1. Results
 
 The table gives the figures of the CI run of `signoff run signoff/aldra.toml` on a fresh
-clone at commit f1e49df, which finished green and ended SIGNOFF OPEN with every item that
+clone at commit f989ccb, which finished green and ended SIGNOFF OPEN with every item that
 failed in signoff/pending. The capacitor bank is drawn and simulated from its extracted layout,
 and every other block from its schematic, at the three corners of the specification; the
 mismatch samples run at tt. The loop rows come from the two-run form (a settling run with
@@ -61,23 +61,23 @@ lock point. The datasheet lists every figure with its bench.
 | duty_corners | at least 46 and at most 54 % | 50.2 | 50.3 | 49.01 | output | met |
 | static_phase | at most 20 ps | 1.338 to 20.37 (10 samples) | - | - | pump | open |
 | static_phase_corners | at most 20 ps | 4.57 | 5.566 | 1.517 | pump | met |
-| bandwidth | at least 1.4 and at most 2.6 MHz | 2.234 | 2.048 | 2.165 | blocks | met |
-| peaking | at most 1.5 dB | 0.732 | 1.232 | 1.122 | blocks | met |
+| bandwidth | at least 1.4 and at most 2.6 MHz | 2.234 | 2.048 | 2.169 | blocks | met |
+| peaking | at most 1.5 dB | 0.732 | 1.232 | 1.138 | blocks | met |
 | jitter | at most 1.5 ps | 0.3476 | 0.3879 | 0.3381 | blocks | met |
 | jitter_stretch | at most 1.1 ps | 0.3476 | 0.3879 | 0.3381 | blocks | stretch |
 | lock_typical | at least 1 | 1 | - | - | loop | met |
 | lock | at least 1 | 1 | 1 | 1 | loop | met |
-| model_match | at most 20 % | 13.4 | 19.2 | 10.21 | loop | met |
+| model_match | at most 20 % | 13.4 | 19.2 | 10.22 | loop | met |
 | power | at most 36 mW | 27.55 | - | - | loop | met |
 | a2_relation | at most 25 % | 145.6 | 48.5 | 268.7 | tank | out of reach |
 | logic_failures | at most 0 | 0 | - | - | logic | met |
 | reset_unknowns | at most 0 | 0 | - | - | logic | met |
 | flow_period | at most 10 ns | 10 | - | - | flow | met |
 | flow_derate | at least 5 % | 5 | - | - | flow | met |
-| flow_setup_slow | at least 0 ns | 1.088 | - | - | flow | met |
-| flow_hold_slow | at least 0 ns | 0.564 | - | - | flow | met |
-| flow_setup_fast | at least 0 ns | 3.637 | - | - | flow | met |
-| flow_hold_fast | at least 0 ns | 0.157 | - | - | flow | met |
+| flow_setup_slow | at least 0 ns | 0.373 | - | - | flow | met |
+| flow_hold_slow | at least 0 ns | 0.481 | - | - | flow | met |
+| flow_setup_fast | at least 0 ns | 3.64 | - | - | flow | met |
+| flow_hold_fast | at least 0 ns | 0.15 | - | - | flow | met |
 | flow_route_violations | at most 0 | 0 | - | - | flow | met |
 | flow_antenna_violations | at most 0 | 0 | - | - | flow | met |
 | rail_recovery_low | at most 3000 ns | 1229 | 1682 | 871.7 | pump_rails_low | met |
@@ -85,7 +85,7 @@ lock point. The datasheet lists every figure with its bench.
 | oxide | at most 1.95 V | 1.813 | 1.72 | 1.909 | tuning | met |
 | start_margin | at least 2 | 3.068 | 2.391 | 4.01 | tank | met |
 | bias_start | at most 3 us | 1.86 | 2.03 | 1.81 | tank | met |
-| step_gain | at least 0.97 | 1.008 | 0.9999 | 1.012 | tank | met |
+| step_gain | at least 0.97 | 1.008 | 0.9999 | 1.01 | tank | met |
 | out_swing | at least 1 | 1 | 1 | 1 | loop | met |
 | out_frequency | at least 3.15 and at most 3.25 GHz | 3.197 | 3.198 | 3.198 | loop | met |
 | out_swing_trimmed | at least 1 | 1 | 1 | 1 | output | met |
@@ -105,11 +105,10 @@ lock point. The datasheet lists every figure with its bench.
 The drawn bank has its own configuration, and `signoff run signoff/cap_bank.toml` in the
 same CI run ended SIGNOFF PASS: DRC clean in the kit's KLayout deck and Magic's rules, LVS
 matched, and bank_step at 0.120, 0.108 and 0.135 LSB at tt, ss_hot and ff_cold against
-at most 0.2 (extracted layout). The CI run took 32.5 minutes on 8 cores, with one output
-bench run beside it for its first 15 minutes, and the CI run at commit 8fd55ee, which
-changed only the service bench's code, took 38.6 minutes alone, against the 30 minutes
-that CI aims at and the 45 that it may take; it gave the same verdicts and figures except
-four at ff_cold, listed in signoff/pending. The CPU time of each bench is in the datasheet.
+at most 0.2 (extracted layout). The CI run took 42.6 minutes on 8 cores, against the 30
+minutes that CI aims at and the 45 that it may take. Its figures equal those of the
+earlier run at commit f1e49df except the flow's slacks, from the new logic, and four at
+ff_cold that move between runs of the same design (listed in signoff/pending). The CPU time of each bench is in the datasheet.
 Rows that are not met, and parts not built yet, are listed with their reasons in
 signoff/pending, which CI prints.
 
