@@ -18,7 +18,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all packages netlists symbols layout layout-plot unit test signoff lock loop-full loop-supply \
-        service-supply \
+        service-supply $(CONFIG_RUNS) \
         hold-release noise-plot plots crossings clean
 
 all: netlists layout
@@ -86,12 +86,20 @@ doc/plots/cap_bank_layout.png: build/layout/cap_bank.gds layout/plot_layout.py
 unit:
 	PYTHONPATH=python $(PYTHON) -m unittest discover -s tests -p 'test_*.py' -t .
 
-# Every configuration runs whole, and the open items are printed after.
+# Every configuration runs whole, and the open items are printed after. The
+# configurations run side by side, because the rows of signoff/aldra.toml keep
+# every core busy and a short configuration after them would lengthen CI by
+# its whole run; -O prints each one's output together when it ends.
+CONFIG_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
+
 signoff: all
 	@status=0; \
-	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	$(MAKE) --no-print-directory -k -O -j$(words $(CONFIGS)) $(CONFIG_RUNS) || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+signoff-%:
+	signoff run signoff/$*.toml
 
 test: all unit signoff
 
