@@ -26,16 +26,16 @@ from aldra.waveform import WaveformError, average, read_wrdata  # noqa: E402
 # supply). The band that the bench uses is the nearest to 1.6 GHz at vmid at
 # that gm, with both neighbours run.
 PRESETS = {
-    "tt":      {"band": 11, "gm": 3},
+    "tt":      {"band": 12, "gm": 3},
     "ss_hot":  {"band": 4,  "gm": 5},
     "ff_cold": {"band": 20, "gm": 3},
 
     # crossings of the specified ranges, run outside CI (make crossings); their
-    # codes are the trims of make crossings at GM_MARGIN 2 plus one, not yet rerun
+    # gm codes are the trims of make crossings at GM_MARGIN 2 plus one, not yet rerun
     "ss_cold":               {"band": 5,  "gm": 4},
-    "ff_hot_low":            {"band": 22, "gm": 3},
-    "ss_hot_passives_low":   {"band": 22, "gm": 5},
-    "ff_cold_passives_high": {"band": 6,  "gm": 2},
+    "ff_hot_low":            {"band": 20, "gm": 3},
+    "ss_hot_passives_low":   {"band": 21, "gm": 5},
+    "ff_cold_passives_high": {"band": 4,  "gm": 2},
 }
 
 GM_TOP        = 15

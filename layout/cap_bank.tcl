@@ -2,12 +2,13 @@
 # cap_bank.tcl          Switched capacitor bank layout, Magic
 # ==============================================================================
 
-# Capacitor sizes, kept equal to xschem/cap_bank.sch
+# Device sizes, kept equal to xschem/cap_bank.sch
 set unit_side    7.5
 set fixed_width  30.0
-set fixed_length 23.7
+set fixed_length 23.25
 set hold_side    5.0
 set decap_side   10.0
+set bias_length  60.0
 
 set out [expr {[info exists env(CAP_BANK_OUT)] ? $env(CAP_BANK_OUT) : "build/layout"}]
 
@@ -134,7 +135,7 @@ proc tie {type x1 y x2 xs} {
     }
 }
 
-resistor_cell bias_res 20
+resistor_cell bias_res $bias_length
 resistor_cell top_res 80
 resistor_cell middle_res 90
 resistor_cell low_res 8
@@ -292,7 +293,8 @@ for {set row 0} {$row < $rows} {incr row} {
 
 # lane tracks from the top bar of each bit down to its resistor
 set resistor_top -2.0
-set bias_half [expr {20 / 2 + 0.21 + 2.0}]
+set bias_span [expr {$bias_length + 4.16}]
+set resistor_bottom [expr {$resistor_top - $bias_span}]
 foreach bit {0 1 2 3 4} {
     set high -100
     foreach pair [dict get $bit_rows $bit] { set high [expr {max($high, [lindex $pair 0])}] }
@@ -304,7 +306,7 @@ foreach bit {0 1 2 3 4} {
 }
 
 # centre tracks from the top row to the drivers
-set driver_top -36.0
+set driver_top [expr {$resistor_bottom - 9.84}]
 foreach index {0 1 2 3 4 5} {
     set x [track_x $index]
     rect metal1 [expr {$x - 0.15}] $array_top [expr {$x + 0.15}] $driver_top
@@ -350,11 +352,9 @@ foreach side {1 -1} {
 # Bias resistors and bb lines
 # ==============================================================================
 
-set bias_length 20.0
-set bias_span [expr {$bias_length + 4.16}]
 foreach bit {0 1 2 3 4} {
     set x [lane_x $bit]
-    set bottom [expr {$resistor_top - $bias_span}]
+    set bottom $resistor_bottom
     set line_y [expr {$bottom - 1.0 - $bit * 0.8}]
     foreach side {1 -1} {
         place bias_res [expr {$side * $x}] [expr {$resistor_top - $bias_span / 2}]
@@ -397,7 +397,7 @@ proc pair {x n_top n_width p_width} {
     return $pad_y
 }
 
-set n_top    -41.0
+set n_top    [expr {$resistor_bottom - 14.84}]
 set p_top    [expr {$n_top + 2.6}]
 set rail_vdd [expr {$p_top + 0.65}]
 set rail_von  [expr {$n_top - 1.75}]
@@ -432,7 +432,7 @@ foreach bit {0 1 2 3 4} {
     via via1 $right_d $bb_y($bit) 0.26
 
     # g: driver drains, up to the centre track and down to the hold block
-    set g_top [expr {-33.0 - $bit * 0.6}]
+    set g_top [expr {$resistor_bottom - 6.84 - $bit * 0.6}]
     rect metal1 [expr {$driver_d - 0.115}] [expr {$n_top - 1.2}] [expr {$driver_d + 0.115}] [expr {$g_top + 0.16}]
     via via1 $driver_d $g_top 0.26
     rect metal2 [track_x $bit] [expr {$g_top - 0.16}] $driver_d [expr {$g_top + 0.16}]
@@ -504,7 +504,7 @@ foreach bit {0 1 2 3 4} {
 
 # voff and von come from a string of kit resistors, vdd - 80 - voff - 90 - von
 # - 8 - vss, each level decoupled by a 10 um MIM on the left.
-set string_y -76.0
+set string_y [expr {$n_top - 35.0}]
 place top_res    -14.0 $string_y 1
 place middle_res  -8.0 [expr {$string_y - 2.0}] 1
 place low_res     40.0 [expr {$string_y - 4.0}] 1

@@ -13,11 +13,11 @@ full supply and the off capacitance is smallest. Its gate sits at voff near vdd 
 than vdd - voff plus the tank swing. An on switch has its nodes at von, so the common-mode swing on them
 does not add to its gate voltage.} -720 -680 0 0 0.2 0.2 {}
 T {Fixed} -420 -520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -400 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=23.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -400 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=23.25 MF=1 spiceprefix=X}
 C {lab_pin.sym} -400 -430 0 0 {name=l101 lab=tp}
 C {lab_pin.sym} -400 -370 0 0 {name=l102 lab=tn}
-T {centres 1.56 to 1.64 GHz over the corners, with the drawn wiring} -420 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -400 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=23.7 MF=1 spiceprefix=X}
+T {band 0 reaches 1.64 GHz at every corner and crossing, with the drawn wiring} -420 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -400 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=23.25 MF=1 spiceprefix=X}
 C {lab_pin.sym} -200 -430 0 1 {name=l103 lab=tn}
 C {lab_pin.sym} -200 -370 0 1 {name=l104 lab=tp}
 T {mirrors C1} -180 -480 0 0 0.2 0.2 {}
@@ -33,11 +33,11 @@ C {lab_pin.sym} 100 -280 0 1 {name=l5 lab=sa0}
 C {lab_pin.sym} 60 -250 0 0 {name=l6 lab=g0}
 C {lab_pin.sym} 100 -220 0 1 {name=l7 lab=sb0}
 C {lab_pin.sym} 100 -250 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 -100 0 0 {name=R1 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -100 0 0 {name=R1 W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -130 0 0 {name=l9 lab=sa0}
 C {lab_pin.sym} 0 -70 0 0 {name=l10 lab=bb0}
 C {lab_pin.sym} -20 -100 0 0 {name=l11 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 200 -100 0 0 {name=R2 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 -100 0 0 {name=R2 W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 -130 0 1 {name=l12 lab=sb0}
 C {lab_pin.sym} 200 -70 0 1 {name=l13 lab=bb0}
 C {lab_pin.sym} 180 -100 0 0 {name=l14 lab=vss}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 100 210 0 1 {name=l21 lab=von}
 C {lab_pin.sym} 100 180 0 1 {name=l22 lab=vss}
 T {unit step about 10 MHz at 1.6 GHz} -20 -480 0 0 0.2 0.2 {}
 T {Ron x C keeps the switch Q near 40} 120 -270 0 0 0.2 0.2 {}
-T {about 19 kohm: holds the off node at vdd} 20 -40 0 0 0.2 0.2 {}
+T {about 57 kohm: holds the off node at vdd, with a third of the tank loss of 19 kohm} 20 -40 0 0 0.2 0.2 {}
 T {drives only the bias resistors} 120 110 0 0 0.2 0.2 {}
 T {Bit 1} 580 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -400 0 0 {name=C5 model=cap_mim_m3_1 W=7.5 L=7.5 MF=2 spiceprefix=X}
@@ -67,11 +67,11 @@ C {lab_pin.sym} 700 -280 0 1 {name=l27 lab=sa1}
 C {lab_pin.sym} 660 -250 0 0 {name=l28 lab=g1}
 C {lab_pin.sym} 700 -220 0 1 {name=l29 lab=sb1}
 C {lab_pin.sym} 700 -250 0 1 {name=l30 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 -100 0 0 {name=R3 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 -100 0 0 {name=R3 W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 -130 0 0 {name=l31 lab=sa1}
 C {lab_pin.sym} 600 -70 0 0 {name=l32 lab=bb1}
 C {lab_pin.sym} 580 -100 0 0 {name=l33 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 -100 0 0 {name=R4 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 -100 0 0 {name=R4 W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 -130 0 1 {name=l34 lab=sb1}
 C {lab_pin.sym} 800 -70 0 1 {name=l35 lab=bb1}
 C {lab_pin.sym} 780 -100 0 0 {name=l36 lab=vss}
@@ -98,11 +98,11 @@ C {lab_pin.sym} 1300 -280 0 1 {name=l49 lab=sa2}
 C {lab_pin.sym} 1260 -250 0 0 {name=l50 lab=g2}
 C {lab_pin.sym} 1300 -220 0 1 {name=l51 lab=sb2}
 C {lab_pin.sym} 1300 -250 0 1 {name=l52 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 -100 0 0 {name=R5 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 -100 0 0 {name=R5 W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 -130 0 0 {name=l53 lab=sa2}
 C {lab_pin.sym} 1200 -70 0 0 {name=l54 lab=bb2}
 C {lab_pin.sym} 1180 -100 0 0 {name=l55 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1400 -100 0 0 {name=R6 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1400 -100 0 0 {name=R6 W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 -130 0 1 {name=l56 lab=sb2}
 C {lab_pin.sym} 1400 -70 0 1 {name=l57 lab=bb2}
 C {lab_pin.sym} 1380 -100 0 0 {name=l58 lab=vss}
@@ -129,11 +129,11 @@ C {lab_pin.sym} 1900 -280 0 1 {name=l71 lab=sa3}
 C {lab_pin.sym} 1860 -250 0 0 {name=l72 lab=g3}
 C {lab_pin.sym} 1900 -220 0 1 {name=l73 lab=sb3}
 C {lab_pin.sym} 1900 -250 0 1 {name=l74 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1800 -100 0 0 {name=R7 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 -100 0 0 {name=R7 W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 -130 0 0 {name=l75 lab=sa3}
 C {lab_pin.sym} 1800 -70 0 0 {name=l76 lab=bb3}
 C {lab_pin.sym} 1780 -100 0 0 {name=l77 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2000 -100 0 0 {name=R8 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 -100 0 0 {name=R8 W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 -130 0 1 {name=l78 lab=sb3}
 C {lab_pin.sym} 2000 -70 0 1 {name=l79 lab=bb3}
 C {lab_pin.sym} 1980 -100 0 0 {name=l80 lab=vss}
@@ -160,11 +160,11 @@ C {lab_pin.sym} 2500 -280 0 1 {name=l93 lab=sa4}
 C {lab_pin.sym} 2460 -250 0 0 {name=l94 lab=g4}
 C {lab_pin.sym} 2500 -220 0 1 {name=l95 lab=sb4}
 C {lab_pin.sym} 2500 -250 0 1 {name=l96 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2400 -100 0 0 {name=R9 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2400 -100 0 0 {name=R9 W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 -130 0 0 {name=l97 lab=sa4}
 C {lab_pin.sym} 2400 -70 0 0 {name=l98 lab=bb4}
 C {lab_pin.sym} 2380 -100 0 0 {name=l99 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2600 -100 0 0 {name=R10 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2600 -100 0 0 {name=R10 W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2600 -130 0 1 {name=l100 lab=sb4}
 C {lab_pin.sym} 2600 -70 0 1 {name=l101 lab=bb4}
 C {lab_pin.sym} 2580 -100 0 0 {name=l102 lab=vss}
