@@ -419,7 +419,7 @@ is built of the bias cell's icp resistor unit, so Icp R1 moves only with the sup
    * - Icp at DC
      - 345 uA at tt (281 at ss_hot, 429 at ff_cold)
      - blocks bench, pump fixtures (CI run at c735546)
-   * - Icp as the loop sees it
+   * - Icp over +-80 ps of phase error
      - 385 uA at tt (312 at ss_hot, 487 at ff_cold)
      - blocks bench, charge per phase error in the ripple runs (CI run at c735546)
    * - R1
@@ -434,6 +434,9 @@ is built of the bias cell's icp resistor unit, so Icp R1 moves only with the sup
    * - Kvco at the tank over the lock window
      - 41.8 to 44.4 MHz/V at tt (41.3 to 45.5 at ss_hot, 38.3 to 40.8 at ff_cold)
      - tank bench, vvar settled, bank extracted (CI run at c735546)
+
+Within a few picoseconds of lock the pump's charge per phase error is steeper than this
+chord, so the loop's small-signal bandwidth lies above the model's figures.
 
 7. Varactor
 -----------
@@ -640,8 +643,7 @@ The tuning bench on the extracted bank also covers the range at the crossings of
 specified ranges (`make crossings` form, `signoff sim signoff/sweeps/crossings.toml
 tuning`, outside CI): 3.0438 to 3.6397 GHz at ff_hot_low, 3.0491 to 3.6516 GHz at
 ss_hot_passives_low and 2.7344 to 3.3248 GHz at ff_cold_passives_high, with at least 59.3 %
-overlap and at most 1.908 V across an oxide. At ss_cold the tank does not start (section
-11.4).
+overlap and at most 1.908 V across an oxide.
 
 9. Results
 ----------
@@ -1301,7 +1303,7 @@ noise budget.
      - 344.7
      - 281.2
      - 429.3
-   * - Icp as charge per phase error (uA)
+   * - Icp over +-80 ps of phase error (uA)
      - 385.5
      - 311.6
      - 487.4

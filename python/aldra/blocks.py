@@ -959,9 +959,10 @@ def charge_gain(lock, slope):
 def model_parameters(calibration, fit, filter_values, pump, rippled, start):
     band, gm = calibration["band"], calibration["gm"]
     lock = pump["target"]
-    # The loop sees the charge per unit of phase error, which the ripple runs
-    # give 10 to 20 % above the DC currents of the fixtures, so both currents
-    # are scaled to it and their DC mismatch is kept.
+    # The model takes the charge per unit of phase error between the ripple
+    # runs at -80 and +80 ps, 10 to 20 % above the DC currents of the fixtures,
+    # so both currents are scaled to it and their DC mismatch is kept. Within a
+    # few picoseconds of lock the pump's charge is steeper than this chord.
     gain = charge_gain(lock, rippled["icp_slope"])
     bands = band_table(calibration["bands"])
     top = calibration["amplitude_top"]
