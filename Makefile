@@ -98,8 +98,11 @@ signoff: all
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
+# The flow bench runs a make of its own, which stops at floorplan when it
+# inherits this make's flags (-k, -O and the job server), so the sign-off runs
+# get none of them.
 signoff-%:
-	signoff run signoff/$*.toml
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run signoff/$*.toml
 
 test: all unit signoff
 
