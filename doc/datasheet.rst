@@ -492,10 +492,11 @@ varactor's share to the relation are recorded (row a2_relation, doc/attempts/).
 8. Capacitor bank
 -----------------
 
-The bank sets the tank's band. It holds a fixed pair of cap_mim_m3_1 capacitors (30 x 23.7
+The bank sets the tank's band. It holds a fixed pair of cap_mim_m3_1 capacitors (30 x 23.25
 um, one from tp to tn and one from tn to tp) and five binary bits of 1 to 16 units on
 each side (7.5 x 7.5 um), the two sides of a bit in series through one nfet switch. An off
-switch has both nodes held at vdd through res_high_po and its gate at voff (0.55 vdd), and
+switch has both nodes held at vdd through about 57 kohm of res_high_po (0.35 x 60 um) and
+its gate at voff (0.55 vdd), and
 an on switch has its nodes at von (0.06 vdd) and its gate at vdd, so that no gate oxide sees
 more than the supply plus the tank's swing. Codes 0 to 31 add capacitance in equal steps,
 so the highest code gives the lowest band.
@@ -503,7 +504,7 @@ so the highest code gives the lowest band.
 8.1 Layout
 ~~~~~~~~~~
 
-The bank is drawn in Magic by layout/cap_bank.tcl and is 113.2 x 210.2 um (23,806 um2).
+The bank is drawn in Magic by layout/cap_bank.tcl and is 113.2 x 249.3 um (28,233 um2).
 The tp units fill the left half of the unit array and the tn units the right half as its
 mirror image, with the switches on the centre line between them. Bit 4 takes rows 0, 2, 5
 and 7 of the eight rows, bit 3 rows 1 and 6, and bits 0 to 2 share rows 3 and 4, so the
@@ -520,17 +521,17 @@ to sb4, which the tank and tuning benches probe.
 
 The plot is drawn from the layout by `make layout-plot`.
 
-The sign-off's extraction of the layout finds 1298 fF of wiring capacitance (CI run,
-`signoff run signoff/cap_bank.toml`). Most of it lies between the met4 sheets of tp and tn
-(138 fF) and between each sheet and the bottom plates of its own units, which adds to the
-units in proportion. Magic's flat extraction gives one transistor a finger and one
-capacitor a unit, so the benches simulate the same capacitance extraction of the layout
-with the fingers and units that lie in parallel merged (layout/cap_bank_extract.tcl and
-python/aldra/netmerge.py). The sign-off takes it as the bank's extracted view, because it
-matches the schematic and holds Magic's capacitance. One run of the tuning bench's deck
-for band 0 at ss_hot and vctrl 1.4 V gives 3.34200 GHz and 0.6718 V of tank swing with
-either netlist, and takes 3.3 s of CPU with the merged netlist against 4.5 s with the flat
-one (outside CI, commit 7952de6).
+The sign-off's extraction of the layout finds 1317 fF of wiring capacitance (CI run at
+commit 5caf37e, `signoff run signoff/cap_bank.toml`). Most of it lies between the met4
+sheets of tp and tn (126 fF in the benches' extraction) and between each sheet and the
+bottom plates of its own units, which adds to the units in proportion. Magic's flat
+extraction gives one transistor a finger and one capacitor a unit, so the benches simulate
+the same capacitance extraction of the layout with the fingers and units that lie in
+parallel merged (layout/cap_bank_extract.tcl and python/aldra/netmerge.py). The sign-off
+takes it as the bank's extracted view, because it matches the schematic and holds Magic's
+capacitance. One run of the tuning bench's deck for band 0 at ss_hot and vctrl 1.4 V gives
+3.34200 GHz and 0.6718 V of tank swing with either netlist, and takes 3.3 s of CPU with
+the merged netlist against 4.5 s with the flat one (outside CI, commit 7952de6).
 
 8.2 Bank bench
 ~~~~~~~~~~~~~~
@@ -538,8 +539,9 @@ one (outside CI, commit 7952de6).
 The bank bench drives tp and tn differentially at 1.6 GHz about the tank's common mode,
 with the code inputs behind 1 kohm, and takes the differential capacitance and parallel
 resistance at each of the 32 codes. The table gives its figures on the extracted bank in
-the CI run, and on the schematic at tt (`signoff sim signoff/cap_bank.toml bank
---schematic`, outside CI).
+the CI run at commit 5caf37e, and on the schematic at tt (`signoff sim
+signoff/cap_bank.toml bank --schematic` at commit 865a96b, whose bank is the same, outside
+CI).
 
 .. list-table::
    :header-rows: 1
@@ -551,50 +553,55 @@ the CI run, and on the schematic at tt (`signoff sim signoff/cap_bank.toml bank
      - ff_cold
      - tt, schematic
    * - Largest step deviation (LSB)
-     - 0.120
-     - 0.108
-     - 0.135
-     - 0.032
+     - 0.130
+     - 0.119
+     - 0.142
+     - 0.048
    * - Mean step (fF)
      - 55.8
-     - 63.6
+     - 63.5
      - 48.5
      - 56.0
    * - Capacitance at code 0 (fF)
-     - 3202
-     - 3563
-     - 2859
-     - 2948
+     - 3146
+     - 3502
+     - 2809
+     - 2895
    * - Capacitance at code 31 (fF)
-     - 4933
-     - 5534
-     - 4362
-     - 4685
+     - 4876
+     - 5471
+     - 4312
+     - 4630
    * - Parallel resistance at code 0 (ohm)
-     - 10300
-     - 11780
-     - 9036
-     - 8890
+     - 29830
+     - 34050
+     - 26190
+     - 24920
    * - Parallel resistance at code 31 (ohm)
-     - 1044
-     - 556
+     - 1043
+     - 555
      - 2072
-     - 995
+     - 994
 
-Row bank_step is met at every corner with at most 0.135 LSB against 0.2 LSB. The steps
+Row bank_step is met at every corner with at most 0.142 LSB against 0.2 LSB. The steps
 alternate about the mean with the low bits, because the wiring between the sa and sb nets
 of neighbouring bits couples an off bit to its on neighbours, which the schematic does not
-hold. At the top code the bank's switches put 556 ohm across the tank at ss_hot, against
-about 200 ohm for the coil alone, so the lowest bands at ss_hot have the least swing.
+hold. At the top code the bank's switches put 555 ohm across the tank at ss_hot, against
+about 200 ohm for the coil alone, so the lowest bands at ss_hot have the least swing. At
+code 0 the loss is that of the off bits, whose switch nodes load the tank through their
+hold resistors, and each bit that turns on trades its hold resistors' share for its
+switch's.
 
 8.3 Band edges on the extracted bank
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The drawn bank adds about 0.26 pF of differential capacitance to every code, so the fixed
-capacitors were sized for the extracted layout (Design failure notes, note 58). The table
-compares the tuning bench on the schematic bank (`signoff sim signoff/aldra.toml tuning
---schematic`, outside CI) with the same bench on the extracted bank in the CI run, with the
-same fixed capacitors. Each band edge is the frequency at vctrl 0.4 or 1.4 V with gm 15.
+capacitors are sized for the extracted layout and for chf at its reset, 0.2 V under
+vvar_low (Design failure notes, notes 58 and 87). The table compares the tuning bench on
+the schematic bank (`signoff sim signoff/aldra.toml tuning --schematic` at commit
+865a96b, outside CI) with the same bench on the extracted bank in the CI run at commit
+5caf37e, whose bank is the same. Each band edge is the frequency at vctrl 0.4 or 1.4 V
+with gm 15.
 
 .. list-table::
    :header-rows: 1
@@ -605,56 +612,90 @@ same fixed capacitors. Each band edge is the frequency at vctrl 0.4 or 1.4 V wit
      - ss_hot
      - ff_cold
    * - Lowest output, schematic bank (GHz)
-     - 2.9487
-     - 2.7938
-     - 3.1069
+     - 2.9265
+     - 2.7795
+     - 3.0778
    * - Lowest output, extracted bank (GHz)
-     - 2.8863
-     - 2.7398
-     - 3.0348
+     - 2.8666
+     - 2.7266
+     - 3.0086
    * - Highest output, schematic bank (GHz)
-     - 3.5986
-     - 3.4413
-     - 3.7595
+     - 3.5582
+     - 3.4110
+     - 3.7096
    * - Highest output, extracted bank (GHz)
-     - 3.4864
-     - 3.3420
-     - 3.6332
+     - 3.4512
+     - 3.3156
+     - 3.5900
    * - Shift of the 64 band edges at the tank (MHz)
-     - -31 to -56
-     - -27 to -50
-     - -36 to -63
+     - -30 to -53
+     - -26 to -48
+     - -35 to -60
    * - the same (%)
-     - -2.1 to -3.1
-     - -1.9 to -2.9
-     - -2.3 to -3.4
-
-The range must hold if the tank's fixed capacitance moves. The capacitance on tp and tn
-outside the bank (core, varactor, buffers, loads and wires) is 0.87 pF at ss_hot with
-vctrl at 1.4 V and 0.97 pF at ff_cold with vctrl at 0.4 V, from AC runs at 1.6 GHz of the
-oscillator fixture with the bank taken out and the coil replaced by 1 uH. Runs of the
-tuning bench's deck from the CI run, with 10 % of that capacitance added between tp and
-tn for the highest band at ss_hot and taken away for the lowest band at ff_cold, give a
-highest output of 3.310 GHz (3.342 without) and a lowest of 3.062 GHz (3.035 without), so
-the range holds with 0.9 % and 1.8 % to spare. These runs were made outside CI, on the
-extracted bank.
+     - -2.0 to -3.0
+     - -1.9 to -2.8
+     - -2.3 to -3.2
 
 The tuning bench on the extracted bank also covers the range at the crossings of the
-specified ranges (`make crossings` form, `signoff sim signoff/sweeps/crossings.toml
-tuning`, outside CI): 3.0438 to 3.6397 GHz at ff_hot_low, 3.0491 to 3.6516 GHz at
-ss_hot_passives_low and 2.7344 to 3.3248 GHz at ff_cold_passives_high, with at least 59.3 %
-overlap and at most 1.908 V across an oxide.
+specified ranges (make crossings at commit 865a96b, outside CI): 2.7360 to 3.3355 GHz at
+ss_cold, 3.0161 to 3.5931 GHz at ff_hot_low, 3.0295 to 3.6173 GHz at ss_hot_passives_low
+and 2.7161 to 3.2914 GHz at ff_cold_passives_high, with at least 58.2 % overlap and at
+most 1.905 V across an oxide. The top of the range is closest to its limit at
+ff_cold_passives_high, with the passives high and the widest swing at gm 15, so that
+crossing's row range_high runs in CI in a configuration of its own,
+signoff/range_crossing.toml (3.2914 GHz in the CI run at commit 5caf37e). There the tuning
+bench's time step halved moves band 0's top by +2.3 MHz at the output, and a run twice as
+long by -0.7 MHz, against 11.4 MHz to spare (runs of band 0 and band 31 alone, outside CI
+at commit 739608d, whose bank is the same).
+
+The range should also hold if the tank's capacitance outside the bank moves. That
+capacitance (core, varactor, buffers, loads and wires) is 0.94 to 0.99 pF at vctrl 1.4 V
+and 1.12 to 1.23 pF at 0.4 V over the corners and crossings below, from AC runs at 1.6 GHz
+of the oscillator fixture at gm 15 with the bank taken out and the coil replaced by 1 uH.
+Runs of the tuning bench's deck with 10 % of it added between tp and tn in band 0 at
+1.4 V, and taken away in band 31 at 0.4 V, give the band edges listed below (outside CI,
+commit 865a96b, bank extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Case
+     - As built (GHz)
+     - Capacitance moved 10 % (GHz)
+   * - Highest output, ss_hot
+     - 3.3156
+     - 3.2807
+   * - Highest output, ff_cold_passives_high
+     - 3.2914
+     - 3.2567
+   * - Lowest output, ff_cold
+     - 3.0086
+     - 3.0403
+   * - Lowest output, ff_hot_low
+     - 3.0161
+     - 3.0476
+   * - Lowest output, ss_hot_passives_low
+     - 3.0295
+     - 3.0613
+
+The bottom of the range holds with 1.9 % or more to spare. The top holds at ss_hot with
+0.7 MHz to spare, and at ff_cold_passives_high it falls 23 MHz under 3.28 GHz, so the
+range there holds only a rise of the outside capacitance of about 3 %. Raising the bands
+further moves every lock band a code higher into the bank's loss (Design failure notes,
+note 87), and the shortfall stands in signoff/pending as range_margin.
 
 9. Results
 ----------
 
 The tables of sections 9.1 and 9.4 come from the CI run of `signoff run
-signoff/aldra.toml` on a fresh clone at commit f989ccb, with GM_MARGIN 3 and chf_track.
-They equal those of the CI run at commit f1e49df except the flow's slacks, from the new
-logic, and four figures at ff_cold that move between runs of the same design (bandwidth,
-peaking, step_gain and model_match, signoff/pending). The other
-figures of this section come from the CI run at commit c735546, with GM_MARGIN 2, unless
-a run is named beside them. Both runs have the capacitor bank extracted from its layout
+signoff/aldra.toml` on a fresh clone at commit 5caf37e, with GM_MARGIN 3 and chf_track,
+except the flow's rows. That run's flow bench inherited the make flags of the test command
+and stopped at floorplan (Design failure notes, note 88), so the flow's rows come from the
+CI run at commit f989ccb, whose logic and flow settings are the same, and a run of the flow
+bench alone at commit 865a96b gave the same figures (outside CI). The other figures of this
+section come from the CI run at commit c735546, with GM_MARGIN 2, unless a run is named
+beside them. Both runs have the capacitor bank extracted from its layout
 and every other leaf cell simulated from its schematic, at the three corners of the specification
 (tt at 1.8 V and 27 C, ss_hot at 1.71 V and 125 C with the passives high, ff_cold at 1.89
 V and -40 C with the passives low). The mismatch samples run at tt with fixed seeds.
@@ -680,57 +721,57 @@ signoff/pending with their reasons.
      - Bench
    * - range_low
      - at most 3.12 GHz
-     - 2.853
-     - 2.713
-     - 2.995
+     - 2.867
+     - 2.727
+     - 3.009
      - tuning
    * - range_high
      - at least 3.28 GHz
-     - 3.429
-     - 3.294
-     - 3.568
+     - 3.451
+     - 3.316
+     - 3.59
      - tuning
    * - band_overlap
      - at least 30 %
-     - 63.4
-     - 62.6
-     - 63.9
+     - 62.9
+     - 62.1
+     - 63.7
      - tuning
    * - ref_spur
      - at most -42 dBc
-     - -80.9
-     - -83.08
-     - -84.11
+     - -80.94
+     - -83.05
+     - -84.12
      - blocks
    * - ref_spur_stretch
      - at most -45 dBc (stretch)
-     - -80.9
-     - -83.08
-     - -84.11
+     - -80.94
+     - -83.05
+     - -84.12
      - blocks
    * - fundamental
      - at most -25 dBc
-     - -47.48 to -40.15 in 10 samples
+     - -60.47 to -42.41 in 10 samples
      - not run there
      - not run there
      - output
    * - fundamental_corners
      - at most -25 dBc
-     - -43.7
-     - -56.73
-     - -38.62
+     - -52.22
+     - -45.03
+     - -52.38
      - output
    * - duty
      - at least 46 and at most 54 %
-     - 49.83 to 50.53 in 10 samples
+     - 49.83 to 50.5 in 10 samples
      - not run there
      - not run there
      - output
    * - duty_corners
      - at least 46 and at most 54 %
-     - 50.2
+     - 50.07
      - 50.3
-     - 49.01
+     - 48.96
      - output
    * - static_phase
      - at most 20 ps
@@ -746,27 +787,27 @@ signoff/pending with their reasons.
      - pump
    * - bandwidth
      - at least 1.4 and at most 2.6 MHz
-     - 2.234
-     - 2.048
-     - 2.169
+     - 2.251
+     - 2.061
+     - 2.126
      - blocks
    * - peaking
      - at most 1.5 dB
-     - 0.732
-     - 1.232
-     - 1.138
+     - 0.937
+     - 1.254
+     - 1.142
      - blocks
    * - jitter
      - at most 1.5 ps
-     - 0.3476
-     - 0.3879
-     - 0.3381
+     - 0.3477
+     - 0.3881
+     - 0.3395
      - blocks
    * - jitter_stretch
      - at most 1.1 ps (stretch)
-     - 0.3476
-     - 0.3879
-     - 0.3381
+     - 0.3477
+     - 0.3881
+     - 0.3395
      - blocks
    * - lock_typical
      - at least 1
@@ -782,21 +823,21 @@ signoff/pending with their reasons.
      - loop
    * - model_match
      - at most 20 %
-     - 13.4
-     - 19.2
-     - 10.22
+     - 12.79
+     - 17.71
+     - 10.12
      - loop
    * - power
      - at most 36 mW
-     - 27.55
+     - 27.53
      - not run there
      - not run there
      - loop
    * - a2_relation
      - at most 25 %
-     - 145.6
-     - 48.5
-     - 268.7
+     - 144.3
+     - 47.7
+     - 268.5
      - tank
    * - logic_failures
      - at most 0
@@ -873,14 +914,14 @@ signoff/pending with their reasons.
    * - oxide
      - at most 1.95 V
      - 1.813
-     - 1.72
-     - 1.909
+     - 1.723
+     - 1.908
      - tuning
    * - start_margin
      - at least 2
-     - 3.068
-     - 2.391
-     - 4.01
+     - 3.061
+     - 2.376
+     - 4.013
      - tank
    * - bias_start
      - at most 3 us
@@ -890,9 +931,9 @@ signoff/pending with their reasons.
      - tank
    * - step_gain
      - at least 0.97
-     - 1.008
-     - 0.9999
-     - 1.01
+     - 1.007
+     - 1
+     - 1.004
      - tank
    * - out_swing
      - at least 1
@@ -902,7 +943,7 @@ signoff/pending with their reasons.
      - loop
    * - out_frequency
      - at least 3.15 and at most 3.25 GHz
-     - 3.197
+     - 3.198
      - 3.198
      - 3.198
      - loop
@@ -926,9 +967,9 @@ signoff/pending with their reasons.
      - output
    * - hot_after_cold_fundamental
      - at most -25 dBc
-     - -46.35
-     - -57.51
-     - -48.91
+     - -55.01
+     - -45.74
+     - -61.79
      - output
    * - hot_after_cold_trimmed
      - at least 1
@@ -956,41 +997,39 @@ signoff/pending with their reasons.
      - output
    * - service_vctrl_low
      - at least 0.45 V
-     - 0.8425
+     - 0.8424
      - 0.8691
-     - 0.8168
+     - 0.8167
      - service
    * - service_vctrl_high
      - at most 1.35 V
      - 0.8795
      - 0.9011
-     - 0.8552
+     - 0.8553
      - service
    * - service_bandwidth
      - at least 1.4 and at most 2.6 MHz
-     - 2.219
-     - 2.229
-     - 2.148
+     - 2.217
+     - 2.23
+     - 2.147
      - service
    * - service_peaking
      - at most 1.5 dB
-     - 1.043
-     - 1.191
+     - 1.044
+     - 1.19
      - 1.056
      - service
    * - service_oxide
      - at most 1.95 V
-     - 1.482
-     - 1.509
-     - 1.389
+     - 1.476
+     - 1.508
+     - 1.384
      - service
 
 static_phase and a2_relation stand in signoff/pending. The hot-after-cold rows trim at
 -40 C and 1.89 V and run at 125 C and 1.71 V, and the service rows, which judge the lock
-points with chf_track in service, are described in section 10. chf now resets 0.2 V
-lower than in the CI run at commit 557e72c, which adds to the fixed section's capacitance
-in every band: range_high at ss_hot fell from 3.31 to 3.294 GHz against at least 3.28,
-and model_match at ss_hot moved from 19.59 to 19.20 %.
+points with chf_track in service, are described in section 10. The bank's fixed
+capacitors are sized for chf at its reset (section 8.3).
 
 9.2 Tank and tuning
 ~~~~~~~~~~~~~~~~~~~
@@ -1178,8 +1217,9 @@ every control input on the same supply as the core (benches/vco_push.sp).
 .. figure:: plots/tuning.png
 
    Band ranges over vctrl 0.4 to 1.4 V at the three corners, drawn by
-   benches/plot_tuning.py from the tuning bench's logs of the CI run at commit c735546
-   (bank extracted, other cells schematic). make plots draws it from runs of its own.
+   benches/plot_tuning.py from the tuning bench's logs of make -j3 plots at commit
+   865a96b, outside CI (bank extracted, other cells schematic), whose band edges equal
+   those of the CI run at commit 5caf37e.
 
 9.3 Pump and loop dynamics
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1326,12 +1366,13 @@ run of the bias cell, the gate filter and the varactor at the lock point, read a
 probes that combine the upper, lower and fixed sections' gate voltages in the ways that
 bound how they move the tank, and taking the largest density at each frequency), the pump, R1, the reference (an assumed crystal
 oscillator), the dividers, the buffers and the supply. The supply term assumes a flat 30
-nV/rtHz on vdd from 10 kHz to 50 MHz through the pushing at the lock point, and gives 0.138
-to 0.162 ps at the three corners and 0.257 ps at ss_cold (section 11.4). A supply density
-of at most 55.6 nV/rtHz at the three corners, and 35.1 nV/rtHz at ss_cold, keeps the
-supply's share within 0.3 ps (figure supply_density_limit_nv), so 35 nV/rtHz is the
-density that the IP asks of its supply. The gate bias gives 0.155, 0.172 and 0.138 ps at
-tt, ss_hot and ff_cold, within its budget of 0.3 ps.
+nV/rtHz on vdd from 10 kHz to 50 MHz through the pushing at the lock point, and gives 0.113
+to 0.134 ps at the three corners (CI run at commit 5caf37e) and 0.218 ps at ss_cold
+(section 11.4). A supply density of at most 67.0 nV/rtHz at the three corners, and 41.3
+nV/rtHz at ss_cold, keeps the supply's share within 0.3 ps (figure
+supply_density_limit_nv), so 41 nV/rtHz is the density that the IP asks of its supply.
+The gate bias gives 0.167, 0.188 and 0.147 ps at tt, ss_hot and ff_cold in the same run,
+within its budget of 0.3 ps.
 
 .. figure:: plots/phase_noise_tt.png
 
@@ -1350,7 +1391,7 @@ corner's process it also trims at -40 C and 1.89 V and runs the same code at 125
 wait, as the logic moves a manual gm, with no jump (row gm_walk). Its wait is the trim's,
 two or three reference cycles over amp_det's falling settling, which is harder on the
 tank than the 34 cycles that the logic waits after reset. The figures of the CI run at
-commit f1e49df, with GM_MARGIN 3 and chf_track, are listed below (schematic, bank
+commit 5caf37e, with GM_MARGIN 3 and chf_track, are listed below (schematic, bank
 extracted).
 
 .. list-table::
@@ -1362,69 +1403,69 @@ extracted).
      - ss_hot
      - ff_cold
    * - Band nearest 1.6 GHz
-     - 10
-     - 3
-     - 18
+     - 11
+     - 4
+     - 19
    * - gm after the trim
      - 3
      - 5
      - 3
    * - Tank amplitude at the trimmed gm (V peak)
-     - 0.673
-     - 0.573
-     - 0.808
+     - 0.674
+     - 0.571
+     - 0.809
    * - a2 at the centre tap (mV)
      - 24.3
      - 27.3
      - 21.2
    * - Fundamental at ck_out (dBc)
-     - -43.7
-     - -56.7
-     - -38.6
+     - -52.2
+     - -45.0
+     - -52.4
    * - Duty at vdd/2 (%)
-     - 50.20
+     - 50.07
      - 50.30
-     - 49.01
+     - 48.96
    * - Smallest ck_out cycle into 30 fF (V)
      - 1.91
      - 1.75
      - 2.00
    * - Trimmed at -40 C and 1.89 V: band and gm
-     - 10, 3
-     - 3, 3
-     - 18, 3
+     - 11, 3
+     - 4, 3
+     - 19, 3
    * - Then run at 125 C and 1.71 V: amp_hi at the end
      - 1
      - 1
      - 1
    * - the same: fundamental (dBc)
-     - -46.4
-     - -57.5
-     - -48.9
+     - -55.0
+     - -45.7
+     - -61.8
    * - the same: smallest cycle (V)
      - 1.74
      - 1.75
      - 1.66
    * - the same: tank amplitude (V peak)
      - 0.526
-     - 0.512
+     - 0.509
      - 0.541
    * - Walk from gm 15 to the trimmed code: smallest cycle (V)
      - 1.91
      - 1.75
      - 1.99
    * - the same: tank amplitude (V peak)
-     - 0.672
-     - 0.573
-     - 0.807
+     - 0.673
+     - 0.570
+     - 0.809
    * - the same: amp_hi at the end
      - 1
      - 1
      - 1
    * - CPU (min)
-     - 7.4
-     - 7.6
-     - 5.8
+     - 8.7
+     - 8.5
+     - 6.3
 
 The trim starts at gm 15 and, after the two start cycles, jumps to gm 4, where it is held
 for two of the corner's gm waits before it steps down by the logic's rule. The tank
@@ -1432,7 +1473,7 @@ amplitude rises with gm and every wait outlasts amp_det's falling settling, so t
 logic's walk from gm 15 reaches gm 4 in the same settled state and takes the same
 decisions below it. Where amp_hi is low at gm 4 after the jump, the bench runs the full
 walk from gm 15 in its place. The run at 125 C after the cold trim takes the same jump
-when its code is below 4. In the CI run at commit f1e49df every trim, cold trim and hot
+when its code is below 4. In the CI run at commit 5caf37e every trim, cold trim and hot
 run took the jump, and none needed the full walk. At ff_cold, whose own temperature is
 -40 C, the cold trim is the corner's trim.
 
@@ -2128,8 +2169,8 @@ crossings that the three corners of CI do not cover: slow transistors at -40 C a
 with the passives high (ss_cold), fast transistors at 125 C and 1.71 V with the passives
 low (ff_hot_low), and the passives moved against the transistors at both extremes
 (ss_hot_passives_low at ss, 1.71 V and 125 C; ff_cold_passives_high at ff, 1.89 V and
--40 C). The figures below come from one such run at commit c735546 (schematic cells, bank
-extracted, no mismatch samples), made outside CI with ALDRA_LOOP_JOBS=2 on six cores.
+-40 C). The figures below come from one such run at commit 865a96b (schematic cells, bank
+extracted, no mismatch samples), made outside CI on eight cores.
 
 .. list-table::
    :header-rows: 1
@@ -2141,140 +2182,148 @@ extracted, no mismatch samples), made outside CI with ALDRA_LOOP_JOBS=2 on six c
      - ss_hot_passives_low
      - ff_cold_passives_high
    * - Lowest output (GHz)
-     - 2.738
-     - 3.013
-     - 3.029
-     - 2.712
+     - 2.736
+     - 3.016
+     - 3.030
+     - 2.716
    * - Highest output (GHz)
-     - 3.331
-     - 3.587
-     - 3.613
-     - 3.284
+     - 3.336
+     - 3.593
+     - 3.617
+     - 3.291
    * - Least band overlap (%)
-     - 65.6
-     - 63.3
-     - 66.6
-     - 58.9
+     - 65.0
+     - 62.7
+     - 65.9
+     - 58.2
    * - Largest oxide voltage, band sweep (V)
-     - 1.770
+     - 1.772
      - 1.723
-     - 1.722
-     - 1.906
+     - 1.721
+     - 1.905
    * - Bias start-up from the start of the 1 us ramp (us)
-     - 2.27
+     - not measured
      - 1.68
      - 1.69
      - 2.25
    * - Gate bias settling after the ramp (us)
-     - 113.6
+     - not measured
      - 90.7
-     - 85.6
-     - 120.5
+     - 99.5
+     - 120.8
    * - Start margin at gm 15, lock band
-     - 2.64
-     - 2.58
-     - 2.16
-     - 4.15
+     - not measured
+     - 2.59
+     - 2.17
+     - 4.17
    * - Start margin at gm 15, band 31
-     - 2.26
+     - not measured
      - 2.45
      - 2.06
      - 3.71
    * - Added tank loss, share of the coil's (%)
-     - 11.9
-     - 21.5
-     - 21.8
-     - 9.8
+     - not measured
+     - 20.4
+     - 21.0
+     - 8.2
    * - Kvco over the lock window (MHz/V)
-     - 46.7 to 51.6
-     - 37.9 to 39.8
-     - 37.9 to 39.3
-     - 46.5 to 50.1
+     - not measured
+     - 36.7 to 38.7
+     - 37.2 to 38.8
+     - 39.9 to 46.0
    * - Step gain against the static Kvco
-     - 1.0089
-     - 0.9913
-     - 0.9918
-     - 1.0052
+     - not measured
+     - 0.9902
+     - 0.9990
+     - 0.9992
    * - Supply pushing at the tank (MHz/V)
-     - -59.5
-     - -33.8
-     - -34.8
-     - -45.0
+     - not measured
+     - -28.9
+     - -29.3
+     - -36.0
    * - a2 against the push-push relation (%)
-     - 290.5
-     - 43.6
-     - 30.7
-     - 353.5
+     - not measured
+     - 36.6
+     - 20.2
+     - 246.4
    * - Static phase error, worst level (ps)
      - 20.18
-     - 10.88
+     - 10.87
      - 28.47
      - 4.78
    * - Fundamental at ck_out after the trim (dBc)
-     - -58.0
-     - -62.1
-     - -60.0
-     - -52.8
+     - -68.1
+     - -53.2
+     - not measured
+     - -47.9
    * - Duty at vdd/2 (%)
-     - 49.79
+     - 49.67
      - 50.04
-     - 50.50
-     - 50.88
+     - not measured
+     - 50.35
    * - Trimmed at -40 C, run at 125 C: fundamental (dBc)
-     - -59.1
-     - -54.9
-     - -48.6
-     - -60.2
+     - -45.7
+     - -61.9
+     - not measured
+     - -55.3
    * - Bandwidth, worst lock point (MHz)
-     - 1.590
-     - 1.846
-     - 2.009
-     - 2.360
+     - 1.487
+     - 1.793
+     - 1.829
+     - 2.287
    * - Peaking, worst lock point (dB)
-     - 1.06
-     - 1.25
-     - 1.20
-     - 1.23
+     - 0.99
+     - 1.17
+     - 1.15
+     - 1.12
    * - Jitter, 10 kHz to 50 MHz (ps rms, estimate)
-     - 0.473
-     - 0.338
-     - 0.353
-     - 0.372
+     - 0.485
+     - 0.334
+     - 0.352
+     - 0.362
    * - Jitter of the gate bias alone (ps rms)
-     - 0.239
-     - 0.153
-     - 0.157
-     - 0.156
+     - 0.288
+     - 0.165
+     - 0.174
+     - 0.164
    * - Jitter of the supply alone at 30 nV/rtHz (ps rms)
-     - 0.257
-     - 0.128
-     - 0.140
-     - 0.162
+     - 0.218
+     - 0.107
+     - 0.118
+     - 0.130
    * - Supply density that gives 0.3 ps (nV/rtHz)
-     - 35.1
-     - 70.3
-     - 64.3
-     - 55.6
+     - 41.3
+     - 83.9
+     - 76.5
+     - 69.4
    * - Reference spur (dBc)
      - -84.7
      - -82.3
-     - -82.8
-     - -84.2
+     - -82.9
+     - -84.5
 
-The tank starts at gm 15 and the bias cell within 3 us of the ramp's start, 2 us after its
-end, at every crossing, and every output row (the trim, swing, duty, fundamental, the cold
-trim run hot and the gm walk) is met at each. Three kinds of case fail. The static phase
-error is 20.18 ps at ss_cold and 28.47 ps at ss_hot_passives_low against 20 ps; both stand
-in signoff/pending (crossing_pump_ss_cold, crossing_pump_passives_low) and are taken up
-with the row static_phase. a2 against the push-push relation misses at every crossing, as
-it does at the corners (row a2_relation, out of reach). The added tank loss is 21.5 and
-21.8 % with the passives low, where the lock band lies higher in the bank, against a budget
-of 10 % (tank_loss in signoff/pending). With slow transistors cold, the supply's share of
-the jitter at 30 nV/rtHz is 0.257 ps, and a supply under 35.1 nV/rtHz keeps it within 0.3
-ps; the pushing is -59.5 MHz/V there, against -32.9 to -41.5 MHz/V at the three corners.
+Every row of the tuning, pump and blocks benches holds at every crossing except the static
+phase error, and the tank bench's rows other than a2_relation hold where it ran. The static phase error is 20.18
+ps at ss_cold and 28.47 ps at ss_hot_passives_low against 20 ps; both stand in
+signoff/pending (crossing_pump_ss_cold, crossing_pump_passives_low) and are taken up with
+the row static_phase. a2 against the push-push relation misses at ff_hot_low and
+ff_cold_passives_high, as it does at the corners (row a2_relation, out of reach). The
+added tank loss is 20.4 and 21.0 % with the passives low, where the lock band lies higher
+in the bank, against a budget of 10 % (tank_loss in signoff/pending). The bandwidth at
+ss_cold, 1.487 MHz at the worst lock point, is the least of any corner or crossing.
 
-The crossing runs took 3.2 to 3.9 CPU minutes for the tuning bench, 6.8 to 7.3 for the
-tank bench, 4.7 to 5.8 for the blocks bench and 4.8 to 7.1 for the output bench.
+Two benches did not finish. At ss_cold the tank bench stops in its gate-settling run,
+where chf stands at 0.968 V 300 us after the supply ramp against its operating point of
+1.002 V, so none of its figures there is measured (crossing_chf_reset_ss_cold in
+signoff/pending). At ss_hot_passives_low the output bench's cold trim run, at ss, -40 C
+and 1.89 V with the passives low, finds no operating point and the bench had not finished
+after 30 minutes (crossing_output_passives_low in signoff/pending). The tuning bench at
+ss_cold shows the tank oscillating at gm 15 in every band there, and the output bench at
+ss_cold trims, swings rail to rail and holds duty and the fundamental, hot and cold.
+
+The crossing runs took 3.8 to 5.7 CPU minutes for the tuning bench, 9.1 to 9.8 for the
+tank bench where it finished, 6.0 to 7.7 for the blocks bench and 6.7 to 8.2 for the output
+bench where it finished.
 
 12. CI time
 -----------
@@ -2372,26 +2421,33 @@ design: every lock now waits 16384 cycles, and the drift cases run 1 ms of drift
 Every row of the specification that is not met, and every part not yet built, stands in
 signoff/pending with its reason, and CI prints that list after each run.
 
-After the CI run at commit f989ccb the list holds:
+After the CI run at commit 5caf37e and make crossings at commit 865a96b the list holds:
 
 - one_trim_rule: the blocks and loop benches' trim against an ideal threshold (Design
   review, finding 34).
 - static_phase: 20.37 ps in one of the ten mismatch samples at tt, and 20.18 and 28.47 ps
   at ss_cold and ss_hot_passives_low (crossing_pump_ss_cold, crossing_pump_passives_low),
   against 20 ps (Design review, finding 28).
-- a2_relation: off the push-push relation by 48.5 to 268.7 % at the corners against 25 %,
+- a2_relation: off the push-push relation by 47.7 to 268.5 % at the corners against 25 %,
   out of reach with three recorded attempts.
-- tank_loss: the bank, the varactor and its gate network add 10.0 to 13.4 % of the coil's
-  loss at the corners and up to 21.8 % at the crossings, against a budget of 10 %.
-- start_margin_top_band: in band 31 the start margin at ss_hot is 1.85 against the 2 that
-  the lock band meets.
+- tank_loss: the bank, the varactor and its gate network add 10.6 to 13.6 % of the coil's
+  loss at the corners and up to 21.0 % at the crossings, against a budget of 10 %.
+- range_margin: at ff_cold_passives_high the range holds only about a 3 % rise of the
+  capacitance outside the bank (section 8.3).
+- crossing_chf_reset_ss_cold and crossing_output_passives_low: at ss_cold chf does not
+  reach its reset within the tank bench's 300 us run, and at ss_hot_passives_low the
+  output bench's cold run finds no operating point, so those benches give no figures there
+  (section 11.4).
+- start_margin_top_band: in band 31 the start margin at ss_hot is 1.849 against the 2
+  that the lock band meets.
 - model_match_overshoot: model_match ends before the overshoot (Design review, finding
-  26), and it reads 19.20 % at ss_hot against 20 %.
+  26), and it reads 17.71 % at ss_hot against 20 %.
 - vco_loads_detector_load: the output bench's tank nodes carry about 8 fF more than the
   design.
 - oxide_fixed_section: the oxide row's tuning bench does not read the fixed section's
-  gates; service_oxide reads them at the lock points in service (at most 1.509 V).
+  gates; service_oxide reads them at the lock points in service (at most 1.508 V).
 - tracking_settling, tracking_noise and service_supply_tracking: chf_track is judged by
   its settled state and no run follows its loop in time; the noise runs hold track low;
   make service-supply has not been run with the path (section 10).
-- run_repeatability: four figures at ff_cold differ between CI runs of the same design.
+- run_repeatability: four figures at ff_cold differed between CI runs of one design, and
+  Magic lists the bank's parasitic capacitors in a different order on each extraction.

@@ -495,9 +495,12 @@ still to come the table says so, and the case stands in signoff/pending.
      - Made. A slow tracking path, chf_track, moves the varactor's fixed section from
        vctrl against vmid while the loop runs, and chf resets 0.2 V under vvar_low in hold
        ("Use in service, attempt 3"). Moving the hold point alone ("Use in service,
-       attempt 1") moved the failure to the bottom of the band and was not kept.
+       attempt 1") moved the failure to the bottom of the band and was not kept. The
+       lower reset took band 0 under 3.28 GHz at ff, 1.89 V and -40 C with the passives
+       high, so the bank was mended (Design failure notes, note 87).
      - Rows service_vctrl_low, service_vctrl_high, service_bandwidth, service_peaking and
        service_oxide at every corner (bench service, with the path's settled state from a
        DC deck of the cell and oscillator runs with chf where it settles), and the budget
        in section 10 of the datasheet. The tracking loop's settling in time is not
-       simulated, which signoff/pending lists.
+       simulated, which signoff/pending lists. Row range_high of
+       signoff/range_crossing.toml holds that crossing.

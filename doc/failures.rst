@@ -729,3 +729,37 @@ and the search walks to band 14.
 The first check that lock waits the whole window counted cycles from the return of the
 bench's register read after cal_done, and read 16383 against 16384 in every case. It now
 takes the times of the rise of cal_done and of lock, and reads 16384 or more.
+
+87. Top of the range short with fast transistors cold and the passives high
+---------------------------------------------------------------------------
+
+Once chf_track was built, chf reset 0.2 V under vvar_low in hold, where the varactor's
+fixed section had been fed from vvar_low itself. The section then sits deeper in
+inversion and every band is lower. At ff, 1.89 V and -40 C with the passives high, band 0
+reached 3.2698 GHz at vctrl 1.4 V and gm 15 against at least 3.28 GHz (signoff run
+signoff/range_crossing.toml on the design of commit a6b95ff, bank extracted). No CI corner
+has fast transistors with the passives high, and the crossing run that had given 3.284 GHz
+there was made before the lower reset. The bank's fixed capacitors are now 30 x 23.25 um
+against 30 x 23.7 um, which lifts every band by about one bank step, and the crossing is a
+CI row of its own in signoff/range_crossing.toml: 3.2914 GHz in the CI run at commit
+5caf37e.
+
+That step also moved each lock band one code up, and the code above the old lock band
+carries one more off bit, whose switch nodes load the tank through their hold resistors.
+With the fixed capacitors alone the added loss at ss_hot rose from 10.0 to 11.5 % of the
+coil's (band 3 to band 4, the tank bench's lock-band and loss decks run outside CI). The
+hold resistors are now 60 um of res_high_po (about 57 kohm) against 20 um, which cuts an
+off bit's share to a third, and the added loss at the lock band is 13.63, 10.62 and
+12.87 % at tt, ss_hot and ff_cold in the same CI run, against 13.41, 10.00 and 13.00 %
+in the CI run at commit f1e49df.
+
+88. Flow bench stopped under the side-by-side sign-off
+------------------------------------------------------
+
+The first CI run with the configurations run side by side under one make (commit 5caf37e)
+left every flow row unmeasured: the flow bench's own make, started inside signoff run,
+reported no rule to make 2_1_floorplan.sdc and stopped. It had inherited the outer make's
+-k, -O and job server through MAKEFLAGS. signoff sim of the flow bench under a make with
+those flags stopped the same way, and with MAKEFLAGS, MFLAGS and MAKELEVEL removed it
+routed the logic with the slacks of the CI run at commit f989ccb (outside CI, commit
+865a96b). The Makefile now starts each signoff run without them.

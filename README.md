@@ -35,8 +35,10 @@ doc/datasheet.rst.
 ## 1. Results
 
 The table gives the figures of the CI run of `signoff run signoff/aldra.toml` on a fresh
-clone at commit f989ccb, which finished green and ended SIGNOFF OPEN with every item that
-failed in signoff/pending. The capacitor bank is drawn and simulated from its extracted layout,
+clone at commit 5caf37e, in which every row other than the flow's ended met or in
+signoff/pending. The flow bench of that run inherited the test command's make flags and
+stopped at floorplan, which the Makefile now prevents, so the flow rows come from the CI
+run at commit f989ccb, whose logic and flow settings are the same. The capacitor bank is drawn and simulated from its extracted layout,
 and every other block from its schematic, at the three corners of the specification; the
 mismatch samples run at tt. The loop rows come from the two-run form (a settling run with
 the oscillator and divider fitted to the oscillator fixture's runs at that corner and
@@ -50,26 +52,26 @@ lock point. The datasheet lists every figure with its bench.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|
-| range_low | at most 3.12 GHz | 2.853 | 2.713 | 2.995 | tuning | met |
-| range_high | at least 3.28 GHz | 3.429 | 3.294 | 3.568 | tuning | met |
-| band_overlap | at least 30 % | 63.4 | 62.6 | 63.9 | tuning | met |
-| ref_spur | at most -42 dBc | -80.9 | -83.08 | -84.11 | blocks | met |
-| ref_spur_stretch | at most -45 dBc | -80.9 | -83.08 | -84.11 | blocks | stretch |
-| fundamental | at most -25 dBc | -47.48 to -40.15 (10 samples) | - | - | output | met |
-| fundamental_corners | at most -25 dBc | -43.7 | -56.73 | -38.62 | output | met |
-| duty | at least 46 and at most 54 % | 49.83 to 50.53 (10 samples) | - | - | output | met |
-| duty_corners | at least 46 and at most 54 % | 50.2 | 50.3 | 49.01 | output | met |
+| range_low | at most 3.12 GHz | 2.867 | 2.727 | 3.009 | tuning | met |
+| range_high | at least 3.28 GHz | 3.451 | 3.316 | 3.59 | tuning | met |
+| band_overlap | at least 30 % | 62.9 | 62.1 | 63.7 | tuning | met |
+| ref_spur | at most -42 dBc | -80.94 | -83.05 | -84.12 | blocks | met |
+| ref_spur_stretch | at most -45 dBc | -80.94 | -83.05 | -84.12 | blocks | stretch |
+| fundamental | at most -25 dBc | -60.47 to -42.41 (10 samples) | - | - | output | met |
+| fundamental_corners | at most -25 dBc | -52.22 | -45.03 | -52.38 | output | met |
+| duty | at least 46 and at most 54 % | 49.83 to 50.5 (10 samples) | - | - | output | met |
+| duty_corners | at least 46 and at most 54 % | 50.07 | 50.3 | 48.96 | output | met |
 | static_phase | at most 20 ps | 1.338 to 20.37 (10 samples) | - | - | pump | open |
 | static_phase_corners | at most 20 ps | 4.57 | 5.566 | 1.517 | pump | met |
-| bandwidth | at least 1.4 and at most 2.6 MHz | 2.234 | 2.048 | 2.169 | blocks | met |
-| peaking | at most 1.5 dB | 0.732 | 1.232 | 1.138 | blocks | met |
-| jitter | at most 1.5 ps | 0.3476 | 0.3879 | 0.3381 | blocks | met |
-| jitter_stretch | at most 1.1 ps | 0.3476 | 0.3879 | 0.3381 | blocks | stretch |
+| bandwidth | at least 1.4 and at most 2.6 MHz | 2.251 | 2.061 | 2.126 | blocks | met |
+| peaking | at most 1.5 dB | 0.937 | 1.254 | 1.142 | blocks | met |
+| jitter | at most 1.5 ps | 0.3477 | 0.3881 | 0.3395 | blocks | met |
+| jitter_stretch | at most 1.1 ps | 0.3477 | 0.3881 | 0.3395 | blocks | stretch |
 | lock_typical | at least 1 | 1 | - | - | loop | met |
 | lock | at least 1 | 1 | 1 | 1 | loop | met |
-| model_match | at most 20 % | 13.4 | 19.2 | 10.22 | loop | met |
-| power | at most 36 mW | 27.55 | - | - | loop | met |
-| a2_relation | at most 25 % | 145.6 | 48.5 | 268.7 | tank | out of reach |
+| model_match | at most 20 % | 12.79 | 17.71 | 10.12 | loop | met |
+| power | at most 36 mW | 27.53 | - | - | loop | met |
+| a2_relation | at most 25 % | 144.3 | 47.7 | 268.5 | tank | out of reach |
 | logic_failures | at most 0 | 0 | - | - | logic | met |
 | reset_unknowns | at most 0 | 0 | - | - | logic | met |
 | flow_period | at most 10 ns | 10 | - | - | flow | met |
@@ -82,35 +84,36 @@ lock point. The datasheet lists every figure with its bench.
 | flow_antenna_violations | at most 0 | 0 | - | - | flow | met |
 | rail_recovery_low | at most 3000 ns | 1229 | 1682 | 871.7 | pump_rails_low | met |
 | rail_recovery_high | at most 3000 ns | 1165 | 1456 | 935.7 | pump_rails_high | met |
-| oxide | at most 1.95 V | 1.813 | 1.72 | 1.909 | tuning | met |
-| start_margin | at least 2 | 3.068 | 2.391 | 4.01 | tank | met |
+| oxide | at most 1.95 V | 1.813 | 1.723 | 1.908 | tuning | met |
+| start_margin | at least 2 | 3.061 | 2.376 | 4.013 | tank | met |
 | bias_start | at most 3 us | 1.86 | 2.03 | 1.81 | tank | met |
-| step_gain | at least 0.97 | 1.008 | 0.9999 | 1.01 | tank | met |
+| step_gain | at least 0.97 | 1.007 | 1 | 1.004 | tank | met |
 | out_swing | at least 1 | 1 | 1 | 1 | loop | met |
-| out_frequency | at least 3.15 and at most 3.25 GHz | 3.197 | 3.198 | 3.198 | loop | met |
+| out_frequency | at least 3.15 and at most 3.25 GHz | 3.198 | 3.198 | 3.198 | loop | met |
 | out_swing_trimmed | at least 1 | 1 | 1 | 1 | output | met |
 | out_swing_trimmed_mismatch | at least 1 | 1 to 1 (10 samples) | - | - | output | met |
 | hot_after_cold_out_swing | at least 1 | 1 | 1 | 1 | output | met |
-| hot_after_cold_fundamental | at most -25 dBc | -46.35 | -57.51 | -48.91 | output | met |
+| hot_after_cold_fundamental | at most -25 dBc | -55.01 | -45.74 | -61.79 | output | met |
 | hot_after_cold_trimmed | at least 1 | 1 | 1 | 1 | output | met |
 | hot_after_cold_amp_hi | at least 1 | 1 | 1 | 1 | output | met |
 | vco_disabled | at most 5 mV | 0 | 0 | 0 | tank | met |
 | gm_walk | at least 1 | 1 | 1 | 1 | output | met |
-| service_vctrl_low | at least 0.45 V | 0.8425 | 0.8691 | 0.8168 | service | met |
-| service_vctrl_high | at most 1.35 V | 0.8795 | 0.9011 | 0.8552 | service | met |
-| service_bandwidth | at least 1.4 and at most 2.6 MHz | 2.219 | 2.229 | 2.148 | service | met |
-| service_peaking | at most 1.5 dB | 1.043 | 1.191 | 1.056 | service | met |
-| service_oxide | at most 1.95 V | 1.482 | 1.509 | 1.389 | service | met |
+| service_vctrl_low | at least 0.45 V | 0.8424 | 0.8691 | 0.8167 | service | met |
+| service_vctrl_high | at most 1.35 V | 0.8795 | 0.9011 | 0.8553 | service | met |
+| service_bandwidth | at least 1.4 and at most 2.6 MHz | 2.217 | 2.23 | 2.147 | service | met |
+| service_peaking | at most 1.5 dB | 1.044 | 1.19 | 1.056 | service | met |
+| service_oxide | at most 1.95 V | 1.476 | 1.508 | 1.384 | service | met |
 
 The drawn bank has its own configuration, and `signoff run signoff/cap_bank.toml` in the
 same CI run ended SIGNOFF PASS: DRC clean in the kit's KLayout deck and Magic's rules, LVS
-matched, and bank_step at 0.120, 0.108 and 0.135 LSB at tt, ss_hot and ff_cold against
-at most 0.2 (extracted layout). The CI run took 42.6 minutes on 8 cores, against the 30
-minutes that CI aims at and the 45 that it may take. Its figures equal those of the
-earlier run at commit f1e49df except the flow's slacks, from the new logic, and four at
-ff_cold that move between runs of the same design (listed in signoff/pending). The CPU time of each bench is in the datasheet.
-Rows that are not met, and parts not built yet, are listed with their reasons in
-signoff/pending, which CI prints.
+matched, and bank_step at 0.130, 0.119 and 0.142 LSB at tt, ss_hot and ff_cold against
+at most 0.2 (extracted layout). A third configuration, signoff/range_crossing.toml, holds
+range_high at fast transistors, 1.89 V and -40 C with the passives high, the crossing of
+the specified ranges where the top of the range comes nearest its limit, and ended SIGNOFF
+PASS in the same run at 3.2914 GHz against at least 3.28 GHz (tuning bench, bank
+extracted). The CPU time of each bench and the CI time are in the datasheet. Rows that are
+not met, and parts not built yet, are listed with their reasons in signoff/pending, which
+CI prints.
 
 ## 2. Tools
 
@@ -132,8 +135,8 @@ into doc/plots/lock_settle_tt.png, whatever rows of the bench are still open:
     make lock
 
 The tests netlist every schematic, draw the bank, run the unit tests, run `signoff run` on
-each configuration in signoff/, and print signoff/pending. `.ci/run` installs what is
-missing and calls the same command:
+each configuration in signoff/ side by side, and print signoff/pending. `.ci/run` installs
+what is missing and calls the same command:
 
     make test
 
