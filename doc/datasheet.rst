@@ -689,19 +689,18 @@ note 87), and the shortfall stands in signoff/pending as range_margin.
 ----------
 
 The tables of sections 9.1 and 9.4 come from the CI run of `signoff run
-signoff/aldra.toml` on a fresh clone at commit 5caf37e, with GM_MARGIN 3 and chf_track,
-except the flow's rows. That run's flow bench inherited the make flags of the test command
-and stopped at floorplan (Design failure notes, note 88), so the flow's rows come from the
-CI run at commit f989ccb, whose logic and flow settings are the same, and a run of the flow
-bench alone at commit 865a96b gave the same figures (outside CI). The other figures of this
+signoff/aldra.toml` on a fresh clone at commit 49b3b61, with GM_MARGIN 3 and chf_track.
+They equal those of the CI run at commit 5caf37e, which has the same design, except the
+flow's rows, which that run did not measure (Design failure notes, note 88), and five
+figures at ff_cold that move between runs of one design (bandwidth, peaking, jitter,
+step_gain and model_match, signoff/pending, run_repeatability). The other figures of this
 section come from the CI run at commit c735546, with GM_MARGIN 2, unless a run is named
-beside them. Both runs have the capacitor bank extracted from its layout
-and every other leaf cell simulated from its schematic, at the three corners of the specification
-(tt at 1.8 V and 27 C, ss_hot at 1.71 V and 125 C with the passives high, ff_cold at 1.89
-V and -40 C with the passives low). The mismatch samples run at tt with fixed seeds.
-Random jitter is an estimate from device noise (.noise) and simulated sensitivities,
-because the transient runs are noiseless, and the reference is an assumed crystal
-oscillator.
+beside them. Both runs have the capacitor bank extracted from its layout and every other
+leaf cell simulated from its schematic, at the three corners of the specification (tt at
+1.8 V and 27 C, ss_hot at 1.71 V and 125 C with the passives high, ff_cold at 1.89 V and
+-40 C with the passives low). The mismatch samples run at tt with fixed seeds. Random
+jitter is an estimate from device noise (.noise) and simulated sensitivities, because the
+transient runs are noiseless, and the reference is an assumed crystal oscillator.
 
 9.1 Rows of the specification
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -789,25 +788,25 @@ signoff/pending with their reasons.
      - at least 1.4 and at most 2.6 MHz
      - 2.251
      - 2.061
-     - 2.126
+     - 2.127
      - blocks
    * - peaking
      - at most 1.5 dB
      - 0.937
      - 1.254
-     - 1.142
+     - 1.15
      - blocks
    * - jitter
      - at most 1.5 ps
      - 0.3477
      - 0.3881
-     - 0.3395
+     - 0.3394
      - blocks
    * - jitter_stretch
      - at most 1.1 ps (stretch)
      - 0.3477
      - 0.3881
-     - 0.3395
+     - 0.3394
      - blocks
    * - lock_typical
      - at least 1
@@ -933,7 +932,7 @@ signoff/pending with their reasons.
      - at least 0.97
      - 1.007
      - 1
-     - 1.004
+     - 0.987
      - tank
    * - out_swing
      - at least 1
@@ -1391,7 +1390,7 @@ corner's process it also trims at -40 C and 1.89 V and runs the same code at 125
 wait, as the logic moves a manual gm, with no jump (row gm_walk). Its wait is the trim's,
 two or three reference cycles over amp_det's falling settling, which is harder on the
 tank than the 34 cycles that the logic waits after reset. The figures of the CI run at
-commit 5caf37e, with GM_MARGIN 3 and chf_track, are listed below (schematic, bank
+commit 49b3b61, with GM_MARGIN 3 and chf_track, are listed below (schematic, bank
 extracted).
 
 .. list-table::
@@ -1463,9 +1462,9 @@ extracted).
      - 1
      - 1
    * - CPU (min)
-     - 8.7
-     - 8.5
-     - 6.3
+     - 6.5
+     - 6.7
+     - 5.0
 
 The trim starts at gm 15 and, after the two start cycles, jumps to gm 4, where it is held
 for two of the corner's gm waits before it steps down by the logic's rule. The tank
@@ -1473,7 +1472,7 @@ amplitude rises with gm and every wait outlasts amp_det's falling settling, so t
 logic's walk from gm 15 reaches gm 4 in the same settled state and takes the same
 decisions below it. Where amp_hi is low at gm 4 after the jump, the bench runs the full
 walk from gm 15 in its place. The run at 125 C after the cold trim takes the same jump
-when its code is below 4. In the CI run at commit 5caf37e every trim, cold trim and hot
+when its code is below 4. In the CI run at commit 49b3b61 every trim, cold trim and hot
 run took the jump, and none needed the full walk. At ff_cold, whose own temperature is
 -40 C, the cold trim is the corner's trim.
 
@@ -1889,62 +1888,62 @@ oxide row service_oxide judges, since chf now moves in service.
 ~~~~~~~~~~~~~~~~
 
 The rows of use in service and the figures behind them are listed below, from the service
-bench in the CI run at commit f1e49df (schematic, bank extracted). Calibrated at -40 C
-the part takes band 11 at gm 3 at tt, band 4 at gm 4 at ss_hot and band 19 at gm 3 at
-ff_cold; calibrated at 125 C, band 10 at gm 4, band 3 at gm 5 and band 18 at gm 4.
+bench in the CI run at commit 49b3b61 (schematic, bank extracted). Calibrated at -40 C
+the part takes band 12 at gm 3 at tt, band 5 at gm 4 at ss_hot and band 20 at gm 3 at
+ff_cold; calibrated at 125 C, band 11 at gm 4, band 4 at gm 5 and band 19 at gm 4.
 
 .. list-table::
    :header-rows: 1
    :widths: 34 22 22 22
 
-   * - Figure (CI at f1e49df)
+   * - Figure (CI at 49b3b61)
      - tt
      - ss_hot
      - ff_cold
    * - service_vctrl_low (V), at least 0.45
-     - 0.8425
+     - 0.8424
      - 0.8691
-     - 0.8168
+     - 0.8167
    * - service_vctrl_high (V), at most 1.35
      - 0.8795
      - 0.9011
-     - 0.8552
+     - 0.8553
    * - service_bandwidth (MHz), 1.4 to 2.6, least margin
-     - 2.2187
-     - 2.2290
-     - 2.1481
+     - 2.2170
+     - 2.2296
+     - 2.1471
    * - service_peaking (dB), at most 1.5
-     - 1.043
-     - 1.191
+     - 1.044
+     - 1.190
      - 1.056
    * - service_oxide (V), at most 1.95
-     - 1.482
-     - 1.509
-     - 1.389
+     - 1.476
+     - 1.508
+     - 1.384
    * - Bandwidth at the lock points (MHz)
-     - 2.010 to 2.219
-     - 1.692 to 2.229
-     - 2.019 to 2.148
+     - 2.008 to 2.217
+     - 1.691 to 2.230
+     - 2.019 to 2.147
    * - Tuned gain at the lock points (MHz/V)
-     - 40.3 to 45.5
+     - 40.2 to 45.5
      - 44.1 to 49.8
-     - 36.5 to 40.4
+     - 36.5 to 40.3
    * - chf at the lock points (V)
-     - 0.585 to 1.183
-     - 0.573 to 1.258
-     - 0.708 to 1.017
+     - 0.596 to 1.184
+     - 0.573 to 1.263
+     - 0.714 to 1.017
    * - Targets reached of 12
      - 12
      - 12
      - 12
 
 Every target of every use condition is reached with chf inside the path's reach, so the
-loop locks at the path's settled input, 0.817 to 0.901 V, within 12 mV of each
+loop locks at the path's settled input, 0.817 to 0.901 V, within 13 mV of each
 condition's vmid; the settled input departs from vmid by up to 29 mV only near the top of
 the reach. At each use condition the reach
 covers the whole of the deck's 0.20 to 1.65 V of chf, and the lock points use 0.573 to
-1.258 V of it. The bandwidth's least margin is at ss, -40 C and 1.71 V (1.692 MHz, where
-the pump gives 241 uA), and the largest peaking at ss, 125 C and 1.761 V (1.191 dB).
+1.263 V of it. The bandwidth's least margin is at ss, -40 C and 1.71 V (1.691 MHz, where
+the pump gives 241 uA), and the largest peaking at ss, 125 C and 1.761 V (1.190 dB).
 
 10.5 Budget with the path
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1958,48 +1957,48 @@ conditions. The budget of each process is listed below, from the same CI run.
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Figure (CI at f1e49df)
+   * - Figure (CI at 49b3b61)
      - tt
      - ss_hot
      - ff_cold
    * - Band step at the hold point (MHz)
-     - 9.17
-     - 10.49
-     - 8.01
+     - 9.08
+     - 10.45
+     - 7.98
    * - Drift at the hold point, chf at its reset, -40 to 125 C (ppm/C)
-     - -18.33
-     - -34.33
-     - -3.19
+     - -18.04
+     - -33.86
+     - -2.91
    * - Drift, calibrated cold and used hot (MHz)
-     - -4.83
-     - -9.08
-     - -0.84
+     - -4.76
+     - -8.96
+     - -0.77
    * - Drift, calibrated hot and used cold (MHz)
-     - +5.73
-     - +7.91
-     - +3.25
+     - +5.66
+     - +7.80
+     - +3.19
    * - Pushing between the use supplies (MHz/V)
-     - -36.20
-     - -42.22
-     - -31.08
+     - -36.24
+     - -42.30
+     - -31.21
    * - Supply term each way (MHz)
-     - 1.95
-     - 1.08
+     - 1.96
+     - 1.09
      - 0.88
    * - Needed: step, drift both ways, supply both ways (MHz)
-     - 23.65
-     - 29.65
-     - 13.86
+     - 23.41
+     - 29.38
+     - 13.70
    * - Span of the tracking path at the settled input, least of four (MHz)
-     - 28.14
-     - 30.65
-     - 26.01
+     - 28.15
+     - 30.66
+     - 26.02
    * - CPU (min)
-     - 15.27
-     - 15.36
-     - 15.40
+     - 16.14
+     - 16.74
+     - 16.92
 
-The budget closes at every process. At ss it holds with 1.0 MHz to spare as a sum of
+The budget closes at every process. At ss it holds with 1.3 MHz to spare as a sum of
 both directions; each direction alone has more, since a part calibrated cold and used hot
 needs the path upward from chf's reset and a part calibrated hot and used cold needs it
 downward. The drift and pushing here are those of the tuned and fixed sections together
@@ -2328,18 +2327,19 @@ bench where it finished.
 12. CI time
 -----------
 
-The CI run at commit f989ccb (.ci/run on a fresh clone with ../shared beside it and an
-empty HOME, 8 cores) finished with exit code 0 in 42.6 minutes: 35.4 for the
-specification's rows, 6.8 for the three planted faults of signoff/aldra.toml, which the
-sign-off tool runs after every other check, a few seconds for signoff/cap_bank.toml with
-its fault, and the rest for the packages, the build and the unit tests. That is within the
-45 minutes that CI may take but over the 30 that it aims at. The rows are bound by CPU
-time, about 278 CPU minutes on 8 cores, and the logic bench's longer lock window and new
-cases added about 11 of them. signoff/aldra.toml ended SIGNOFF OPEN with every failed item
-in signoff/pending and the three faults caught, and signoff/cap_bank.toml SIGNOFF PASS.
-Earlier runs of one design took 32.5 to 39.9 minutes (commits f1e49df, 8fd55ee and
-fe08116), so the time of a run moves by several minutes with the machine's load. Four
-figures at ff_cold move between runs as well (signoff/pending, run_repeatability).
+The CI run at commit 49b3b61 (.ci/run on a fresh clone with ../shared beside it and an
+empty HOME, 8 cores) finished with exit code 0 in 34.4 minutes: 28.0 for the
+specification's rows and 6.1 for the three planted faults of signoff/aldra.toml, which the
+sign-off tool runs after every other check, with signoff/cap_bank.toml and
+signoff/range_crossing.toml beside them, and the rest for the packages, the build and the
+unit tests. That is within the 45 minutes that CI may take but over the 30 that it aims
+at. The rows took about 212 CPU minutes and the crossing's configuration 5.1 more.
+signoff/aldra.toml ended SIGNOFF OPEN with every failed item in signoff/pending and the
+three faults caught, and signoff/cap_bank.toml and signoff/range_crossing.toml SIGNOFF
+PASS. The CI run at commit f989ccb, whose benches ran the same decks on the former bank,
+took 42.6 minutes and about 278 CPU minutes for the rows, so the time of a run moves by
+several minutes with the machine's load. Five figures at ff_cold move between runs as well
+(signoff/pending, run_repeatability).
 
 The CPU minutes of each bench in that run are listed below. The pump decks give their
 post-processing's count of ngspice's time, and the other benches their own CPU time.
@@ -2352,68 +2352,67 @@ post-processing's count of ngspice's time, and the other benches their own CPU t
      - tt
      - ss_hot
      - ff_cold
-     - Samples at tt
+     - Samples at tt or crossing
    * - tuning
-     - 4.9
-     - 4.8
-     - 6.5
+     - 4.4
+     - 4.2
+     - 5.4
      -
    * - tank
-     - 11.2
-     - 11.0
-     - 12.0
+     - 7.9
+     - 7.5
+     - 9.2
      -
    * - pump
-     - 1.3
-     - 1.3
-     - 1.7
-     - 1.1 to 1.3 each, 12.4 in all
-   * - pump_rails_low
-     - 0.9
-     - 1.3
      - 1.0
+     - 1.0
+     - 1.6
+     - 0.8 to 1.1 each, 9.6 in all
+   * - pump_rails_low
+     - 0.7
+     - 0.9
+     - 0.5
      -
    * - pump_rails_high
-     - 0.8
-     - 1.0
-     - 0.8
+     - 0.5
+     - 0.6
+     - 0.6
      -
    * - blocks
-     - 7.9
-     - 8.2
-     - 9.6
+     - 6.6
+     - 6.2
+     - 7.5
      -
    * - loop
-     - 11.5
-     - 12.5
-     - 13.8
+     - 8.5
+     - 8.5
+     - 9.8
      -
    * - output
-     - 9.0
-     - 9.4
-     - 6.8
-     - 1.9 to 2.8 each, 23.1 in all
+     - 6.5
+     - 6.7
+     - 5.0
+     - 1.6 to 1.8 each, 17.3 in all
    * - service
-     - 19.5
-     - 19.4
-     - 19.0
+     - 16.1
+     - 16.7
+     - 16.9
      -
    * - logic
-     - 16.1
+     - 10.5
      -
      -
      -
    * - flow
-     - 19.0
+     - 13.8
      -
      -
      -
-
-The rows took about 278 CPU minutes, against about 212 in the CI run at commit f1e49df.
-Every transistor bench took more CPU time in this run than in that one (the service bench
-19.0 to 19.5 minutes a corner against 15.3 to 15.4) with the same decks, so most of the
-rise is the machine's. The logic bench's rise from 4.8 to 16.1 minutes comes from the
-design: every lock now waits 16384 cycles, and the drift cases run 1 ms of drift each.
+   * - tuning, signoff/range_crossing.toml
+     -
+     -
+     -
+     - 5.1 at ff_cold_passives_high
 
 13. Open items
 --------------
@@ -2421,7 +2420,7 @@ design: every lock now waits 16384 cycles, and the drift cases run 1 ms of drift
 Every row of the specification that is not met, and every part not yet built, stands in
 signoff/pending with its reason, and CI prints that list after each run.
 
-After the CI run at commit 5caf37e and make crossings at commit 865a96b the list holds:
+After the CI run at commit 49b3b61 and make crossings at commit 865a96b the list holds:
 
 - one_trim_rule: the blocks and loop benches' trim against an ideal threshold (Design
   review, finding 34).

@@ -35,10 +35,8 @@ doc/datasheet.rst.
 ## 1. Results
 
 The table gives the figures of the CI run of `signoff run signoff/aldra.toml` on a fresh
-clone at commit 5caf37e, in which every row other than the flow's ended met or in
-signoff/pending. The flow bench of that run inherited the test command's make flags and
-stopped at floorplan, which the Makefile now prevents, so the flow rows come from the CI
-run at commit f989ccb, whose logic and flow settings are the same. The capacitor bank is drawn and simulated from its extracted layout,
+clone at commit 49b3b61, which finished green and ended SIGNOFF OPEN with every item that
+failed in signoff/pending. The capacitor bank is drawn and simulated from its extracted layout,
 and every other block from its schematic, at the three corners of the specification; the
 mismatch samples run at tt. The loop rows come from the two-run form (a settling run with
 the oscillator and divider fitted to the oscillator fixture's runs at that corner and
@@ -63,10 +61,10 @@ lock point. The datasheet lists every figure with its bench.
 | duty_corners | at least 46 and at most 54 % | 50.07 | 50.3 | 48.96 | output | met |
 | static_phase | at most 20 ps | 1.338 to 20.37 (10 samples) | - | - | pump | open |
 | static_phase_corners | at most 20 ps | 4.57 | 5.566 | 1.517 | pump | met |
-| bandwidth | at least 1.4 and at most 2.6 MHz | 2.251 | 2.061 | 2.126 | blocks | met |
-| peaking | at most 1.5 dB | 0.937 | 1.254 | 1.142 | blocks | met |
-| jitter | at most 1.5 ps | 0.3477 | 0.3881 | 0.3395 | blocks | met |
-| jitter_stretch | at most 1.1 ps | 0.3477 | 0.3881 | 0.3395 | blocks | stretch |
+| bandwidth | at least 1.4 and at most 2.6 MHz | 2.251 | 2.061 | 2.127 | blocks | met |
+| peaking | at most 1.5 dB | 0.937 | 1.254 | 1.15 | blocks | met |
+| jitter | at most 1.5 ps | 0.3477 | 0.3881 | 0.3394 | blocks | met |
+| jitter_stretch | at most 1.1 ps | 0.3477 | 0.3881 | 0.3394 | blocks | stretch |
 | lock_typical | at least 1 | 1 | - | - | loop | met |
 | lock | at least 1 | 1 | 1 | 1 | loop | met |
 | model_match | at most 20 % | 12.79 | 17.71 | 10.12 | loop | met |
@@ -87,7 +85,7 @@ lock point. The datasheet lists every figure with its bench.
 | oxide | at most 1.95 V | 1.813 | 1.723 | 1.908 | tuning | met |
 | start_margin | at least 2 | 3.061 | 2.376 | 4.013 | tank | met |
 | bias_start | at most 3 us | 1.86 | 2.03 | 1.81 | tank | met |
-| step_gain | at least 0.97 | 1.007 | 1 | 1.004 | tank | met |
+| step_gain | at least 0.97 | 1.007 | 1 | 0.987 | tank | met |
 | out_swing | at least 1 | 1 | 1 | 1 | loop | met |
 | out_frequency | at least 3.15 and at most 3.25 GHz | 3.198 | 3.198 | 3.198 | loop | met |
 | out_swing_trimmed | at least 1 | 1 | 1 | 1 | output | met |
@@ -111,9 +109,10 @@ at most 0.2 (extracted layout). A third configuration, signoff/range_crossing.to
 range_high at fast transistors, 1.89 V and -40 C with the passives high, the crossing of
 the specified ranges where the top of the range comes nearest its limit, and ended SIGNOFF
 PASS in the same run at 3.2914 GHz against at least 3.28 GHz (tuning bench, bank
-extracted). The CPU time of each bench and the CI time are in the datasheet. Rows that are
-not met, and parts not built yet, are listed with their reasons in signoff/pending, which
-CI prints.
+extracted). The CI run took 34.4 minutes on 8 cores, against the 30 minutes that CI aims
+at and the 45 that it may take. The CPU time of each bench is in the datasheet. Rows that
+are not met, and parts not built yet, are listed with their reasons in signoff/pending,
+which CI prints.
 
 ## 2. Tools
 
