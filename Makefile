@@ -14,8 +14,9 @@ PLOT_PYTHON ?= /usr/bin/python3
 CELLS := vco_core varactor chf_track cap_bank coil tank_buf tspc_div2 pfd charge_pump \
          loop_filter bias amp_det tia out_buffer
 
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
-CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+NETLISTS    := $(CELLS:%=build/netlist/%.spice)
+CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIG_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 
 .PHONY: all packages netlists symbols layout layout-plot unit test signoff lock loop-full loop-supply \
         service-supply $(CONFIG_RUNS) \
@@ -90,8 +91,6 @@ unit:
 # configurations run side by side, because the rows of signoff/aldra.toml keep
 # every core busy and a short configuration after them would lengthen CI by
 # its whole run; -O prints each one's output together when it ends.
-CONFIG_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
-
 signoff: all
 	@status=0; \
 	$(MAKE) --no-print-directory -k -O -j$(words $(CONFIGS)) $(CONFIG_RUNS) || status=1; \
