@@ -2448,5 +2448,6 @@ After the CI run at commit 49b3b61 and make crossings at commit 865a96b the list
 - tracking_settling, tracking_noise and service_supply_tracking: chf_track is judged by
   its settled state and no run follows its loop in time; the noise runs hold track low;
   make service-supply has not been run with the path (section 10).
-- run_repeatability: four figures at ff_cold differed between CI runs of one design, and
-  Magic lists the bank's parasitic capacitors in a different order on each extraction.
+- run_repeatability: four or five figures at ff_cold differed between CI runs of one
+  design, step_gain there by about its own margin, and Magic lists the bank's parasitic
+  capacitors in a different order on each extraction.
