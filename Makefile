@@ -100,7 +100,7 @@ signoff: all
 # The flow bench runs a make of its own, which stops at floorplan when it
 # inherits this make's flags (-k, -O and the job server), so the sign-off runs
 # get none of them.
-signoff-%:
+$(CONFIG_RUNS): signoff-%:
 	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run signoff/$*.toml
 
 test: all unit signoff

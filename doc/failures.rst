@@ -763,3 +763,13 @@ reported no rule to make 2_1_floorplan.sdc and stopped. It had inherited the out
 those flags stopped the same way, and with MAKEFLAGS, MFLAGS and MAKELEVEL removed it
 routed the logic with the slacks of the CI run at commit f989ccb (outside CI, commit
 865a96b). The Makefile now starts each signoff run without them.
+
+89. Sign-off runs skipped once they were phony
+----------------------------------------------
+
+Listing the sign-off runs' targets (signoff-aldra and its siblings) under .PHONY, so that
+no file of that name could stand in for a run, made CI pass in 9 seconds with no
+configuration run (fresh clone of commit d555c1c): GNU make searches no implicit rule for
+a phony target, so the pattern rule signoff-% never applied and make reported nothing to
+be done. The runs now have a static pattern rule, which holds for phony targets, and make
+-n lists the three signoff run commands.
